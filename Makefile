@@ -13,7 +13,7 @@ COIL := build/coil/roapeak_coil.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists coil echo test pytest signoff sweep-coil clean
+.PHONY: all build netlists coil echo test pytest signoff sweep-coil crossings clean
 
 all: build echo
 
@@ -49,6 +49,20 @@ test: build pytest signoff
 # and peaking at the typical corner; the results are recorded in the design notes, section "Coil sweep at tt".
 sweep-coil: build
 	$(PYTHON) tools/sweep_coil.py
+
+# Records too long for CI: the whole IP's benches once at each crossing (sweeps/crossings.toml);
+# a missed row is printed and the run goes on, and the target fails at the end if any run missed
+# or could not run. The results are recorded in the design notes, section "Crossings".
+CROSSINGS := ss_hot_bcs ss_cold_wcs ff_hot_low_wcs ff_cold_low_bcs tt_cold tt_hot sf_hot fs_cold tt_bcs tt_wcs
+CROSSING_BENCHES := ac loop echo startup
+crossings: build
+	@mkdir -p build; : > build/crossings.log; failed=""; \
+	for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
+	  echo "== $$b at $$c" | tee -a build/crossings.log; \
+	  signoff sim sweeps/roapeak.toml $$b --corner $$c --out build/signoff/crossings 2>&1 | tee -a build/crossings.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || failed="$$failed $$b@$$c"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi; echo "crossings: every run met its rows"
 
 clean:
 	rm -rf build

@@ -1,7 +1,5 @@
-roapeak ac bench: transimpedance, bandwidth, peaking and high-pass corner of ref - out
-* Photocurrent (AC 1 A) through the photodiode model into the IP, each output loaded
-* with a 100 fF comparator input. z = v(ref) - v(out) per ampere; light raises it.
-* roapeak.measure reads ac.data and prints zt_db (50 MHz), bw_ghz, peaking_db, fhp_mhz.
+roapeak ac bench
+* photocurrent into the IP through the photodiode model, comparator loads
 .include ../spice/roapeak.spice
 .include photodiode.spice
 vdd vdd 0 {vdd}

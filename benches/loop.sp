@@ -1,9 +1,7 @@
-roapeak loop bench: phase margin of the main and the dummy feedback loops
-* Each loop is broken in turn between Rf's end (x: fb, fb_d) and the gate (y: in, in_d)
-* of roapeak_open, by double injection (Tian; Middlebrook's general feedback theorem):
-* a voltage source vz with its + at y, then a 1 A current into x, the other loop closed
-* through a 0 V source. roapeak.measure computes T = (Tv Ti - 1)/(2 + Tv + Ti) for each
-* and prints both margins and the lesser as pm_deg.
+roapeak loop bench
+* Tian's double injection between Rf's end (fb, fb_d) and the gate (in, in_d): a voltage
+* source with its + at the gate, then a 1 A current into Rf's end, each loop in turn with
+* the other closed through its 0 V source.
 .include ../spice/roapeak.spice
 .include photodiode.spice
 vdd vdd 0 {vdd}

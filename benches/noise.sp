@@ -1,8 +1,4 @@
-roapeak noise bench: input-referred noise of ref - out
-* .noise at v(ref, out) with the photocurrent as input, 10 kHz to 1 GHz; the output
-* density is integrated over that band and divided by the midband (50 MHz) transimpedance
-* from an .ac run of the same circuit (roapeak.measure prints in_rms_na). The deck's
-* noise summary lists every device's integrated contribution in its log.
+roapeak noise bench
 .include ../spice/roapeak.spice
 .include photodiode.spice
 vdd vdd 0 {vdd}
@@ -14,12 +10,14 @@ cref ref 0 100f
 .control
 set wr_singlescale
 set wr_vecnames
+* output noise of ref - out; the contributions go to the log
 noise v(ref, out) iph dec 50 10k 1G 1
 setplot noise1
 wrdata noise.data onoise_spectrum
 setplot noise2
 print all > contributions.txt
 save v(out) v(ref)
+* midband transimpedance for the input referral
 ac dec 100 10k 20G
 let z = v(ref) - v(out)
 wrdata ac.data real(z) imag(z)

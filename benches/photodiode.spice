@@ -1,7 +1,6 @@
-* roapeak: the photodiode model that feeds every bench (specification, section "Circuit").
-* 250 fF junction with its 50 ohm series resistance, and a 50 fF bond pad at the input.
-* The photocurrent source is the bench's own (iph, into node pd: light raises it).
+* roapeak photodiode model
 .subckt photodiode pd in
+* junction, series resistance, bond pad
 Cj  pd 0  250f
 Rs  pd in 50
 Cpad in 0 50f

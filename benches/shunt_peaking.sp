@@ -1,8 +1,4 @@
-roapeak shunt_peaking bench: bandwidth with the coils over bandwidth with both coils shorted
-* The same circuit twice: as built, then with both peaking coils shorted by altering their
-* elements (inductance and series resistance to nearly nothing; their oxide capacitance
-* then sits on vdd, as a real short would leave it). Nothing in the product switches.
-* roapeak.measure reads coil.data and shorted.data and prints bw_ratio.
+roapeak shunt_peaking bench
 .include ../spice/roapeak.spice
 .include photodiode.spice
 vdd vdd 0 {vdd}
@@ -15,9 +11,11 @@ cref ref 0 100f
 set wr_singlescale
 set wr_vecnames
 save v(out) v(ref)
+* as built
 ac dec 100 10k 20G
 let z = v(ref) - v(out)
 wrdata coil.data real(z) imag(z)
+* short both coils; their oxide capacitance stays on vdd, as a real short would leave it
 alter l.xdut.xopen.xcoil_m.l1 = 1e-15
 alter r.xdut.xopen.xcoil_m.r1 = 1e-3
 alter l.xdut.xopen.xcoil_d.l1 = 1e-15

@@ -1,16 +1,8 @@
-roapeak startup bench: the bias block's start-up from a supply ramp, loaded as in roapeak
-* The whole IP, so the bias is loaded exactly as in the product: both cascode gates on vcas,
-* both Rb-Cc-follower gates on vrb, both sinks on vbn. No light (iph 0), 100 fF on out and ref.
-* vdd ramps from 0 to {vdd} in 10 ns (startup_fast.data), then, after a reset, in 20 us
-* (startup_slow.data); each run goes on for 10 us after its ramp. Each file holds vdd, the
-* three bias outputs and `started`: 1 where the beta multiplier sits at its started operating
-* point (vbn within 0.35 to 0.80 V and 50 to 300 mV across RBM, that is roughly 9 to 55 uA in
-* the multiplier's branch), else 0. roapeak.measure (the post) prints settle_us, the slower of
-* the two times from the end of the ramp until vcas, vrb and vbn all stay within 2% of their
-* final values, only where both runs end started (design review R8). The deck itself echoes
-* the final outputs of each run for the log.
+roapeak startup bench
+* The whole IP, so that the bias block is loaded as in the product.
 .include ../spice/roapeak.spice
 .include photodiode.spice
+* 10 ns ramp first, then 20 us after a reset; 10 us after each ramp
 .param tramp=10n tstop=10.01u
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 iph 0 pd dc 0
@@ -28,6 +20,7 @@ let vcas = v(xdut.xopen.vcas)
 let vrb = v(xdut.xopen.vrb)
 let vbn = v(xdut.xopen.vbn)
 let vrbm = v(xdut.xopen.xbias.nr)
+* started: the beta multiplier at its operating point (vbn 0.35 to 0.80 V, 50 to 300 mV on RBM)
 let started = (vbn ge 0.35) * (vbn le 0.8) * (vrbm ge 0.05) * (vrbm le 0.3)
 wrdata startup_fast.data vdd vcas vrb vbn started
 let last = length(vbn) - 1

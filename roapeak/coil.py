@@ -1,21 +1,4 @@
-"""Lumped model of the roapeak peaking coil, and the writer of its SPICE subcircuit.
-
-The coil is a planar spiral on TopMetal2. Its model is one series branch and two
-shunt capacitors:
-
-    a --L-- m --R-- b,   Cox/2 from a to ground,   Cox/2 from b to ground
-
-    L      current-sheet expression (Mohan, "Modeling, Design and Optimization of
-           On-Chip Inductors and Transformers", section "Current sheet expressions")
-    R      from a quality factor of 8 at 1 GHz: R = 2 pi f L / Q
-    Cox    oxide capacitance of the trace to the substrate: eps_ox l w / t
-
-Usage:
-    python -m roapeak.coil [--geometry roapeak/coil.toml]
-                           [--out build/coil/roapeak_coil.spice] [--set key=value ...]
-
-Units: SI inside the model; micrometres in the geometry file and on --set.
-"""
+"""Peaking coil: lumped model and SPICE writer."""
 
 from __future__ import annotations
 
@@ -54,6 +37,17 @@ PERIMETER = {
     "hexagonal": lambda d: 6.0 * d * math.tan(math.pi / 6.0),
     "octagonal": lambda d: 8.0 * d * math.tan(math.pi / 8.0),
     "circle":    lambda d: math.pi * d,
+}
+
+# Range of the comparison with field solvers: Mohan, "Modeling, Design and
+# Optimization of On-Chip Inductors and Transformers", section "Comparison to field
+# solvers" (19,000 simulations). Outside it the current-sheet value is an extrapolation.
+COMPARED_RANGE = {
+    "L_nH":  (0.1, 70.0),
+    "d_out": (100.0, 400.0),
+    "n":     (1.0, 20.0),
+    "s/w":   (0.02, 3.0),
+    "rho":   (0.03, 0.95),
 }
 
 GEOMETRY_KEYS = ("shape", "n", "w", "s", "d_out")
@@ -171,12 +165,38 @@ class Coil:
 
 
 def model(g: Geometry) -> Coil:
+    """Series L and R from a to b, with Cox/2 from each end to ground."""
     d_out, d_in, w = g.d_out * UM, g.d_in * UM, g.w * UM
     L = inductance(g.shape, g.n, d_out, d_in)
     Cox = oxide_capacitance(trace_length(g.shape, g.n, (d_out + d_in) / 2.0), w)
     # Lossless estimate: L against the Cox/2 at one end, the other end at AC ground.
     f_self = self_resonance(L, Cox / 2.0)
     return Coil(g, L, series_resistance(L), Cox, f_self)
+
+
+def outside_compared_range(c: Coil) -> list[str]:
+    """Each quantity of the coil that lies outside COMPARED_RANGE, as 'name value (min to max)'."""
+    g = c.geometry
+    values = {
+        "L_nH": c.L * 1e9,
+        "d_out": g.d_out,
+        "n": g.n,
+        "s/w": g.s / g.w,
+        "rho": (g.d_out - g.d_in) / (g.d_out + g.d_in),
+    }
+    outside = []
+    for name, value in values.items():
+        low, high = COMPARED_RANGE[name]
+        if not low <= value <= high:
+            outside.append(f"{name} {value:.4g} ({low:g} to {high:g})")
+    return outside
+
+
+def range_report(c: Coil) -> str:
+    outside = outside_compared_range(c)
+    if not outside:
+        return "inside the range compared with field solvers"
+    return "OUTSIDE the range compared with field solvers, an extrapolation: " + ", ".join(outside)
 
 
 def parse_set(item: str) -> tuple[str, object]:
@@ -237,6 +257,7 @@ def subckt(c: Coil, source: str) -> str:
         f"* R      {c.R:.4g} ohm (Q = {Q_COIL:g} at {F_Q / 1e9:g} GHz)",
         f"* Cox    {c.Cox * 1e15:.4g} fF (oxide to substrate, Cox/2 at each end)",
         f"* f_self {c.f_self / 1e9:.4g} GHz (self-resonance estimate, L with Cox/2)",
+        f"* range  {range_report(c)}",
         ".subckt roapeak_coil a b",
         f"L1 a m {c.L:.6e}",
         f"R1 m b {c.R:.6e}",
@@ -260,7 +281,7 @@ def _shown(path: Path) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m roapeak.coil", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m roapeak.coil", description="Write the peaking coil's lumped SPICE model from its geometry.")
     ap.add_argument("--geometry", type=Path, default=_DEFAULT_GEOMETRY,
                     help="geometry file (default roapeak/coil.toml)")
     ap.add_argument("--out", type=Path, default=Path("build/coil/roapeak_coil.spice"),
@@ -283,6 +304,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"roapeak.coil: error: cannot write {args.out}: {e.strerror}", file=sys.stderr)
         return 1
     print(summary(coil))
+    print(f"geometry {range_report(coil)}")
     return 0
 
 

@@ -1,14 +1,4 @@
-"""Bench measurements of roapeak.
-
-Each bench deck simulates and writes its vectors with ngspice's wrdata (set wr_singlescale,
-wr_vecnames) into its run folder; signoff then runs `python3 -m roapeak.measure BENCH`,
-which reads them, computes the bench's figures here and prints them as `name = number`.
-Every figure is of the pseudo-differential output ref - out, which light raises.
-
-Anything that cannot be decided (a missing file or column, a garbled number, a crossing
-that the sweep does not reach, light that lowers the output) raises MeasureError, and the
-command exits non-zero, so the row fails instead of passing on a guess.
-"""
+"""Bench measurements of roapeak."""
 
 import argparse
 import math
@@ -24,6 +14,9 @@ NOISE_BAND_HZ = (10e3, 1e9)  # the noise row's integration band
 SETTLE_TOL = 0.02          # start-up: every bias output within 2% of its final value
 
 
+# A missing file or column, a garbled number, a crossing that the sweep does not reach
+# or light that lowers ref - out raises this, and the command exits non-zero, so the row
+# fails instead of passing on a guess.
 class MeasureError(Exception):
     """A figure that cannot be decided from what the deck wrote."""
 

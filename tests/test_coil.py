@@ -171,3 +171,38 @@ def test_writer_bad_set_fails(tmp_path, item):
     r = _run("--out", str(tmp_path / "x.spice"), "--set", item)
     assert r.returncode != 0
     assert "error" in r.stderr
+
+
+# Range compared with field solvers (Mohan, section "Comparison to field solvers")
+
+def test_geometry_inside_compared_range():
+    # octagonal, 10 turns of 2 um at 2 um, d_out 380 um: L about 69.6 nH, rho 0.12
+    c = coil.model(coil.Geometry("octagonal", 10, 2.0, 2.0, 380.0))
+    assert 60e-9 < c.L < 70e-9
+    assert coil.outside_compared_range(c) == []
+    assert coil.range_report(c).startswith("inside")
+
+
+def test_geometry_outside_compared_range_by_inductance():
+    # the first cut's coil: 12 turns, d_out 390 um, about 94.7 nH, over the 70 nH bound
+    c = coil.model(coil.Geometry("octagonal", 12, 2.0, 2.0, 390.0))
+    outside = coil.outside_compared_range(c)
+    assert len(outside) == 1 and outside[0].startswith("L_nH 94.7")
+    assert coil.range_report(c).startswith("OUTSIDE")
+
+
+def test_geometry_outside_compared_range_by_diameter_and_spacing():
+    # d_out 450 um is over 400; s/w = 8 / 2 = 4 is over 3; L stays small (3 turns)
+    c = coil.model(coil.Geometry("octagonal", 3, 2.0, 8.0, 450.0))
+    names = [item.split()[0] for item in coil.outside_compared_range(c)]
+    assert names == ["d_out", "s/w"]
+
+
+def test_range_report_in_command_output_and_header(tmp_path):
+    out = tmp_path / "coil.spice"
+    done = subprocess.run(
+        [sys.executable, "-m", "roapeak.coil", "--set", "n=12", "--set", "d_out=390", "--out", str(out)],
+        capture_output=True, text=True, cwd=REPO)
+    assert done.returncode == 0, done.stderr
+    assert "geometry OUTSIDE the range compared with field solvers" in done.stdout
+    assert "* range  OUTSIDE" in out.read_text()

@@ -95,5 +95,5 @@ benches/     photodiode.spice ac.sp shunt_peaking.sp loop.sp noise.sp echo.sp st
 tests/       test_coil.py test_measure.py faults/         pytest; planted faults
 tools/       sweep_coil.py                                make sweep-coil
 signoff/     roapeak.limits.toml (the locked limits) roapeak.toml pending
-docs/        design-notes.md review.md
+doc/         design-notes.md design_review.rst
 ```
