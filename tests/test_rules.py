@@ -86,6 +86,12 @@ def test_every_part_of_a_long_n_plus_area_counts(tmp_path):
     assert got.value == pytest.approx(25.0, abs=0.001)
 
 
+def test_each_far_part_is_counted(tmp_path):
+    got = found(tmp_path, tie(40, 0, 42, 10) + n_plus(0, 4, 82, 5))
+    assert sorted(round(v.x, 3) for v in got) == [0.0, 82.0]
+    assert all(v.value == pytest.approx(40.0, abs=0.001) for v in got)
+
+
 def test_diagonal_distance_is_euclidean(tmp_path):
     # 14 um each way is 19.8 um, 14.5 um each way is 20.5 um
     assert found(tmp_path, tie(-1, -1, 0, 0) + n_plus(13.5, 13.5, 14, 14)) == []
@@ -195,6 +201,19 @@ def test_run_counts_beside_the_wide_part_only(tmp_path, wide_length, count):
         assert (got[0].x, got[0].y) == (pytest.approx(-0.105, abs=0.001),
                                         pytest.approx(0.75, abs=0.001))
         assert got[0].run == pytest.approx(1.5, abs=0.001)
+
+
+def mirrored(shapes):
+    return [(layer, -x2, y1, -x1, y2) for layer, x1, y1, x2, y2 in shapes]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_run_is_the_longer_wide_side(tmp_path, sign):
+    # the first line is wide over 5 um, the second over its lowest 2 um only
+    shapes = [(METAL1, 0, 0, 0.31, 5), (METAL1, 0.52, 0, 0.72, 5), (METAL1, 0.52, 0, 0.83, 2)]
+    got = only(found(tmp_path, shapes if sign > 0 else mirrored(shapes)), "M1.e")
+    assert got.run == pytest.approx(5.0, abs=0.001)
+    assert got.x == pytest.approx(sign * 0.415, abs=0.001)
 
 
 # Metal2 to Metal5 Mn.e

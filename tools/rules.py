@@ -109,7 +109,8 @@ def load(path, top=None):
         return layout, cell
     tops = layout.top_cells()
     if len(tops) != 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
+        names = sorted(cell.name for cell in tops)
+        names = ", ".join(names[:8] + (["..."] if len(names) > 8 else []))
         raise UnreadableInput(
             f"{path}: {len(tops)} top cells ({names}); choose one with --top CELL")
     return layout, tops[0]
@@ -153,16 +154,20 @@ def check_latchup(flat):
     pwell = flat.region(PWELL)
     pwell_block = flat.region(PWELL_BLOCK)
 
-    # Derive PWell: outside NWell and PWell:block, or drawn
+    # Derive PWell
+    # The rule says N+ Activ inside PWell, which the layout rules derive as
+    # everything outside NWell and PWell:block, plus PWell:drawing. N+ under
+    # PWell:block is therefore not checked.
     def in_pwell(region):
         return (region - nwell - pwell_block) + (region & pwell)
 
-    # Derive N+ Activ: Activ without pSD or nSD:block
-    # nSD:drawing is ignored, because it only marks areas that pSD also covers.
+    # Derive N+ Activ
+    # nSD:drawing is ignored, because it is only valid where pSD also covers it.
     n_plus = in_pwell(activ - psd - nsd_block).merged()
 
-    # Derive substrate ties: P+ Activ inside PWell
-    # A tie needs no contact here, as in the rule's own definition.
+    # Derive substrate ties
+    # A tie is P+ Activ inside PWell, contacted or not, as the layout rules
+    # define it.
     ties = in_pwell(activ & psd).merged()
 
     log(f"LU.b: read {flat.counts[ACTIV]} Activ, {flat.counts[PSD]} pSD, "
@@ -170,8 +175,10 @@ def check_latchup(flat):
         f"{ties.count()} substrate ties")
 
     # Find N+ beyond the reach of every tie
-    # The rule asks for any portion of N+ within the distance, so every part
-    # beyond it is flagged, not only N+ areas that no tie reaches at all.
+    # "Max. space from any portion of N+Activ" can be read as the space from
+    # the nearest portion. The script takes the stricter reading, so every part
+    # of an N+ area must lie within the distance of a tie, and each part beyond
+    # it is a violation of its own.
     reach = ties.minkowski_sum(circle(flat.to_dbu(TIE_DISTANCE))).merged()
     far = (n_plus - reach).merged()
 
@@ -196,19 +203,24 @@ def check_spacing(flat, rule):
     count = flat.counts[METALS[rule.layer]]
 
     # Leave out inductors on TopMetal2
+    # TM2.bR is a recommended rule in the layout rules and is not checked
+    # inside IND. The script makes it binding everywhere else.
     if rule.layer == "TopMetal2":
         metal = metal - flat.region(IND)
 
     # Keep the parts wider than the rule's width
-    # Opening by half the width keeps exactly the parts wider than it.
+    # Opening by half the width keeps exactly the parts wider than it, so a
+    # line as wide as the rule's width is not wide.
     half = flat.to_dbu(rule.width / 2)
     wide = metal.sized(-half).sized(half)
     log(f"{rule.name}: read {count} {rule.layer} shapes, "
         f"{wide.count()} wider than {rule.width:g} um")
 
     # Measure every short space with a long run
-    # Projection metrics give the facing parts of two edges, so an edge pair's
-    # length is its parallel run. A notch in one polygon counts as space.
+    # The rules do not say how a run is measured. The script takes the length
+    # over which two edges face each other (projection metrics), counts only
+    # the part beside the wide part, and counts a notch in one polygon as a
+    # space. Corners that only meet diagonally have no run and pass.
     space = flat.to_dbu(rule.space)
     run = flat.to_dbu(rule.run)
     pairs = metal.space_check(space, metrics=db.Region.Projection, min_projection=run + 1)
