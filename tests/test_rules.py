@@ -151,6 +151,13 @@ def test_metal1_place_and_figure(tmp_path):
     assert got.layer == "Metal1"
 
 
+def test_metal1_run_is_the_facing_length(tmp_path):
+    shapes = [(METAL1, 0, 0, 0.31, 5), (METAL1, 0.52, 1, 0.72, 4)]
+    got = only(found(tmp_path, shapes), "M1.e")
+    assert got.run == pytest.approx(3.0, abs=0.001)
+    assert got.y == pytest.approx(2.5, abs=0.001)
+
+
 def test_metal1_place_other_order(tmp_path):
     shapes = [(METAL1, 0, 0, 0.31, 5),
               (METAL1, -0.43, 0, -0.23, 5),
@@ -182,15 +189,16 @@ def test_notch_in_one_polygon_counts(tmp_path):
     assert (got.x, got.y) == (pytest.approx(0.415, abs=0.001), pytest.approx(2.5, abs=0.001))
 
 
-def test_line_behind_a_neighbour_is_shielded(tmp_path):
-    # 0.2 um gaps on both sides of a 0.16 um line: 0.56 um from the wide line
-    shapes = [(METAL1, 0, 0, 10.2, 20), (METAL1, 10.4, 0, 10.56, 20), (METAL1, 10.76, 0, 11.0, 20)]
+@pytest.mark.parametrize("top", [20, 25])
+def test_line_behind_a_neighbour_is_shielded(tmp_path, top):
+    # 0.2 um gaps on both sides of a 0.16 um line, 0.56 um from the wide line
+    shapes = [(METAL1, 0, 0, 10.2, 20), (METAL1, 10.4, 0, 10.56, 20), (METAL1, 10.76, 3, 11.0, top)]
     got = found(tmp_path, shapes)
     assert sorted(v.rule for v in got) == ["M1.e", "M1.f"]
     assert all(v.x == pytest.approx(10.3, abs=0.001) for v in got)
 
 
-@pytest.mark.parametrize("wide_length, count", [(0.9, 0), (1.5, 1)])
+@pytest.mark.parametrize("wide_length, count", [(0.9, 0), (1.0, 0), (1.5, 1)])
 def test_run_counts_beside_the_wide_part_only(tmp_path, wide_length, count):
     # a line 0.31 um wide up to wide_length, 0.2 um wide above, flush on the left
     shapes = [(METAL1, 0, 0, 0.31, wide_length), (METAL1, 0, 0, 0.2, 6),
