@@ -26,10 +26,10 @@ METAL4 = (50, 0)
 TOPMETAL2 = (134, 0)
 
 
-def draw(folder, shapes, name="case.gds", cells=("top",)):
+def draw(folder, shapes, name="case.gds", cells=("top",), dbu=0.001):
     """Write boxes, given as (layer, x1, y1, x2, y2) in um, into each cell"""
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = dbu
     for cell_name in cells:
         cell = layout.create_cell(cell_name)
         for layer, x1, y1, x2, y2 in shapes:
@@ -48,11 +48,8 @@ def n_plus(x1, y1, x2, y2):
     return [(ACTIV, x1, y1, x2, y2)]
 
 
-def found(folder, shapes, rule=None):
-    violations = rules.check(draw(folder, shapes))
-    if rule is None:
-        return violations
-    return [v for v in violations if v.rule == rule]
+def found(folder, shapes):
+    return rules.check(draw(folder, shapes))
 
 
 def only(violations, rule):
@@ -72,6 +69,14 @@ def test_tie_21_um_away_fails_at_far_corner(tmp_path):
     assert got.x == pytest.approx(23.5, abs=0.001)
     assert got.y in (pytest.approx(4.0, abs=0.001), pytest.approx(5.0, abs=0.001))
     assert got.value == pytest.approx(21.5, abs=0.001)
+
+
+@pytest.mark.parametrize("far_edge, count", [(21.99, 0), (22.01, 1)])
+def test_tie_distance_limit_to_10_nm(tmp_path, far_edge, count):
+    got = found(tmp_path, tie(0, 0, 2, 10) + n_plus(21, 4, far_edge, 5))
+    assert [v.rule for v in got] == ["LU.b"] * count
+    if count:
+        assert got[0].value == pytest.approx(20.01, abs=0.001)
 
 
 def test_tie_on_the_far_side_fails_at_far_corner(tmp_path):
@@ -124,7 +129,7 @@ def test_nsd_block_is_not_n_plus(tmp_path):
     assert found(tmp_path, shapes) == []
 
 
-# Metal1 M1.e: a 5 um long line, 0.2 um wide neighbours
+# Metal1 M1.e, a 5 um long line with 0.2 um wide neighbours
 
 def metal1_pair(width, gap, run=5.0, layer=METAL1, neighbour=0.2):
     return [(layer, 0, 0, width, 5), (layer, width + gap, 0, width + gap + neighbour, run)]
@@ -132,7 +137,11 @@ def metal1_pair(width, gap, run=5.0, layer=METAL1, neighbour=0.2):
 
 @pytest.mark.parametrize("gap, count", [(0.21, 1), (0.23, 0)])
 def test_metal1_beside_wide_line(tmp_path, gap, count):
-    assert len(found(tmp_path, metal1_pair(0.31, gap))) == count
+    got = found(tmp_path, metal1_pair(0.31, gap))
+    assert [v.rule for v in got] == ["M1.e"] * count
+    if count:
+        assert got[0].x == pytest.approx(0.31 + gap / 2, abs=0.001)
+        assert got[0].value == pytest.approx(gap, abs=0.0005)
 
 
 def test_metal1_beside_line_not_wide(tmp_path):
@@ -242,7 +251,7 @@ def test_metaln_width_threshold_is_not_metal1s(tmp_path):
     assert found(tmp_path, metal1_pair(0.38, 0.23, layer=METAL2)) == []
 
 
-# The 10 um rules M1.f and Mn.f: a 20 um long wide line
+# The 10 um rules M1.f and Mn.f, a 20 um long wide line
 
 def ten_um_case(width, gap, run=20.0, layer=METAL1):
     return [(layer, 0, 0, width, 20), (layer, width + gap, 0, width + gap + 0.5, run)]
@@ -273,7 +282,7 @@ def test_close_neighbour_of_ten_um_line_breaks_both_rules(tmp_path):
     assert sorted(v.rule for v in got) == ["M1.e", "M1.f"]
 
 
-# TopMetal2 TM2.bR: a 5.2 um wide line 60 um long, 2 um wide neighbour
+# TopMetal2 TM2.bR, a 5.2 um wide line 60 um long with a 2 um wide neighbour
 
 def topmetal2_case(gap, run=60.0, length=60.0):
     return [(TOPMETAL2, 0, 0, 5.2, length), (TOPMETAL2, 5.2 + gap, 0, 7.2 + gap, run)]
@@ -303,6 +312,16 @@ def test_topmetal2_not_wide_passes(tmp_path):
 def test_topmetal2_inside_inductor_passes(tmp_path):
     shapes = topmetal2_case(4.9) + [(IND, -10, -10, 20, 70)]
     assert found(tmp_path, shapes) == []
+
+
+# Units
+
+def test_half_nanometre_database_unit(tmp_path):
+    shapes = metal1_pair(0.31, 0.21) + tie(0, 20, 2, 30) + n_plus(23, 24, 23.5, 25)
+    got = rules.check(draw(tmp_path, shapes, dbu=0.0005))
+    assert sorted(v.rule for v in got) == ["LU.b", "M1.e"]
+    assert [round(v.value, 3) for v in sorted(got, key=lambda v: v.rule)] == [21.5, 0.21]
+    assert rules.check(draw(tmp_path, metal1_pair(0.31, 0.23), dbu=0.0005)) == []
 
 
 # Unreadable input
