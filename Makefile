@@ -13,11 +13,11 @@ COIL := build/coil/roapeak_coil.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists coil echo test pytest signoff sweep-coil clean
+.PHONY: all build netlists coil layout layout-png echo test pytest signoff sweep-coil clean
 
 all: build echo
 
-build: netlists coil
+build: netlists coil layout
 
 netlists: $(NETLISTS)
 
@@ -31,6 +31,20 @@ coil: $(COIL)
 
 $(COIL): roapeak/coil.py roapeak/coil.toml
 	$(PYTHON) -m roapeak.coil --geometry roapeak/coil.toml --out $@
+
+# tia_core drawn in Magic; fix_gds.py adds the EXTBlock that Magic leaves out of rppd.
+# Magic exits 0 after a script error, so the GDS is removed first and must exist after.
+LAYOUT_GDS := build/gds/tia_core.gds
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/tia_core.tcl layout/fix_gds.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl $@ </dev/null >build/gds/tia_core.magic.log 2>&1 || { tail -20 build/gds/tia_core.magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/tia_core.magic.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/fix_gds.py $@
 
 # The main job: the echo bench at the typical corner, printing its figures.
 echo: build

@@ -1,0 +1,338 @@
+# tia_core layout
+
+# Device sizes (the schematic's, xschem/tia_core.sch)
+set l_gate     0.13    ;# M1 and M2 gate length
+set m1_w       5.0     ;# M1 finger width
+set m1_nf      12      ;# fingers of each M1 half (four halves)
+set m2_w       5.0     ;# M2 finger width
+set m2_nf      32      ;# fingers of each cascode (two)
+set rd_w       4.0     ;# RD rppd width and length
+set rd_l       12.0
+set rf_w       1.0     ;# Rf rppd width and length
+set rf_l       13.2
+set dummy_w    1.0     ;# end resistors of the rppd array
+set dummy_l    13.2
+
+# Spacings
+set fet_gap    0.6     ;# between FETs in a row
+set res_gap    1.0     ;# between resistors of the array
+set ring_w     1.0     ;# substrate tie ring
+set ring_gap   1.5     ;# ring to devices
+set track_w    0.6     ;# Metal3 tracks and gate-side Metal2 tracks
+set space      0.4     ;# metal to metal, kept above the wide-metal rules
+
+set out_gds [lindex $argv end]
+if {$out_gds eq "" || [file extension $out_gds] ne ".gds"} {
+    set out_gds build/gds/tia_core.gds
+}
+
+# Generator geometry for sg13_lv_nmos (checked against each placed cell)
+set pitch [expr {$l_gate + 0.38}]
+set strip_w 0.26
+set strip_edge 0.15
+
+proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    label $name center $layer
+}
+
+proc fet_width {nf} {
+    global pitch
+    return [expr {$nf * $pitch + 0.3}]
+}
+
+proc fet_height {w} { return [expr {$w + 0.55}] }
+
+# Place one NMOS with its lower-left corner at x, y
+proc place_fet {name w nf x y} {
+    global l_gate
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l_gate nf $nf \
+        viasrc 0 viadrn 0 viagate 0 guard 0 topc 0 botc 1 conn_gates 1
+    select cell $name
+    set bbox [box values]
+    select clear
+    set expect [list [on_grid $x] [on_grid $y] [on_grid [expr {$x + [fet_width $nf]}]] \
+        [on_grid [expr {$y + [fet_height $w]}]]]
+    foreach got $bbox want $expect {
+        if {abs($got - $want) > 0.003} {
+            puts stderr "tia_core.tcl: $name drawn at {$bbox}, expected {$expect}"
+            exit 1
+        }
+    }
+    puts "placed $name: w $w nf $nf at ($x, $y)"
+}
+
+# Place one rppd with its lower-left corner (poly) at x, y
+proc place_res {name w l x y} {
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    magic::gencell sg13g2::rppd $name w $w l $l nx 1 bar 0 guard 0
+    puts "placed $name: w $w l $l at ($x, $y)"
+}
+
+# Source/drain strip k of a FET placed at x
+proc strip_x {x k} {
+    global pitch strip_edge
+    return [expr {$x + $strip_edge + $k * $pitch}]
+}
+
+# Via1 from strips of one parity to a Metal2 band
+proc strap_strips {x nf parity y1 y2} {
+    global strip_w
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set c [strip_x $x $k]
+        rect via1 [expr {$c - $strip_w / 2}] [expr {$y1 + 0.06}] \
+            [expr {$c + $strip_w / 2}] [expr {$y2 - 0.06}]
+    }
+}
+
+# Metal2 bands over the lower (outer strips) and upper (inner strips) half
+proc fet_bands {x y w} {
+    set bottom [expr {$y + 0.37}]
+    set top [expr {$bottom + $w}]
+    return [list [expr {$bottom + 0.1}] [expr {$bottom + $w / 2 - 0.2}] \
+                 [expr {$bottom + $w / 2 + 0.2}] [expr {$top - 0.1}]]
+}
+
+proc via_patch {layer x1 y1 x2 y2} {
+    rect $layer [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+drc off
+snap internal
+units microns
+load tia_core -silent
+
+# Row geometry
+set m1_cell_w [fet_width $m1_nf]
+set dummy_cell_w [fet_width 1]
+set m1_row_w [expr {4 * $m1_cell_w + 2 * $dummy_cell_w + 5 * $fet_gap}]
+set m2_cell_w [fet_width $m2_nf]
+set m2_gap 1.0
+set m2_row_w [expr {2 * $m2_cell_w + $m2_gap}]
+set m1_cell_h [fet_height $m1_w]
+set m2_cell_h [fet_height $m2_w]
+set half_w [expr {max($m1_row_w, $m2_row_w) / 2.0}]
+
+# Vertical plan, bottom up
+set gate_bus_h [expr {2 * $track_w + 3 * $space}]
+set y_m1 [expr {$gate_bus_h + 0.3}]
+set y_m2 [expr {$y_m1 + $m1_cell_h + 0.6 + $track_w}]
+set y_out_m [expr {$y_m2 + $m2_cell_h + 0.6}]
+set y_out_d [expr {$y_out_m + $track_w + $space}]
+set y_res [expr {$y_out_d + $track_w + 0.6}]
+set res_h [expr {max($rd_l, $rf_l, $dummy_l) + 0.86}]
+set y_pins [expr {$y_res + $res_h + 0.4}]
+set y_top [expr {$y_pins + 1.2}]
+
+# M1 row: dummy, M1MA, M1DA, M1DB, M1MB, dummy
+set x [expr {-$m1_row_w / 2.0}]
+set m1_x {}
+foreach {name nf} [list M1XL 1 M1MA $m1_nf M1DA $m1_nf M1DB $m1_nf M1MB $m1_nf M1XR 1] {
+    place_fet $name $m1_w $nf $x $y_m1
+    dict set m1_x $name $x
+    set x [expr {$x + [fet_width $nf] + $fet_gap}]
+}
+
+# M2 row: M2M over the left halves, M2D over the right
+set x_m2m [expr {-$m2_row_w / 2.0}]
+set x_m2d [expr {$x_m2m + $m2_cell_w + $m2_gap}]
+place_fet M2M $m2_w $m2_nf $x_m2m $y_m2
+place_fet M2D $m2_w $m2_nf $x_m2d $y_m2
+
+# Wire M1 strips: outer to the vss band, inner to the x band
+lassign [fet_bands 0 $y_m1 $m1_w] vss_lo vss_hi xb_lo xb_hi
+set row1_left [expr {-$half_w - $ring_gap}]
+set row1_right [expr {$half_w + $ring_gap}]
+rect metal2 [expr {$row1_left - $ring_w}] $vss_lo [expr {$row1_right + $ring_w}] $vss_hi
+foreach name {M1MA M1DA M1DB M1MB} {
+    set x [dict get $m1_x $name]
+    strap_strips $x $m1_nf 0 $vss_lo $vss_hi
+    strap_strips $x $m1_nf 1 $xb_lo $xb_hi
+    rect metal2 [expr {[strip_x $x 1] - 0.2}] $xb_lo [expr {[strip_x $x [expr {$m1_nf - 1}]] + 0.2}] $xb_hi
+}
+
+# Tie the dummy fingers to vss
+foreach name {M1XL M1XR} {
+    set x [dict get $m1_x $name]
+    strap_strips $x 1 0 $vss_lo $vss_hi
+    strap_strips $x 1 1 $vss_lo $vss_hi
+}
+set x [dict get $m1_x M1XL]
+rect metal1 [expr {$row1_left - 0.5}] [expr {$y_m1 - $gate_bus_h}] \
+    [expr {$x + $dummy_cell_w - $strip_edge}] [expr {$y_m1 + 0.23}]
+set x [dict get $m1_x M1XR]
+rect metal1 [expr {$x + $strip_edge}] [expr {$y_m1 - $gate_bus_h}] \
+    [expr {$row1_right + 0.5}] [expr {$y_m1 + 0.23}]
+
+# Gate buses of M1 and the in tracks (in_d upper, in_m lower)
+set in_d_hi [expr {$y_m1 - $space}]
+set in_d_lo [expr {$in_d_hi - $track_w}]
+set in_m_hi [expr {$in_d_lo - $space}]
+set in_m_lo [expr {$in_m_hi - $track_w}]
+set x_first [expr {[dict get $m1_x M1MA] + $strip_edge}]
+set x_last [expr {[dict get $m1_x M1MB] + $m1_cell_w - $strip_edge}]
+rect metal2 $x_first $in_d_lo $x_last $in_d_hi
+rect metal2 $x_first $in_m_lo $x_last $in_m_hi
+foreach {name lo hi} [list M1MA $in_m_lo $in_m_hi M1DA $in_d_lo $in_d_hi \
+                           M1DB $in_d_lo $in_d_hi M1MB $in_m_lo $in_m_hi] {
+    set x1 [expr {[dict get $m1_x $name] + $strip_edge}]
+    set x2 [expr {[dict get $m1_x $name] + $m1_cell_w - $strip_edge}]
+    rect metal1 $x1 [expr {$y_m1 - $gate_bus_h}] $x2 [expr {$y_m1 + 0.23}]
+    via_patch via1 $x1 $lo $x2 $hi
+}
+tag in_m metal2 $x_first $in_m_lo [expr {$x_first + 1}] $in_m_hi
+tag in_d metal2 [expr {$x_last - 1}] $in_d_lo $x_last $in_d_hi
+
+# x tracks over the M1 x bands (x_m lower across all halves, x_d upper across the dummy halves)
+set x_m_lo $xb_lo
+set x_m_hi [expr {$xb_lo + ($xb_hi - $xb_lo - $space) / 2}]
+set x_d_lo [expr {$x_m_hi + $space}]
+set x_d_hi $xb_hi
+set xa [expr {[strip_x [dict get $m1_x M1MA] 1] - 0.2}]
+set xb [expr {[strip_x [dict get $m1_x M1MB] [expr {$m1_nf - 1}]] + 0.2}]
+rect metal3 $xa $x_m_lo $xb $x_m_hi
+set xc [expr {[strip_x [dict get $m1_x M1DA] 1] - 0.2}]
+set xd [expr {[strip_x [dict get $m1_x M1DB] [expr {$m1_nf - 1}]] + 0.2}]
+rect metal3 $xc $x_d_lo $xd $x_d_hi
+foreach {name lo hi} [list M1MA $x_m_lo $x_m_hi M1MB $x_m_lo $x_m_hi \
+                           M1DA $x_d_lo $x_d_hi M1DB $x_d_lo $x_d_hi] {
+    set x [dict get $m1_x $name]
+    via_patch via2 [expr {[strip_x $x 1] - 0.2}] $lo [expr {[strip_x $x [expr {$m1_nf - 1}]] + 0.2}] $hi
+}
+
+# Wire M2 strips: outer to the x band, inner to the out band
+lassign [fet_bands 0 $y_m2 $m2_w] cx_lo cx_hi out_lo out_hi
+foreach x [list $x_m2m $x_m2d] {
+    strap_strips $x $m2_nf 0 $cx_lo $cx_hi
+    strap_strips $x $m2_nf 1 $out_lo $out_hi
+    rect metal2 [expr {[strip_x $x 0] - 0.2}] $cx_lo [expr {[strip_x $x $m2_nf] + 0.2}] $cx_hi
+    rect metal2 [expr {[strip_x $x 1] - 0.2}] $out_lo [expr {[strip_x $x [expr {$m2_nf - 1}]] + 0.2}] $out_hi
+}
+
+# vcas bus under both cascodes
+set vcas_lo [expr {$y_m2 - 2 * $space}]
+rect metal1 [expr {$x_m2m + $strip_edge}] $vcas_lo [expr {$x_m2d + $m2_cell_w - $strip_edge}] [expr {$y_m2 + 0.23}]
+tag vcas metal1 [expr {$x_m2m + $strip_edge}] $vcas_lo [expr {$x_m2m + $strip_edge + 1}] [expr {$y_m2 + 0.23}]
+
+# Lift x_m from over M1MA and x_d from over M1DB to the cascodes
+set lift_w 1.0
+foreach {name lo m2x} [list M1MA $x_m_lo $x_m2m M1DB $x_d_lo $x_m2d] {
+    set x [dict get $m1_x $name]
+    foreach share {0.25 0.75} {
+        set c [expr {$x + $share * $m1_cell_w}]
+        set x1 [expr {$c - $lift_w / 2}]
+        set x2 [expr {$c + $lift_w / 2}]
+        rect metal3 $x1 $lo $x2 $cx_hi
+        via_patch via2 $x1 $cx_lo $x2 $cx_hi
+    }
+}
+
+# rppd array: dummy, RFD, RDM, RDD, RFM, dummy
+set res_list [list RXL $dummy_w $dummy_l RFD $rf_w $rf_l RDM $rd_w $rd_l \
+                   RDD $rd_w $rd_l RFM $rf_w $rf_l RXR $dummy_w $dummy_l]
+set array_w [expr {5 * $res_gap}]
+foreach {name w l} $res_list { set array_w [expr {$array_w + $w}] }
+set x [expr {-$array_w / 2.0}]
+set res_x {}
+foreach {name w l} $res_list {
+    place_res $name $w $l $x $y_res
+    dict set res_x $name [list $x $w $l]
+    set x [expr {$x + $w + $res_gap}]
+}
+
+# Terminal bars of a resistor: bottom and top, as x1 y1 x2 y2
+proc terminals {name} {
+    global res_x y_res
+    lassign [dict get $res_x $name] x w l
+    set x1 [expr {$x + 0.02}]
+    set x2 [expr {$x + $w - 0.02}]
+    set top [expr {$y_res + $l + 0.86}]
+    return [list [list $x1 [expr {$y_res + 0.045}] $x2 [expr {$y_res + 0.335}]] \
+                 [list $x1 [expr {$top - 0.335}] $x2 [expr {$top - 0.045}]]]
+}
+
+# Via1 on a terminal bar, Metal2 from it to y
+proc terminal_drop {bar y} {
+    lassign $bar x1 y1 x2 y2
+    rect via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.045}] [expr {$x2 - 0.05}] [expr {$y2 - 0.045}]
+    rect metal2 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
+}
+
+# out tracks: RD straight down to its cascode's out band, Rf to its RD by Metal3
+rect metal3 [lindex [lindex [terminals RDM] 0] 0] $y_out_m \
+    [lindex [lindex [terminals RFM] 0] 2] [expr {$y_out_m + $track_w}]
+rect metal3 [lindex [lindex [terminals RFD] 0] 0] $y_out_d \
+    [lindex [lindex [terminals RDD] 0] 2] [expr {$y_out_d + $track_w}]
+foreach {name track down} [list RDM $y_out_m $out_lo RDD $y_out_d $out_lo \
+                                RFM $y_out_m $y_out_m RFD $y_out_d $y_out_d] {
+    set bar [lindex [terminals $name] 0]
+    terminal_drop $bar $down
+    lassign $bar x1 y1 x2 y2
+    via_patch via2 $x1 $track $x2 [expr {$track + $track_w}]
+}
+lassign [lindex [terminals RDM] 0] x1 y1 x2 y2
+tag out_m metal3 $x1 $y_out_m [expr {$x1 + 1}] [expr {$y_out_m + $track_w}]
+lassign [lindex [terminals RDD] 0] x1 y1 x2 y2
+tag out_d metal3 [expr {$x2 - 1}] $y_out_d $x2 [expr {$y_out_d + $track_w}]
+
+# lx and fb pins on the top terminals
+foreach {name pin} {RDM lx_m RDD lx_d RFM fb_m RFD fb_d} {
+    set bar [lindex [terminals $name] 1]
+    terminal_drop $bar $y_pins
+    lassign $bar x1 y1 x2 y2
+    tag $pin metal2 $x1 [expr {$y_pins - 0.6}] $x2 $y_pins
+}
+
+# Tie the end resistors to vss through Metal1 up to the ring
+foreach {name side} {RXL -1 RXR 1} {
+    lassign [terminals $name] bottom top
+    lassign $bottom bx1 by1 bx2 by2
+    lassign $top tx1 ty1 tx2 ty2
+    if {$side < 0} {
+        set sx1 [expr {$bx1 - 0.02 - 0.7}]
+        set sx2 [expr {$sx1 + 0.4}]
+        rect metal1 $sx1 $by1 $bx2 $by2
+        rect metal1 $sx1 $ty1 $tx2 $ty2
+    } else {
+        set sx2 [expr {$bx2 + 0.02 + 0.7}]
+        set sx1 [expr {$sx2 - 0.4}]
+        rect metal1 $bx1 $by1 $sx2 $by2
+        rect metal1 $tx1 $ty1 $sx2 $ty2
+    }
+    rect metal1 $sx1 $by1 $sx2 $y_top
+}
+
+# Substrate tie ring, tied to vss
+set ring_x1 [expr {-$half_w - $ring_gap - $ring_w}]
+set ring_x2 [expr {$half_w + $ring_gap + $ring_w}]
+set ring_y1 [expr {$y_m1 - $gate_bus_h - $ring_gap - $ring_w}]
+set ring_y2 [expr {$y_top + $ring_w}]
+foreach {x1 y1 x2 y2} [list \
+        $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring_w}] \
+        $ring_x1 [expr {$ring_y2 - $ring_w}] $ring_x2 $ring_y2 \
+        $ring_x1 $ring_y1 [expr {$ring_x1 + $ring_w}] $ring_y2 \
+        [expr {$ring_x2 - $ring_w}] $ring_y1 $ring_x2 $ring_y2] {
+    rect psd $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
+}
+foreach {x1 x2} [list $ring_x1 [expr {$ring_x1 + $ring_w}] [expr {$ring_x2 - $ring_w}] $ring_x2] {
+    via_patch via1 $x1 $vss_lo $x2 $vss_hi
+}
+tag vss metal1 $ring_x1 $ring_y1 [expr {$ring_x1 + $ring_w}] [expr {$ring_y1 + $ring_w}]
+
+# Write the GDS
+select top cell
+puts "tia_core: [box values] (um)"
+file mkdir [file dirname $out_gds]
+gds write $out_gds
+puts "wrote $out_gds"
+quit -noprompt
