@@ -13,6 +13,10 @@ set rf_l       13.2
 set dummy_w    1.0     ;# end resistors of the rppd array
 set dummy_l    13.2
 
+# Contact coverage of the fingers (percent); below 100 the Metal1 strips are shorter
+set m1_cover   100
+set m2_cover   60      ;# less out-to-x strip coupling on the drain node
+
 # Spacings
 set fet_gap    0.6     ;# between FETs in a row
 set res_gap    1.0     ;# between resistors of the array
@@ -20,6 +24,8 @@ set ring_w     1.0     ;# substrate tie ring
 set ring_gap   1.5     ;# ring to devices
 set track_w    0.6     ;# Metal3 tracks and gate-side Metal2 tracks
 set space      0.4     ;# metal to metal, kept above the wide-metal rules
+set pair_space 1.0     ;# between the main and dummy tracks of one signal
+set neck_w     1.2     ;# RD drop where it crosses the other stage's out track
 
 set out_gds [lindex $argv end]
 if {$out_gds eq "" || [file extension $out_gds] ne ".gds"} {
@@ -51,10 +57,10 @@ proc fet_width {nf} {
 proc fet_height {w} { return [expr {$w + 0.55}] }
 
 # Place one NMOS with its lower-left corner at x, y
-proc place_fet {name w nf x y} {
+proc place_fet {name w nf cover x y} {
     global l_gate
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l_gate nf $nf \
+    magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l_gate nf $nf diffcov $cover \
         viasrc 0 viadrn 0 viagate 0 guard 0 topc 0 botc 1 conn_gates 1
     select cell $name
     set bbox [box values]
@@ -67,14 +73,14 @@ proc place_fet {name w nf x y} {
             exit 1
         }
     }
-    puts "placed $name: w $w nf $nf at ($x, $y)"
+    puts [format "placed %s: w %g nf %d at (%.3f, %.3f)" $name $w $nf $x $y]
 }
 
 # Place one rppd with its lower-left corner (poly) at x, y
 proc place_res {name w l x y} {
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     magic::gencell sg13g2::rppd $name w $w l $l nx 1 bar 0 guard 0
-    puts "placed $name: w $w l $l at ($x, $y)"
+    puts [format "placed %s: w %g l %g at (%.3f, %.3f)" $name $w $l $x $y]
 }
 
 # Source/drain strip k of a FET placed at x
@@ -93,12 +99,13 @@ proc strap_strips {x nf parity y1 y2} {
     }
 }
 
-# Metal2 bands over the lower (outer strips) and upper (inner strips) half
-proc fet_bands {x y w} {
-    set bottom [expr {$y + 0.37}]
-    set top [expr {$bottom + $w}]
-    return [list [expr {$bottom + 0.1}] [expr {$bottom + $w / 2 - 0.2}] \
-                 [expr {$bottom + $w / 2 + 0.2}] [expr {$top - 0.1}]]
+# Metal2 bands over the lower (outer strips) and upper (inner strips) half; the strips
+# are centred on the finger and cover the given share of it
+proc fet_bands {y w cover} {
+    set centre [expr {$y + 0.37 + $w / 2.0}]
+    set half [expr {($w - 0.14) * $cover / 200.0}]
+    return [list [expr {$centre - $half + 0.03}] [expr {$centre - 0.2}] \
+                 [expr {$centre + 0.2}] [expr {$centre + $half - 0.03}]]
 }
 
 proc via_patch {layer x1 y1 x2 y2} {
@@ -122,11 +129,11 @@ set m2_cell_h [fet_height $m2_w]
 set half_w [expr {max($m1_row_w, $m2_row_w) / 2.0}]
 
 # Vertical plan, bottom up
-set gate_bus_h [expr {2 * $track_w + 3 * $space}]
+set gate_bus_h [expr {0.3 + $space + 2 * $track_w + $pair_space}]
 set y_m1 [expr {$gate_bus_h + 0.3}]
 set y_m2 [expr {$y_m1 + $m1_cell_h + 0.6 + $track_w}]
 set y_out_m [expr {$y_m2 + $m2_cell_h + 0.6}]
-set y_out_d [expr {$y_out_m + $track_w + $space}]
+set y_out_d [expr {$y_out_m + $track_w + $pair_space}]
 set y_res [expr {$y_out_d + $track_w + 0.6}]
 set res_h [expr {max($rd_l, $rf_l, $dummy_l) + 0.86}]
 set y_pins [expr {$y_res + $res_h + 0.4}]
@@ -136,7 +143,7 @@ set y_top [expr {$y_pins + 1.2}]
 set x [expr {-$m1_row_w / 2.0}]
 set m1_x {}
 foreach {name nf} [list M1XL 1 M1MA $m1_nf M1DA $m1_nf M1DB $m1_nf M1MB $m1_nf M1XR 1] {
-    place_fet $name $m1_w $nf $x $y_m1
+    place_fet $name $m1_w $nf $m1_cover $x $y_m1
     dict set m1_x $name $x
     set x [expr {$x + [fet_width $nf] + $fet_gap}]
 }
@@ -144,11 +151,11 @@ foreach {name nf} [list M1XL 1 M1MA $m1_nf M1DA $m1_nf M1DB $m1_nf M1MB $m1_nf M
 # M2 row: M2M over the left halves, M2D over the right
 set x_m2m [expr {-$m2_row_w / 2.0}]
 set x_m2d [expr {$x_m2m + $m2_cell_w + $m2_gap}]
-place_fet M2M $m2_w $m2_nf $x_m2m $y_m2
-place_fet M2D $m2_w $m2_nf $x_m2d $y_m2
+place_fet M2M $m2_w $m2_nf $m2_cover $x_m2m $y_m2
+place_fet M2D $m2_w $m2_nf $m2_cover $x_m2d $y_m2
 
 # Wire M1 strips: outer to the vss band, inner to the x band
-lassign [fet_bands 0 $y_m1 $m1_w] vss_lo vss_hi xb_lo xb_hi
+lassign [fet_bands $y_m1 $m1_w $m1_cover] vss_lo vss_hi xb_lo xb_hi
 set row1_left [expr {-$half_w - $ring_gap}]
 set row1_right [expr {$half_w + $ring_gap}]
 rect metal2 [expr {$row1_left - $ring_w}] $vss_lo [expr {$row1_right + $ring_w}] $vss_hi
@@ -166,27 +173,32 @@ foreach name {M1XL M1XR} {
     strap_strips $x 1 1 $vss_lo $vss_hi
 }
 set x [dict get $m1_x M1XL]
-rect metal1 [expr {$row1_left - 0.5}] [expr {$y_m1 - $gate_bus_h}] \
-    [expr {$x + $dummy_cell_w - $strip_edge}] [expr {$y_m1 + 0.23}]
+set bar_lo [expr {$y_m1 - 0.3}]
+rect metal1 [expr {$row1_left - 0.5}] $bar_lo [expr {$x + $dummy_cell_w - $strip_edge}] [expr {$y_m1 + 0.23}]
 set x [dict get $m1_x M1XR]
-rect metal1 [expr {$x + $strip_edge}] [expr {$y_m1 - $gate_bus_h}] \
-    [expr {$row1_right + 0.5}] [expr {$y_m1 + 0.23}]
+rect metal1 [expr {$x + $strip_edge}] $bar_lo [expr {$row1_right + 0.5}] [expr {$y_m1 + 0.23}]
 
-# Gate buses of M1 and the in tracks (in_d upper, in_m lower)
-set in_d_hi [expr {$y_m1 - $space}]
+# Gate bars of M1, each dropped by three Metal1 stubs to its in track (in_d upper)
+set in_d_hi [expr {$bar_lo - $space}]
 set in_d_lo [expr {$in_d_hi - $track_w}]
-set in_m_hi [expr {$in_d_lo - $space}]
+set in_m_hi [expr {$in_d_lo - $pair_space}]
 set in_m_lo [expr {$in_m_hi - $track_w}]
 set x_first [expr {[dict get $m1_x M1MA] + $strip_edge}]
 set x_last [expr {[dict get $m1_x M1MB] + $m1_cell_w - $strip_edge}]
 rect metal2 $x_first $in_d_lo $x_last $in_d_hi
 rect metal2 $x_first $in_m_lo $x_last $in_m_hi
+set stub_w 0.6
 foreach {name lo hi} [list M1MA $in_m_lo $in_m_hi M1DA $in_d_lo $in_d_hi \
                            M1DB $in_d_lo $in_d_hi M1MB $in_m_lo $in_m_hi] {
-    set x1 [expr {[dict get $m1_x $name] + $strip_edge}]
-    set x2 [expr {[dict get $m1_x $name] + $m1_cell_w - $strip_edge}]
-    rect metal1 $x1 [expr {$y_m1 - $gate_bus_h}] $x2 [expr {$y_m1 + 0.23}]
-    via_patch via1 $x1 $lo $x2 $hi
+    set x [dict get $m1_x $name]
+    rect metal1 [expr {$x + $strip_edge}] $bar_lo [expr {$x + $m1_cell_w - $strip_edge}] [expr {$y_m1 + 0.23}]
+    foreach share {0.1667 0.5 0.8333} {
+        set c [expr {$x + $share * $m1_cell_w}]
+        set x1 [expr {$c - $stub_w / 2}]
+        set x2 [expr {$c + $stub_w / 2}]
+        rect metal1 $x1 $lo $x2 $bar_lo
+        via_patch via1 [expr {$x1 - 0.06}] $lo [expr {$x2 + 0.06}] $hi
+    }
 }
 tag in_m metal2 $x_first $in_m_lo [expr {$x_first + 1}] $in_m_hi
 tag in_d metal2 [expr {$x_last - 1}] $in_d_lo $x_last $in_d_hi
@@ -209,7 +221,7 @@ foreach {name lo hi} [list M1MA $x_m_lo $x_m_hi M1MB $x_m_lo $x_m_hi \
 }
 
 # Wire M2 strips: outer to the x band, inner to the out band
-lassign [fet_bands 0 $y_m2 $m2_w] cx_lo cx_hi out_lo out_hi
+lassign [fet_bands $y_m2 $m2_w $m2_cover] cx_lo cx_hi out_lo out_hi
 foreach x [list $x_m2m $x_m2d] {
     strap_strips $x $m2_nf 0 $cx_lo $cx_hi
     strap_strips $x $m2_nf 1 $out_lo $out_hi
@@ -266,15 +278,26 @@ proc terminal_drop {bar y} {
     rect metal2 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
 }
 
-# out tracks: RD straight down to its cascode's out band, Rf to its RD by Metal3
+# out tracks: RD straight down to its cascode's out band, necked where it crosses the
+# other stage's track, and Rf to its RD by Metal3
 rect metal3 [lindex [lindex [terminals RDM] 0] 0] $y_out_m \
     [lindex [lindex [terminals RFM] 0] 2] [expr {$y_out_m + $track_w}]
 rect metal3 [lindex [lindex [terminals RFD] 0] 0] $y_out_d \
     [lindex [lindex [terminals RDD] 0] 2] [expr {$y_out_d + $track_w}]
-foreach {name track down} [list RDM $y_out_m $out_lo RDD $y_out_d $out_lo \
-                                RFM $y_out_m $y_out_m RFD $y_out_d $y_out_d] {
+set neck_top [expr {$y_out_d + $track_w + $space}]
+foreach {name track} [list RDM $y_out_m RDD $y_out_d] {
     set bar [lindex [terminals $name] 0]
-    terminal_drop $bar $down
+    terminal_drop $bar $neck_top
+    lassign $bar x1 y1 x2 y2
+    set c [expr {($x1 + $x2) / 2}]
+    set x1 [expr {$c - $neck_w / 2}]
+    set x2 [expr {$c + $neck_w / 2}]
+    rect metal2 $x1 $out_lo $x2 $neck_top
+    via_patch via2 $x1 $track $x2 [expr {$track + $track_w}]
+}
+foreach {name track} [list RFM $y_out_m RFD $y_out_d] {
+    set bar [lindex [terminals $name] 0]
+    terminal_drop $bar $track
     lassign $bar x1 y1 x2 y2
     via_patch via2 $x1 $track $x2 [expr {$track + $track_w}]
 }
