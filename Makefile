@@ -46,6 +46,10 @@ $(LAYOUT_GDS): layout/tia_core.tcl layout/fix_gds.py
 	@test -s $@ || { tail -20 build/gds/tia_core.magic.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON) layout/fix_gds.py $@
 
+# The layout picture in doc/, committed with its generator.
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON) tools/layout_png.py $(LAYOUT_GDS) doc/tia_core_layout.png
+
 # The main job: the echo bench at the typical corner, printing its figures.
 echo: build
 	signoff sim signoff/roapeak.toml echo --corner tt
