@@ -132,3 +132,94 @@ on this machine): xschem found none of the symbols and wrote a netlist with no d
 the Makefile's check (a .subckt line only) let it through, and the ac bench's measurement
 then refused the run ("light lowers ref - out"). Fix: the Makefile sets PDK to
 ihp-sg13g2 itself, and a netlist must hold devices.
+
+## Drawn core (layout/tia_core.tcl; extracted with `signoff extract signoff/tia_core.toml tia_core`)
+
+The core is drawn by a Magic script that places the kit's generators and wires them with
+painted rectangles; `make layout` writes build/gds/tia_core.gds and then runs
+layout/fix_gds.py, which adds the EXTBlock that Magic leaves out of each rppd. Every size
+is a variable at the top of the script and the placement follows from them, so a resize is
+an edit of those numbers. The picture is doc/tia_core_layout.png (`make layout-png`).
+
+The floorplan, bottom up:
+
+- the in tracks (Metal2, main and dummy alike across the row), reached from each M1 half
+  by three Metal1 stubs;
+- the M1 row: a tied-off dummy finger, M1MA, M1DA, M1DB, M1MB (ABBA), a tied-off dummy
+  finger; sources on a Metal2 band that runs into the ring, drains on Metal2 bands under
+  two Metal3 x tracks (x_m across all four halves, so it crosses the dummy halves);
+- the vcas bar (Metal1) under both cascodes, then M2M over the left halves and M2D over
+  the right, each lifted from its x track by two Metal3 straps;
+- the out tracks (Metal3), a mirror pair: each RD drops straight onto its cascode's drain
+  band, necked where it crosses the other stage's track, and each Rf reaches its RD along
+  its track;
+- the rppd array, bar 0: dummy, RFD, RDM, RDD, RFM, dummy, with lx and fb pins on Metal2
+  at the top;
+- a substrate tie ring (pSD, Metal1) on vss around all of it, 39 x 38 um.
+
+`signoff run signoff/tia_core.toml` ends SIGNOFF PASS: no DRC error in the kit's deck, 10
+devices and 10 ports matched by LVS, the stage row met at every corner, and the planted
+fault caught (below). It takes about 8 s.
+
+### Failures and fixes
+
+- The first cut's drain node carried 34.4 fF of wiring, over the 30 fF budget, and 27.3 fF
+  of it was out to x_m inside the cascode: the Metal1 strips of the 32 fingers run side by
+  side 0.25 um apart over the whole finger. Fix: contacts over 60% of each cascode finger
+  (`m2_cover`), which shortens the strips: 22.0 fF. The M1 halves keep full contacts
+  (their strips couple x to vss, which no budget limits).
+- in_m to in_d was 5.1 fF: the two in tracks ran 0.4 um apart along the row, over gate
+  bars as tall as both tracks. Fix: 1.0 um between the tracks and thin gate bars with
+  stubs: 1.96 fF.
+- out_m to out_d was 2.3 fF, where each RD drop crossed the other stage's out track at full
+  width. Fix: 1.0 um between the out tracks and a 1.2 um neck on each drop: 1.13 fF.
+- Magic exits 0 after an error in its script and leaves the old GDS. The Makefile removes
+  the GDS before the run and fails when none was written.
+- A Tcl procedure named `snap` in the script replaced Magic's own command of that name, and
+  the script stopped at its `snap internal`. Fix: the procedure is `on_grid`.
+
+### Extracted capacitance (C only, signoff extract, final layout)
+
+| net | total wiring | largest parts |
+|---|---|---|
+| out_m | 22.0 fF | x_m 17.3, vss 1.9, vcas 1.1, out_d 1.1 |
+| out_d | 21.9 fF | x_d 17.2, vss 1.9, out_m 1.1, vcas 1.1 |
+| in_m | 11.7 fF | vss 7.9, in_d 2.0, x_m 1.6 |
+| in_d | 11.0 fF | vss 7.2, in_m 2.0, x_d 1.6 |
+| x_m | 46.3 fF | vss 22.5, out_m 17.3, x_d 2.8, vcas 2.0 |
+| x_d | 44.8 fF | vss 21.1, out_d 17.2, x_m 2.8, vcas 2.0 |
+
+The budget is met: at most 30 fF on the drain node, 20 fF on the input node and 2 fF from
+out to in and fb. Out to in is 1.2 aF (main) and 1.4 aF (dummy); out to fb has no direct
+coupling, and 0.08 fF to the body of its own Rf. The whole cell holds 146 fF of wiring.
+
+### Figures with the extracted core (signoff sim ... --out build/signoff/layout)
+
+The ac bench of roapeak, with tia_core extracted and the other blocks as schematics,
+against the same bench on the schematic without wire loads (`--schematic`) and on the
+schematic with the estimated loads that it carried before the core was drawn (README):
+
+| corner | zt (dBohm) extracted | bw (GHz) extracted | bare schematic | estimated loads | peaking (dB) extracted |
+|---|---|---|---|---|---|
+| tt | 67.94 | 1.56 | 1.68 | 1.63 | 0.16 |
+| slow_hot | 68.62 | 1.21 | 1.38 | 1.31 | 0.00 |
+| fast_cold | 67.12 | 1.78 | 1.88 | - | 2.81 (3.13 bare, 2.91 estimated) |
+
+The loop bench with the extracted core gives 83.8, 86.7 and 73.5 degrees at tt, slow_hot
+and fast_cold. The stage row (tia_core alone) gives 1.59, 1.19, 1.74, 1.84 and 1.55 GHz at
+tt, slow_hot, slow_cold, fast_cold and fast_hot.
+
+Most of the lost bandwidth is not wiring. Magic extracts each finger as its own device
+(ng = 1), and the kit's model gives every instance a fringe term that an ng-finger
+instance takes once (cfrw divided by ng). In a scratch run at tt (VGS = VDS = 0.5 V, no
+wiring), one 60u/0.13u half has 47.8 fF of gate capacitance as one 12-finger instance and
+69.8 fF as twelve single fingers, both with pre_layout = 0 as in the extracted netlist. On
+the stage bench at slow_hot, the extracted netlist with its wiring removed gives 1.25 GHz
+against 1.36 GHz on the schematic, and the wiring takes it to 1.19 GHz.
+
+### Planted layout fault
+
+tests/faults/dummy_gate_on_in_m.patch puts M1DB's gate stubs on the in_m track, a slip in
+the script's list of halves. `make layout` rebuilds the GDS, and LVS refuses it (five
+input-device groups in the layout against four in the schematic); `signoff run` reports
+the fault caught.
