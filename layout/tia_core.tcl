@@ -19,6 +19,7 @@ set m2_cover   60      ;# less out-to-x strip coupling on the drain node
 
 # Spacings
 set fet_gap    0.6     ;# between FETs in a row
+set m2_gap     1.0     ;# between the two cascodes
 set res_gap    1.0     ;# between resistors of the array
 set ring_w     1.0     ;# substrate tie ring
 set ring_gap   1.5     ;# ring to devices
@@ -108,6 +109,14 @@ proc fet_bands {y w cover} {
                  [expr {$centre + 0.2}] [expr {$centre + $half - 0.03}]]
 }
 
+# Stop with a message where the sizes break an assumption of the floorplan
+proc require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        puts stderr "tia_core.tcl: $message"
+        exit 1
+    }
+}
+
 proc via_patch {layer x1 y1 x2 y2} {
     rect $layer [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
 }
@@ -122,7 +131,6 @@ set m1_cell_w [fet_width $m1_nf]
 set dummy_cell_w [fet_width 1]
 set m1_row_w [expr {4 * $m1_cell_w + 2 * $dummy_cell_w + 5 * $fet_gap}]
 set m2_cell_w [fet_width $m2_nf]
-set m2_gap 1.0
 set m2_row_w [expr {2 * $m2_cell_w + $m2_gap}]
 set m1_cell_h [fet_height $m1_w]
 set m2_cell_h [fet_height $m2_w]
@@ -234,12 +242,16 @@ set vcas_lo [expr {$y_m2 - 2 * $space}]
 rect metal1 [expr {$x_m2m + $strip_edge}] $vcas_lo [expr {$x_m2d + $m2_cell_w - $strip_edge}] [expr {$y_m2 + 0.23}]
 tag vcas metal1 [expr {$x_m2m + $strip_edge}] $vcas_lo [expr {$x_m2m + $strip_edge + 1}] [expr {$y_m2 + 0.23}]
 
-# Lift x_m from over M1MA and x_d from over M1DB to the cascodes
+# Lift x_m from over M1MA and x_d from over M1DB to the cascodes, where the M1 half
+# and the cascode's x band overlap
 set lift_w 1.0
 foreach {name lo m2x} [list M1MA $x_m_lo $x_m2m M1DB $x_d_lo $x_m2d] {
     set x [dict get $m1_x $name]
-    foreach share {0.25 0.75} {
-        set c [expr {$x + $share * $m1_cell_w}]
+    set left [expr {max($x, [strip_x $m2x 0] - 0.2) + $lift_w / 2}]
+    set right [expr {min($x + $m1_cell_w, [strip_x $m2x $m2_nf] + 0.2) - $lift_w / 2}]
+    require {$right - $left >= $lift_w + $space} "$name and its cascode overlap too little for the x lifts"
+    foreach share {0.0 1.0} {
+        set c [expr {$left + $share * ($right - $left)}]
         set x1 [expr {$c - $lift_w / 2}]
         set x2 [expr {$c + $lift_w / 2}]
         rect metal3 $x1 $lo $x2 $cx_hi
@@ -292,6 +304,9 @@ foreach {name track} [list RDM $y_out_m RDD $y_out_d] {
     set c [expr {($x1 + $x2) / 2}]
     set x1 [expr {$c - $neck_w / 2}]
     set x2 [expr {$c + $neck_w / 2}]
+    set m2x [expr {$name eq "RDM" ? $x_m2m : $x_m2d}]
+    require {$x1 >= [strip_x $m2x 1] - 0.2 && $x2 <= [strip_x $m2x [expr {$m2_nf - 1}]] + 0.2} \
+        "$name does not sit over its cascode's out band"
     rect metal2 $x1 $out_lo $x2 $neck_top
     via_patch via2 $x1 $track $x2 [expr {$track + $track_w}]
 }

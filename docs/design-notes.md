@@ -139,7 +139,9 @@ The core is drawn by a Magic script that places the kit's generators and wires t
 painted rectangles; `make layout` writes build/gds/tia_core.gds and then runs
 layout/fix_gds.py, which adds the EXTBlock that Magic leaves out of each rppd. Every size
 is a variable at the top of the script and the placement follows from them, so a resize is
-an edit of those numbers. The picture is doc/tia_core_layout.png (`make layout-png`).
+an edit of those numbers; the script stops with a message where a size breaks the
+floorplan. A scratch copy resized to 50u/10 fingers for M1, 96u/24 fingers of 4 um for M2,
+RD 4 x 9.7 um and Rf 1.5 x 13.2 um (the schematic edited alike) passed DRC and LVS. The picture is doc/tia_core_layout.png (`make layout-png`).
 
 The floorplan, bottom up:
 
@@ -186,8 +188,8 @@ fault caught (below). It takes about 8 s.
 | out_d | 21.9 fF | x_d 17.2, vss 1.9, out_m 1.1, vcas 1.1 |
 | in_m | 11.7 fF | vss 7.9, in_d 2.0, x_m 1.6 |
 | in_d | 11.0 fF | vss 7.2, in_m 2.0, x_d 1.6 |
-| x_m | 46.3 fF | vss 22.5, out_m 17.3, x_d 2.8, vcas 2.0 |
-| x_d | 44.8 fF | vss 21.1, out_d 17.2, x_m 2.8, vcas 2.0 |
+| x_m | 46.4 fF | vss 22.5, out_m 17.3, x_d 2.9, vcas 2.0 |
+| x_d | 44.9 fF | vss 21.0, out_d 17.2, x_m 2.9, vcas 2.0 |
 
 The budget is met: at most 30 fF on the drain node, 20 fF on the input node and 2 fF from
 out to in and fb. Out to in is 1.2 aF (main) and 1.4 aF (dummy); out to fb has no direct
