@@ -180,6 +180,14 @@ fault caught (below). It takes about 8 s.
 - A Tcl procedure named `snap` in the script replaced Magic's own command of that name, and
   the script stopped at its `snap internal`. Fix: the procedure is `on_grid`.
 
+- With the core extracted, the noise bench's post (roapeak.measure) refuses every run:
+  "resistors missing among the noise contributors: x13, x46". These are the two end
+  resistors of the rppd array, both terminals on vss, which carry no current and so make
+  no noise at the output. The measurement must leave out a resistor whose terminals are
+  one net; it is not changed yet, so the noise row stands unjudged on the extracted core.
+  Read from the same runs' outputs by hand (the check skipped), the input noise is 133.5,
+  144.5, 125.0, 122.6 and 156.9 nA rms at tt, slow_hot, slow_cold, fast_cold and fast_hot.
+
 ### Extracted capacitance (C only, signoff extract, final layout)
 
 | net | total wiring | largest parts |
