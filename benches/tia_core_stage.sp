@@ -1,9 +1,10 @@
 tia_core stage bench: main-stage transimpedance and bandwidth, photodiode to out_m
 * The main stage of tia_core alone, its loop closed (fb_m on in_m), fed by the photodiode
 * model, its RD fed through the coil model from vdd. The dummy stage runs alike with a
-* 300 fF input capacitor and sets vcas: 1.5 times its drain, as the bias block's VGS
-* multiplier does (1.47 to 1.55 times out), and AC-quiet because the dummy has no light.
+* 300 fF input capacitor and sets vcas to 1.5 times its drain, as the bias block's VGS
+* multiplier does (1.47 to 1.55 times out); the dummy has no light, so vcas is AC-quiet.
 * out_m carries 40 fF for the follower's input through its coupling capacitor.
+* The figures are printed by the deck's own meas lines (stage_bw_ghz is the row's).
 .include photodiode.spice
 vdd vdd 0 {vdd}
 iph 0 pd dc 0 ac 1

@@ -157,7 +157,9 @@ The floorplan, bottom up:
   its track;
 - the rppd array, bar 0: dummy, RFD, RDM, RDD, RFM, dummy, with lx and fb pins on Metal2
   at the top;
-- a substrate tie ring (pSD, Metal1) on vss around all of it, 39 x 38 um.
+- a substrate tie ring (pSD, Metal1) on vss around all of it, 39 x 38 um. The farthest
+  N+ point (in the cascodes, near the middle) is 16.5 um from the ring (LU.b asks for at
+  most 20 um), measured once by a scratch KLayout script that is not committed.
 
 `signoff run signoff/tia_core.toml` ends SIGNOFF PASS: no DRC error in the kit's deck, 10
 devices and 10 ports matched by LVS, the stage row met at every corner, and the planted
