@@ -141,7 +141,8 @@ layout/fix_gds.py, which adds the EXTBlock that Magic leaves out of each rppd. E
 is a variable at the top of the script and the placement follows from them, so a resize is
 an edit of those numbers; the script stops with a message where a size breaks the
 floorplan. A scratch copy resized to 50u/10 fingers for M1, 96u/24 fingers of 4 um for M2,
-RD 4 x 9.7 um and Rf 1.5 x 13.2 um (the schematic edited alike) passed DRC and LVS. The picture is doc/tia_core_layout.png (`make layout-png`).
+RD 4 x 9.7 um and Rf 1.5 x 13.2 um (the schematic edited alike) passed DRC and LVS. The
+picture is doc/tia_core_layout.png (`make layout-png`).
 
 The floorplan, bottom up:
 
@@ -181,7 +182,6 @@ fault caught (below). It takes about 8 s.
   the GDS before the run and fails when none was written.
 - A Tcl procedure named `snap` in the script replaced Magic's own command of that name, and
   the script stopped at its `snap internal`. Fix: the procedure is `on_grid`.
-
 - With the core extracted, the noise bench's post (roapeak.measure) refuses every run:
   "resistors missing among the noise contributors: x13, x46". These are the two end
   resistors of the rppd array, both terminals on vss, which carry no current and so make
@@ -217,13 +217,20 @@ schematic with the estimated loads that it carried before the core was drawn (RE
 | slow_hot | 68.62 | 1.21 | 1.38 | 1.31 | 0.00 |
 | fast_cold | 67.12 | 1.78 | 1.88 | - | 2.81 (3.13 bare, 2.91 estimated) |
 
+One whole `signoff run signoff/roapeak.toml` with the extracted core (28 s) met
+transimpedance (66.68 dBohm worst, fast_hot), bandwidth (1.21 GHz, slow_hot), high-pass
+corner, shunt-peaking gain (1.64), phase margin (73.5 degrees, fast_cold), power (2.75 mW),
+both function rows and start-up, and caught the planted circuit fault. Peaking missed at
+fast_cold (2.81 dB) and slow_cold (2.13 dB), as on the schematic, the noise row was
+unjudged (above) and the model is not built, so the verdict was SIGNOFF FAIL.
+
 The loop bench with the extracted core gives 83.8, 86.7 and 73.5 degrees at tt, slow_hot
 and fast_cold. The stage row (tia_core alone) gives 1.59, 1.19, 1.74, 1.84 and 1.55 GHz at
 tt, slow_hot, slow_cold, fast_cold and fast_hot.
 
 Most of the lost bandwidth is not wiring. Magic extracts each finger as its own device
-(ng = 1), and the kit's model gives every instance a fringe term that an ng-finger
-instance takes once (cfrw divided by ng). In a scratch run at tt (VGS = VDS = 0.5 V, no
+(ng = 1), and the kit's model divides its fringe term (cfrw) by ng, so a device split into
+single fingers gets that term once per finger. In a scratch run at tt (VGS = VDS = 0.5 V, no
 wiring), one 60u/0.13u half has 47.8 fF of gate capacitance as one 12-finger instance and
 69.8 fF as twelve single fingers, both with pre_layout = 0 as in the extracted netlist. On
 the stage bench at slow_hot, the extracted netlist with its wiring removed gives 1.25 GHz
@@ -233,5 +240,5 @@ against 1.36 GHz on the schematic, and the wiring takes it to 1.19 GHz.
 
 tests/faults/dummy_gate_on_in_m.patch puts M1DB's gate stubs on the in_m track, a slip in
 the script's list of halves. `make layout` rebuilds the GDS, and LVS refuses it (five
-input-device groups in the layout against four in the schematic); `signoff run` reports
-the fault caught.
+NMOS groups in the layout against four in the schematic, parallel ones merged);
+`signoff run` reports the fault caught.
