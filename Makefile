@@ -50,6 +50,10 @@ $(LAYOUT_GDS): layout/tia_core.tcl layout/fix_gds.py
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON) tools/layout_png.py $(LAYOUT_GDS) doc/tia_core_layout.png
 
+# LU.b and the wide-metal spacing rules on the drawn core, measured by the project's own script.
+rules: $(LAYOUT_GDS)
+	$(PYTHON) tools/rules.py $< --top tia_core
+
 # The main job: the echo bench at the typical corner, printing its figures.
 echo: build
 	signoff sim signoff/roapeak.toml echo --corner tt
@@ -61,7 +65,7 @@ signoff: build
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
-test: build pytest signoff
+test: build pytest rules signoff
 
 # Records too long for CI (design review R2): the coil's inductance against bw_ratio
 # and peaking at the typical corner; the results are recorded in the design notes, section "Coil sweep at tt".

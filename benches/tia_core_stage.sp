@@ -1,10 +1,7 @@
-tia_core stage bench: main-stage transimpedance and bandwidth, photodiode to out_m
-* The main stage of tia_core alone, its loop closed (fb_m on in_m), fed by the photodiode
-* model, its RD fed through the coil model from vdd. The dummy stage runs alike with a
-* 300 fF input capacitor and sets vcas to 1.5 times its drain, as the bias block's VGS
-* multiplier does (1.47 to 1.55 times out); the dummy has no light, so vcas is AC-quiet.
-* out_m carries 40 fF for the follower's input through its coupling capacitor.
-* The figures are printed by the deck's own meas lines (stage_bw_ghz is the row's).
+tia_core stage bench
+* main stage alone, loop closed, from the photodiode model; RD fed through the coil model
+* The dummy stage sets vcas to 1.5 times its drain, as the bias block's VGS multiplier does
+* (1.47 to 1.55 times out); it has no light, so vcas is AC-quiet.
 .include photodiode.spice
 vdd vdd 0 {vdd}
 iph 0 pd dc 0 ac 1
@@ -14,12 +11,12 @@ xcoil_m vdd lx_m roapeak_coil
 xcoil_d vdd lx_d roapeak_coil
 cin_d in_d 0 300f
 ecas vcas 0 out_d 0 1.5
+* the follower's input through its coupling capacitor
 cload out_m 0 40f
 .control
 op
 let out_dc = v(out_m)
 let vcas_dc = v(vcas)
-let stage_ma = (v(lx_m) - v(out_m)) / 1
 echo "out_dc_v = $&out_dc"
 echo "vcas_dc_v = $&vcas_dc"
 ac dec 100 1e6 20e9

@@ -267,11 +267,16 @@ KIT_RESISTORS = ("rppd", "rhigh", "rsil")
 
 
 def resistor_instances(netlist_text):
-    """The kit resistors' instance names (lower case) in a SPICE netlist."""
+    """The kit resistors' instance names (lower case) in a SPICE netlist.
+
+    A resistor with both ends on one net (a drawn array's end dummy) carries no signal and
+    no noise to any output, so it is left out."""
     names = []
     for line in netlist_text.splitlines():
         words = line.split()
         if words and words[0][0] in "xX" and any(word.lower() in KIT_RESISTORS for word in words[1:]):
+            if len(words) > 2 and words[1].lower() == words[2].lower():
+                continue
             names.append(words[0].lower())
     return names
 

@@ -166,6 +166,13 @@ def test_noise_contributions_and_silent_resistors():
     assert measure.silent_resistors(["xrb", "xrfm"], found) == []
 
 
+def test_resistor_with_both_ends_on_one_net_left_out():
+    # a drawn array's end dummy (both ends and body on vss) makes no noise; a resistor from
+    # vss to another net does, and stays in
+    netlist = "X13 vss vss vss rppd l=13.2u w=1u\nX44 fb_m out_m vss rppd l=13.2u w=1u\nX9 vss na vss rppd l=1u w=1u\n"
+    assert measure.resistor_instances(netlist) == ["x44", "x9"]
+
+
 def test_noise_summary_garbled_fails():
     with pytest.raises(MeasureError, match="not a number"):
         measure.noise_contributions("onoise_total_r.x1 = abc\n")
