@@ -19,23 +19,23 @@ charges s, MS1 (0.15u/8u) pulls vp down and MP1/MP2 start the loop: 0.5 to 2.9 u
 Once vbn rises, MS3 holds s at 0 (MSU sees vp - vbn, at most 0.43 V, fast and cold, and is the weaker), so MS1
 is off: its current after start-up is 4.8 nA at most (fast and hot, its off current), 1 nA or less elsewhere.
 MS1 long and narrow for that off current. Without the start-up the multiplier still starts in these
-simulations, within 0.6 us at tt but only 9.35 us after the 10 ns ramp at slow_cold (tests/faults/no_startup.patch).} -760 -480 0 0 0.3 0.3 {}
+simulations, within 0.6 us at tt but only 9.35 us after the 10 ns ramp at slow_cold.} -760 -480 0 0 0.3 0.3 {}
 T {vrb. MP3 (half of MP1) feeds Iref/2 into MFR, one finger of the follower (2u/0.13u, at Iref/2 the follower's
 current density, bulk vss), standing on RA. So vrb = V_a + VGS(MF) and each follower's out sits at V_a.
 RA rppd 1u x 95u, 24.5 kohm: V_a = (Iref/2) RA = 2.2 dV, and dV tracks the unit's overdrive (the sink's
 saturation voltage is 1.7 to 1.85 dV at every corner), so out stays 35 to 90 mV above it, while vrb (0.73 to
 1.0 V) leaves MP3 in saturation at the five corners (at the ss-hot-bcs crossing MP3 is 43 mV into triode,
 the sink still 35 mV above its saturation voltage). vrb drives only the two Rb (no DC). CRB 0.5 pF cmim.} -760 -360 0 0 0.3 0.3 {}
-T {vcas. RR (rppd 0.5u x 164.1u, 83.5 kohm = 96 x (RD 795 ohm + coil R 74.4 ohm) of the stage) feeds M1R,
-1.25u/0.13u = M1/96: the replica runs at the stage's current density from the same supply, so A = v(na1) =
-VGS of M1 = the stage's out (6 to 10 mV above it at every corner). MMR copies its current, MPC1/MPC2 (2u long,
-ratio 9/8 for the divider's current) feed MC, a third copy of M1R made a VGS multiplier by R1/R2 (rhigh
-64.5u/128u, 0.62 Mohm, 1.2 uA): vcas = (1 + R1/R2) VGS, 1 + R1/R2 = 1.50, which gives 1.47 to 1.55 times
-the stage's out over corners and crossings. That puts the cascode node x at about
-out/2, where M1 and M2 have equal margins over their saturation voltages (the core's centred vcas is 1.52 to
-1.53 times out at every corner); it tracks M1's VGS over process, supply and temperature. If RD, the coil's R
-or M1's or M2's current density change, RR and R1/R2 must be set again. CVC 0.5 pF cmim decouples vcas from
-the two stage outputs (M2's gate-drain capacitance).} -760 -220 0 0 0.3 0.3 {}
+T {vcas. M1R (10u/0.13u, 2 fingers, M1/12, eight times the area of each of the first cut's three replica devices)
+is a VGS multiplier: R1/R2 (rhigh 0.5u x 48u and 0.5u x 128u, 0.56 Mohm) hold its gate at ny = vcas R2/(R1 + R2),
+so vcas = 1.375 VGS(M1R). Its current comes from RR (rppd 1u x 12u, 3.1 kohm) from vdd and from MSR (8.33u/0.5u,
+the stage's PMOS share over 12, on vbp), so it runs near the stage's current density and ny tracks the stage's out
+within 15 mV over every corner and crossing. RR is not 12 x (RD + coil R), because vcas stands above out:
+it is set so that ny equals out at typical. That puts the cascode node x where M1 and M2 have about equal margins
+over their saturation voltages at fast_hot and at ff 1.14 V 125 C wcs. If RD, the coil's R, the PMOS share or M1's
+density change, RR and R1/R2 must be set again. One replica device in place of the first cut's three (M1R, the
+mirror MMR with MPC1 and MPC2, and the copy MC): its own mismatch is the only one that reaches vcas, times 1.375.
+CVC 0.5 pF cmim decouples vcas from the two stage outputs (M2's gate-drain capacitance).} -760 -220 0 0 0.3 0.3 {}
 T {Estimated wire loads (ideal C, schematic only): CWVP 5 fF on vp (the PMOS gate rail, about 50 um of Metal2),
 CWNY 2 fF on ny.} -760 -40 0 0 0.3 0.3 {}
 C {iopin.sym} -720 40 0 0 {name=p1 lab=vdd}
@@ -97,35 +97,20 @@ C {lab_pin.sym} 0 330 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 100 200 0 0 {name=CRB model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 170 0 1 {name=l41 lab=vrb}
 C {lab_pin.sym} 100 230 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/rppd.sym} 220 60 0 0 {name=RR w=0.5e-6 l=164.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 60 0 0 {name=RR w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 30 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 220 90 0 1 {name=l44 lab=na1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M1R l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=l45 lab=na1}
-C {lab_pin.sym} 180 200 0 0 {name=l46 lab=na1}
+C {lab_pin.sym} 220 90 0 1 {name=l44 lab=vcas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M1R l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l45 lab=vcas}
+C {lab_pin.sym} 180 200 0 0 {name=l46 lab=ny}
 C {lab_pin.sym} 220 230 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 220 200 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 200 0 0 {name=MMR l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 170 0 1 {name=l49 lab=npc}
-C {lab_pin.sym} 320 200 0 0 {name=l50 lab=na1}
-C {lab_pin.sym} 360 230 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 360 200 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 60 0 0 {name=MPC1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 60 0 0 {name=MSR l=0.5u w=8.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 30 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 320 60 0 0 {name=l54 lab=npc}
-C {lab_pin.sym} 360 90 0 1 {name=l55 lab=npc}
+C {lab_pin.sym} 320 60 0 0 {name=l54 lab=vbp}
+C {lab_pin.sym} 360 90 0 1 {name=l55 lab=vcas}
 C {lab_pin.sym} 360 60 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 60 0 0 {name=MPC2 l=2u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 30 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 460 60 0 0 {name=l58 lab=npc}
-C {lab_pin.sym} 500 90 0 1 {name=l59 lab=vcas}
-C {lab_pin.sym} 500 60 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 200 0 0 {name=MC l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 170 0 1 {name=l61 lab=vcas}
-C {lab_pin.sym} 460 200 0 0 {name=l62 lab=ny}
-C {lab_pin.sym} 500 230 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 500 200 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/rhigh.sym} 600 140 0 0 {name=R1 w=0.5e-6 l=64.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 140 0 0 {name=R1 w=0.5e-6 l=48e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 110 0 1 {name=l65 lab=vcas}
 C {lab_pin.sym} 600 170 0 1 {name=l66 lab=ny}
 C {sg13g2_pr/rhigh.sym} 600 260 0 0 {name=R2 w=0.5e-6 l=128e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -140,3 +125,21 @@ C {lab_pin.sym} 800 230 0 1 {name=l72 lab=vss}
 C {capa.sym} 880 200 0 0 {name=CWNY m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 880 170 0 1 {name=l73 lab=ny}
 C {lab_pin.sym} 880 230 0 1 {name=l74 lab=vss}
+T {vbp, the PMOS share. MNS (two units of MN1, 4u/1u) sinks 2 Iref from MPB, a PMOS diode 8u/0.5u; each stage's
+share device in tia_core (100u/0.5u) mirrors it 12.5 times, 25 Iref (0.63 mA at typical), into the cascode node x.
+Iref rises 1.9x from cold to hot (constant gm), so the share adds gm where the stage is slowest, and it keeps
+that current off RD. CVBP 0.5 pF cmim decouples vbp from the two cascode nodes.} -760 420 0 0 0.3 0.3 {}
+C {iopin.sym} -720 190 0 0 {name=p6 lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 340 0 0 {name=MNS l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 310 0 1 {name=l75 lab=vbp}
+C {lab_pin.sym} 320 340 0 0 {name=l76 lab=vbn}
+C {lab_pin.sym} 360 370 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 360 340 0 1 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 340 0 0 {name=MPB l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 310 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 460 340 0 0 {name=l80 lab=vbp}
+C {lab_pin.sym} 500 370 0 1 {name=l81 lab=vbp}
+C {lab_pin.sym} 500 340 0 1 {name=l82 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 700 340 0 0 {name=CVBP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 310 0 1 {name=l83 lab=vbp}
+C {lab_pin.sym} 700 370 0 1 {name=l84 lab=vss}

@@ -17,8 +17,6 @@ T {RD 4u x 9.7u rppd, about 650 ohm: sets the stage current from the headroom vd
 4 um wide for 1 mA (0.25 mA/um).} -560 -240 0 0 0.3 0.3 {}
 T {Rf 1u x 13.2u rppd, about 3.5 kohm: transimpedance Rf A'/(1 + A') with A' about 6 to 8.
 rppd rather than rsil: 170 ppm/K keeps the gain flat over -40 to 125 C.} -560 -160 0 0 0.3 0.3 {}
-T {Estimated wire loads (schematic only, removed once the core is drawn):
-drain runs 10 fF each (about 100 um of Metal2 to RD, Rf and the buffer), gate runs 5 fF each.} -560 -90 0 0 0.3 0.3 {}
 C {iopin.sym} -520 40 0 0 {name=p1 lab=in_m}
 C {iopin.sym} -520 70 0 0 {name=p2 lab=fb_m}
 C {iopin.sym} -520 100 0 0 {name=p3 lab=out_m}
@@ -50,12 +48,6 @@ C {lab_pin.sym} -120 70 0 1 {name=l14 lab=out_m}
 C {sg13g2_pr/rppd.sym} 40 40 0 0 {name=RFM w=1u l=13.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 10 0 1 {name=l15 lab=out_m}
 C {lab_pin.sym} 40 70 0 1 {name=l16 lab=fb_m}
-C {capa.sym} 140 40 0 0 {name=CWOM m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 140 10 0 1 {name=l17 lab=out_m}
-C {lab_pin.sym} 140 70 0 1 {name=l18 lab=vss}
-C {capa.sym} 220 40 0 0 {name=CWIM m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 220 10 0 1 {name=l19 lab=in_m}
-C {lab_pin.sym} 220 70 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 300 0 0 {name=M1DA l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 270 0 1 {name=l21 lab=x_d}
 C {lab_pin.sym} 340 300 0 0 {name=l22 lab=in_d}
@@ -77,9 +69,15 @@ C {lab_pin.sym} 440 70 0 1 {name=l34 lab=out_d}
 C {sg13g2_pr/rppd.sym} 600 40 0 0 {name=RFD w=1u l=13.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 10 0 1 {name=l35 lab=out_d}
 C {lab_pin.sym} 600 70 0 1 {name=l36 lab=fb_d}
-C {capa.sym} 700 40 0 0 {name=CWOD m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 10 0 1 {name=l37 lab=out_d}
-C {lab_pin.sym} 700 70 0 1 {name=l38 lab=vss}
-C {capa.sym} 780 40 0 0 {name=CWID m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 780 10 0 1 {name=l39 lab=in_d}
-C {lab_pin.sym} 780 70 0 1 {name=l40 lab=vss}
+C {iopin.sym} -520 340 0 0 {name=p11 lab=vbp}
+C {iopin.sym} -520 370 0 0 {name=p12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 180 0 0 {name=MSM l=0.5u w=100u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 160 150 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 120 180 0 0 {name=l18 lab=vbp}
+C {lab_pin.sym} 160 210 0 1 {name=l19 lab=x_m}
+C {lab_pin.sym} 160 180 0 1 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 180 0 0 {name=MSD l=0.5u w=100u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 150 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 680 180 0 0 {name=l38 lab=vbp}
+C {lab_pin.sym} 720 210 0 1 {name=l39 lab=x_d}
+C {lab_pin.sym} 720 180 0 1 {name=l40 lab=vdd}
