@@ -13,7 +13,7 @@ COIL := build/coil/roapeak_coil.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists coil echo test pytest signoff sweep-coil clean
+.PHONY: all build netlists coil echo test pytest signoff sweep-coil headroom clean
 
 all: build echo
 
@@ -49,6 +49,12 @@ test: build pytest signoff
 # and peaking at the typical corner; the results are recorded in the design notes, section "Coil sweep at tt".
 sweep-coil: build
 	$(PYTHON) tools/sweep_coil.py
+
+# Records too long for CI (design review R13): M1 and M2 margins over saturation in 30
+# fixed-seed mismatch samples at fast_hot and at ff 1.14 V 125 C wcs; the results are
+# recorded in the design notes, section "Headroom over mismatch".
+headroom: build
+	signoff sim sweeps/roapeak.toml headroom --corner fast_hot,ff_hot_low_wcs --samples 30 --schematic -j 2 --out build/signoff/headroom
 
 clean:
 	rm -rf build

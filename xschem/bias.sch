@@ -6,8 +6,8 @@ S {}
 E {}
 T {bias: the bias block of roapeak. A beta multiplier on rppd (MN1, MN2, RBM, MP1, MP2) with a start-up that
 is off once the loop conducts (MSU, MS3, MS1) sets Iref; vbn is its diode unit; vrb comes from a replica of one
-follower finger; vcas comes from a scaled replica of the gain stage's load and input device.
-0.09 mA from vdd at typical, 0.14 mA at most (fast_hot).} -760 -760 0 0 0.4 0.4 {}
+follower finger; vcas comes from a scaled replica of the gain stage's input device; vbp feeds the PMOS share.
+About 0.27 mA from vdd at typical.} -760 -760 0 0 0.4 0.4 {}
 T {Beta multiplier. MN1 2u/1u is the contract unit: diode-connected, its gate is vbn, 25 uA at typical;
 every sink in sf_buffer is N copies of it. MN2 = 4 units (K = 4) with RBM in its source: Iref = dV/RBM,
 dV = VGS(MN1) - VGS(MN2), 0.14 V typical, about half the unit's overdrive. RBM rppd 1u x 21.8u, 5.7 kohm,
@@ -29,8 +29,8 @@ the sink still 35 mV above its saturation voltage). vrb drives only the two Rb (
 T {vcas. M1R (10u/0.13u, 2 fingers, M1/12, eight times the area of each of the first cut's three replica devices)
 is a VGS multiplier: R1/R2 (rhigh 0.5u x 48u and 0.5u x 128u, 0.56 Mohm) hold its gate at ny = vcas R2/(R1 + R2),
 so vcas = 1.375 VGS(M1R). Its current comes from RR (rppd 1u x 12u, 3.1 kohm) from vdd and from MSR (8.33u/0.5u,
-the stage's PMOS share over 12, on vbp), so it runs near the stage's current density and ny tracks the stage's out
-within 15 mV over every corner and crossing. RR is not 12 x (RD + coil R), because vcas stands above out:
+the stage's PMOS share over 12, on vbp), so it runs near the stage's current density: vcas is 1.36 to 1.42 times
+the stage's out over the five corners and the crossings. RR is not 12 x (RD + coil R), because vcas stands above out:
 it is set so that ny equals out at typical. That puts the cascode node x where M1 and M2 have about equal margins
 over their saturation voltages at fast_hot and at ff 1.14 V 125 C wcs. If RD, the coil's R, the PMOS share or M1's
 density change, RR and R1/R2 must be set again. One replica device in place of the first cut's three (M1R, the

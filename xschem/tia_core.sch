@@ -5,18 +5,20 @@ V {}
 S {}
 E {}
 T {tia_core: main (_m) and dummy (_d) cascode common-source gain stages of roapeak.
-Feedback Rf holds each drain at one VGS of M1, so RD carries (vdd - VGS)/RD.
+Feedback Rf holds each drain at one VGS of M1, so RD carries (vdd - VGS)/RD; a PMOS share adds current below M2.
 Main and dummy are identical; the dummy's input sees a cap_cmim equal to photodiode and pad.} -560 -560 0 0 0.4 0.4 {}
 T {M1 (input), per stage 2 halves of 60u/0.13u, 12 fingers of 5 um:
-120 um at about 0.9 mA puts M1 at gm/ID about 14 (gm about 13 mS, VGS about 0.50 V at tt);
+120 um at 1.44 mA (0.77 mA through RD and M2, 0.67 mA from the share) puts M1 at gm/ID 12.5 (gm 18 mS, VGS 0.55 V at tt);
 the halves of main and dummy are interdigitated ABBA in the layout (common centroid).} -560 -420 0 0 0.3 0.3 {}
-T {M2 (cascode), 120u/0.13u, 24 fingers: same density as M1, so VGS2 is M1's plus body effect;
+T {M2 (cascode), 160u/0.13u, 32 fingers: carries only RD's 0.77 mA, so its saturation voltage stays low;
 it takes M1's drain-gate Miller capacitance off the input node.} -560 -320 0 0 0.3 0.3 {}
-T {RD 4u x 9.7u rppd, about 650 ohm: sets the stage current from the headroom vdd - VGS;
-650 ohm is the slow-corner compromise between loop gain gm (RD || Rf) and drain-pole time constant.
-4 um wide for 1 mA (0.25 mA/um).} -560 -240 0 0 0.3 0.3 {}
-T {Rf 1u x 13.2u rppd, about 3.5 kohm: transimpedance Rf A'/(1 + A') with A' about 6 to 8.
+T {RD 4u x 12u rppd, 796 ohm: sets RD's part of the stage current from the headroom vdd - VGS;
+with the 57 nH coil it sets the peaking network's damping. 4 um wide for 1 mA (0.25 mA/um).} -560 -240 0 0 0.3 0.3 {}
+T {Rf 1u x 13.2u rppd, 3.48 kohm: transimpedance Rf A'/(1 + A') with A' = gm (RD || Rf) = 11.7 at tt.
 rppd rather than rsil: 170 ppm/K keeps the gain flat over -40 to 125 C.} -560 -160 0 0 0.3 0.3 {}
+T {MSM, MSD (PMOS share) 100u/0.5u, 8 fingers, on vbp from bias: 25 Iref (0.67 mA at tt) into x.
+Iref rises 1.9x from cold to hot (constant gm), so the share adds gm where the stage is slowest and keeps
+that current off RD. At x rather than out its drain capacitance sits on the cascode's low-impedance node.} -560 -90 0 0 0.3 0.3 {}
 C {iopin.sym} -520 40 0 0 {name=p1 lab=in_m}
 C {iopin.sym} -520 70 0 0 {name=p2 lab=fb_m}
 C {iopin.sym} -520 100 0 0 {name=p3 lab=out_m}

@@ -1,0 +1,34 @@
+roapeak headroom bench
+* Operating point of the IP in the dark. Prints vcas and every M1 and M2 margin over
+* saturation (VDS - VDSsat, mV) in both stages, and the least of them. Device parameters are
+* probed by their schematic names, so run it with --schematic.
+.include ../spice/roapeak.spice
+.include photodiode.spice
+vdd vdd 0 {vdd}
+iph 0 pd dc 0
+xpd pd in photodiode
+xdut in out ref vdd 0 roapeak
+cout out 0 100f
+cref ref 0 100f
+.control
+op
+
+* margins of the input devices (two halves a stage) and the cascodes
+let m1ma_mv = 1e3 * (@n.xdut.xopen.xcore.xm1ma.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm1ma.nsg13_lv_nmos[vdss])
+let m1mb_mv = 1e3 * (@n.xdut.xopen.xcore.xm1mb.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm1mb.nsg13_lv_nmos[vdss])
+let m1da_mv = 1e3 * (@n.xdut.xopen.xcore.xm1da.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm1da.nsg13_lv_nmos[vdss])
+let m1db_mv = 1e3 * (@n.xdut.xopen.xcore.xm1db.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm1db.nsg13_lv_nmos[vdss])
+let m2m_mv = 1e3 * (@n.xdut.xopen.xcore.xm2m.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm2m.nsg13_lv_nmos[vdss])
+let m2d_mv = 1e3 * (@n.xdut.xopen.xcore.xm2d.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm2d.nsg13_lv_nmos[vdss])
+
+* the least margin, and the bias and stage voltages
+compose margins values m1ma_mv m1mb_mv m1da_mv m1db_mv m2m_mv m2d_mv
+let least_mv = vecmin(margins)
+let vcas_v = v(xdut.xopen.vcas)
+let out_m_v = v(xdut.xopen.out_m)
+let out_d_v = v(xdut.xopen.out_d)
+print vcas_v out_m_v out_d_v
+print m1ma_mv m1mb_mv m1da_mv m1db_mv m2m_mv m2d_mv
+print least_mv
+.endc
+.end
