@@ -154,8 +154,11 @@ Attempt 1 is the first cut's own trade: the coil that meets the peaking leaves t
 corners on the shelf. Attempt 2 shows that more current alone lifts every corner alike: the
 spread between fast_cold's peak and the hot shelf stays about 3.5 dB. Attempt 3 takes the
 share from the constant-gm reference, whose current rises 1.9x from cold to hot, so it adds
-gm where the stage is slowest and narrows that spread to 2.84 dB. The share enters at x
-rather than at out: at out its drain capacitance cost the hot corners 0.3 dB of shelf.
+gm where the stage is slowest and narrows that spread to 2.84 dB. The share enters at x,
+which keeps its drain capacitance off out, the node that the layout budget loads. One scratch
+pair with the first cut's 95 nH coil and 12 Iref put it at out instead and gave a narrower
+spread there (3.51 dB at fast_cold, -1.11 dB at ff 1.14 V 125 C wcs, against 4.10 and -1.30 dB
+at x); that variant was not carried on to the smaller coil.
 
 Trades seen around attempt 3 (worst over all fifteen corners, scratch):
 
