@@ -144,10 +144,10 @@ as `signoff sim`; figures agree with it to 0.02 dB); the last one is committed.
 
 | attempt | change | worst peaking | worst shelf | tt bw_ratio | tt supply current |
 |---|---|---|---|---|---|
-| 1 | coil of 10 turns (72 nH), nothing else | 0.70 dB (fast_cold) | -3.39 dB (ff hot wcs), slow_hot bw 0.94 GHz | 1.65 | 1.91 mA |
-| 1 | coil of 11 turns (83 nH) | 1.88 dB (fast_cold) | -2.89 dB (ff hot wcs) | 1.68 | 1.91 mA |
-| 2 | a fixed 0.3 mA per stage into out (ideal source, scratch only), 95 nH | 4.03 dB (fast_cold) | -1.41 dB (ff hot wcs) | not run | 2.29 mA + 0.6 |
-| 2 | the same with 72 nH | 1.83 dB (fast_cold) | -2.31 dB (ff hot wcs) | not run | as above |
+| 1 | coil of 10 turns (72 nH), nothing else | 0.70 dB (fast_cold) | -3.39 dB (ff hot wcs), slow_hot bw 0.94 GHz | 1.65 (coil sweep) | not run |
+| 1 | coil of 11 turns (83 nH) | 1.88 dB (fast_cold) | -2.89 dB (ff hot wcs) | 1.68 (coil sweep) | not run |
+| 2 | a fixed 0.3 mA per stage into out (ideal source, scratch only), 95 nH | 4.03 dB (fast_cold) | -1.41 dB (ff hot wcs) | not run | not run |
+| 2 | the same with 72 nH | 1.83 dB (fast_cold) | -2.31 dB (ff hot wcs) | not run | not run |
 | 3 | PMOS share of 25 Iref into the cascode node x, 57 nH (9 turns, d_out 370 um), one-device vcas replica | 0.93 dB (fast_cold) | -1.91 dB (ff hot wcs) | 1.52 | 3.80 mA |
 
 Attempt 1 is the first cut's own trade: the coil that meets the peaking leaves the hot
