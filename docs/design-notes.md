@@ -150,7 +150,7 @@ as `signoff sim`; figures agree with it to 0.02 dB); the last one is committed.
 | 2 | the same with 72 nH | 1.83 dB (fast_cold) | -2.31 dB (ff hot wcs) | not run | not run |
 | 3 | PMOS share of 25 Iref into the cascode node x, 57 nH (9 turns, d_out 370 um), one-device vcas replica | 0.93 dB (fast_cold) | -1.91 dB (ff hot wcs) | 1.52 | 3.80 mA |
 
-Attempt 1 is the first cut's own trade: the coil that meets the peaking leaves the hot
+Attempts 1 and 2 were run at slow_hot, slow_cold, fast_cold and the ff 1.14 V 125 C wcs and tt bcs crossings only; attempt 3 at all fifteen corners. Attempt 1 is the first cut's own trade: the coil that meets the peaking leaves the hot
 corners on the shelf. Attempt 2 shows that more current alone lifts every corner alike: the
 spread between fast_cold's peak and the hot shelf stays about 3.5 dB. Attempt 3 takes the
 share from the constant-gm reference, whose current rises 1.9x from cold to hot, so it adds
