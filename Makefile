@@ -13,7 +13,7 @@ COIL := build/coil/roapeak_coil.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists coil layout layout-png rules echo test pytest signoff sweep-coil crossings clean
+.PHONY: all build netlists coil layout layout-png rules echo test pytest signoff sweep-coil crossings headroom clean
 
 all: build echo
 
@@ -85,6 +85,12 @@ crossings: build
 	  [ $${PIPESTATUS[0]} -eq 0 ] || failed="$$failed $$b@$$c"; \
 	done; done; \
 	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi; echo "crossings: every run met its rows"
+
+# Records too long for CI (design review R13): M1 and M2 margins over saturation in 30
+# fixed-seed mismatch samples at fast_hot and at ff 1.14 V 125 C wcs; the results are
+# recorded in the design notes, section "Headroom over mismatch".
+headroom: build
+	signoff sim sweeps/roapeak.toml headroom --corner fast_hot,ff_hot_low_wcs --samples 30 --schematic -j 2 --out build/signoff/headroom
 
 clean:
 	rm -rf build
