@@ -120,10 +120,11 @@ def test_toml_missing_and_unknown_keys(tmp_path):
 def test_committed_geometry():
     c = coil.model(coil.load_geometry(REPO / "roapeak" / "coil.toml"))
     assert c.geometry.shape == "octagonal" and c.geometry.d_out <= 450
-    # the design notes' budget after the closed-loop sweep (section "Coil"): 80 to 110 nH,
-    # its lossless self-resonance above 2.2 GHz (the plan's 25 to 50 nH and 3 GHz moved)
-    assert 80e-9 <= c.L <= 110e-9
-    assert c.f_self > 2.2e9
+    # the corner closure's coil (design notes, section "Closing the corners"): 50 to 70 nH,
+    # inside the range compared with field solvers, self-resonance above 3 GHz
+    assert 50e-9 <= c.L <= 70e-9
+    assert coil.outside_compared_range(c) == []
+    assert c.f_self > 3e9
 
 
 def _run(*args):
