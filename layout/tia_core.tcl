@@ -12,6 +12,9 @@ set rf_w       1.0     ;# Rf rppd width and length
 set rf_l       13.2
 set dummy_w    1.0     ;# end resistors of the rppd array
 set dummy_l    13.2
+set ms_l       0.5     ;# MSM and MSD (PMOS share) gate length
+set ms_w       12.5    ;# MSM and MSD finger width
+set ms_nf      8       ;# fingers of each share device
 
 # Contact coverage of the fingers (percent); below 100 the Metal1 strips are shorter
 set m1_cover   100
@@ -27,16 +30,25 @@ set track_w    0.6     ;# Metal3 tracks and gate-side Metal2 tracks
 set space      0.4     ;# metal to metal, kept above the wide-metal rules
 set pair_space 1.0     ;# between the main and dummy tracks of one signal
 set neck_w     1.2     ;# RD drop where it crosses the other stage's out track
+set tap_w      1.0     ;# ntap strip beside each share device
+set tap_gap    0.3     ;# share device's well edge to its ntap
+set well_gap   1.0     ;# NWell to the rppd array
+set well_ring  0.5     ;# NWell to the substrate ring
+set drop_w     0.8     ;# Metal3 drop from each share drain to its cascode's x band
+set vdd_w      1.6     ;# vdd rail, which carries both share currents
 
 set out_gds [lindex $argv end]
 if {$out_gds eq "" || [file extension $out_gds] ne ".gds"} {
     set out_gds build/gds/tia_core.gds
 }
 
-# Generator geometry for sg13_lv_nmos (checked against each placed cell)
+# Generator geometry for sg13_lv_nmos and sg13_lv_pmos (checked against each placed cell);
+# the PMOS cell also holds its NWell, 0.31 um around the active area
 set pitch [expr {$l_gate + 0.38}]
+set ms_pitch [expr {$ms_l + 0.38}]
 set strip_w 0.26
 set strip_edge 0.15
+set well_edge 0.31
 
 proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -50,24 +62,44 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name center $layer
 }
 
-proc fet_width {nf} {
+proc fet_width {nf {p ""}} {
     global pitch
-    return [expr {$nf * $pitch + 0.3}]
+    if {$p eq ""} { set p $pitch }
+    return [expr {$nf * $p + 0.3}]
 }
 
 proc fet_height {w} { return [expr {$w + 0.55}] }
 
-# Place one NMOS with its lower-left corner at x, y
-proc place_fet {name w nf cover x y} {
-    global l_gate
+proc pmos_width {nf} {
+    global ms_pitch well_edge
+    return [expr {[fet_width $nf $ms_pitch] + 2 * $well_edge}]
+}
+
+proc pmos_height {w} {
+    global well_edge
+    return [expr {$w + $well_edge + 0.37}]
+}
+
+# Place one NMOS (gate bar below) or PMOS (gate bar above) with its lower-left corner at x, y
+proc place_fet {name w nf cover x y {type nmos}} {
+    global l_gate ms_l
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l_gate nf $nf diffcov $cover \
-        viasrc 0 viadrn 0 viagate 0 guard 0 topc 0 botc 1 conn_gates 1
+    if {$type eq "nmos"} {
+        magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l_gate nf $nf diffcov $cover \
+            viasrc 0 viadrn 0 viagate 0 guard 0 topc 0 botc 1 conn_gates 1
+        set width [fet_width $nf]
+        set height [fet_height $w]
+    } else {
+        magic::gencell sg13g2::sg13_lv_pmos $name w $w l $ms_l nf $nf diffcov $cover \
+            viasrc 0 viadrn 0 viagate 0 guard 0 topc 1 botc 0 conn_gates 1
+        set width [pmos_width $nf]
+        set height [pmos_height $w]
+    }
     select cell $name
     set bbox [box values]
     select clear
-    set expect [list [on_grid $x] [on_grid $y] [on_grid [expr {$x + [fet_width $nf]}]] \
-        [on_grid [expr {$y + [fet_height $w]}]]]
+    set expect [list [on_grid $x] [on_grid $y] [on_grid [expr {$x + $width}]] \
+        [on_grid [expr {$y + $height}]]]
     foreach got $bbox want $expect {
         if {abs($got - $want) > 0.003} {
             puts stderr "tia_core.tcl: $name drawn at {$bbox}, expected {$expect}"
@@ -84,26 +116,27 @@ proc place_res {name w l x y} {
     puts [format "placed %s: w %g l %g at (%.3f, %.3f)" $name $w $l $x $y]
 }
 
-# Source/drain strip k of a FET placed at x
-proc strip_x {x k} {
+# Source/drain strip k of a FET whose active area starts at x
+proc strip_x {x k {p ""}} {
     global pitch strip_edge
-    return [expr {$x + $strip_edge + $k * $pitch}]
+    if {$p eq ""} { set p $pitch }
+    return [expr {$x + $strip_edge + $k * $p}]
 }
 
 # Via1 from strips of one parity to a Metal2 band
-proc strap_strips {x nf parity y1 y2} {
+proc strap_strips {x nf parity y1 y2 {p ""}} {
     global strip_w
     for {set k $parity} {$k <= $nf} {incr k 2} {
-        set c [strip_x $x $k]
+        set c [strip_x $x $k $p]
         rect via1 [expr {$c - $strip_w / 2}] [expr {$y1 + 0.06}] \
             [expr {$c + $strip_w / 2}] [expr {$y2 - 0.06}]
     }
 }
 
 # Metal2 bands over the lower (outer strips) and upper (inner strips) half; the strips
-# are centred on the finger and cover the given share of it
-proc fet_bands {y w cover} {
-    set centre [expr {$y + 0.37 + $w / 2.0}]
+# are centred on the finger, whose active area starts at y, and cover the given share of it
+proc fet_bands {y w cover {active 0.37}} {
+    set centre [expr {$y + $active + $w / 2.0}]
     set half [expr {($w - 0.14) * $cover / 200.0}]
     return [list [expr {$centre - $half + 0.03}] [expr {$centre - 0.2}] \
                  [expr {$centre + 0.2}] [expr {$centre + $half - 0.03}]]
@@ -121,6 +154,19 @@ proc via_patch {layer x1 y1 x2 y2} {
     rect $layer [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
 }
 
+# Paint on the left (side -1) or mirrored onto the right (side 1)
+proc side_rect {side layer x1 y1 x2 y2} {
+    if {$side < 0} {
+        rect $layer $x1 $y1 $x2 $y2
+    } else {
+        rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+    }
+}
+
+proc side_via {side layer x1 y1 x2 y2} {
+    side_rect $side $layer [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
 drc off
 snap internal
 units microns
@@ -136,6 +182,22 @@ set m1_cell_h [fet_height $m1_w]
 set m2_cell_h [fet_height $m2_w]
 set half_w [expr {max($m1_row_w, $m2_row_w) / 2.0}]
 
+# rppd array: dummy, RFD, RDM, RDD, RFM, dummy
+set res_list [list RXL $dummy_w $dummy_l RFD $rf_w $rf_l RDM $rd_w $rd_l \
+                   RDD $rd_w $rd_l RFM $rf_w $rf_l RXR $dummy_w $dummy_l]
+set array_w [expr {5 * $res_gap}]
+foreach {name w l} $res_list { set array_w [expr {$array_w + $w}] }
+
+# Share columns beside the array, left one given (MSD mirrors MSM): NWell from the
+# device's outer edge to the ntap, ntap on the array side
+set well_in [expr {-$array_w / 2.0 - $well_gap}]
+set tap_x2 [expr {$well_in - 0.24}]
+set tap_x1 [expr {$tap_x2 - $tap_w}]
+set ms_cell_w [pmos_width $ms_nf]
+set ms_cell_h [pmos_height $ms_w]
+set x_ms [expr {$tap_x1 - $tap_gap - $ms_cell_w}]
+set ring_half [expr {max($half_w + $ring_gap, -$x_ms + $well_ring)}]
+
 # Vertical plan, bottom up
 set gate_bus_h [expr {0.3 + $space + 2 * $track_w + $pair_space}]
 set y_m1 [expr {$gate_bus_h + 0.3}]
@@ -145,7 +207,12 @@ set y_out_d [expr {$y_out_m + $track_w + $pair_space}]
 set y_res [expr {$y_out_d + $track_w + 0.6}]
 set res_h [expr {max($rd_l, $rf_l, $dummy_l) + 0.86}]
 set y_pins [expr {$y_res + $res_h + 0.4}]
-set y_top [expr {$y_pins + 1.2}]
+set y_ms $y_out_m
+set y_vdd_lo [expr {max($y_pins, $y_ms + $ms_cell_h + 0.5) + 0.5}]
+set y_vdd_hi [expr {$y_vdd_lo + $vdd_w}]
+set y_vbp_lo [expr {$y_vdd_hi + 0.5}]
+set y_vbp_hi [expr {$y_vbp_lo + $track_w}]
+set y_top [expr {$y_vbp_hi + 0.6}]
 
 # M1 row: dummy, M1MA, M1DA, M1DB, M1MB, dummy
 set x [expr {-$m1_row_w / 2.0}]
@@ -164,8 +231,8 @@ place_fet M2D $m2_w $m2_nf $m2_cover $x_m2d $y_m2
 
 # Wire M1 strips: outer to the vss band, inner to the x band
 lassign [fet_bands $y_m1 $m1_w $m1_cover] vss_lo vss_hi xb_lo xb_hi
-set row1_left [expr {-$half_w - $ring_gap}]
-set row1_right [expr {$half_w + $ring_gap}]
+set row1_left [expr {-$ring_half}]
+set row1_right $ring_half
 rect metal2 [expr {$row1_left - $ring_w}] $vss_lo [expr {$row1_right + $ring_w}] $vss_hi
 foreach name {M1MA M1DA M1DB M1MB} {
     set x [dict get $m1_x $name]
@@ -259,11 +326,7 @@ foreach {name lo m2x} [list M1MA $x_m_lo $x_m2m M1DB $x_d_lo $x_m2d] {
     }
 }
 
-# rppd array: dummy, RFD, RDM, RDD, RFM, dummy
-set res_list [list RXL $dummy_w $dummy_l RFD $rf_w $rf_l RDM $rd_w $rd_l \
-                   RDD $rd_w $rd_l RFM $rf_w $rf_l RXR $dummy_w $dummy_l]
-set array_w [expr {5 * $res_gap}]
-foreach {name w l} $res_list { set array_w [expr {$array_w + $w}] }
+# Place the rppd array
 set x [expr {-$array_w / 2.0}]
 set res_x {}
 foreach {name w l} $res_list {
@@ -348,9 +411,77 @@ foreach {name side} {RXL -1 RXR 1} {
     rect metal1 $sx1 $by1 $sx2 $y_top
 }
 
+# Share devices: MSM on the left, MSD mirrored on the right
+set x_ms_active [expr {$x_ms + $well_edge}]
+place_fet MSM $ms_w $ms_nf 100 $x_ms $y_ms pmos
+place_fet MSD $ms_w $ms_nf 100 [expr {-$x_ms - $ms_cell_w}] $y_ms pmos
+require {$x_ms + $ms_cell_w + $tap_gap <= $tap_x1 + 0.001} "share device overlaps its ntap"
+require {$y_ms >= $y_m2 + $m2_cell_h + 0.31} "share well too close to the cascodes"
+
+# NWell and ntap of each share column
+set well_y2 [expr {$y_ms + $ms_cell_h - 0.06}]
+set tap_y1 [expr {$y_ms + 0.24}]
+set tap_y2 [expr {$well_y2 - 0.24}]
+foreach side {-1 1} {
+    side_rect $side nwell $x_ms $y_ms $well_in $well_y2
+    side_rect $side nsd $tap_x1 $tap_y1 $tap_x2 $tap_y2
+    side_rect $side metal1 $tap_x1 $tap_y1 $tap_x2 $tap_y2
+    side_rect $side nsc [expr {$tap_x1 + 0.25}] [expr {$tap_y1 + 0.25}] \
+        [expr {$tap_x2 - 0.25}] [expr {$tap_y2 - 0.25}]
+}
+
+# Share strips: drains (inner strips) on the lower band, sources on the upper band,
+# which runs onto the ntap; the left device's strips stand for both (nf is even)
+require {$ms_nf % 2 == 0} "the share columns mirror only with an even finger count"
+lassign [fet_bands $y_ms $ms_w 100 $well_edge] sd_lo sd_hi ss_lo ss_hi
+foreach x [list $x_ms_active [expr {-$x_ms - $ms_cell_w + $well_edge}]] {
+    strap_strips $x $ms_nf 1 $sd_lo $sd_hi $ms_pitch
+    strap_strips $x $ms_nf 0 $ss_lo $ss_hi $ms_pitch
+}
+
+# Drop each drain band to its cascode's x band, beside the cascode's outer end
+set drop_x2 [expr {$x_m2m - 0.05}]
+set drop_x1 [expr {$drop_x2 - $drop_w}]
+set drop_y2 [expr {$sd_lo + 1.5}]
+require {$drop_x1 >= $x_ms_active} "the x drop misses its share device"
+require {$drop_x1 >= -$ring_half + 0.5} "the x drop runs into the ring"
+set first_drain [expr {[strip_x $x_ms_active 1 $ms_pitch] - 0.2}]
+set last_drain [expr {[strip_x $x_ms_active [expr {$ms_nf - 1}] $ms_pitch] + 0.2}]
+foreach side {-1 1} {
+    side_rect $side metal2 [expr {min($drop_x1, $first_drain)}] $sd_lo $last_drain $sd_hi
+    side_rect $side metal2 [expr {[strip_x $x_ms_active 0 $ms_pitch] - 0.2}] $ss_lo $tap_x2 $ss_hi
+    side_rect $side metal2 $drop_x1 $cx_lo [expr {[strip_x $x_m2m 0] - 0.2}] $cx_hi
+    side_rect $side metal3 $drop_x1 $cx_lo $drop_x2 $drop_y2
+    side_via $side via2 $drop_x1 $cx_lo $drop_x2 $cx_hi
+    side_via $side via2 $drop_x1 $sd_lo $drop_x2 $drop_y2
+}
+
+# vdd: ntap and source band up a Metal2 column to the vdd rail
+foreach side {-1 1} {
+    side_via $side via1 $tap_x1 $ss_lo $tap_x2 $tap_y2
+    side_rect $side metal2 $tap_x1 $ss_lo $tap_x2 $y_vdd_hi
+    side_via $side via2 $tap_x1 $y_vdd_lo $tap_x2 $y_vdd_hi
+}
+rect metal3 $tap_x1 $y_vdd_lo [expr {-$tap_x1}] $y_vdd_hi
+tag vdd metal3 $tap_x1 $y_vdd_lo [expr {$tap_x1 + 1}] $y_vdd_hi
+
+# vbp: gate bar widened, lifted at its outer end to the vbp rail
+set bar_y1 [expr {$y_ms + $well_edge + $ms_w + 0.14}]
+set gate_x1 [expr {$x_ms_active + $strip_edge}]
+set gate_x2 [expr {$x_ms + $ms_cell_w - $well_edge - $strip_edge}]
+set lift_x2 [expr {$gate_x1 + 0.8}]
+foreach side {-1 1} {
+    side_rect $side metal1 $gate_x1 $bar_y1 $gate_x2 [expr {$bar_y1 + 0.5}]
+    side_via $side via1 $gate_x1 [expr {$bar_y1 + 0.05}] $lift_x2 [expr {$bar_y1 + 0.5}]
+    side_rect $side metal2 $gate_x1 [expr {$bar_y1 + 0.05}] $lift_x2 $y_vbp_hi
+    side_via $side via2 $gate_x1 $y_vbp_lo $lift_x2 $y_vbp_hi
+}
+rect metal3 $gate_x1 $y_vbp_lo [expr {-$gate_x1}] $y_vbp_hi
+tag vbp metal3 $gate_x1 $y_vbp_lo [expr {$gate_x1 + 1}] $y_vbp_hi
+
 # Substrate tie ring, tied to vss
-set ring_x1 [expr {-$half_w - $ring_gap - $ring_w}]
-set ring_x2 [expr {$half_w + $ring_gap + $ring_w}]
+set ring_x1 [expr {-$ring_half - $ring_w}]
+set ring_x2 [expr {$ring_half + $ring_w}]
 set ring_y1 [expr {$y_m1 - $gate_bus_h - $ring_gap - $ring_w}]
 set ring_y2 [expr {$y_top + $ring_w}]
 foreach {x1 y1 x2 y2} [list \
