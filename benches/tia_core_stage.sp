@@ -1,16 +1,21 @@
 tia_core stage bench
 * main stage alone, loop closed, from the photodiode model; RD fed through the coil model
 * The dummy stage sets vcas to 1.5 times its drain, as the bias block's VGS multiplier does
-* (1.47 to 1.55 times out); it has no light, so vcas is AC-quiet.
+* (1.47 to 1.55 times out); it has no light, so vcas is AC-quiet. vbp comes from a copy of
+* the bias block's PMOS diode MPB fed with its 2 Iref, the corner's reference current.
 .include photodiode.spice
 vdd vdd 0 {vdd}
 iph 0 pd dc 0 ac 1
 xpd pd in_m photodiode
-xdut in_m in_m out_m lx_m in_d in_d out_d lx_d vcas 0 tia_core
+xdut in_m in_m out_m lx_m in_d in_d out_d lx_d vcas 0 vbp vdd tia_core
 xcoil_m vdd lx_m roapeak_coil
 xcoil_d vdd lx_d roapeak_coil
 cin_d in_d 0 300f
 ecas vcas 0 out_d 0 1.5
+* share bias: MPB 8u/0.5u and the bias block's CVBP (cap_cmim 18u x 18u)
+xmpb vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+ibp vbp 0 {2 * iref}
+cbp vbp 0 0.5p
 * the follower's input through its coupling capacitor
 cload out_m 0 40f
 .control
@@ -19,6 +24,8 @@ let out_dc = v(out_m)
 let vcas_dc = v(vcas)
 echo "out_dc_v = $&out_dc"
 echo "vcas_dc_v = $&vcas_dc"
+let vbp_dc = v(vbp)
+echo "vbp_dc_v = $&vbp_dc"
 ac dec 100 1e6 20e9
 let zt = vdb(out_m)
 meas ac zt_db find zt at=50e6
