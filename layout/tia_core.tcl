@@ -19,6 +19,7 @@ set ms_nf      8       ;# fingers of each share device
 # Contact coverage of the fingers (percent); below 100 the Metal1 strips are shorter
 set m1_cover   100
 set m2_cover   60      ;# less out-to-x strip coupling on the drain node
+set ms_cover   60      ;# less vdd-to-x strip coupling on the cascode node
 
 # Spacings
 set fet_gap    0.6     ;# between FETs in a row
@@ -413,8 +414,8 @@ foreach {name side} {RXL -1 RXR 1} {
 
 # Share devices: MSM on the left, MSD mirrored on the right
 set x_ms_active [expr {$x_ms + $well_edge}]
-place_fet MSM $ms_w $ms_nf 100 $x_ms $y_ms pmos
-place_fet MSD $ms_w $ms_nf 100 [expr {-$x_ms - $ms_cell_w}] $y_ms pmos
+place_fet MSM $ms_w $ms_nf $ms_cover $x_ms $y_ms pmos
+place_fet MSD $ms_w $ms_nf $ms_cover [expr {-$x_ms - $ms_cell_w}] $y_ms pmos
 require {$x_ms + $ms_cell_w + $tap_gap <= $tap_x1 + 0.001} "share device overlaps its ntap"
 require {$y_ms >= $y_m2 + $m2_cell_h + 0.31} "share well too close to the cascodes"
 
@@ -433,7 +434,7 @@ foreach side {-1 1} {
 # Share strips: drains (inner strips) on the lower band, sources on the upper band,
 # which runs onto the ntap; the left device's strips stand for both (nf is even)
 require {$ms_nf % 2 == 0} "the share columns mirror only with an even finger count"
-lassign [fet_bands $y_ms $ms_w 100 $well_edge] sd_lo sd_hi ss_lo ss_hi
+lassign [fet_bands $y_ms $ms_w $ms_cover $well_edge] sd_lo sd_hi ss_lo ss_hi
 foreach x [list $x_ms_active [expr {-$x_ms - $ms_cell_w + $well_edge}]] {
     strap_strips $x $ms_nf 1 $sd_lo $sd_hi $ms_pitch
     strap_strips $x $ms_nf 0 $ss_lo $ss_hi $ms_pitch
