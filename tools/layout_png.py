@@ -11,6 +11,7 @@ import klayout.lay as lay
 
 # Layers drawn, bottom up: (layer, datatype), name, colour, dither pattern
 LAYERS = [
+    ((31, 0), "NWell", 0x80c0e0, 3),
     ((1, 0), "Activ", 0x30b050, 1),
     ((14, 0), "pSD", 0xd0b000, 11),
     ((5, 0), "GatPoly", 0xd02020, 2),
