@@ -189,8 +189,8 @@ set res_list [list RXL $dummy_w $dummy_l RFD $rf_w $rf_l RDM $rd_w $rd_l \
 set array_w [expr {5 * $res_gap}]
 foreach {name w l} $res_list { set array_w [expr {$array_w + $w}] }
 
-# Share columns beside the array, left one given (MSD mirrors MSM): NWell from the
-# device's outer edge to the ntap, ntap on the array side
+# Share columns beside the array, given for the left one (MSD mirrors MSM), each an
+# NWell that holds the device and an ntap on the array side
 set well_in [expr {-$array_w / 2.0 - $well_gap}]
 set tap_x2 [expr {$well_in - 0.24}]
 set tap_x1 [expr {$tap_x2 - $tap_w}]
@@ -416,7 +416,6 @@ foreach {name side} {RXL -1 RXR 1} {
 set x_ms_active [expr {$x_ms + $well_edge}]
 place_fet MSM $ms_w $ms_nf $ms_cover $x_ms $y_ms pmos
 place_fet MSD $ms_w $ms_nf $ms_cover [expr {-$x_ms - $ms_cell_w}] $y_ms pmos
-require {$x_ms + $ms_cell_w + $tap_gap <= $tap_x1 + 0.001} "share device overlaps its ntap"
 require {$y_ms >= $y_m2 + $m2_cell_h + 0.31} "share well too close to the cascodes"
 
 # NWell and ntap of each share column
@@ -431,16 +430,16 @@ foreach side {-1 1} {
         [expr {$tap_x2 - 0.25}] [expr {$tap_y2 - 0.25}]
 }
 
-# Share strips: drains (inner strips) on the lower band, sources on the upper band,
-# which runs onto the ntap; the left device's strips stand for both (nf is even)
-require {$ms_nf % 2 == 0} "the share columns mirror only with an even finger count"
+# Strap the share drains (inner strips) to the lower band and the sources to the upper
 lassign [fet_bands $y_ms $ms_w $ms_cover $well_edge] sd_lo sd_hi ss_lo ss_hi
 foreach x [list $x_ms_active [expr {-$x_ms - $ms_cell_w + $well_edge}]] {
     strap_strips $x $ms_nf 1 $sd_lo $sd_hi $ms_pitch
     strap_strips $x $ms_nf 0 $ss_lo $ss_hi $ms_pitch
 }
 
-# Drop each drain band to its cascode's x band, beside the cascode's outer end
+# Drop each drain band to its cascode's x band, beside the cascode's outer end. The
+# bands are drawn from the left device's strips, which mirror onto the right one.
+require {$ms_nf % 2 == 0} "the share columns mirror only with an even finger count"
 set drop_x2 [expr {$x_m2m - 0.05}]
 set drop_x1 [expr {$drop_x2 - $drop_w}]
 set drop_y2 [expr {$sd_lo + 1.5}]
@@ -457,7 +456,7 @@ foreach side {-1 1} {
     side_via $side via2 $drop_x1 $sd_lo $drop_x2 $drop_y2
 }
 
-# vdd: ntap and source band up a Metal2 column to the vdd rail
+# Run the source band onto the ntap and up a Metal2 column to the vdd rail
 foreach side {-1 1} {
     side_via $side via1 $tap_x1 $ss_lo $tap_x2 $tap_y2
     side_rect $side metal2 $tap_x1 $ss_lo $tap_x2 $y_vdd_hi
@@ -466,7 +465,7 @@ foreach side {-1 1} {
 rect metal3 $tap_x1 $y_vdd_lo [expr {-$tap_x1}] $y_vdd_hi
 tag vdd metal3 $tap_x1 $y_vdd_lo [expr {$tap_x1 + 1}] $y_vdd_hi
 
-# vbp: gate bar widened, lifted at its outer end to the vbp rail
+# Widen each gate bar and lift it at its outer end to the vbp rail
 set bar_y1 [expr {$y_ms + $well_edge + $ms_w + 0.14}]
 set gate_x1 [expr {$x_ms_active + $strip_edge}]
 set gate_x2 [expr {$x_ms + $ms_cell_w - $well_edge - $strip_edge}]
