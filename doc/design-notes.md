@@ -140,9 +140,10 @@ painted rectangles; `make layout` writes build/gds/tia_core.gds and then runs
 layout/fix_gds.py, which adds the EXTBlock that Magic leaves out of each rppd. Every size
 is a variable at the top of the script and the placement follows from them, so a resize is
 an edit of those numbers; the script stops with a message where a size breaks the
-floorplan. A scratch copy resized to 50u/10 fingers for M1, 96u/24 fingers of 4 um for M2,
-RD 4 x 9.7 um and Rf 1.5 x 13.2 um (the schematic edited alike) passed DRC and LVS. The
-picture is doc/tia_core_layout.png (`make layout-png`).
+floorplan. In the first version (no share devices), a scratch copy resized to 50u/10
+fingers for M1, 96u/24 fingers of 4 um for M2, RD 4 x 9.7 um and Rf 1.5 x 13.2 um (the
+schematic edited alike) passed DRC and LVS. The picture is doc/tia_core_layout.png
+(`make layout-png`).
 
 The floorplan, bottom up:
 
@@ -158,13 +159,43 @@ The floorplan, bottom up:
   its track;
 - the rppd array, bar 0: dummy, RFD, RDM, RDD, RFM, dummy, with lx and fb pins on Metal2
   at the top;
-- a substrate tie ring (pSD, Metal1) on vss around all of it, 39 x 38 um. The farthest
-  N+ point (in the cascodes, near the middle) is 16.5 um from the ring (LU.b asks for at
-  most 20 um), measured once by a scratch KLayout script that is not committed.
+- beside the array, the share devices in two mirrored columns, MSM on the left and MSD on
+  the right. Each sits in its own NWell with a 1 um ntap on the array side. The sources
+  are on the upper Metal2 band, which runs onto the ntap, and the drains on the lower band,
+  which a Metal3 drop beside the cascode's outer end takes down to that cascode's x band
+  (about 9 um);
+- the vdd rail (Metal3, 1.6 um wide for both share currents) and above it the vbp rail
+  (Metal3), across the top over the lx and fb pins; each column reaches vdd by a Metal2
+  column over its ntap and vbp by a lift from the outer end of its gate bar;
+- a substrate tie ring (pSD, Metal1) on vss around all of it, 41.0 x 40.4 um. The ring
+  stands 0.5 um off the share wells, 0.9 um wider on each side than before. The farthest
+  N+ corner (M2M's inner top corner) is 16.5 um from the ring, and `make rules` reports no
+  LU.b violation (LU.b asks for at most 20 um).
 
-`signoff run signoff/tia_core.toml` ends SIGNOFF PASS: no DRC error in the kit's deck, 10
-devices and 10 ports matched by LVS, the stage row met at every corner, and the planted
-fault caught (below). It takes about 8 s.
+`signoff run signoff/tia_core.toml` ends SIGNOFF PASS: no DRC error in the kit's deck,
+10 devices (parallel fingers and halves merged) and 12 ports matched by LVS, the stage row
+met at every corner, and the planted fault caught (below). It takes about 9 s.
+
+### Stage bench
+
+benches/tia_core_stage.sp drives the main stage alone from the photodiode model. vbp comes
+from a copy of the bias block's diode MPB (8u/0.5u) fed by an ideal current source of 2
+Iref and held by 0.5 pF, as CVBP holds it. Iref is a parameter of each corner in
+signoff/tia_core.toml, read from an operating point of the bias schematic at that corner
+(a scratch deck, not committed):
+
+| corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) |
+|---|---|---|---|---|
+| tt | 27.2 | 0.550 | 0.550 | 1.75 |
+| slow_hot | 30.8 | 0.437 | 0.549 | 1.28 |
+| slow_cold | 23.2 | 0.463 | 0.623 | 2.01 |
+| fast_cold | 27.3 | 0.658 | 0.539 | 2.13 |
+| fast_hot | 43.2 | 0.477 | 0.467 | 1.73 |
+
+vbp, out and the bandwidths are those of `signoff run signoff/tia_core.toml` on the
+extracted core; vbp agrees with the bias schematic's within 1 mV at every corner. The row
+asks for 1.0 GHz, so slow_hot keeps 28%. In a scratch copy of the deck at slow_hot, 140
+fF on out_m in place of 40 fF gave 1.11 GHz and 220 fF gave 1.00 GHz.
 
 ### Failures and fixes
 
@@ -178,63 +209,67 @@ fault caught (below). It takes about 8 s.
   stubs: 1.96 fF.
 - out_m to out_d was 2.3 fF, where each RD drop crossed the other stage's out track at full
   width. Fix: 1.0 um between the out tracks and a 1.2 um neck on each drop: 1.13 fF.
+- With full contacts on the share fingers (12.5 um long), x_m carried 58.2 fF of wiring,
+  8.2 fF of it to vdd and 2.8 fF to vbp, mostly drain strips beside source strips. Fix:
+  contacts over 60% of each share finger (`ms_cover`): 54.2 fF, 5.3 fF to vdd and 1.7 fF to
+  vbp.
 - Magic exits 0 after an error in its script and leaves the old GDS. The Makefile removes
   the GDS before the run and fails when none was written.
 - A Tcl procedure named `snap` in the script replaced Magic's own command of that name, and
   the script stopped at its `snap internal`. Fix: the procedure is `on_grid`.
-- With the core extracted, the noise bench's post (roapeak.measure) refuses every run:
+- With the core extracted, the noise bench's post (roapeak.measure) refused every run:
   "resistors missing among the noise contributors: x13, x46". These are the two end
   resistors of the rppd array, both terminals on vss, which carry no current and so make
-  no noise at the output. The measurement must leave out a resistor whose terminals are
-  one net; it is not changed yet, so the noise row stands unjudged on the extracted core.
-  Read from the same runs' outputs by hand (the check skipped), the input noise is 133.5,
-  144.5, 125.0, 122.6 and 156.9 nA rms at tt, slow_hot, slow_cold, fast_cold and fast_hot.
+  no noise at the output. Fix: the measurement leaves out a resistor whose terminals are
+  one net.
 
-### Extracted capacitance (C only, signoff extract, final layout)
+### Extracted capacitance (C only, signoff extract, layout with the share devices)
 
 | net | total wiring | largest parts |
 |---|---|---|
-| out_m | 22.0 fF | x_m 17.3, vss 1.9, vcas 1.1, out_d 1.1 |
-| out_d | 21.9 fF | x_d 17.2, vss 1.9, out_m 1.1, vcas 1.1 |
+| out_m | 22.0 fF | x_m 17.4, vss 1.7, vcas 1.1, out_d 1.1 |
+| out_d | 22.0 fF | x_d 17.3, vss 1.7, out_m 1.1, vcas 1.1 |
 | in_m | 11.7 fF | vss 7.9, in_d 2.0, x_m 1.6 |
 | in_d | 11.0 fF | vss 7.2, in_m 2.0, x_d 1.6 |
-| x_m | 46.4 fF | vss 22.5, out_m 17.3, x_d 2.9, vcas 2.0 |
-| x_d | 44.9 fF | vss 21.0, out_d 17.2, x_m 2.9, vcas 2.0 |
+| x_m | 54.2 fF | vss 23.1, out_m 17.4, vdd 5.3, x_d 2.9, vcas 2.0, vbp 1.7 |
+| x_d | 52.7 fF | vss 21.6, out_d 17.3, vdd 5.3, x_m 2.9, vcas 2.0, vbp 1.7 |
+| vbp | 24.0 fF | vdd 15.2, vss 5.2, x_m 1.7, x_d 1.7 |
+| vdd | 30.5 fF | vbp 15.2, x_m 5.3, x_d 5.3, vss 3.5 |
 
-The budget is met: at most 30 fF on the drain node, 20 fF on the input node and 2 fF from
-out to in and fb. Out to in is 1.2 aF (main) and 1.4 aF (dummy); out to fb has no direct
-coupling, and 0.08 fF to the body of its own Rf. The whole cell holds 146 fF of wiring.
+The budget is met: at most 30 fF on each drain node, 20 fF on each input node and 2 fF from
+out to in and fb. Out to in is 1.2 aF (out_m to in_m), 1.4 aF (out_d to in_d) and 2.3 aF
+across the stages (out_m to in_d); out to fb has no direct coupling. The share devices
+added 7.8 fF to each cascode node and nothing measurable to out or in. The whole cell holds
+186 fF of wiring (146 fF before the share devices).
 
-### Figures with the extracted core (signoff sim ... --out build/signoff/layout)
+### Figures with the extracted core (`signoff sim signoff/roapeak.toml ac --corner NAME --out build/signoff/layout2`)
 
-The ac bench of roapeak, with tia_core extracted and the other blocks as schematics,
-against the same bench on the schematic without wire loads (`--schematic`) and on the
-schematic with the estimated loads that it carried before the core was drawn (README):
+The ac bench of roapeak, with tia_core extracted and the other blocks as schematics
+(fast_hot ran side by side in build/signoff/layout2b), against the same bench on the
+schematic (section "Attempt 3 at every corner"):
 
-| corner | zt (dBohm) extracted | bw (GHz) extracted | bare schematic | estimated loads | peaking (dB) extracted |
-|---|---|---|---|---|---|
-| tt | 67.94 | 1.56 | 1.68 | 1.63 | 0.16 |
-| slow_hot | 68.62 | 1.21 | 1.38 | 1.31 | 0.00 |
-| fast_cold | 67.12 | 1.78 | 1.88 | - | 2.81 (3.13 bare, 2.91 estimated) |
+| corner | zt (dBohm) | bw (GHz) extracted | bw (GHz) schematic | peaking (dB) extracted | peaking (dB) schematic | f_HP (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 68.26 | 1.749 | 1.922 | 0.00 | 0.00 | 1.99 |
+| slow_hot | 69.06 | 1.284 | 1.419 | 0 | 0 | 1.82 |
+| slow_cold | 67.28 | 1.973 | 2.140 | 0.27 | 0.51 | 2.51 |
+| fast_cold | 67.37 | 2.085 | 2.230 | 0.75 | 0.93 | 2.51 |
+| fast_hot | 67.14 | 1.783 | 1.955 | 0.01 | 0.00 | 3.65 |
 
-One whole `signoff run signoff/roapeak.toml` with the extracted core (28 s) met
-transimpedance (66.68 dBohm worst, fast_hot), bandwidth (1.21 GHz, slow_hot), high-pass
-corner, shunt-peaking gain (1.64), phase margin (73.5 degrees, fast_cold), power (2.75 mW),
-both function rows and start-up, and caught the planted circuit fault. Peaking missed at
-fast_cold (2.81 dB) and slow_cold (2.13 dB), as on the schematic, the noise row was
-unjudged (above) and the model is not built, so the verdict was SIGNOFF FAIL.
-
-The loop bench with the extracted core gives 83.8, 86.7 and 73.5 degrees at tt, slow_hot
-and fast_cold. The stage row (tia_core alone) gives 1.59, 1.19, 1.74, 1.84 and 1.55 GHz at
-tt, slow_hot, slow_cold, fast_cold and fast_hot.
+Every row of the ac bench is met at the five corners; the stretch of 1.5 GHz is missed at
+slow_hot (1.284 GHz), as the layout budget foresaw. The loop bench at fast_cold, with the
+extracted core, gives a phase margin of 74.5 degrees (dummy loop; 77.2 in the main loop),
+crossover at 0.90 GHz (dummy) and 0.85 GHz (main) and a low-frequency loop gain of 13.5. The whole `signoff run
+signoff/roapeak.toml` was not run with this layout.
 
 Most of the lost bandwidth is not wiring. Magic extracts each finger as its own device
 (ng = 1), and the kit's model divides its fringe term (cfrw) by ng, so a device split into
-single fingers gets that term once per finger. In a scratch run at tt (VGS = VDS = 0.5 V, no
-wiring), one 60u/0.13u half has 47.8 fF of gate capacitance as one 12-finger instance and
-69.8 fF as twelve single fingers, both with pre_layout = 0 as in the extracted netlist. On
-the stage bench at slow_hot, the extracted netlist with its wiring removed gives 1.25 GHz
-against 1.36 GHz on the schematic, and the wiring takes it to 1.19 GHz.
+single fingers gets that term once per finger. In a scratch run of the first version at tt
+(VGS = VDS = 0.5 V, no wiring), one 60u/0.13u half has 47.8 fF of gate capacitance as one
+12-finger instance and 69.8 fF as twelve single fingers, both with pre_layout = 0 as in the
+extracted netlist. On the stage bench at slow_hot, that version's extracted netlist with its
+wiring removed gave 1.25 GHz against 1.36 GHz on the schematic, and the wiring took it to
+1.19 GHz.
 
 ### Planted layout fault
 
