@@ -1,7 +1,7 @@
 tia_core stage bench
 * main stage alone, loop closed, from the photodiode model; RD fed through the coil model
-* The dummy stage sets vcas to 1.5 times its drain, as the bias block's VGS multiplier does
-* (1.47 to 1.55 times out); it has no light, so vcas is AC-quiet. vbp comes from a copy of
+* The dummy stage sets vcas to 1.39 times its drain, as the bias block's VGS multiplier does
+* (1.36 to 1.42 times out over the corners and crossings); it has no light, so vcas is AC-quiet. vbp comes from a copy of
 * the bias block's PMOS diode MPB fed with its 2 Iref, the corner's reference current.
 .include photodiode.spice
 vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ xdut in_m in_m out_m lx_m in_d in_d out_d lx_d vcas 0 vbp vdd tia_core
 xcoil_m vdd lx_m roapeak_coil
 xcoil_d vdd lx_d roapeak_coil
 cin_d in_d 0 300f
-ecas vcas 0 out_d 0 1.5
+ecas vcas 0 out_d 0 1.39
 * share bias: MPB 8u/0.5u and the bias block's CVBP (cap_cmim 18u x 18u)
 xmpb vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1
 ibp vbp 0 {2 * iref}

@@ -3,97 +3,149 @@
 roapeak is a shunt-peaked transimpedance front end for the receive channel of an
 automotive pulsed-lidar chip, on IHP SG13G2 at 1.2 V (1.14 to 1.26 V, -40 to 125 C). It
 turns a photodiode's light echo into a pseudo-differential voltage pulse, ref - out, for
-a comparator: about 1 GHz or more at 66 dBohm or more, with low input noise. A peaking
-coil in each gain stage's load recovers the bandwidth that the input capacitance takes
-from a plain resistive-feedback stage, without buying it back with current or a smaller
-feedback resistor. A matched dummy stage gives the reference output.
+a comparator: 1 GHz or more at 66 dBohm or more, with low input noise. A peaking coil in
+each gain stage's load recovers the bandwidth that the input capacitance takes from a
+plain resistive-feedback stage, without buying it back with current or a smaller
+feedback resistor. A PMOS share from the constant-gm reference adds input-device current
+below the cascode, so the gain stage keeps its loop gain hot without more drop across RD.
+A matched dummy stage gives the reference output.
 
 ## Block diagram
 
 ```
         vdd ─┬──────────────────────┬────────────────────────────┐
-           coil_m                 coil_d                        bias ── vcas, vrb, vbn
+           coil_m                 coil_d                        bias ── vcas, vrb, vbn, vbp
              │ lx_m                 │ lx_d                      (beta multiplier
              RD                     RD                           + start-up)
  photodiode  │                      │
  250 fF,50 Ω ├ out_m ─ Cc ─ SF ─ out ── 100 fF comparator
  + 50 fF pad │                      ├ out_d ─ Cc ─ SF ─ ref ── 100 fF
- iph ─► in ─ M1/M2 cascode          M1/M2 cascode ─ in_d ── cap_cmim 300 fF
-        │    │                      │                 │
-        └ fb ┴ Rf                   Rf ┴ fb_d ────────┘
-   └───────────────── tia_core: both stages ─────────────┘
+ iph ─► in ─ M2 cascode ─ x ─ MS    M2 ─ x ─ MS   in_d ── cap_cmim 300 fF
+        │    │              (PMOS   │             │
+        │    M1              share) M1            │
+        └ fb ┴ Rf                   Rf ┴ fb_d ────┘
+   └───────────────── tia_core: both stages, drawn ─────┘
 ```
 
 Light (current into `in`) pulls the main stage's drain down, so ref - out rises.
 
 | block | view | what it is |
 |---|---|---|
-| `tia_core` | xschem (`xschem/tia_core.sch`) | main and dummy cascode common-source stages, rppd RD and Rf |
+| `tia_core` | xschem (`xschem/tia_core.sch`), drawn in Magic (`layout/tia_core.tcl`) | main and dummy cascode common-source stages, rppd RD and Rf, PMOS share into each cascode node |
 | `sf_buffer` | xschem (`xschem/sf_buffer.sch`) | cap_cmim coupling, rhigh re-bias, NMOS follower and sink |
-| `bias` | xschem (`xschem/bias.sch`) | beta multiplier on rppd with start-up; vcas, vrb, vbn |
-| `roapeak_coil` | SPICE written by `python -m roapeak.coil` from `roapeak/coil.toml` | current-sheet inductance, R for Q = 8 at 1 GHz, Cox/2 at each end |
+| `bias` | xschem (`xschem/bias.sch`) | beta multiplier on rppd with start-up; vcas, vrb, vbn, vbp |
+| `roapeak_coil` | SPICE written by `python -m roapeak.coil` from `roapeak/coil.toml` | 57 nH octagonal spiral: current-sheet inductance, R for Q = 8 at 1 GHz, Cox/2 at each end |
 | `roapeak_open`, `roapeak` | hand-written SPICE (`spice/roapeak.spice`) | the whole IP; `roapeak_open` leaves both feedback loops open for the loop bench |
+
+### Ports of roapeak
+
+| port | direction | what it carries |
+|---|---|---|
+| `in` | input | photodiode current (light flows into the pin) |
+| `out` | output | main follower output, falls with light; drives a 100 fF comparator input |
+| `ref` | output | dummy follower output, the comparator's reference |
+| `vdd` | supply | 1.14 to 1.26 V |
+| `vss` | ground | substrate and return |
+
+## Layout
+
+![tia_core layout](doc/tia_core_layout.png)
+
+tia_core is drawn by `layout/tia_core.tcl` (41 x 40 um): the four M1 halves of main and
+dummy interdigitated ABBA with tied-off dummy fingers at the row ends, the cascodes above
+them, the PMOS shares in their own wells beside one rppd array of RD and Rf (dummy
+resistors at its ends), and a substrate tie ring. `signoff run signoff/tia_core.toml`
+passes DRC and LVS, and every roapeak row is judged with this core extracted. The coils,
+the followers, the bias and the top level stay schematic with estimated wire loads. The
+picture is made from the GDS by `make layout-png` (tools/layout_png.py).
 
 ## Results
 
-Every figure is from `signoff run signoff/roapeak.toml` (the README's test command) on the
-schematic with estimated wire loads: tia_core is not drawn yet, and no row is judged on an
-extracted layout. Worst is the least favourable of the five locked corners (tt; slow_hot:
-ss, 1.14 V, 125 C, passives wcs; slow_cold: ss, 1.14 V, -40 C, bcs; fast_cold: ff, 1.26 V,
--40 C, bcs; fast_hot: ff, 1.14 V, 125 C, bcs) unless the row is at tt alone.
+Every figure below is from `signoff run signoff/roapeak.toml` (run by `make test`) with
+tia_core extracted from its drawn layout (C only) and sf_buffer, bias, the coils and the top
+level as schematics with estimated wire loads. signoff's own printout calls these figures
+"on the schematic", because two of the three cells are schematics; the core in them is the
+extracted one. The corners are the five locked ones: tt; slow_hot (ss, 1.14 V, 125 C,
+passives wcs); slow_cold (ss, 1.14 V, -40 C, bcs); fast_cold (ff, 1.26 V, -40 C, bcs);
+fast_hot (ff, 1.14 V, 125 C, bcs).
 
-| row | limit | tt | worst (corner) | bench | status |
-|---|---|---|---|---|---|
-| midband transimpedance | >= 66 dBohm | 67.94 | 66.68 (fast_hot) | ac | met, schematic |
-| bandwidth | >= 1.0 GHz | 1.63 | 1.31 (slow_hot) | ac | met, schematic |
-| bandwidth, stretch | >= 1.5 GHz | 1.63 | 1.31 (slow_hot) | ac | missed (stretch, gates nothing) |
-| bandwidth over the coil-shorted circuit | >= 1.4 x | 1.67 (0.97 GHz shorted) | tt only | shunt_peaking | met, schematic |
-| peaking above midband | <= 1.5 dB | 0.35 | 2.91 (fast_cold); 2.30 (slow_cold) | ac | **missed**, in signoff/pending |
-| high-pass corner | < 5 MHz | 1.98 | 3.64 (fast_hot) | ac | met, schematic |
-| loop phase margin (lesser of main and dummy) | >= 50 deg | 83.7 | 70.2 (fast_cold) | loop | met, schematic |
-| input-referred noise, 10 kHz to 1 GHz | <= 450 nA rms | 131.7 | 155.3 (fast_hot) | noise | met, schematic |
-| noise, stretch | <= 350 nA rms | 131.7 | 155.3 (fast_hot) | noise | met (stretch) |
-| supply power | <= 6 mW | 2.75 | tt only | echo | met, schematic |
-| function at tt, 8 mismatch samples | >= 66 dBohm | 68.27 (least sample) | tt only | echo | met, schematic |
-| function at every corner | >= 66 dBohm | 68.28 | 66.65 (fast_hot) | echo | met, schematic |
-| start-up, slower of 10 ns and 20 us ramps | <= 5 us | 0.49 | 0.55 (slow_hot) | startup | met, schematic |
-| model bandwidth error | <= 10 % | - | - | model | not built, in signoff/pending |
+| row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| midband transimpedance (dBohm) | >= 66 | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | met |
+| bandwidth (GHz) | >= 1.0 | 1.75 | 1.28 | 1.97 | 2.09 | 1.78 | met |
+| bandwidth, stretch (GHz) | >= 1.5 | 1.75 | 1.28 | 1.97 | 2.09 | 1.78 | missed at slow_hot (stretch, gates nothing) |
+| peaking above midband (dB) | <= 1.5 | 0.00 | 0.00 | 0.27 | 0.75 | 0.01 | met |
+| high-pass corner (MHz) | < 5 | 1.99 | 1.82 | 2.51 | 2.51 | 3.65 | met |
+| loop phase margin, lesser loop (deg) | >= 50 | 76.5 | 77.7 | 75.4 | 74.5 | 79.7 | met |
+| input-referred noise, 10 kHz to 1 GHz (nA rms) | <= 450 | 134.7 | 149.5 | 125.0 | 122.7 | 156.2 | met |
+| noise, stretch (nA rms) | <= 350 | 134.7 | 149.5 | 125.0 | 122.7 | 156.2 | met (stretch) |
+| function: echo gain at every corner (dBohm) | >= 66 | 68.80 | 69.50 | 67.79 | 67.99 | 67.37 | met |
+| start-up, slower of 10 ns and 20 us ramps (us) | <= 5 | 0.46 | 0.52 | 0.45 | 0.35 | 0.33 | met |
+| bandwidth over the coil-shorted circuit | >= 1.4 x | 1.44 | | | | | met, tt only |
+| supply power (mW) | <= 6 | 4.56 | | | | | met, tt only |
+| function at tt over 8 mismatch samples, least (dBohm) | >= 66 | 68.71 | | | | | met, tt only |
+| model bandwidth error | <= 10 % | | | | | | not built, in signoff/pending |
 
-Untrimmed offset of ref - out over the 8 mismatch samples at tt (echo bench): -2.63 to
-+1.67 mV, sigma 1.53 mV. The planted fault (the beta multiplier's ratio devices swapped)
-is caught by the start-up row. What is not built yet (the model, the drawn core, the
-layout and model faults, the rule script, the crossings, the datasheet) is listed in
-signoff/pending; the verdict is SIGNOFF OPEN.
+The specification places the shunt-peaking ratio on the schematic at typical: `signoff sim
+signoff/roapeak.toml shunt_peaking --corner tt --schematic` gives 1.52 (1.92 GHz against
+1.27 GHz with the coils shorted); with the core extracted, as in the table, it is 1.44.
+The untrimmed offset of ref - out over the 8 mismatch samples at tt (echo bench, same run) is
+-1.70 to +4.02 mV (sample sigma 2.1 mV). The planted faults (the beta multiplier's ratio devices swapped; a dummy
+half's gate drawn onto the main input) are caught by the start-up row and by LVS.
+
+The drawn core alone (`signoff run signoff/tia_core.toml`, extracted): zero DRC errors, an LVS
+match, and the main stage's bandwidth on its own bench at 1.75, 1.28, 2.01, 2.13 and 1.73 GHz
+at the five corners (row of the project's own, at least 1.0 GHz). The extracted wiring puts
+22 fF on each drain node, 11 to 12 fF on each input and about 1 aF from out to in, inside the
+budgets of 30 fF, 20 fF and 2 fF.
+
+Outside CI, on the same netlists: `make crossings` runs the ac, loop, echo and startup benches at
+ten crossings of process, supply, temperature and passives, and `make headroom` runs 30
+mismatch samples of the operating point at the two hot fast corners (schematic). Their
+results, with the failures, are in the design notes (sections "Crossings" and "Headroom over
+mismatch").
 
 ## Commands
 
 ```
-make          # builds the netlists (xschem) and the coil model, then runs the main job: the echo bench at tt
-make test     # pytest, then signoff run on each configuration in signoff/, then prints signoff/pending
+make          # builds the netlists (xschem), the coil model and the drawn core (Magic), then runs the main job: the echo bench at tt
+make test     # pytest, the rule script on the drawn core, then signoff run on each configuration in signoff/, then prints signoff/pending
 ```
 
 `.ci/run` installs the Debian and Python packages that these use and calls `make test`.
-`make sweep-coil` runs the coil-inductance sweep (a record too long for CI; its results
-are in the design notes, section "Coil sweep at tt").
+Records too long for CI, whose results are in the design notes:
+
+| target | what it runs |
+|---|---|
+| `make crossings` | the ac, loop, echo and startup benches at the ten crossings of `sweeps/crossings.toml` |
+| `make headroom` | M1 and M2 margins over saturation in 30 fixed-seed mismatch samples at fast_hot and ff 1.14 V 125 C wcs |
+| `make sweep-coil` | the coil's inductance against bandwidth ratio and peaking at tt |
+| `make rules` | LU.b and the wide-metal spacing rules on the drawn core (tools/rules.py; also part of `make test`) |
+| `make layout-png` | doc/tia_core_layout.png from the GDS |
 
 ## Tools
 
-The build needs xschem, ngspice, Python 3.11 with NumPy and pytest, and the IHP SG13G2
-kit under `$PDK_ROOT`. The sign-off is `signoff`, a tool that the project needs and does
-not contain: `signoff run signoff/roapeak.toml` runs every bench at the locked corners
-and holds each figure to the specification's limits. Its last line is the verdict, and
-only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in
-`signoff/pending`, the one list of what is not met or not built yet.
+The build needs xschem, ngspice, Magic, netgen, KLayout, Python 3.11 with NumPy, pytest and
+KLayout's module, and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off is `signoff`, a
+tool that the project needs and does not contain: `signoff run signoff/roapeak.toml` runs
+every bench at the locked corners and holds each figure to the specification's limits, and
+`signoff run signoff/tia_core.toml` checks the drawn core (DRC, LVS, extraction and its own
+row). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that all that failed is listed in `signoff/pending`, the one list of what is not met or not
+built yet.
 
 ## Files
 
 ```
 xschem/      tia_core.sch sf_buffer.sch bias.sch          the leaf cells
 spice/       roapeak.spice                                roapeak_open, roapeak
+layout/      tia_core.tcl fix_gds.py                      the drawn core (Magic), EXTBlock added to the GDS
 roapeak/     coil.py coil.toml measure.py                 coil model; the benches' measurements
 benches/     photodiode.spice ac.sp shunt_peaking.sp loop.sp noise.sp echo.sp startup.sp
-tests/       test_coil.py test_measure.py faults/         pytest; planted faults
-tools/       sweep_coil.py                                make sweep-coil
-signoff/     roapeak.limits.toml (the locked limits) roapeak.toml pending
-doc/         design-notes.md design_review.rst
+             headroom.sp tia_core_stage.sp
+tests/       test_*.py faults/                            pytest; planted faults
+tools/       rules.py layout_png.py sweep_coil.py         rule script, layout picture, coil sweep
+signoff/     roapeak.limits.toml (the locked limits) roapeak.toml tia_core.toml pending
+sweeps/      roapeak.toml crossings.toml                  the sweeps outside CI
+doc/         design-notes.md design_review.rst tia_core_layout.png
 ```

@@ -2,8 +2,9 @@
 
 Each note is a design step or failure: what was seen, its cause, the fix. Every figure
 names the run that made it and whether it comes from the schematic (estimated wire
-loads), the model or an extracted layout. Nothing here is extracted yet: tia_core is not
-drawn.
+loads), the model or an extracted layout. The early sections are on the first cut's
+schematic; from section "Drawn core" on, tia_core is drawn and extracted, and the sign-off
+figures of roapeak are on the extracted core with the other blocks as schematics.
 
 ## Input device M1 (scratch operating-point sweep, tt, 27 C)
 
@@ -66,8 +67,8 @@ The cold corners have the most loop gain, and the coil's lift grows with it:
 
 No coil alone meets both the bandwidth row at slow_hot and the peaking row at the cold
 corners. The first cut keeps 12 turns (the tt rows and slow_hot's bandwidth), and the
-peaking row stands in signoff/pending; the next issue closes the corners (a
-temperature-flat loop gain, or damping of the drain resonance that tracks it).
+peaking row stood in signoff/pending until the corners were closed (section "Closing the
+corners").
 
 ## Coil sweep at tt (`make sweep-coil`, schematic, recorded once; design review R2)
 
@@ -416,3 +417,31 @@ reason is that a device 15 mV above its saturation voltage still gives the stage
 (the worst sample moves bandwidth by 1% and transimpedance by 0.07 dB). More margin needs a
 higher out at the hot fast corners, that is a denser M1 (narrower halves, a change to the
 drawn core that also raises the peaking, section "Closing the corners").
+
+## Crossings (`make crossings`, tia_core extracted, the other blocks schematic)
+
+Each crossing of sweeps/crossings.toml runs the whole IP's ac, loop, echo and startup benches
+once, with the locked rows applied by `signoff sim` (the rows set at tt alone are not judged
+there). Every run met its rows; the stretch bandwidth of 1.5 GHz is missed at ff 1.14 V 125 C
+wcs (1.23 GHz) and is printed only. The blocks have no benches of their own apart from
+tia_core's stage bench, which needs the corner's reference current as a parameter and so runs
+at the locked corners alone; the whole IP's ac and startup benches are the shortest that
+exercise sf_buffer and bias as they are loaded in the product.
+
+| crossing | zt (dBohm) | bw (GHz) | peaking (dB) | f_HP (MHz) | margin (deg) | echo (dBohm) | power (mW) | start-up (us) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_bcs (ss, 1.14 V, 125 C, bcs) | 67.16 | 1.81 | 0.01 | 3.66 | 78.5 | 67.52 | 5.47 | 0.33 |
+| ss_cold_wcs (ss, 1.14 V, -40 C, wcs) | 69.12 | 1.53 | 0.00 | 1.25 | 75.1 | 69.70 | 2.95 | 0.62 |
+| ff_hot_low_wcs (ff, 1.14 V, 125 C, wcs) | 69.02 | 1.23 | 0.00 | 1.82 | 78.9 | 69.32 | 4.85 | 0.51 |
+| ff_cold_low_bcs (ff, 1.14 V, -40 C, bcs) | 67.24 | 1.99 | 0.13 | 2.51 | 76.1 | 67.78 | 4.20 | 0.37 |
+| tt_cold (tt, 1.2 V, -40 C) | 68.26 | 1.80 | 0.00 | 1.71 | 75.4 | 68.78 | 3.96 | 0.47 |
+| tt_hot (tt, 1.2 V, 125 C) | 68.20 | 1.55 | 0.00 | 2.49 | 78.5 | 68.63 | 5.69 | 0.42 |
+| sf_hot (sf, 1.14 V, 125 C) | 68.15 | 1.53 | 0.00 | 2.49 | 78.4 | 68.60 | 5.09 | 0.40 |
+| fs_cold (fs, 1.26 V, -40 C) | 68.32 | 1.86 | 0.00 | 1.71 | 74.8 | 68.86 | 4.49 | 0.45 |
+| tt_bcs (tt, 1.2 V, 27 C, bcs) | 67.29 | 1.98 | 0.00 | 2.92 | 76.6 | 67.81 | 5.13 | 0.37 |
+| tt_wcs (tt, 1.2 V, 27 C, wcs) | 69.14 | 1.50 | 0.00 | 1.45 | 76.2 | 69.69 | 4.11 | 0.55 |
+
+The supply power, judged at tt only (4.56 mW against 6 mW), reaches 5.69 mW at tt 125 C and
+5.47 mW at ss 125 C bcs: the PMOS share follows the constant-gm reference, which rises about
+1.9x from cold to hot. No block stopped working and no row was missed, so no crossing became
+a row of the project's own.
