@@ -1,7 +1,5 @@
 roapeak headroom bench
-* Operating point of the IP in the dark. Prints vcas and every M1 and M2 margin over
-* saturation (VDS - VDSsat, mV) in both stages, and the least of them. Device parameters are
-* probed by their schematic names, so run it with --schematic.
+* Devices are probed by their schematic names, so run it with --schematic.
 .include ../spice/roapeak.spice
 .include photodiode.spice
 vdd vdd 0 {vdd}
@@ -13,7 +11,7 @@ cref ref 0 100f
 .control
 op
 
-* margins of the input devices (two halves a stage) and the cascodes
+* VDS - VDSsat of the input halves and the cascodes, mV
 let m1ma_mv = 1e3 * (@n.xdut.xopen.xcore.xm1ma.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm1ma.nsg13_lv_nmos[vdss])
 let m1mb_mv = 1e3 * (@n.xdut.xopen.xcore.xm1mb.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm1mb.nsg13_lv_nmos[vdss])
 let m1da_mv = 1e3 * (@n.xdut.xopen.xcore.xm1da.nsg13_lv_nmos[vds] - @n.xdut.xopen.xcore.xm1da.nsg13_lv_nmos[vdss])

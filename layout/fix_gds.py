@@ -1,17 +1,13 @@
-"""Add the layers that Magic leaves out of IHP rppd resistors.
-
-Magic writes each rppd with its SalBlock (28/0) but without EXTBlock (111/0), so the
-kit's LVS deck sees no resistor there. This script copies every SalBlock polygon of a
-cell that holds an rppd body (RPPD marker, 128/0) onto EXTBlock in the same cell, and
-rewrites the GDS in place. It stops with an error on a GDS that it cannot read or that
-holds no rppd at all.
-"""
+"""EXTBlock for Magic's rppd resistors."""
 
 import argparse
 import sys
 
 import klayout.db as db
 
+# Magic writes each rppd with its SalBlock but without EXTBlock, so the kit's LVS deck sees
+# no resistor there: every SalBlock polygon of a cell that holds an rppd body is copied onto
+# EXTBlock, and the GDS is rewritten in place.
 SALBLOCK = (28, 0)
 RPPD = (128, 0)
 EXTBLOCK = (111, 0)
