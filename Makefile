@@ -13,7 +13,7 @@ COIL := build/coil/roapeak_coil.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists coil layout layout-png rules echo test pytest signoff sweep-coil crossings headroom clean
+.PHONY: all build netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom clean
 
 all: build echo
 
@@ -49,6 +49,11 @@ $(LAYOUT_GDS): layout/tia_core.tcl layout/fix_gds.py
 # The layout picture in doc/, committed with its generator.
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON) tools/layout_png.py $(LAYOUT_GDS) doc/tia_core_layout.png
+
+# The datasheet's plots in doc/, committed with their generator, from the folder that
+# `signoff run signoff/roapeak.toml` leaves; run that first, because this target does not.
+plots:
+	$(PYTHON) tools/plots.py build/signoff/roapeak/spec --out doc
 
 # LU.b and the wide-metal spacing rules on the drawn core, measured by the project's own script.
 rules: $(LAYOUT_GDS)
