@@ -122,6 +122,7 @@ Records too long for CI, whose results are in the design notes:
 | `make sweep-coil` | the coil's inductance against bandwidth ratio and peaking at tt |
 | `make rules` | LU.b and the wide-metal spacing rules on the drawn core (tools/rules.py; also part of `make test`) |
 | `make layout-png` | doc/tia_core_layout.png from the GDS |
+| `make plots` | the datasheet's plots in doc/ (tools/plots.py) from build/signoff/roapeak/spec, which `signoff run signoff/roapeak.toml` leaves |
 
 ## Tools
 
@@ -138,14 +139,17 @@ built yet.
 
 ```
 xschem/      tia_core.sch sf_buffer.sch bias.sch          the leaf cells
+             tia_core.sym sf_buffer.sym bias.sym          their symbols, pins in the schematics' port order
 spice/       roapeak.spice                                roapeak_open, roapeak
 layout/      tia_core.tcl fix_gds.py                      the drawn core (Magic), EXTBlock added to the GDS
 roapeak/     coil.py coil.toml measure.py                 coil model; the benches' measurements
 benches/     photodiode.spice ac.sp shunt_peaking.sp loop.sp noise.sp echo.sp startup.sp
              headroom.sp tia_core_stage.sp
-tests/       test_*.py faults/                            pytest; planted faults
+tests/       test_*.py faults/ cases/                     pytest; planted faults; a schematic placing the symbols
 tools/       rules.py layout_png.py sweep_coil.py         rule script, layout picture, coil sweep
+             plots.py                                     the datasheet's plots
 signoff/     roapeak.limits.toml (the locked limits) roapeak.toml tia_core.toml pending
 sweeps/      roapeak.toml crossings.toml                  the sweeps outside CI
-doc/         design-notes.md design_review.rst tia_core_layout.png
+doc/         datasheet.md design-notes.md design_review.rst
+             zt_corners.png coil_effect.png noise_density.png echo_corners.png tia_core_layout.png
 ```
