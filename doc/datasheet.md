@@ -11,7 +11,8 @@ photodiode's capacitance would otherwise take, without more current or a smaller
 feedback resistor. A PMOS current share from the constant-gm reference adds current to
 the input device below the cascode, so the loop gain holds up when hot without more drop
 across the load. A matched dummy stage, whose input sees a capacitor equal to photodiode
-and pad, gives the reference output. Source followers, AC coupled to the stages, drive the comparator.
+and pad, gives the reference output. Source followers, AC coupled to the stages, drive
+the comparator.
 
 ## Block diagram
 
