@@ -137,10 +137,11 @@ extracted one. In the source column, "extracted core" means this netlist.
 | untrimmed offset of ref - out over the same samples (mV) | none | -1.70 to +4.02 | extracted core |
 | model bandwidth error | <= 10 % | not built | model |
 
-Every row that is built is met. The stretch bandwidth of 1.5 GHz is missed at slow_hot (1.28 GHz). It is
-a stretch row and gates nothing. The noise meets its stretch of 350 nA rms at every
-corner. The schematic ratio comes from `signoff sim signoff/roapeak.toml shunt_peaking
---corner tt --schematic`, which the specification places on the schematic at typical.
+Every row that is built is met. The stretch bandwidth of 1.5 GHz is missed at slow_hot
+(1.28 GHz). It is a stretch row and gates nothing. The noise meets its stretch of 350 nA
+rms at every corner. The schematic ratio comes from `signoff sim signoff/roapeak.toml
+shunt_peaking --corner tt --schematic`, which the specification places on the schematic
+at typical.
 
 The drawn core is also checked on its own by `signoff run signoff/tia_core.toml`, with
 zero DRC errors and an LVS match. Its main stage alone reaches 1.75, 1.28, 2.01, 2.13 and
