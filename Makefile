@@ -12,8 +12,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COIL := build/coil/roapeak_coil.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all build netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom clean
+.PHONY: all build netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records clean
 
 all: build echo
 
@@ -22,7 +24,7 @@ build: netlists coil layout
 netlists: $(NETLISTS)
 
 # xschem needs $HOME/.xschem (with an empty HOME some runs exit 1 with no netlist).
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*\b' $@ && grep -q '^X' $@ || { echo "xschem wrote no subcircuit $* with devices into $@"; rm -f $@; exit 1; }
@@ -96,6 +98,18 @@ crossings: build
 # recorded in the design notes, section "Headroom over mismatch".
 headroom: build
 	signoff sim sweeps/roapeak.toml headroom --corner fast_hot,ff_hot_low_wcs --samples 30 --schematic -j 2 --out build/signoff/headroom
+
+# Records too long for CI, from the model: the input-referred noise density from 10 kHz to
+# 5 GHz and the offset of ref - out over 200 fixed-seed samples, at the five corners. The
+# results are recorded in the design notes, section "Model records".
+RECORD_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
+records: build
+	@set -o pipefail; signoff sim sweeps/roapeak.toml records --corner $(subst $(space),$(comma),$(RECORD_CORNERS)) -j 2 --out build/signoff/records 2>&1 | tee build/records.log; rc=$$?; \
+	for c in $(RECORD_CORNERS); do \
+	  log=build/signoff/records/spec/records/$$c/command.log; \
+	  echo "== model records at $$c" | tee -a build/records.log; \
+	  grep '^#' $$log | tee -a build/records.log || { echo "records: no model output at $$c"; rc=1; }; \
+	done; exit $$rc
 
 clean:
 	rm -rf build

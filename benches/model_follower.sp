@@ -34,7 +34,7 @@ foreach j 1 2
 end
 
 * output noise of ref - out with both inputs held
-noise v(ref, out) v1 dec 100 10k 5G 1
+noise v(ref, out) v1 dec 100 10k 6G 1
 setplot previous
 wrdata noise_follower.data onoise_spectrum
 .endc

@@ -68,17 +68,17 @@ end
 foreach i 1 2 3 4 5 6
   foreach k 1 2 3 4 5 6
     if $i = $k
-      noise v(h$i) v1 dec 100 10k 5G 1
+      noise v(h$i) v1 dec 100 10k 6G 1
       setplot previous
       wrdata noise_{$i}_{$k}.data onoise_spectrum
       destroy all
     end
     if $i < $k
-      noise v(h$i,h$k) v1 dec 100 10k 5G 1
+      noise v(h$i,h$k) v1 dec 100 10k 6G 1
       setplot previous
       wrdata noise_{$i}_{$k}.data onoise_spectrum
       destroy all
-      noise v(h$i,d$k) v1 dec 100 10k 5G 1
+      noise v(h$i,d$k) v1 dec 100 10k 6G 1
       setplot previous
       wrdata noise_{$i}_{$k}_quadrature.data onoise_spectrum
       destroy all

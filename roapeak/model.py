@@ -19,7 +19,6 @@ BOLTZMANN = 1.380649e-23
 OFFSET_SAMPLES = 8               # the model bench's short mismatch run
 OFFSET_SEED = 1
 SHAPE_BAND_HZ = (0.1e9, 2e9)     # where the largest dB error against the circuit is read
-DENSITY_BAND_HZ = (10e3, 5e9)    # the noise decks' sweep
 BIAS_TOLERANCE_V = 2e-3          # the block decks' bias against the whole circuit's
 QUADRATURE_TAU = 1 / (2 * math.pi * 1e9)   # the stage deck's 90-degree turn, unity at 1 GHz
 
@@ -542,6 +541,9 @@ def model(run_dir, temperature, samples=OFFSET_SAMPLES):
     if np.any(density < 0):
         raise ModelError("a negative output noise density")
     zt_noise = np.abs(transimpedance(noisy, noisy_output, "pd"))
+    shares = {"tia_core": output_noise(noisy, noisy_output, 0.0, STAGE_PORTS, s_stage),
+              "followers": s_follower,
+              "photodiode and coils": output_noise(noisy, noisy_output, temperature)}
 
     # the circuit's own response
     table = read_table(run_dir / "circuit_ac.data", ["real(z)", "imag(z)"])
@@ -565,8 +567,16 @@ def model(run_dir, temperature, samples=OFFSET_SAMPLES):
         "shape_error_ghz": shape_hz / 1e9,
     })
     curves = {"f": f, "zt": zt, "z_circuit": z_circuit, "f_noise": f_noise,
-              "input_density": np.sqrt(density) / zt_noise, "offsets": offset}
+              "input_density": np.sqrt(density) / zt_noise, "offsets": offset,
+              "noise_shares": {name: noise_share(f_noise, part, density) for name, part in shares.items()}}
     return figures, curves
+
+
+def noise_share(f, part, total, band=NOISE_BAND_HZ):
+    """A part's share of the output noise power over the band."""
+    f = np.asarray(f, float)
+    keep = (f >= band[0] * 0.999) & (f <= band[1] * 1.001)
+    return float(np.trapezoid(part[keep], f[keep]) / np.trapezoid(total[keep], f[keep]))
 
 
 def density_points(f, density, per_decade=(1, 2, 5)):
@@ -608,8 +618,13 @@ def main(argv=None):
         print("# input-referred noise density of ref - out, from the blocks' .noise runs")
         for at, value in density_points(curves["f_noise"], curves["input_density"]):
             print(f"# density {at:10.4g} Hz  {value * 1e12:8.3f} pA/sqrt(Hz)")
-    print(f"# offsets of ref - out over {len(curves['offsets'])} samples (mV): "
-          + " ".join(f"{value * 1e3:+.3f}" for value in curves["offsets"]))
+    print("# shares of the output noise power, 10 kHz to 1 GHz: "
+          + ", ".join(f"{name} {100 * share:.1f}%" for name, share in curves["noise_shares"].items()))
+    offset = np.array(curves["offsets"]) * 1e3
+    print(f"# offset of ref - out over {len(offset)} samples: mean {offset.mean():+.3f} mV, sigma {offset.std(ddof=1):.3f} mV,"
+          f" from {offset.min():+.3f} to {offset.max():+.3f} mV")
+    if len(offset) <= 20:
+        print("# offsets (mV): " + " ".join(f"{value:+.3f}" for value in offset))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

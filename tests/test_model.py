@@ -331,3 +331,13 @@ def test_density_points():
     assert points[0][0] == pytest.approx(1e4)
     assert points[-1][0] == pytest.approx(5e9)
     assert len(points) == 3 * 5 + 3
+
+
+def test_noise_share():
+    f = np.logspace(4, 9, 501)
+    total = np.full(len(f), 4e-18)
+    assert model.noise_share(f, np.full(len(f), 1e-18), total) == pytest.approx(0.25, rel=1e-9)
+    # a part that lies above 1 GHz only is not counted
+    f = np.logspace(4, 10, 601)
+    part = np.where(f > 1.01e9, 1.0, 0.0)
+    assert model.noise_share(f, part, np.ones(len(f))) == pytest.approx(0.0, abs=1e-12)
