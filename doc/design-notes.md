@@ -445,3 +445,121 @@ The supply power, judged at tt only (4.56 mW against 6 mW), reaches 5.69 mW at t
 5.47 mW at ss 125 C bcs: the PMOS share follows the constant-gm reference, which rises about
 1.9x from cold to hot. No block stopped working and no row was missed, so no crossing became
 a row of the project's own.
+
+## The model (roapeak/model.py; `signoff sim signoff/roapeak.toml model`, tia_core extracted)
+
+The model is one command bench. At the run's corner it simulates the blocks through their
+ports only and solves the nodal equations of the whole IP around them:
+
+- tia_core as six ports (each stage's in with fb joined, out and lx), held at the whole
+  circuit's operating point by voltage sources: each port driven in turn gives a column of
+  the admittance matrix, so the stages carry Rf in place (design review R9) and the coil
+  sits outside them at lx (R14);
+- the two followers as one block with inputs out_m and out_d, loaded by the comparators:
+  the gain of ref - out from each input and the inputs' admittance matrix;
+- the photodiode, the coils and the wire loads as R, C and L read from their SPICE files,
+  and the dummy input's cap_cmim as a measured one-port.
+
+Zt(s) of ref - out comes from the equations; the bench runs the ac bench beside it and
+prints the bandwidth error and the largest dB error from 0.1 to 2 GHz. The noise takes
+each block's short-circuit port noise currents from .noise with the ports held, as a
+correlation matrix, plus 4kT/R of the photodiode's and the coils' resistors and the
+followers' own output noise. The untrimmed offset of ref - out comes from 8 copies of
+the bias and the two followers, each with its own mismatch draw (seed 1): the stages'
+offset stops at the coupling capacitors, so the offset is the followers' V_GS difference.
+
+### Failures and fixes
+
+- **Followers taken one at a time.** With each follower as its own two-port, the model
+  read a high-pass corner of 1.59 MHz against the circuit's 1.99 MHz at tt, and the
+  midband 0.08 dB low (model bench at tt, first version). Cause: both followers re-bias
+  from one vrb, so below the high-pass corner the main follower's gate signal reaches the
+  dummy's through the two RB. Fix: the followers as one block with two inputs, after
+  which the model's response agrees within 0.001 dB.
+- **Real part of the noise correlation only.** The model read 141.7 nA against the noise
+  bench's 134.7 nA at tt, with a density 9% high at 1 GHz. Cause: the ports' noise
+  currents are correlated through capacitive paths, so the cross-spectra have imaginary
+  parts that grow with frequency. Fix: a second difference run per pair with one current
+  turned by j omega tau (a unit transconductance into an inductance tau of 159 pH in the
+  stage deck), which gives Im S_pq; the model then reads 134.85 nA.
+- **The noise sweep stopped short.** `noise ... dec 100 10k 5G` ends at 4.898 GHz, so
+  the 5 GHz point of the records was missing. The decks sweep to 6 GHz.
+
+### Agreement with the transistors (`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot`)
+
+| corner | model bw (GHz) | circuit bw (GHz) | bw error (%) | largest error 0.1 to 2 GHz (dB) | model zt (dBohm) | model noise (nA rms) | noise bench (nA rms) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.7486 | 1.7486 | 0.002 | 0.0003 | 68.26 | 134.85 | 134.74 |
+| slow_hot | 1.2843 | 1.2844 | 0.010 | 0.0009 | 69.06 | 149.56 | 149.5 |
+| slow_cold | 1.9732 | 1.9733 | 0.001 | 0.0009 | 67.28 | 125.17 | 125.0 |
+| fast_cold | 2.0854 | 2.0854 | 0.001 | 0.0009 | 67.37 | 122.89 | 122.7 |
+| fast_hot | 1.7826 | 1.7826 | 0.0001 | 0.0008 | 67.14 | 156.37 | 156.2 |
+
+The row model_bandwidth (at most 10%) is met at every corner. The agreement is close
+because the equations are exact for the linearised circuit: the model leaves out only the
+followers' input noise currents (RB's noise through CC into the stages' outputs, about
+0.5 pA/sqrt(Hz) into a few hundred ohms) and the correlation between the bias noise that
+reaches the stages and that which reaches the followers (the two decks have a bias each).
+The model's noise lies 0.04 to 0.15% above the bench's. The model splits
+the output noise power at tt into 85.8% from tia_core, 10.8% from the followers and 3.4%
+from the photodiode's series resistance and the coils.
+
+### Offset
+
+Over the bench's 8 samples the model reads a largest offset of +6.02 mV and a sample
+sigma of 3.35 mV at tt (3.10 to 3.51 mV over the five corners, the same draws at each).
+The echo bench's 8 full-circuit samples at tt gave -1.70 to +4.02 mV (sigma 2.1 mV). The
+draws differ, because the mismatch sequence follows the order of the netlist; the 200
+samples below put sigma at 2.8 mV, so both short runs lie within the spread expected of 8
+samples.
+
+### The planted fault that moves the model (tests/faults/short_rb.patch)
+
+RB entered as 2.36 um for 23.6 um (about 7.7 kohm for 77 kohm) raises the high-pass
+corner, which the highpass_corner row catches (`signoff sim signoff/roapeak.toml ac
+--corner tt` on a patched copy: 16.80 MHz against the limit of 5 MHz). The model follows
+it through the follower block (`signoff sim signoff/roapeak.toml model --corner tt` on
+the same copy):
+
+| model figure at tt | without the fault | with it |
+|---|---|---|
+| high-pass corner (MHz) | 1.99 | 16.80 |
+| midband transimpedance (dBohm) | 68.26 | 67.65 |
+| gain of ref - out from out_m at 50 MHz | 0.824 | 0.770 |
+| input-referred noise (nA rms) | 134.85 | 139.94 |
+| bandwidth (GHz) | 1.749 | 1.753 |
+
+## Model records (`make records`, tia_core extracted, recorded once)
+
+`make records` runs the model at the five corners with 200 offset samples and lists the
+input-referred noise density of ref - out (its output noise density over |Zt(f)|, from the
+blocks' .noise runs) from 10 kHz to 5 GHz. Every corner ran; none failed.
+
+| f | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| 10 kHz | 4838 | 4799 | 6236 | 5849 | 10716 |
+| 100 kHz | 350.3 | 335.1 | 420.3 | 410.6 | 667.2 |
+| 1 MHz | 33.64 | 31.99 | 39.61 | 39.07 | 61.41 |
+| 10 MHz | 4.767 | 4.864 | 5.090 | 5.026 | 7.328 |
+| 50 MHz | 3.435 | 3.708 | 3.285 | 3.254 | 4.212 |
+| 100 MHz | 3.407 | 3.702 | 3.228 | 3.196 | 4.098 |
+| 500 MHz | 4.151 | 4.758 | 3.832 | 3.732 | 4.930 |
+| 1 GHz | 5.916 | 7.125 | 5.317 | 5.079 | 6.961 |
+| 2 GHz | 10.38 | 12.92 | 9.224 | 8.652 | 12.12 |
+| 5 GHz | 36.62 | 49.14 | 33.16 | 28.58 | 39.93 |
+
+(pA/sqrt(Hz)). Below the high-pass corner |Zt| falls, so the referred density rises; it
+is the followers' and RB's noise, which the coupling does not filter, over a falling gain.
+The floor is 3.2 to 4.1 pA/sqrt(Hz) near 100 MHz, highest at fast_hot.
+
+| corner | mean (mV) | sigma (mV) | least (mV) | largest (mV) |
+|---|---|---|---|---|
+| tt | +0.45 | 2.84 | -8.69 | +8.26 |
+| slow_hot | +0.47 | 2.94 | -8.81 | +8.53 |
+| slow_cold | +0.44 | 2.75 | -8.52 | +8.05 |
+| fast_cold | +0.43 | 2.73 | -8.57 | +7.97 |
+| fast_hot | +0.41 | 2.69 | -8.34 | +7.82 |
+
+The offset of ref - out over 200 fixed-seed samples (the same draws at each corner). A
+comparator threshold of 3 sigma above the baseline is about 9 mV, against an echo pulse of
+47 to 60 mV from 20 uA.
