@@ -84,8 +84,10 @@ says otherwise it is from ``signoff run signoff/roapeak.toml`` at the five locke
      - The model's gain would read about 40% high with fb left open
      - medium
      - The model uses each stage as a multi-port with Rf in place
-     - model bench and its agreement row; a test against a hand-solved case
-     - Not built yet: listed in signoff/pending (model, roapeak:spec:model_bandwidth)
+     - model bench and its agreement row; tests/test_model.py against a hand-solved
+       single-pole TIA
+     - Bandwidth error 0.0001 to 0.010% at the five corners (model bench, extracted core):
+       met; the tests pass
    * - R10
      - Follower gain and coupling division were assumed: about 0.77 together, costing 2.3 dB
      - medium
@@ -127,8 +129,10 @@ says otherwise it is from ``signoff run signoff/roapeak.toml`` at the five locke
      - A two-port model has no place for the coil at lx: -12 to -29% bandwidth error
      - medium
      - A three-port of each stage with the coil model at lx
-     - model bench; a unit test against a hand-solved three-node case
-     - Not built yet: listed in signoff/pending (model)
+     - model bench; tests/test_model.py against a hand-solved three-node case with the
+       coil at lx
+     - Largest error 0.1 to 2 GHz 0.0003 to 0.0009 dB at the five corners, slow_hot and
+       fast_cold among them (model bench, extracted core); the tests pass
    * - R15
      - The cure can take the tt coil ratio under 1.4x: 1.5 kohm across each coil gave 1.46x
      - medium

@@ -410,15 +410,21 @@ def simulate(run_dir, files, samples):
     return op
 
 
+def check_sweep(f, reference, name):
+    """Two runs' frequencies must be the same points."""
+    if len(f) != len(reference) or not np.allclose(f, reference, rtol=1e-9, atol=0):
+        raise ModelError(f"{name}: a sweep unlike the other runs'")
+
+
 def stage_admittance(run_dir):
     """Y of the six stage ports and of the dummy input (A/V, currents into the block), from
     the stage deck: driving port j, the sources' currents are minus column j."""
     names = [f"{part}(i(v{k}))" for k in range(1, 8) for part in ("real", "imag")]
-    columns = []
+    columns, f = [], None
     for j in range(1, 8):
         table = read_table(Path(run_dir) / f"y_{j}.data", names)
-        if j > 1 and not np.allclose(table["frequency"], f, rtol=1e-9):
-            raise ModelError(f"y_{j}.data: a sweep unlike y_1.data's")
+        if f is not None:
+            check_sweep(table["frequency"], f, f"y_{j}.data")
         f = table["frequency"]
         columns.append(np.stack([-(table[f"real(i(v{k}))"] + 1j * table[f"imag(i(v{k}))"]) for k in range(1, 8)], axis=1))
     y = np.stack(columns, axis=2)
@@ -435,8 +441,7 @@ def stage_noise(run_dir):
         table = read_table(Path(run_dir) / name, ["onoise_spectrum"])
         if f is None:
             f = table["frequency"]
-        elif len(table["frequency"]) != len(f) or not np.allclose(table["frequency"], f, rtol=1e-9):
-            raise ModelError(f"{name}: a sweep unlike noise_1_1.data's")
+        check_sweep(table["frequency"], f, name)
         return table["onoise_spectrum"] ** 2
 
     for p in range(1, 7):
@@ -454,8 +459,8 @@ def follower_pair(run_dir):
     gains, columns, f = [], [], None
     for j in (1, 2):
         table = read_table(Path(run_dir) / f"follower_{j}.data", names)
-        if f is not None and (len(table["frequency"]) != len(f) or not np.allclose(table["frequency"], f, rtol=1e-9)):
-            raise ModelError(f"follower_{j}.data: a sweep unlike follower_1.data's")
+        if f is not None:
+            check_sweep(table["frequency"], f, f"follower_{j}.data")
         f = table["frequency"]
         value = {vector: table[f"real({vector})"] + 1j * table[f"imag({vector})"] for vector in ("v(out)", "v(ref)", "i(v1)", "i(v2)")}
         gains.append(value["v(ref)"] - value["v(out)"])
@@ -513,11 +518,9 @@ def model(run_dir, temperature, samples=OFFSET_SAMPLES):
     f, y_stage, y_dummy_input = stage_admittance(run_dir)
     f_noise, s_stage = stage_noise(run_dir)
     f_follower, g_follower, y_follower = follower_pair(run_dir)
-    if len(f_follower) != len(f) or not np.allclose(f_follower, f, rtol=1e-9):
-        raise ModelError("follower_1.data: a sweep unlike the stage deck's")
+    check_sweep(f_follower, f, "follower_1.data")
     table = read_table(run_dir / "noise_follower.data", ["onoise_spectrum"])
-    if len(table["frequency"]) != len(f_noise) or not np.allclose(table["frequency"], f_noise, rtol=1e-9):
-        raise ModelError("noise_follower.data: a sweep unlike the stage deck's noise")
+    check_sweep(table["frequency"], f_noise, "noise_follower.data")
     s_follower = table["onoise_spectrum"] ** 2
 
     # Zt(s) of ref - out: v_o = G_m v(out_m) + G_d v(out_d), photocurrent into pd
@@ -548,8 +551,7 @@ def model(run_dir, temperature, samples=OFFSET_SAMPLES):
     # the circuit's own response
     table = read_table(run_dir / "circuit_ac.data", ["real(z)", "imag(z)"])
     z_circuit = table["real(z)"] + 1j * table["imag(z)"]
-    if len(table["frequency"]) != len(f) or not np.allclose(table["frequency"], f, rtol=1e-9):
-        raise ModelError("circuit_ac.data: a sweep unlike the stage deck's")
+    check_sweep(table["frequency"], f, "circuit_ac.data")
 
     figures = ac_figures(f, zt)
     circuit = ac_figures(f, z_circuit)

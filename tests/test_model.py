@@ -341,3 +341,29 @@ def test_noise_share():
     f = np.logspace(4, 10, 601)
     part = np.where(f > 1.01e9, 1.0, 0.0)
     assert model.noise_share(f, part, np.ones(len(f))) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_sweeps_must_match():
+    f = np.logspace(4, 10, 601)
+    model.check_sweep(f, f.copy(), "same")
+    with pytest.raises(ModelError):
+        model.check_sweep(f[:-1], f, "shorter")
+    with pytest.raises(ModelError):
+        model.check_sweep(f * 1.001, f, "shifted")
+
+
+def test_follower_pair_reads_ref_minus_out(tmp_path):
+    # driving the main follower's input: out follows (0.8), ref barely moves (0.01),
+    # so ref - out gains -0.79 from out_m; the input draws 2 uA into the block
+    f = np.array([1e4, 1e6, 1e8])
+    for j, (out, ref) in ((1, (0.8, 0.01)), (2, (0.01, 0.8))):
+        columns = {"real(v(out))": np.full(3, out), "imag(v(out))": np.zeros(3),
+                   "real(v(ref))": np.full(3, ref), "imag(v(ref))": np.zeros(3),
+                   "real(i(v1))": np.full(3, -2e-6 if j == 1 else -1e-9), "imag(i(v1))": np.zeros(3),
+                   "real(i(v2))": np.full(3, -1e-9 if j == 1 else -2e-6), "imag(i(v2))": np.zeros(3)}
+        write_columns(tmp_path / f"follower_{j}.data", f, columns)
+    got_f, gain, y = model.follower_pair(tmp_path)
+    assert gain[0, 0] == pytest.approx(-0.79)
+    assert gain[0, 1] == pytest.approx(+0.79)
+    assert y[0, 0, 0] == pytest.approx(2e-6)
+    assert y[0, 1, 0] == pytest.approx(1e-9)

@@ -84,14 +84,36 @@ fast_hot (ff, 1.14 V, 125 C, bcs).
 | bandwidth over the coil-shorted circuit | >= 1.4 x | 1.44 | | | | | met, tt only |
 | supply power (mW) | <= 6 | 4.56 | | | | | met, tt only |
 | function at tt over 8 mismatch samples, least (dBohm) | >= 66 | 68.71 | | | | | met, tt only |
-| model bandwidth error | <= 10 % | | | | | | not built, in signoff/pending |
+| model bandwidth error (%), model against the transistors | <= 10 | 0.002 | 0.010 | 0.001 | 0.001 | 0.0001 | met |
 
 The specification places the shunt-peaking ratio on the schematic at typical: `signoff sim
 signoff/roapeak.toml shunt_peaking --corner tt --schematic` gives 1.52 (1.92 GHz against
 1.27 GHz with the coils shorted); with the core extracted, as in the table, it is 1.44.
 The untrimmed offset of ref - out over the 8 mismatch samples at tt (echo bench, same run) is
--1.70 to +4.02 mV (sample sigma 2.1 mV). The planted faults (the beta multiplier's ratio devices swapped; a dummy
-half's gate drawn onto the main input) are caught by the start-up row and by LVS.
+-1.70 to +4.02 mV (sample sigma 2.1 mV). The planted faults (the beta multiplier's ratio devices
+swapped; the follower's RB entered a tenth as long; a dummy half's gate drawn onto the main
+input) are caught by the start-up row, the high-pass row and LVS.
+
+## Model
+
+`roapeak/model.py` takes tia_core as six ports (each stage's in with fb joined, out and lx),
+the two followers as one block and a short mismatch run of the followers and the bias, all
+simulated at the run's corner through their ports, and solves the whole IP's nodal equations
+with the photodiode, the coils and the wire loads around them. The `model` bench of
+`signoff/roapeak.toml` runs it beside the ac bench. Its figures, with tia_core extracted (same
+`signoff run`):
+
+| model figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| midband transimpedance (dBohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 |
+| bandwidth (GHz) | 1.749 | 1.284 | 1.973 | 2.085 | 1.783 |
+| largest error against the transistors, 0.1 to 2 GHz (dB) | 0.0003 | 0.0009 | 0.0009 | 0.0009 | 0.0008 |
+| input-referred noise, 10 kHz to 1 GHz (nA rms) | 134.85 | 149.56 | 125.17 | 122.89 | 156.37 |
+| untrimmed offset over 8 samples, sample sigma (mV) | 3.35 | 3.51 | 3.21 | 3.19 | 3.10 |
+
+`make records` runs the model at the five corners with 200 offset samples (sigma 2.69 to 2.94
+mV) and lists the input-referred noise density from 10 kHz to 5 GHz; the design notes hold the
+tables (section "Model records"). doc/datasheet.md is the user guide, with the plots.
 
 The drawn core alone (`signoff run signoff/tia_core.toml`, extracted): zero DRC errors, an LVS
 match, and the main stage's bandwidth on its own bench at 1.75, 1.28, 2.01, 2.13 and 1.73 GHz
@@ -122,12 +144,13 @@ Records too long for CI, whose results are in the design notes:
 | `make sweep-coil` | the coil's inductance against bandwidth ratio and peaking at tt |
 | `make rules` | LU.b and the wide-metal spacing rules on the drawn core (tools/rules.py; also part of `make test`) |
 | `make layout-png` | doc/tia_core_layout.png from the GDS |
+| `make records` | the model at the five corners: input-referred noise density from 10 kHz to 5 GHz and the offset over 200 fixed-seed samples |
 | `make plots` | the datasheet's plots in doc/ (tools/plots.py) from build/signoff/roapeak/spec, which `signoff run signoff/roapeak.toml` leaves |
 
 ## Tools
 
-The build needs xschem, ngspice, Magic, netgen, KLayout, Python 3.11 with NumPy, pytest and
-KLayout's module, and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off is `signoff`, a
+The build needs xschem, ngspice, Magic, netgen, KLayout, Python 3.11 with NumPy, pytest,
+matplotlib (for the plots) and KLayout's module, and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off is `signoff`, a
 tool that the project needs and does not contain: `signoff run signoff/roapeak.toml` runs
 every bench at the locked corners and holds each figure to the specification's limits, and
 `signoff run signoff/tia_core.toml` checks the drawn core (DRC, LVS, extraction and its own
@@ -142,9 +165,10 @@ xschem/      tia_core.sch sf_buffer.sch bias.sch          the leaf cells
              tia_core.sym sf_buffer.sym bias.sym          their symbols, pins in the schematics' port order
 spice/       roapeak.spice                                roapeak_open, roapeak
 layout/      tia_core.tcl fix_gds.py                      the drawn core (Magic), EXTBlock added to the GDS
-roapeak/     coil.py coil.toml measure.py                 coil model; the benches' measurements
+roapeak/     coil.py coil.toml measure.py model.py        coil model; the benches' measurements; the model
 benches/     photodiode.spice ac.sp shunt_peaking.sp loop.sp noise.sp echo.sp startup.sp
              headroom.sp tia_core_stage.sp
+             model_op.sp model_stage.sp model_follower.sp the model's block decks
 tests/       test_*.py faults/ cases/                     pytest; planted faults; a schematic placing the symbols
 tools/       rules.py layout_png.py sweep_coil.py         rule script, layout picture, coil sweep
              plots.py                                     the datasheet's plots

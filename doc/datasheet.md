@@ -107,7 +107,9 @@ mode in that range.
 Because of the AC coupling, the response falls below its high-pass corner (1.8 to 3.7
 MHz), and ref - out returns to its baseline after each echo. The baseline is the
 untrimmed offset between main and dummy. It is -1.70 to +4.02 mV over 8 mismatch samples
-at tt (sample standard deviation 2.1 mV), so the comparator's threshold must sit above it.
+at tt (sample standard deviation 2.1 mV). Over 200 samples the model puts its standard
+deviation at 2.7 to 2.9 mV at the five corners, with the worst sample at 8.8 mV, so a
+comparator threshold of about 9 mV above the baseline clears it.
 
 ## Results
 
@@ -135,9 +137,9 @@ extracted one. In the source column, "extracted core" means this netlist.
 | supply power, no light (mW) | <= 6 | 4.56 | extracted core |
 | echo gain over 8 mismatch samples, least (dBohm) | >= 66 | 68.71 | extracted core |
 | untrimmed offset of ref - out over the same samples (mV) | none | -1.70 to +4.02 | extracted core |
-| model bandwidth error | <= 10 % | not built | model |
+| model bandwidth error, worst of the five corners | <= 10 % | 0.010 % (slow_hot) | model against extracted core |
 
-Every row that is built is met. The stretch bandwidth of 1.5 GHz is missed at slow_hot
+Every row is met. The stretch bandwidth of 1.5 GHz is missed at slow_hot
 (1.28 GHz). It is a stretch row and gates nothing. The noise meets its stretch of 350 nA
 rms at every corner. The schematic ratio comes from `signoff sim signoff/roapeak.toml
 shunt_peaking --corner tt --schematic`, which the specification places on the schematic
@@ -181,13 +183,50 @@ The drawn core, 41 x 40 um, rendered from the GDS that `layout/tia_core.tcl` wri
 
 ## Model
 
-The model's figures are added with the model.
+`roapeak/model.py` computes the transimpedance, bandwidth, noise and untrimmed offset of
+ref - out from the blocks. At a corner, it simulates tia_core through its six ports (each
+stage's in with fb joined, out and lx), the two followers through their inputs, and a
+short mismatch run of the followers and the bias, and then solves the nodal equations of
+the whole IP with the photodiode, the coils and the wire loads around them. You can run it
+at any corner of `signoff/roapeak.toml`:
+
+```
+signoff sim signoff/roapeak.toml model --corner slow_hot
+```
+
+It prints its own figures, the transistors' bandwidth and transimpedance from the ac bench
+run beside it (circuit_bw_ghz, circuit_zt_db), the bandwidth error and the largest dB error
+from 0.1 to 2 GHz. Its log lists the shares of the output noise and each offset sample.
+The figures below are from that command at the five corners, with tia_core extracted.
+
+| figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| midband transimpedance (dBohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 |
+| bandwidth (GHz) | 1.749 | 1.284 | 1.973 | 2.085 | 1.783 |
+| bandwidth error against the transistors (%) | 0.002 | 0.010 | 0.001 | 0.001 | 0.0001 |
+| largest error 0.1 to 2 GHz (dB) | 0.0003 | 0.0009 | 0.0009 | 0.0009 | 0.0008 |
+| input-referred noise, 10 kHz to 1 GHz (nA rms) | 134.85 | 149.56 | 125.17 | 122.89 | 156.37 |
+| offset over 8 samples, sample sigma (mV) | 3.35 | 3.51 | 3.21 | 3.19 | 3.10 |
+| offset over 8 samples, largest (mV) | +6.02 | +6.40 | +5.67 | +5.62 | +5.40 |
+
+At tt, 85.8% of the output noise power comes from tia_core, 10.8% from the followers and
+3.4% from the photodiode's series resistance and the coils.
+
+`make records` runs the model at the five corners with 200 offset samples and lists the
+input-referred noise density from 10 kHz to 5 GHz. Near 100 MHz the density is 3.2 to 4.1
+pA/sqrt(Hz) (highest at fast_hot), and at 1 GHz 5.1 to 7.1 pA/sqrt(Hz). The standard
+deviation of the offset over the 200 samples is 2.69 to 2.94 mV, and no sample exceeds
+8.81 mV. The design notes give the whole tables (section "Model records").
 
 ## Open items
 
-These items of the project's pending list are not built yet:
+The project's pending list is empty: every row of the specification is met at the five
+corners with tia_core extracted, and the three planted faults are caught. These limits of
+this release remain:
 
-- the Python model of transimpedance, bandwidth, noise and untrimmed offset, with its
-  bench and the model bandwidth row
-- the planted circuit fault that moves a figure of the model, which comes with the model
-- this datasheet's model section, which comes with the model
+- Only tia_core is drawn. The coils, the followers, the bias and the top level are
+  schematics with estimated wire loads, and the coil's inductance comes from the
+  current-sheet expression, not from a field solver.
+- The stretch bandwidth of 1.5 GHz is missed at slow_hot (1.28 GHz).
+- Magic extracts each finger of tia_core's devices as a device of its own, which adds gate
+  fringe capacitance, so the extracted figures are somewhat pessimistic.
