@@ -1,20 +1,16 @@
 roapeak model operating point
-* header.spice and cells.spice are the run's corner and netlists; the model writes them
-* into the run folder and includes this deck's other files by their full paths
+* tia_core with fb joined to in, the coils at lx and the bias, as roapeak_open connects them:
+* the stages' ports at DC (the followers are AC coupled and draw no DC from out)
 .include header.spice
 .include cells.spice
-.include ../spice/roapeak.spice
-.include photodiode.spice
 vdd vdd 0 {vdd}
-iph 0 pd dc 0
-xpd pd in photodiode
-xdut in out ref vdd 0 roapeak
-cout out 0 100f
-cref ref 0 100f
+xcore in_m in_m out_m lx_m in_d in_d out_d lx_d vcas 0 vbp vdd tia_core
+xcoil_m vdd lx_m roapeak_coil
+xcoil_d vdd lx_d roapeak_coil
+xbias vdd 0 vcas vrb vbn vbp bias
 .control
 op
-* the blocks' ports, top-level nets only
-print v(in) v(xdut.xopen.out_m) v(xdut.xopen.lx_m) v(xdut.in_d) v(xdut.xopen.out_d) v(xdut.xopen.lx_d) > op.txt
-print v(xdut.xopen.vcas) v(xdut.xopen.vbp) v(xdut.xopen.vrb) v(xdut.xopen.vbn) v(out) v(ref) >> op.txt
+print v(in_m) v(out_m) v(lx_m) v(in_d) v(out_d) v(lx_d) > op.txt
+print v(vcas) v(vbp) v(vrb) v(vbn) >> op.txt
 .endc
 .end

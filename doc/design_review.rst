@@ -86,7 +86,7 @@ says otherwise it is from ``signoff run signoff/roapeak.toml`` at the five locke
      - The model uses each stage as a multi-port with Rf in place
      - model bench and its agreement row; tests/test_model.py against a hand-solved
        single-pole TIA
-     - Bandwidth error 0.0001 to 0.010% at the five corners (model bench, extracted core):
+     - Bandwidth error 0.0007 to 0.0095% at the five corners (model bench, extracted core):
        met; the tests pass
    * - R10
      - Follower gain and coupling division were assumed: about 0.77 together, costing 2.3 dB

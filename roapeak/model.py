@@ -19,7 +19,7 @@ BOLTZMANN = 1.380649e-23
 OFFSET_SAMPLES = 8               # the model bench's short mismatch run
 OFFSET_SEED = 1
 SHAPE_BAND_HZ = (0.1e9, 2e9)     # where the largest dB error against the circuit is read
-BIAS_TOLERANCE_V = 2e-3          # the block decks' bias against the whole circuit's
+BIAS_TOLERANCE_V = 2e-3          # the block decks' bias against the operating-point deck's
 QUADRATURE_TAU = 1 / (2 * math.pi * 1e9)   # the stage deck's 90-degree turn, unity at 1 GHz
 
 # Nets of the two stages' ports, in the order of the stage deck's sources v1 to v6
@@ -345,10 +345,7 @@ def ngspice(deck, run_dir):
         raise ModelError(f"{Path(deck).name}: ngspice exit {result.returncode}{', ' + errors[0].strip() if errors else ''} (log {log})")
 
 
-OP_NAMES = {"in_m": "v(in)", "out_m": "v(xdut.xopen.out_m)", "lx_m": "v(xdut.xopen.lx_m)",
-            "in_d": "v(xdut.in_d)", "out_d": "v(xdut.xopen.out_d)", "lx_d": "v(xdut.xopen.lx_d)",
-            "vcas": "v(xdut.xopen.vcas)", "vbp": "v(xdut.xopen.vbp)", "vrb": "v(xdut.xopen.vrb)",
-            "vbn": "v(xdut.xopen.vbn)"}
+OP_NAMES = {net: f"v({net})" for net in STAGE_PORTS + ["vcas", "vbp", "vrb", "vbn"]}
 
 
 def ports_include(op, loads, dummy_input):
@@ -383,7 +380,7 @@ def simulate(run_dir, files, samples):
     topology = (ROOT / "spice" / "roapeak.spice").read_text()
     loads, dummy_input = top_level(topology)
 
-    # operating point of the whole circuit, read at the blocks' ports
+    # operating point of the stages' ports
     ngspice(prepare_deck(ROOT / "benches" / "model_op.sp", run_dir, files), run_dir)
     values = printed_values(run_dir / "op.txt", OP_NAMES.values())
     op = {net: values[name] for net, name in OP_NAMES.items()}
@@ -479,12 +476,12 @@ def offsets(run_dir, samples):
 
 
 def check_bias(run_dir, op):
-    """The block decks' own bias must sit where the whole circuit's does."""
+    """The block decks' own bias must sit where the operating-point deck's does."""
     for deck, nets in (("model_stage", ("vcas", "vbp")), ("model_follower", ("vrb", "vbn"))):
         values = printed_values(Path(run_dir) / f"bias_{deck}.txt", [f"v({net})" for net in nets])
         for net in nets:
             if abs(values[f"v({net})"] - op[net]) > BIAS_TOLERANCE_V:
-                raise ModelError(f"{deck}: {net} at {values[f'v({net})']:.4f} V, the whole circuit's at {op[net]:.4f} V")
+                raise ModelError(f"{deck}: {net} at {values[f'v({net})']:.4f} V, the operating-point deck's at {op[net]:.4f} V")
 
 
 def passive_network(f, photodiode, coil, loads):

@@ -84,7 +84,7 @@ fast_hot (ff, 1.14 V, 125 C, bcs).
 | bandwidth over the coil-shorted circuit | >= 1.4 x | 1.44 | | | | | met, tt only |
 | supply power (mW) | <= 6 | 4.56 | | | | | met, tt only |
 | function at tt over 8 mismatch samples, least (dBohm) | >= 66 | 68.71 | | | | | met, tt only |
-| model bandwidth error (%), model against the transistors | <= 10 | 0.002 | 0.010 | 0.001 | 0.001 | 0.0001 | met |
+| model bandwidth error (%), model against the transistors | <= 10 | 0.0017 | 0.0095 | 0.0009 | 0.0007 | 0.0017 | met |
 
 The specification places the shunt-peaking ratio on the schematic at typical: `signoff sim
 signoff/roapeak.toml shunt_peaking --corner tt --schematic` gives 1.52 (1.92 GHz against

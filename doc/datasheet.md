@@ -137,7 +137,7 @@ extracted one. In the source column, "extracted core" means this netlist.
 | supply power, no light (mW) | <= 6 | 4.56 | extracted core |
 | echo gain over 8 mismatch samples, least (dBohm) | >= 66 | 68.71 | extracted core |
 | untrimmed offset of ref - out over the same samples (mV) | none | -1.70 to +4.02 | extracted core |
-| model bandwidth error, worst of the five corners | <= 10 % | 0.010 % (slow_hot) | model against extracted core |
+| model bandwidth error, worst of the five corners | <= 10 % | 0.0095 % (slow_hot) | model against extracted core |
 
 Every row is met. The stretch bandwidth of 1.5 GHz is missed at slow_hot
 (1.28 GHz). It is a stretch row and gates nothing. The noise meets its stretch of 350 nA
@@ -203,7 +203,7 @@ The figures below are from that command at the five corners, with tia_core extra
 |---|---|---|---|---|---|
 | midband transimpedance (dBohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 |
 | bandwidth (GHz) | 1.749 | 1.284 | 1.973 | 2.085 | 1.783 |
-| bandwidth error against the transistors (%) | 0.002 | 0.010 | 0.001 | 0.001 | 0.0001 |
+| bandwidth error against the transistors (%) | 0.0017 | 0.0095 | 0.0009 | 0.0007 | 0.0017 |
 | largest error 0.1 to 2 GHz (dB) | 0.0003 | 0.0009 | 0.0009 | 0.0009 | 0.0008 |
 | input-referred noise, 10 kHz to 1 GHz (nA rms) | 134.85 | 149.56 | 125.17 | 122.89 | 156.37 |
 | offset over 8 samples, sample sigma (mV) | 3.35 | 3.51 | 3.21 | 3.19 | 3.10 |

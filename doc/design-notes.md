@@ -451,8 +451,8 @@ a row of the project's own.
 The model is one command bench. At the run's corner it simulates the blocks through their
 ports only and solves the nodal equations of the whole IP around them:
 
-- tia_core as six ports (each stage's in with fb joined, out and lx), held at the whole
-  circuit's operating point by voltage sources: each port driven in turn gives a column of
+- tia_core as six ports (each stage's in with fb joined, out and lx), held by voltage
+  sources at the operating point of tia_core with its loops closed, the coils and the bias: each port driven in turn gives a column of
   the admittance matrix, so the stages carry Rf in place (design review R9) and the coil
   sits outside them at lx (R14);
 - the two followers as one block with inputs out_m and out_d, loaded by the comparators:
@@ -489,11 +489,11 @@ offset stops at the coupling capacitors, so the offset is the followers' V_GS di
 
 | corner | model bw (GHz) | circuit bw (GHz) | bw error (%) | largest error 0.1 to 2 GHz (dB) | model zt (dBohm) | model noise (nA rms) | noise bench (nA rms) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.7486 | 1.7486 | 0.002 | 0.0003 | 68.26 | 134.85 | 134.74 |
-| slow_hot | 1.2843 | 1.2844 | 0.010 | 0.0009 | 69.06 | 149.56 | 149.5 |
-| slow_cold | 1.9732 | 1.9733 | 0.001 | 0.0009 | 67.28 | 125.17 | 125.0 |
-| fast_cold | 2.0854 | 2.0854 | 0.001 | 0.0009 | 67.37 | 122.89 | 122.7 |
-| fast_hot | 1.7826 | 1.7826 | 0.0001 | 0.0008 | 67.14 | 156.37 | 156.2 |
+| tt | 1.7486 | 1.7486 | 0.0017 | 0.0003 | 68.26 | 134.85 | 134.74 |
+| slow_hot | 1.2843 | 1.2844 | 0.0095 | 0.0009 | 69.06 | 149.56 | 149.5 |
+| slow_cold | 1.9732 | 1.9733 | 0.0009 | 0.0009 | 67.28 | 125.17 | 125.0 |
+| fast_cold | 2.0854 | 2.0854 | 0.0007 | 0.0009 | 67.37 | 122.89 | 122.7 |
+| fast_hot | 1.7826 | 1.7826 | 0.0017 | 0.0008 | 67.14 | 156.37 | 156.2 |
 
 The row model_bandwidth (at most 10%) is met at every corner. The agreement is close
 because the equations are exact for the linearised circuit: the model leaves out only the
@@ -539,13 +539,13 @@ blocks' .noise runs) from 10 kHz to 5 GHz. Every corner ran; none failed.
 |---|---|---|---|---|---|
 | 10 kHz | 4838 | 4799 | 6236 | 5849 | 10716 |
 | 100 kHz | 350.3 | 335.1 | 420.3 | 410.6 | 667.2 |
-| 1 MHz | 33.64 | 31.99 | 39.61 | 39.07 | 61.41 |
+| 1 MHz | 33.64 | 31.99 | 39.61 | 39.06 | 61.41 |
 | 10 MHz | 4.767 | 4.864 | 5.090 | 5.026 | 7.328 |
 | 50 MHz | 3.435 | 3.708 | 3.285 | 3.254 | 4.212 |
 | 100 MHz | 3.407 | 3.702 | 3.228 | 3.196 | 4.098 |
 | 500 MHz | 4.151 | 4.758 | 3.832 | 3.732 | 4.930 |
 | 1 GHz | 5.916 | 7.125 | 5.317 | 5.079 | 6.961 |
-| 2 GHz | 10.38 | 12.92 | 9.224 | 8.652 | 12.12 |
+| 2 GHz | 10.38 | 12.92 | 9.224 | 8.651 | 12.12 |
 | 5 GHz | 36.62 | 49.14 | 33.16 | 28.58 | 39.93 |
 
 (pA/sqrt(Hz)). Below the high-pass corner |Zt| falls, so the referred density rises; it
