@@ -99,6 +99,14 @@ def save(figure, path):
     print(f"plots: wrote {path} ({Path(path).stat().st_size // 1024} kB)")
 
 
+def zt_axes(axes, legend_size):
+    axes.set_xlim(1e4, 2e10)
+    axes.set_ylim(30, 75)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|Zt| (dBohm)")
+    axes.legend(fontsize=legend_size, loc="lower center")
+
+
 def plot_zt_corners(spec_folder, caption):
     figure, axes = new_axes("Transimpedance of ref - out at the five corners", caption)
     for corner in CORNERS:
@@ -107,11 +115,7 @@ def plot_zt_corners(spec_folder, caption):
         axes.semilogx(f, zt_db(z), linewidth=1,
                       label=f"{corner}: {figures['zt_db']:.1f} dBohm, {figures['bw_ghz']:.2f} GHz")
     axes.axhline(ZT_LIMIT_DB, color="black", linestyle="--", linewidth=0.8, label="66 dBohm")
-    axes.set_xlim(1e4, 2e10)
-    axes.set_ylim(30, 75)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Zt| (dBohm)")
-    axes.legend(fontsize=7, loc="lower center")
+    zt_axes(axes, legend_size=7)
     return figure, "zt_corners.png"
 
 
@@ -122,11 +126,7 @@ def plot_coil_effect(spec_folder, caption):
         f, z = response(folder / name)
         figures = measure.ac_figures(f, z)
         axes.semilogx(f, zt_db(z), linewidth=1, label=f"{label}: {figures['bw_ghz']:.2f} GHz")
-    axes.set_xlim(1e4, 2e10)
-    axes.set_ylim(30, 75)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Zt| (dBohm)")
-    axes.legend(fontsize=8, loc="lower center")
+    zt_axes(axes, legend_size=8)
     return figure, "coil_effect.png"
 
 

@@ -500,7 +500,7 @@ because the equations are exact for the linearised circuit: the model leaves out
 followers' input noise currents (RB's noise through CC into the stages' outputs, about
 0.5 pA/sqrt(Hz) into a few hundred ohms) and the correlation between the bias noise that
 reaches the stages and that which reaches the followers (the two decks have a bias each).
-The model's noise lies 0.04 to 0.15% above the bench's. The model splits
+The model's noise lies 0.04 to 0.12% above the bench's. The model splits
 the output noise power at tt into 85.8% from tia_core, 10.8% from the followers and 3.4%
 from the photodiode's series resistance and the coils.
 
