@@ -1,6 +1,7 @@
-# roapeak build. `make` builds the leaf netlists (xschem) and the coil model (python),
-# then runs the main job: the echo bench at the typical corner. `make test` runs the
-# tests and the sign-off.
+# roapeak build
+# `make` installs the Python packages that roapeak imports, builds the leaf netlists
+# (xschem), the coil model and the drawn core (Magic), then runs the main job: the echo
+# bench at the typical corner. `make test` runs pytest, the rule script and the sign-off.
 SHELL := /bin/bash
 # the kit of this IP, whatever PDK the machine sets by default
 override PDK := ihp-sg13g2
@@ -15,11 +16,23 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records clean
+.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records clean
 
 all: build echo
 
-build: netlists coil layout
+build: packages netlists coil layout
+
+# Python packages from requirements.txt, installed again only when the list changes.
+# The stamp records which interpreter they went to.
+PACKAGES := build/packages.stamp
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r $<
+	$(PYTHON) -c 'import numpy, pytest, klayout.db, matplotlib'
+	@echo "$$($(PYTHON) -c 'import sys; print(sys.executable)')" > $@
 
 netlists: $(NETLISTS)
 
@@ -31,7 +44,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 coil: $(COIL)
 
-$(COIL): roapeak/coil.py roapeak/coil.toml
+$(COIL): roapeak/coil.py roapeak/coil.toml | $(PACKAGES)
 	$(PYTHON) -m roapeak.coil --geometry roapeak/coil.toml --out $@
 
 # tia_core drawn in Magic; fix_gds.py adds the EXTBlock that Magic leaves out of rppd.
@@ -41,7 +54,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/tia_core.tcl layout/fix_gds.py
+$(LAYOUT_GDS): layout/tia_core.tcl layout/fix_gds.py | $(PACKAGES)
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl $@ </dev/null >build/gds/tia_core.magic.log 2>&1 || { tail -20 build/gds/tia_core.magic.log; exit 1; }
@@ -54,7 +67,7 @@ layout-png: $(LAYOUT_GDS)
 
 # The datasheet's plots in doc/, committed with their generator, from the folder that
 # `signoff run signoff/roapeak.toml` leaves; run that first, because this target does not.
-plots:
+plots: packages
 	$(PYTHON) tools/plots.py build/signoff/roapeak/spec --out doc
 
 # LU.b and the wide-metal spacing rules on the drawn core, measured by the project's own script.
@@ -65,7 +78,7 @@ rules: $(LAYOUT_GDS)
 echo: build
 	signoff sim signoff/roapeak.toml echo --corner tt
 
-pytest:
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

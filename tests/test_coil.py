@@ -151,7 +151,7 @@ def test_writer_subcircuit_matches_printed_values(tmp_path):
     cox = float(printed["Cox"].split()[0]) * 1e-15
     assert elements["C1"][2] == pytest.approx(cox / 2, rel=1e-3)
     assert elements["C2"][2] == pytest.approx(cox / 2, rel=1e-3)
-    # the override reached the model: 6 turns, not the committed 8
+    # the override reached the model: 6 turns, not the committed 9
     assert "* n      6 turns" in text
 
 
