@@ -13,18 +13,18 @@ A matched dummy stage gives the reference output.
 ## Block diagram
 
 ```
-        vdd ─┬──────────────────────┬────────────────────────────┐
-           coil_m                 coil_d                        bias ── vcas, vrb, vbn, vbp
-             │ lx_m                 │ lx_d                      (beta multiplier
-             RD                     RD                           + start-up)
- photodiode  │                      │
- 250 fF,50 Ω ├ out_m ─ Cc ─ SF ─ out ── 100 fF comparator
- + 50 fF pad │                      ├ out_d ─ Cc ─ SF ─ ref ── 100 fF
- iph ─► in ─ M2 cascode ─ x ─ MS    M2 ─ x ─ MS   in_d ── cap_cmim 300 fF
-        │    │              (PMOS   │             │
-        │    M1              share) M1            │
-        └ fb ┴ Rf                   Rf ┴ fb_d ────┘
-   └───────────────── tia_core: both stages, drawn ─────┘
+        vdd ──┬─────────────────────────────────────┬──────────────────────┐
+            coil_m                                coil_d                  bias ── vcas vrb vbn vbp
+              │ lx_m                                │ lx_d                (beta multiplier, start-up)
+              RD                                    RD
+      ┌── Rf ─┤ out_m ── Cc ─ SF ── out     ┌── Rf ─┤ out_d ── Cc ─ SF ── ref
+      fb      M2 ── vcas                    fb_d    M2 ── vcas        (100 fF comparator
+      │       │ x ── MS (PMOS share)        │       │ x ── MS          on out and ref)
+ iph ─┴─ in ──M1 gate        cap_cmim ──────┴ in_d ─M1 gate
+              │              300 fF                 │
+ photodiode   vss                                   vss
+ 250 fF, 50 Ω, 50 fF pad
+      └────────────── tia_core: both stages, drawn ──────┘
 ```
 
 Light (current into `in`) pulls the main stage's drain down, so ref - out rises.
