@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records clean
+.PHONY: all build netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records margins clean
 
 all: build echo
 
@@ -110,6 +110,19 @@ records: build
 	  echo "== model records at $$c" | tee -a build/records.log; \
 	  grep '^#' $$log | tee -a build/records.log || { echo "records: no model output at $$c"; rc=1; }; \
 	done; exit $$rc
+
+# Records outside CI (design review R22): Zt, bandwidth, peaking and phase margin at the five
+# corners with the photodiode and lx cases of roapeak/margins.py, on the ac and loop decks as
+# they stand. A missed locked limit is printed with its figure and the target still exits 0,
+# because it gates nothing; it exits non-zero only when a run failed or a figure is missing.
+# The tables it prints (also in build/margins.md) go into the design notes, section "Margins
+# against the source".
+MARGIN_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
+margins: build
+	@set -o pipefail; signoff sim sweeps/roapeak.toml margins --corner $(subst $(space),$(comma),$(MARGIN_CORNERS)) -j 2 --out build/signoff/margins 2>&1 | tee build/margins.log; rc=$$?; \
+	$(PYTHON) -m roapeak.margins table build/signoff/margins/spec/margins --corners $(subst $(space),$(comma),$(MARGIN_CORNERS)) >build/margins.md || rc=1; \
+	echo "== margins against the source"; cat build/margins.md; \
+	[ $$rc -eq 0 ] || echo "margins: a run failed or a figure is missing (build/margins.log)"; exit $$rc
 
 clean:
 	rm -rf build

@@ -334,10 +334,10 @@ def prepare_deck(deck, run_dir, files, name=None, add_includes=()):
     return written
 
 
-def ngspice(deck, run_dir):
+def ngspice(deck, run_dir, who="model"):
     """Run one deck in the run folder; fail on a non-zero exit or an error line."""
     log = Path(run_dir) / (Path(deck).stem + ".log")
-    print(f"# model: ngspice {Path(deck).name}", flush=True)
+    print(f"# {who}: ngspice {Path(deck).name}", flush=True)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
     errors = [line for line in log.read_text(errors="replace").splitlines() if line.strip().lower().startswith("error")]
