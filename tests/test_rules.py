@@ -15,6 +15,7 @@ rules = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(rules)
 
 ACTIV = (1, 0)
+CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 IND = (27, 0)
@@ -40,8 +41,17 @@ def draw(folder, shapes, name="case.gds", cells=("top",), dbu=0.001):
     return str(path)
 
 
-def tie(x1, y1, x2, y2):
+def p_plus(x1, y1, x2, y2):
     return [(ACTIV, x1, y1, x2, y2), (PSD, x1, y1, x2, y2)]
+
+
+def contact(x1, y1, x2, y2):
+    return [(CONT, x1, y1, x2, y2), (METAL1, x1, y1, x2, y2)]
+
+
+def tie(x1, y1, x2, y2):
+    # contacted all over, so the tie's reach starts at its edge
+    return p_plus(x1, y1, x2, y2) + contact(x1, y1, x2, y2)
 
 
 def n_plus(x1, y1, x2, y2):
@@ -127,6 +137,50 @@ def test_p_plus_inside_nwell_is_no_tie(tmp_path):
 def test_nsd_block_is_not_n_plus(tmp_path):
     shapes = tie(0, 0, 2, 10) + n_plus(40, 4, 41, 5) + [(NSD_BLOCK, 39, 3, 42, 6)]
     assert found(tmp_path, shapes) == []
+
+
+# LU.b: a tie counts only where a contact joins it to Metal1
+
+def test_uncontacted_island_is_no_tie(tmp_path):
+    got = only(found(tmp_path, p_plus(0, 0, 2, 10) + n_plus(5, 4, 6, 5)), "LU.b")
+    assert math.isinf(got.value)
+    assert "no substrate tie" in str(got)
+
+
+def test_contact_without_metal1_is_no_tie(tmp_path):
+    shapes = p_plus(0, 0, 2, 10) + [(CONT, 0.92, 4.92, 1.08, 5.08)] + n_plus(5, 4, 6, 5)
+    assert math.isinf(only(found(tmp_path, shapes), "LU.b").value)
+
+
+def test_one_contact_makes_the_island_a_tie(tmp_path):
+    shapes = p_plus(0, 0, 2, 10) + contact(0.92, 4.92, 1.08, 5.08) + n_plus(5, 4, 6, 5)
+    assert found(tmp_path, shapes) == []
+
+
+# A 60 um strip along x 0 to 60 with one 0.16 um contact, N+ beside its left end
+def strip_case(contact_x):
+    return (p_plus(0, 0, 60, 1) + contact(contact_x, 0.42, contact_x + 0.16, 0.58)
+            + n_plus(0, 3, 1, 4))
+
+
+def test_strip_contacted_at_its_far_end_fails(tmp_path):
+    got = only(found(tmp_path, strip_case(59.42)), "LU.b")
+    assert (got.x, got.y) == (pytest.approx(0.0, abs=0.001), pytest.approx(4.0, abs=0.001))
+    assert got.value == pytest.approx(math.hypot(59.42, 3.42), abs=0.002)
+
+
+def test_strip_contacted_at_its_near_end_passes(tmp_path):
+    assert found(tmp_path, strip_case(0.42)) == []
+
+
+@pytest.mark.parametrize("contact_x, count", [(19.8, 0), (19.9, 1)])
+def test_reach_is_measured_from_the_contact(tmp_path, contact_x, count):
+    # the N+ area's far corner (0, 3) is 19.95 or 20.05 um from the contact's corner
+    got = found(tmp_path, p_plus(0, 0, 60, 1) + contact(contact_x, 0.42, contact_x + 0.16, 0.58)
+                + n_plus(0, 2, 1, 3))
+    assert [v.rule for v in got] == ["LU.b"] * count
+    if count:
+        assert got[0].value == pytest.approx(math.hypot(19.9, 2.42), abs=0.002)
 
 
 # Metal1 M1.e, a 5 um long line with 0.2 um wide neighbours

@@ -11,6 +11,7 @@ import klayout.db as db
 
 # SG13G2 layers (GDS layer, datatype)
 ACTIV = (1, 0)
+CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 IND = (27, 0)
@@ -166,13 +167,20 @@ def check_latchup(flat):
     n_plus = in_pwell(activ - psd - nsd_block).merged()
 
     # Derive substrate ties
-    # A tie is P+ Activ inside PWell, contacted or not, as the layout rules
-    # define it.
-    ties = in_pwell(activ & psd).merged()
+    # A tie counts only where a contact joins its P+ Activ to Metal1, as the
+    # kit's deck reads it (LU.d1 limits how far a tie may reach beyond its
+    # contacts). An uncontacted P+ area is no tie, and the reach of a long one
+    # is measured from its contacts, not from its far end.
+    p_plus = in_pwell(activ & psd).merged()
+    contacts = flat.region(CONT) & flat.region(METALS["Metal1"])
+    ties = (p_plus & contacts).merged()
+    contacted = p_plus.interacting(ties)
 
     log(f"LU.b: read {flat.counts[ACTIV]} Activ, {flat.counts[PSD]} pSD, "
         f"{flat.counts[NWELL]} NWell shapes; {n_plus.count()} N+ areas in PWell, "
-        f"{ties.count()} substrate ties")
+        f"{contacted.count()} substrate ties")
+    log(f"LU.b: {ties.count()} contacted pieces of tie, "
+        f"{p_plus.count() - contacted.count()} P+ areas in PWell without a contact")
 
     # Find N+ beyond the reach of every tie
     # "Max. space from any portion of N+Activ" can be read as the space from
