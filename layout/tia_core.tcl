@@ -10,8 +10,8 @@ set rd_w       4.0     ;# RD rppd width and length
 set rd_l       12.0
 set rf_w       1.0     ;# Rf rppd width and length
 set rf_l       13.2
-set dummy_w    1.0     ;# end resistors of the rppd array
-set dummy_l    13.2
+set dummy_w    1.0     ;# end resistors of the RD array
+set dummy_l    $rd_l   ;# as long as RD
 set ms_l       0.5     ;# MSM and MSD (PMOS share) gate length
 set ms_w       12.5    ;# MSM and MSD finger width
 set ms_nf      8       ;# fingers of each share device
@@ -25,18 +25,25 @@ set ms_cover   60      ;# less vdd-to-x strip coupling on the cascode node
 set fet_gap    0.6     ;# between FETs in a row
 set m2_gap     1.0     ;# between the two cascodes
 set res_gap    1.0     ;# between resistors of the array
-set ring_w     1.0     ;# substrate tie ring
-set ring_gap   1.5     ;# ring to devices
-set track_w    0.6     ;# Metal3 tracks and gate-side Metal2 tracks
+set ring_w     1.0     ;# P+ ring and bar, N+ rings
+set ring_gap   1.5     ;# P+ ring to the in tracks
+set track_w    0.6     ;# in tracks and vbp rail
 set space      0.4     ;# metal to metal, kept above the wide-metal rules
-set pair_space 1.0     ;# between the main and dummy tracks of one signal
-set neck_w     1.2     ;# RD drop where it crosses the other stage's out track
-set tap_w      1.0     ;# ntap strip beside each share device
-set tap_gap    0.3     ;# share device's well edge to its ntap
-set well_gap   1.0     ;# NWell to the rppd array
-set well_ring  0.5     ;# NWell to the substrate ring
-set drop_w     0.8     ;# Metal3 drop from each share drain to its cascode's x band
-set vdd_w      1.6     ;# vdd rail, which carries both share currents
+set pair_space 1.0     ;# between the in_m and in_d tracks
+set pin_gap    1.0     ;# in pin to its stage's fb pin
+set rf_gap     0.8     ;# Rf to the end of the cascode row
+set rf_ring    1.0     ;# Rf to the P+ ring
+set bar_gap    0.6     ;# cascodes to the P+ bar that closes the NMOS ring
+set well_space 0.6     ;# NWell to the P+ ring and bar
+set well_over  0.24    ;# NWell beyond its N+ ring
+set nring_gap  0.5     ;# N+ ring to the share device's active area
+set well_gap   1.0     ;# NWell to the RD array
+
+# Current-carrying widths, for the fast_hot currents (vss 1.9 mA a stage, each share 1.06 mA)
+set rd_drop_w  1.2     ;# Metal2 from RD down to its cascode's out band
+set drop_w     1.2     ;# Metal3 from each share drain down to its cascode's x band
+set column_w   1.5     ;# Metal2 from each share's source band up to the vdd rail
+set vdd_w      1.6     ;# vdd rail, a pin at each end
 
 set out_gds [lindex $argv end]
 if {$out_gds eq "" || [file extension $out_gds] ne ".gds"} {
@@ -168,6 +175,27 @@ proc side_via {side layer x1 y1 x2 y2} {
     side_rect $side $layer [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
 }
 
+# A contacted strip of tap diffusion (psd or nsd) with Metal1 over it
+proc tap {side diff x1 y1 x2 y2} {
+    set contact [expr {$diff eq "psd" ? "psc" : "nsc"}]
+    side_rect $side $diff $x1 $y1 $x2 $y2
+    side_rect $side metal1 $x1 $y1 $x2 $y2
+    side_rect $side $contact [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
+}
+
+# A tap ring of width w just outside the box x1 y1 x2 y2
+proc tap_ring {side diff x1 y1 x2 y2 w} {
+    tap $side $diff [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1
+    tap $side $diff [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}]
+    tap $side $diff [expr {$x1 - $w}] $y1 $x1 $y2
+    tap $side $diff $x2 $y1 [expr {$x2 + $w}] $y2
+}
+
+# Print a current-carrying width, for the design notes' branch table
+proc feed {what layer width} {
+    puts [format "feed %-34s %-7s %.3f um" $what $layer $width]
+}
+
 drc off
 snap internal
 units microns
@@ -183,37 +211,45 @@ set m1_cell_h [fet_height $m1_w]
 set m2_cell_h [fet_height $m2_w]
 set half_w [expr {max($m1_row_w, $m2_row_w) / 2.0}]
 
-# rppd array: dummy, RFD, RDM, RDD, RFM, dummy
-set res_list [list RXL $dummy_w $dummy_l RFD $rf_w $rf_l RDM $rd_w $rd_l \
-                   RDD $rd_w $rd_l RFM $rf_w $rf_l RXR $dummy_w $dummy_l]
-set array_w [expr {5 * $res_gap}]
+# RD array: dummy, RDM, RDD, dummy
+set res_list [list RXL $dummy_w $dummy_l RDM $rd_w $rd_l RDD $rd_w $rd_l RXR $dummy_w $dummy_l]
+set array_w [expr {3 * $res_gap}]
 foreach {name w l} $res_list { set array_w [expr {$array_w + $w}] }
 
-# Share columns beside the array, given for the left one (MSD mirrors MSM), each an
-# NWell that holds the device and an ntap on the array side
-set well_in [expr {-$array_w / 2.0 - $well_gap}]
-set tap_x2 [expr {$well_in - 0.24}]
-set tap_x1 [expr {$tap_x2 - $tap_w}]
+# Rf columns at the row ends, RFM on the left beside M2M and RFD mirrored
+set x_rf [expr {-$half_w - $rf_gap - $rf_w}]
+
+# Share columns beside the array, given for the left one (MSD mirrors MSM): the device
+# inside an N+ ring inside its own NWell
 set ms_cell_w [pmos_width $ms_nf]
-set ms_cell_h [pmos_height $ms_w]
-set x_ms [expr {$tap_x1 - $tap_gap - $ms_cell_w}]
-set ring_half [expr {max($half_w + $ring_gap, -$x_ms + $well_ring)}]
+set well_in [expr {-$array_w / 2.0 - $well_gap}]
+set nring_x2 [expr {$well_in - $well_over - $ring_w}]
+set x_ms [expr {$nring_x2 - $nring_gap - $ms_cell_w + $well_edge}]
+set x_ms_active [expr {$x_ms + $well_edge}]
+set nring_x1 [expr {$x_ms_active - $nring_gap}]
+set well_out [expr {$nring_x1 - $ring_w - $well_over}]
+set ring_half [expr {max(-$x_rf + $rf_ring, -$well_out + $well_space)}]
 
 # Vertical plan, bottom up
 set gate_bus_h [expr {0.3 + $space + 2 * $track_w + $pair_space}]
 set y_m1 [expr {$gate_bus_h + 0.3}]
 set y_m2 [expr {$y_m1 + $m1_cell_h + 0.6 + $track_w}]
-set y_out_m [expr {$y_m2 + $m2_cell_h + 0.6}]
-set y_out_d [expr {$y_out_m + $track_w + $pair_space}]
-set y_res [expr {$y_out_d + $track_w + 0.6}]
-set res_h [expr {max($rd_l, $rf_l, $dummy_l) + 0.86}]
+set y_bar [expr {$y_m2 + $m2_cell_h + $bar_gap}]
+set y_well [expr {$y_bar + $ring_w + $well_space}]
+set y_ms [expr {$y_well + $well_over + $ring_w + $nring_gap - $well_edge}]
+set nring_y1 [expr {$y_ms + $well_edge - $nring_gap}]
+set bar_y1 [expr {$y_ms + $well_edge + $ms_w + 0.14}]   ;# share gate bar, widened to 0.5 um
+set nring_y2 [expr {$bar_y1 + 0.5 + $space}]
+set y_res [expr {$y_bar + $ring_w + 1.0}]
+set res_h [expr {max($rd_l, $dummy_l) + 0.86}]
 set y_pins [expr {$y_res + $res_h + 0.4}]
-set y_ms $y_out_m
-set y_vdd_lo [expr {max($y_pins, $y_ms + $ms_cell_h + 0.5) + 0.5}]
+set y_vdd_lo [expr {max($y_pins, $nring_y2 + $ring_w + $well_over) + 0.5}]
 set y_vdd_hi [expr {$y_vdd_lo + $vdd_w}]
 set y_vbp_lo [expr {$y_vdd_hi + 0.5}]
 set y_vbp_hi [expr {$y_vbp_lo + $track_w}]
 set y_top [expr {$y_vbp_hi + 0.6}]
+set ring_y1 [expr {$y_m1 - $gate_bus_h - $ring_gap - $ring_w}]
+set ring_y2 [expr {$y_top + $ring_w}]
 
 # M1 row: dummy, M1MA, M1DA, M1DB, M1MB, dummy
 set x [expr {-$m1_row_w / 2.0}]
@@ -230,11 +266,15 @@ set x_m2d [expr {$x_m2m + $m2_cell_w + $m2_gap}]
 place_fet M2M $m2_w $m2_nf $m2_cover $x_m2m $y_m2
 place_fet M2D $m2_w $m2_nf $m2_cover $x_m2d $y_m2
 
-# Wire M1 strips: outer to the vss band, inner to the x band
+# Wire M1 strips: outer to the vss bus, inner to the x band. The bus runs out to both
+# sides of the cell, a vss pin at each end.
 lassign [fet_bands $y_m1 $m1_w $m1_cover] vss_lo vss_hi xb_lo xb_hi
-set row1_left [expr {-$ring_half}]
-set row1_right $ring_half
-rect metal2 [expr {$row1_left - $ring_w}] $vss_lo [expr {$row1_right + $ring_w}] $vss_hi
+set ring_x1 [expr {-$ring_half - $ring_w}]
+set ring_x2 [expr {$ring_half + $ring_w}]
+rect metal2 $ring_x1 $vss_lo $ring_x2 $vss_hi
+tag vss metal2 $ring_x1 $vss_lo [expr {$ring_x1 + 1}] $vss_hi
+tag vss metal2 [expr {$ring_x2 - 1}] $vss_lo $ring_x2 $vss_hi
+feed "vss bus, each end" metal2 [expr {$vss_hi - $vss_lo}]
 foreach name {M1MA M1DA M1DB M1MB} {
     set x [dict get $m1_x $name]
     strap_strips $x $m1_nf 0 $vss_lo $vss_hi
@@ -242,17 +282,18 @@ foreach name {M1MA M1DA M1DB M1MB} {
     rect metal2 [expr {[strip_x $x 1] - 0.2}] $xb_lo [expr {[strip_x $x [expr {$m1_nf - 1}]] + 0.2}] $xb_hi
 }
 
-# Tie the dummy fingers to vss
+# Tie the dummy fingers to the vss bus, the gate by a Metal2 stub from its bar
+set bar_lo [expr {$y_m1 - 0.3}]
 foreach name {M1XL M1XR} {
     set x [dict get $m1_x $name]
     strap_strips $x 1 0 $vss_lo $vss_hi
     strap_strips $x 1 1 $vss_lo $vss_hi
+    set x1 [expr {$x + $strip_edge}]
+    set x2 [expr {$x + $dummy_cell_w - $strip_edge}]
+    rect metal1 $x1 $bar_lo $x2 [expr {$y_m1 + 0.23}]
+    via_patch via1 $x1 $bar_lo $x2 [expr {$y_m1 + 0.23}]
+    rect metal2 $x1 $bar_lo $x2 $vss_lo
 }
-set x [dict get $m1_x M1XL]
-set bar_lo [expr {$y_m1 - 0.3}]
-rect metal1 [expr {$row1_left - 0.5}] $bar_lo [expr {$x + $dummy_cell_w - $strip_edge}] [expr {$y_m1 + 0.23}]
-set x [dict get $m1_x M1XR]
-rect metal1 [expr {$x + $strip_edge}] $bar_lo [expr {$row1_right + 0.5}] [expr {$y_m1 + 0.23}]
 
 # Gate bars of M1, each dropped by three Metal1 stubs to its in track (in_d upper)
 set in_d_hi [expr {$bar_lo - $space}]
@@ -261,8 +302,9 @@ set in_m_hi [expr {$in_d_lo - $pair_space}]
 set in_m_lo [expr {$in_m_hi - $track_w}]
 set x_first [expr {[dict get $m1_x M1MA] + $strip_edge}]
 set x_last [expr {[dict get $m1_x M1MB] + $m1_cell_w - $strip_edge}]
-rect metal2 $x_first $in_d_lo $x_last $in_d_hi
-rect metal2 $x_first $in_m_lo $x_last $in_m_hi
+set x_in_end [expr {$x_rf + $rf_w + $pin_gap}]
+rect metal2 $x_first $in_d_lo [expr {-$x_in_end}] $in_d_hi
+rect metal2 $x_in_end $in_m_lo $x_last $in_m_hi
 set stub_w 0.6
 foreach {name lo hi} [list M1MA $in_m_lo $in_m_hi M1DA $in_d_lo $in_d_hi \
                            M1DB $in_d_lo $in_d_hi M1MB $in_m_lo $in_m_hi] {
@@ -276,8 +318,8 @@ foreach {name lo hi} [list M1MA $in_m_lo $in_m_hi M1DA $in_d_lo $in_d_hi \
         via_patch via1 [expr {$x1 - 0.06}] $lo [expr {$x2 + 0.06}] $hi
     }
 }
-tag in_m metal2 $x_first $in_m_lo [expr {$x_first + 1}] $in_m_hi
-tag in_d metal2 [expr {$x_last - 1}] $in_d_lo $x_last $in_d_hi
+tag in_m metal2 $x_in_end $in_m_lo [expr {$x_in_end + 1}] $in_m_hi
+tag in_d metal2 [expr {-$x_in_end - 1}] $in_d_lo [expr {-$x_in_end}] $in_d_hi
 
 # x tracks over the M1 x bands (x_m lower across all halves, x_d upper across the dummy halves)
 set x_m_lo $xb_lo
@@ -327,7 +369,31 @@ foreach {name lo m2x} [list M1MA $x_m_lo $x_m2m M1DB $x_d_lo $x_m2d] {
     }
 }
 
-# Place the rppd array
+# Place Rf beside its cascode with the out end level with the out band, so that the
+# fb end comes out at the bottom beside the in tracks
+set rf_h [expr {$rf_l + 0.86}]
+set y_rf [expr {($out_lo + $out_hi) / 2 - $rf_h + 0.19}]
+require {$y_rf - 0.2 >= $ring_y1 + $ring_w + 0.6} "Rf runs into the P+ ring below the in tracks"
+place_res RFM $rf_w $rf_l $x_rf $y_rf
+place_res RFD $rf_w $rf_l [expr {-$x_rf - $rf_w}] $y_rf
+
+# Join each Rf's out end to its cascode's out band, and bring its fb end to a pin
+# beside the in pin, level with both in tracks
+set rf_x1 [expr {$x_rf + 0.02}]
+set rf_x2 [expr {$x_rf + $rf_w - 0.02}]
+set rf_top_lo [expr {$y_rf + $rf_h - 0.335}]
+set rf_bottom_lo [expr {$y_rf + 0.045}]
+require {$rf_top_lo >= $out_lo && $rf_top_lo + 0.29 <= $out_hi} "Rf's out end misses the out band"
+foreach side {-1 1} {
+    side_via $side via1 [expr {$rf_x1 - 0.01}] [expr {$rf_top_lo - 0.015}] [expr {$rf_x2 + 0.01}] [expr {$rf_top_lo + 0.305}]
+    side_rect $side metal2 $rf_x1 $out_lo [expr {[strip_x $x_m2m 1] - 0.2}] $out_hi
+    side_via $side via1 [expr {$rf_x1 - 0.01}] [expr {$rf_bottom_lo - 0.015}] [expr {$rf_x2 + 0.01}] [expr {$rf_bottom_lo + 0.305}]
+    side_rect $side metal2 $rf_x1 $rf_bottom_lo $rf_x2 $in_d_hi
+}
+tag fb_m metal2 $rf_x1 $in_m_lo $rf_x2 $in_m_hi
+tag fb_d metal2 [expr {-$rf_x2}] $in_d_lo [expr {-$rf_x1}] $in_d_hi
+
+# Place the RD array above the P+ bar
 set x [expr {-$array_w / 2.0}]
 set res_x {}
 foreach {name w l} $res_list {
@@ -354,46 +420,31 @@ proc terminal_drop {bar y} {
     rect metal2 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
 }
 
-# out tracks: RD straight down to its cascode's out band, necked where it crosses the
-# other stage's track, and Rf to its RD by Metal3
-rect metal3 [lindex [lindex [terminals RDM] 0] 0] $y_out_m \
-    [lindex [lindex [terminals RFM] 0] 2] [expr {$y_out_m + $track_w}]
-rect metal3 [lindex [lindex [terminals RFD] 0] 0] $y_out_d \
-    [lindex [lindex [terminals RDD] 0] 2] [expr {$y_out_d + $track_w}]
-set neck_top [expr {$y_out_d + $track_w + $space}]
-foreach {name track} [list RDM $y_out_m RDD $y_out_d] {
-    set bar [lindex [terminals $name] 0]
-    terminal_drop $bar $neck_top
-    lassign $bar x1 y1 x2 y2
+# Drop each RD straight onto its cascode's out band, over the P+ bar
+foreach {name m2x pin} [list RDM $x_m2m out_m RDD $x_m2d out_d] {
+    lassign [lindex [terminals $name] 0] x1 y1 x2 y2
+    rect via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.045}] [expr {$x2 - 0.05}] [expr {$y2 - 0.045}]
+    rect metal2 $x1 $y1 $x2 $y2
     set c [expr {($x1 + $x2) / 2}]
-    set x1 [expr {$c - $neck_w / 2}]
-    set x2 [expr {$c + $neck_w / 2}]
-    set m2x [expr {$name eq "RDM" ? $x_m2m : $x_m2d}]
+    set x1 [expr {$c - $rd_drop_w / 2}]
+    set x2 [expr {$c + $rd_drop_w / 2}]
     require {$x1 >= [strip_x $m2x 1] - 0.2 && $x2 <= [strip_x $m2x [expr {$m2_nf - 1}]] + 0.2} \
         "$name does not sit over its cascode's out band"
-    rect metal2 $x1 $out_lo $x2 $neck_top
-    via_patch via2 $x1 $track $x2 [expr {$track + $track_w}]
+    rect metal2 $x1 $out_lo $x2 $y2
+    tag $pin metal2 $x1 [expr {$y_bar + $ring_w}] $x2 [expr {$y_bar + $ring_w + 0.6}]
 }
-foreach {name track} [list RFM $y_out_m RFD $y_out_d] {
-    set bar [lindex [terminals $name] 0]
-    terminal_drop $bar $track
-    lassign $bar x1 y1 x2 y2
-    via_patch via2 $x1 $track $x2 [expr {$track + $track_w}]
-}
-lassign [lindex [terminals RDM] 0] x1 y1 x2 y2
-tag out_m metal3 $x1 $y_out_m [expr {$x1 + 1}] [expr {$y_out_m + $track_w}]
-lassign [lindex [terminals RDD] 0] x1 y1 x2 y2
-tag out_d metal3 [expr {$x2 - 1}] $y_out_d $x2 [expr {$y_out_d + $track_w}]
+feed "RD drop to the out band" metal2 $rd_drop_w
 
-# lx and fb pins on the top terminals
-foreach {name pin} {RDM lx_m RDD lx_d RFM fb_m RFD fb_d} {
+# lx pins on the top terminals of RD
+foreach {name pin} {RDM lx_m RDD lx_d} {
     set bar [lindex [terminals $name] 1]
     terminal_drop $bar $y_pins
     lassign $bar x1 y1 x2 y2
     tag $pin metal2 $x1 [expr {$y_pins - 0.6}] $x2 $y_pins
+    feed "lx pin to RD" metal2 [expr {$x2 - $x1}]
 }
 
-# Tie the end resistors to vss through Metal1 up to the ring
+# Tie the end resistors down to the P+ bar by Metal1
 foreach {name side} {RXL -1 RXR 1} {
     lassign [terminals $name] bottom top
     lassign $bottom bx1 by1 bx2 by2
@@ -409,25 +460,17 @@ foreach {name side} {RXL -1 RXR 1} {
         rect metal1 $bx1 $by1 $sx2 $by2
         rect metal1 $tx1 $ty1 $sx2 $ty2
     }
-    rect metal1 $sx1 $by1 $sx2 $y_top
+    rect metal1 $sx1 $y_bar $sx2 $ty2
 }
 
 # Share devices: MSM on the left, MSD mirrored on the right
-set x_ms_active [expr {$x_ms + $well_edge}]
 place_fet MSM $ms_w $ms_nf $ms_cover $x_ms $y_ms pmos
 place_fet MSD $ms_w $ms_nf $ms_cover [expr {-$x_ms - $ms_cell_w}] $y_ms pmos
-require {$y_ms >= $y_m2 + $m2_cell_h + 0.31} "share well too close to the cascodes"
 
-# NWell and ntap of each share column
-set well_y2 [expr {$y_ms + $ms_cell_h - 0.06}]
-set tap_y1 [expr {$y_ms + 0.24}]
-set tap_y2 [expr {$well_y2 - 0.24}]
+# NWell and N+ ring of each share column
 foreach side {-1 1} {
-    side_rect $side nwell $x_ms $y_ms $well_in $well_y2
-    side_rect $side nsd $tap_x1 $tap_y1 $tap_x2 $tap_y2
-    side_rect $side metal1 $tap_x1 $tap_y1 $tap_x2 $tap_y2
-    side_rect $side nsc [expr {$tap_x1 + 0.25}] [expr {$tap_y1 + 0.25}] \
-        [expr {$tap_x2 - 0.25}] [expr {$tap_y2 - 0.25}]
+    side_rect $side nwell $well_out $y_well $well_in [expr {$nring_y2 + $ring_w + $well_over}]
+    tap_ring $side nsd $nring_x1 $nring_y1 $nring_x2 $nring_y2 $ring_w
 }
 
 # Strap the share drains (inner strips) to the lower band and the sources to the upper
@@ -437,36 +480,44 @@ foreach x [list $x_ms_active [expr {-$x_ms - $ms_cell_w + $well_edge}]] {
     strap_strips $x $ms_nf 0 $ss_lo $ss_hi $ms_pitch
 }
 
-# Drop each drain band to its cascode's x band, beside the cascode's outer end. The
-# bands are drawn from the left device's strips, which mirror onto the right one.
+# Drop each drain band to its cascode's x band over the cascode's outer end. The bands
+# are drawn from the left device's strips, which mirror onto the right one.
 require {$ms_nf % 2 == 0} "the share columns mirror only with an even finger count"
-set drop_x2 [expr {$x_m2m - 0.05}]
-set drop_x1 [expr {$drop_x2 - $drop_w}]
-set drop_y2 [expr {$sd_lo + 1.5}]
-require {$drop_x1 >= $x_ms_active} "the x drop misses its share device"
-require {$drop_x1 >= -$ring_half + 0.5} "the x drop runs into the ring"
 set first_drain [expr {[strip_x $x_ms_active 1 $ms_pitch] - 0.2}]
 set last_drain [expr {[strip_x $x_ms_active [expr {$ms_nf - 1}] $ms_pitch] + 0.2}]
+set drop_x1 [expr {$first_drain + 0.2 - $drop_w / 2}]
+set drop_x2 [expr {$drop_x1 + $drop_w}]
+set drop_y2 [expr {$sd_lo + 1.5}]
+require {$drop_x1 >= [strip_x $x_m2m 0] - 0.2} "the x drop misses its cascode"
+require {$drop_x2 + $space <= max([dict get $m1_x M1MA], [strip_x $x_m2m 0] - 0.2)} \
+    "the x drop runs into the x lifts"
 foreach side {-1 1} {
-    side_rect $side metal2 [expr {min($drop_x1, $first_drain)}] $sd_lo $last_drain $sd_hi
-    side_rect $side metal2 [expr {[strip_x $x_ms_active 0 $ms_pitch] - 0.2}] $ss_lo $tap_x2 $ss_hi
-    side_rect $side metal2 $drop_x1 $cx_lo [expr {[strip_x $x_m2m 0] - 0.2}] $cx_hi
+    side_rect $side metal2 $first_drain $sd_lo $last_drain $sd_hi
     side_rect $side metal3 $drop_x1 $cx_lo $drop_x2 $drop_y2
     side_via $side via2 $drop_x1 $cx_lo $drop_x2 $cx_hi
     side_via $side via2 $drop_x1 $sd_lo $drop_x2 $drop_y2
 }
+feed "share drain drop (x)" metal3 $drop_w
 
-# Run the source band onto the ntap and up a Metal2 column to the vdd rail
+# Run the source band to a Metal2 column over the inner side of the N+ ring and up to
+# the vdd rail. The ring joins the band by one via patch, so it carries no share current.
+set col_x2 [expr {$nring_x2 + $ring_w}]
+set col_x1 [expr {$col_x2 - $column_w}]
+require {$col_x2 + $space <= -$array_w / 2.0 - 0.7} "the vdd column runs into the end resistor's tie"
 foreach side {-1 1} {
-    side_via $side via1 $tap_x1 $ss_lo $tap_x2 $tap_y2
-    side_rect $side metal2 $tap_x1 $ss_lo $tap_x2 $y_vdd_hi
-    side_via $side via2 $tap_x1 $y_vdd_lo $tap_x2 $y_vdd_hi
+    side_rect $side metal2 [expr {[strip_x $x_ms_active 0 $ms_pitch] - 0.2}] $ss_lo $col_x2 $ss_hi
+    side_via $side via1 $nring_x2 $ss_lo [expr {$nring_x2 + $ring_w}] $ss_hi
+    side_rect $side metal2 $col_x1 $ss_lo $col_x2 $y_vdd_hi
+    side_via $side via2 $col_x1 $y_vdd_lo $col_x2 $y_vdd_hi
 }
-rect metal3 $tap_x1 $y_vdd_lo [expr {-$tap_x1}] $y_vdd_hi
-tag vdd metal3 $tap_x1 $y_vdd_lo [expr {$tap_x1 + 1}] $y_vdd_hi
+rect metal3 $col_x1 $y_vdd_lo [expr {-$col_x1}] $y_vdd_hi
+tag vdd metal3 $col_x1 $y_vdd_lo [expr {$col_x1 + 1}] $y_vdd_hi
+tag vdd metal3 [expr {-$col_x1 - 1}] $y_vdd_lo [expr {-$col_x1}] $y_vdd_hi
+feed "share source band" metal2 [expr {$ss_hi - $ss_lo}]
+feed "vdd column" metal2 $column_w
+feed "vdd rail" metal3 $vdd_w
 
 # Widen each gate bar and lift it at its outer end to the vbp rail
-set bar_y1 [expr {$y_ms + $well_edge + $ms_w + 0.14}]
 set gate_x1 [expr {$x_ms_active + $strip_edge}]
 set gate_x2 [expr {$x_ms + $ms_cell_w - $well_edge - $strip_edge}]
 set lift_x2 [expr {$gate_x1 + 0.8}]
@@ -479,24 +530,13 @@ foreach side {-1 1} {
 rect metal3 $gate_x1 $y_vbp_lo [expr {-$gate_x1}] $y_vbp_hi
 tag vbp metal3 $gate_x1 $y_vbp_lo [expr {$gate_x1 + 1}] $y_vbp_hi
 
-# Substrate tie ring, tied to vss
-set ring_x1 [expr {-$ring_half - $ring_w}]
-set ring_x2 [expr {$ring_half + $ring_w}]
-set ring_y1 [expr {$y_m1 - $gate_bus_h - $ring_gap - $ring_w}]
-set ring_y2 [expr {$y_top + $ring_w}]
-foreach {x1 y1 x2 y2} [list \
-        $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring_w}] \
-        $ring_x1 [expr {$ring_y2 - $ring_w}] $ring_x2 $ring_y2 \
-        $ring_x1 $ring_y1 [expr {$ring_x1 + $ring_w}] $ring_y2 \
-        [expr {$ring_x2 - $ring_w}] $ring_y1 $ring_x2 $ring_y2] {
-    rect psd $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
-}
-foreach {x1 x2} [list $ring_x1 [expr {$ring_x1 + $ring_w}] [expr {$ring_x2 - $ring_w}] $ring_x2] {
-    via_patch via1 $x1 $vss_lo $x2 $vss_hi
-}
-tag vss metal1 $ring_x1 $ring_y1 [expr {$ring_x1 + $ring_w}] [expr {$ring_y1 + $ring_w}]
+# P+ ring on vss around the cell, closed around the NMOS devices by a bar under the
+# share wells. It joins the vss bus by one via patch at the left end, so it carries no
+# stage current.
+tap_ring -1 psd [expr {$ring_x1 + $ring_w}] [expr {$ring_y1 + $ring_w}] \
+    [expr {$ring_x2 - $ring_w}] [expr {$ring_y2 - $ring_w}] $ring_w
+tap -1 psd [expr {$ring_x1 + $ring_w}] $y_bar [expr {$ring_x2 - $ring_w}] [expr {$y_bar + $ring_w}]
+via_patch via1 $ring_x1 $vss_lo [expr {$ring_x1 + $ring_w}] $vss_hi
 
 # Write the GDS
 select top cell
