@@ -141,41 +141,55 @@ painted rectangles; `make layout` writes build/gds/tia_core.gds and then runs
 layout/fix_gds.py, which adds the EXTBlock that Magic leaves out of each rppd. Every size
 is a variable at the top of the script and the placement follows from them, so a resize is
 an edit of those numbers; the script stops with a message where a size breaks the
-floorplan. In the first version (no share devices), a scratch copy resized to 50u/10
-fingers for M1, 96u/24 fingers of 4 um for M2, RD 4 x 9.7 um and Rf 1.5 x 13.2 um (the
-schematic edited alike) passed DRC and LVS. The picture is doc/tia_core_layout.png
-(`make layout-png`).
+floorplan, and it prints each current-carrying width as a `feed` line in
+build/gds/tia_core.magic.log. In the first version (no share devices), a scratch copy
+resized to 50u/10 fingers for M1, 96u/24 fingers of 4 um for M2, RD 4 x 9.7 um and Rf 1.5 x
+13.2 um (the schematic edited alike) passed DRC and LVS. The picture is
+doc/tia_core_layout.png (`make layout-png`).
 
-The floorplan, bottom up:
+The present drawing follows design review R17 to R20 (the feedback wire, the source
+return, the guard rings and the rule script's ties). From the bottom up, it holds these:
 
-- the in tracks (Metal2, main and dummy alike across the row), reached from each M1 half
-  by three Metal1 stubs;
-- the M1 row: a tied-off dummy finger, M1MA, M1DA, M1DB, M1MB (ABBA), a tied-off dummy
-  finger; sources on a Metal2 band that runs into the ring, drains on Metal2 bands under
-  two Metal3 x tracks (x_m across all four halves, so it crosses the dummy halves);
-- the vcas bar (Metal1) under both cascodes, then M2M over the left halves and M2D over
-  the right, each lifted from its x track by two Metal3 straps;
-- the out tracks (Metal3), a mirror pair: each RD drops straight onto its cascode's drain
-  band, necked where it crosses the other stage's track, and each Rf reaches its RD along
-  its track;
-- the rppd array, bar 0: dummy, RFD, RDM, RDD, RFM, dummy, with lx and fb pins on Metal2
-  at the top;
-- beside the array, the share devices in two mirrored columns, MSM on the left and MSD on
-  the right. Each sits in its own NWell with a 1 um ntap on the array side. The sources
-  are on the upper Metal2 band, which runs onto the ntap, and the drains on the lower band,
-  which a Metal3 drop beside the cascode's outer end takes down to that cascode's x band
-  (about 9 um);
-- the vdd rail (Metal3, 1.6 um wide for both share currents) and above it the vbp rail
-  (Metal3), across the top over the lx and fb pins; each column reaches vdd by a Metal2
-  column over its ntap and vbp by a lift from the outer end of its gate bar;
-- a substrate tie ring (pSD, Metal1) on vss around all of it, 41.0 x 40.4 um. The ring
-  stands 0.5 um off the share wells, 0.9 um wider on each side than before. The farthest
-  N+ corner (M2M's inner top corner) is 16.5 um from the ring, and `make rules` reports no
-  LU.b violation (LU.b asks for at most 20 um).
+- A P+ ring (pSD, contacted, Metal1, 1 um) on vss runs round the whole cell. A P+ bar
+  across the cell above the cascodes closes it round the NMOS devices and both Rf, so
+  that the share wells lie outside it.
+- The in tracks (Metal2, in_m lower, in_d upper) run under the M1 row, and each M1 half
+  reaches its track by three Metal1 stubs. The in_m pin is at the left end of its track
+  and the in_d pin at the right end. Each stage's fb pin sits 1 um beyond its in pin, on
+  the Metal2 pad over the bottom terminal of its Rf.
+- The M1 row holds a tied-off dummy finger, M1MA, M1DA, M1DB, M1MB (ABBA) and a tied-off
+  dummy finger. The sources are on the vss bus (Metal2, 2.2 um), which runs out through
+  the ring to a vss pin at each side of the cell. The drains are on Metal2 bands under two
+  Metal3 x tracks (x_m across all four halves, so it crosses the dummy halves).
+- The vcas bar (Metal1) runs under both cascodes, then M2M over the left halves and M2D
+  over the right, each lifted from its x track by two Metal3 straps.
+- RFM stands upright beside M2M's outer end and RFD beside M2D's. The top terminal is
+  level with the cascode's out band, which runs straight across to it in Metal2, and the
+  bottom terminal comes out beside the in tracks. The whole feedback wire is therefore
+  inside the cell and in the extraction. The top level joins fb to in with no wire, so
+  the loop bench keeps its cut point.
+- The RD array (bar 0: dummy, RDM, RDD, dummy, the dummies as long as RD and tied to the
+  P+ bar) stands above the P+ bar. Each RD drops straight onto its cascode's out band in
+  1.2 um Metal2, and the lx pins are on Metal2 at the top.
+- Beside the array are the share devices in two mirrored columns, MSM on the left and
+  MSD on the right. Each sits inside an N+ ring (nSD, contacted, Metal1, 1 um) inside its
+  own NWell. The drains are on the lower Metal2 band, which a 1.2 um Metal3 drop takes
+  down to the cascode's x band over the cascode's outer end. The sources are on the upper
+  band, which runs to a 1.5 um Metal2 column over the inner side of the N+ ring and up to
+  the vdd rail. The ring joins that band by one via patch.
+- The vdd rail (Metal3, 1.6 um, a pin at each end) and above it the vbp rail (Metal3) run
+  across the top. Each gate bar reaches vbp by a lift from its outer end.
+
+The cell is 41.84 x 41.22 um. The P+ ring joins the vss bus by one via patch, at the left
+side of the cell, and the N+ rings join their source bands alike, so no ring carries any
+stage current. Read from the GDS, the only other vias on the rings' Metal1 are those of
+the end resistors' terminals, which lead nowhere. `make rules` reports no violation, with
+a tie counted only at its contacts. The farthest N+ corner (M1MA's inner top corner) is
+7.8 um from a contact of the P+ bar, and LU.b asks for at most 20 um.
 
 `signoff run signoff/tia_core.toml` ends SIGNOFF PASS: no DRC error in the kit's deck,
 10 devices (parallel fingers and halves merged) and 12 ports matched by LVS, the stage row
-met at every corner, and the planted fault caught (below). It takes about 9 s.
+met at every corner, and the planted fault caught (below). It takes about 10 s.
 
 ### Stage bench
 
@@ -187,16 +201,17 @@ signoff/tia_core.toml, read from an operating point of the bias schematic at tha
 
 | corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) |
 |---|---|---|---|---|
-| tt | 27.2 | 0.550 | 0.550 | 1.75 |
-| slow_hot | 30.8 | 0.437 | 0.549 | 1.28 |
-| slow_cold | 23.2 | 0.463 | 0.623 | 2.01 |
-| fast_cold | 27.3 | 0.658 | 0.539 | 2.13 |
-| fast_hot | 43.2 | 0.477 | 0.467 | 1.73 |
+| tt | 27.2 | 0.550 | 0.553 | 1.753 |
+| slow_hot | 30.8 | 0.437 | 0.553 | 1.277 |
+| slow_cold | 23.2 | 0.463 | 0.627 | 2.022 |
+| fast_cold | 27.3 | 0.658 | 0.543 | 2.141 |
+| fast_hot | 43.2 | 0.477 | 0.471 | 1.751 |
 
 vbp, out and the bandwidths are those of `signoff run signoff/tia_core.toml` on the
-extracted core; vbp agrees with the bias schematic's within 1 mV at every corner. The row
-asks for 1.0 GHz, so slow_hot keeps 28%. In a scratch copy of the deck at slow_hot, 140
-fF on out_m in place of 40 fF gave 1.11 GHz and 220 fF gave 1.00 GHz.
+extracted core of the present drawing; vbp agrees with the bias schematic's within 1 mV
+at every corner. The row asks for 1.0 GHz, so slow_hot keeps 28%. In a scratch copy of the
+deck at slow_hot on the previous drawing, 140 fF on out_m in place of 40 fF gave 1.11 GHz
+and 220 fF gave 1.00 GHz.
 
 ### Failures and fixes
 
@@ -209,7 +224,9 @@ fF on out_m in place of 40 fF gave 1.11 GHz and 220 fF gave 1.00 GHz.
   bars as tall as both tracks. Fix: 1.0 um between the tracks and thin gate bars with
   stubs: 1.96 fF.
 - out_m to out_d was 2.3 fF, where each RD drop crossed the other stage's out track at full
-  width. Fix: 1.0 um between the out tracks and a 1.2 um neck on each drop: 1.13 fF.
+  width. Fix: 1.0 um between the out tracks and a 1.2 um neck on each drop: 1.13 fF. The
+  present drawing has no out tracks (see the feedback wire below), and out_m to out_d is
+  0.10 fF.
 - With full contacts on the share fingers (12.5 um long), x_m carried 58.2 fF of wiring,
   8.2 fF of it to vdd and 2.8 fF to vbp, mostly drain strips beside source strips. Fix:
   contacts over 60% of each share finger (`ms_cover`): 54.2 fF, 5.3 fF to vdd and 1.7 fF to
@@ -223,31 +240,135 @@ fF on out_m in place of 40 fF gave 1.11 GHz and 220 fF gave 1.00 GHz.
   resistors of the rppd array, both terminals on vss, which carry no current and so make
   no noise at the output. Fix: the measurement leaves out a resistor whose terminals are
   one net.
+- The feedback wire was neither drawn nor extracted (design review R17). The fb pins were
+  at the top of the rppd array and the in pins at the bottom of the M1 row, and the top
+  level joined them with an ideal wire at least 51 um long that would cross the out
+  tracks. Fix: Rf leaves the array and stands beside its cascode, out end level with the
+  out band and fb end beside the in pin. The extracted out-to-fb coupling is nil, and the
+  wire adds 0.6 fF to each input (table below).
+- The stage current returned through the 1 um Metal1 of the tie ring to one vss pin at a
+  corner of the ring, 2.88 mA through two 1 um branches at tt, against the kit's 1 mA/um
+  for Metal1 (design review R18). Fix: a 2.2 um Metal2 vss bus with a pin at each end,
+  which the ring joins at one point only. The vdd column of each share was 1 um of Metal2
+  for 1.06 mA at fast_hot, and it is now 1.5 um (branch table below).
+- No guard ring stood between the share wells and the NMOS rows. Each NWell was 0.78 um
+  from a cascode's N+ active with an N tap on one side only (design review R19). Fix: the
+  P+ bar that closes the P+ ring round the NMOS devices, 0.6 um from each well, and an N+
+  ring round each share.
+- tools/rules.py took any P+ active in p-well as a substrate tie, contacted or not, so an
+  uncontacted P+ island passed as the only tie and so did a 60 um P+ strip contacted only
+  at its far end (design review R20). Fix: a tie counts only where a contact joins its P+
+  active to Metal1, and the reach of 20 um is measured from those contacts.
+  tests/test_rules.py holds both cases, each reported.
 
-### Extracted capacitance (C only, signoff extract, layout with the share devices)
+### Extracted capacitance (C only, `signoff run signoff/tia_core.toml --only drc,lvs,pex`)
 
-| net | total wiring | largest parts |
+The figures are the wiring capacitance in build/signoff/tia_core/netlists/tia_core.spice
+of the present drawing, summed by pairs of nets. Magic keeps each rppd body as its own
+floating net, called "Rf body" and "RD body" below.
+
+| net | total wiring | largest parts (fF) |
 |---|---|---|
-| out_m | 22.0 fF | x_m 17.4, vss 1.7, vcas 1.1, out_d 1.1 |
-| out_d | 22.0 fF | x_d 17.3, vss 1.7, out_m 1.1, vcas 1.1 |
-| in_m | 11.7 fF | vss 7.9, in_d 2.0, x_m 1.6 |
-| in_d | 11.0 fF | vss 7.2, in_m 2.0, x_d 1.6 |
-| x_m | 54.2 fF | vss 23.1, out_m 17.4, vdd 5.3, x_d 2.9, vcas 2.0, vbp 1.7 |
-| x_d | 52.7 fF | vss 21.6, out_d 17.3, vdd 5.3, x_m 2.9, vcas 2.0, vbp 1.7 |
-| vbp | 24.0 fF | vdd 15.2, vss 5.2, x_m 1.7, x_d 1.7 |
-| vdd | 30.5 fF | vbp 15.2, x_m 5.3, x_d 5.3, vss 3.5 |
+| fb_m | 0.60 fF | vss 0.46, RFM body 0.11, in_m 0.03 |
+| fb_d | 0.60 fF | vss 0.46, RFD body 0.11, in_d 0.03 |
+| in_m | 12.00 fF | vss 8.17, in_d 1.97, x_m 1.64, vcas 0.16 |
+| in_d | 11.31 fF | vss 7.47, in_m 1.97, x_d 1.59, vcas 0.16 |
+| out_m | 21.21 fF | x_m 17.69, vss 1.84, vcas 1.10, RDM body 0.29, out_d 0.10, RFM body 0.08 |
+| out_d | 21.18 fF | x_d 17.67, vss 1.84, vcas 1.10, RDD body 0.29, out_m 0.10, RFD body 0.08 |
+| x_m | 54.91 fF | vss 23.15, out_m 17.69, vdd 5.56, x_d 2.92, vcas 2.01, vbp 1.74, in_m 1.64 |
+| x_d | 53.46 fF | vss 21.82, out_d 17.67, vdd 5.56, x_m 2.92, vcas 2.05, vbp 1.74, in_d 1.59 |
+| vbp | 24.35 fF | vdd 18.13, vss 2.71, x_m 1.74, x_d 1.74 |
+| vdd | 33.92 fF | vbp 18.13, x_m 5.56, x_d 5.56, vss 3.96 |
 
-The budget is met: at most 30 fF on each drain node, 20 fF on each input node and 2 fF from
-out to in and fb. Out to in is 1.2 aF (out_m to in_m), 1.4 aF (out_d to in_d) and 2.3 aF
-across the stages (out_m to in_d); out to fb has no direct coupling. The share devices
-added 7.8 fF to each cascode node and nothing measurable to out or in. The whole cell holds
-186 fF of wiring (146 fF before the share devices).
+The budget is at most 30 fF on each drain node, 20 fF on each input node (with fb, which
+the top level joins to it, 12.54 fF main and 11.86 fF dummy) and 2 fF from out to in and
+fb in each stage:
 
-### Figures with the extracted core (`signoff sim signoff/roapeak.toml ac --corner NAME --out build/signoff/layout2`)
+| stage | out to in | out to fb | sum | budget |
+|---|---|---|---|---|
+| main | 1.17 aF | 0 | 1.17 aF | 2 fF |
+| dummy | 1.41 aF | 0 | 1.41 aF | 2 fF |
 
-The ac bench of roapeak, with tia_core extracted and the other blocks as schematics
-(fast_hot ran side by side in build/signoff/layout2b), against the same bench on the
-schematic (section "Attempt 3 at every corner"):
+Across the stages, out_m to in_d is 1.41 aF and out_d to in_m 1.17 aF. Through Rf's body
+net, out reaches fb by 0.08 fF and 0.11 fF in series with 2.55 fF to vss, about 3 aF more.
+The whole cell holds 188.6 fF of wiring (186 fF in the previous drawing, with the out
+tracks and without the feedback wire).
+
+### Feed branches (fast_hot currents)
+
+The currents are from an operating point of the whole IP in the dark at fast_hot, with
+tia_core extracted from the present drawing and sf_buffer and bias as schematics, with
+0 V sources in the core's vss, vdd and lx feeds. It was run by `signoff sim` on a scratch
+configuration (signoff/roapeak.toml and one scratch deck, not committed). Each stage
+draws 1.920 mA through M1 (3.841 mA at the vss pins), 0.864 mA through RD and 1.056 mA
+through its share. fast_hot is the largest corner for vss and the shares, while RD's
+largest is 0.949 mA at fast_cold (tt: 2.88 mA at vss, 0.770 mA in RD). The widths come
+from the script's variables (its `feed` lines) and the generators' strips, and the cut
+counts from the GDS. The limit is 1 mA/um for every branch of the vss and vdd feeds,
+whose metal allows 1 mA/um on Metal1 and 2 mA/um on Metal2 to Metal5, and 0.4 mA for a
+via cut (the kit's LEF technology data).
+
+| branch | layer | width or cuts | current | density |
+|---|---|---|---|---|
+| M1 source strip, inner (two fingers) | Metal1 | 0.26 um | 0.087 mA past its via row (0.160 mA in all) | 0.33 mA/um |
+| one M1 source strip to the vss bus | Via1 | 5 cuts | 0.160 mA | 0.032 mA a cut |
+| vss bus, each end, inside the row and out to its pin | Metal2 | 2.20 um | 1.920 mA | 0.87 mA/um |
+| vss bus to the P+ ring | Via1 | 10 cuts | none | |
+| P+ ring and bar | Metal1 | 1.0 um | none | |
+| share source strip, inner (two fingers) | Metal1 | 0.26 um | 0.139 mA past its via row (0.264 mA in all) | 0.53 mA/um |
+| one share source strip to its band | Via1 | 8 cuts | 0.264 mA | 0.033 mA a cut |
+| share source band, at the column | Metal2 | 3.48 um | 1.056 mA | 0.30 mA/um |
+| vdd column | Metal2 | 1.50 um | 1.056 mA | 0.70 mA/um |
+| vdd column to the rail | Via2 | 12 cuts | 1.056 mA | 0.088 mA a cut |
+| vdd rail between the columns, one pin left open | Metal3 | 1.60 um | 1.056 mA | 0.66 mA/um |
+| share source band to the N+ ring | Via1 | 16 cuts | none | |
+| N+ ring | Metal1 | 1.0 um | none | |
+| lx pin to RD | Metal2 | 3.96 um | 0.864 mA (0.949 at fast_cold) | 0.22 mA/um (0.24) |
+| RD's top and bottom terminals | Via1 | 18 cuts each | 0.864 mA | 0.048 mA a cut |
+| RD drop to the out band | Metal2 | 1.20 um | 0.864 mA (0.949 at fast_cold) | 0.72 mA/um (0.79) |
+| out band beside the RD drop | Metal2 | 1.23 um | 0.756 mA (14 of the 16 drain strips) | 0.62 mA/um |
+
+A source strip carries the current of its contacts on one side of its via row. The
+contacts are spread evenly along the finger, so past its via row a strip carries 54% (M1)
+and 53% (share) of its current. All of a share strip's 0.264 mA at one point would be 1.02
+mA/um, which no point of the strip carries. The vss bus's 0.87 mA/um holds with both vss
+pins joined at the top level. With one pin left open, the bus would carry 3.84 mA at that
+end, 1.75 mA/um, within Metal2's 2 mA/um but over the 1 mA/um held here. The vdd rail
+meets its figure with either pin alone.
+
+The x nodes carry the stage current too, but they are not feeds. The share drain drop
+(Metal3, 1.20 um) carries 1.056 mA (0.88 mA/um), with 9 via2 cuts at each end (0.117 mA a
+cut), and the two x lifts of each stage (Metal3, 1.0 um each) carry 1.92 mA together. The
+x_m track (Metal3, 0.90 um) carries M1MB's 0.96 mA across the dummy halves, 1.07 mA/um,
+and x_d carries M1DA's alike. Both are within Metal3's 2 mA/um but over the 1 mA/um held
+for the feeds.
+
+### Figures with the present drawing (`signoff sim signoff/roapeak.toml ac --corner NAME`)
+
+The ac bench of roapeak at its two deciding corners and the loop bench at fast_cold, with
+tia_core extracted from the present drawing and the other blocks as schematics (folders
+build/signoff/ac_sh, ac_fc and loop_fc), against the signed-off figures of the previous
+drawing (next section):
+
+| figure | previous drawing | present drawing |
+|---|---|---|
+| bandwidth at slow_hot (GHz) | 1.284 | 1.286 |
+| transimpedance at slow_hot (dBohm) | 69.06 | 69.06 |
+| bandwidth at fast_cold (GHz) | 2.085 | 2.096 |
+| peaking at fast_cold (dB) | 0.75 | 0.73 |
+| loop phase margin at fast_cold, dummy loop (deg) | 74.5 | 74.7 |
+| loop phase margin at fast_cold, main loop (deg) | 77.2 | 77.3 |
+
+The bandwidth at slow_hot did not fall: the drawn feedback wire couples nothing to out,
+and each drain node lost 0.8 fF with the out tracks. tt, slow_cold and fast_hot were not
+rerun with the present drawing.
+
+### Figures with the previous drawing (`signoff sim signoff/roapeak.toml ac --corner NAME --out build/signoff/layout2`)
+
+The ac bench of roapeak, with tia_core extracted from the previous drawing (Rf in the
+rppd array, the ring as the source return) and the other blocks as schematics (fast_hot
+ran side by side in build/signoff/layout2b), against the same bench on the schematic
+(section "Attempt 3 at every corner"):
 
 | corner | zt (dBohm) | bw (GHz) extracted | bw (GHz) schematic | peaking (dB) extracted | peaking (dB) schematic | f_HP (MHz) |
 |---|---|---|---|---|---|---|
@@ -260,8 +381,7 @@ schematic (section "Attempt 3 at every corner"):
 Every row of the ac bench is met at the five corners; the stretch of 1.5 GHz is missed at
 slow_hot (1.284 GHz), as the layout budget foresaw. The loop bench at fast_cold, with the
 extracted core, gives a phase margin of 74.5 degrees (dummy loop; 77.2 in the main loop),
-crossover at 0.90 GHz (dummy) and 0.85 GHz (main) and a low-frequency loop gain of 13.5. The whole `signoff run
-signoff/roapeak.toml` was not run with this layout.
+crossover at 0.90 GHz (dummy) and 0.85 GHz (main) and a low-frequency loop gain of 13.5.
 
 Most of the lost bandwidth is not wiring. Magic extracts each finger as its own device
 (ng = 1), and the kit's model divides its fringe term (cfrw) by ng, so a device split into
@@ -275,9 +395,10 @@ wiring removed gave 1.25 GHz against 1.36 GHz on the schematic, and the wiring t
 ### Planted layout fault
 
 tests/faults/dummy_gate_on_in_m.patch puts M1DB's gate stubs on the in_m track, a slip in
-the script's list of halves. `make layout` rebuilds the GDS, and LVS refuses it (five
-NMOS groups in the layout against four in the schematic, parallel ones merged);
-`signoff run` reports the fault caught.
+the script's list of halves; it was rewritten for the present script. `make layout`
+rebuilds the GDS, and LVS refuses it (five NMOS groups in the layout against four in the
+schematic, parallel ones merged, and x_m and x_d unmatched); `signoff run
+signoff/tia_core.toml` reports the fault caught.
 
 ## Closing the corners (ac bench, schematic)
 
