@@ -167,10 +167,11 @@ def check_latchup(flat):
     n_plus = in_pwell(activ - psd - nsd_block).merged()
 
     # Derive substrate ties
-    # A tie counts only where a contact joins its P+ Activ to Metal1, as the
-    # kit's deck reads it (LU.d1 limits how far a tie may reach beyond its
-    # contacts). An uncontacted P+ area is no tie, and the reach of a long one
-    # is measured from its contacts, not from its far end.
+    # A tie counts only where a contact joins its P+ Activ to Metal1. The
+    # kit's maximal deck flags tie Activ more than 6 um beyond a contact
+    # (LU.d1); the script is stricter and measures the 20 um from the contacts
+    # themselves, so an uncontacted P+ area is no tie and a long strip reaches
+    # only 20 um beyond its contacts.
     p_plus = in_pwell(activ & psd).merged()
     contacts = flat.region(CONT) & flat.region(METALS["Metal1"])
     ties = (p_plus & contacts).merged()
