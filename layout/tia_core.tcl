@@ -267,14 +267,17 @@ place_fet M2M $m2_w $m2_nf $m2_cover $x_m2m $y_m2
 place_fet M2D $m2_w $m2_nf $m2_cover $x_m2d $y_m2
 
 # Wire M1 strips: outer to the vss bus, inner to the x band. The bus runs out to both
-# sides of the cell, a vss pin at each end.
+# sides of the cell, a vss pin at each end, on Metal2 doubled by Metal3, so that either
+# pin alone could carry both stages.
 lassign [fet_bands $y_m1 $m1_w $m1_cover] vss_lo vss_hi xb_lo xb_hi
 set ring_x1 [expr {-$ring_half - $ring_w}]
 set ring_x2 [expr {$ring_half + $ring_w}]
 rect metal2 $ring_x1 $vss_lo $ring_x2 $vss_hi
+rect metal3 $ring_x1 $vss_lo $ring_x2 $vss_hi
+via_patch via2 $ring_x1 $vss_lo $ring_x2 $vss_hi
 tag vss metal2 $ring_x1 $vss_lo [expr {$ring_x1 + 1}] $vss_hi
 tag vss metal2 [expr {$ring_x2 - 1}] $vss_lo $ring_x2 $vss_hi
-feed "vss bus, each end" metal2 [expr {$vss_hi - $vss_lo}]
+feed "vss bus, each end" "metal2+3" [expr {$vss_hi - $vss_lo}]
 foreach name {M1MA M1DA M1DB M1MB} {
     set x [dict get $m1_x $name]
     strap_strips $x $m1_nf 0 $vss_lo $vss_hi
