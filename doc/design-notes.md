@@ -158,8 +158,9 @@ return, the guard rings and the rule script's ties). From the bottom up, it hold
   and the in_d pin at the right end. Each stage's fb pin sits 1 um beyond its in pin, on
   the Metal2 pad over the bottom terminal of its Rf.
 - The M1 row holds a tied-off dummy finger, M1MA, M1DA, M1DB, M1MB (ABBA) and a tied-off
-  dummy finger. The sources are on the vss bus (Metal2, 2.2 um), which runs out through
-  the ring to a vss pin at each side of the cell. The drains are on Metal2 bands under two
+  dummy finger. The sources are on the vss bus (Metal2 under Metal3, 2.2 um each, joined
+  by via2 all along), which runs out through the ring to a vss pin at each side of the
+  cell. The drains are on Metal2 bands under two
   Metal3 x tracks (x_m across all four halves, so it crosses the dummy halves).
 - The vcas bar (Metal1) runs under both cascodes, then M2M over the left halves and M2D
   over the right, each lifted from its x track by two Metal3 straps.
@@ -201,11 +202,11 @@ signoff/tia_core.toml, read from an operating point of the bias schematic at tha
 
 | corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) |
 |---|---|---|---|---|
-| tt | 27.2 | 0.550 | 0.553 | 1.753 |
+| tt | 27.2 | 0.550 | 0.553 | 1.752 |
 | slow_hot | 30.8 | 0.437 | 0.553 | 1.277 |
 | slow_cold | 23.2 | 0.463 | 0.627 | 2.022 |
-| fast_cold | 27.3 | 0.658 | 0.543 | 2.141 |
-| fast_hot | 43.2 | 0.477 | 0.471 | 1.751 |
+| fast_cold | 27.3 | 0.658 | 0.543 | 2.140 |
+| fast_hot | 43.2 | 0.477 | 0.471 | 1.750 |
 
 vbp, out and the bandwidths are those of `signoff run signoff/tia_core.toml` on the
 extracted core of the present drawing; vbp agrees with the bias schematic's within 1 mV
@@ -251,6 +252,12 @@ and 220 fF gave 1.00 GHz.
   for Metal1 (design review R18). Fix: a 2.2 um Metal2 vss bus with a pin at each end,
   which the ring joins at one point only. The vdd column of each share was 1 um of Metal2
   for 1.06 mA at fast_hot, and it is now 1.5 um (branch table below).
+- That Metal2 bus met 1 mA/um only with both vss pins joined (0.87 mA/um at each end). From
+  one pin it would carry 3.84 mA, 1.75 mA/um, and in a scratch RC extraction its drop put
+  the dummy halves' sources 0.26 mV above the main halves' on average. Fix: Metal3 over
+  the bus, joined by via2 along its length, which halves its resistance. One pin alone
+  now gives 0.87 mA/um, at the cost of 1.7 fF more on x_m, whose track runs beside the
+  Metal3.
 - No guard ring stood between the share wells and the NMOS rows. Each NWell was 0.78 um
   from a cascode's N+ active with an N tap on one side only (design review R19). Fix: the
   P+ bar that closes the P+ ring round the NMOS devices, 0.6 um from each well, and an N+
@@ -269,19 +276,19 @@ floating net, called "Rf body" and "RD body" below.
 
 | net | total wiring | largest parts (fF) |
 |---|---|---|
-| fb_m | 0.60 fF | vss 0.46, RFM body 0.11, in_m 0.03 |
-| fb_d | 0.60 fF | vss 0.46, RFD body 0.11, in_d 0.03 |
-| in_m | 12.00 fF | vss 8.17, in_d 1.97, x_m 1.64, vcas 0.16 |
-| in_d | 11.31 fF | vss 7.47, in_m 1.97, x_d 1.59, vcas 0.16 |
-| out_m | 21.21 fF | x_m 17.69, vss 1.84, vcas 1.10, RDM body 0.29, out_d 0.10, RFM body 0.08 |
-| out_d | 21.18 fF | x_d 17.67, vss 1.84, vcas 1.10, RDD body 0.29, out_m 0.10, RFD body 0.08 |
-| x_m | 54.91 fF | vss 23.15, out_m 17.69, vdd 5.56, x_d 2.92, vcas 2.01, vbp 1.74, in_m 1.64 |
-| x_d | 53.46 fF | vss 21.82, out_d 17.67, vdd 5.56, x_m 2.92, vcas 2.05, vbp 1.74, in_d 1.59 |
+| fb_m | 0.61 fF | vss 0.47, RFM body 0.11, in_m 0.03 |
+| fb_d | 0.61 fF | vss 0.47, RFD body 0.11, in_d 0.03 |
+| in_m | 12.14 fF | vss 8.36, in_d 1.97, x_m 1.59, vcas 0.16 |
+| in_d | 11.54 fF | vss 7.76, in_m 1.97, x_d 1.59, vcas 0.16 |
+| out_m | 21.21 fF | x_m 17.69, vss 1.85, vcas 1.10, RDM body 0.29, out_d 0.10, RFM body 0.08 |
+| out_d | 21.19 fF | x_d 17.67, vss 1.85, vcas 1.10, RDD body 0.29, out_m 0.10, RFD body 0.08 |
+| x_m | 56.63 fF | vss 24.98, out_m 17.69, vdd 5.56, x_d 2.92, vcas 2.01, vbp 1.74, in_m 1.59 |
+| x_d | 53.48 fF | vss 21.84, out_d 17.67, vdd 5.56, x_m 2.92, vcas 2.05, vbp 1.74, in_d 1.59 |
 | vbp | 24.35 fF | vdd 18.13, vss 2.71, x_m 1.74, x_d 1.74 |
 | vdd | 33.92 fF | vbp 18.13, x_m 5.56, x_d 5.56, vss 3.96 |
 
 The budget is at most 30 fF on each drain node, 20 fF on each input node (with fb, which
-the top level joins to it, 12.54 fF main and 11.86 fF dummy) and 2 fF from out to in and
+the top level joins to it, 12.70 fF main and 12.10 fF dummy) and 2 fF from out to in and
 fb in each stage:
 
 | stage | out to in | out to fb | sum | budget |
@@ -290,8 +297,8 @@ fb in each stage:
 | dummy | 1.41 aF | 0 | 1.41 aF | 2 fF |
 
 Across the stages, out_m to in_d is 1.41 aF and out_d to in_m 1.17 aF. Through Rf's body
-net, out reaches fb by 0.08 fF and 0.11 fF in series with 2.55 fF to vss, about 3 aF more.
-The whole cell holds 188.6 fF of wiring (186 fF in the previous drawing, with the out
+net, out reaches fb by 0.08 fF and 0.11 fF in series with 2.58 fF to vss, about 3 aF more.
+The whole cell holds 191.0 fF of wiring (186 fF in the previous drawing, with the out
 tracks and without the feedback wire).
 
 ### Feed branches (fast_hot currents)
@@ -312,7 +319,8 @@ via cut (the kit's LEF technology data).
 |---|---|---|---|---|
 | M1 source strip, inner (two fingers) | Metal1 | 0.26 um | 0.087 mA past its via row (0.160 mA in all) | 0.33 mA/um |
 | one M1 source strip to the vss bus | Via1 | 5 cuts | 0.160 mA | 0.032 mA a cut |
-| vss bus, each end, inside the row and out to its pin | Metal2 | 2.20 um | 1.920 mA | 0.87 mA/um |
+| vss bus, each end, inside the row and out to its pin | Metal2 and Metal3 | 2.20 um each | 1.920 mA, about half in each | 0.44 mA/um |
+| vss bus, Metal2 to Metal3 | Via2 | 348 cuts, 48 between each pin and the row | at most 0.96 mA | 0.020 mA a cut |
 | vss bus to the P+ ring | Via1 | 10 cuts | none | |
 | P+ ring and bar | Metal1 | 1.0 um | none | |
 | share source strip, inner (two fingers) | Metal1 | 0.26 um | 0.139 mA past its via row (0.264 mA in all) | 0.53 mA/um |
@@ -331,10 +339,19 @@ via cut (the kit's LEF technology data).
 A source strip carries the current of its contacts on one side of its via row. The
 contacts are spread evenly along the finger, so past its via row a strip carries 54% (M1)
 and 53% (share) of its current. All of a share strip's 0.264 mA at one point would be 1.02
-mA/um, which no point of the strip carries. The vss bus's 0.87 mA/um holds with both vss
-pins joined at the top level. With one pin left open, the bus would carry 3.84 mA at that
-end, 1.75 mA/um, within Metal2's 2 mA/um but over the 1 mA/um held here. The vdd rail
-meets its figure with either pin alone.
+mA/um, which no point of the strip carries. Metal2 and Metal3 have the same sheet
+resistance (0.103 ohm a square in the LEF), so each layer of the vss bus carries about
+half of its current. With one vss pin left open, the bus would carry 3.84 mA at that end, 0.87
+mA/um. The vdd rail meets its figure with either pin alone.
+
+A scratch RC extraction gives the M1 source potentials (`parasitics = "rc"` in a scratch
+copy of signoff/tia_core.toml, the stage bench's operating point at fast_hot, run in
+ngspice on a copy of its deck). The extracted netlist has one vss port, at the left pin,
+so the right pin was added by hand as a resistor from the bus's far end, equal to the
+left pin's own. With both pins the sources sit 0.72 to 1.36 mV above vss, the dummy
+halves 0.16 mV above the main halves on average. With the left pin alone they sit 1.04 to
+2.40 mV above it, 0.15 mV apart. With Metal2 alone the figures were 0.73 to 1.47 mV
+(0.26 mV) with both pins and 1.31 to 3.64 mV (0.27 mV) with one.
 
 The x nodes carry the stage current too, but they are not feeds. The share drain drop
 (Metal3, 1.20 um) carries 1.056 mA (0.88 mA/um), with 9 via2 cuts at each end (0.117 mA a
@@ -359,8 +376,9 @@ drawing (next section):
 | loop phase margin at fast_cold, dummy loop (deg) | 74.5 | 74.7 |
 | loop phase margin at fast_cold, main loop (deg) | 77.2 | 77.3 |
 
-The bandwidth at slow_hot did not fall: the drawn feedback wire couples nothing to out,
-and each drain node lost 0.8 fF with the out tracks. tt, slow_cold and fast_hot were not
+The bandwidth at slow_hot rose by 0.002 GHz (0.15%) instead of falling, because the
+drawn feedback wire couples nothing to out and each drain node lost 0.8 fF with the out
+tracks. tt, slow_cold and fast_hot were not
 rerun with the present drawing.
 
 ### Figures with the previous drawing (`signoff sim signoff/roapeak.toml ac --corner NAME --out build/signoff/layout2`)
