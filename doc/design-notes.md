@@ -721,14 +721,14 @@ non-zero only when a run fails or a figure is missing. It prints the block below
 leaves it in build/margins.md), so you can refresh the section by pasting the new block
 in place of the old one.
 
-From `make margins` at commit f2f302b: tia_core extracted by Magic, sf_buffer schematic, bias schematic; the coils and the top level as written, with estimated wire loads.
+From `make margins` at commit c474af5: tia_core extracted by Magic, sf_buffer schematic, bias schematic; the coils and the top level as written, with estimated wire loads.
 
 | midband transimpedance (dBohm), at least 66 dBohm | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
 | nominal (Cj 250 fF, Rs 50 ohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
 | Cj 200 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
 | Cj 300 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
-| Cj 350 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.13 | 67.13 (fast_hot) |
+| Cj 350 fF | 68.26 | 69.06 | 67.27 | 67.37 | 67.13 | 67.13 (fast_hot) |
 | Rs 10 ohm | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
 | Rs 200 ohm | 68.26 | 69.06 | 67.27 | 67.37 | 67.13 | 67.13 (fast_hot) |
 | Cj 200 fF, Rs 10 ohm | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
@@ -737,55 +737,55 @@ From `make margins` at commit f2f302b: tia_core extracted by Magic, sf_buffer sc
 
 | bandwidth (GHz), at least 1 GHz | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 1.749 | 1.284 | 1.973 | 2.085 | 1.783 | 1.284 (slow_hot) |
-| Cj 200 fF | 1.862 | 1.441 | 2.058 | 2.169 | 1.905 | 1.441 (slow_hot) |
-| Cj 300 fF | 1.625 | 1.130 | 1.891 | 2.007 | 1.636 | 1.130 (slow_hot) |
-| Cj 350 fF | 1.473 | 0.987 (missed) | 1.805 | 1.928 | 1.421 | 0.987 (slow_hot) |
-| Rs 10 ohm | 1.780 | 1.325 | 1.993 | 2.106 | 1.819 | 1.325 (slow_hot) |
-| Rs 200 ohm | 1.580 | 1.108 | 1.882 | 1.991 | 1.556 | 1.108 (slow_hot) |
-| Cj 200 fF, Rs 10 ohm | 1.882 | 1.469 | 2.072 | 2.184 | 1.928 | 1.469 (slow_hot) |
-| Cj 300 fF, Rs 200 ohm | 1.297 | 0.926 (missed) | 1.748 | 1.872 | 1.125 | 0.926 (slow_hot) |
-| lx +20 fF | 1.793 | 1.349 | 1.962 | 2.060 | 1.830 | 1.349 (slow_hot) |
+| nominal (Cj 250 fF, Rs 50 ohm) | 1.757 | 1.286 | 1.983 | 2.096 | 1.789 | 1.286 (slow_hot) |
+| Cj 200 fF | 1.871 | 1.446 | 2.069 | 2.179 | 1.913 | 1.446 (slow_hot) |
+| Cj 300 fF | 1.631 | 1.128 | 1.900 | 2.016 | 1.640 | 1.128 (slow_hot) |
+| Cj 350 fF | 1.475 | 0.984 (missed) | 1.814 | 1.937 | 1.415 | 0.984 (slow_hot) |
+| Rs 10 ohm | 1.788 | 1.327 | 2.003 | 2.116 | 1.827 | 1.327 (slow_hot) |
+| Rs 200 ohm | 1.585 | 1.105 | 1.892 | 2.001 | 1.555 | 1.105 (slow_hot) |
+| Cj 200 fF, Rs 10 ohm | 1.892 | 1.474 | 2.083 | 2.195 | 1.937 | 1.474 (slow_hot) |
+| Cj 300 fF, Rs 200 ohm | 1.289 | 0.922 (missed) | 1.756 | 1.880 | 1.111 | 0.922 (slow_hot) |
+| lx +20 fF | 1.802 | 1.353 | 1.971 | 2.070 | 1.838 | 1.353 (slow_hot) |
 
 | peaking above midband (dB), at most 1.5 dB | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 0.00 | 0.00 | 0.27 | 0.75 | 0.01 | 0.75 (fast_cold) |
-| Cj 200 fF | 0.00 | 0.00 | 1.15 | 1.60 (missed) | 0.01 | 1.60 (fast_cold) |
+| nominal (Cj 250 fF, Rs 50 ohm) | 0.00 | 0.00 | 0.25 | 0.73 | 0.01 | 0.73 (fast_cold) |
+| Cj 200 fF | 0.00 | 0.00 | 1.14 | 1.58 (missed) | 0.01 | 1.58 (fast_cold) |
 | Cj 300 fF | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
 | Cj 350 fF | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
-| Rs 10 ohm | 0.00 | 0.00 | 0.63 | 1.14 | 0.01 | 1.14 (fast_cold) |
+| Rs 10 ohm | 0.00 | 0.00 | 0.61 | 1.12 | 0.01 | 1.12 (fast_cold) |
 | Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
-| Cj 200 fF, Rs 10 ohm | 0.00 | 0.00 | 1.44 | 1.91 (missed) | 0.01 | 1.91 (fast_cold) |
+| Cj 200 fF, Rs 10 ohm | 0.00 | 0.00 | 1.43 | 1.89 (missed) | 0.01 | 1.89 (fast_cold) |
 | Cj 300 fF, Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
-| lx +20 fF | 0.00 | 0.00 | 1.11 | 1.64 (missed) | 0.01 | 1.64 (fast_cold) |
+| lx +20 fF | 0.00 | 0.00 | 1.10 | 1.63 (missed) | 0.01 | 1.63 (fast_cold) |
 
 | loop phase margin, lesser loop (deg), at least 50 deg | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 76.5 | 77.7 | 75.4 | 74.5 | 79.7 | 74.5 (fast_cold) |
-| Cj 200 fF | 76.0 | 76.6 | 75.5 | 74.6 | 79.8 | 74.6 (fast_cold) |
-| Cj 300 fF | 76.4 | 77.6 | 75.3 | 74.4 | 79.7 | 74.4 (fast_cold) |
-| Cj 350 fF | 76.3 | 77.6 | 75.2 | 74.2 | 79.6 | 74.2 (fast_cold) |
-| Rs 10 ohm | 76.5 | 77.2 | 75.4 | 74.5 | 79.8 | 74.5 (fast_cold) |
-| Rs 200 ohm | 76.4 | 77.6 | 75.3 | 74.5 | 79.7 | 74.5 (fast_cold) |
-| Cj 200 fF, Rs 10 ohm | 75.2 | 76.0 | 74.7 | 73.9 | 79.5 | 73.9 (fast_cold) |
-| Cj 300 fF, Rs 200 ohm | 76.4 | 77.6 | 75.3 | 74.4 | 79.6 | 74.4 (fast_cold) |
-| lx +20 fF | 76.4 | 77.7 | 75.2 | 74.2 | 79.7 | 74.2 (fast_cold) |
+| nominal (Cj 250 fF, Rs 50 ohm) | 76.6 | 77.8 | 75.6 | 74.7 | 79.9 | 74.7 (fast_cold) |
+| Cj 200 fF | 76.1 | 76.7 | 75.7 | 74.8 | 79.9 | 74.8 (fast_cold) |
+| Cj 300 fF | 76.6 | 77.8 | 75.5 | 74.6 | 79.8 | 74.6 (fast_cold) |
+| Cj 350 fF | 76.5 | 77.7 | 75.4 | 74.5 | 79.8 | 74.5 (fast_cold) |
+| Rs 10 ohm | 76.6 | 77.3 | 75.6 | 74.7 | 79.9 | 74.7 (fast_cold) |
+| Rs 200 ohm | 76.6 | 77.8 | 75.5 | 74.7 | 79.8 | 74.7 (fast_cold) |
+| Cj 200 fF, Rs 10 ohm | 75.3 | 76.1 | 74.9 | 74.0 | 79.6 | 74.0 (fast_cold) |
+| Cj 300 fF, Rs 200 ohm | 76.5 | 77.7 | 75.5 | 74.6 | 79.8 | 74.6 (fast_cold) |
+| lx +20 fF | 76.6 | 77.8 | 75.4 | 74.4 | 79.9 | 74.4 (fast_cold) |
 
 Misses of a locked limit (5):
 
-- missed: bandwidth 0.987 GHz at slow_hot with Cj 350 fF (limit at least 1 GHz)
-- missed: bandwidth 0.926 GHz at slow_hot with Cj 300 fF, Rs 200 ohm (limit at least 1 GHz)
-- missed: peaking above midband 1.60 dB at fast_cold with Cj 200 fF (limit at most 1.5 dB)
-- missed: peaking above midband 1.91 dB at fast_cold with Cj 200 fF, Rs 10 ohm (limit at most 1.5 dB)
-- missed: peaking above midband 1.64 dB at fast_cold with lx +20 fF (limit at most 1.5 dB)
+- missed: bandwidth 0.984 GHz at slow_hot with Cj 350 fF (limit at least 1 GHz)
+- missed: bandwidth 0.922 GHz at slow_hot with Cj 300 fF, Rs 200 ohm (limit at least 1 GHz)
+- missed: peaking above midband 1.58 dB at fast_cold with Cj 200 fF (limit at most 1.5 dB)
+- missed: peaking above midband 1.89 dB at fast_cold with Cj 200 fF, Rs 10 ohm (limit at most 1.5 dB)
+- missed: peaking above midband 1.63 dB at fast_cold with lx +20 fF (limit at most 1.5 dB)
 
-The bandwidth is set by the source at slow_hot. It falls from 1.28 GHz to 0.99 GHz with Cj
-at 350 fF and to 0.93 GHz with Cj at 300 fF and Rs at 200 ohm. More Cj loads the input, and
+The bandwidth is set by the source at slow_hot. It falls from 1.29 GHz to 0.98 GHz with Cj
+at 350 fF and to 0.92 GHz with Cj at 300 fF and Rs at 200 ohm. More Cj loads the input, and
 Rs with Cj puts a pole between the photocurrent and the input (1/(2 pi Rs Cj) by hand: 2.7
 GHz at 300 fF and 200 ohm, 12.7 GHz at the nominal 250 fF and 50 ohm). The peaking rises at
 the cold corners, where the stages are fastest, with a lighter source (less Cj, less Rs) or
-with more capacitance on lx. At fast_cold it passes 1.5 dB with Cj at 200 fF (1.60 dB), with
-Cj at 200 fF and Rs at 10 ohm (1.91 dB) and with lx +20 fF (1.64 dB). So the aim of every
+with more capacitance on lx. At fast_cold it passes 1.5 dB with Cj at 200 fF (1.58 dB), with
+Cj at 200 fF and Rs at 10 ohm (1.89 dB) and with lx +20 fF (1.63 dB). So the aim of every
 locked row for 200 to 300 fF and lx +20 fF is not met at fast_cold. Cj at 300 fF alone keeps
 1.13 GHz at slow_hot. The transimpedance moves by at most 0.01 dB, and the lesser loop's
-phase margin stays at 73.9 deg or more in every case.
+phase margin stays at 74.0 deg or more in every case.
