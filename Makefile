@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records clean
+.PHONY: all build netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records model-case clean
 
 all: build echo
 
@@ -110,6 +110,15 @@ records: build
 	  echo "== model records at $$c" | tee -a build/records.log; \
 	  grep '^#' $$log | tee -a build/records.log || { echo "records: no model output at $$c"; rc=1; }; \
 	done; exit $$rc
+
+# The frozen block results that tests/test_model.py reads: the model bench's own runs at tt,
+# copied with the coil model that they go with. The test's known figures must follow by hand.
+MODEL_CASE := tests/cases/model_tt
+model-case: build
+	signoff sim signoff/roapeak.toml model --corner tt --out build/signoff/model-case
+	@mkdir -p $(MODEL_CASE)
+	cd build/signoff/model-case/spec/model/tt && cp y_*.data noise_out_*.data follower_*.data noise_follower.data offset.txt $(CURDIR)/$(MODEL_CASE)/
+	cp $(COIL) $(MODEL_CASE)/
 
 clean:
 	rm -rf build

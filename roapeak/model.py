@@ -1,6 +1,7 @@
 """The roapeak model."""
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -11,20 +12,31 @@ from pathlib import Path
 
 import numpy as np
 
-from roapeak.measure import (MIDBAND_HZ, NOISE_BAND_HZ, MeasureError, ac_figures, input_noise_na,
-                             read_table)
+from roapeak.measure import NOISE_BAND_HZ, MeasureError, ac_figures, input_noise_na, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
+
+# Where the block runs are read. The stage's own poles (the cascode node, 6 to 8 GHz) lie
+# well above CAP_HZ, and the coupling's high-pass corner (about 2 MHz) well above DC_HZ.
+DC_HZ = 10e3          # conductances, transconductances, the follower's gain, Cc
+CAP_HZ = 100e6        # capacitances as Im(Y)/omega, RB, the follower's midband gain
+POLE_HZ = 1e9         # the cascode node's and the follower's poles
+WHITE_HZ = 100e6      # white noise densities
+FLICKER_HZ = 10e3     # 1/f corners
+
 OFFSET_SAMPLES = 8               # the model bench's short mismatch run
 OFFSET_SEED = 1
 SHAPE_BAND_HZ = (0.1e9, 2e9)     # where the largest dB error against the circuit is read
-BIAS_TOLERANCE_V = 2e-3          # the block decks' bias against the operating-point deck's
-QUADRATURE_TAU = 1 / (2 * math.pi * 1e9)   # the stage deck's 90-degree turn, unity at 1 GHz
+RESPONSE_HZ = (10e3, 20e9)       # the model's own sweep, 100 points a decade like the ac bench
+DENSITY_TOP_HZ = 5e9             # the records' noise density goes this high
 
-# Nets of the two stages' ports, in the order of the stage deck's sources v1 to v6
-STAGE_PORTS = ["in_m", "out_m", "lx_m", "in_d", "out_d", "lx_d"]
-AC_GROUND = {"0", "vss", "vdd"}
+SIDES = ("m", "d")
+# Ports of the stage deck (source v1 to v11; vcas, v9, is held and not driven)
+STAGE_PORTS = {"in_m": 1, "fb_m": 2, "out_m": 3, "lx_m": 4, "in_d": 5, "fb_d": 6, "out_d": 7, "lx_d": 8,
+               "vbp": 10, "cin": 11}
+# Ports of the follower deck, per side: (input, vrb, vbn) sources and the output
+FOLLOWER_PORTS = {"m": (1, 2, 3, "out"), "d": (4, 5, 6, "ref")}
 
 # How roapeak_open connects the blocks (subcircuit name: nets, one list per instance). The
 # model's equations assume exactly this, so a changed top level stops the model.
@@ -37,7 +49,7 @@ TOP_LEVEL = {
 }
 CLOSED_LOOPS = ["in", "in", "in_d", "in_d", "out", "ref", "vdd", "vss", "roapeak_open"]
 WIRED_NETS = {"out_m", "out_d", "lx_m", "lx_d"}        # wire loads that enter the equations
-BIAS_RAILS = ["vcas", "vrb", "vbn", "vbp"]             # wire loads that the block decks carry
+BIAS_RAILS = {"vcas", "vrb", "vbn", "vbp"}             # held in the block decks: common to both sides
 
 
 class ModelError(MeasureError):
@@ -87,18 +99,22 @@ def subcircuit(text, name):
     return ports, body
 
 
-def passive_elements(lines, nets, prefix):
-    """R, C and L elements as (kind, name, node, node, value), the subcircuit's ports mapped
-    through `nets` and its inner nodes named under `prefix`."""
-    elements = []
+def elements(lines, name):
+    """{element name (lower case): (nodes, value)} of a subcircuit of R, C and L only."""
+    found = {}
     for line in lines:
         words = line.split()
-        kind = words[0][0].lower()
-        if kind not in "rcl" or len(words) < 4:
-            raise ModelError(f"the model knows resistors, capacitors and inductors only: {line!r}")
-        nodes = [nets.get(node, node if node in AC_GROUND else f"{prefix}.{node}") for node in words[1:3]]
-        elements.append((kind, f"{prefix}.{words[0]}", nodes[0], nodes[1], spice_number(words[3])))
-    return elements
+        if words[0][0].lower() not in "rcl" or len(words) < 4:
+            raise ModelError(f"{name}: the model knows resistors, capacitors and inductors only: {line!r}")
+        found[words[0].lower()] = ((words[1], words[2]), spice_number(words[3]))
+    return found
+
+
+def element(found, name, nodes, subckt):
+    """The value of one element, which must sit between `nodes` (in either order)."""
+    if name not in found or set(found[name][0]) != set(nodes):
+        raise ModelError(f"{subckt}: no element {name} between {' and '.join(nodes)}")
+    return found[name][1]
 
 
 def top_level(text):
@@ -113,15 +129,12 @@ def top_level(text):
             instances.setdefault(nets[-1], []).append(nets[:-1])
             if nets[-1] == "cap_cmim":
                 dummy_input = line
-        elif words[0][0].lower() == "c" and len(words) >= 4 and words[2] == "vss" and words[1] in WIRED_NETS | set(BIAS_RAILS):
+        elif words[0][0].lower() == "c" and len(words) >= 4 and words[2] == "vss" and words[1] in WIRED_NETS | BIAS_RAILS:
             loads[words[1]] = loads.get(words[1], 0.0) + spice_number(words[3])
         else:
             raise ModelError(f"roapeak_open holds an element the model does not know: {line!r}")
     if instances != TOP_LEVEL:
         raise ModelError(f"roapeak_open's blocks are connected otherwise than the model assumes: {instances}")
-    missing = [net for net in BIAS_RAILS if net not in loads]
-    if missing:
-        raise ModelError(f"roapeak_open has no wire load on {', '.join(missing)}")
     _, lines = subcircuit(text, "roapeak")
     if [line.split()[1:] for line in lines] != [CLOSED_LOOPS]:
         raise ModelError(f"roapeak does not close both loops as the model assumes: {lines}")
@@ -168,135 +181,462 @@ def mismatch_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
-# --- the network -----------------------------------------------------------------------
-
-class Network:
-    """Nodal equations Y(f) v = J of the whole IP at each frequency, with the AC ground
-    (vss and vdd) left out."""
-
-    def __init__(self, frequencies, nodes):
-        self.f = np.asarray(frequencies, float)
-        self.s = 2j * math.pi * self.f
-        self.index = {node: i for i, node in enumerate(nodes)}
-        self.y = np.zeros((len(self.f), len(nodes), len(nodes)), complex)
-        self.resistors = []
-
-    def node(self, name):
-        if name in AC_GROUND:
-            return None
-        if name not in self.index:
-            raise ModelError(f"node {name} is not in the network")
-        return self.index[name]
-
-    def add(self, a, b, admittance):
-        """An admittance between nodes a and b (either may be the AC ground)."""
-        i, j = self.node(a), self.node(b)
-        for p, q, sign in ((i, i, 1), (j, j, 1), (i, j, -1), (j, i, -1)):
-            if p is not None and q is not None:
-                self.y[:, p, q] += sign * admittance
-
-    def add_element(self, kind, a, b, value):
-        if kind == "r":
-            self.add(a, b, np.full(len(self.f), 1 / value, complex))
-            self.resistors.append((a, b, value))
-        elif kind == "c":
-            self.add(a, b, self.s * value)
-        elif kind == "l":
-            self.add(a, b, 1 / (self.s * value))
-        else:
-            raise ModelError(f"element kind {kind}")
-
-    def add_block(self, nodes, admittance):
-        """A block's port admittance matrix, ports at `nodes` (currents into the block)."""
-        rows = [self.node(node) for node in nodes]
-        for p, i in enumerate(rows):
-            for q, j in enumerate(rows):
-                self.y[:, i, j] += admittance[:, p, q]
-
-    def weights(self, output):
-        """w(f) with v_o = sum over nodes of w J, for v_o = sum over `output` of gain v(node):
-        the solution of Y^T w = c."""
-        c = np.zeros((len(self.f), len(self.index)), complex)
-        for node, gain in output.items():
-            c[:, self.node(node)] += gain
-        return np.linalg.solve(np.transpose(self.y, (0, 2, 1)), c[..., None])[..., 0]
+def kit_avt(header_text):
+    """A_VT (V um) of sg13_lv_nmos: the kit's delvto mismatch at 1 um2, from the MOS library
+    beside the corner header's MOS section."""
+    match = re.search(r"^\.lib\s+(\S+)\s+mos_", header_text, re.I | re.M)
+    if not match:
+        raise ModelError("the corner header names no MOS section")
+    path = Path(match.group(1)).parent / "sg13g2_moslv_mismatch.lib"
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file (the kit's mismatch parameters)")
+    found = re.search(r"^\.param\s+sg13g2_lv_nmos_delvto_mm\s*=\s*(\S+)", path.read_text(), re.I | re.M)
+    if not found:
+        raise ModelError(f"{path}: no sg13g2_lv_nmos_delvto_mm")
+    return spice_number(found.group(1))
 
 
-def transimpedance(network, output, source):
-    """v_o per ampere injected into node `source`."""
-    return network.weights(output)[:, network.node(source)]
+def follower_devices(netlist_text):
+    """Gate areas (m2) of sf_buffer's follower and sink, found by their ports (the follower
+    from vdd to out, the sink from out to vss with its gate on vbn), parallel pieces summed."""
+    _, lines = subcircuit(netlist_text, "sf_buffer")
+    area = {"follower": 0.0, "sink": 0.0}
+    for line in lines:
+        words = line.split()
+        if not (words[0][0].lower() == "x" and "sg13_lv_nmos" in [word.lower() for word in words]):
+            continue
+        drain, gate, source = words[1:4]
+        size = {key.lower(): spice_number(value) for key, value in (word.split("=", 1) for word in words if "=" in word)}
+        if "w" not in size or "l" not in size:
+            raise ModelError(f"sf_buffer: no w or l on {line!r}")
+        part = size["w"] * size["l"] * size.get("m", 1.0)
+        if (drain, source) == ("vdd", "out"):
+            area["follower"] += part
+        elif (drain, gate, source) == ("out", "vbn", "vss"):
+            area["sink"] += part
+    missing = [name for name, value in area.items() if value == 0]
+    if missing:
+        raise ModelError(f"sf_buffer: no {' or '.join(missing)} device found at its ports")
+    return area
 
 
-def output_noise(network, output, temperature, ports=(), correlation=None, extra=None):
-    """Output noise power density (V^2/Hz): every resistor's 4kT/R, the blocks' short-circuit
-    port noise currents with their correlation matrix (A^2/Hz) at `ports`, plus `extra`."""
-    w = network.weights(output)
-    density = np.zeros(len(network.f))
-    for a, b, value in network.resistors:
-        i, j = network.node(a), network.node(b)
-        share = (w[:, i] if i is not None else 0) - (w[:, j] if j is not None else 0)
-        density += 4 * BOLTZMANN * temperature / value * np.abs(share) ** 2
-    if ports:
-        wp = np.stack([w[:, network.node(node)] for node in ports], axis=1)
-        density += np.real(np.einsum("fp,fpq,fq->f", wp, correlation, np.conj(wp)))
-    if extra is not None:
-        density += extra
-    return density
+# --- the blocks' parameters --------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Stage:
+    """One gain stage of tia_core at its ports (SI units)."""
+    gm1: float          # transconductance in to out with out held: M1 through the cascode
+    tau_x: float        # the cascode node's time constant, Gm(s) = gm1 / (1 + s tau_x)
+    gs: float           # the PMOS share's transconductance vbp to out
+    cin: float          # in to the AC ground: Cgs1, and Cgd1 with its Miller share at x
+    cio: float          # from out back to in and fb
+    cfb: float          # fb to the AC ground: Rf's end, wiring
+    cout: float         # out to the AC ground: M2's drain, RD's and Rf's ends, wiring
+    clx: float          # RD's end and wiring at lx
+    go: float           # the cascode's output conductance
+    rd: float
+    rf: float
+    tau_g: float        # a current into x reaches in through Cgd1 as s tau_g times its share at out
+    noise_white: float  # the transistors' short-circuit drain noise at out (A2/Hz), RD's and Rf's taken out
+    flicker_hz: float   # its 1/f corner
 
 
-def correlation_matrix(f, own, difference, quadrature, tau=QUADRATURE_TAU):
-    """The ports' noise correlation matrix S_pq = E[i_p conj(i_q)] (A^2/Hz) from three kinds
-    of .noise run: each port's own density S_pp; each pair's difference,
-    S(i_p - i_q) = S_pp + S_qq - 2 Re S_pq; and each pair's quadrature difference, with i_q
-    turned by j omega tau, S(i_p - j omega tau i_q) = S_pp + (omega tau)^2 S_qq - 2 omega tau Im S_pq."""
-    count, x = len(own), 2 * math.pi * np.asarray(f, float) * tau
-    matrix = np.zeros((len(f), count, count), complex)
-    for p in range(count):
-        matrix[:, p, p] = own[p]
-    for (p, q), value in difference.items():
-        real = (own[p] + own[q] - value) / 2
-        imaginary = (own[p] + x ** 2 * own[q] - quadrature[(p, q)]) / (2 * x)
-        matrix[:, p, q] = real + 1j * imaginary
-        matrix[:, q, p] = real - 1j * imaginary
-    return matrix
+@dataclasses.dataclass(frozen=True)
+class Follower:
+    """One sf_buffer at its ports (SI units)."""
+    gsf: float          # the source follower's gain from its gate (vrb to out at DC)
+    kcc: float          # the coupling's share Cc/(Cc + Cg): midband gain over gsf
+    cc: float
+    cg: float           # the gate node: MF's bootstrapped Cgs, RB's end, wiring
+    rb: float
+    f_pole: float       # the follower's pole into the comparator, from |H| at POLE_HZ
+    cf: float           # input capacitance at POLE_HZ: Cc in series with the gate, where RB's loss
+                        # through Cc and the follower's negative input conductance cancel
+    sink_gain: float    # out per volt on the sink's gate
 
 
-def at_frequencies(f_from, values, f_to):
-    """Complex values sampled at f_from, interpolated linearly in log f at f_to."""
-    f_from, f_to = np.asarray(f_from, float), np.asarray(f_to, float)
-    if f_to[0] < f_from[0] * (1 - 1e-6) or f_to[-1] > f_from[-1] * (1 + 1e-6):
-        raise ModelError(f"{f_to[0]:.4g} to {f_to[-1]:.4g} Hz lies outside the sweep {f_from[0]:.4g} to {f_from[-1]:.4g} Hz")
-    values = np.asarray(values)
-    flat = values.reshape(len(f_from), -1)
-    x, x_to = np.log10(f_from), np.log10(np.clip(f_to, f_from[0], f_from[-1]))
-    out = np.stack([np.interp(x_to, x, column.real) + 1j * np.interp(x_to, x, column.imag) for column in flat.T], axis=1)
-    return out.reshape((len(f_to),) + values.shape[1:])
+@dataclasses.dataclass(frozen=True)
+class Coil:
+    l: float
+    r: float
+    cox: float          # oxide capacitance, half of it at each end
 
 
-def largest_magnitude(values):
-    """The value of largest magnitude, with its sign."""
-    values = list(values)
-    if not values:
-        raise ModelError("no value to pick from")
-    return max(values, key=abs)
+@dataclasses.dataclass(frozen=True)
+class Photodiode:
+    cj: float
+    rs: float
+    cpad: float
 
 
-def bandwidth_error_pct(model_ghz, circuit_ghz):
-    """|model - circuit| as a percentage of the circuit's bandwidth."""
-    if not circuit_ghz > 0:
-        raise ModelError(f"the circuit's bandwidth is {circuit_ghz} GHz")
-    return 100 * abs(model_ghz - circuit_ghz) / circuit_ghz
+@dataclasses.dataclass(frozen=True)
+class Circuit:
+    """Every named parameter of the model."""
+    stage: dict          # side: Stage
+    follower: dict       # side: Follower
+    coil: Coil
+    photodiode: Photodiode
+    c_dummy: float       # the dummy input's cap_cmim
+    c_wire: dict         # net: wire load
+    follower_noise_white: float   # both followers' own output noise of ref - out (V2/Hz), RB's taken out
+    follower_flicker_hz: float
 
 
-def largest_db_error(f, z_model, z_circuit, band=SHAPE_BAND_HZ):
-    """The largest |20 log |z_model| - 20 log |z_circuit|| between the band's edges, and its frequency."""
+def point(table, path, f_hz):
+    """The row of a block run's table at exactly the frequency f_hz."""
+    row = np.nonzero(np.abs(table["frequency"] / f_hz - 1) < 1e-3)[0]
+    if len(row) != 1:
+        raise ModelError(f"{path}: no point at {f_hz:.4g} Hz")
+    return row[0]
+
+
+def complex_at(table, path, vector, f_hz):
+    row = point(table, path, f_hz)
+    return complex(table[f"real({vector})"][row], table[f"imag({vector})"][row])
+
+
+def stage_admittance(run_dir):
+    """Y[(port, driven port)](f) (A/V, currents into the block) from the stage deck's runs
+    y_<source>.data: driving port j, the sources' currents are minus column j."""
+    names = [f"{part}(i(v{k}))" for k in STAGE_PORTS.values() for part in ("real", "imag")]
+    tables = {}
+    for driven, j in STAGE_PORTS.items():
+        path = Path(run_dir) / f"y_{j}.data"
+        tables[driven] = (read_table(path, names), path)
+
+    def y(port, driven, f_hz):
+        table, path = tables[driven]
+        return -complex_at(table, path, f"i(v{STAGE_PORTS[port]})", f_hz)
+    return y
+
+
+def noise_point(path, f_hz):
+    """A .noise run's density (unit^2/Hz) at f_hz."""
+    table = read_table(path, ["onoise_spectrum"])
+    return float(table["onoise_spectrum"][point(table, path, f_hz)]) ** 2
+
+
+def white_and_flicker(path, low, high, f_low=FLICKER_HZ, f_high=WHITE_HZ):
+    """S_w and f_c of S(f) = S_w (1 + f_c/f) through the densities at f_low and f_high."""
+    white = (high * f_high - low * f_low) / (f_high - f_low)
+    if not white > 0 or low < white:
+        raise ModelError(f"{path}: {low:.4g} at {f_low:.3g} Hz and {high:.4g} at {f_high:.3g} Hz are not white and 1/f noise")
+    return white, (low / white - 1) * f_low
+
+
+def read_stage(run_dir, side, temperature):
+    """The named parameters of the main (m) or dummy (d) stage."""
+    y = stage_admittance(run_dir)
+    port = {name: f"{name}_{side}" for name in ("in", "fb", "out", "lx")}
+    omega = 2 * math.pi * CAP_HZ
+    rf = -1 / y(port["out"], port["fb"], DC_HZ).real
+    rd = 1 / y(port["lx"], port["lx"], DC_HZ).real
+    cio = -(y(port["in"], port["out"], CAP_HZ) + y(port["fb"], port["out"], CAP_HZ)).imag / omega
+
+    # cascode transconductance, with the feedthrough from in to out taken out
+    omega_pole = 2 * math.pi * POLE_HZ
+    gm_pole = y(port["out"], port["in"], POLE_HZ) - 1j * y(port["in"], port["out"], POLE_HZ).imag
+    gm1 = y(port["out"], port["in"], DC_HZ).real
+    tau_x = math.tan(-math.atan2(gm_pole.imag, gm_pole.real)) / omega_pole
+
+    # a current into the cascode node x (the share's, or M1's drain noise) reaches in
+    # through Cgd1 as s tau_g times what it gives at out
+    into_x = y(port["in"], "vbp", CAP_HZ) / y(port["out"], "vbp", CAP_HZ)
+
+    # drain noise of the transistors: the resistors' 4kT/R off the short-circuit density
+    kt4 = 4 * BOLTZMANN * temperature
+    path = Path(run_dir) / f"noise_out_{side}.data"
+    resistors = kt4 / rd + kt4 / rf
+    white, flicker_hz = white_and_flicker(path, noise_point(path, FLICKER_HZ) - resistors, noise_point(path, WHITE_HZ) - resistors)
+    # capacitances to the AC ground: each port's own less its coupling to out
+    stage = Stage(
+        gm1=gm1, tau_x=tau_x, gs=y(port["out"], "vbp", DC_HZ).real,
+        cin=(y(port["in"], port["in"], CAP_HZ) + y(port["in"], port["out"], CAP_HZ)).imag / omega, cio=cio,
+        cfb=(y(port["fb"], port["fb"], CAP_HZ) + y(port["fb"], port["out"], CAP_HZ)).imag / omega,
+        cout=y(port["out"], port["out"], CAP_HZ).imag / omega - cio,
+        clx=y(port["lx"], port["lx"], CAP_HZ).imag / omega,
+        go=y(port["out"], port["out"], DC_HZ).real - 1 / rd - 1 / rf, rd=rd, rf=rf,
+        tau_g=into_x.imag / (2 * math.pi * CAP_HZ), noise_white=white, flicker_hz=flicker_hz)
+    check_positive(stage, f"stage {side} (y_*.data)")
+    return stage
+
+
+def read_followers(run_dir):
+    """The named parameters of both followers, from the follower deck's runs."""
+    vectors = ["v(out)", "v(ref)", "i(v1)", "i(v2)", "i(v4)", "i(v5)"]
+    names = [f"{part}({vector})" for vector in vectors for part in ("real", "imag")]
+    followers = {}
+    for side, (j_in, j_vrb, j_vbn, output) in FOLLOWER_PORTS.items():
+        runs = {}
+        for j in (j_in, j_vrb, j_vbn):
+            path = Path(run_dir) / f"follower_{j}.data"
+            runs[j] = (read_table(path, names), path)
+
+        def at(j, vector, f_hz):
+            return complex_at(*runs[j], vector, f_hz)
+
+        # the gate follows vrb at DC; the input sees Cc alone below the high-pass corner; from
+        # vrb, RB is in series with C = Cc + Cg, whose Re Y = G = RB (omega C)^2 / (1 + (omega RB C)^2)
+        # gives RB = (1 + sqrt(1 - (2 G / omega C)^2)) / 2G
+        gsf = abs(at(j_vrb, f"v({output})", DC_HZ))
+        cc = -at(j_in, f"i(v{j_in})", DC_HZ).imag / (2 * math.pi * DC_HZ)
+        c_gate = -at(j_vrb, f"i(v{j_vrb})", DC_HZ).imag / (2 * math.pi * DC_HZ)
+        conductance = -at(j_vrb, f"i(v{j_vrb})", CAP_HZ).real
+        ratio = 2 * conductance / (2 * math.pi * CAP_HZ * c_gate)
+        if not 0 < ratio < 1:
+            raise ModelError(f"follower {side}: RB and Cc + Cg do not fit follower_{j_vrb}.data")
+        rb = (1 + math.sqrt(1 - ratio ** 2)) / (2 * conductance)
+
+        # midband gain and the pole from |H| at CAP_HZ and POLE_HZ, the high-pass divided out
+        tau = rb * c_gate
+        high_pass = [abs(1j * 2 * math.pi * f * tau / (1 + 1j * 2 * math.pi * f * tau)) for f in (CAP_HZ, POLE_HZ)]
+        mid = abs(at(j_in, f"v({output})", CAP_HZ)) / high_pass[0]
+        top = abs(at(j_in, f"v({output})", POLE_HZ)) / high_pass[1]
+        spread = top ** 2 * POLE_HZ ** 2 - mid ** 2 * CAP_HZ ** 2
+        if not (mid > top and spread > 0):
+            raise ModelError(f"follower {side}: no pole between {CAP_HZ:.3g} and {POLE_HZ:.3g} Hz (follower_{j_in}.data)")
+        f_pole = math.sqrt(spread / (mid ** 2 - top ** 2))
+        gain = mid * math.sqrt(1 + (CAP_HZ / f_pole) ** 2)
+        followers[side] = Follower(
+            gsf=gsf, kcc=gain / gsf, cc=cc, cg=c_gate - cc, rb=rb, f_pole=f_pole,
+            cf=-at(j_in, f"i(v{j_in})", POLE_HZ).imag / (2 * math.pi * POLE_HZ),
+            sink_gain=abs(at(j_vbn, f"v({output})", DC_HZ)))
+        check_positive(followers[side], f"follower {side} (follower_*.data)")
+    return followers
+
+
+def read_follower_noise(run_dir, followers, temperature):
+    """Both followers' own white output noise (V2/Hz) and its 1/f corner, RB's noise taken
+    out with its closed form."""
+    path = Path(run_dir) / "noise_follower.data"
+    rb_part = {f: float(sum(rb_noise(f, follower, temperature) for follower in followers.values()))
+               for f in (WHITE_HZ, FLICKER_HZ)}
+    return white_and_flicker(path, noise_point(path, FLICKER_HZ) - rb_part[FLICKER_HZ],
+                             noise_point(path, WHITE_HZ) - rb_part[WHITE_HZ])
+
+
+def check_positive(block, name):
+    """Every parameter of a block must be a positive finite number."""
+    bad = [field.name for field in dataclasses.fields(block)
+           if not (math.isfinite(getattr(block, field.name)) and getattr(block, field.name) > 0)]
+    if bad:
+        raise ModelError(f"{name}: {', '.join(f'{key} = {getattr(block, key):.4g}' for key in bad)}, not a positive number")
+
+
+def read_coil(text):
+    """L, R and Cox of roapeak_coil: L1 and R1 in series from a to b, Cox/2 at each end."""
+    ports, lines = subcircuit(text, "roapeak_coil")
+    if len(ports) != 2:
+        raise ModelError(f"roapeak_coil: ports {ports}, the model expects two")
+    a, b = ports
+    found = elements(lines, "roapeak_coil")
+    inner = [node for node in found.get("l1", ((a, b), 0))[0] if node != a]
+    if len(inner) != 1:
+        raise ModelError("roapeak_coil: no L1 from its first port")
+    coil = Coil(l=element(found, "l1", (a, inner[0]), "roapeak_coil"),
+                r=element(found, "r1", (inner[0], b), "roapeak_coil"),
+                cox=element(found, "c1", (a, "0"), "roapeak_coil") + element(found, "c2", (b, "0"), "roapeak_coil"))
+    check_positive(coil, "roapeak_coil")
+    return coil
+
+
+def read_photodiode(text):
+    """Cj, Rs and Cpad of the photodiode model: Cj at pd, Rs from pd to in, Cpad at in."""
+    ports, lines = subcircuit(text, "photodiode")
+    if len(ports) != 2:
+        raise ModelError(f"photodiode: ports {ports}, the model expects two")
+    pd, node_in = ports
+    found = elements(lines, "photodiode")
+    if len(found) != 3:
+        raise ModelError(f"photodiode: {len(found)} elements, the model knows Cj, Rs and Cpad")
+    diode = Photodiode(cj=element(found, "cj", (pd, "0"), "photodiode"),
+                       rs=element(found, "rs", (pd, node_in), "photodiode"),
+                       cpad=element(found, "cpad", (node_in, "0"), "photodiode"))
+    check_positive(diode, "photodiode")
+    return diode
+
+
+def read_circuit(run_dir, temperature, coil_file=ROOT / "build" / "coil" / "roapeak_coil.spice"):
+    """Every named parameter, from the block runs in run_dir and the project's SPICE files."""
+    stages = {side: read_stage(run_dir, side, temperature) for side in SIDES}
+    followers = read_followers(run_dir)
+    white, flicker = read_follower_noise(run_dir, followers, temperature)
+    c_dummy = stage_admittance(run_dir)("cin", "cin", CAP_HZ).imag / (2 * math.pi * CAP_HZ)
+    if not c_dummy > 0:
+        raise ModelError(f"{Path(run_dir) / 'y_11.data'}: the dummy input's capacitance is {c_dummy:.4g} F")
+
+    # passives around the blocks
+    loads, _ = top_level((ROOT / "spice" / "roapeak.spice").read_text())
+    if not Path(coil_file).is_file():
+        raise ModelError(f"{coil_file}: no coil model (make coil)")
+    return Circuit(
+        stage=stages, follower=followers,
+        coil=read_coil(Path(coil_file).read_text()),
+        photodiode=read_photodiode((ROOT / "benches" / "photodiode.spice").read_text()),
+        c_dummy=c_dummy, c_wire={net: loads.get(net, 0.0) for net in WIRED_NETS},
+        follower_noise_white=white, follower_flicker_hz=flicker)
+
+
+# --- the equations -----------------------------------------------------------------------
+
+def follower_response(s, follower):
+    """One follower from the stage's out to its own: the coupling's share, the gate's
+    high-pass with tau = RB (Cc + Cg), the follower's gain and its pole.
+        H(s) = kcc gsf s tau / (1 + s tau) / (1 + s / omega_p)"""
+    tau = follower.rb * (follower.cc + follower.cg)
+    return follower.kcc * follower.gsf * s * tau / (1 + s * tau) / (1 + s / (2 * math.pi * follower.f_pole))
+
+
+def lx_impedance(s, stage, coil, c_wire):
+    """lx to the AC ground: the coil's L and R to vdd beside lx's capacitances (RD's end,
+    the wire, the coil's Cox/2)."""
+    return 1 / (s * (stage.clx + c_wire + coil.cox / 2) + 1 / (coil.r + s * coil.l))
+
+
+def load_admittance(s, stage, coil, follower, c_wire_out, c_wire_lx):
+    """Y_L at out: the cascode's output conductance, out's capacitance with the wire, the
+    follower's input, and RD in series with lx to the AC ground."""
+    z_lx = lx_impedance(s, stage, coil, c_wire_lx)
+    return stage.go + s * (stage.cout + c_wire_out + follower.cf) + 1 / (stage.rd + z_lx)
+
+
+def stage_responses(s, stage, y_source, y_load):
+    """v_out per ampere into in (h_in) and into out (h_out). With Gm(s) = gm1 / (1 + s tau_x),
+    G_f = 1/Rf + s Cio and Y_I = s (Cin + Cfb) + Y_S (the source at in), the nodal equations
+        (Y_I + G_f) v_in - G_f v_out = i_in
+        (Gm - G_f) v_in + (Y_L + G_f) v_out = i_out
+    give h_in = -(Gm - G_f) / D and h_out = (Y_I + G_f) / D, D = Y_I (Y_L + G_f) + G_f (Y_L + Gm).
+    The loop gain is A = (Gm - G_f)/(Y_L + G_f), so h_in = -A / (Y_I + (1 + A) G_f)."""
+    gm = stage.gm1 / (1 + s * stage.tau_x)
+    gf = 1 / stage.rf + s * stage.cio
+    y_in = s * (stage.cin + stage.cfb) + y_source
+    determinant = y_in * (y_load + gf) + gf * (y_load + gm)
+    return -(gm - gf) / determinant, (y_in + gf) / determinant
+
+
+def photodiode_branch(s, diode):
+    """The photodiode at in: Cj behind Rs, as an admittance and as the share of the
+    photocurrent that it passes on to in (Norton)."""
+    return s * diode.cj / (1 + s * diode.cj * diode.rs), 1 / (1 + s * diode.cj * diode.rs)
+
+
+def sources(s, circuit):
+    """The source admittance at each stage's in: the photodiode with the pad, the dummy's cap_cmim."""
+    y_diode, _ = photodiode_branch(s, circuit.photodiode)
+    return {"m": s * circuit.photodiode.cpad + y_diode, "d": s * circuit.c_dummy}
+
+
+def responses(f, circuit):
+    """(h_in, h_out, follower gain) of each side at the frequencies f."""
+    s = 2j * math.pi * np.asarray(f, float)
+    source = sources(s, circuit)
+    found = {}
+    for side in SIDES:
+        stage, follower = circuit.stage[side], circuit.follower[side]
+        y_load = load_admittance(s, stage, circuit.coil, follower, circuit.c_wire[f"out_{side}"], circuit.c_wire[f"lx_{side}"])
+        found[side] = stage_responses(s, stage, source[side], y_load) + (follower_response(s, follower),)
+    return found
+
+
+def transimpedance(f, circuit):
+    """Zt(s) of ref - out per ampere of photocurrent: the photodiode's share into in, the
+    main stage's h_in and the follower, whose output falls as out_m falls."""
+    s = 2j * math.pi * np.asarray(f, float)
+    h_in, _, follower = responses(f, circuit)["m"]
+    _, passed = photodiode_branch(s, circuit.photodiode)
+    return -follower * h_in * passed
+
+
+def rb_noise(f, follower, temperature):
+    """RB's 4kT/RB into the gate, RB beside Cc + Cg, through the follower: V2/Hz at its output."""
+    tau = follower.rb * (follower.cc + follower.cg)
+    return 4 * BOLTZMANN * temperature * follower.rb * follower.gsf ** 2 / (1 + (2 * math.pi * np.asarray(f, float) * tau) ** 2)
+
+
+def output_noise(f, circuit, temperature):
+    """Output noise power density of ref - out (V2/Hz) by source. The bias rails are common
+    to both sides and leave ref - out, so they carry no noise here."""
     f = np.asarray(f, float)
-    keep = (f >= band[0] * 0.999) & (f <= band[1] * 1.001)
-    if not keep.any():
-        raise ModelError(f"no frequency between {band[0]:.3g} and {band[1]:.3g} Hz")
-    error = np.abs(20 * np.log10(np.abs(z_model[keep])) - 20 * np.log10(np.abs(z_circuit[keep])))
-    worst = int(np.argmax(error))
-    return float(error[worst]), float(f[keep][worst])
+    s = 2j * math.pi * f
+    kt4 = 4 * BOLTZMANN * temperature
+    coil = circuit.coil
+    parts = {}
+    for side, (h_in, h_out, follower) in responses(f, circuit).items():
+        stage = circuit.stage[side]
+        to_output = np.abs(follower) ** 2
+        z_lx = lx_impedance(s, stage, coil, circuit.c_wire[f"lx_{side}"])
+        # Rf between in and out; RD's and the coil's series noise as currents into out
+        parts[f"Rf {side}"] = kt4 / stage.rf * np.abs(h_in - h_out) ** 2 * to_output
+        parts[f"RD {side}"] = kt4 * stage.rd * np.abs(h_out / (stage.rd + z_lx)) ** 2 * to_output
+        parts[f"coil {side}"] = kt4 * coil.r * np.abs(h_out * z_lx / (coil.r + s * coil.l) / (stage.rd + z_lx)) ** 2 * to_output
+
+        # the transistors' drain noise at x, at out and through Cgd1 at in, split between M1
+        # and the share by their transconductances
+        drain = stage.noise_white * (1 + stage.flicker_hz / f) * np.abs(h_out + s * stage.tau_g * h_in) ** 2 * to_output
+        parts[f"M1 {side}"] = drain * stage.gm1 / (stage.gm1 + stage.gs)
+        parts[f"share {side}"] = drain * stage.gs / (stage.gm1 + stage.gs)
+        parts[f"RB {side}"] = rb_noise(f, circuit.follower[side], temperature)
+
+    # the photodiode's Rs as a current into in through Cj
+    h_in, _, follower = responses(f, circuit)["m"]
+    y_diode, _ = photodiode_branch(s, circuit.photodiode)
+    parts["Rs"] = kt4 * circuit.photodiode.rs * np.abs(h_in * y_diode * follower) ** 2
+    parts["followers"] = circuit.follower_noise_white * (1 + circuit.follower_flicker_hz / f)
+    return parts
+
+
+def offset_sigma_avt(circuit, avt, area):
+    """Sigma of ref - out (V) from A_VT/sqrt(WL) of each side's follower and sink: the
+    follower's through gsf, the sink's through its gain at out. A_VT in V um, areas in m2."""
+    per_side = [math.hypot(follower.gsf * avt / math.sqrt(area["follower"] * 1e12),
+                           follower.sink_gain * avt / math.sqrt(area["sink"] * 1e12))
+                for follower in circuit.follower.values()]
+    return math.hypot(*per_side)
+
+
+def loop_gain_dc(stage, coil):
+    """A at DC: (gm1 - 1/Rf) over the conductance at out, RD and the coil's R in series."""
+    return (stage.gm1 - 1 / stage.rf) / (stage.go + 1 / stage.rf + 1 / (stage.rd + coil.r))
+
+
+# --- changes on the command line ---------------------------------------------------------
+
+# --scale NAME=FACTOR: which block's parameter NAME is (both sides where a block has two)
+SCALABLE = {**{field.name: "stage" for field in dataclasses.fields(Stage)},
+            **{field.name: "follower" for field in dataclasses.fields(Follower)},
+            "l": "coil", "rcoil": "coil", "cox": "coil", "cj": "photodiode", "rs": "photodiode", "cpad": "photodiode"}
+
+
+def changed(circuit, scales=(), coil_nh=None, photodiode_ff=None):
+    """The circuit with named parameters changed, the blocks not re-run: each (name, factor)
+    in scales; the coil's L set to coil_nh with R following it at the same Q; Cj set to
+    photodiode_ff."""
+    for name, factor in scales:
+        if name not in SCALABLE:
+            raise ModelError(f"--scale {name}: no such parameter (one of {', '.join(sorted(SCALABLE))})")
+        block = SCALABLE[name]
+        if block in ("stage", "follower"):
+            blocks = {side: dataclasses.replace(value, **{name: getattr(value, name) * factor})
+                      for side, value in getattr(circuit, block).items()}
+            circuit = dataclasses.replace(circuit, **{block: blocks})
+        else:
+            field = "r" if name == "rcoil" else name
+            value = getattr(circuit, block)
+            circuit = dataclasses.replace(circuit, **{block: dataclasses.replace(value, **{field: getattr(value, field) * factor})})
+    if coil_nh is not None:
+        coil = circuit.coil
+        circuit = dataclasses.replace(circuit, coil=dataclasses.replace(coil, l=coil_nh * 1e-9, r=coil.r * coil_nh * 1e-9 / coil.l))
+    if photodiode_ff is not None:
+        circuit = dataclasses.replace(circuit, photodiode=dataclasses.replace(circuit.photodiode, cj=photodiode_ff * 1e-15))
+    return circuit
+
+
+def scale_argument(text):
+    name, _, factor = text.partition("=")
+    try:
+        return name.strip(), float(factor)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not NAME=FACTOR: {text!r}") from None
 
 
 # --- the run -----------------------------------------------------------------------------
@@ -345,15 +685,13 @@ def ngspice(deck, run_dir):
         raise ModelError(f"{Path(deck).name}: ngspice exit {result.returncode}{', ' + errors[0].strip() if errors else ''} (log {log})")
 
 
-OP_NAMES = {net: f"v({net})" for net in STAGE_PORTS + ["vcas", "vbp", "vrb", "vbn"]}
+OP_NETS = ["in_m", "out_m", "lx_m", "in_d", "out_d", "lx_d", "vcas", "vbp", "vrb", "vbn"]
 
 
-def ports_include(op, loads, dummy_input):
-    """The block decks' .params: the ports' operating point and the bias rails' wire loads."""
-    lines = ["* operating point and wire loads, written by python -m roapeak.model"]
-    lines += [f".param v_{net}={op[net]:.10g}" for net in STAGE_PORTS]
-    lines += [f".param cw_{net}={loads[net]:.6g}" for net in BIAS_RAILS]
-    lines.append(f".param tau={QUADRATURE_TAU:.10g}")
+def ports_include(op, dummy_input):
+    """The block decks' .params: the ports' operating point, and the dummy input's capacitor."""
+    lines = ["* operating point of the ports, written by python -m roapeak.model"]
+    lines += [f".param v_{net}={op[net]:.10g}" for net in OP_NETS]
     words = dummy_input.split()
     lines += [".subckt dummy_input in_d vss", " ".join(["xcin_d"] + words[1:]), ".ends dummy_input"]
     return "\n".join(lines) + "\n"
@@ -377,22 +715,18 @@ def offset_deck(samples, op, header, cells):
 def simulate(run_dir, files, samples):
     """Every block run the model needs, and the full-circuit ac, in the run folder."""
     run_dir = Path(run_dir)
-    topology = (ROOT / "spice" / "roapeak.spice").read_text()
-    loads, dummy_input = top_level(topology)
+    _, dummy_input = top_level((ROOT / "spice" / "roapeak.spice").read_text())
 
-    # operating point of the stages' ports
+    # operating point of the ports and the bias rails
     ngspice(prepare_deck(ROOT / "benches" / "model_op.sp", run_dir, files), run_dir)
-    values = printed_values(run_dir / "op.txt", OP_NAMES.values())
-    op = {net: values[name] for net, name in OP_NAMES.items()}
+    values = printed_values(run_dir / "op.txt", [f"v({net})" for net in OP_NETS])
+    op = {net: values[f"v({net})"] for net in OP_NETS}
     files = dict(files, **{"ports.spice": run_dir / "ports.spice"})
-    files["ports.spice"].write_text(ports_include(op, loads, dummy_input))
+    files["ports.spice"].write_text(ports_include(op, dummy_input))
 
-    # stage ports, followers
+    # stages, followers
     for deck in ("model_stage.sp", "model_follower.sp"):
-        bias = run_dir / "bias.txt"
-        bias.unlink(missing_ok=True)
         ngspice(prepare_deck(ROOT / "benches" / deck, run_dir, files), run_dir)
-        bias.rename(run_dir / f"bias_{Path(deck).stem}.txt")
 
     # followers' offset over the short mismatch run
     header = Path(files["header.spice"]).read_text()
@@ -404,65 +738,6 @@ def simulate(run_dir, files, samples):
     ngspice(prepare_deck(ROOT / "benches" / "ac.sp", run_dir, files, name="model_circuit_ac.sp",
                          add_includes=("header.spice", "cells.spice")), run_dir)
     shutil.move(run_dir / "ac.data", run_dir / "circuit_ac.data")
-    return op
-
-
-def check_sweep(f, reference, name):
-    """Two runs' frequencies must be the same points."""
-    if len(f) != len(reference) or not np.allclose(f, reference, rtol=1e-9, atol=0):
-        raise ModelError(f"{name}: a sweep unlike the other runs'")
-
-
-def stage_admittance(run_dir):
-    """Y of the six stage ports and of the dummy input (A/V, currents into the block), from
-    the stage deck: driving port j, the sources' currents are minus column j."""
-    names = [f"{part}(i(v{k}))" for k in range(1, 8) for part in ("real", "imag")]
-    columns, f = [], None
-    for j in range(1, 8):
-        table = read_table(Path(run_dir) / f"y_{j}.data", names)
-        if f is not None:
-            check_sweep(table["frequency"], f, f"y_{j}.data")
-        f = table["frequency"]
-        columns.append(np.stack([-(table[f"real(i(v{k}))"] + 1j * table[f"imag(i(v{k}))"]) for k in range(1, 8)], axis=1))
-    y = np.stack(columns, axis=2)
-    return f, y[:, :6, :6], y[:, 6, 6]
-
-
-def stage_noise(run_dir):
-    """Frequencies and the correlation matrix (A^2/Hz) of the six stage ports' short-circuit
-    noise currents."""
-    own, difference, quadrature, f = [], {}, {}, None
-
-    def density(name):
-        nonlocal f
-        table = read_table(Path(run_dir) / name, ["onoise_spectrum"])
-        if f is None:
-            f = table["frequency"]
-        check_sweep(table["frequency"], f, name)
-        return table["onoise_spectrum"] ** 2
-
-    for p in range(1, 7):
-        own.append(density(f"noise_{p}_{p}.data"))
-        for q in range(p + 1, 7):
-            difference[(p - 1, q - 1)] = density(f"noise_{p}_{q}.data")
-            quadrature[(p - 1, q - 1)] = density(f"noise_{p}_{q}_quadrature.data")
-    return f, correlation_matrix(f, own, difference, quadrature)
-
-
-def follower_pair(run_dir):
-    """Both followers as one block with inputs (out_m, out_d): the gain of ref - out from
-    each input, and the inputs' admittance matrix, over frequency."""
-    names = [f"{part}({vector})" for vector in ("v(out)", "v(ref)", "i(v1)", "i(v2)") for part in ("real", "imag")]
-    gains, columns, f = [], [], None
-    for j in (1, 2):
-        table = read_table(Path(run_dir) / f"follower_{j}.data", names)
-        if f is not None:
-            check_sweep(table["frequency"], f, f"follower_{j}.data")
-        f = table["frequency"]
-        value = {vector: table[f"real({vector})"] + 1j * table[f"imag({vector})"] for vector in ("v(out)", "v(ref)", "i(v1)", "i(v2)")}
-        gains.append(value["v(ref)"] - value["v(out)"])
-        columns.append(np.stack([-value["i(v1)"], -value["i(v2)"]], axis=1))
-    return f, np.stack(gains, axis=1), np.stack(columns, axis=2)
 
 
 def offsets(run_dir, samples):
@@ -475,100 +750,40 @@ def offsets(run_dir, samples):
     return [values[f"v(ref_{k})"] - values[f"v(out_{k})"] for k in range(1, samples + 1)]
 
 
-def check_bias(run_dir, op):
-    """The block decks' own bias must sit where the operating-point deck's does."""
-    for deck, nets in (("model_stage", ("vcas", "vbp")), ("model_follower", ("vrb", "vbn"))):
-        values = printed_values(Path(run_dir) / f"bias_{deck}.txt", [f"v({net})" for net in nets])
-        for net in nets:
-            if abs(values[f"v({net})"] - op[net]) > BIAS_TOLERANCE_V:
-                raise ModelError(f"{deck}: {net} at {values[f'v({net})']:.4f} V, the operating-point deck's at {op[net]:.4f} V")
+# --- figures -----------------------------------------------------------------------------
+
+def sweep(start_hz, stop_hz, per_decade=100):
+    """Both ends and the points 10^(k/per_decade) between them."""
+    first, last = math.ceil(per_decade * math.log10(start_hz)), math.floor(per_decade * math.log10(stop_hz))
+    inner = 10.0 ** (np.arange(first, last + 1) / per_decade)
+    inner = inner[(inner > start_hz * (1 + 1e-9)) & (inner < stop_hz * (1 - 1e-9))]
+    return np.concatenate([[start_hz], inner, [stop_hz]])
 
 
-def passive_network(f, photodiode, coil, loads):
-    """The network of the whole IP around its blocks: photodiode, coils and wire loads."""
-    pd_ports, pd_lines = photodiode
-    coil_ports, coil_lines = coil
-    elements = passive_elements(pd_lines, {pd_ports[0]: "pd", pd_ports[1]: "in_m"}, "xpd")
-    for side in ("m", "d"):
-        elements += passive_elements(coil_lines, {coil_ports[0]: "vdd", coil_ports[1]: f"lx_{side}"}, f"xcoil_{side}")
-    nodes = ["pd"] + STAGE_PORTS
-    nodes += sorted({node for _, _, a, b, _ in elements for node in (a, b)} - set(nodes) - AC_GROUND)
-    network = Network(f, nodes)
-    for kind, _, a, b, value in elements:
-        network.add_element(kind, a, b, value)
-    for net in WIRED_NETS:
-        network.add_element("c", net, "vss", loads.get(net, 0.0))
-    return network
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ModelError("no value to pick from")
+    return max(values, key=abs)
 
 
-def model(run_dir, temperature, samples=OFFSET_SAMPLES):
-    """Figures of the model and of the circuit from the runs in `run_dir`, with the curves."""
-    run_dir = Path(run_dir)
-    loads, _ = top_level((ROOT / "spice" / "roapeak.spice").read_text())
-    photodiode = subcircuit((ROOT / "benches" / "photodiode.spice").read_text(), "photodiode")
-    coil_file = ROOT / "build" / "coil" / "roapeak_coil.spice"
-    if not coil_file.is_file():
-        raise ModelError(f"{coil_file}: no coil model (make coil)")
-    coil = subcircuit(coil_file.read_text(), "roapeak_coil")
+def bandwidth_error_pct(model_ghz, circuit_ghz):
+    """|model - circuit| as a percentage of the circuit's bandwidth."""
+    if not circuit_ghz > 0:
+        raise ModelError(f"the circuit's bandwidth is {circuit_ghz} GHz")
+    return 100 * abs(model_ghz - circuit_ghz) / circuit_ghz
 
-    # blocks
-    f, y_stage, y_dummy_input = stage_admittance(run_dir)
-    f_noise, s_stage = stage_noise(run_dir)
-    f_follower, g_follower, y_follower = follower_pair(run_dir)
-    check_sweep(f_follower, f, "follower_1.data")
-    table = read_table(run_dir / "noise_follower.data", ["onoise_spectrum"])
-    check_sweep(table["frequency"], f_noise, "noise_follower.data")
-    s_follower = table["onoise_spectrum"] ** 2
 
-    # Zt(s) of ref - out: v_o = G_m v(out_m) + G_d v(out_d), photocurrent into pd
-    def network_at(frequencies, y_ports, y_cin, y_followers):
-        network = passive_network(frequencies, photodiode, coil, loads)
-        network.add_block(STAGE_PORTS, y_ports)
-        network.add("in_d", "vss", y_cin)
-        network.add_block(["out_m", "out_d"], y_followers)
-        return network
-
-    network = network_at(f, y_stage, y_dummy_input, y_follower)
-    output = {"out_m": g_follower[:, 0], "out_d": g_follower[:, 1]}
-    zt = transimpedance(network, output, "pd")
-
-    # output noise of ref - out on the noise decks' sweep, referred to the input
-    resample = lambda values: at_frequencies(f, values, f_noise)
-    noisy = network_at(f_noise, resample(y_stage), resample(y_dummy_input), resample(y_follower))
-    g_noise = resample(g_follower)
-    noisy_output = {"out_m": g_noise[:, 0], "out_d": g_noise[:, 1]}
-    density = output_noise(noisy, noisy_output, temperature, STAGE_PORTS, s_stage, s_follower)
-    if np.any(density < 0):
-        raise ModelError("a negative output noise density")
-    zt_noise = np.abs(transimpedance(noisy, noisy_output, "pd"))
-    shares = {"tia_core": output_noise(noisy, noisy_output, 0.0, STAGE_PORTS, s_stage),
-              "followers": s_follower,
-              "photodiode and coils": output_noise(noisy, noisy_output, temperature)}
-
-    # the circuit's own response
-    table = read_table(run_dir / "circuit_ac.data", ["real(z)", "imag(z)"])
-    z_circuit = table["real(z)"] + 1j * table["imag(z)"]
-    check_sweep(table["frequency"], f, "circuit_ac.data")
-
-    figures = ac_figures(f, zt)
-    circuit = ac_figures(f, z_circuit)
-    shape_db, shape_hz = largest_db_error(f, zt, z_circuit)
-    offset = offsets(run_dir, samples)
-    figures.update({
-        "in_rms_na": input_noise_na(f_noise, np.sqrt(density), 10 ** (figures["zt_db"] / 20), NOISE_BAND_HZ),
-        "offset_mv": largest_magnitude(offset) * 1e3,
-        "offset_sigma_mv": float(np.std(offset, ddof=1)) * 1e3 if len(offset) > 1 else float("nan"),
-        "follower_gain": float(abs(at_frequencies(f, g_follower[:, 0], [MIDBAND_HZ])[0])),
-        "circuit_bw_ghz": circuit["bw_ghz"],
-        "circuit_zt_db": circuit["zt_db"],
-        "bw_error_pct": bandwidth_error_pct(figures["bw_ghz"], circuit["bw_ghz"]),
-        "shape_error_db": shape_db,
-        "shape_error_ghz": shape_hz / 1e9,
-    })
-    curves = {"f": f, "zt": zt, "z_circuit": z_circuit, "f_noise": f_noise,
-              "input_density": np.sqrt(density) / zt_noise, "offsets": offset,
-              "noise_shares": {name: noise_share(f_noise, part, density) for name, part in shares.items()}}
-    return figures, curves
+def largest_db_error(f, z_model, z_circuit, band=SHAPE_BAND_HZ):
+    """The largest |20 log |z_model| - 20 log |z_circuit|| between the band's edges, and its frequency."""
+    f = np.asarray(f, float)
+    keep = (f >= band[0] * 0.999) & (f <= band[1] * 1.001)
+    if not keep.any():
+        raise ModelError(f"no frequency between {band[0]:.3g} and {band[1]:.3g} Hz")
+    error = np.abs(20 * np.log10(np.abs(z_model[keep])) - 20 * np.log10(np.abs(z_circuit[keep])))
+    worst = int(np.argmax(error))
+    return float(error[worst]), float(f[keep][worst])
 
 
 def noise_share(f, part, total, band=NOISE_BAND_HZ):
@@ -589,12 +804,75 @@ def density_points(f, density, per_decade=(1, 2, 5)):
     return points
 
 
+def parameter_figures(circuit):
+    """The main side's named parameters as figures, in the units that their names carry."""
+    stage, follower, coil = circuit.stage["m"], circuit.follower["m"], circuit.coil
+    return {
+        "gm1_ms": stage.gm1 * 1e3, "gs_ms": stage.gs * 1e3, "fx_ghz": 1e-9 / (2 * math.pi * stage.tau_x),
+        "cin_ff": stage.cin * 1e15, "cio_ff": stage.cio * 1e15, "cfb_ff": stage.cfb * 1e15,
+        "cm_ff": stage.gm1 * stage.tau_g * 1e15, "cout_ff": stage.cout * 1e15, "clx_ff": stage.clx * 1e15, "go_us": stage.go * 1e6,
+        "rd_ohm": stage.rd, "rf_ohm": stage.rf, "a0": loop_gain_dc(stage, coil),
+        "l_nh": coil.l * 1e9, "rcoil_ohm": coil.r, "cox_ff": coil.cox * 1e15,
+        "cj_ff": circuit.photodiode.cj * 1e15, "cd_ff": circuit.c_dummy * 1e15,
+        "gsf": follower.gsf, "kcc": follower.kcc, "follower_gain": follower.gsf * follower.kcc,
+        "cc_ff": follower.cc * 1e15, "cg_ff": follower.cg * 1e15, "cf_ff": follower.cf * 1e15,
+        "rb_kohm": follower.rb * 1e-3, "fsf_ghz": follower.f_pole * 1e-9,
+    }
+
+
+def model(circuit, temperature, offset=None, avt=None, area=None, circuit_ac=None):
+    """The model's figures and curves; with circuit_ac (frequencies, Zt of the transistors)
+    also its errors against them."""
+    f = sweep(*RESPONSE_HZ)
+    zt = transimpedance(f, circuit)
+    figures = ac_figures(f, zt)
+
+    # noise of ref - out, integrated and referred to the midband transimpedance
+    f_noise = sweep(NOISE_BAND_HZ[0], DENSITY_TOP_HZ)
+    parts = output_noise(f_noise, circuit, temperature)
+    total = sum(parts.values())
+    in_band = f_noise <= NOISE_BAND_HZ[1] * 1.001
+    figures["in_rms_na"] = input_noise_na(f_noise[in_band], np.sqrt(total[in_band]), 10 ** (figures["zt_db"] / 20))
+    stage = circuit.stage["m"]
+    figures["gamma"] = stage.noise_white / (4 * BOLTZMANN * temperature * (stage.gm1 + stage.gs))
+    figures["flicker_mhz"] = stage.flicker_hz * 1e-6
+
+    if offset is not None:
+        figures["offset_mv"] = largest_magnitude(offset) * 1e3
+        figures["offset_sigma_mv"] = float(np.std(offset, ddof=1)) * 1e3
+    if avt is not None:
+        figures["offset_avt_mv"] = offset_sigma_avt(circuit, avt, area) * 1e3
+    if circuit_ac is not None:
+        f_circuit, z_circuit = circuit_ac
+        reference = ac_figures(f_circuit, z_circuit)
+        shape_db, shape_hz = largest_db_error(f_circuit, transimpedance(f_circuit, circuit), z_circuit)
+        figures.update({"circuit_bw_ghz": reference["bw_ghz"], "circuit_zt_db": reference["zt_db"],
+                        "bw_error_pct": bandwidth_error_pct(figures["bw_ghz"], reference["bw_ghz"]),
+                        "shape_error_db": shape_db, "shape_error_ghz": shape_hz / 1e9})
+    curves = {"f_noise": f_noise, "input_density": np.sqrt(total) / np.abs(transimpedance(f_noise, circuit)),
+              "noise_shares": {name: noise_share(f_noise, part, total) for name, part in parts.items()},
+              "offsets": offset}
+    return figures, curves
+
+
+def circuit_response(path):
+    """Frequencies and Zt of an ac bench's ac.data."""
+    table = read_table(path, ["real(z)", "imag(z)"])
+    return table["frequency"], table["real(z)"] + 1j * table["imag(z)"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m roapeak.model", description=__doc__.split("\n\n")[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--samples", type=int, default=OFFSET_SAMPLES, help="mismatch samples of the offset run")
     parser.add_argument("--density", action="store_true", help="also list the input-referred noise density")
     parser.add_argument("--no-sim", action="store_true", help="read the runs already in the folder")
+    parser.add_argument("--scale", type=scale_argument, action="append", default=[], metavar="NAME=FACTOR",
+                        help="scale a named parameter, the blocks not re-run (e.g. rf=1.1)")
+    parser.add_argument("--coil-nh", type=float, help="the coils' inductance, R following at the same Q")
+    parser.add_argument("--photodiode-ff", type=float, help="the photodiode's junction capacitance")
+    parser.add_argument("--circuit", help="ac.data of the transistors to compare with (default: the run's own, "
+                                          "unless a parameter is changed)")
     args = parser.parse_args(argv)
     try:
         if not args.dir:
@@ -605,26 +883,43 @@ def main(argv=None):
         if temperature is None:
             raise ModelError("$SIGNOFF_TEMP is not set: the resistors' thermal noise needs the corner's temperature")
         temperature = float(temperature) + 273.15
+        run_dir = Path(args.dir)
         if not args.no_sim:
-            simulate(args.dir, run_files(), args.samples)
-        figures, curves = model(args.dir, temperature, args.samples)
-        op_check = printed_values(Path(args.dir) / "op.txt", OP_NAMES.values())
-        check_bias(args.dir, {net: op_check[name] for net, name in OP_NAMES.items()})
+            simulate(run_dir, run_files(), args.samples)
+        circuit = read_circuit(run_dir, temperature)
+        is_changed = bool(args.scale) or args.coil_nh is not None or args.photodiode_ff is not None
+        circuit = changed(circuit, args.scale, args.coil_nh, args.photodiode_ff)
+        if args.circuit:
+            circuit_ac = circuit_response(args.circuit)
+        elif not is_changed:
+            circuit_ac = circuit_response(run_dir / "circuit_ac.data")
+        else:
+            circuit_ac = None
+        offset = None if is_changed else offsets(run_dir, args.samples)
+        avt = area = None
+        if not is_changed:
+            avt = kit_avt((run_dir / "header.spice").read_text())
+            area = follower_devices((run_dir / "cells.spice").read_text())
+        figures, curves = model(circuit, temperature, offset, avt, area, circuit_ac)
     except (MeasureError, OSError) as error:
         print(f"roapeak.model: error: {error}", file=sys.stderr)
         return 1
     if args.density:
-        print("# input-referred noise density of ref - out, from the blocks' .noise runs")
+        print("# input-referred noise density of ref - out, from the model's closed forms")
         for at, value in density_points(curves["f_noise"], curves["input_density"]):
             print(f"# density {at:10.4g} Hz  {value * 1e12:8.3f} pA/sqrt(Hz)")
     print("# shares of the output noise power, 10 kHz to 1 GHz: "
           + ", ".join(f"{name} {100 * share:.1f}%" for name, share in curves["noise_shares"].items()))
-    offset = np.array(curves["offsets"]) * 1e3
-    print(f"# offset of ref - out over {len(offset)} samples: mean {offset.mean():+.3f} mV, sigma {offset.std(ddof=1):.3f} mV,"
-          f" from {offset.min():+.3f} to {offset.max():+.3f} mV")
-    if len(offset) <= 20:
-        print("# offsets (mV): " + " ".join(f"{value:+.3f}" for value in offset))
-    for name, value in figures.items():
+    dummy = parameter_figures(dataclasses.replace(circuit, stage={"m": circuit.stage["d"]}, follower={"m": circuit.follower["d"]}))
+    print("# dummy side: " + ", ".join(f"{name} {dummy[name]:.4g}" for name in
+                                       ("gm1_ms", "cin_ff", "cout_ff", "clx_ff", "rd_ohm", "rf_ohm", "gsf", "kcc", "rb_kohm")))
+    if curves["offsets"] is not None:
+        offset = np.array(curves["offsets"]) * 1e3
+        print(f"# offset of ref - out over {len(offset)} samples: mean {offset.mean():+.3f} mV, sigma {offset.std(ddof=1):.3f} mV,"
+              f" from {offset.min():+.3f} to {offset.max():+.3f} mV")
+        if len(offset) <= 20:
+            print("# offsets (mV): " + " ".join(f"{value:+.3f}" for value in offset))
+    for name, value in {**parameter_figures(circuit), **figures}.items():
         print(f"{name} = {value:.6g}")
     return 0
 

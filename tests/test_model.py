@@ -1,159 +1,340 @@
-"""Tests of the roapeak model's equations and readers on hand-solved networks."""
+"""Tests of the roapeak model's closed forms, its readers and its frozen block results."""
 
+import dataclasses
 import math
+import shutil
 
 import numpy as np
 import pytest
 
 from roapeak import model
-from roapeak.model import ModelError, Network
+from roapeak.model import Coil, Follower, ModelError, Photodiode, Stage
 
-F = np.logspace(6, 10, 401)
-KT = model.BOLTZMANN * 300.0
-
-
-# --- hand-solved networks ---------------------------------------------------------------
-
-def single_pole_tia(f, rf=10e3, gm=10e-3, go=0.1e-3, c_in=1e-12):
-    """A transconductor with output conductance and Rf from out to in, as a two-port block,
-    and the input capacitance outside it. By hand:
-    Zt(s) = -(gm - 1/Rf) / ((s C + 1/Rf)(go + 1/Rf) + (gm - 1/Rf)/Rf),
-    so Zt(0) = -Rf (gm - 1/Rf) / (gm + go) = -9802 ohm, one pole at
-    (gm + go) / (2 pi Rf C (go + 1/Rf)) = 803.7 MHz."""
-    network = Network(f, ["in", "out"])
-    block = np.zeros((len(f), 2, 2), complex)
-    block[:, 0, 0], block[:, 0, 1] = 1 / rf, -1 / rf
-    block[:, 1, 0], block[:, 1, 1] = gm - 1 / rf, go + 1 / rf
-    network.add_block(["in", "out"], block)
-    network.add_element("c", "in", "vss", c_in)
-    return network
+CASE = model.ROOT / "tests" / "cases" / "model_tt"
+T = 300.15
+KT4 = 4 * model.BOLTZMANN * T
 
 
-def test_single_pole_tia_known_answer():
-    print("single-pole TIA: Zt(0) -9802 ohm, pole 803.7 MHz")
-    network = single_pole_tia(F)
-    zt = model.transimpedance(network, {"out": 1.0}, "in")
-    expected = -9802.0 / (1 + 1j * F / 803.7e6)
-    assert np.allclose(zt, expected, rtol=2e-4, atol=0)
-    # the sign is kept: light pulls the output down
-    assert zt[0].real < 0
+def stage(**changes):
+    """A stage with round numbers: A = 9 at DC into a 0.5556 mS load."""
+    values = dict(gm1=10e-3, tau_x=20e-12, gs=2e-3, cin=200e-15, cio=4e-15, cfb=2e-15, cout=120e-15, clx=5e-15,
+                  go=0.1e-3, rd=800.0, rf=3000.0, tau_g=4e-12, noise_white=3e-22, flicker_hz=5e6)
+    values.update(changes)
+    return Stage(**values)
 
 
-def test_single_pole_tia_bandwidth_through_ac_figures():
-    # a high-pass of 1 MHz in front, so that ac_figures finds both edges
-    f = np.logspace(4, 10, 601)
-    zt = model.transimpedance(single_pole_tia(f), {"out": -1.0}, "in")
-    zt = zt * (1j * f / 1e6) / (1 + 1j * f / 1e6)
-    got = model.ac_figures(f, zt)
-    assert got["zt_db"] == pytest.approx(20 * math.log10(9802), abs=0.02)
-    # -3.0103 dB below the 50 MHz value: 1 + (f/803.7 MHz)^2 = 2 (1 + (50/803.7)^2)
-    assert got["bw_ghz"] == pytest.approx(0.8037 * math.sqrt(1 + 2 * (50 / 803.7) ** 2), rel=0.005)
+def follower(**changes):
+    values = dict(gsf=0.85, kcc=0.96, cc=1e-12, cg=40e-15, rb=77e3, f_pole=5e9, cf=38e-15, sink_gain=0.4)
+    values.update(changes)
+    return Follower(**values)
 
 
-def test_output_gain_weights_the_node():
-    network = single_pole_tia(F)
-    plain = model.transimpedance(network, {"out": 1.0}, "in")
-    scaled = model.transimpedance(network, {"out": -0.8}, "in")
-    assert np.allclose(scaled, -0.8 * plain, rtol=1e-12, atol=0)
+def circuit(**changes):
+    values = dict(stage={"m": stage(), "d": stage()}, follower={"m": follower(), "d": follower()},
+                  coil=Coil(l=57e-9, r=45.0, cox=65e-15), photodiode=Photodiode(cj=250e-15, rs=50.0, cpad=50e-15),
+                  c_dummy=300e-15, c_wire={"out_m": 5e-15, "out_d": 5e-15, "lx_m": 10e-15, "lx_d": 10e-15},
+                  follower_noise_white=8e-18, follower_flicker_hz=3e6)
+    values.update(changes)
+    return model.Circuit(**values)
 
 
-def shunt_peaked_stage(f, gm=20e-3, rd=800.0, inductance=57e-9, c_load=100e-15, r_in=1e3, c_in=300e-15):
-    """Three ports (in, out, lx) of a transconductor with RD from out to lx inside the block,
-    the coil from lx to the supply and the load at out outside it. By hand:
-    Zt(s) = -gm (RD + s L) / (1 + s RD C + s^2 L C) / (1/R_in + s C_in)."""
-    network = Network(f, ["in", "out", "lx"])
-    block = np.zeros((len(f), 3, 3), complex)
-    block[:, 1, 0] = gm
-    block[:, 1, 1], block[:, 1, 2] = 1 / rd, -1 / rd
-    block[:, 2, 1], block[:, 2, 2] = -1 / rd, 1 / rd
-    network.add_block(["in", "out", "lx"], block)
-    network.add_element("l", "lx", "vdd", inductance)
-    network.add_element("c", "out", "vss", c_load)
-    network.add_element("r", "in", "vss", r_in)
-    network.add_element("c", "in", "vss", c_in)
-    s = 2j * math.pi * np.asarray(f)
-    expected = -gm * (rd + s * inductance) / (1 + s * rd * c_load + s ** 2 * inductance * c_load) / (1 / r_in + s * c_in)
-    return network, expected
+# --- closed forms against hand-solved cases ------------------------------------------------
+
+def test_single_pole_stage_known_answer():
+    # Rf 2 kohm, gm 10 mS, no feedthrough, a load of 0.5556 mS: A = (gm - 1/Rf)/(G_L + 1/Rf) = 9,
+    # so Zt = -Rf A/(1 + A) = -1800 ohm with its corner at (1 + A)/(2 pi Rf Cin) = 1.5915 GHz
+    print("single-pole stage: Zt(0) = -1800 ohm, corner 1.5915 GHz")
+    plain = stage(gm1=10e-3, rf=2000.0, tau_x=0.0, cio=0.0, cfb=0.0, cin=500e-15)
+    load = (10e-3 - 0.5e-3) / 9 - 0.5e-3
+    f = np.array([1e3, 1.5915494e9])
+    h_in, _ = model.stage_responses(2j * math.pi * f, plain, 0.0, load)
+    assert h_in[0] == pytest.approx(-1800.0, rel=1e-6)
+    assert abs(h_in[1]) == pytest.approx(1800.0 / math.sqrt(2), rel=1e-5)
+    assert math.degrees(np.angle(h_in[1])) == pytest.approx(180 - 45, abs=0.01)
 
 
-def test_three_port_with_inductor_at_lx_known_answer():
-    print("three ports with the coil at lx against the shunt-peaked load by hand")
-    network, expected = shunt_peaked_stage(F)
-    zt = model.transimpedance(network, {"out": 1.0}, "in")
-    assert np.allclose(zt, expected, rtol=1e-9, atol=0)
-    # the coil lifts the response: at 1 GHz above the plain RC load
-    plain, plain_expected = shunt_peaked_stage(F, inductance=1e-15)
-    k = np.argmin(abs(F - 1e9))
-    assert abs(zt[k]) > 1.1 * abs(model.transimpedance(plain, {"out": 1.0}, "in")[k])
+def nodal_solution(s, part, y_source, y_load, i_in, i_out):
+    """v_out of the two-node equations solved as a matrix, for comparison with Cramer's rule."""
+    gm = part.gm1 / (1 + s * part.tau_x)
+    gf = 1 / part.rf + s * part.cio
+    matrix = np.array([[s * (part.cin + part.cfb) + y_source + gf, -gf], [gm - gf, y_load + gf]])
+    return np.linalg.solve(matrix, [i_in, i_out])[1]
 
 
-# --- noise ------------------------------------------------------------------------------
-
-def test_resistor_noise_known_answer():
-    # R with C: 4kTR / (1 + (omega R C)^2) at the node
-    network = Network(F, ["out"])
-    network.add_element("r", "out", "vss", 1e3)
-    network.add_element("c", "out", "vss", 1e-12)
-    density = model.output_noise(network, {"out": 1.0}, 300.0)
-    expected = 4 * KT * 1e3 / (1 + (2 * math.pi * F * 1e3 * 1e-12) ** 2)
-    assert np.allclose(density, expected, rtol=1e-9, atol=0)
-
-
-def test_port_noise_of_a_resistor_between_two_ports():
-    # a block holding R between ports a and b: short-circuit currents i and -i, so
-    # S = 4kT/R [[1, -1], [-1, 1]]; the output noise equals that of R drawn outside
-    r = 2e3
-    outside = Network(F, ["a", "b"])
-    outside.add_element("r", "a", "b", r)
-    outside.add_element("r", "b", "vss", 500.0)
-    outside.add_element("c", "a", "vss", 1e-12)
-    with_resistor = model.output_noise(outside, {"a": 1.0}, 300.0)
-
-    inside = Network(F, ["a", "b"])
-    block = np.zeros((len(F), 2, 2), complex)
-    block[:, 0, 0] = block[:, 1, 1] = 1 / r
-    block[:, 0, 1] = block[:, 1, 0] = -1 / r
-    inside.add_block(["a", "b"], block)
-    inside.add_element("r", "b", "vss", 500.0)
-    inside.add_element("c", "a", "vss", 1e-12)
-    correlation = np.zeros((len(F), 2, 2), complex)
-    correlation[:, 0, 0] = correlation[:, 1, 1] = 4 * KT / r
-    correlation[:, 0, 1] = correlation[:, 1, 0] = -4 * KT / r
-    with_ports = model.output_noise(inside, {"a": 1.0}, 300.0, ["a", "b"], correlation)
-    assert np.allclose(with_ports, with_resistor, rtol=1e-9, atol=0)
-
-    # the same two currents taken as uncorrelated read otherwise
-    correlation[:, 0, 1] = correlation[:, 1, 0] = 0
-    assert not np.allclose(model.output_noise(inside, {"a": 1.0}, 300.0, ["a", "b"], correlation), with_resistor, rtol=0.01, atol=0)
+@pytest.mark.parametrize("f_hz", [1e6, 1e9, 3e9])
+def test_stage_responses_against_the_nodal_equations(f_hz):
+    s = 2j * math.pi * f_hz
+    part, y_source, y_load = stage(), s * 300e-15, 1.5e-3 + s * 150e-15
+    h_in, h_out = model.stage_responses(s, part, y_source, y_load)
+    assert h_in == pytest.approx(nodal_solution(s, part, y_source, y_load, 1.0, 0.0), rel=1e-12)
+    assert h_out == pytest.approx(nodal_solution(s, part, y_source, y_load, 0.0, 1.0), rel=1e-12)
+    # a drain current at x: i at out and s tau_g i at in
+    both = nodal_solution(s, part, y_source, y_load, s * part.tau_g, 1.0)
+    assert h_out + s * part.tau_g * h_in == pytest.approx(both, rel=1e-12)
 
 
-@pytest.mark.parametrize("cross", [3e-24 + 2e-24j, -1e-24 - 4e-24j])
-def test_correlation_matrix_from_the_three_runs(cross):
-    f = np.array([1e6, 1e8, 1e9, 3e9])
-    own = [np.full(4, 9e-24), np.full(4, 5e-24)]
-    x = 2 * math.pi * f * model.QUADRATURE_TAU
-    # the densities that .noise prints for i_a - i_b and i_a - j omega tau i_b
-    difference = own[0] + own[1] - 2 * cross.real
-    quadrature = own[0] + x ** 2 * own[1] - 2 * x * cross.imag
-    matrix = model.correlation_matrix(f, own, {(0, 1): difference}, {(0, 1): quadrature})
-    assert np.allclose(matrix[:, 0, 1], cross, rtol=1e-9, atol=0)
-    assert np.allclose(matrix[:, 1, 0], np.conj(cross), rtol=1e-9, atol=0)
-    assert np.allclose(matrix[:, 0, 0], 9e-24, rtol=1e-12, atol=0)
+def test_follower_response_known_answer():
+    # tau = 77 kohm x 1.04 pF = 80.08 ns: -3 dB at 1.9875 MHz; 0.816 in midband; 5 GHz pole
+    part = follower()
+    corner = 1 / (2 * math.pi * 77e3 * 1.04e-12)
+    s = 2j * math.pi * np.array([corner, 50e6, 5e9])
+    h = model.follower_response(s, part)
+    assert abs(h[0]) == pytest.approx(0.816 / math.sqrt(2), rel=2e-3)
+    assert abs(h[1]) == pytest.approx(0.816, rel=2e-3)
+    assert abs(h[2]) == pytest.approx(0.816 / math.sqrt(2), rel=2e-3)
+    assert np.angle(h[0]) > 0 > np.angle(h[2])
 
 
-def test_quadrature_run_against_a_circuit_with_a_capacitor():
-    # i_b = j omega tau0 i_a, as a capacitive path would give: S_ab = S_aa (-j omega tau0)
-    f = np.logspace(6, 9.5, 50)
-    omega = 2 * math.pi * f
-    tau0 = 30e-12
-    s_aa = np.full(len(f), 4e-24)
-    s_bb = s_aa * (omega * tau0) ** 2
-    s_ab = s_aa * (-1j * omega * tau0)
-    x = omega * model.QUADRATURE_TAU
-    difference = s_aa + s_bb - 2 * s_ab.real
-    quadrature = s_aa + x ** 2 * s_bb - 2 * x * s_ab.imag
-    matrix = model.correlation_matrix(f, [s_aa, s_bb], {(0, 1): difference}, {(0, 1): quadrature})
-    assert np.allclose(matrix[:, 0, 1].imag, -s_aa * omega * tau0, rtol=1e-6, atol=0)
+def test_rb_noise_integrates_to_kt_over_c():
+    # RB beside Cc + Cg: kT/(Cc + Cg) at the gate, times gsf^2 at the output
+    part = follower()
+    f = np.logspace(0, 12, 20001)
+    power = np.trapezoid(model.rb_noise(f, part, T), f)
+    assert power == pytest.approx(model.BOLTZMANN * T * part.gsf ** 2 / (part.cc + part.cg), rel=2e-3)
+
+
+def test_rf_noise_referred_to_the_input():
+    # at 5 MHz (above the coupling's corner, far below the stage's) Rf's noise at the input is
+    # 4kT/Rf (gm1/(gm1 - 1/Rf))^2: its out end is fed back through the stage
+    whole = circuit()
+    f = np.array([5e6])
+    parts = model.output_noise(f, whole, T)
+    referred = parts["Rf m"] / np.abs(model.transimpedance(f, whole)) ** 2
+    part = whole.stage["m"]
+    assert referred[0] == pytest.approx(KT4 / part.rf * (part.gm1 / (part.gm1 - 1 / part.rf)) ** 2, rel=0.02)
+
+
+def test_transimpedance_sign_and_midband():
+    # light raises ref - out; midband Rf A/(1 + A) times the follower, A at DC from loop_gain_dc
+    whole = circuit()
+    z = model.transimpedance(np.array([50e6]), whole)[0]
+    part = whole.stage["m"]
+    a = model.loop_gain_dc(part, whole.coil)
+    assert z.real > 0
+    assert abs(z) == pytest.approx(part.rf * a / (1 + a) * 0.85 * 0.96, rel=0.02)
+
+
+def test_offset_sigma_avt_known_answer():
+    # 3.9 mV um over 52 x 0.13 um2 (1.5 mV) times 0.85, and over 26 um2 (0.7649 mV) times 0.4:
+    # 1.3112 mV a side, 1.8543 mV for ref - out
+    area = {"follower": 52e-6 * 0.13e-6, "sink": 26e-6 * 1e-6}
+    assert model.offset_sigma_avt(circuit(), 3.9e-3, area) == pytest.approx(1.8543e-3, rel=1e-3)
+
+
+# --- the frozen block results -----------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def frozen():
+    return model.read_circuit(CASE, T, coil_file=CASE / "roapeak_coil.spice")
+
+
+def test_frozen_parameters(frozen):
+    print("named parameters from the frozen block results at tt")
+    got = model.parameter_figures(frozen)
+    known = {"gm1_ms": 16.2257, "gs_ms": 3.95491, "fx_ghz": 7.05394, "cin_ff": 221.466, "cio_ff": 4.22089,
+             "cm_ff": 67.1320, "cout_ff": 132.938, "clx_ff": 4.14598, "go_us": 110.556, "rd_ohm": 795.177,
+             "rf_ohm": 3461.31, "l_nh": 57.1105, "cd_ff": 302.172, "gsf": 0.856084, "kcc": 0.962934,
+             "cc_ff": 1002.56, "cg_ff": 39.7882, "cf_ff": 37.9324, "rb_kohm": 76.7375, "fsf_ghz": 5.09762}
+    for name, value in known.items():
+        assert got[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_frozen_model_output(frozen):
+    print("model figures from the frozen block results: 68.27 dBohm, 1.729 GHz, 135.2 nA")
+    figures, curves = model.model(frozen, T, offset=model.offsets(CASE, 8))
+    known = {"zt_db": 68.2705, "bw_ghz": 1.72873, "fhp_mhz": 1.98502, "in_rms_na": 135.158,
+             "offset_mv": 6.01665, "offset_sigma_mv": 3.34759}
+    for name, value in known.items():
+        assert figures[name] == pytest.approx(value, rel=1e-4), name
+    assert sum(curves["noise_shares"].values()) == pytest.approx(1.0, rel=1e-9)
+    assert curves["noise_shares"]["Rf m"] == pytest.approx(0.2521, abs=1e-3)
+
+
+def test_frozen_model_against_a_wider_circuit(frozen):
+    # a circuit 5% wider: the model's bandwidth lies 4.76% below it
+    f = model.sweep(10e3, 20e9)
+    figures, _ = model.model(frozen, T, circuit_ac=(f, model.transimpedance(f / 1.05, frozen)))
+    assert figures["circuit_bw_ghz"] == pytest.approx(1.05 * figures["bw_ghz"], rel=2e-3)
+    assert figures["bw_error_pct"] == pytest.approx(100 * (1 - 1 / 1.05), abs=0.1)
+
+
+def test_frozen_model_against_a_dip_in_the_circuit(frozen):
+    # a circuit 0.5 dB lower around 1 GHz: the largest dB error is there
+    f = model.sweep(10e3, 20e9)
+    dip = 10 ** (-0.5 * np.exp(-np.log(f / 1e9) ** 2 / 0.01) / 20)
+    figures, _ = model.model(frozen, T, circuit_ac=(f, model.transimpedance(f, frozen) * dip))
+    assert figures["shape_error_db"] == pytest.approx(0.5, abs=0.01)
+    assert figures["shape_error_ghz"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_changed_parameters_without_rerunning(frozen):
+    wider = model.changed(frozen, [("rf", 1.1)])
+    assert wider.stage["m"].rf == pytest.approx(1.1 * frozen.stage["m"].rf)
+    assert wider.stage["d"].rf == pytest.approx(1.1 * frozen.stage["d"].rf)
+    coil = model.changed(frozen, coil_nh=40).coil
+    assert coil.l == pytest.approx(40e-9)
+    assert coil.r / coil.l == pytest.approx(frozen.coil.r / frozen.coil.l)
+    assert model.changed(frozen, photodiode_ff=200).photodiode.cj == pytest.approx(200e-15)
+    # a larger Rf gives more transimpedance and less bandwidth
+    before, _ = model.model(frozen, T)
+    after, _ = model.model(wider, T)
+    assert after["zt_db"] > before["zt_db"] + 0.7
+    assert after["bw_ghz"] < before["bw_ghz"]
+    with pytest.raises(ModelError, match="no such parameter"):
+        model.changed(frozen, [("rq", 2.0)])
+
+
+def copy_case(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE, folder)
+    return folder
+
+
+def test_missing_block_result_fails_with_its_name(tmp_path, capsys, monkeypatch):
+    print("a run folder without y_3.data: the model must name the file and print no figure")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    folder = copy_case(tmp_path)
+    (folder / "y_3.data").unlink()
+    assert model.main(["--dir", str(folder), "--no-sim"]) == 1
+    captured = capsys.readouterr()
+    assert "y_3.data" in captured.err
+    assert " = " not in captured.out
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("follower_2.data", "e-", "e+x"),            # a garbled number
+    ("noise_out_d.data", "1.0000000000e+08", "1.2000000000e+08"),   # no point at 100 MHz
+    ("y_10.data", "real(i(v3))", "real(i(v9))"),  # a column missing
+])
+def test_garbled_block_result_fails_with_its_name(tmp_path, capsys, monkeypatch, name, old, new):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    folder = copy_case(tmp_path)
+    text = (folder / name).read_text()
+    assert old in text
+    (folder / name).write_text(text.replace(old, new, 1))
+    assert model.main(["--dir", str(folder), "--no-sim"]) == 1
+    captured = capsys.readouterr()
+    assert name in captured.err
+    assert " = " not in captured.out
+
+
+def test_noise_below_the_resistors_fails(tmp_path):
+    # a drain noise that is less than RD's and Rf's own is not a transistor's
+    folder = copy_case(tmp_path)
+    lines = (folder / "noise_out_m.data").read_text().splitlines()
+    lines[1:] = [f" {line.split()[0]}  1.0000000000e-13" for line in lines[1:]]
+    (folder / "noise_out_m.data").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="noise_out_m.data"):
+        model.read_stage(folder, "m", T)
+
+
+def test_model_needs_the_corner_temperature(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert model.main(["--dir", str(tmp_path), "--no-sim"]) == 1
+    assert "SIGNOFF_TEMP" in capsys.readouterr().err
+
+
+# --- readers against synthetic block runs ----------------------------------------------------
+
+def write_columns(path, f, columns):
+    names = list(columns)
+    lines = [" frequency " + " ".join(names)]
+    lines += [" ".join([f"{f[i]:.10e}"] + [f"{columns[name][i]:.10e}" for name in names]) for i in range(len(f))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+DECADES = 10.0 ** np.arange(4, 10)
+
+
+def write_stage_runs(folder, part, c_dummy=300e-15):
+    """The stage deck's files for one known main stage (the dummy ports left open)."""
+    s = 2j * math.pi * DECADES
+    cio_in, cio_fb = 0.75 * part.cio, 0.25 * part.cio
+    y = {("out_m", "in_m"): part.gm1 / (1 + s * part.tau_x) - s * cio_in, ("in_m", "out_m"): -s * cio_in,
+         ("in_m", "in_m"): s * (part.cin + cio_in), ("fb_m", "fb_m"): 1 / part.rf + s * (part.cfb + cio_fb),
+         ("fb_m", "out_m"): -1 / part.rf - s * cio_fb, ("out_m", "fb_m"): -1 / part.rf - s * cio_fb,
+         ("out_m", "out_m"): part.go + 1 / part.rd + 1 / part.rf + s * (part.cout + part.cio),
+         ("lx_m", "lx_m"): 1 / part.rd + s * part.clx, ("lx_m", "out_m"): -1 / part.rd + 0 * s,
+         ("out_m", "lx_m"): -1 / part.rd + 0 * s, ("out_m", "vbp"): part.gs + 0 * s,
+         ("in_m", "vbp"): s * part.tau_g * part.gs, ("cin", "cin"): s * c_dummy}
+    for driven, j in model.STAGE_PORTS.items():
+        columns = {}
+        for port, k in model.STAGE_PORTS.items():
+            current = -y.get((port, driven), 0 * s)
+            columns[f"real(i(v{k}))"], columns[f"imag(i(v{k}))"] = current.real, current.imag
+        write_columns(folder / f"y_{j}.data", DECADES, columns)
+    density = KT4 / part.rd + KT4 / part.rf + part.noise_white * (1 + part.flicker_hz / DECADES)
+    for side in ("m", "d"):
+        write_columns(folder / f"noise_out_{side}.data", DECADES, {"onoise_spectrum": np.sqrt(density)})
+
+
+def test_read_stage_known_answer(tmp_path):
+    print("a known stage written as the stage deck's files and read back")
+    part = stage(tau_x=25e-12, cio=4.2e-15)
+    write_stage_runs(tmp_path, part)
+    got = model.read_stage(tmp_path, "m", T)
+    for field in dataclasses.fields(Stage):
+        assert getattr(got, field.name) == pytest.approx(getattr(part, field.name), rel=1e-6), field.name
+
+
+def test_read_stage_swapped_rf_sign_fails(tmp_path):
+    # Rf entered with the wrong sign of its transfer reads as a negative resistor
+    part = stage()
+    write_stage_runs(tmp_path, part)
+    path = tmp_path / "y_2.data"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("real(i(v3))")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = f"{-float(row[column]):.10e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(ModelError, match="rf"):
+        model.read_stage(tmp_path, "m", T)
+
+
+def write_follower_runs(folder, part, tau_vrb):
+    """The follower deck's files for two equal known followers."""
+    s = 2j * math.pi * DECADES
+    tau = part.rb * (part.cc + part.cg)
+    gain = part.kcc * part.gsf * s * tau / (1 + s * tau) / (1 + s / (2 * math.pi * part.f_pole))
+    y_in = s * part.cc * (1 + s * part.rb * part.cg) / (1 + s * tau)
+    y_vrb = s * (part.cc + part.cg) / (1 + s * tau)
+    from_vrb = part.gsf / (1 + s * tau) / (1 + s * tau_vrb)
+    zero = 0 * s
+    for side, (j_in, j_vrb, j_vbn, output) in model.FOLLOWER_PORTS.items():
+        runs = {j_in: {output: gain, f"i(v{j_in})": -y_in, f"i(v{j_vrb})": s * part.cc / (1 + s * tau)},
+                j_vrb: {output: from_vrb, f"i(v{j_vrb})": -y_vrb, f"i(v{j_in})": s * part.cc / (1 + s * tau)},
+                j_vbn: {output: -part.sink_gain + zero}}
+        for j, values in runs.items():
+            columns = {}
+            for vector in ("out", "ref", "i(v1)", "i(v2)", "i(v4)", "i(v5)"):
+                value = values.get(vector, zero)
+                name = f"v({vector})" if vector in ("out", "ref") else vector
+                columns[f"real({name})"], columns[f"imag({name})"] = value.real, value.imag
+            write_columns(folder / f"follower_{j}.data", DECADES, columns)
+
+
+def test_read_followers_known_answer(tmp_path):
+    print("two known followers written as the follower deck's files and read back")
+    part = follower()
+    write_follower_runs(tmp_path, part, tau_vrb=0.0)
+    got = model.read_followers(tmp_path)
+    expected_cf = part.cc * part.cg / (part.cc + part.cg)
+    for side in ("m", "d"):
+        for name in ("gsf", "kcc", "cc", "cg", "rb", "f_pole", "sink_gain"):
+            assert getattr(got[side], name) == pytest.approx(getattr(part, name), rel=2e-3), name
+        assert got[side].cf == pytest.approx(expected_cf, rel=2e-3)
+
+
+def test_white_and_flicker_known_answer():
+    # S = 1e-22 (1 + 5 MHz/f)
+    low, high = 1e-22 * (1 + 5e6 / 1e4), 1e-22 * (1 + 5e6 / 1e8)
+    white, corner = model.white_and_flicker("x", low, high)
+    assert white == pytest.approx(1e-22, rel=1e-9)
+    assert corner == pytest.approx(5e6, rel=1e-9)
+    with pytest.raises(ModelError, match="not white"):
+        model.white_and_flicker("x", high, low)
 
 
 # --- picks --------------------------------------------------------------------------------
@@ -169,15 +350,17 @@ def test_largest_magnitude_of_nothing_fails():
         model.largest_magnitude([])
 
 
-@pytest.mark.parametrize("bump_ghz", [0.2, 1.5])
-def test_largest_db_error_either_end(bump_ghz):
+@pytest.mark.parametrize("bump_ghz, sign", [(0.2, 1), (1.5, 1), (0.2, -1), (1.5, -1)])
+def test_largest_db_error_either_end_and_sign(bump_ghz, sign):
     f = np.logspace(7, 10, 301)
-    circuit = np.full(len(f), 1000.0 + 0j)
+    circuit_z = np.full(len(f), 1000.0 + 0j)
     bump = np.exp(-np.log(f / (bump_ghz * 1e9)) ** 2 / 0.01)
-    z = circuit * 10 ** ((0.5 * bump) / 20)
-    # a larger error outside 0.1 to 2 GHz is not read
+    z = circuit_z * 10 ** ((sign * 0.5 * bump) / 20)
+    # a smaller error at the other end of the band, and a larger one outside it, are not picked
+    other = 1.5 if bump_ghz == 0.2 else 0.2
+    z = z * 10 ** ((0.2 * np.exp(-np.log(f / (other * 1e9)) ** 2 / 0.01)) / 20)
     z = z * 10 ** ((3.0 * np.exp(-np.log(f / 5e9) ** 2 / 0.01)) / 20)
-    error, at = model.largest_db_error(f, z, circuit)
+    error, at = model.largest_db_error(f, z, circuit_z)
     assert error == pytest.approx(0.5, abs=0.02)
     assert at == pytest.approx(bump_ghz * 1e9, rel=0.05)
 
@@ -192,7 +375,7 @@ def test_bandwidth_error_needs_a_circuit_bandwidth():
         model.bandwidth_error_pct(1.0, 0.0)
 
 
-# --- readers --------------------------------------------------------------------------------
+# --- SPICE readers ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("word, value", [("250f", 250e-15), ("1.5meg", 1.5e6), ("10m", 10e-3),
                                          ("5.711053e-08", 5.711053e-8), ("50", 50.0), ("14.14u", 14.14e-6)])
@@ -225,6 +408,30 @@ def test_top_level_changed_fails(old, new):
         model.top_level(text.replace(old, new))
 
 
+def test_photodiode_of_the_project():
+    diode = model.read_photodiode((model.ROOT / "benches" / "photodiode.spice").read_text())
+    assert (diode.cj, diode.rs, diode.cpad) == pytest.approx((250e-15, 50.0, 50e-15))
+
+
+def test_photodiode_otherwise_connected_fails():
+    text = (model.ROOT / "benches" / "photodiode.spice").read_text()
+    with pytest.raises(ModelError, match="rs"):
+        model.read_photodiode(text.replace("Rs  pd in 50", "Rs  pd 0 50"))
+
+
+def test_coil_known_answer():
+    coil = model.read_coil((CASE / "roapeak_coil.spice").read_text())
+    assert coil.l == pytest.approx(57.11053e-9)
+    assert coil.r == pytest.approx(44.85451)
+    assert coil.cox == pytest.approx(2 * 32.4796e-15)
+
+
+def test_coil_otherwise_connected_fails():
+    text = (CASE / "roapeak_coil.spice").read_text()
+    with pytest.raises(ModelError, match="r1"):
+        model.read_coil(text.replace("R1 m b", "R1 m 0"))
+
+
 def test_mismatch_header():
     header = "\n".join(["* slow_hot",
                         ".lib /kit/cornerMOSlv.lib mos_ss",
@@ -245,6 +452,38 @@ def test_mismatch_header_without_mos_fails():
         model.mismatch_header(".lib /kit/cornerRES.lib res_typ\n", 1)
 
 
+def test_kit_avt(tmp_path):
+    (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
+    header = f".lib {tmp_path}/cornerMOSlv.lib mos_tt\n"
+    assert model.kit_avt(header) == pytest.approx(3.9e-3)
+
+
+def test_kit_avt_of_a_missing_kit_fails():
+    with pytest.raises(ModelError, match="sg13g2_moslv_mismatch.lib"):
+        model.kit_avt(".lib /nokit/models/cornerMOSlv.lib mos_tt\n")
+
+
+SF_BUFFER = """.subckt sf_buffer in out vrb vbn vdd vss
+XCC in g cap_cmim w=25.8e-6 l=25.8e-6 m=1
+XRB g vrb vss rhigh w=0.5e-6 l=23.6e-6 m=1 b=0
+XMF1 vdd g out vss sg13_lv_nmos w=26u l=0.13u ng=13 m=1
+XMF2 vdd g out vss sg13_lv_nmos w=26u l=0.13u ng=13 m=1
+XMS out vbn vss vss sg13_lv_nmos w=26u l=1u ng=13 m=1
+.ends sf_buffer
+"""
+
+
+def test_follower_devices_by_their_ports():
+    area = model.follower_devices(SF_BUFFER)
+    assert area["follower"] == pytest.approx(52e-6 * 0.13e-6)
+    assert area["sink"] == pytest.approx(26e-6 * 1e-6)
+
+
+def test_follower_devices_without_a_sink_fails():
+    with pytest.raises(ModelError, match="sink"):
+        model.follower_devices(SF_BUFFER.replace("XMS out vbn vss", "XMS out vrb vss"))
+
+
 def test_printed_values(tmp_path):
     path = tmp_path / "op.txt"
     path.write_text("v(in) = 5.5341350448e-01\nv(xdut.xopen.out_m) = -1.0e-03\n")
@@ -257,59 +496,6 @@ def test_printed_values_garbled_or_missing_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ModelError):
         model.printed_values(path, ["v(in)"])
-
-
-def write_columns(path, f, columns):
-    names = list(columns)
-    lines = [" frequency " + " ".join(names)]
-    lines += [" ".join([f"{f[i]:.10e}"] + [f"{columns[name][i]:.10e}" for name in names]) for i in range(len(f))]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def test_stage_admittance_sign(tmp_path):
-    # driving port j, a source's current i(vk) flows into its + terminal from the node:
-    # the block's admittance is its negative
-    f = np.array([1e4, 1e6, 1e8])
-    for j in range(1, 8):
-        columns = {}
-        for k in range(1, 8):
-            value = 1e-3 * (10 * j + k)
-            columns[f"real(i(v{k}))"] = np.full(3, -value)
-            columns[f"imag(i(v{k}))"] = np.full(3, 0.5 * value)
-        write_columns(tmp_path / f"y_{j}.data", f, columns)
-    got_f, y, y_cin = model.stage_admittance(tmp_path)
-    assert y.shape == (3, 6, 6)
-    # row k, column j: the current of port k when port j is driven
-    assert y[0, 1, 0] == pytest.approx(1e-3 * 12 * (1 - 0.5j))
-    assert y[0, 0, 1] == pytest.approx(1e-3 * 21 * (1 - 0.5j))
-    assert y_cin[0] == pytest.approx(1e-3 * 77 * (1 - 0.5j))
-
-
-def test_missing_block_result_fails_with_no_figure(tmp_path, capsys, monkeypatch):
-    print("a run folder with no stage results: the model must name the file and print no figure")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    assert model.main(["--dir", str(tmp_path), "--no-sim"]) == 1
-    captured = capsys.readouterr()
-    assert "y_1.data" in captured.err
-    assert " = " not in captured.out
-
-
-def test_garbled_block_result_fails_with_no_figure(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    f = np.array([1e4, 1e6, 1e8])
-    for j in range(1, 8):
-        write_columns(tmp_path / f"y_{j}.data", f, {f"{part}(i(v{k}))": np.ones(3) for k in range(1, 8) for part in ("real", "imag")})
-    (tmp_path / "y_3.data").write_text((tmp_path / "y_3.data").read_text().replace("1.0000000000e+00", "nan(0)", 1))
-    assert model.main(["--dir", str(tmp_path), "--no-sim"]) == 1
-    captured = capsys.readouterr()
-    assert "y_3.data" in captured.err
-    assert " = " not in captured.out
-
-
-def test_model_needs_the_corner_temperature(tmp_path, capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    assert model.main(["--dir", str(tmp_path), "--no-sim"]) == 1
-    assert "SIGNOFF_TEMP" in capsys.readouterr().err
 
 
 def test_offsets_of_a_dead_bias_fail(tmp_path):
@@ -325,8 +511,15 @@ def test_offsets_are_ref_minus_out(tmp_path):
     assert model.offsets(tmp_path, 2) == pytest.approx([3e-3, -2e-3])
 
 
+def test_sweep_has_both_ends():
+    f = model.sweep(10e3, 5e9)
+    assert f[0] == 10e3 and f[-1] == 5e9
+    assert np.all(np.diff(f) > 0)
+    assert len(f) == 100 * 5 + 70 + 1
+
+
 def test_density_points():
-    f = np.logspace(4, math.log10(5e9), 300)
+    f = model.sweep(10e3, 5e9)
     points = model.density_points(f, np.full(len(f), 3e-12))
     assert points[0][0] == pytest.approx(1e4)
     assert points[-1][0] == pytest.approx(5e9)
@@ -341,29 +534,3 @@ def test_noise_share():
     f = np.logspace(4, 10, 601)
     part = np.where(f > 1.01e9, 1.0, 0.0)
     assert model.noise_share(f, part, np.ones(len(f))) == pytest.approx(0.0, abs=1e-12)
-
-
-def test_sweeps_must_match():
-    f = np.logspace(4, 10, 601)
-    model.check_sweep(f, f.copy(), "same")
-    with pytest.raises(ModelError):
-        model.check_sweep(f[:-1], f, "shorter")
-    with pytest.raises(ModelError):
-        model.check_sweep(f * 1.001, f, "shifted")
-
-
-def test_follower_pair_reads_ref_minus_out(tmp_path):
-    # driving the main follower's input: out follows (0.8), ref barely moves (0.01),
-    # so ref - out gains -0.79 from out_m; the input draws 2 uA into the block
-    f = np.array([1e4, 1e6, 1e8])
-    for j, (out, ref) in ((1, (0.8, 0.01)), (2, (0.01, 0.8))):
-        columns = {"real(v(out))": np.full(3, out), "imag(v(out))": np.zeros(3),
-                   "real(v(ref))": np.full(3, ref), "imag(v(ref))": np.zeros(3),
-                   "real(i(v1))": np.full(3, -2e-6 if j == 1 else -1e-9), "imag(i(v1))": np.zeros(3),
-                   "real(i(v2))": np.full(3, -1e-9 if j == 1 else -2e-6), "imag(i(v2))": np.zeros(3)}
-        write_columns(tmp_path / f"follower_{j}.data", f, columns)
-    got_f, gain, y = model.follower_pair(tmp_path)
-    assert gain[0, 0] == pytest.approx(-0.79)
-    assert gain[0, 1] == pytest.approx(+0.79)
-    assert y[0, 0, 0] == pytest.approx(2e-6)
-    assert y[0, 1, 0] == pytest.approx(1e-9)
