@@ -21,7 +21,7 @@ BOLTZMANN = 1.380649e-23
 # well above CAP_HZ, and the coupling's high-pass corner (about 2 MHz) well above DC_HZ.
 DC_HZ = 10e3          # conductances, transconductances, the follower's gain, Cc
 CAP_HZ = 100e6        # capacitances as Im(Y)/omega, RB, the follower's midband gain
-POLE_HZ = 1e9         # the cascode node's and the follower's poles
+POLE_HZ = 1e9         # the cascode node's and the follower's poles, the follower's input
 WHITE_HZ = 100e6      # white noise densities
 FLICKER_HZ = 10e3     # 1/f corners
 
@@ -250,8 +250,9 @@ class Follower:
     cg: float           # the gate node: MF's bootstrapped Cgs, RB's end, wiring
     rb: float
     f_pole: float       # the follower's pole into the comparator, from |H| at POLE_HZ
-    cf: float           # input capacitance at POLE_HZ: Cc in series with the gate, where RB's loss
-                        # through Cc and the follower's negative input conductance cancel
+    cf: float           # input capacitance at POLE_HZ: Cc in series with the gate
+    gf: float           # input conductance at POLE_HZ: RB's loss through Cc less the follower's
+                        # negative input conductance (either sign)
     sink_gain: float    # out per volt on the sink's gate
 
 
@@ -337,7 +338,7 @@ def read_stage(run_dir, side, temperature):
     omega_pole = 2 * math.pi * POLE_HZ
     gm_pole = y(port["out"], port["in"], POLE_HZ) - 1j * y(port["in"], port["out"], POLE_HZ).imag
     gm1 = y(port["out"], port["in"], DC_HZ).real
-    tau_x = math.tan(-math.atan2(gm_pole.imag, gm_pole.real)) / omega_pole
+    tau_x = -gm_pole.imag / gm_pole.real / omega_pole
 
     # a current into the cascode node x (the share's, or M1's drain noise) reaches in
     # through Cgd1 as s tau_g times what it gives at out
@@ -348,6 +349,7 @@ def read_stage(run_dir, side, temperature):
     path = Path(run_dir) / f"noise_out_{side}.data"
     resistors = kt4 / rd + kt4 / rf
     white, flicker_hz = white_and_flicker(path, noise_point(path, FLICKER_HZ) - resistors, noise_point(path, WHITE_HZ) - resistors)
+
     # capacitances to the AC ground: each port's own less its coupling to out
     stage = Stage(
         gm1=gm1, tau_x=tau_x, gs=y(port["out"], "vbp", DC_HZ).real,
@@ -399,7 +401,7 @@ def read_followers(run_dir):
         gain = mid * math.sqrt(1 + (CAP_HZ / f_pole) ** 2)
         followers[side] = Follower(
             gsf=gsf, kcc=gain / gsf, cc=cc, cg=c_gate - cc, rb=rb, f_pole=f_pole,
-            cf=-at(j_in, f"i(v{j_in})", POLE_HZ).imag / (2 * math.pi * POLE_HZ),
+            cf=-at(j_in, f"i(v{j_in})", POLE_HZ).imag / (2 * math.pi * POLE_HZ), gf=-at(j_in, f"i(v{j_in})", POLE_HZ).real,
             sink_gain=abs(at(j_vbn, f"v({output})", DC_HZ)))
         check_positive(followers[side], f"follower {side} (follower_*.data)")
     return followers
@@ -415,10 +417,10 @@ def read_follower_noise(run_dir, followers, temperature):
                              noise_point(path, WHITE_HZ) - rb_part[WHITE_HZ])
 
 
-def check_positive(block, name):
-    """Every parameter of a block must be a positive finite number."""
-    bad = [field.name for field in dataclasses.fields(block)
-           if not (math.isfinite(getattr(block, field.name)) and getattr(block, field.name) > 0)]
+def check_positive(block, name, signed=("gf",)):
+    """Every parameter of a block must be a finite number, and positive unless it is signed."""
+    bad = [field.name for field in dataclasses.fields(block) if not math.isfinite(getattr(block, field.name))
+           or (field.name not in signed and not getattr(block, field.name) > 0)]
     if bad:
         raise ModelError(f"{name}: {', '.join(f'{key} = {getattr(block, key):.4g}' for key in bad)}, not a positive number")
 
@@ -495,9 +497,10 @@ def lx_impedance(s, stage, coil, c_wire):
 
 def load_admittance(s, stage, coil, follower, c_wire_out, c_wire_lx):
     """Y_L at out: the cascode's output conductance, out's capacitance with the wire, the
-    follower's input, and RD in series with lx to the AC ground."""
+    follower's input, and RD in series with lx to the AC ground.
+        Y_L(s) = go + gf + s (Cout + Cw + Cf) + 1 / (RD + Z_lx(s))"""
     z_lx = lx_impedance(s, stage, coil, c_wire_lx)
-    return stage.go + s * (stage.cout + c_wire_out + follower.cf) + 1 / (stage.rd + z_lx)
+    return stage.go + follower.gf + s * (stage.cout + c_wire_out + follower.cf) + 1 / (stage.rd + z_lx)
 
 
 def stage_responses(s, stage, y_source, y_load):
@@ -815,7 +818,7 @@ def parameter_figures(circuit):
         "l_nh": coil.l * 1e9, "rcoil_ohm": coil.r, "cox_ff": coil.cox * 1e15,
         "cj_ff": circuit.photodiode.cj * 1e15, "cd_ff": circuit.c_dummy * 1e15,
         "gsf": follower.gsf, "kcc": follower.kcc, "follower_gain": follower.gsf * follower.kcc,
-        "cc_ff": follower.cc * 1e15, "cg_ff": follower.cg * 1e15, "cf_ff": follower.cf * 1e15,
+        "cc_ff": follower.cc * 1e15, "cg_ff": follower.cg * 1e15, "cf_ff": follower.cf * 1e15, "gf_us": follower.gf * 1e6,
         "rb_kohm": follower.rb * 1e-3, "fsf_ghz": follower.f_pole * 1e-9,
     }
 

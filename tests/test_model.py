@@ -24,7 +24,7 @@ def stage(**changes):
 
 
 def follower(**changes):
-    values = dict(gsf=0.85, kcc=0.96, cc=1e-12, cg=40e-15, rb=77e3, f_pole=5e9, cf=38e-15, sink_gain=0.4)
+    values = dict(gsf=0.85, kcc=0.96, cc=1e-12, cg=40e-15, rb=77e3, f_pole=5e9, cf=38e-15, gf=-10e-6, sink_gain=0.4)
     values.update(changes)
     return Follower(**values)
 
@@ -134,20 +134,20 @@ def test_frozen_parameters(frozen):
     known = {"gm1_ms": 16.2257, "gs_ms": 3.95491, "fx_ghz": 7.05394, "cin_ff": 221.466, "cio_ff": 4.22089,
              "cm_ff": 67.1320, "cout_ff": 132.938, "clx_ff": 4.14598, "go_us": 110.556, "rd_ohm": 795.177,
              "rf_ohm": 3461.31, "l_nh": 57.1105, "cd_ff": 302.172, "gsf": 0.856084, "kcc": 0.962934,
-             "cc_ff": 1002.56, "cg_ff": 39.7882, "cf_ff": 37.9324, "rb_kohm": 76.7375, "fsf_ghz": 5.09762}
+             "cc_ff": 1002.56, "cg_ff": 39.7882, "cf_ff": 37.9324, "gf_us": -11.6770, "rb_kohm": 76.7375, "fsf_ghz": 5.09762}
     for name, value in known.items():
         assert got[name] == pytest.approx(value, rel=1e-4), name
 
 
 def test_frozen_model_output(frozen):
-    print("model figures from the frozen block results: 68.27 dBohm, 1.729 GHz, 135.2 nA")
+    print("model figures from the frozen block results: 68.28 dBohm, 1.737 GHz, 135.5 nA")
     figures, curves = model.model(frozen, T, offset=model.offsets(CASE, 8))
-    known = {"zt_db": 68.2705, "bw_ghz": 1.72873, "fhp_mhz": 1.98502, "in_rms_na": 135.158,
+    known = {"zt_db": 68.2765, "bw_ghz": 1.73740, "fhp_mhz": 1.98509, "in_rms_na": 135.479,
              "offset_mv": 6.01665, "offset_sigma_mv": 3.34759}
     for name, value in known.items():
         assert figures[name] == pytest.approx(value, rel=1e-4), name
     assert sum(curves["noise_shares"].values()) == pytest.approx(1.0, rel=1e-9)
-    assert curves["noise_shares"]["Rf m"] == pytest.approx(0.2521, abs=1e-3)
+    assert curves["noise_shares"]["Rf m"] == pytest.approx(0.2519, abs=1e-3)
 
 
 def test_frozen_model_against_a_wider_circuit(frozen):
@@ -320,11 +320,14 @@ def test_read_followers_known_answer(tmp_path):
     part = follower()
     write_follower_runs(tmp_path, part, tau_vrb=0.0)
     got = model.read_followers(tmp_path)
+    # at 1 GHz the input is Cc in series with Cg, and RB's loss through Cc: (Cc/(Cc + Cg))^2 / RB
     expected_cf = part.cc * part.cg / (part.cc + part.cg)
+    expected_gf = (part.cc / (part.cc + part.cg)) ** 2 / part.rb
     for side in ("m", "d"):
         for name in ("gsf", "kcc", "cc", "cg", "rb", "f_pole", "sink_gain"):
             assert getattr(got[side], name) == pytest.approx(getattr(part, name), rel=2e-3), name
         assert got[side].cf == pytest.approx(expected_cf, rel=2e-3)
+        assert got[side].gf == pytest.approx(expected_gf, rel=2e-3)
 
 
 def test_white_and_flicker_known_answer():
