@@ -819,7 +819,7 @@ def parameter_figures(circuit):
         "cj_ff": circuit.photodiode.cj * 1e15, "cd_ff": circuit.c_dummy * 1e15,
         "gsf": follower.gsf, "kcc": follower.kcc, "follower_gain": follower.gsf * follower.kcc,
         "cc_ff": follower.cc * 1e15, "cg_ff": follower.cg * 1e15, "cf_ff": follower.cf * 1e15, "gf_us": follower.gf * 1e6,
-        "rb_kohm": follower.rb * 1e-3, "fsf_ghz": follower.f_pole * 1e-9,
+        "rb_kohm": follower.rb * 1e-3, "fsf_ghz": follower.f_pole * 1e-9, "gsink": follower.sink_gain,
     }
 
 

@@ -134,7 +134,7 @@ def test_frozen_parameters(frozen):
     known = {"gm1_ms": 16.2257, "gs_ms": 3.95491, "fx_ghz": 7.05394, "cin_ff": 221.466, "cio_ff": 4.22089,
              "cm_ff": 67.1320, "cout_ff": 132.938, "clx_ff": 4.14598, "go_us": 110.556, "rd_ohm": 795.177,
              "rf_ohm": 3461.31, "l_nh": 57.1105, "cd_ff": 302.172, "gsf": 0.856084, "kcc": 0.962934,
-             "cc_ff": 1002.56, "cg_ff": 39.7882, "cf_ff": 37.9324, "gf_us": -11.6770, "rb_kohm": 76.7375, "fsf_ghz": 5.09762}
+             "cc_ff": 1002.56, "cg_ff": 39.7882, "gsink": 0.408245, "cf_ff": 37.9324, "gf_us": -11.6770, "rb_kohm": 76.7375, "fsf_ghz": 5.09762}
     for name, value in known.items():
         assert got[name] == pytest.approx(value, rel=1e-4), name
 

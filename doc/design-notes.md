@@ -448,109 +448,255 @@ a row of the project's own.
 
 ## The model (roapeak/model.py; `signoff sim signoff/roapeak.toml model`, tia_core extracted)
 
-The model is one command bench. At the run's corner it simulates the blocks through their
-ports only and solves the nodal equations of the whole IP around them:
+The model is one command bench. At the run's corner it simulates each block alone with every
+port held at the operating point by a voltage source, reads named small-signal parameters
+from the port currents at single frequencies, and evaluates the circuit's equations in closed
+form. It reads no response over frequency. The blocks are reached through their ports only,
+because the signed-off tia_core is the extracted netlist, whose devices are renumbered.
 
-- tia_core as six ports (each stage's in with fb joined, out and lx), held by voltage
-  sources at the operating point of tia_core with its loops closed, the coils and the bias: each port driven in turn gives a column of
-  the admittance matrix, so the stages carry Rf in place (design review R9) and the coil
-  sits outside them at lx (R14);
-- the two followers as one block with inputs out_m and out_d, loaded by the comparators:
-  the gain of ref - out from each input and the inputs' admittance matrix;
-- the photodiode, the coils and the wire loads as R, C and L read from their SPICE files,
-  and the dummy input's cap_cmim as a measured one-port.
+| deck | what it holds | what the model reads |
+|---|---|---|
+| benches/model_op.sp | tia_core with its loops closed, the coils and the bias | DC voltages of the ports and the bias rails |
+| benches/model_stage.sp | tia_core with in and fb held apart, vcas and vbp held | each port driven in turn at 10 kHz, 100 kHz ... 1 GHz, and the short-circuit noise current of each out |
+| benches/model_follower.sp | both sf_buffer with in, vrb and vbn held, 100 fF comparator loads | each port driven in turn at the same points, and the output noise of ref - out |
+| model_offset.sp, written by the model | 8 copies of the bias and both followers, each with its own mismatch draw (seed 1) | ref - out of each copy |
 
-Zt(s) of ref - out comes from the equations; the bench runs the ac bench beside it and
-prints the bandwidth error and the largest dB error from 0.1 to 2 GHz. The noise takes
-each block's short-circuit port noise currents from .noise with the ports held, as a
-correlation matrix, plus 4kT/R of the photodiode's and the coils' resistors and the
-followers' own output noise. The untrimmed offset of ref - out comes from 8 copies of
-the bias and the two followers, each with its own mismatch draw (seed 1): the stages'
-offset stops at the coupling capacitors, so the offset is the followers' V_GS difference.
+The parameters, how each is read, and their values at tt (the agreement run below). Y(a, b)
+is the current into port a per volt driven at port b, and omega is taken at the frequency
+named.
+
+| parameter | figure | read as | tt |
+|---|---|---|---|
+| stage transconductance, M1 through the cascode | gm1_ms | Re Y(out, in) at 10 kHz | 16.23 mS |
+| cascode node, as its time constant tau_x | fx_ghz | phase of Y(out, in) at 1 GHz, the in-out feedthrough taken out | 7.05 GHz |
+| input capacitance to ground | cin_ff | Im(Y(in, in) + Y(in, out))/omega at 100 MHz | 221.5 fF |
+| its Miller part at the cascode node, gm1 tau_g | cm_ff | tau_g = Im(Y(in, vbp)/Y(out, vbp))/omega at 100 MHz | 67.1 fF |
+| out to in and fb | cio_ff | -Im(Y(in, out) + Y(fb, out))/omega at 100 MHz | 4.2 fF |
+| out to ground | cout_ff | Im Y(out, out)/omega less cio at 100 MHz | 132.9 fF |
+| lx to ground (RD's end) | clx_ff | Im Y(lx, lx)/omega at 100 MHz | 4.1 fF |
+| output conductance of the cascode | go_us | Re Y(out, out) less 1/RD and 1/Rf at 10 kHz | 110.6 uS |
+| RD and Rf | rd_ohm, rf_ohm | 1/Re Y(lx, lx) and -1/Re Y(out, fb) at 10 kHz | 795.2 and 3461 ohm |
+| PMOS share's transconductance | gs_ms | Re Y(out, vbp) at 10 kHz | 3.95 mS |
+| drain noise of M1, the share and M2 | gamma, flicker_mhz | out's short-circuit noise at 10 kHz and 100 MHz less 4kT/RD and 4kT/Rf, fitted to S_w (1 + f_c/f) | S_w = 0.85 x 4kT (gm1 + gs), f_c = 7.6 MHz |
+| follower gain from its gate | gsf | v(out)/v(vrb) at 10 kHz | 0.856 |
+| coupling share Cc/(Cc + Cg) and the follower's pole | kcc, fsf_ghz | \|H\| from in at 100 MHz and 1 GHz, the high-pass divided out | 0.963, 5.10 GHz |
+| Cc and Cg | cc_ff, cg_ff | Im Y(in, in)/omega and Im Y(vrb, vrb)/omega at 10 kHz | 1003 and 39.8 fF |
+| RB | rb_kohm | Re Y(vrb, vrb) at 100 MHz with Cc + Cg, RB in series with them | 76.7 kohm |
+| follower's input at 1 GHz | cf_ff, gf_us | Y(in, in) at 1 GHz | 37.9 fF, -11.7 uS |
+| sink's gain at out | gsink | v(out)/v(vbn) at 10 kHz | 0.408 |
+| coil | l_nh, rcoil_ohm, cox_ff | build/coil/roapeak_coil.spice | 57.1 nH, 44.9 ohm, 65.0 fF |
+| photodiode | cj_ff | benches/photodiode.spice (Cj, Rs, Cpad) | 250 fF, 50 ohm, 50 fF |
+| dummy input, cap_cmim | cd_ff | Im Y/omega of its own one-port at 100 MHz | 302.2 fF |
+| wire loads | | spice/roapeak.spice | 5 fF on out, 10 fF on lx |
+
+Main and dummy stage each get their own set. The model prints the main one as figures and
+the dummy's on a comment line. With s = j omega, Zt of ref - out is
+
+```
+Gm(s)   = gm1 / (1 + s tau_x)                               cascode transconductance
+Gf(s)   = 1/Rf + s Cio                                      feedback
+Y_I(s)  = s (Cin + Cfb + Cpad) + s Cj / (1 + s Cj Rs)        in, with the photodiode
+Z_lx(s) = 1 / (s (Clx + Cw_lx + Cox/2) + 1 / (R_L + s L))    lx to vdd through the coil
+Y_L(s)  = go + gf + s (Cout + Cw_out + Cf) + 1 / (RD + Z_lx) load at out
+A(s)    = (Gm - Gf) / (Y_L + Gf)                            loop gain
+h_in(s) = -A / (Y_I + (1 + A) Gf)                           v(out_m) per ampere into in
+H_F(s)  = kcc gsf s tau / (1 + s tau) / (1 + s/omega_sf)    follower, tau = RB (Cc + Cg)
+Zt(s)   = H_F h_in / (1 + s Cj Rs)                          per ampere of photocurrent
+```
+
+At DC, A = (gm1 - 1/Rf)/(go + 1/Rf + 1/(RD + R_L)) is 10.0 at tt (figure a0). The
+output noise of ref - out sums each source through its own transfer. Rf's 4kT/Rf lies
+between in and out (h_in - h_out, where h_out = (Y_I + Gf)/D is the transfer from out).
+RD's and the coil's series 4kTR enter out as currents. The photodiode's Rs enters in
+through Cj. The transistors' drain noise S_w (1 + f_c/f) is a current into the cascode
+node, which reaches out and, through Cgd1, in as s tau_g of it, so the Miller part cm of
+cin does not raise it. It is split between M1 and the share as gm1 : gs. The dummy stage
+adds the same sources behind its 300 fF input. Each follower adds RB's 4kT RB gsf^2 /
+(1 + (omega tau)^2), which integrates to kT/(Cc + Cg) at the gate, and both add their own
+noise, read from their deck less RB's part. The bias rails are held in the block decks,
+because their noise reaches both sides alike and leaves ref - out.
+
+The offset's closed form is sigma(ref - out) = sqrt(2) sqrt((gsf A_VT/sqrt(WL_MF))^2 +
+(gsink A_VT/sqrt(WL_MS))^2), with the kit's A_VT of 3.9 mV um (sg13g2_moslv_mismatch.lib)
+and the gate areas of the follower and the sink found at sf_buffer's ports. It is printed
+as offset_avt_mv beside the short mismatch run, whose figures offset_mv and
+offset_sigma_mv stay the offset.
+
+You can change named parameters without rerunning the blocks: `python3 -m roapeak.model
+--dir RUN --no-sim` with `--scale NAME=FACTOR` (both stages or both followers, for example
+`rf=1.1`), `--coil-nh N` (R follows at the coil's Q) or `--photodiode-ff N`, and `--circuit
+FILE` to compare with the ac.data of a transistor run.
+
+The model leaves out three things.
+
+- vcas and vbp move in the circuit. M2's Cgd couples out_m onto vcas, which moves out_d
+  by up to 26% of out_m at 1.5 GHz at tt, and the two effects nearly cancel in ref - out.
+  With 1 uF on vcas in a scratch copy of the ac bench, the bandwidth moved 0.16% at tt and
+  0.4% at fast_cold, where the peaking fell from 0.75 to 0.60 dB. Against that circuit the
+  model's largest error at fast_cold falls from 0.35 to 0.14 dB.
+- The cascode node x is inside the cell, so its capacitance alone is not seen at the
+  ports. The model names its time constant instead.
+- The input's conductance at high frequency (Re Y(in, in), 0.06 mS at 1 GHz at tt).
 
 ### Failures and fixes
 
-- **Followers taken one at a time.** With each follower as its own two-port, the model
-  read a high-pass corner of 1.59 MHz against the circuit's 1.99 MHz at tt, and the
-  midband 0.08 dB low (model bench at tt, first version). Cause: both followers re-bias
-  from one vrb, so below the high-pass corner the main follower's gate signal reaches the
-  dummy's through the two RB. Fix: the followers as one block with two inputs, after
-  which the model's response agrees within 0.001 dB.
-- **Real part of the noise correlation only.** The model read 141.7 nA against the noise
-  bench's 134.7 nA at tt, with a density 9% high at 1 GHz. Cause: the ports' noise
-  currents are correlated through capacitive paths, so the cross-spectra have imaginary
-  parts that grow with frequency. Fix: a second difference run per pair with one current
-  turned by j omega tau (a unit transconductance into an inductance tau of 159 pH in the
-  stage deck), which gives Im S_pq; the model then reads 134.85 nA.
-- **The noise sweep stopped short.** `noise ... dec 100 10k 5G` ends at 4.898 GHz, so
-  the 5 GHz point of the records was missing. The decks sweep to 6 GHz.
+- **A tabulated model (design review R21).** The first model tabulated tia_core's six-port
+  Y(f) from seven ac runs and its noise correlation from 36 .noise runs, and solved them
+  numerically. It matched the transistors within 0.01%, but it named no gm, C, RD, L or
+  Rf and could not predict a change: the review records 1.9217 GHz against the
+  transistors' 1.7997 GHz for Rf 10% larger with the blocks not rerun. Fix: the named
+  parameters and closed forms above.
+- **Followers taken one at a time (first model).** With each follower as its own
+  two-port, the model read a high-pass corner of 1.59 MHz against 1.99 MHz at tt. Cause:
+  both followers re-bias from one vrb, whose impedance then sits in series with RB. In ref
+  - out the shared vrb cancels, so the follower deck now gives each follower its own vrb
+  and vbn source.
+- **Capacitances counted twice.** Read as Im Y(in, in)/omega and Im Y(out, out)/omega,
+  cin and cout already held the 4.2 fF between in and out, which the equations carry again
+  as Cio. The model read 1.698 GHz against 1.749 GHz at tt (2.9%). Fix: each port's
+  capacitance to ground less its coupling to out, after which 1.731 GHz (1.0%).
+- **M1's noise 11% high at 1 GHz.** The model read 143.6 nA against the noise bench's
+  134.7 nA at tt. Cause: M1's drain noise is a current into the cascode node, and the part
+  that reaches in through Cgd1 cancels part of its rise with the input capacitance. The
+  share's gate drives the same node, so Y(in, vbp)/Y(out, vbp) = s tau_g gives the split
+  (4.1 ps, a Miller part of 67 fF in the 221 fF of cin). Fix: the drain noise into both,
+  and its white level fitted with the flicker rather than read at 100 MHz, where the 1/f
+  tail still added 7%. The model then read 135.1 nA.
+- **The follower's input read at 100 MHz.** On the copy with short_rb, RB (8 kohm) with
+  Cc + Cg has its corner at 17 MHz, so at 100 MHz the input read 70.5 fF for 37 fF and
+  the model's bandwidth lay 6.5% below the transistors'. Fix: the input read at 1 GHz,
+  and RB from its series fit with Cc + Cg (Re Y is 3% short of 1/RB when omega tau = 5).
+- **The follower's input as a capacitance only.** At 1 GHz RB's loss through Cc (+12 uS)
+  and the follower's negative input conductance cancel at the nominal RB, but with short_rb
+  the input keeps +93 uS. Without it the model read 1.800 GHz against 1.753 GHz on the
+  patched copy (2.7%). Fix: gf, the input's conductance at 1 GHz (0.74% on the patched
+  copy, and 1.14% to 0.64% at tt).
+- **The noise sweep stopped short.** A sweep of 100 points a decade from 10 kHz ends at
+  4.898 GHz, so the 5 GHz point of the records was missing, in the first model's decks
+  and again in the equation model's own sweep. The model's sweeps now include both ends.
 
-### Agreement with the transistors (`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot`)
+### Agreement with the transistors (`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --out build/signoff/model`)
 
-| corner | model bw (GHz) | circuit bw (GHz) | bw error (%) | largest error 0.1 to 2 GHz (dB) | model zt (dBohm) | model noise (nA rms) | noise bench (nA rms) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.7486 | 1.7486 | 0.0017 | 0.0003 | 68.26 | 134.85 | 134.74 |
-| slow_hot | 1.2843 | 1.2844 | 0.0095 | 0.0009 | 69.06 | 149.56 | 149.5 |
-| slow_cold | 1.9732 | 1.9733 | 0.0009 | 0.0009 | 67.28 | 125.17 | 125.0 |
-| fast_cold | 2.0854 | 2.0854 | 0.0007 | 0.0009 | 67.37 | 122.89 | 122.7 |
-| fast_hot | 1.7826 | 1.7826 | 0.0017 | 0.0008 | 67.14 | 156.37 | 156.2 |
+These figures are from the extracted core of the layout before the feedback wire was
+rerouted inside the cell. The circuit figures are the ac bench that the model runs beside
+it. The noise bench is `signoff sim signoff/roapeak.toml noise` at each corner on the same
+netlists.
 
-The row model_bandwidth (at most 10%) is met at every corner. The agreement is close
-because the equations are exact for the linearised circuit: the model leaves out only the
-followers' input noise currents (RB's noise through CC into the stages' outputs, about
-0.5 pA/sqrt(Hz) into a few hundred ohms) and the correlation between the bias noise that
-reaches the stages and that which reaches the followers (the two decks have a bias each).
-The model's noise lies 0.04 to 0.12% above the bench's. The model splits
-the output noise power at tt into 85.8% from tia_core, 10.8% from the followers and 3.4%
-from the photodiode's series resistance and the coils.
+| corner | model bw (GHz) | circuit bw (GHz) | bw error (%) | largest error 0.1 to 2 GHz (dB, at GHz) | model zt (dBohm) | circuit zt (dBohm) | model noise (nA rms) | noise bench (nA rms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.7374 | 1.7486 | 0.64 | 0.10 at 1.66 | 68.28 | 68.26 | 135.48 | 134.74 |
+| slow_hot | 1.2967 | 1.2844 | 0.96 | 0.13 at 0.96 | 69.07 | 69.06 | 150.72 | 149.49 |
+| slow_cold | 1.9587 | 1.9733 | 0.74 | 0.34 at 1.70 | 67.29 | 67.28 | 125.66 | 125.02 |
+| fast_cold | 2.0741 | 2.0854 | 0.54 | 0.35 at 1.78 | 67.38 | 67.37 | 123.23 | 122.74 |
+| fast_hot | 1.7629 | 1.7826 | 1.11 | 0.14 at 0.83 | 67.15 | 67.14 | 156.95 | 156.24 |
+
+The row model_bandwidth (at most 10%) is met at every corner, with 1.11% at most. The
+model's noise lies 0.4 to 0.8% above the bench's, and its output noise density within 0.4%
+up to 300 MHz and 1.1 to 1.6% at 1 GHz (compared point by point at tt, slow_hot and
+fast_hot). At tt the model splits the output noise power into Rf 50.8% (both stages), M1
+26.3%, the share 6.4%, the followers' own noise 6.0%, RB 4.8%, the photodiode's Rs 3.3%,
+RD 2.4% and the coils 0.2%.
+
+| parameter | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| gm1_ms | 16.23 | 13.58 | 16.43 | 19.14 | 16.45 |
+| fx_ghz | 7.05 | 5.81 | 6.69 | 8.27 | 7.36 |
+| cin_ff | 221.5 | 217.2 | 224.0 | 228.7 | 223.7 |
+| cm_ff | 67.1 | 69.6 | 68.0 | 66.2 | 69.7 |
+| cio_ff | 4.2 | 4.6 | 3.1 | 3.8 | 5.6 |
+| cout_ff | 132.9 | 135.6 | 129.7 | 131.1 | 137.5 |
+| clx_ff | 4.1 | 4.2 | 4.1 | 4.1 | 4.1 |
+| go_us | 110.6 | 125.0 | 63.3 | 96.2 | 205.8 |
+| rd_ohm | 795.2 | 888.9 | 711.8 | 711.8 | 730.1 |
+| rf_ohm | 3461 | 3870 | 3097 | 3097 | 3178 |
+| a0 | 10.02 | 9.16 | 9.43 | 10.81 | 8.91 |
+| l_nh | 57.11 | 57.11 | 57.11 | 57.11 | 57.11 |
+| cd_ff | 302.2 | 332.3 | 272.1 | 272.1 | 272.3 |
+| gsf | 0.856 | 0.843 | 0.862 | 0.862 | 0.835 |
+| kcc | 0.963 | 0.966 | 0.960 | 0.959 | 0.957 |
+| fsf_ghz | 5.10 | 5.22 | 4.66 | 5.13 | 6.62 |
+| cf_ff | 37.9 | 37.7 | 37.5 | 38.3 | 39.2 |
+| gf_us | -11.7 | -10.3 | -13.5 | -11.6 | +1.0 |
+| rb_kohm | 76.7 | 76.2 | 67.1 | 67.1 | 45.8 |
+| gamma | 0.85 | 0.85 | 0.85 | 0.85 | 0.87 |
+| flicker_mhz | 7.6 | 7.4 | 7.9 | 7.9 | 7.9 |
+
+### Predictions at tt without rerunning the blocks
+
+The model read the tt run's blocks (`python3 -m roapeak.model --dir
+build/signoff/model/spec/model/tt --no-sim` with the change named). The transistor figures
+come from scratch copies of the ac bench on the same header and netlists, which are not
+committed. Rf 10% larger is an ideal resistor of 346.1 ohm (a tenth of the extracted Rf)
+in series with each feedback path. The coils at 40 and 70 nH keep their Q at 1 GHz (R
+31.4 and 55.0 ohm) and their Cox, as `--coil-nh` does. The 200 fF photodiode is a copy
+of the photodiode model with Cj 200 fF.
+
+| change | model bw (GHz) | transistors bw (GHz) | bw error (%) | model zt (dBohm) | transistors zt (dBohm) |
+|---|---|---|---|---|---|
+| none | 1.7374 | 1.7486 | -0.64 | 68.28 | 68.26 |
+| Rf 10% larger (`--scale rf=1.1`) | 1.6124 | 1.6300 | -1.08 | 69.12 | 69.10 |
+| coils at 40 nH (`--coil-nh 40`) | 1.4681 | 1.4892 | -1.41 | 68.27 | 68.26 |
+| coils at 70 nH (`--coil-nh 70`) | 1.8022 | 1.8006 | +0.09 | 68.28 | 68.27 |
+| photodiode 200 fF (`--photodiode-ff 200`) | 1.8727 | 1.8623 | +0.56 | 68.28 | 68.26 |
 
 ### Offset
 
 Over the bench's 8 samples the model reads a largest offset of +6.02 mV and a sample
 sigma of 3.35 mV at tt (3.10 to 3.51 mV over the five corners, the same draws at each).
-The echo bench's 8 full-circuit samples at tt gave -1.70 to +4.02 mV (sigma 2.1 mV). The
-draws differ, because the mismatch sequence follows the order of the netlist; the 200
-samples below put sigma at 2.8 mV, so both short runs lie within the spread expected of 8
-samples.
+The A_VT form gives 1.87 mV at tt (1.81 to 1.90 mV over the corners), with MF's 52 x
+0.13 um and MS's 26 x 1 um, against a 200-sample sigma of 2.84 mV (section "Model
+records"). The kit's mismatch section also varies each device's length and width (by 2
+and 4 nm) and its mobility factor, which the A_VT form leaves out and the mismatch run
+includes. The echo bench's 8 full-circuit samples at tt gave -1.70 to +4.02 mV (sigma 2.1
+mV). The draws differ, because the mismatch sequence follows the order of the netlist.
 
 ### The planted fault that moves the model (tests/faults/short_rb.patch)
 
-RB entered as 2.36 um for 23.6 um (about 7.7 kohm for 77 kohm) raises the high-pass
-corner, which the highpass_corner row catches (`signoff sim signoff/roapeak.toml ac
---corner tt` on a patched copy: 16.80 MHz against the limit of 5 MHz). The model follows
-it through the follower block (`signoff sim signoff/roapeak.toml model --corner tt` on
-the same copy):
+RB entered as 2.36 um for 23.6 um raises the high-pass corner, which the highpass_corner
+row catches. The model follows it through the follower's named parameters
+(`signoff sim signoff/roapeak.toml model --corner tt` on a patched copy of the worktree;
+the circuit columns are the ac bench that the model runs beside it):
 
-| model figure at tt | without the fault | with it |
-|---|---|---|
-| high-pass corner (MHz) | 1.99 | 16.80 |
-| midband transimpedance (dBohm) | 68.26 | 67.65 |
-| gain of ref - out from out_m at 50 MHz | 0.824 | 0.770 |
-| input-referred noise (nA rms) | 134.85 | 139.94 |
-| bandwidth (GHz) | 1.749 | 1.753 |
+| figure at tt | model without the fault | model with it | circuit with it |
+|---|---|---|---|
+| rb_kohm | 76.74 | 7.96 | |
+| gf_us | -11.7 | +92.7 | |
+| fhp_mhz | 1.985 | 16.87 | 16.80 |
+| zt_db | 68.28 | 67.64 | 67.65 |
+| peaking_db | 0.00 | 0.49 | 0.48 |
+| in_rms_na | 135.48 | 140.79 | |
+| bw_ghz | 1.737 | 1.740 | 1.753 |
+| bw_error_pct | 0.64 | 0.74 | |
 
-## Model records (`make records`, tia_core extracted, recorded once)
+RB falls tenfold and the modelled high-pass corner rises from 1.99 to 16.87 MHz, which
+costs 0.64 dB of midband transimpedance at 50 MHz. The noise rises 3.9%, because RB's
+noise integrates to kT/(Cc + Cg) whatever RB is, while the transimpedance falls.
 
-`make records` runs the model at the five corners with 200 offset samples and lists the
-input-referred noise density of ref - out (its output noise density over |Zt(f)|, from the
-blocks' .noise runs) from 10 kHz to 5 GHz. Every corner ran; none failed.
+## Model records (`make records`, tia_core extracted)
 
-| f | tt | slow_hot | slow_cold | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| 10 kHz | 4838 | 4799 | 6236 | 5849 | 10716 |
-| 100 kHz | 350.3 | 335.1 | 420.3 | 410.6 | 667.2 |
-| 1 MHz | 33.64 | 31.99 | 39.61 | 39.06 | 61.41 |
-| 10 MHz | 4.767 | 4.864 | 5.090 | 5.026 | 7.328 |
-| 50 MHz | 3.435 | 3.708 | 3.285 | 3.254 | 4.212 |
-| 100 MHz | 3.407 | 3.702 | 3.228 | 3.196 | 4.098 |
-| 500 MHz | 4.151 | 4.758 | 3.832 | 3.732 | 4.930 |
-| 1 GHz | 5.916 | 7.125 | 5.317 | 5.079 | 6.961 |
-| 2 GHz | 10.38 | 12.92 | 9.224 | 8.651 | 12.12 |
-| 5 GHz | 36.62 | 49.14 | 33.16 | 28.58 | 39.93 |
+`make records` runs the model with 200 offset samples and lists the input-referred noise
+density of ref - out (its output noise density over |Zt(f)|) from 10 kHz to 5 GHz. With the
+equation model it was rerun at tt only (`make records RECORD_CORNERS=tt`), and it ran.
+The other columns are the first model's record at the five corners, which was not rerun.
+
+| f | tt, equation model | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| 10 kHz | 4829 | 4838 | 4799 | 6236 | 5849 | 10716 |
+| 100 kHz | 349.7 | 350.3 | 335.1 | 420.3 | 410.6 | 667.2 |
+| 1 MHz | 33.58 | 33.64 | 31.99 | 39.61 | 39.06 | 61.41 |
+| 10 MHz | 4.760 | 4.767 | 4.864 | 5.090 | 5.026 | 7.328 |
+| 50 MHz | 3.434 | 3.435 | 3.708 | 3.285 | 3.254 | 4.212 |
+| 100 MHz | 3.405 | 3.407 | 3.702 | 3.228 | 3.196 | 4.098 |
+| 500 MHz | 4.137 | 4.151 | 4.758 | 3.832 | 3.732 | 4.930 |
+| 1 GHz | 5.927 | 5.916 | 7.125 | 5.317 | 5.079 | 6.961 |
+| 2 GHz | 10.49 | 10.38 | 12.92 | 9.224 | 8.651 | 12.12 |
+| 5 GHz | 46.40 | 36.62 | 49.14 | 33.16 | 28.58 | 39.93 |
 
 (pA/sqrt(Hz)). Below the high-pass corner |Zt| falls, so the referred density rises; it
 is the followers' and RB's noise, which the coupling does not filter, over a falling gain.
-The floor is 3.2 to 4.1 pA/sqrt(Hz) near 100 MHz, highest at fast_hot.
+The floor is 3.2 to 4.1 pA/sqrt(Hz) near 100 MHz, highest at fast_hot. At tt the equation
+model agrees with the first model within 1.1% up to 2 GHz. At 5 GHz, above the band in
+which the model is read and checked, it reads 27% higher.
 
 | corner | mean (mV) | sigma (mV) | least (mV) | largest (mV) |
 |---|---|---|---|---|
@@ -560,6 +706,7 @@ The floor is 3.2 to 4.1 pA/sqrt(Hz) near 100 MHz, highest at fast_hot.
 | fast_cold | +0.43 | 2.73 | -8.57 | +7.97 |
 | fast_hot | +0.41 | 2.69 | -8.34 | +7.82 |
 
-The offset of ref - out over 200 fixed-seed samples (the same draws at each corner). A
-comparator threshold of 3 sigma above the baseline is about 9 mV, against an echo pulse of
-47 to 60 mV from 20 uA.
+The offset of ref - out over 200 fixed-seed samples (the same draws at each corner). The
+offset run is unchanged by the equation model, and its tt row was reproduced exactly by
+the rerun. A comparator threshold of 3 sigma above the baseline is about 9 mV, against an
+echo pulse of 47 to 60 mV from 20 uA.
