@@ -350,11 +350,13 @@ def read_stage(run_dir, side, temperature):
     resistors = kt4 / rd + kt4 / rf
     white, flicker_hz = white_and_flicker(path, noise_point(path, FLICKER_HZ) - resistors, noise_point(path, WHITE_HZ) - resistors)
 
-    # capacitances to the AC ground: each port's own less its coupling to out
+    # capacitances to the AC ground: each port's own less its coupling to out and, because
+    # roapeak joins them, to each other
+    in_fb = y(port["in"], port["fb"], CAP_HZ) + y(port["fb"], port["in"], CAP_HZ)
     stage = Stage(
         gm1=gm1, tau_x=tau_x, gs=y(port["out"], "vbp", DC_HZ).real,
-        cin=(y(port["in"], port["in"], CAP_HZ) + y(port["in"], port["out"], CAP_HZ)).imag / omega, cio=cio,
-        cfb=(y(port["fb"], port["fb"], CAP_HZ) + y(port["fb"], port["out"], CAP_HZ)).imag / omega,
+        cin=(y(port["in"], port["in"], CAP_HZ) + y(port["in"], port["out"], CAP_HZ) + in_fb / 2).imag / omega, cio=cio,
+        cfb=(y(port["fb"], port["fb"], CAP_HZ) + y(port["fb"], port["out"], CAP_HZ) + in_fb / 2).imag / omega,
         cout=y(port["out"], port["out"], CAP_HZ).imag / omega - cio,
         clx=y(port["lx"], port["lx"], CAP_HZ).imag / omega,
         go=y(port["out"], port["out"], DC_HZ).real - 1 / rd - 1 / rf, rd=rd, rf=rf,

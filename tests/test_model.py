@@ -246,12 +246,14 @@ def write_columns(path, f, columns):
 DECADES = 10.0 ** np.arange(4, 10)
 
 
-def write_stage_runs(folder, part, c_dummy=300e-15):
-    """The stage deck's files for one known main stage (the dummy ports left open)."""
+def write_stage_runs(folder, part, c_dummy=300e-15, c_in_fb=3e-15):
+    """The stage deck's files for one known main stage (the dummy ports left open), with
+    c_in_fb between in and fb, which roapeak shorts."""
     s = 2j * math.pi * DECADES
     cio_in, cio_fb = 0.75 * part.cio, 0.25 * part.cio
     y = {("out_m", "in_m"): part.gm1 / (1 + s * part.tau_x) - s * cio_in, ("in_m", "out_m"): -s * cio_in,
-         ("in_m", "in_m"): s * (part.cin + cio_in), ("fb_m", "fb_m"): 1 / part.rf + s * (part.cfb + cio_fb),
+         ("in_m", "fb_m"): -s * c_in_fb, ("fb_m", "in_m"): -s * c_in_fb,
+         ("in_m", "in_m"): s * (part.cin + cio_in + c_in_fb), ("fb_m", "fb_m"): 1 / part.rf + s * (part.cfb + cio_fb + c_in_fb),
          ("fb_m", "out_m"): -1 / part.rf - s * cio_fb, ("out_m", "fb_m"): -1 / part.rf - s * cio_fb,
          ("out_m", "out_m"): part.go + 1 / part.rd + 1 / part.rf + s * (part.cout + part.cio),
          ("lx_m", "lx_m"): 1 / part.rd + s * part.clx, ("lx_m", "out_m"): -1 / part.rd + 0 * s,

@@ -469,7 +469,7 @@ named.
 |---|---|---|---|
 | stage transconductance, M1 through the cascode | gm1_ms | Re Y(out, in) at 10 kHz | 16.23 mS |
 | cascode node, as its time constant tau_x | fx_ghz | phase of Y(out, in) at 1 GHz, the in-out feedthrough taken out | 7.05 GHz |
-| input capacitance to ground | cin_ff | Im(Y(in, in) + Y(in, out))/omega at 100 MHz | 221.5 fF |
+| input capacitance to ground | cin_ff | Im(Y(in, in) + Y(in, out) + Y(in, fb))/omega at 100 MHz (roapeak joins in and fb) | 221.5 fF |
 | its Miller part at the cascode node, gm1 tau_g | cm_ff | tau_g = Im(Y(in, vbp)/Y(out, vbp))/omega at 100 MHz | 67.1 fF |
 | out to in and fb | cio_ff | -Im(Y(in, out) + Y(fb, out))/omega at 100 MHz | 4.2 fF |
 | out to ground | cout_ff | Im Y(out, out)/omega less cio at 100 MHz | 132.9 fF |
