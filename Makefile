@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records margins clean
+.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records margins model-case clean
 
 all: build echo
 
@@ -136,6 +136,15 @@ margins: build
 	$(PYTHON) -m roapeak.margins table build/signoff/margins/spec/margins --corners $(subst $(space),$(comma),$(MARGIN_CORNERS)) >build/margins.md || rc=1; \
 	echo "== margins against the source"; cat build/margins.md; \
 	[ $$rc -eq 0 ] || echo "margins: a run failed or a figure is missing (build/margins.log)"; exit $$rc
+
+# The frozen block results that tests/test_model.py reads: the model bench's own runs at tt,
+# copied with the coil model that they go with. The test's known figures must follow by hand.
+MODEL_CASE := tests/cases/model_tt
+model-case: build
+	signoff sim signoff/roapeak.toml model --corner tt --out build/signoff/model-case
+	@mkdir -p $(MODEL_CASE)
+	cd build/signoff/model-case/spec/model/tt && cp y_*.data noise_out_*.data follower_*.data noise_follower.data offset.txt $(CURDIR)/$(MODEL_CASE)/
+	cp $(COIL) $(MODEL_CASE)/
 
 clean:
 	rm -rf build
