@@ -559,26 +559,29 @@ drawn core that also raises the peaking, section "Closing the corners").
 
 ## Crossings (`make crossings`, tia_core extracted, the other blocks schematic)
 
+The table is from `make crossings` on the present drawing of tia_core (fb pins beside the in
+pins, the vss bus, the guard rings), at commit c474af5; it took 4 minutes.
+
 Each crossing of sweeps/crossings.toml runs the whole IP's ac, loop, echo and startup benches
 once, with the locked rows applied by `signoff sim` (the rows set at tt alone are not judged
 there). Every run met its rows; the stretch bandwidth of 1.5 GHz is missed at ff 1.14 V 125 C
-wcs (1.23 GHz) and is printed only. The blocks have no benches of their own apart from
+wcs (1.225 GHz) and is printed only. The blocks have no benches of their own apart from
 tia_core's stage bench, which needs the corner's reference current as a parameter and so runs
 at the locked corners alone; the whole IP's ac and startup benches are the shortest that
 exercise sf_buffer and bias as they are loaded in the product.
 
 | crossing | zt (dBohm) | bw (GHz) | peaking (dB) | f_HP (MHz) | margin (deg) | echo (dBohm) | power (mW) | start-up (us) |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot_bcs (ss, 1.14 V, 125 C, bcs) | 67.16 | 1.81 | 0.01 | 3.66 | 78.5 | 67.52 | 5.47 | 0.33 |
-| ss_cold_wcs (ss, 1.14 V, -40 C, wcs) | 69.12 | 1.53 | 0.00 | 1.25 | 75.1 | 69.70 | 2.95 | 0.62 |
-| ff_hot_low_wcs (ff, 1.14 V, 125 C, wcs) | 69.02 | 1.23 | 0.00 | 1.82 | 78.9 | 69.32 | 4.85 | 0.51 |
-| ff_cold_low_bcs (ff, 1.14 V, -40 C, bcs) | 67.24 | 1.99 | 0.13 | 2.51 | 76.1 | 67.78 | 4.20 | 0.37 |
-| tt_cold (tt, 1.2 V, -40 C) | 68.26 | 1.80 | 0.00 | 1.71 | 75.4 | 68.78 | 3.96 | 0.47 |
-| tt_hot (tt, 1.2 V, 125 C) | 68.20 | 1.55 | 0.00 | 2.49 | 78.5 | 68.63 | 5.69 | 0.42 |
-| sf_hot (sf, 1.14 V, 125 C) | 68.15 | 1.53 | 0.00 | 2.49 | 78.4 | 68.60 | 5.09 | 0.40 |
-| fs_cold (fs, 1.26 V, -40 C) | 68.32 | 1.86 | 0.00 | 1.71 | 74.8 | 68.86 | 4.49 | 0.45 |
-| tt_bcs (tt, 1.2 V, 27 C, bcs) | 67.29 | 1.98 | 0.00 | 2.92 | 76.6 | 67.81 | 5.13 | 0.37 |
-| tt_wcs (tt, 1.2 V, 27 C, wcs) | 69.14 | 1.50 | 0.00 | 1.45 | 76.2 | 69.69 | 4.11 | 0.55 |
+| ss_hot_bcs (ss, 1.14 V, 125 C, bcs) | 67.16 | 1.82 | 0.01 | 3.66 | 78.6 | 67.50 | 5.47 | 0.32 |
+| ss_cold_wcs (ss, 1.14 V, -40 C, wcs) | 69.12 | 1.53 | 0.00 | 1.25 | 75.3 | 69.69 | 2.95 | 0.62 |
+| ff_hot_low_wcs (ff, 1.14 V, 125 C, wcs) | 69.02 | 1.23 | 0.00 | 1.82 | 79.0 | 69.31 | 4.85 | 0.52 |
+| ff_cold_low_bcs (ff, 1.14 V, -40 C, bcs) | 67.24 | 2.00 | 0.12 | 2.51 | 76.3 | 67.77 | 4.20 | 0.37 |
+| tt_cold (tt, 1.2 V, -40 C) | 68.26 | 1.81 | 0.00 | 1.71 | 75.6 | 68.76 | 3.96 | 0.47 |
+| tt_hot (tt, 1.2 V, 125 C) | 68.20 | 1.56 | 0.00 | 2.49 | 78.6 | 68.62 | 5.69 | 0.43 |
+| sf_hot (sf, 1.14 V, 125 C) | 68.15 | 1.53 | 0.00 | 2.49 | 78.5 | 68.58 | 5.09 | 0.40 |
+| fs_cold (fs, 1.26 V, -40 C) | 68.32 | 1.87 | 0.00 | 1.71 | 75.0 | 68.84 | 4.49 | 0.46 |
+| tt_bcs (tt, 1.2 V, 27 C, bcs) | 67.29 | 1.99 | 0.00 | 2.92 | 76.7 | 67.79 | 5.13 | 0.38 |
+| tt_wcs (tt, 1.2 V, 27 C, wcs) | 69.14 | 1.51 | 0.00 | 1.45 | 76.3 | 69.67 | 4.11 | 0.54 |
 
 The supply power, judged at tt only (4.56 mW against 6 mW), reaches 5.69 mW at tt 125 C and
 5.47 mW at ss 125 C bcs: the PMOS share follows the constant-gm reference, which rises about
@@ -814,28 +817,29 @@ noise integrates to kT/(Cc + Cg) whatever RB is, while the transimpedance falls.
 ## Model records (`make records`, tia_core extracted)
 
 `make records` runs the model with 200 offset samples and lists the input-referred noise
-density of ref - out (its output noise density over |Zt(f)|) from 10 kHz to 5 GHz. With the
-equation model it was rerun at tt only (`make records RECORD_CORNERS=tt`), and it ran.
-The other columns are the first model's record at the five corners, which was not rerun.
+density of ref - out (its output noise density over |Zt(f)|) from 10 kHz to 5 GHz. The
+tables are from one run of the equation model at the five corners on the present drawing
+of tia_core, at commit 340179a (about 1 minute with two runs side by side).
 
-| f | tt, equation model | tt | slow_hot | slow_cold | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| 10 kHz | 4829 | 4838 | 4799 | 6236 | 5849 | 10716 |
-| 100 kHz | 349.7 | 350.3 | 335.1 | 420.3 | 410.6 | 667.2 |
-| 1 MHz | 33.58 | 33.64 | 31.99 | 39.61 | 39.06 | 61.41 |
-| 10 MHz | 4.760 | 4.767 | 4.864 | 5.090 | 5.026 | 7.328 |
-| 50 MHz | 3.434 | 3.435 | 3.708 | 3.285 | 3.254 | 4.212 |
-| 100 MHz | 3.405 | 3.407 | 3.702 | 3.228 | 3.196 | 4.098 |
-| 500 MHz | 4.137 | 4.151 | 4.758 | 3.832 | 3.732 | 4.930 |
-| 1 GHz | 5.927 | 5.916 | 7.125 | 5.317 | 5.079 | 6.961 |
-| 2 GHz | 10.49 | 10.38 | 12.92 | 9.224 | 8.651 | 12.12 |
-| 5 GHz | 46.40 | 36.62 | 49.14 | 33.16 | 28.58 | 39.93 |
+| f | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| 10 kHz | 4829 | 4790 | 6224 | 5839 | 10704 |
+| 100 kHz | 349.7 | 334.5 | 419.5 | 409.9 | 666.4 |
+| 1 MHz | 33.58 | 31.93 | 39.53 | 38.99 | 61.34 |
+| 10 MHz | 4.760 | 4.856 | 5.079 | 5.017 | 7.315 |
+| 50 MHz | 3.434 | 3.706 | 3.284 | 3.253 | 4.210 |
+| 100 MHz | 3.405 | 3.698 | 3.227 | 3.196 | 4.097 |
+| 500 MHz | 4.139 | 4.757 | 3.813 | 3.715 | 4.893 |
+| 1 GHz | 5.931 | 7.144 | 5.313 | 5.065 | 6.931 |
+| 2 GHz | 10.50 | 13.17 | 9.492 | 8.890 | 12.37 |
+| 5 GHz | 46.39 | 64.55 | 43.67 | 35.00 | 47.20 |
 
 (pA/sqrt(Hz)). Below the high-pass corner |Zt| falls, so the referred density rises; it
 is the followers' and RB's noise, which the coupling does not filter, over a falling gain.
 The floor is 3.2 to 4.1 pA/sqrt(Hz) near 100 MHz, highest at fast_hot. At tt the equation
-model agrees with the first model within 1.1% up to 2 GHz. At 5 GHz, above the band in
-which the model is read and checked, it reads 27% higher.
+model agreed with the first model (the tabulated six-port, previous drawing) within 1.1% up
+to 2 GHz; at 5 GHz, above the band in which the model is read and checked, it read 27%
+higher (46.40 against 36.62 pA/sqrt(Hz)).
 
 | corner | mean (mV) | sigma (mV) | least (mV) | largest (mV) |
 |---|---|---|---|---|
@@ -846,9 +850,10 @@ which the model is read and checked, it reads 27% higher.
 | fast_hot | +0.41 | 2.69 | -8.34 | +7.82 |
 
 The offset of ref - out over 200 fixed-seed samples (the same draws at each corner). The
-offset run is unchanged by the equation model, and its tt row was reproduced exactly by
-the rerun. A comparator threshold of 3 sigma above the baseline is about 9 mV, against an
-echo pulse of 47 to 60 mV from 20 uA.
+offset run is the same deck as in the first model, and it gives the same figures on the
+present drawing, because the offset stops at the coupling capacitors and the draw holds
+only the bias and the followers. A comparator threshold of 3 sigma above the baseline is
+about 9 mV, against an echo pulse of 47 to 60 mV from 20 uA.
 
 ## Margins against the source
 
