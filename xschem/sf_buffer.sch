@@ -6,7 +6,7 @@ S {}
 E {}
 T {sf_buffer: AC-coupled NMOS source follower of roapeak, one per stage (out follows the main stage, ref the dummy).
 Cc passes the stage's drain signal to the follower gate g; Rb re-biases g at vrb, so out sits one follower VGS
-below vrb whatever the stage's drain DC (0.39 to 0.59 V over corners). The sink mirrors the bias block's unit.} -560 -560 0 0 0.4 0.4 {}
+below vrb whatever the stage's drain DC (0.47 to 0.63 V at the five corners). The sink mirrors the bias block's unit.} -560 -560 0 0 0.4 0.4 {}
 T {Cc, cap_cmim 25.8u x 25.8u, 1.0 pF (1.5 fF/um2 and 40 aF/um):
 - Rb's noise at g integrates to kT/(Cc + Cg), Cg about 40 fF with the wire load: 73 uV rms at 125 C, about
   30 nA input-referred per buffer at 2 kohm midband transimpedance with G_sf 0.84 (budget: 60 nA for both);
