@@ -603,19 +603,19 @@ because the signed-off tia_core is the extracted netlist, whose devices are renu
 | benches/model_follower.sp | both sf_buffer with in, vrb and vbn held, 100 fF comparator loads | each port driven in turn at the same points, and the output noise of ref - out |
 | model_offset.sp, written by the model | 8 copies of the bias and both followers, each with its own mismatch draw (seed 1) | ref - out of each copy |
 
-The parameters, how each is read, and their values at tt (the agreement run below). Y(a, b)
+The parameters, how each is read, and their values at tt (the sign-off run below, present drawing). Y(a, b)
 is the current into port a per volt driven at port b, and omega is taken at the frequency
 named.
 
 | parameter | figure | read as | tt |
 |---|---|---|---|
 | stage transconductance, M1 through the cascode | gm1_ms | Re Y(out, in) at 10 kHz | 16.23 mS |
-| cascode node, as its time constant tau_x | fx_ghz | phase of Y(out, in) at 1 GHz, the in-out feedthrough taken out | 7.05 GHz |
-| input capacitance to ground | cin_ff | Im(Y(in, in) + Y(in, out) + Y(in, fb))/omega at 100 MHz (roapeak joins in and fb) | 221.5 fF |
+| cascode node, as its time constant tau_x | fx_ghz | phase of Y(out, in) at 1 GHz, the in-out feedthrough taken out | 7.01 GHz |
+| input capacitance to ground | cin_ff | Im(Y(in, in) + Y(in, out) + Y(in, fb))/omega at 100 MHz (roapeak joins in and fb) | 221.8 fF |
 | its Miller part at the cascode node, gm1 tau_g | cm_ff | tau_g = Im(Y(in, vbp)/Y(out, vbp))/omega at 100 MHz | 67.1 fF |
 | out to in and fb | cio_ff | -Im(Y(in, out) + Y(fb, out))/omega at 100 MHz | 4.2 fF |
-| out to ground | cout_ff | Im Y(out, out)/omega less cio at 100 MHz | 132.9 fF |
-| lx to ground (RD's end) | clx_ff | Im Y(lx, lx)/omega at 100 MHz | 4.1 fF |
+| out to ground | cout_ff | Im Y(out, out)/omega less cio at 100 MHz | 132.0 fF |
+| lx to ground (RD's end) | clx_ff | Im Y(lx, lx)/omega at 100 MHz | 3.8 fF |
 | output conductance of the cascode | go_us | Re Y(out, out) less 1/RD and 1/Rf at 10 kHz | 110.6 uS |
 | RD and Rf | rd_ohm, rf_ohm | 1/Re Y(lx, lx) and -1/Re Y(out, fb) at 10 kHz | 795.2 and 3461 ohm |
 | PMOS share's transconductance | gs_ms | Re Y(out, vbp) at 10 kHz | 3.95 mS |
@@ -719,35 +719,36 @@ The model leaves out three things.
 
 ### Agreement with the transistors (`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --out build/signoff/model`)
 
-These figures are from the extracted core of the layout before the feedback wire was
-rerouted inside the cell. The circuit figures are the ac bench that the model runs beside
-it. The noise bench is `signoff sim signoff/roapeak.toml noise` at each corner on the same
-netlists.
+These figures are from the extracted core of the present drawing (fb pins beside the in
+pins), in the model bench of `signoff run signoff/roapeak.toml` at commit f4c5dff (build/signoff/roapeak/spec/model).
+The circuit figures are the ac bench that the model runs beside it, and the noise bench
+figures are the noise row of the same run.
 
 | corner | model bw (GHz) | circuit bw (GHz) | bw error (%) | largest error 0.1 to 2 GHz (dB, at GHz) | model zt (dBohm) | circuit zt (dBohm) | model noise (nA rms) | noise bench (nA rms) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.7374 | 1.7486 | 0.64 | 0.10 at 1.66 | 68.28 | 68.26 | 135.48 | 134.74 |
-| slow_hot | 1.2967 | 1.2844 | 0.96 | 0.13 at 0.96 | 69.07 | 69.06 | 150.72 | 149.49 |
-| slow_cold | 1.9587 | 1.9733 | 0.74 | 0.34 at 1.70 | 67.29 | 67.28 | 125.66 | 125.02 |
-| fast_cold | 2.0741 | 2.0854 | 0.54 | 0.35 at 1.78 | 67.38 | 67.37 | 123.23 | 122.74 |
-| fast_hot | 1.7629 | 1.7826 | 1.11 | 0.14 at 0.83 | 67.15 | 67.14 | 156.95 | 156.24 |
+| tt | 1.7401 | 1.7566 | 0.94 | 0.13 at 1.74 | 68.28 | 68.26 | 135.41 | 134.54 |
+| slow_hot | 1.2968 | 1.2859 | 0.85 | 0.14 at 0.91 | 69.07 | 69.06 | 150.65 | 149.29 |
+| slow_cold | 1.9628 | 1.9831 | 1.03 | 0.38 at 1.74 | 67.29 | 67.28 | 125.60 | 124.84 |
+| fast_cold | 2.0786 | 2.0955 | 0.81 | 0.38 at 1.82 | 67.38 | 67.37 | 123.17 | 122.58 |
+| fast_hot | 1.7651 | 1.7889 | 1.33 | 0.19 at 1.95 | 67.15 | 67.14 | 156.89 | 156.05 |
 
-The row model_bandwidth (at most 10%) is met at every corner, with 1.11% at most. The
-model's noise lies 0.4 to 0.8% above the bench's, and its output noise density within 0.4%
-up to 300 MHz and 1.1 to 1.6% at 1 GHz (compared point by point at tt, slow_hot and
-fast_hot). At tt the model splits the output noise power into Rf 50.8% (both stages), M1
+The row model_bandwidth (at most 10%) is met at every corner, with 1.33% at most (fast_hot).
+The model's noise lies 0.5 to 0.9% above the bench's. On the previous drawing its output
+noise density was within 0.4% of the noise bench's up to 300 MHz and 1.1 to 1.6% at 1 GHz
+(compared point by point at tt, slow_hot and fast_hot; not repeated on the present
+drawing). At tt the model splits the output noise power into Rf 50.7% (both stages), M1
 26.3%, the share 6.4%, the followers' own noise 6.0%, RB 4.8%, the photodiode's Rs 3.3%,
 RD 2.4% and the coils 0.2%.
 
 | parameter | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | gm1_ms | 16.23 | 13.58 | 16.43 | 19.14 | 16.45 |
-| fx_ghz | 7.05 | 5.81 | 6.69 | 8.27 | 7.36 |
-| cin_ff | 221.5 | 217.2 | 224.0 | 228.7 | 223.7 |
-| cm_ff | 67.1 | 69.6 | 68.0 | 66.2 | 69.7 |
+| fx_ghz | 7.01 | 5.78 | 6.65 | 8.22 | 7.32 |
+| cin_ff | 221.8 | 217.6 | 224.3 | 229.1 | 224.1 |
+| cm_ff | 67.1 | 69.6 | 67.9 | 66.1 | 69.7 |
 | cio_ff | 4.2 | 4.6 | 3.1 | 3.8 | 5.6 |
-| cout_ff | 132.9 | 135.6 | 129.7 | 131.1 | 137.5 |
-| clx_ff | 4.1 | 4.2 | 4.1 | 4.1 | 4.1 |
+| cout_ff | 132.0 | 134.6 | 128.7 | 130.2 | 136.6 |
+| clx_ff | 3.8 | 3.8 | 3.8 | 3.8 | 3.8 |
 | go_us | 110.6 | 125.0 | 63.3 | 96.2 | 205.8 |
 | rd_ohm | 795.2 | 888.9 | 711.8 | 711.8 | 730.1 |
 | rf_ohm | 3461 | 3870 | 3097 | 3097 | 3178 |
@@ -755,7 +756,7 @@ RD 2.4% and the coils 0.2%.
 | l_nh | 57.11 | 57.11 | 57.11 | 57.11 | 57.11 |
 | cd_ff | 302.2 | 332.3 | 272.1 | 272.1 | 272.3 |
 | gsf | 0.856 | 0.843 | 0.862 | 0.862 | 0.835 |
-| kcc | 0.963 | 0.966 | 0.960 | 0.959 | 0.957 |
+| kcc | 0.963 | 0.966 | 0.960 | 0.958 | 0.957 |
 | fsf_ghz | 5.10 | 5.22 | 4.66 | 5.13 | 6.62 |
 | cf_ff | 37.9 | 37.7 | 37.5 | 38.3 | 39.2 |
 | gf_us | -11.7 | -10.3 | -13.5 | -11.6 | +1.0 |
@@ -763,9 +764,11 @@ RD 2.4% and the coils 0.2%.
 | gamma | 0.85 | 0.85 | 0.85 | 0.85 | 0.87 |
 | flicker_mhz | 7.6 | 7.4 | 7.9 | 7.9 | 7.9 |
 
+
 ### Predictions at tt without rerunning the blocks
 
-The model read the tt run's blocks (`python3 -m roapeak.model --dir
+These were run on the previous drawing (before the feedback wire was drawn), whose tt
+figures without a change are the first row. The model read the tt run's blocks (`python3 -m roapeak.model --dir
 build/signoff/model/spec/model/tt --no-sim` with the change named). The transistor figures
 come from scratch copies of the ac bench on the same header and netlists, which are not
 committed. Rf 10% larger is an ideal resistor of 346.1 ohm (a tenth of the extracted Rf)
