@@ -51,13 +51,17 @@ Light (current into `in`) pulls the main stage's drain down, so ref - out rises.
 
 ![tia_core layout](doc/tia_core_layout.png)
 
-tia_core is drawn by `layout/tia_core.tcl` (41 x 40 um): the four M1 halves of main and
-dummy interdigitated ABBA with tied-off dummy fingers at the row ends, the cascodes above
-them, the PMOS shares in their own wells beside one rppd array of RD and Rf (dummy
-resistors at its ends), and a substrate tie ring. `signoff run signoff/tia_core.toml`
-passes DRC and LVS, and every roapeak row is judged with this core extracted. The coils,
-the followers, the bias and the top level stay schematic with estimated wire loads. The
-picture is made from the GDS by `make layout-png` (tools/layout_png.py).
+tia_core is drawn by `layout/tia_core.tcl` (41.8 x 41.2 um): the four M1 halves of main and
+dummy interdigitated ABBA with tied-off dummy fingers at the row ends, their sources on a
+Metal2 and Metal3 vss bus with a vss pin at each side, the cascodes above them, each Rf
+upright beside its cascode with its fb pin 1 um from its stage's in pin, the RD array
+between the PMOS shares, a P+ guard ring on vss around the NMOS devices and an N+ ring on
+vdd around each share. No ring carries stage current, and every vss and vdd branch stays
+within 1 mA/um at the fast_hot currents (design notes, section "Feed branches").
+`signoff run signoff/tia_core.toml` passes DRC and LVS, and every roapeak row is judged with
+this core extracted, the whole feedback wire included. The coils, the followers, the bias
+and the top level stay schematic with estimated wire loads. The picture is made from the
+GDS by `make layout-png` (tools/layout_png.py).
 
 ## Results
 
@@ -72,19 +76,19 @@ fast_hot (ff, 1.14 V, 125 C, bcs).
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
 | midband transimpedance (dBohm) | >= 66 | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | met |
-| bandwidth (GHz) | >= 1.0 | 1.75 | 1.28 | 1.97 | 2.09 | 1.78 | met |
-| bandwidth, stretch (GHz) | >= 1.5 | 1.75 | 1.28 | 1.97 | 2.09 | 1.78 | missed at slow_hot (stretch, gates nothing) |
-| peaking above midband (dB) | <= 1.5 | 0.00 | 0.00 | 0.27 | 0.75 | 0.01 | met |
+| bandwidth (GHz) | >= 1.0 | 1.757 | 1.286 | 1.983 | 2.096 | 1.789 | met |
+| bandwidth, stretch (GHz) | >= 1.5 | 1.757 | 1.286 | 1.983 | 2.096 | 1.789 | missed at slow_hot (stretch, gates nothing) |
+| peaking above midband (dB) | <= 1.5 | 0.00 | 0.00 | 0.25 | 0.73 | 0.01 | met |
 | high-pass corner (MHz) | < 5 | 1.99 | 1.82 | 2.51 | 2.51 | 3.65 | met |
-| loop phase margin, lesser loop (deg) | >= 50 | 76.5 | 77.7 | 75.4 | 74.5 | 79.7 | met |
-| input-referred noise, 10 kHz to 1 GHz (nA rms) | <= 450 | 134.7 | 149.5 | 125.0 | 122.7 | 156.2 | met |
-| noise, stretch (nA rms) | <= 350 | 134.7 | 149.5 | 125.0 | 122.7 | 156.2 | met (stretch) |
-| function: echo gain at every corner (dBohm) | >= 66 | 68.80 | 69.50 | 67.79 | 67.99 | 67.37 | met |
+| loop phase margin, lesser loop (deg) | >= 50 | 76.6 | 77.8 | 75.6 | 74.7 | 79.9 | met |
+| input-referred noise, 10 kHz to 1 GHz (nA rms) | <= 450 | 134.5 | 149.3 | 124.8 | 122.6 | 156.1 | met |
+| noise, stretch (nA rms) | <= 350 | 134.5 | 149.3 | 124.8 | 122.6 | 156.1 | met (stretch) |
+| function: echo gain at every corner (dBohm) | >= 66 | 68.79 | 69.49 | 67.78 | 67.97 | 67.36 | met |
 | start-up, slower of 10 ns and 20 us ramps (us) | <= 5 | 0.46 | 0.52 | 0.45 | 0.35 | 0.33 | met |
 | bandwidth over the coil-shorted circuit | >= 1.4 x | 1.44 | | | | | met, tt only |
 | supply power (mW) | <= 6 | 4.56 | | | | | met, tt only |
-| function at tt over 8 mismatch samples, least (dBohm) | >= 66 | 68.71 | | | | | met, tt only |
-| model bandwidth error (%), model against the transistors | <= 10 | 0.0017 | 0.0095 | 0.0009 | 0.0007 | 0.0017 | met |
+| function at tt over 8 mismatch samples, least (dBohm) | >= 66 | 68.74 | | | | | met, tt only |
+| model bandwidth error (%), model against the transistors | <= 10 | 0.94 | 0.85 | 1.03 | 0.81 | 1.33 | met |
 
 The specification places the shunt-peaking ratio on the schematic at typical: `signoff sim
 signoff/roapeak.toml shunt_peaking --corner tt --schematic` gives 1.52 (1.92 GHz against
@@ -96,45 +100,73 @@ input) are caught by the start-up row, the high-pass row and LVS.
 
 ## Model
 
-`roapeak/model.py` takes tia_core as six ports (each stage's in with fb joined, out and lx),
-the two followers as one block and a short mismatch run of the followers and the bias, all
-simulated at the run's corner through their ports, and solves the whole IP's nodal equations
-with the photodiode, the coils and the wire loads around them. The `model` bench of
-`signoff/roapeak.toml` runs it beside the ac bench. Its figures, with tia_core extracted (same
-`signoff run`):
+`roapeak/model.py` is the IP written as its small-signal equations. At a corner it runs each
+block alone at its ports (tia_core, the two followers, a short mismatch run of the
+followers and the bias), reads named parameters at single frequencies (the stage's gm1 and
+cascode-node time constant, its input, out and lx capacitances, its output conductance, RD,
+Rf, the follower's gain, coupling share and pole, RB), takes the coil's L, R and Cox from
+its generated model, and evaluates closed forms: each stage's loop gain A = (Gm - Gf)/(Y_L
++ Gf) with the RD + sL load, h_in = -A/(Y_I + (1 + A) Gf), the follower's high-pass and
+pole, and the noise of Rf, RD, the coil, M1, the share, Rs, RB and the followers, each
+through its own transfer. The design notes list every parameter with how it is read
+(section "The model"). The `model` bench of `signoff/roapeak.toml` runs it beside the ac
+bench; its figures, with tia_core extracted (same `signoff run`):
 
 | model figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| midband transimpedance (dBohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 |
-| bandwidth (GHz) | 1.749 | 1.284 | 1.973 | 2.085 | 1.783 |
-| largest error against the transistors, 0.1 to 2 GHz (dB) | 0.0003 | 0.0009 | 0.0009 | 0.0009 | 0.0008 |
-| input-referred noise, 10 kHz to 1 GHz (nA rms) | 134.85 | 149.56 | 125.17 | 122.89 | 156.37 |
+| stage transconductance gm1_ms (mS) | 16.23 | 13.58 | 16.43 | 19.14 | 16.45 |
+| input capacitance cin_ff (fF) | 221.8 | 217.6 | 224.3 | 229.1 | 224.1 |
+| RD, Rf (ohm) | 795, 3461 | 889, 3870 | 712, 3097 | 712, 3097 | 730, 3178 |
+| loop gain at DC, a0 | 10.02 | 9.16 | 9.43 | 10.81 | 8.91 |
+| follower gain gsf | 0.856 | 0.843 | 0.862 | 0.862 | 0.835 |
+| midband transimpedance (dBohm) | 68.28 | 69.07 | 67.29 | 67.38 | 67.15 |
+| bandwidth (GHz) | 1.740 | 1.297 | 1.963 | 2.079 | 1.765 |
+| bandwidth error against the transistors (%) | 0.94 | 0.85 | 1.03 | 0.81 | 1.33 |
+| largest error against the transistors, 0.1 to 2 GHz (dB) | 0.13 | 0.14 | 0.38 | 0.38 | 0.19 |
+| input-referred noise, 10 kHz to 1 GHz (nA rms) | 135.4 | 150.7 | 125.6 | 123.2 | 156.9 |
 | untrimmed offset over 8 samples, sample sigma (mV) | 3.35 | 3.51 | 3.21 | 3.19 | 3.10 |
+| offset from A_VT/sqrt(WL), sigma (mV) | 1.87 | 1.82 | 1.90 | 1.90 | 1.81 |
+
+You can change a parameter without rerunning the blocks (`--scale rf=1.1`, `--coil-nh 40`,
+`--photodiode-ff 200`); at tt those predictions fell within 1.5% of the transistors'
+bandwidth (design notes, "Predictions at tt without rerunning the blocks"). The offset
+figure is the short mismatch run's; the A_VT form leaves out the kit's length, width and
+mobility mismatch and reads lower. The model's 8 offset samples and the echo bench's 8
+(-1.70 to +4.02 mV at tt, above) are different draws, because ngspice draws the mismatch in
+the order of the netlist and the two decks hold different circuits, so their sample sigmas
+differ (3.35 and 2.1 mV at tt).
 
 `make records` runs the model at the five corners with 200 offset samples (sigma 2.69 to 2.94
 mV) and lists the input-referred noise density from 10 kHz to 5 GHz; the design notes hold the
 tables (section "Model records"). doc/datasheet.md is the user guide, with the plots.
 
 The drawn core alone (`signoff run signoff/tia_core.toml`, extracted): zero DRC errors, an LVS
-match, and the main stage's bandwidth on its own bench at 1.75, 1.28, 2.01, 2.13 and 1.73 GHz
+match, and the main stage's bandwidth on its own bench at 1.75, 1.28, 2.02, 2.14 and 1.75 GHz
 at the five corners (row of the project's own, at least 1.0 GHz). The extracted wiring puts
-22 fF on each drain node, 11 to 12 fF on each input and about 1 aF from out to in, inside the
-budgets of 30 fF, 20 fF and 2 fF.
+21 fF on each drain node, 12 fF on each input with its fb wire, and about 1 aF from out to in
+and nothing from out to fb, inside the budgets of 30 fF, 20 fF and 2 fF.
 
 Outside CI, on the same netlists: `make crossings` runs the ac, loop, echo and startup benches at
-ten crossings of process, supply, temperature and passives, and `make headroom` runs 30
-mismatch samples of the operating point at the two hot fast corners (schematic). Their
-results, with the failures, are in the design notes (sections "Crossings" and "Headroom over
-mismatch").
+ten crossings of process, supply, temperature and passives (every row met), `make headroom`
+runs 30 mismatch samples of the operating point at the two hot fast corners (schematic), and
+`make margins` runs the ac and loop benches at the five corners with the photodiode at 200 to
+350 fF, its series resistance at 10 and 200 ohm, and 20 fF more on lx. Their results, with
+the failures, are in the design notes (sections "Crossings", "Headroom over mismatch" and
+"Margins against the source"). The margins show where the source breaks a locked row: peaking
+above 1.5 dB at fast_cold with a 200 fF photodiode (1.58 dB) or 20 fF more on lx (1.63 dB),
+and bandwidth under 1.0 GHz at slow_hot with 350 fF (0.98 GHz) or 300 fF behind 200 ohm (0.92
+GHz). These are listed in signoff/pending.
 
 ## Commands
 
 ```
-make          # builds the netlists (xschem), the coil model and the drawn core (Magic), then runs the main job: the echo bench at tt
+make          # installs the Python packages (requirements.txt), builds the netlists (xschem), the coil model and the drawn core (Magic), then runs the main job: the echo bench at tt
 make test     # pytest, the rule script on the drawn core, then signoff run on each configuration in signoff/, then prints signoff/pending
 ```
 
-`.ci/run` installs the Debian and Python packages that these use and calls `make test`.
+`.ci/run` installs the Debian packages that these use and calls `make test`; `make` installs the
+Python packages itself, so on a machine with the EDA tools and the kit the two commands do
+the whole set-up.
 Records too long for CI, whose results are in the design notes:
 
 | target | what it runs |
@@ -145,6 +177,8 @@ Records too long for CI, whose results are in the design notes:
 | `make rules` | LU.b and the wide-metal spacing rules on the drawn core (tools/rules.py; also part of `make test`) |
 | `make layout-png` | doc/tia_core_layout.png from the GDS |
 | `make records` | the model at the five corners: input-referred noise density from 10 kHz to 5 GHz and the offset over 200 fixed-seed samples |
+| `make margins` | the ac and loop benches at the five corners with the photodiode and lx cases of roapeak/margins.py; prints the tables and the misses of locked limits |
+| `make model-case` | the model's block results at tt, copied into tests/cases/model_tt for tests/test_model.py |
 | `make plots` | the datasheet's plots in doc/ (tools/plots.py) from build/signoff/roapeak/spec, which `signoff run signoff/roapeak.toml` leaves |
 
 ## Tools
@@ -156,7 +190,8 @@ every bench at the locked corners and holds each figure to the specification's l
 `signoff run signoff/tia_core.toml` checks the drawn core (DRC, LVS, extraction and its own
 row). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that all that failed is listed in `signoff/pending`, the one list of what is not met or not
-built yet.
+built yet. That list also holds the project's own misses (the margins against the source,
+the stretch bandwidth) and the cells and records of later work.
 
 ## Files
 
@@ -166,10 +201,12 @@ xschem/      tia_core.sch sf_buffer.sch bias.sch          the leaf cells
 spice/       roapeak.spice                                roapeak_open, roapeak
 layout/      tia_core.tcl fix_gds.py                      the drawn core (Magic), EXTBlock added to the GDS
 roapeak/     coil.py coil.toml measure.py model.py        coil model; the benches' measurements; the model
+             margins.py                                   the margins against the source (make margins)
 benches/     photodiode.spice ac.sp shunt_peaking.sp loop.sp noise.sp echo.sp startup.sp
              headroom.sp tia_core_stage.sp
              model_op.sp model_stage.sp model_follower.sp the model's block decks
-tests/       test_*.py faults/ cases/                     pytest; planted faults; a schematic placing the symbols
+tests/       test_*.py faults/ cases/                     pytest; planted faults; a schematic placing the symbols,
+                                                          the model's frozen block results
 tools/       rules.py layout_png.py sweep_coil.py         rule script, layout picture, coil sweep
              plots.py                                     the datasheet's plots
 signoff/     roapeak.limits.toml (the locked limits) roapeak.toml tia_core.toml pending

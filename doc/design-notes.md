@@ -360,26 +360,23 @@ x_m track (Metal3, 0.90 um) carries M1MB's 0.96 mA across the dummy halves, 1.07
 and x_d carries M1DA's alike. Both are within Metal3's 2 mA/um but over the 1 mA/um held
 for the feeds.
 
-### Figures with the present drawing (`signoff sim signoff/roapeak.toml ac --corner NAME`)
+### Figures with the present drawing (`signoff run signoff/roapeak.toml`)
 
-The ac bench of roapeak at its two deciding corners and the loop bench at fast_cold, with
-tia_core extracted from the present drawing and the other blocks as schematics (folders
-build/signoff/ac_sh, ac_fc and loop_fc), against the signed-off figures of the previous
-drawing (next section):
+The whole IP's rows with tia_core extracted from the present drawing and the other blocks
+as schematics, from the sign-off run at commit f4c5dff, against the signed-off figures of
+the previous drawing (next section):
 
-| figure | previous drawing | present drawing |
-|---|---|---|
-| bandwidth at slow_hot (GHz) | 1.284 | 1.286 |
-| transimpedance at slow_hot (dBohm) | 69.06 | 69.06 |
-| bandwidth at fast_cold (GHz) | 2.085 | 2.096 |
-| peaking at fast_cold (dB) | 0.75 | 0.73 |
-| loop phase margin at fast_cold, dummy loop (deg) | 74.5 | 74.7 |
-| loop phase margin at fast_cold, main loop (deg) | 77.2 | 77.3 |
+| corner | zt (dBohm) | bw (GHz) | bw, previous drawing (GHz) | peaking (dB) | peaking, previous (dB) | f_HP (MHz) | phase margin (deg) | margin, previous (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 68.26 | 1.757 | 1.749 | 0.00 | 0.00 | 1.99 | 76.6 | 76.5 |
+| slow_hot | 69.06 | 1.286 | 1.284 | 0.00 | 0.00 | 1.82 | 77.8 | 77.7 |
+| slow_cold | 67.28 | 1.983 | 1.973 | 0.25 | 0.27 | 2.51 | 75.6 | 75.4 |
+| fast_cold | 67.37 | 2.096 | 2.085 | 0.73 | 0.75 | 2.51 | 74.7 | 74.5 |
+| fast_hot | 67.14 | 1.789 | 1.783 | 0.01 | 0.01 | 3.65 | 79.9 | 79.7 |
 
 The bandwidth at slow_hot rose by 0.002 GHz (0.15%) instead of falling, because the
 drawn feedback wire couples nothing to out and each drain node lost 0.8 fF with the out
-tracks. tt, slow_cold and fast_hot were not
-rerun with the present drawing.
+tracks. Every other figure moved by 1% or less, and every row is met.
 
 ### Figures with the previous drawing (`signoff sim signoff/roapeak.toml ac --corner NAME --out build/signoff/layout2`)
 
