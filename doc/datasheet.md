@@ -17,18 +17,18 @@ the comparator.
 ## Block diagram
 
 ```
-        vdd ─┬──────────────────────┬────────────────────────────┐
-           coil_m                 coil_d                        bias ── vcas, vrb, vbn, vbp
-             │ lx_m                 │ lx_d                      (beta multiplier
-             RD                     RD                           + start-up)
- photodiode  │                      │
- 250 fF,50 Ω ├ out_m ─ Cc ─ SF ─ out ── 100 fF comparator
- + 50 fF pad │                      ├ out_d ─ Cc ─ SF ─ ref ── 100 fF
- iph ─► in ─ M2 cascode ─ x ─ MS    M2 ─ x ─ MS   in_d ── cap_cmim 300 fF
-        │    │              (PMOS   │             │
-        │    M1              share) M1            │
-        └ fb ┴ Rf                   Rf ┴ fb_d ────┘
-   └───────────────── tia_core: both stages, drawn ─────┘
+        vdd ──┬─────────────────────────────────────┬──────────────────────┐
+            coil_m                                coil_d                  bias ── vcas vrb vbn vbp
+              │ lx_m                                │ lx_d                (beta multiplier, start-up)
+              RD                                    RD
+      ┌── Rf ─┤ out_m ── Cc ─ SF ── out     ┌── Rf ─┤ out_d ── Cc ─ SF ── ref
+      fb      M2 ── vcas                    fb_d    M2 ── vcas        (100 fF comparator
+      │       │ x ── MS (PMOS share)        │       │ x ── MS          on out and ref)
+ iph ─┴─ in ──M1 gate        cap_cmim ──────┴ in_d ─M1 gate
+              │              300 fF                 │
+ photodiode   vss                                   vss
+ 250 fF, 50 Ω, 50 fF pad
+      └────────────── tia_core: both stages, drawn ──────┘
 ```
 
 ## Ports
@@ -77,12 +77,14 @@ and `xschem/bias.sym`. Wire them as `roapeak_open` in `spice/roapeak.spice` does
 | tia_core `out_d` | `in` of a second sf_buffer, whose `out` is the pin `ref` |
 | tia_core `vcas`, `vbp` | bias `vcas`, `vbp` |
 | sf_buffer `vrb`, `vbn` (both buffers) | bias `vrb`, `vbn` |
-| `vdd`, `vss` of every cell | the supply and ground |
+| `vdd`, `vss` of every cell | the supply and ground; tia_core has a vss pin at each side of its source bus and a vdd pin at each end of its rail, and each pair must be joined |
 
 Each symbol's pins are in the order of its schematic's ports. Note that xschem orders a
 netlist's `.subckt` ports by the symbol's pins once a symbol sits beside its schematic, so
 a reordered pin list would rewire the IP without any error. `fb_m` and `fb_d` are separate
-pins only so that the loop bench can open each feedback loop.
+pins only so that the loop bench can open each feedback loop. Each is drawn 1 um from its
+stage's in pin, and the feedback wire up to it is part of the extracted core, so join each
+fb pin to its in pin directly, with no wire of your own between them.
 
 The coil is the subcircuit `roapeak_coil` (ports `a b`), a lumped model of a 57 nH
 octagonal spiral on TopMetal2 (9 turns, 370 um across, Q of 8 at 1 GHz) that `python -m
@@ -122,12 +124,12 @@ extracted one. In the source column, "extracted core" means this netlist.
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
 | midband transimpedance at 50 MHz (dBohm) | >= 66 | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | extracted core |
-| -3 dB bandwidth (GHz) | >= 1.0 (stretch 1.5) | 1.75 | 1.28 | 1.97 | 2.09 | 1.78 | extracted core |
-| peaking above midband (dB) | <= 1.5 | 0.00 | 0.00 | 0.27 | 0.75 | 0.01 | extracted core |
+| -3 dB bandwidth (GHz) | >= 1.0 (stretch 1.5) | 1.76 | 1.29 | 1.98 | 2.10 | 1.79 | extracted core |
+| peaking above midband (dB) | <= 1.5 | 0.00 | 0.00 | 0.25 | 0.73 | 0.01 | extracted core |
 | high-pass corner (MHz) | < 5 | 1.99 | 1.82 | 2.51 | 2.51 | 3.65 | extracted core |
-| loop phase margin, lesser loop (deg) | >= 50 | 76.5 | 77.7 | 75.4 | 74.5 | 79.7 | extracted core |
-| input-referred noise, 10 kHz to 1 GHz (nA rms) | <= 450 (stretch 350) | 134.7 | 149.5 | 125.0 | 122.7 | 156.2 | extracted core |
-| echo gain, 20 uA echo (dBohm) | >= 66 | 68.80 | 69.50 | 67.79 | 67.99 | 67.37 | extracted core |
+| loop phase margin, lesser loop (deg) | >= 50 | 76.6 | 77.8 | 75.6 | 74.7 | 79.9 | extracted core |
+| input-referred noise, 10 kHz to 1 GHz (nA rms) | <= 450 (stretch 350) | 134.5 | 149.3 | 124.8 | 122.6 | 156.1 | extracted core |
+| echo gain, 20 uA echo (dBohm) | >= 66 | 68.79 | 69.49 | 67.78 | 67.97 | 67.36 | extracted core |
 | start-up, slower of 10 ns and 20 us ramps (us) | <= 5 | 0.46 | 0.52 | 0.45 | 0.35 | 0.33 | extracted core |
 
 | row at tt | limit | value | source |
@@ -135,19 +137,21 @@ extracted one. In the source column, "extracted core" means this netlist.
 | bandwidth over the circuit with both coils shorted | >= 1.4 x | 1.44 (1.75 against 1.22 GHz) | extracted core |
 | the same ratio on the schematic | >= 1.4 x | 1.52 (1.92 against 1.27 GHz) | schematic |
 | supply power, no light (mW) | <= 6 | 4.56 | extracted core |
-| echo gain over 8 mismatch samples, least (dBohm) | >= 66 | 68.71 | extracted core |
+| echo gain over 8 mismatch samples, least (dBohm) | >= 66 | 68.74 | extracted core |
 | untrimmed offset of ref - out over the same samples (mV) | none | -1.70 to +4.02 | extracted core |
-| model bandwidth error, worst of the five corners | <= 10 % | 0.0095 % (slow_hot) | model against extracted core |
+| model bandwidth error, worst of the five corners | <= 10 % | 1.33 % (fast_hot) | model against extracted core |
 
 Every row is met. The stretch bandwidth of 1.5 GHz is missed at slow_hot
-(1.28 GHz). It is a stretch row and gates nothing. The noise meets its stretch of 350 nA
+(1.29 GHz). It is a stretch row and gates nothing. The noise meets its stretch of 350 nA
 rms at every corner. The schematic ratio comes from `signoff sim signoff/roapeak.toml
 shunt_peaking --corner tt --schematic`, which the specification places on the schematic
 at typical.
 
 The drawn core is also checked on its own by `signoff run signoff/tia_core.toml`, with
-zero DRC errors and an LVS match. Its main stage alone reaches 1.75, 1.28, 2.01, 2.13 and
-1.73 GHz at tt, slow_hot, slow_cold, fast_cold and fast_hot on the extracted netlist.
+zero DRC errors and an LVS match. Its main stage alone reaches 1.75, 1.28, 2.02, 2.14 and
+1.75 GHz at tt, slow_hot, slow_cold, fast_cold and fast_hot on the extracted netlist. The
+extraction holds the whole feedback wire: Rf stands beside its cascode and its fb pin lies
+1 um from the in pin, so the top level joins them with no wire.
 
 ## Plots
 
@@ -178,39 +182,62 @@ corner's own pre-echo baseline is subtracted, and time is counted from the echo'
 
 ![tia_core layout](tia_core_layout.png)
 
-The drawn core, 41 x 40 um, rendered from the GDS that `layout/tia_core.tcl` writes
+The drawn core, 41.8 x 41.2 um, rendered from the GDS that `layout/tia_core.tcl` writes
 (`make layout-png`).
 
 ## Model
 
-`roapeak/model.py` computes the transimpedance, bandwidth, noise and untrimmed offset of
-ref - out from the blocks. At a corner, it simulates tia_core through its six ports (each
-stage's in with fb joined, out and lx), the two followers through their inputs, and a
-short mismatch run of the followers and the bias, and then solves the nodal equations of
-the whole IP with the photodiode, the coils and the wire loads around them. You can run it
-at any corner of `signoff/roapeak.toml`:
+`roapeak/model.py` is roapeak written as its small-signal equations. At a corner it runs
+each block alone at its ports, reads named parameters at single frequencies, and evaluates
+closed forms for the transimpedance, bandwidth, noise and offset of ref - out. With s = j
+omega, each stage is
+
+```
+Gm(s)   = gm1 / (1 + s tau_x)                                cascode transconductance
+Gf(s)   = 1/Rf + s Cio                                       feedback
+Y_I(s)  = s (Cin + Cfb + Cpad) + s Cj / (1 + s Cj Rs)         input with the photodiode
+Z_lx(s) = 1 / (s (Clx + Cw_lx + Cox/2) + 1 / (R_L + s L))     the coil to vdd
+Y_L(s)  = go + gf + s (Cout + Cw_out + Cf) + 1 / (RD + Z_lx)  load at out
+A(s)    = (Gm - Gf) / (Y_L + Gf)                             loop gain
+h_in(s) = -A / (Y_I + (1 + A) Gf)                            out per ampere into in
+```
+
+and the follower adds kcc gsf s tau / (1 + s tau) / (1 + s/omega_sf) with tau = RB (Cc +
+Cg). The noise sums Rf, RD, the coil's R, M1 and the share (a drain current into the
+cascode node), the photodiode's Rs, RB and the followers, each through its own transfer.
+You can run it at any corner of `signoff/roapeak.toml`:
 
 ```
 signoff sim signoff/roapeak.toml model --corner slow_hot
 ```
 
-It prints its own figures, the transistors' bandwidth and transimpedance from the ac bench
-run beside it (circuit_bw_ghz, circuit_zt_db), the bandwidth error and the largest dB error
-from 0.1 to 2 GHz. Its log lists the shares of the output noise and each offset sample.
-The figures below are from that command at the five corners, with tia_core extracted.
+It prints its parameters (gm1_ms, cin_ff, cout_ff, clx_ff, l_nh, rd_ohm, rf_ohm, gsf and
+more) beside its figures, the transistors' bandwidth and transimpedance from the ac bench
+run beside it, the bandwidth error and the largest dB error from 0.1 to 2 GHz. You can
+change a parameter without rerunning the blocks, for a quick look at a different
+photodiode, coil or Rf: `python3 -m roapeak.model --dir RUN --no-sim --photodiode-ff 200`
+(also `--coil-nh N` and `--scale NAME=FACTOR`). At tt such predictions came within 1.5% of
+the transistors' bandwidth. The figures below are from the model bench of the same `signoff
+run`, with tia_core extracted.
 
 | figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| midband transimpedance (dBohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 |
-| bandwidth (GHz) | 1.749 | 1.284 | 1.973 | 2.085 | 1.783 |
-| bandwidth error against the transistors (%) | 0.0017 | 0.0095 | 0.0009 | 0.0007 | 0.0017 |
-| largest error 0.1 to 2 GHz (dB) | 0.0003 | 0.0009 | 0.0009 | 0.0009 | 0.0008 |
-| input-referred noise, 10 kHz to 1 GHz (nA rms) | 134.85 | 149.56 | 125.17 | 122.89 | 156.37 |
+| stage transconductance gm1 (mS) | 16.23 | 13.58 | 16.43 | 19.14 | 16.45 |
+| input capacitance cin (fF) | 221.8 | 217.6 | 224.3 | 229.1 | 224.1 |
+| loop gain at DC | 10.02 | 9.16 | 9.43 | 10.81 | 8.91 |
+| midband transimpedance (dBohm) | 68.28 | 69.07 | 67.29 | 67.38 | 67.15 |
+| bandwidth (GHz) | 1.740 | 1.297 | 1.963 | 2.079 | 1.765 |
+| bandwidth error against the transistors (%) | 0.94 | 0.85 | 1.03 | 0.81 | 1.33 |
+| largest error 0.1 to 2 GHz (dB) | 0.13 | 0.14 | 0.38 | 0.38 | 0.19 |
+| input-referred noise, 10 kHz to 1 GHz (nA rms) | 135.4 | 150.7 | 125.6 | 123.2 | 156.9 |
 | offset over 8 samples, sample sigma (mV) | 3.35 | 3.51 | 3.21 | 3.19 | 3.10 |
 | offset over 8 samples, largest (mV) | +6.02 | +6.40 | +5.67 | +5.62 | +5.40 |
 
-At tt, 85.8% of the output noise power comes from tia_core, 10.8% from the followers and
-3.4% from the photodiode's series resistance and the coils.
+Note that the model reads the peaking low at the cold corners (0.47 dB against 0.73 dB at
+fast_cold), in part because it holds the bias rails still, while in the circuit vcas
+couples the main stage's swing into the dummy (design notes, section "The model"). At tt, 50.7% of the output noise power comes from the
+two Rf, 26.3% from M1, 6.4% from the shares, 6.0% from the followers, 4.8% from RB, 3.3%
+from the photodiode's series resistance and 2.6% from RD and the coils.
 
 `make records` runs the model at the five corners with 200 offset samples and lists the
 input-referred noise density from 10 kHz to 5 GHz. Near 100 MHz the density is 3.2 to 4.1
@@ -218,15 +245,44 @@ pA/sqrt(Hz) (highest at fast_hot), and at 1 GHz 5.1 to 7.1 pA/sqrt(Hz). The stan
 deviation of the offset over the 200 samples is 2.69 to 2.94 mV, and no sample exceeds
 8.81 mV. The design notes give the whole tables (section "Model records").
 
+## Margins against the source
+
+`make margins` runs the ac and loop benches at the five corners with the photodiode and
+the coil node moved from their nominal values. The worst corner of each case:
+
+| case | transimpedance (dBohm) | bandwidth (GHz) | peaking (dB) | phase margin (deg) |
+|---|---|---|---|---|
+| nominal (Cj 250 fF, Rs 50 ohm) | 67.14 | 1.286 | 0.73 | 74.7 |
+| Cj 200 fF | 67.14 | 1.446 | 1.58 (fast_cold, missed) | 74.8 |
+| Cj 300 fF | 67.14 | 1.128 | 0.00 | 74.6 |
+| Cj 350 fF | 67.13 | 0.984 (slow_hot, missed) | 0.00 | 74.5 |
+| Rs 10 ohm | 67.14 | 1.327 | 1.12 | 74.7 |
+| Rs 200 ohm | 67.13 | 1.105 | 0.00 | 74.7 |
+| Cj 200 fF, Rs 10 ohm | 67.14 | 1.474 | 1.89 (fast_cold, missed) | 74.0 |
+| Cj 300 fF, Rs 200 ohm | 67.13 | 0.922 (slow_hot, missed) | 0.00 | 74.6 |
+| lx +20 fF | 67.14 | 1.353 | 1.63 (fast_cold, missed) | 74.4 |
+
+The nominal photodiode with 10 or 200 ohm in series, and 300 fF with the nominal 50 ohm,
+meet every row at every corner. A lighter photodiode (200 fF) or more capacitance on the
+coil node takes fast_cold's peaking over 1.5 dB, and 350 fF, or 300 fF behind 200 ohm,
+takes slow_hot's bandwidth under 1.0 GHz. The design notes give every corner (section
+"Margins against the source").
+
 ## Open items
 
-The project's pending list is empty: every row of the specification is met at the five
-corners with tia_core extracted, and the three planted faults are caught. These limits of
-this release remain:
+signoff/pending lists what is not met or not built yet. Every row of the specification is
+met at the five corners with tia_core extracted, and the three planted faults are caught.
+These limits of this release remain:
 
 - Only tia_core is drawn. The coils, the followers, the bias and the top level are
   schematics with estimated wire loads, and the coil's inductance comes from the
   current-sheet expression, not from a field solver.
-- The stretch bandwidth of 1.5 GHz is missed at slow_hot (1.28 GHz).
+- The stretch bandwidth of 1.5 GHz is missed at slow_hot (1.29 GHz).
+- The source margins above are missed at fast_cold (lighter photodiode, lx +20 fF) and
+  slow_hot (350 fF, or 300 fF behind 200 ohm).
+- There is no ambient-light cancellation and no input clamp yet: 20 uA of DC photocurrent
+  takes the main cascode out of saturation at fast_hot, and a 5 mA echo drives `in` far
+  above the supply. Keep ambient photocurrent and echoes within these bounds.
+- The leading edge's walk against echo amplitude is not yet recorded.
 - Magic extracts each finger of tia_core's devices as a device of its own, which adds gate
   fringe capacitance, so the extracted figures are somewhat pessimistic.
