@@ -73,6 +73,26 @@ def test_stage_responses_against_the_nodal_equations(f_hz):
     assert h_out + s * part.tau_g * h_in == pytest.approx(both, rel=1e-12)
 
 
+def test_shunt_peaked_load_known_answer():
+    # nothing at out but RD in series with the coil: 1/Y_L = RD + R + sL
+    part, buffer = stage(go=0.0, cout=0.0, clx=0.0), follower(gf=0.0, cf=0.0)
+    coil = Coil(l=57e-9, r=45.0, cox=0.0)
+    s = 2j * math.pi * np.array([10e3, 1e9])
+    load = model.load_admittance(s, part, coil, buffer, 0.0, 0.0)
+    assert 1 / load == pytest.approx(800.0 + 45.0 + s * 57e-9, rel=1e-12)
+
+    # half of Cox at lx: 40 fF of oxide and 10 fF of wire give C = 30 fF beside L, which
+    # resonate at 3.851 GHz, where lx opens
+    coil = Coil(l=57e-9, r=0.0, cox=40e-15)
+    omega = 2 * math.pi * 1e9
+    z = model.lx_impedance(1j * omega, part, coil, 10e-15)
+    assert z == pytest.approx(1j * omega * 57e-9 / (1 - omega ** 2 * 57e-9 * 30e-15), rel=1e-12)
+    resonance = 1 / (2 * math.pi * math.sqrt(57e-9 * 30e-15))
+    assert resonance == pytest.approx(3.851e9, rel=1e-3)
+    near = [abs(model.lx_impedance(2j * math.pi * f, part, coil, 10e-15)) for f in (0.9 * resonance, resonance * (1 + 1e-9))]
+    assert near[1] > 1e3 * near[0]
+
+
 def test_follower_response_known_answer():
     # tau = 77 kohm x 1.04 pF = 80.08 ns: -3 dB at 1.9875 MHz; 0.816 in midband; 5 GHz pole
     part = follower()

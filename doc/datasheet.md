@@ -134,7 +134,7 @@ extracted one. In the source column, "extracted core" means this netlist.
 
 | row at tt | limit | value | source |
 |---|---|---|---|
-| bandwidth over the circuit with both coils shorted | >= 1.4 x | 1.44 (1.75 against 1.22 GHz) | extracted core |
+| bandwidth over the circuit with both coils shorted | >= 1.4 x | 1.44 (1.76 against 1.22 GHz) | extracted core |
 | the same ratio on the schematic | >= 1.4 x | 1.52 (1.92 against 1.27 GHz) | schematic |
 | supply power, no light (mW) | <= 6 | 4.56 | extracted core |
 | echo gain over 8 mismatch samples, least (dBohm) | >= 66 | 68.74 | extracted core |
