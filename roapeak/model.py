@@ -427,13 +427,17 @@ def check_positive(block, name, signed=("gf",)):
         raise ModelError(f"{name}: {', '.join(f'{key} = {getattr(block, key):.4g}' for key in bad)}, not a positive number")
 
 
+def two_port(text, name):
+    """(ports, elements) of a passive two-port subcircuit."""
+    ports, lines = subcircuit(text, name)
+    if len(ports) != 2:
+        raise ModelError(f"{name}: ports {ports}, the model expects two")
+    return ports, elements(lines, name)
+
+
 def read_coil(text):
     """L, R and Cox of roapeak_coil: L1 and R1 in series from a to b, Cox/2 at each end."""
-    ports, lines = subcircuit(text, "roapeak_coil")
-    if len(ports) != 2:
-        raise ModelError(f"roapeak_coil: ports {ports}, the model expects two")
-    a, b = ports
-    found = elements(lines, "roapeak_coil")
+    (a, b), found = two_port(text, "roapeak_coil")
     inner = [node for node in found.get("l1", ((a, b), 0))[0] if node != a]
     if len(inner) != 1:
         raise ModelError("roapeak_coil: no L1 from its first port")
@@ -446,11 +450,7 @@ def read_coil(text):
 
 def read_photodiode(text):
     """Cj, Rs and Cpad of the photodiode model: Cj at pd, Rs from pd to in, Cpad at in."""
-    ports, lines = subcircuit(text, "photodiode")
-    if len(ports) != 2:
-        raise ModelError(f"photodiode: ports {ports}, the model expects two")
-    pd, node_in = ports
-    found = elements(lines, "photodiode")
+    (pd, node_in), found = two_port(text, "photodiode")
     if len(found) != 3:
         raise ModelError(f"photodiode: {len(found)} elements, the model knows Cj, Rs and Cpad")
     diode = Photodiode(cj=element(found, "cj", (pd, "0"), "photodiode"),
