@@ -250,7 +250,9 @@ says otherwise it is from ``signoff run signoff/roapeak.toml`` at the five locke
      - a fresh clone with an empty HOME and a fresh Python environment: ``make packages``;
        .ci/run on a clean clone
      - ``make packages`` installed and imported every package into a new virtual environment
-       from a fresh clone; the documents give the figures of ``signoff run`` at commit f4c5dff
+       from a fresh clone; .ci/run on a clean clone of commit 44f2a51 with an empty HOME
+       passed in 52 s (the packages were already on that machine); the documents give the
+       figures of ``signoff run`` at commit f4c5dff, which that CI run reproduced
    * - R26
      - Leading-edge walk is not reported: 252 to -31 ps for 2 to 100 uA at a 3 mV threshold
      - medium
