@@ -8,7 +8,7 @@ override PDK := ihp-sg13g2
 export PDK
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := tia_core sf_buffer bias
+CELLS := tia_core sf_buffer bias alc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COIL := build/coil/roapeak_coil.spice
 CONFIGS := $(wildcard signoff/*.toml)

@@ -7,7 +7,7 @@ roapeak echo bench
 vdd vdd 0 pwl(0 0 100n {vdd})
 iecho 0 pd pwl(0 0 {t0} 0 {t0+0.3n} 20u {t0+2.3n} 20u {t0+2.6n} 0)
 xpd pd in photodiode
-xdut in out ref vdd 0 roapeak
+xdut in out ref vdd vdd 0 roapeak
 cout out 0 100f
 cref ref 0 100f
 .control

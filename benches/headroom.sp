@@ -5,7 +5,7 @@ roapeak headroom bench
 vdd vdd 0 {vdd}
 iph 0 pd dc 0
 xpd pd in photodiode
-xdut in out ref vdd 0 roapeak
+xdut in out ref vdd vdd 0 roapeak
 cout out 0 100f
 cref ref 0 100f
 .control

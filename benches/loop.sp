@@ -7,7 +7,7 @@ roapeak loop bench
 vdd vdd 0 {vdd}
 iph 0 pd dc 0 ac 0
 xpd pd in photodiode
-xdut in fb in_d fb_d out ref vdd 0 roapeak_open
+xdut in fb in_d fb_d out ref vdd vdd 0 roapeak_open
 cout out 0 100f
 cref ref 0 100f
 vzm in fb dc 0 ac 1

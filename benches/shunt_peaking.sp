@@ -4,7 +4,7 @@ roapeak shunt_peaking bench
 vdd vdd 0 {vdd}
 iph 0 pd dc 0 ac 1
 xpd pd in photodiode
-xdut in out ref vdd 0 roapeak
+xdut in out ref vdd vdd 0 roapeak
 cout out 0 100f
 cref ref 0 100f
 .control

@@ -7,7 +7,7 @@ roapeak startup bench
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 iph 0 pd dc 0
 xpd pd in photodiode
-xdut in out ref vdd 0 roapeak
+xdut in out ref vdd vdd 0 roapeak
 cout out 0 100f
 cref ref 0 100f
 .control

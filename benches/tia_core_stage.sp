@@ -7,7 +7,7 @@ tia_core stage bench
 vdd vdd 0 {vdd}
 iph 0 pd dc 0 ac 1
 xpd pd in_m photodiode
-xdut in_m in_m out_m lx_m in_d in_d out_d lx_d vcas 0 vbp vdd tia_core
+xdut in_m in_m out_m lx_m in_d in_d out_d lx_d vcas 0 vbp vdd 0 vcl tia_core
 xcoil_m vdd lx_m roapeak_coil
 xcoil_d vdd lx_d roapeak_coil
 cin_d in_d 0 300f
@@ -16,6 +16,13 @@ ecas vcas 0 out_d 0 1.39
 xmpb vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1
 ibp vbp 0 {2 * iref}
 cbp vbp 0 0.5p
+* the sinks off (vk at vss); vcl from a copy of alc's replica, so the clamps idle as in roapeak
+xmrb na vbp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+xmrn na na 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmrp vcl vcl na vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+xmrs vcl na 0 0 sg13_lv_nmos w=0.15u l=4u ng=1 m=1
+cvg vcl 0 150f
+
 * the follower's input through its coupling capacitor
 cload out_m 0 40f
 .control

@@ -1,9 +1,12 @@
 * roapeak top level
 
 * roapeak_open: both feedback loops open between Rf (fb, fb_d) and the gates (in, in_d)
-.subckt roapeak_open in fb in_d fb_d out ref vdd vss
-* gain stages
-xcore in fb out_m lx_m in_d fb_d out_d lx_d vcas vss vbp vdd tia_core
+.subckt roapeak_open in fb in_d fb_d out ref alc_en vdd vss
+* gain stages, with the ambient sinks and the input clamps
+xcore in fb out_m lx_m in_d fb_d out_d lx_d vcas vss vbp vdd vk vcl tia_core
+
+* ambient-light cancellation; alc_en high runs the loop, low holds vk at vss
+xalc out_m out_d vk vcl alc_en vbn vbp vdd vss alc
 
 * peaking coils
 * Each coil sits on the supply side of RD, so its vdd end's oxide capacitance is on an AC
@@ -33,9 +36,14 @@ Cw_vcas vcas vss 20f
 Cw_vrb vrb vss 20f
 Cw_vbn vbn vss 20f
 Cw_vbp vbp vss 20f
+* alc sits beside bias: about 50 um of Metal2 from each drain to its low-pass, 100 um of vk and vcl
+Cw_alm out_m vss 5f
+Cw_ald out_d vss 5f
+Cw_vk vk vss 10f
+Cw_vcl vcl vss 10f
 .ends roapeak_open
 
 * roapeak: the IP, fb joined to in and fb_d to in_d
-.subckt roapeak in out ref vdd vss
-xopen in in in_d in_d out ref vdd vss roapeak_open
+.subckt roapeak in out ref alc_en vdd vss
+xopen in in in_d in_d out ref alc_en vdd vss roapeak_open
 .ends roapeak

@@ -83,3 +83,60 @@ C {lab_pin.sym} 720 150 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 680 180 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 720 210 0 1 {name=l39 lab=x_d}
 C {lab_pin.sym} 720 180 0 1 {name=l40 lab=vdd}
+T {MKM (ambient sink), 10u/0.5u, 2 fingers sharing the drain, gate vk from alc: pulls the ambient photocurrent out of in_m
+so that Rf carries no DC. Saturated at 200 uA with in_m at 0.45 V (fast_hot); about 6 fF on in_m. L = 0.5u keeps its gm, and so
+its channel noise, low for its current. MKD, its copy on in_d, has its gate on vss: it is off and only matches the input capacitance.} 900 -560 0 0 0.3 0.3 {}
+T {Clamp, one per input, matched main to dummy. Two npn13G2 (Nx = 1 each) from the input to vss sink the overload; their base b
+is fed from the input by MPC (6u/0.13u, 2 fingers), whose gate vcl sits one PMOS knee below a replica of M1's gate voltage
+(alc). Idle, MPC carries about 0.2 uA into RBC (rhigh 0.5u x 18u, 49 kohm), so b sits at 10 to 25 mV and the npn are off:
+no diode leakage at 125 C. A rise of about 0.15 V at the input turns MPC on and b follows the input, so the npn hold it
+near 1.05 V with 5 mA. Two npn rather than one: one alone holds 5 mA only at 1.17 V at -40 C hbt wcs (above vdd).
+MPC is 6u wide so that b charges within the 0.3 ns edge. About 9 fF on each input (npn 5 fF, MPC 4 fF).} 900 -440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MKM l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=l100 lab=in_m}
+C {lab_pin.sym} 980 100 0 0 {name=l101 lab=vk}
+C {lab_pin.sym} 1020 130 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 1020 100 0 1 {name=l103 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 100 0 0 {name=MKD l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 70 0 1 {name=l104 lab=in_d}
+C {lab_pin.sym} 1140 100 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 1180 130 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 1180 100 0 1 {name=l107 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 260 0 0 {name=MPCM l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 230 0 1 {name=l108 lab=in_m}
+C {lab_pin.sym} 980 260 0 0 {name=l109 lab=vcl}
+C {lab_pin.sym} 1020 290 0 1 {name=l110 lab=b_m}
+C {lab_pin.sym} 1020 260 0 1 {name=l111 lab=vdd}
+C {sg13g2_pr/npn13G2.sym} 1120 260 0 0 {name=QCMA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1140 230 0 1 {name=l112 lab=in_m}
+C {lab_pin.sym} 1100 260 0 0 {name=l113 lab=b_m}
+C {lab_pin.sym} 1140 290 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 1140 260 0 1 {name=l115 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1240 260 0 0 {name=QCMB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1260 230 0 1 {name=l116 lab=in_m}
+C {lab_pin.sym} 1220 260 0 0 {name=l117 lab=b_m}
+C {lab_pin.sym} 1260 290 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 1260 260 0 1 {name=l119 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1080 400 0 0 {name=RBCM w=0.5e-6 l=18e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 370 0 1 {name=l120 lab=b_m}
+C {lab_pin.sym} 1080 430 0 1 {name=l121 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 260 0 0 {name=MPCD l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 230 0 1 {name=l122 lab=in_d}
+C {lab_pin.sym} 1380 260 0 0 {name=l123 lab=vcl}
+C {lab_pin.sym} 1420 290 0 1 {name=l124 lab=b_d}
+C {lab_pin.sym} 1420 260 0 1 {name=l125 lab=vdd}
+C {sg13g2_pr/npn13G2.sym} 1520 260 0 0 {name=QCDA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1540 230 0 1 {name=l126 lab=in_d}
+C {lab_pin.sym} 1500 260 0 0 {name=l127 lab=b_d}
+C {lab_pin.sym} 1540 290 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 1540 260 0 1 {name=l129 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1640 260 0 0 {name=QCDB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1660 230 0 1 {name=l130 lab=in_d}
+C {lab_pin.sym} 1620 260 0 0 {name=l131 lab=b_d}
+C {lab_pin.sym} 1660 290 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 1660 260 0 1 {name=l133 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1480 400 0 0 {name=RBCD w=0.5e-6 l=18e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1480 370 0 1 {name=l134 lab=b_d}
+C {lab_pin.sym} 1480 430 0 1 {name=l135 lab=vss}
+C {iopin.sym} -520 400 0 0 {name=p13 lab=vk}
+C {iopin.sym} -520 430 0 0 {name=p14 lab=vcl}
