@@ -229,6 +229,149 @@ def slower(times):
     return times[name], name
 
 
+# --- ambient light, overload and power-on ----------------------------------------------
+
+PULSE_A = 1e-7             # an echo is where the echo source carries more than 0.1 uA
+HEIGHT_WINDOW_S = 10e-9    # an echo's peak is read within 10 ns of its start
+LEVEL_WINDOW_S = 5e-9      # the level just before an echo, averaged over 5 ns
+DC_TOL_V = 5e-3            # ambient step: out_m's DC within 5 mV of its dark value
+WITHIN_DB = 1.0            # power-on: an echo within 1 dB of its settled height
+
+
+def pulses(t, i_echo, threshold=PULSE_A):
+    """(start, peak current) of each run where the echo source carries more than threshold; the
+    start is the last sample before the run, so that a window ending there holds no echo."""
+    t, i_echo = np.asarray(t, float), np.asarray(i_echo, float)
+    above = np.abs(i_echo) > threshold
+    found, index = [], 0
+    while index < len(t):
+        if above[index]:
+            end = index
+            while end + 1 < len(t) and above[end + 1]:
+                end += 1
+            found.append((float(t[max(index - 1, 0)]), float(np.max(np.abs(i_echo[index:end + 1])))))
+            index = end + 1
+        else:
+            index += 1
+    if not found:
+        raise MeasureError("no echo found in the echo source's current")
+    return found
+
+
+def echo_height(t, vdiff, start, level_s=LEVEL_WINDOW_S, window_s=HEIGHT_WINDOW_S):
+    """Height of ref - out over the level just before the echo, and that level (V)."""
+    level = _mean(t, vdiff, start - level_s, start)
+    t = np.asarray(t, float)
+    window = (t >= start) & (t <= start + window_s)
+    if not np.any(window):
+        raise MeasureError(f"no sample within {window_s:.3g} s of the echo at {start:.4g} s")
+    height = float(np.max(np.asarray(vdiff, float)[window])) - level
+    if height <= 0:
+        raise MeasureError(f"the echo at {start:.4g} s does not raise ref - out")
+    return height, level
+
+
+def heights_db(t, vdiff, i_echo):
+    """Each echo's gain (dBohm: height per ampere of echo), in time order, with start and current."""
+    found = []
+    for start, amp in pulses(t, i_echo):
+        height, _ = echo_height(t, vdiff, start)
+        found.append((start, amp, 20 * math.log10(height / amp)))
+    return found
+
+
+def recovery_db(t, vdiff, i_echo):
+    """From a lone small echo, then a strong one, then small echoes after it: each small
+    echo's gain after the strong one against the lone one (dB), in time order.
+
+    The first echo is the lone one; an echo of more than ten times its current is a strong one."""
+    found = heights_db(t, vdiff, i_echo)
+    lone_start, lone_amp, lone_db = found[0]
+    strong = [start for start, amp, _ in found if amp > 10 * lone_amp]
+    if not strong:
+        raise MeasureError("no strong echo follows the lone one")
+    after = [gain - lone_db for start, amp, gain in found if start > strong[0] and amp < 2 * lone_amp]
+    if not after:
+        raise MeasureError("no small echo follows the strong one")
+    return after
+
+
+def worst_abs(values):
+    """The value farthest from zero, with its sign."""
+    if not values:
+        raise MeasureError("no value to pick the worst of")
+    return max(values, key=abs)
+
+
+def tail_mv(t, vdiff, i_echo, delay_s=50e-9):
+    """ref - out below its level before the first strong echo, delay_s after that echo's start (mV)."""
+    found = pulses(t, i_echo)
+    lone = found[0][1]
+    strong = [start for start, amp in found if amp > 10 * lone]
+    if not strong:
+        raise MeasureError("no strong echo")
+    before = _mean(t, vdiff, strong[0] - LEVEL_WINDOW_S, strong[0])
+    at = float(np.interp(strong[0] + delay_s - 1e-9, t, vdiff))
+    return (before - at) * 1e3
+
+
+def step_figures(t, out_m, i_amb, tol=DC_TOL_V):
+    """From a step of ambient light up and back down: the time after each edge until out_m
+    stays within tol of its dark value (the mean over the 200 ns before the step), and the
+    overshoot beyond that value after the first excursion, in percent of the excursion."""
+    t, out_m, i_amb = (np.asarray(a, float) for a in (t, out_m, i_amb))
+    top = float(np.max(i_amb))
+    lit = i_amb > 0.01 * top
+    if top <= 0 or not np.any(lit) or lit[0] or lit[-1]:
+        raise MeasureError("the ambient current does not step up and back down within the run")
+    rise = int(np.argmax(lit))
+    full = np.nonzero(i_amb >= 0.99 * top)[0]
+    fall = int(full[-1]) + 1
+    dark = _mean(t, out_m, t[rise] - 200e-9, t[rise])
+    out = {}
+    for name, begin, end in (("up", rise, fall), ("down", fall, len(t))):
+        part, times = out_m[begin:end] - dark, t[begin:end]
+        outside = np.nonzero(np.abs(part) > tol)[0]
+        if len(outside) and outside[-1] == len(part) - 1:
+            raise MeasureError(f"out_m is still {part[-1] * 1e3:.3g} mV from its dark value at the end of the {name} step")
+        out[f"settle_{name}_us"] = (float(times[outside[-1] + 1]) - float(t[begin])) * 1e6 if len(outside) else 0.0
+        excursion = part[int(np.argmax(np.abs(part)))]
+        if abs(excursion) <= tol:
+            out[f"overshoot_{name}_pct"] = 0.0
+            continue
+        peak = int(np.argmax(np.abs(part)))
+        beyond = -part[peak:] if excursion > 0 else part[peak:]
+        out[f"overshoot_{name}_pct"] = max(0.0, float(np.max(beyond))) / abs(excursion) * 100
+    out["settle_us"] = max(out["settle_up_us"], out["settle_down_us"])
+    out["overshoot_pct"] = max(out["overshoot_up_pct"], out["overshoot_down_pct"])
+    return out
+
+
+def baseline_shift_mv(t, vdiff, i_echo):
+    """The level of ref - out before the last echo of a train less that before the first (mV)."""
+    found = pulses(t, i_echo)
+    if len(found) < 2:
+        raise MeasureError("an echo train needs at least two echoes")
+    first = _mean(t, vdiff, found[0][0] - 50e-9, found[0][0])
+    last = _mean(t, vdiff, found[-1][0] - 50e-9, found[-1][0])
+    return (last - first) * 1e3
+
+
+def power_on_us(t, vdiff, i_echo, t_ready, within_db=WITHIN_DB):
+    """Time from t_ready until the first echo from which every echo reads within within_db of
+    the last one's height."""
+    found = heights_db(t, vdiff, i_echo)
+    if len(found) < 3:
+        raise MeasureError("too few echoes to tell when the output settled")
+    final = found[-1][2]
+    settled = None
+    for start, _, gain in reversed(found):
+        if abs(gain - final) > within_db:
+            break
+        settled = start
+    return max(0.0, (settled - t_ready) * 1e6)
+
+
 # --- the command that each bench's post runs -------------------------------------------
 
 def _ac(folder):
@@ -357,8 +500,60 @@ def _startup(folder):
     return out
 
 
+def _ambient(folder):
+    out = {}
+    for name, suffix in (("ambient_100.data", ""), ("ambient_200.data", "_200")):
+        table = read_table(folder / name, ["real(z)", "imag(z)"])
+        figures = ac_figures(table["frequency"], complex_column(table, "z"))
+        out.update({f"{key}{suffix}": value for key, value in figures.items()})
+    return out
+
+
+def _ambient_step(folder):
+    table = read_table(folder / "step.data", ["out_m", "iamb"])
+    return step_figures(table["time"], table["out_m"], table["iamb"])
+
+
+def _echo_train(folder):
+    train = read_table(folder / "train.data", ["vdiff", "iecho"])
+    gains = {}
+    for mode in ("on", "off"):
+        table = read_table(folder / f"echo_{mode}.data", ["vdiff", "iecho"])
+        gains[mode] = heights_db(table["time"], table["vdiff"], table["iecho"])[0][2]
+    return {"baseline_shift_mv": baseline_shift_mv(train["time"], train["vdiff"], train["iecho"]),
+            "gain_on_db": gains["on"], "gain_off_db": gains["off"],
+            "loop_gain_change_db": abs(gains["on"] - gains["off"])}
+
+
+def _overload(folder):
+    table = read_table(folder / "overload.data", ["vdiff", "iecho", "vin", "vsupply"])
+    after = recovery_db(table["time"], table["vdiff"], table["iecho"])
+    return {"vin_margin_mv": float(np.min(table["vsupply"] - table["vin"])) * 1e3,
+            "vin_peak_v": float(np.max(table["vin"])),
+            "recovery_signed_db": after[0], "recovery_db": abs(after[0]),
+            "tail_mv": tail_mv(table["time"], table["vdiff"], table["iecho"])}
+
+
+def _overload_light(folder):
+    out = {}
+    for name, suffix in (("light_100.data", ""), ("light_200.data", "_200")):
+        table = read_table(folder / name, ["vdiff", "iecho"])
+        after = recovery_db(table["time"], table["vdiff"], table["iecho"])
+        out[f"recovery_light{suffix}_signed_db"] = worst_abs(after)
+        out[f"recovery_light{suffix}_db"] = abs(worst_abs(after))
+    return out
+
+
+def _alc_power_on(folder):
+    table = read_table(folder / "power_on.data", ["vdiff", "iecho", "vdd"])
+    ready = ramp_end(table["time"], table["vdd"])
+    return {"power_on_us": power_on_us(table["time"], table["vdiff"], table["iecho"], ready)}
+
+
 BENCHES = {"ac": _ac, "shunt_peaking": _shunt_peaking, "loop": _loop, "noise": _noise,
-           "echo": _echo, "startup": _startup}
+           "echo": _echo, "startup": _startup, "ambient": _ambient, "ambient_step": _ambient_step,
+           "echo_train": _echo_train, "overload": _overload, "overload_light": _overload_light,
+           "alc_power_on": _alc_power_on}
 
 
 def main(argv=None):

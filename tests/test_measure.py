@@ -292,3 +292,145 @@ def test_startup_command_withholds_settle_when_not_started(tmp_path, capsys):
     assert measure.main(["startup", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert "settle_us" not in printed and printed["started_slow"] == "0"
+
+
+# --- ambient light, overload and power-on ------------------------------------------------
+
+def echo_trace(echoes, t_stop, dt=20e-12, level=0.0, tail=None):
+    """ref - out and the echo current for echoes [(start, amps, ohms)]: a 2 ns rectangle of
+    height amps * ohms on a flat level, plus tail(t) if given."""
+    t = np.arange(0, t_stop, dt)
+    v = np.full_like(t, level)
+    i = np.zeros_like(t)
+    for start, amps, ohms in echoes:
+        on = (t >= start) & (t < start + 2e-9)
+        v[on] += amps * ohms
+        i[on] = amps
+    if tail is not None:
+        v += tail(t)
+    return t, v, i
+
+
+def test_pulses_finds_each_echo_in_order():
+    t, _, i = echo_trace([(20e-9, 2e-6, 2500), (100e-9, 1e-3, 300), (150e-9, 2e-6, 2500)], 200e-9)
+    found = measure.pulses(t, i)
+    assert [round(start * 1e9) for start, _ in found] == [20, 100, 150]
+    assert [amp for _, amp in found] == pytest.approx([2e-6, 1e-3, 2e-6])
+
+
+def test_pulses_need_an_echo():
+    t = np.linspace(0, 1e-6, 100)
+    with pytest.raises(MeasureError, match="no echo"):
+        measure.pulses(t, np.zeros_like(t))
+
+
+def test_recovery_known_answer():
+    # the echo after the strong one reads 2500 * 1.122 ohm: +1.0 dB against the lone one
+    t, v, i = echo_trace([(20e-9, 2e-6, 2500), (100e-9, 1e-3, 300), (150e-9, 2e-6, 2500 * 10 ** (1 / 20))], 200e-9)
+    assert measure.recovery_db(t, v, i) == pytest.approx([1.0], abs=0.01)
+    # a lower echo after it reads negative, not positive
+    t, v, i = echo_trace([(20e-9, 2e-6, 2500), (100e-9, 1e-3, 300), (150e-9, 2e-6, 2500 / 2)], 200e-9)
+    assert measure.recovery_db(t, v, i) == pytest.approx([-6.02], abs=0.01)
+
+
+def test_recovery_measures_over_the_level_just_before():
+    # a slow tail of -20 mV after the strong echo shifts the level, not the height
+    tail = lambda t: np.where(t > 110e-9, -0.02 * np.exp(-(t - 110e-9) / 1e-6), 0.0)
+    t, v, i = echo_trace([(20e-9, 2e-6, 2500), (100e-9, 1e-3, 300), (150e-9, 2e-6, 2500)], 200e-9, tail=tail)
+    # except for the tail's rise of 0.02 mV/ns over the 2.5 ns by which the level's mean lags and
+    # the 2 ns to the echo's peak: 5.09 mV against 5 mV
+    assert measure.recovery_db(t, v, i) == pytest.approx([20 * math.log10(1 + 0.02e-3 * 4.5 / 5e-3)], abs=0.02)
+    # ref - out 50 ns after the strong echo's start, below its level before it
+    assert measure.tail_mv(t, v, i) == pytest.approx(20 * math.exp(-39e-9 / 1e-6), rel=0.02)
+
+
+def test_recovery_needs_a_strong_echo_and_one_after():
+    t, v, i = echo_trace([(20e-9, 2e-6, 2500), (150e-9, 2e-6, 2500)], 200e-9)
+    with pytest.raises(MeasureError, match="strong"):
+        measure.recovery_db(t, v, i)
+    t, v, i = echo_trace([(20e-9, 2e-6, 2500), (150e-9, 1e-3, 300)], 200e-9)
+    with pytest.raises(MeasureError, match="follows the strong"):
+        measure.recovery_db(t, v, i)
+
+
+def test_worst_abs_either_order():
+    assert measure.worst_abs([0.3, -0.8, 0.5]) == -0.8
+    assert measure.worst_abs([-0.8, 0.5, 0.3]) == -0.8
+    assert measure.worst_abs([0.9, -0.2]) == 0.9
+    with pytest.raises(MeasureError):
+        measure.worst_abs([])
+
+
+def step_trace(dark=0.55, dip=-0.3, tau_up=2e-6, tau_down=3e-6, overshoot=0.0, light_offset=0.0):
+    """out_m for 100 uA switched on at 1 us and off at 31 us: an exponential return to the dark
+    value (plus light_offset while lit), and overshoot times the dip beyond it."""
+    t = np.linspace(0, 61e-6, 61001)
+    i = np.interp(t, [0, 1e-6, 1.1e-6, 31e-6, 31.1e-6, 61e-6], [0, 0, 100e-6, 100e-6, 0, 0])
+    v = np.full_like(t, dark)
+    up = (t > 1.05e-6) & (t <= 31.05e-6)
+    x = (t[up] - 1e-6) / tau_up
+    v[up] += light_offset + (dip - light_offset) * np.exp(-x) - overshoot * dip * (x / 2) * np.exp(1 - x / 2)
+    down = t > 31.05e-6
+    v[down] += -dip * np.exp(-(t[down] - 31e-6) / tau_down)
+    return t, v, i
+
+
+def test_step_known_answer():
+    t, v, i = step_trace()
+    got = measure.step_figures(t, v, i)
+    # 300 mV decaying to 5 mV: tau ln 60, from each edge's start
+    assert got["settle_up_us"] == pytest.approx(2 * math.log(60), rel=0.01)
+    assert got["settle_down_us"] == pytest.approx(3 * math.log(60), rel=0.01)
+    assert got["settle_us"] == pytest.approx(got["settle_down_us"])
+    assert got["overshoot_pct"] == pytest.approx(0, abs=0.1)
+
+
+def test_step_overshoot_known_answer():
+    t, v, i = step_trace(overshoot=0.2)
+    got = measure.step_figures(t, v, i)
+    # the dip's return carries a bump beyond the dark value, read against the dip's deepest point
+    lit = (t > 1.05e-6) & (t <= 31.05e-6)
+    assert got["overshoot_up_pct"] == pytest.approx(np.max(v[lit] - 0.55) / -np.min(v[lit] - 0.55) * 100, rel=0.01)
+    assert 10 < got["overshoot_up_pct"] < 20
+    assert got["overshoot_down_pct"] == pytest.approx(0, abs=0.1)
+
+
+def test_step_light_offset_counts_against_the_dark_value():
+    # lit, out_m settles 8 mV below its dark value: the up step never settles within 5 mV
+    t, v, i = step_trace(light_offset=-0.008)
+    with pytest.raises(MeasureError, match="still"):
+        measure.step_figures(t, v, i)
+    # 3 mV settles, once the rest of the dip is within 2 mV: 2 us ln(297/2)
+    t, v, i = step_trace(light_offset=-0.003)
+    assert measure.step_figures(t, v, i)["settle_up_us"] == pytest.approx(2 * math.log(297 / 2), rel=0.01)
+
+
+def test_step_needs_both_edges():
+    t = np.linspace(0, 10e-6, 1000)
+    with pytest.raises(MeasureError, match="step up and back"):
+        measure.step_figures(t, np.full_like(t, 0.5), np.where(t > 1e-6, 1e-4, 0.0))
+
+
+def test_baseline_shift_known_answer():
+    # the level before the last echo is 0.6 mV above that before the first
+    t, v, i = echo_trace([(k * 1e-6 + 1e-6, 100e-6, 2500) for k in range(20)], 20.2e-6, dt=2e-10,
+                         tail=lambda t: 0.6e-3 * (t / 20e-6))
+    assert measure.baseline_shift_mv(t, v, i) == pytest.approx(0.6 * 19 / 20, rel=0.02)
+    t, v, i = echo_trace([(1e-6, 100e-6, 2500)], 2e-6)
+    with pytest.raises(MeasureError, match="two echoes"):
+        measure.baseline_shift_mv(t, v, i)
+
+
+def test_power_on_known_answer():
+    # echoes every 1 us; those before 6 us read 3 dB low, the rest at their settled height
+    echoes = [(k * 1e-6, 20e-6, 2500 * (10 ** (-3 / 20) if k < 6 else 1)) for k in range(1, 12)]
+    t, v, i = echo_trace(echoes, 12e-6, dt=2e-10)
+    assert measure.power_on_us(t, v, i, t_ready=0.1e-6) == pytest.approx(5.9, abs=0.01)
+    # within 1 dB from the first echo: settled at the first echo
+    t, v, i = echo_trace([(k * 1e-6, 20e-6, 2500) for k in range(1, 6)], 6e-6, dt=2e-10)
+    assert measure.power_on_us(t, v, i, t_ready=0.1e-6) == pytest.approx(0.9, abs=0.01)
+
+
+def test_new_commands_fail_on_missing_files(tmp_path):
+    for bench in ("ambient", "ambient_step", "echo_train", "overload", "overload_light", "alc_power_on"):
+        assert measure.main([bench, "--dir", str(tmp_path)]) == 1

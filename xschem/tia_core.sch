@@ -83,21 +83,23 @@ C {lab_pin.sym} 720 150 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 680 180 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 720 210 0 1 {name=l39 lab=x_d}
 C {lab_pin.sym} 720 180 0 1 {name=l40 lab=vdd}
-T {MKM (ambient sink), 10u/0.5u, 2 fingers sharing the drain, gate vk from alc: pulls the ambient photocurrent out of in_m
-so that Rf carries no DC. Saturated at 200 uA with in_m at 0.45 V (fast_hot); about 6 fF on in_m. L = 0.5u keeps its gm, and so
-its channel noise, low for its current. MKD, its copy on in_d, has its gate on vss: it is off and only matches the input capacitance.} 900 -560 0 0 0.3 0.3 {}
+T {MKM (ambient sink), sg13_hv_nmos 20u/0.5u, 2 fingers sharing the drain, gate vk from alc: pulls the ambient
+photocurrent out of in_m so that Rf carries no DC. Thick oxide for its threshold: a thin-oxide sink at ff 125 C still
+carries 0.4 uA with its gate at 0 V and 3.7 uA at the 0.1 V that the integrator can pull vk down to, which Rf turns
+into 12 mV at out_m in the dark; this one carries 1.5 nA there. 20u for 200 uA at slow_cold with vk at 0.97 V, the
+integrator's top at 1.14 V; 9.5 fF on in_m. MKD, its copy on in_d, has its gate on vss: off, it matches the capacitance.} 900 -560 0 0 0.3 0.3 {}
 T {Clamp, one per input, matched main to dummy. Two npn13G2 (Nx = 1 each) from the input to vss sink the overload; their base b
 is fed from the input by MPC (6u/0.13u, 2 fingers), whose gate vcl sits one PMOS knee below a replica of M1's gate voltage
 (alc). Idle, MPC carries about 0.2 uA into RBC (rhigh 0.5u x 18u, 49 kohm), so b sits at 10 to 25 mV and the npn are off:
 no diode leakage at 125 C. A rise of about 0.15 V at the input turns MPC on and b follows the input, so the npn hold it
 near 1.05 V with 5 mA. Two npn rather than one: one alone holds 5 mA only at 1.17 V at -40 C hbt wcs (above vdd).
 MPC is 6u wide so that b charges within the 0.3 ns edge. About 9 fF on each input (npn 5 fF, MPC 4 fF).} 900 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MKM l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MKM l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 1 {name=l100 lab=in_m}
 C {lab_pin.sym} 980 100 0 0 {name=l101 lab=vk}
 C {lab_pin.sym} 1020 130 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l103 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 100 0 0 {name=MKD l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 100 0 0 {name=MKD l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 70 0 1 {name=l104 lab=in_d}
 C {lab_pin.sym} 1140 100 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 1180 130 0 1 {name=l106 lab=vss}
