@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from roapeak.measure import BENCHES, MeasureError
-from roapeak.model import ROOT, logical_lines, ngspice, prepare_deck, run_files, subcircuit
+from roapeak.spice import ROOT, logical_lines, ngspice, prepare_deck, run_files, subcircuit
 
 TOP_LEVEL = "../spice/roapeak.spice"     # as the ac and loop decks include them
 PHOTODIODE = "photodiode.spice"

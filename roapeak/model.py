@@ -6,15 +6,14 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from roapeak.measure import NOISE_BAND_HZ, MeasureError, ac_figures, input_noise_na, read_table
-
-ROOT = Path(__file__).resolve().parent.parent
+from roapeak.spice import (ROOT, complex_at, element, mismatch_header, ngspice, noise_point, prepare_deck,
+                           printed_values, run_files, spice_number, subcircuit, two_port)
 BOLTZMANN = 1.380649e-23
 
 # Where the block runs are read. The stage's own poles (the cascode node, 6 to 8 GHz) lie
@@ -56,66 +55,7 @@ class ModelError(MeasureError):
     """A model figure that cannot be decided from the block runs."""
 
 
-# --- reading SPICE ---------------------------------------------------------------------
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(word):
-    """A SPICE value such as 250f, 5.711053e-08 or 1.5meg."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.strip().lower())
-    if not match:
-        raise ModelError(f"not a SPICE number: {word!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def logical_lines(text):
-    """Lines with continuations joined, comments and blank lines dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuit(text, name):
-    """(ports, element lines) of `.subckt name` in a SPICE text."""
-    found, inside, ports, body = 0, False, [], []
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            found, inside, ports = found + 1, True, [word for word in words[2:] if "=" not in word]
-        elif inside and words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            body.append(line)
-    if found != 1 or inside:
-        raise ModelError(f"subcircuit {name}: found {found} times{' with no .ends' if inside else ''}")
-    return ports, body
-
-
-def elements(lines, name):
-    """{element name (lower case): (nodes, value)} of a subcircuit of R, C and L only."""
-    found = {}
-    for line in lines:
-        words = line.split()
-        if words[0][0].lower() not in "rcl" or len(words) < 4:
-            raise ModelError(f"{name}: the model knows resistors, capacitors and inductors only: {line!r}")
-        found[words[0].lower()] = ((words[1], words[2]), spice_number(words[3]))
-    return found
-
-
-def element(found, name, nodes, subckt):
-    """The value of one element, which must sit between `nodes` (in either order)."""
-    if name not in found or set(found[name][0]) != set(nodes):
-        raise ModelError(f"{subckt}: no element {name} between {' and '.join(nodes)}")
-    return found[name][1]
-
+# --- the project's SPICE files ------------------------------------------------------------
 
 def top_level(text):
     """The wire loads {net: farad} and the dummy input's instance line of roapeak_open, after
@@ -139,46 +79,6 @@ def top_level(text):
     if [line.split()[1:] for line in lines] != [CLOSED_LOOPS]:
         raise ModelError(f"roapeak does not close both loops as the model assumes: {lines}")
     return loads, dummy_input
-
-
-def printed_values(path, names):
-    """Values of an ngspice `print` listing (`v(in) = 5.53e-01`), by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file (did the deck run?)")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise ModelError(f"{path}:{number}: not 'name = value': {line!r}")
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number: {line!r}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ModelError(f"{path}: no value of {', '.join(missing)}")
-    return values
-
-
-def mismatch_header(text, seed):
-    """The run's corner header with each device family's section turned into its mismatch
-    section and the seed fixed."""
-    lines, changed = [], 0
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\.lib\s+\S+\s+)((?:mos|res|cap|hbt)_(?:tt|ss|ff|sf|fs|typ|bcs|wcs))(_mismatch)?\s*", line, re.I)
-        if match:
-            line, changed = f"{match.group(1)}{match.group(2)}_mismatch", changed + 1
-        elif re.match(r"\.option", line, re.I) and "seed=" in line.lower():
-            line = re.sub(r"seed=\d+", f"seed={seed}", line, flags=re.I)
-        lines.append(line)
-    if not any(re.match(r"\.lib\s+\S+\s+mos_\w+_mismatch", line, re.I) for line in lines):
-        raise ModelError("the corner header names no MOS section")
-    if not any("seed=" in line.lower() for line in lines):
-        lines.append(f".option seed={seed}")
-    return "\n".join(lines) + "\n"
 
 
 def kit_avt(header_text):
@@ -283,19 +183,6 @@ class Circuit:
     follower_flicker_hz: float
 
 
-def point(table, path, f_hz):
-    """The row of a block run's table at exactly the frequency f_hz."""
-    row = np.nonzero(np.abs(table["frequency"] / f_hz - 1) < 1e-3)[0]
-    if len(row) != 1:
-        raise ModelError(f"{path}: no point at {f_hz:.4g} Hz")
-    return row[0]
-
-
-def complex_at(table, path, vector, f_hz):
-    row = point(table, path, f_hz)
-    return complex(table[f"real({vector})"][row], table[f"imag({vector})"][row])
-
-
 def stage_admittance(run_dir):
     """Y[(port, driven port)](f) (A/V, currents into the block) from the stage deck's runs
     y_<source>.data: driving port j, the sources' currents are minus column j."""
@@ -309,12 +196,6 @@ def stage_admittance(run_dir):
         table, path = tables[driven]
         return -complex_at(table, path, f"i(v{STAGE_PORTS[port]})", f_hz)
     return y
-
-
-def noise_point(path, f_hz):
-    """A .noise run's density (unit^2/Hz) at f_hz."""
-    table = read_table(path, ["onoise_spectrum"])
-    return float(table["onoise_spectrum"][point(table, path, f_hz)]) ** 2
 
 
 def white_and_flicker(path, low, high, f_low=FLICKER_HZ, f_high=WHITE_HZ):
@@ -425,14 +306,6 @@ def check_positive(block, name, signed=("gf",)):
            or (field.name not in signed and not getattr(block, field.name) > 0)]
     if bad:
         raise ModelError(f"{name}: {', '.join(f'{key} = {getattr(block, key):.4g}' for key in bad)}, not a positive number")
-
-
-def two_port(text, name):
-    """(ports, elements) of a passive two-port subcircuit."""
-    ports, lines = subcircuit(text, name)
-    if len(ports) != 2:
-        raise ModelError(f"{name}: ports {ports}, the model expects two")
-    return ports, elements(lines, name)
 
 
 def read_coil(text):
@@ -646,50 +519,6 @@ def scale_argument(text):
 
 # --- the run -----------------------------------------------------------------------------
 
-def run_files():
-    """The corner header and netlists that signoff gives the command."""
-    files = {}
-    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        value = os.environ.get(variable)
-        if not value or not Path(value).is_file():
-            raise ModelError(f"${variable} names no file ({value!r}): run the model as a signoff command bench")
-        files[name] = Path(value).resolve()
-    return files
-
-
-def prepare_deck(deck, run_dir, files, name=None, add_includes=()):
-    """Copy `deck` into the run folder with every .include made a full path: the run's own
-    files from `files`, the rest beside the deck. `add_includes` go after the title line."""
-    deck = Path(deck)
-    if not deck.is_file():
-        raise ModelError(f"{deck}: no such deck")
-    lines = deck.read_text().splitlines()
-    out = lines[:1] + [f'.include "{files[item]}"' for item in add_includes]
-    for line in lines[1:]:
-        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
-        if match:
-            target = match.group(1)
-            path = files.get(target) or (deck.parent / target).resolve()
-            if not Path(path).is_file():
-                raise ModelError(f"{deck}: include {target} not found")
-            line = f'.include "{path}"'
-        out.append(line)
-    written = Path(run_dir) / (name or deck.name)
-    written.write_text("\n".join(out) + "\n")
-    return written
-
-
-def ngspice(deck, run_dir, who="model"):
-    """Run one deck in the run folder; fail on a non-zero exit or an error line."""
-    log = Path(run_dir) / (Path(deck).stem + ".log")
-    print(f"# {who}: ngspice {Path(deck).name}", flush=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text(errors="replace").splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise ModelError(f"{Path(deck).name}: ngspice exit {result.returncode}{', ' + errors[0].strip() if errors else ''} (log {log})")
-
-
 OP_NETS = ["in_m", "out_m", "lx_m", "in_d", "out_d", "lx_d", "vcas", "vbp", "vrb", "vbn"]
 
 
@@ -723,7 +552,7 @@ def simulate(run_dir, files, samples):
     _, dummy_input = top_level((ROOT / "spice" / "roapeak.spice").read_text())
 
     # operating point of the ports and the bias rails
-    ngspice(prepare_deck(ROOT / "benches" / "model_op.sp", run_dir, files), run_dir)
+    ngspice(prepare_deck(ROOT / "benches" / "model_op.sp", run_dir, files), run_dir, who="model")
     values = printed_values(run_dir / "op.txt", [f"v({net})" for net in OP_NETS])
     op = {net: values[f"v({net})"] for net in OP_NETS}
     files = dict(files, **{"ports.spice": run_dir / "ports.spice"})
@@ -731,17 +560,17 @@ def simulate(run_dir, files, samples):
 
     # stages, followers
     for deck in ("model_stage.sp", "model_follower.sp"):
-        ngspice(prepare_deck(ROOT / "benches" / deck, run_dir, files), run_dir)
+        ngspice(prepare_deck(ROOT / "benches" / deck, run_dir, files), run_dir, who="model")
 
     # followers' offset over the short mismatch run
     header = Path(files["header.spice"]).read_text()
     (run_dir / "header_mismatch.spice").write_text(mismatch_header(header, OFFSET_SEED))
     (run_dir / "model_offset.sp").write_text(offset_deck(samples, op, run_dir / "header_mismatch.spice", files["cells.spice"]))
-    ngspice(run_dir / "model_offset.sp", run_dir)
+    ngspice(run_dir / "model_offset.sp", run_dir, who="model")
 
     # the transistors' own response: the ac bench as it stands
     ngspice(prepare_deck(ROOT / "benches" / "ac.sp", run_dir, files, name="model_circuit_ac.sp",
-                         add_includes=("header.spice", "cells.spice")), run_dir)
+                         add_includes=("header.spice", "cells.spice")), run_dir, who="model")
     shutil.move(run_dir / "ac.data", run_dir / "circuit_ac.data")
 
 

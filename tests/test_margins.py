@@ -2,7 +2,7 @@
 
 import pytest
 
-from roapeak import margins, model
+from roapeak import margins, model, spice
 from roapeak.margins import CASES, FIGURES, MarginsError
 from roapeak.measure import MeasureError
 
@@ -14,7 +14,7 @@ LIMITS = {"zt_db": (66, None, "dBohm"), "bw_ghz": (1.0, None, "GHz"),
 
 
 def elements(text):
-    return {line.split()[0]: line.split()[1:] for line in model.subcircuit(text, "photodiode")[1]}
+    return {line.split()[0]: line.split()[1:] for line in spice.subcircuit(text, "photodiode")[1]}
 
 
 # --- the copies -------------------------------------------------------------------------
@@ -52,7 +52,7 @@ def test_top_level_copy_adds_to_each_lx():
     assert femto["lx_d"] == pytest.approx(30)
     assert femto["out_m"] == pytest.approx(5)
     # the IP itself and everything else as written
-    assert model.subcircuit(copy, "roapeak") == model.subcircuit(TOP_LEVEL, "roapeak")
+    assert spice.subcircuit(copy, "roapeak") == spice.subcircuit(TOP_LEVEL, "roapeak")
     assert margins.top_level_copy(TOP_LEVEL, "") == TOP_LEVEL
 
 

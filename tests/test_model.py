@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from roapeak import model
+from roapeak.measure import MeasureError
 from roapeak.model import Coil, Follower, ModelError, Photodiode, Stage
 
 CASE = model.ROOT / "tests" / "cases" / "model_tt"
@@ -400,19 +401,7 @@ def test_bandwidth_error_needs_a_circuit_bandwidth():
         model.bandwidth_error_pct(1.0, 0.0)
 
 
-# --- SPICE readers ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("word, value", [("250f", 250e-15), ("1.5meg", 1.5e6), ("10m", 10e-3),
-                                         ("5.711053e-08", 5.711053e-8), ("50", 50.0), ("14.14u", 14.14e-6)])
-def test_spice_number(word, value):
-    assert model.spice_number(word) == pytest.approx(value, rel=1e-12)
-
-
-@pytest.mark.parametrize("word", ["abc", "", "1..5f"])
-def test_spice_number_garbled_fails(word):
-    with pytest.raises(ModelError):
-        model.spice_number(word)
-
+# --- the project's SPICE files ----------------------------------------------------------------
 
 def test_top_level_of_the_project():
     loads, dummy_input = model.top_level((model.ROOT / "spice" / "roapeak.spice").read_text())
@@ -440,7 +429,7 @@ def test_photodiode_of_the_project():
 
 def test_photodiode_otherwise_connected_fails():
     text = (model.ROOT / "benches" / "photodiode.spice").read_text()
-    with pytest.raises(ModelError, match="rs"):
+    with pytest.raises(MeasureError, match="rs"):
         model.read_photodiode(text.replace("Rs  pd in 50", "Rs  pd 0 50"))
 
 
@@ -453,28 +442,8 @@ def test_coil_known_answer():
 
 def test_coil_otherwise_connected_fails():
     text = (CASE / "roapeak_coil.spice").read_text()
-    with pytest.raises(ModelError, match="r1"):
+    with pytest.raises(MeasureError, match="r1"):
         model.read_coil(text.replace("R1 m b", "R1 m 0"))
-
-
-def test_mismatch_header():
-    header = "\n".join(["* slow_hot",
-                        ".lib /kit/cornerMOSlv.lib mos_ss",
-                        ".lib /kit/cornerRES.lib res_wcs",
-                        ".lib /kit/cornerCAP.lib cap_wcs_mismatch",
-                        ".lib /kit/cornerDIO.lib dio_ss",
-                        ".option seed=7 method=gear reltol=1e-4"])
-    got = model.mismatch_header(header, 1).splitlines()
-    assert got[1].endswith("mos_ss_mismatch")
-    assert got[2].endswith("res_wcs_mismatch")
-    assert got[3].endswith("cap_wcs_mismatch")
-    assert got[4].endswith("dio_ss")
-    assert got[5] == ".option seed=1 method=gear reltol=1e-4"
-
-
-def test_mismatch_header_without_mos_fails():
-    with pytest.raises(ModelError):
-        model.mismatch_header(".lib /kit/cornerRES.lib res_typ\n", 1)
 
 
 def test_kit_avt(tmp_path):
@@ -507,20 +476,6 @@ def test_follower_devices_by_their_ports():
 def test_follower_devices_without_a_sink_fails():
     with pytest.raises(ModelError, match="sink"):
         model.follower_devices(SF_BUFFER.replace("XMS out vbn vss", "XMS out vrb vss"))
-
-
-def test_printed_values(tmp_path):
-    path = tmp_path / "op.txt"
-    path.write_text("v(in) = 5.5341350448e-01\nv(xdut.xopen.out_m) = -1.0e-03\n")
-    assert model.printed_values(path, ["v(in)", "v(xdut.xopen.out_m)"]) == {"v(in)": 0.55341350448, "v(xdut.xopen.out_m)": -1e-3}
-
-
-@pytest.mark.parametrize("text", ["v(in) = 5.5e-01\nsomething else\n", "v(in) = fast\n", "v(out) = 1\n"])
-def test_printed_values_garbled_or_missing_fails(tmp_path, text):
-    path = tmp_path / "op.txt"
-    path.write_text(text)
-    with pytest.raises(ModelError):
-        model.printed_values(path, ["v(in)"])
 
 
 def test_offsets_of_a_dead_bias_fail(tmp_path):
