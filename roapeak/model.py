@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from roapeak.measure import NOISE_BAND_HZ, MeasureError, ac_figures, input_noise_na, read_table
-from roapeak.spice import (ROOT, complex_at, element, mismatch_header, ngspice, noise_point, prepare_deck,
-                           printed_values, run_files, spice_number, subcircuit, two_port)
+from roapeak.spice import (ROOT, complex_at, element, header_temperature, mismatch_header, ngspice, noise_point,
+                           prepare_deck, printed_values, run_files, spice_number, subcircuit, two_port)
 BOLTZMANN = 1.380649e-23
 
 # Where the block runs are read. The stage's own poles (the cascode node, 6 to 8 GHz) lie
@@ -695,6 +695,27 @@ def circuit_response(path):
     return table["frequency"], table["real(z)"] + 1j * table["imag(z)"]
 
 
+def corner_temperature(run_dir, no_sim):
+    """The corner's temperature (Celsius): $SIGNOFF_TEMP, or with no_sim the run folder's
+    header, which must agree with $SIGNOFF_TEMP where both are given."""
+    given = os.environ.get("SIGNOFF_TEMP")
+    if given is not None:
+        try:
+            given = float(given)
+        except ValueError:
+            raise ModelError(f"$SIGNOFF_TEMP is not a number: {given!r}") from None
+    if not no_sim:
+        if given is None:
+            raise ModelError("$SIGNOFF_TEMP is not set: the resistors' thermal noise needs the corner's temperature")
+        return given
+    header = Path(run_dir) / "header.spice"
+    if given is None:
+        return header_temperature(header)
+    if header.is_file() and header_temperature(header) != given:
+        raise ModelError(f"$SIGNOFF_TEMP {given:g} C and {header} at {header_temperature(header):g} C are different corners")
+    return given
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m roapeak.model", description=__doc__.split("\n\n")[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
@@ -713,11 +734,8 @@ def main(argv=None):
             raise ModelError("no run folder: give --dir or run as a signoff command bench")
         if args.samples < 2:
             raise ModelError("the offset run needs two samples or more")
-        temperature = os.environ.get("SIGNOFF_TEMP")
-        if temperature is None:
-            raise ModelError("$SIGNOFF_TEMP is not set: the resistors' thermal noise needs the corner's temperature")
-        temperature = float(temperature) + 273.15
         run_dir = Path(args.dir)
+        temperature = corner_temperature(run_dir, args.no_sim) + 273.15
         if not args.no_sim:
             simulate(run_dir, run_files(), args.samples)
         circuit = read_circuit(run_dir, temperature)

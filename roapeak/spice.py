@@ -103,6 +103,18 @@ def mismatch_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
+def header_temperature(path):
+    """The temperature (Celsius) of a corner header: its one `.temp` value."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no such file (the run's corner header)")
+    values = {spice_number(line.split()[1]) for line in logical_lines(path.read_text())
+              if line.split()[0].lower() == ".temp" and len(line.split()) == 2}
+    if len(values) != 1:
+        raise SpiceError(f"{path}: {len(values)} .temp values, not one")
+    return values.pop()
+
+
 # --- what ngspice wrote ------------------------------------------------------------------
 
 def printed_values(path, names):

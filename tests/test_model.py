@@ -251,8 +251,47 @@ def test_noise_below_the_resistors_fails(tmp_path):
 
 def test_model_needs_the_corner_temperature(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    assert model.main(["--dir", str(tmp_path), "--no-sim"]) == 1
+    assert model.main(["--dir", str(tmp_path)]) == 1
     assert "SIGNOFF_TEMP" in capsys.readouterr().err
+    assert model.main(["--dir", str(tmp_path), "--no-sim"]) == 1
+    assert "header.spice" in capsys.readouterr().err
+
+
+def run_folder(tmp_path, frozen, celsius):
+    """The frozen block results as a whole run folder: a corner header at celsius, the
+    followers' netlist, a kit mismatch file and the transistors' response (here the model's own)."""
+    folder = copy_case(tmp_path)
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
+    (folder / "header.spice").write_text(f"* corner\n.lib {kit}/cornerMOSlv.lib mos_tt\n.temp {celsius}\n")
+    (folder / "cells.spice").write_text(SF_BUFFER)
+    f = model.sweep(*model.RESPONSE_HZ)
+    z = model.transimpedance(f, frozen)
+    write_columns(folder / "circuit_ac.data", f, {"real(z)": z.real, "imag(z)": z.imag})
+    return folder
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_no_sim_takes_the_temperature_from_the_run_folder(tmp_path, capsys, monkeypatch, frozen):
+    print("--no-sim without $SIGNOFF_TEMP: 27 C from the run's header gives the frozen noise, 125 C more")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    folder = run_folder(tmp_path / "tt", frozen, 27)
+    assert model.main(["--dir", str(folder), "--no-sim"]) == 0
+    at_27 = printed(capsys.readouterr().out)
+    assert at_27["in_rms_na"] == pytest.approx(135.479, rel=1e-4)
+    assert at_27["bw_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    folder = run_folder(tmp_path / "hot", frozen, 125)
+    assert model.main(["--dir", str(folder), "--no-sim"]) == 0
+    assert printed(capsys.readouterr().out)["in_rms_na"] > 1.05 * at_27["in_rms_na"]
+
+    # a $SIGNOFF_TEMP that names another corner than the run's header
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert model.main(["--dir", str(folder), "--no-sim"]) == 1
+    assert "different corners" in capsys.readouterr().err
 
 
 # --- readers against synthetic block runs ----------------------------------------------------

@@ -84,6 +84,25 @@ def test_mismatch_header_without_mos_fails():
         spice.mismatch_header(".lib /kit/cornerRES.lib res_typ\n", 1)
 
 
+@pytest.mark.parametrize("text, celsius", [("* fast_cold\n.temp -40\n.param vdd=1.2\n", -40.0),
+                                           ("* slow_hot\n.param vdd=1.08\n.TEMP 125\n", 125.0)])
+def test_header_temperature(tmp_path, text, celsius):
+    (tmp_path / "header.spice").write_text(text)
+    assert spice.header_temperature(tmp_path / "header.spice") == celsius
+
+
+@pytest.mark.parametrize("text", ["* tt\n.param vdd=1.2\n", "* tt\n.temp 27\n.temp 125\n", "* tt\n.temp hot\n"])
+def test_header_temperature_missing_twice_or_garbled_fails(tmp_path, text):
+    (tmp_path / "header.spice").write_text(text)
+    with pytest.raises(SpiceError):
+        spice.header_temperature(tmp_path / "header.spice")
+
+
+def test_header_temperature_without_a_header_fails(tmp_path):
+    with pytest.raises(SpiceError, match="header.spice"):
+        spice.header_temperature(tmp_path / "header.spice")
+
+
 # --- what ngspice wrote ----------------------------------------------------------------------
 
 def test_printed_values(tmp_path):
