@@ -384,7 +384,7 @@ def stage_responses(s, stage, y_source, y_load):
         (Y_I + G_f) v_in - G_f v_out = i_in
         (Gm - G_f) v_in + (Y_L + G_f) v_out = i_out
     give h_in = -(Gm - G_f) / D and h_out = (Y_I + G_f) / D, D = Y_I (Y_L + G_f) + G_f (Y_L + Gm).
-    The loop gain is A = (Gm - G_f)/(Y_L + G_f), so h_in = -A / (Y_I + (1 + A) G_f)."""
+    The forward gain is A = (Gm - G_f)/(Y_L + G_f), so h_in = -A / (Y_I + (1 + A) G_f)."""
     gm = stage.gm1 / (1 + s * stage.tau_x)
     gf = 1 / stage.rf + s * stage.cio
     y_in = s * (stage.cin + stage.cfb) + y_source
@@ -472,9 +472,16 @@ def offset_sigma_avt(circuit, avt, area):
     return math.hypot(*per_side)
 
 
-def loop_gain_dc(stage, coil):
-    """A at DC: (gm1 - 1/Rf) over the conductance at out, RD and the coil's R in series."""
+def forward_gain_dc(stage, coil):
+    """The forward gain A at DC: (gm1 - 1/Rf) over the conductance at out, Rf's included,
+    RD and the coil's R in series."""
     return (stage.gm1 - 1 / stage.rf) / (stage.go + 1 / stage.rf + 1 / (stage.rd + coil.r))
+
+
+def loop_gain_dc(stage, coil):
+    """The loop gain T0 as the loop bench reads it, the loop broken between Rf's end and the
+    gate: gm1 over the conductance at out, where Rf ends in the open gate and carries no current."""
+    return stage.gm1 / (stage.go + 1 / (stage.rd + coil.r))
 
 
 # --- changes on the command line ---------------------------------------------------------
@@ -645,7 +652,7 @@ def parameter_figures(circuit):
         "gm1_ms": stage.gm1 * 1e3, "gs_ms": stage.gs * 1e3, "fx_ghz": 1e-9 / (2 * math.pi * stage.tau_x),
         "cin_ff": stage.cin * 1e15, "cio_ff": stage.cio * 1e15, "cfb_ff": stage.cfb * 1e15,
         "cm_ff": stage.gm1 * stage.tau_g * 1e15, "cout_ff": stage.cout * 1e15, "clx_ff": stage.clx * 1e15, "go_us": stage.go * 1e6,
-        "rd_ohm": stage.rd, "rf_ohm": stage.rf, "a0": loop_gain_dc(stage, coil),
+        "rd_ohm": stage.rd, "rf_ohm": stage.rf, "a0": forward_gain_dc(stage, coil), "t0": loop_gain_dc(stage, coil),
         "l_nh": coil.l * 1e9, "rcoil_ohm": coil.r, "cox_ff": coil.cox * 1e15,
         "cj_ff": circuit.photodiode.cj * 1e15, "cd_ff": circuit.c_dummy * 1e15,
         "gsf": follower.gsf, "kcc": follower.kcc, "follower_gain": follower.gsf * follower.kcc,

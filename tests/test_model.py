@@ -126,13 +126,21 @@ def test_rf_noise_referred_to_the_input():
 
 
 def test_transimpedance_sign_and_midband():
-    # light raises ref - out; midband Rf A/(1 + A) times the follower, A at DC from loop_gain_dc
+    # light raises ref - out; midband Rf A/(1 + A) times the follower, A at DC from forward_gain_dc
     whole = circuit()
     z = model.transimpedance(np.array([50e6]), whole)[0]
     part = whole.stage["m"]
-    a = model.loop_gain_dc(part, whole.coil)
+    a = model.forward_gain_dc(part, whole.coil)
     assert z.real > 0
     assert abs(z) == pytest.approx(part.rf * a / (1 + a) * 0.85 * 0.96, rel=0.02)
+
+
+def test_forward_and_loop_gain_known_answer():
+    # gm1 10 mS, go 0.1 mS, RD 800 + R 45 ohm, Rf 3 kohm: T0 = 10/(0.1 + 1.18343) = 7.7916 with
+    # Rf ending in the open gate, A = (10 - 0.33333)/(0.1 + 0.33333 + 1.18343) = 5.9790 with it loading out
+    part, coil = stage(), Coil(l=57e-9, r=45.0, cox=65e-15)
+    assert model.loop_gain_dc(part, coil) == pytest.approx(7.7916, rel=1e-4)
+    assert model.forward_gain_dc(part, coil) == pytest.approx(5.9790, rel=1e-4)
 
 
 def test_offset_sigma_avt_known_answer():
