@@ -1,7 +1,8 @@
 roapeak model stage ports
 * tia_core with every port held at the operating point by a voltage source, vcas and vbp
 * included: the bias rails' noise reaches both stages alike and leaves ref - out. in and fb
-* are held apart, so Rf shows on its own between out and fb.
+* are held apart, so Rf shows on its own between out and fb. vcas is driven too, because
+* the model holds it as a node of its own, coupled into each stage through M2.
 .include header.spice
 .include cells.spice
 .include ports.spice
@@ -35,10 +36,10 @@ op
 
 * drive each port in turn at 10 kHz, 100 kHz ... 1 GHz: the currents into the sources
 * are column j of -Y
-foreach j 1 2 3 4 5 6 7 8 10 11
+foreach j 1 2 3 4 5 6 7 8 9 10 11
   alter v$j acmag=1
   ac dec 1 10k 1g
-  wrdata y_{$j}.data real(i(v1)) imag(i(v1)) real(i(v2)) imag(i(v2)) real(i(v3)) imag(i(v3)) real(i(v4)) imag(i(v4)) real(i(v5)) imag(i(v5)) real(i(v6)) imag(i(v6)) real(i(v7)) imag(i(v7)) real(i(v8)) imag(i(v8)) real(i(v10)) imag(i(v10)) real(i(v11)) imag(i(v11))
+  wrdata y_{$j}.data real(i(v1)) imag(i(v1)) real(i(v2)) imag(i(v2)) real(i(v3)) imag(i(v3)) real(i(v4)) imag(i(v4)) real(i(v5)) imag(i(v5)) real(i(v6)) imag(i(v6)) real(i(v7)) imag(i(v7)) real(i(v8)) imag(i(v8)) real(i(v9)) imag(i(v9)) real(i(v10)) imag(i(v10)) real(i(v11)) imag(i(v11))
   alter v$j acmag=0
   destroy all
 end

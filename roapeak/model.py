@@ -31,9 +31,9 @@ RESPONSE_HZ = (10e3, 20e9)       # the model's own sweep, 100 points a decade li
 DENSITY_TOP_HZ = 5e9             # the records' noise density goes this high
 
 SIDES = ("m", "d")
-# Ports of the stage deck (source v1 to v11; vcas, v9, is held and not driven)
+# Ports of the stage deck (source v1 to v11)
 STAGE_PORTS = {"in_m": 1, "fb_m": 2, "out_m": 3, "lx_m": 4, "in_d": 5, "fb_d": 6, "out_d": 7, "lx_d": 8,
-               "vbp": 10, "cin": 11}
+               "vcas": 9, "vbp": 10, "cin": 11}
 # Ports of the follower deck, per side: (input, vrb, vbn) sources and the output
 FOLLOWER_PORTS = {"m": (1, 2, 3, "out"), "d": (4, 5, 6, "ref")}
 
@@ -47,8 +47,8 @@ TOP_LEVEL = {
     "cap_cmim": [["in_d", "vss"]],
 }
 CLOSED_LOOPS = ["in", "in", "in_d", "in_d", "out", "ref", "vdd", "vss", "roapeak_open"]
-WIRED_NETS = {"out_m", "out_d", "lx_m", "lx_d"}        # wire loads that enter the equations
-BIAS_RAILS = {"vcas", "vrb", "vbn", "vbp"}             # held in the block decks: common to both sides
+WIRED_NETS = {"out_m", "out_d", "lx_m", "lx_d", "vcas"}    # wire loads that enter the equations
+BIAS_RAILS = {"vrb", "vbn", "vbp"}                         # held in the block decks: common to both sides
 
 
 class ModelError(MeasureError):
@@ -139,6 +139,11 @@ class Stage:
     tau_g: float        # a current into x reaches in through Cgd1 as s tau_g times its share at out
     noise_white: float  # the transistors' short-circuit drain noise at out (A2/Hz), RD's and Rf's taken out
     flicker_hz: float   # its 1/f corner
+    gvo: float          # vcas to out at DC: M1's and the share's output conductance, seen through M2
+    cvo: float          # vcas to out at POLE_HZ: x following vcas, less M2's Cgd
+    cov: float          # out to vcas: M2's Cgd and the wiring between them
+    cvi: float          # vcas to in: Cgd1, as x follows vcas
+    civ: float          # in to vcas: M1's swing at x through Cgs2, Y(vcas, in) = s civ / (1 + s tau_x)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -150,10 +155,20 @@ class Follower:
     cg: float           # the gate node: MF's bootstrapped Cgs, RB's end, wiring
     rb: float
     f_pole: float       # the follower's pole into the comparator, from |H| at POLE_HZ
-    cf: float           # input capacitance at POLE_HZ: Cc in series with the gate
-    gf: float           # input conductance at POLE_HZ: RB's loss through Cc less the follower's
-                        # negative input conductance (either sign)
+    cf: float           # input capacitance: Cc in series with the gate
+    gf: float           # input conductance above the high-pass corner: RB's loss through Cc
+    kf: float           # the follower's negative input conductance, -omega^2 kf below its pole
     sink_gain: float    # out per volt on the sink's gate
+
+
+@dataclasses.dataclass(frozen=True)
+class Vcas:
+    """The cascode rail as a node: the bias's output at vcas and both M2 gates' own load,
+    each as a conductance and a capacitance at POLE_HZ."""
+    g_bias: float       # the bias's regulation has rolled off at POLE_HZ, so this is well below its DC value
+    c_bias: float       # its reservoir capacitor
+    g_gates: float      # both stages at vcas, the other ports held (negative: M2 follows into a capacitive x)
+    c_gates: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -175,6 +190,7 @@ class Circuit:
     """Every named parameter of the model."""
     stage: dict          # side: Stage
     follower: dict       # side: Follower
+    vcas: Vcas
     coil: Coil
     photodiode: Photodiode
     c_dummy: float       # the dummy input's cap_cmim
@@ -225,6 +241,9 @@ def read_stage(run_dir, side, temperature):
     # through Cgd1 as s tau_g times what it gives at out
     into_x = y(port["in"], "vbp", CAP_HZ) / y(port["out"], "vbp", CAP_HZ)
 
+    # couplings to vcas through M2, each way
+    to_out = y(port["out"], "vcas", POLE_HZ)
+
     # drain noise of the transistors: the resistors' 4kT/R off the short-circuit density
     kt4 = 4 * BOLTZMANN * temperature
     path = Path(run_dir) / f"noise_out_{side}.data"
@@ -241,7 +260,10 @@ def read_stage(run_dir, side, temperature):
         cout=y(port["out"], port["out"], CAP_HZ).imag / omega - cio,
         clx=y(port["lx"], port["lx"], CAP_HZ).imag / omega,
         go=y(port["out"], port["out"], DC_HZ).real - 1 / rd - 1 / rf, rd=rd, rf=rf,
-        tau_g=into_x.imag / (2 * math.pi * CAP_HZ), noise_white=white, flicker_hz=flicker_hz)
+        tau_g=into_x.imag / (2 * math.pi * CAP_HZ), noise_white=white, flicker_hz=flicker_hz,
+        gvo=y(port["out"], "vcas", DC_HZ).real, cvo=to_out.imag / omega_pole,
+        cov=-y("vcas", port["out"], POLE_HZ).imag / omega_pole, cvi=-y(port["in"], "vcas", POLE_HZ).imag / omega_pole,
+        civ=(y("vcas", port["in"], CAP_HZ) * (1 + 1j * omega * tau_x) / (1j * omega)).real)
     check_positive(stage, f"stage {side} (y_*.data)")
     return stage
 
@@ -284,10 +306,21 @@ def read_followers(run_dir):
         gain = mid * math.sqrt(1 + (CAP_HZ / f_pole) ** 2)
         followers[side] = Follower(
             gsf=gsf, kcc=gain / gsf, cc=cc, cg=c_gate - cc, rb=rb, f_pole=f_pole,
-            cf=-at(j_in, f"i(v{j_in})", POLE_HZ).imag / (2 * math.pi * POLE_HZ), gf=-at(j_in, f"i(v{j_in})", POLE_HZ).real,
+            **follower_input([-at(j_in, f"i(v{j_in})", f) for f in (CAP_HZ, POLE_HZ)], f_pole),
             sink_gain=abs(at(j_vbn, f"v({output})", DC_HZ)))
         check_positive(followers[side], f"follower {side} (follower_*.data)")
     return followers
+
+
+def follower_input(y, f_pole):
+    """gf, cf and kf of the follower's input Y_F(s) = gf + s cf + s^2 kf / (1 + s/omega_sf)
+    from Y at CAP_HZ and POLE_HZ: the real parts give gf and kf, the imaginary part at
+    POLE_HZ then gives cf."""
+    omega = [2 * math.pi * f for f in (CAP_HZ, POLE_HZ)]
+    omega_sf = 2 * math.pi * f_pole
+    shape = [-w ** 2 / (1 + 1j * w / omega_sf) for w in omega]      # the kf term per unit kf
+    kf = (y[0].real - y[1].real) / (shape[0].real - shape[1].real)
+    return {"gf": y[1].real - kf * shape[1].real, "kf": kf, "cf": (y[1].imag - kf * shape[1].imag) / omega[1]}
 
 
 def read_follower_noise(run_dir, followers, temperature):
@@ -300,7 +333,19 @@ def read_follower_noise(run_dir, followers, temperature):
                              noise_point(path, WHITE_HZ) - rb_part[WHITE_HZ])
 
 
-def check_positive(block, name, signed=("gf",)):
+def read_vcas(run_dir):
+    """The bias's and both stages' admittance at vcas, from the bias deck's and the stage
+    deck's runs."""
+    path = Path(run_dir) / "bias_1.data"
+    bias = -complex_at(read_table(path, ["real(i(v1))", "imag(i(v1))"]), path, "i(v1)", POLE_HZ)
+    gates = stage_admittance(run_dir)("vcas", "vcas", POLE_HZ)
+    omega = 2 * math.pi * POLE_HZ
+    vcas = Vcas(g_bias=bias.real, c_bias=bias.imag / omega, g_gates=gates.real, c_gates=gates.imag / omega)
+    check_positive(vcas, "vcas (bias_1.data, y_9.data)")
+    return vcas
+
+
+def check_positive(block, name, signed=("kf", "g_gates")):
     """Every parameter of a block must be a finite number, and positive unless it is signed."""
     bad = [field.name for field in dataclasses.fields(block) if not math.isfinite(getattr(block, field.name))
            or (field.name not in signed and not getattr(block, field.name) > 0)]
@@ -347,7 +392,7 @@ def read_circuit(run_dir, temperature, coil_file=ROOT / "build" / "coil" / "roap
     if not Path(coil_file).is_file():
         raise ModelError(f"{coil_file}: no coil model (make coil)")
     return Circuit(
-        stage=stages, follower=followers,
+        stage=stages, follower=followers, vcas=read_vcas(run_dir),
         coil=read_coil(Path(coil_file).read_text()),
         photodiode=read_photodiode((ROOT / "benches" / "photodiode.spice").read_text()),
         c_dummy=c_dummy, c_wire={net: loads.get(net, 0.0) for net in WIRED_NETS},
@@ -373,23 +418,42 @@ def lx_impedance(s, stage, coil, c_wire):
 def load_admittance(s, stage, coil, follower, c_wire_out, c_wire_lx):
     """Y_L at out: the cascode's output conductance, out's capacitance with the wire, the
     follower's input, and RD in series with lx to the AC ground.
-        Y_L(s) = go + gf + s (Cout + Cw + Cf) + 1 / (RD + Z_lx(s))"""
+        Y_L(s) = go + s (Cout + Cw) + Y_F(s) + 1 / (RD + Z_lx(s))
+        Y_F(s) = gf + s Cf + s^2 kf / (1 + s / omega_sf)"""
     z_lx = lx_impedance(s, stage, coil, c_wire_lx)
-    return stage.go + follower.gf + s * (stage.cout + c_wire_out + follower.cf) + 1 / (stage.rd + z_lx)
+    y_follower = follower.gf + s * follower.cf + s ** 2 * follower.kf / (1 + s / (2 * math.pi * follower.f_pole))
+    return stage.go + s * (stage.cout + c_wire_out) + y_follower + 1 / (stage.rd + z_lx)
+
+
+def input_admittance(s, stage, y_source):
+    """Y_I at in, with the source Y_S beside it. The Miller part of Cin, Cm = gm1 tau_g, reaches
+    x through Cgd1 and follows x's swing through the cascode pole, which gives the input its loss.
+        Y_I(s) = s (Cin - Cm + Cfb) + s Cm / (1 + s tau_x) + Y_S(s)"""
+    miller = stage.gm1 * stage.tau_g
+    return s * (stage.cin - miller + stage.cfb) + s * miller / (1 + s * stage.tau_x) + y_source
 
 
 def stage_responses(s, stage, y_source, y_load):
-    """v_out per ampere into in (h_in) and into out (h_out). With Gm(s) = gm1 / (1 + s tau_x),
-    G_f = 1/Rf + s Cio and Y_I = s (Cin + Cfb) + Y_S (the source at in), the nodal equations
+    """v_out per ampere into in (h_in) and into out (h_out), and v_in per ampere into each
+    (g_in, g_out), vcas held. With Gm(s) = gm1 / (1 + s tau_x), G_f = 1/Rf + s Cio and the
+    input admittance Y_I, the nodal equations
         (Y_I + G_f) v_in - G_f v_out = i_in
         (Gm - G_f) v_in + (Y_L + G_f) v_out = i_out
-    give h_in = -(Gm - G_f) / D and h_out = (Y_I + G_f) / D, D = Y_I (Y_L + G_f) + G_f (Y_L + Gm).
-    The forward gain is A = (Gm - G_f)/(Y_L + G_f), so h_in = -A / (Y_I + (1 + A) G_f)."""
+    give h_in = -(Gm - G_f) / D, h_out = (Y_I + G_f) / D, g_in = (Y_L + G_f) / D and
+    g_out = G_f / D, with D = Y_I (Y_L + G_f) + G_f (Y_L + Gm). The forward gain is
+    A = (Gm - G_f)/(Y_L + G_f), so h_in = -A / (Y_I + (1 + A) G_f)."""
     gm = stage.gm1 / (1 + s * stage.tau_x)
     gf = 1 / stage.rf + s * stage.cio
-    y_in = s * (stage.cin + stage.cfb) + y_source
+    y_in = input_admittance(s, stage, y_source)
     determinant = y_in * (y_load + gf) + gf * (y_load + gm)
-    return -(gm - gf) / determinant, (y_in + gf) / determinant
+    return -(gm - gf) / determinant, (y_in + gf) / determinant, (y_load + gf) / determinant, gf / determinant
+
+
+def vcas_couplings(s, stage):
+    """One stage's admittances through M2: into in and out per volt on vcas (y_iv, y_ov), and
+    into vcas per volt on in and out (y_vi, y_vo).
+        y_iv = -s Cvi    y_ov = gvo + s Cvo    y_vi = s Civ / (1 + s tau_x)    y_vo = -s Cov"""
+    return -s * stage.cvi, stage.gvo + s * stage.cvo, s * stage.civ / (1 + s * stage.tau_x), -s * stage.cov
 
 
 def photodiode_branch(s, diode):
@@ -405,24 +469,54 @@ def sources(s, circuit):
 
 
 def responses(f, circuit):
-    """(h_in, h_out, follower gain) of each side at the frequencies f."""
+    """Each side's transfers at the frequencies f with vcas held (h_in, h_out, g_in, g_out),
+    its follower, its couplings into vcas, and how vcas moves it: v_in and v_out fall by
+    a_in = g_in y_iv + g_out y_ov and a_out = h_in y_iv + h_out y_ov per volt on vcas.
+    Also vcas's own admittance with both stages closed on it (vcas_admittance)."""
     s = 2j * math.pi * np.asarray(f, float)
     source = sources(s, circuit)
-    found = {}
+    sides = {}
     for side in SIDES:
         stage, follower = circuit.stage[side], circuit.follower[side]
         y_load = load_admittance(s, stage, circuit.coil, follower, circuit.c_wire[f"out_{side}"], circuit.c_wire[f"lx_{side}"])
-        found[side] = stage_responses(s, stage, source[side], y_load) + (follower_response(s, follower),)
-    return found
+        h_in, h_out, g_in, g_out = stage_responses(s, stage, source[side], y_load)
+        y_iv, y_ov, y_vi, y_vo = vcas_couplings(s, stage)
+        sides[side] = {"h_in": h_in, "h_out": h_out, "g_in": g_in, "g_out": g_out,
+                       "follower": follower_response(s, follower), "y_vi": y_vi, "y_vo": y_vo,
+                       "a_in": g_in * y_iv + g_out * y_ov, "a_out": h_in * y_iv + h_out * y_ov}
+    return sides, vcas_admittance(s, circuit, sides)
+
+
+def vcas_admittance(s, circuit, sides):
+    """vcas to the AC ground: the bias, both M2 gates and the wire, less what each stage
+    feeds back onto vcas through its own swing.
+        Y_V = G_B + G_G + s (C_B + C_G + C_w) - sum of (y_vi a_in + y_vo a_out) over the sides"""
+    vcas = circuit.vcas
+    own = vcas.g_bias + vcas.g_gates + s * (vcas.c_bias + vcas.c_gates + circuit.c_wire["vcas"])
+    return own - sum(side["y_vi"] * side["a_in"] + side["y_vo"] * side["a_out"] for side in sides.values())
+
+
+def to_output(sides, y_vcas, side, into_in, into_out):
+    """ref - out per ampere of currents into_in at one side's in and into_out at its out.
+    With vcas held they give v_in0 and v_out0 on that side; vcas then moves by
+        v_c = -(y_vi v_in0 + y_vo v_out0) / Y_V
+    and each side's out by -a_out v_c, which its follower passes on:
+        ref - out = H_F,d v_out,d - H_F,m v_out,m"""
+    here = sides[side]
+    v_in0 = here["g_in"] * into_in + here["g_out"] * into_out
+    v_out0 = here["h_in"] * into_in + here["h_out"] * into_out
+    v_c = -(here["y_vi"] * v_in0 + here["y_vo"] * v_out0) / y_vcas
+    v_out = {name: (v_out0 if name == side else 0) - other["a_out"] * v_c for name, other in sides.items()}
+    return sides["d"]["follower"] * v_out["d"] - sides["m"]["follower"] * v_out["m"]
 
 
 def transimpedance(f, circuit):
-    """Zt(s) of ref - out per ampere of photocurrent: the photodiode's share into in, the
-    main stage's h_in and the follower, whose output falls as out_m falls."""
+    """Zt(s) of ref - out per ampere of photocurrent: the photodiode's share into the main
+    stage's in, through both stages and vcas to the followers."""
     s = 2j * math.pi * np.asarray(f, float)
-    h_in, _, follower = responses(f, circuit)["m"]
+    sides, y_vcas = responses(f, circuit)
     _, passed = photodiode_branch(s, circuit.photodiode)
-    return -follower * h_in * passed
+    return to_output(sides, y_vcas, "m", passed, 0)
 
 
 def rb_noise(f, follower, temperature):
@@ -432,33 +526,36 @@ def rb_noise(f, follower, temperature):
 
 
 def output_noise(f, circuit, temperature):
-    """Output noise power density of ref - out (V2/Hz) by source. The bias rails are common
-    to both sides and leave ref - out, so they carry no noise here."""
+    """Output noise power density of ref - out (V2/Hz) by source. The bias rails' own noise
+    reaches both sides nearly alike and leaves ref - out, so it is not counted."""
     f = np.asarray(f, float)
     s = 2j * math.pi * f
     kt4 = 4 * BOLTZMANN * temperature
     coil = circuit.coil
+    sides, y_vcas = responses(f, circuit)
     parts = {}
-    for side, (h_in, h_out, follower) in responses(f, circuit).items():
+    for side in SIDES:
         stage = circuit.stage[side]
-        to_output = np.abs(follower) ** 2
-        z_lx = lx_impedance(s, stage, coil, circuit.c_wire[f"lx_{side}"])
+
+        def power(into_in, into_out):
+            return np.abs(to_output(sides, y_vcas, side, into_in, into_out)) ** 2
+
         # Rf between in and out; RD's and the coil's series noise as currents into out
-        parts[f"Rf {side}"] = kt4 / stage.rf * np.abs(h_in - h_out) ** 2 * to_output
-        parts[f"RD {side}"] = kt4 * stage.rd * np.abs(h_out / (stage.rd + z_lx)) ** 2 * to_output
-        parts[f"coil {side}"] = kt4 * coil.r * np.abs(h_out * z_lx / (coil.r + s * coil.l) / (stage.rd + z_lx)) ** 2 * to_output
+        z_lx = lx_impedance(s, stage, coil, circuit.c_wire[f"lx_{side}"])
+        parts[f"Rf {side}"] = kt4 / stage.rf * power(1, -1)
+        parts[f"RD {side}"] = kt4 * stage.rd * power(0, 1 / (stage.rd + z_lx))
+        parts[f"coil {side}"] = kt4 * coil.r * power(0, z_lx / (coil.r + s * coil.l) / (stage.rd + z_lx))
 
         # the transistors' drain noise at x, at out and through Cgd1 at in, split between M1
         # and the share by their transconductances
-        drain = stage.noise_white * (1 + stage.flicker_hz / f) * np.abs(h_out + s * stage.tau_g * h_in) ** 2 * to_output
+        drain = stage.noise_white * (1 + stage.flicker_hz / f) * power(s * stage.tau_g, 1)
         parts[f"M1 {side}"] = drain * stage.gm1 / (stage.gm1 + stage.gs)
         parts[f"share {side}"] = drain * stage.gs / (stage.gm1 + stage.gs)
         parts[f"RB {side}"] = rb_noise(f, circuit.follower[side], temperature)
 
     # the photodiode's Rs as a current into in through Cj
-    h_in, _, follower = responses(f, circuit)["m"]
     y_diode, _ = photodiode_branch(s, circuit.photodiode)
-    parts["Rs"] = kt4 * circuit.photodiode.rs * np.abs(h_in * y_diode * follower) ** 2
+    parts["Rs"] = kt4 * circuit.photodiode.rs * np.abs(to_output(sides, y_vcas, "m", y_diode, 0)) ** 2
     parts["followers"] = circuit.follower_noise_white * (1 + circuit.follower_flicker_hz / f)
     return parts
 
@@ -489,6 +586,7 @@ def loop_gain_dc(stage, coil):
 # --scale NAME=FACTOR: which block's parameter NAME is (both sides where a block has two)
 SCALABLE = {**{field.name: "stage" for field in dataclasses.fields(Stage)},
             **{field.name: "follower" for field in dataclasses.fields(Follower)},
+            **{field.name: "vcas" for field in dataclasses.fields(Vcas)},
             "l": "coil", "rcoil": "coil", "cox": "coil", "cj": "photodiode", "rs": "photodiode", "cpad": "photodiode"}
 
 
@@ -565,8 +663,8 @@ def simulate(run_dir, files, samples):
     files = dict(files, **{"ports.spice": run_dir / "ports.spice"})
     files["ports.spice"].write_text(ports_include(op, dummy_input))
 
-    # stages, followers
-    for deck in ("model_stage.sp", "model_follower.sp"):
+    # stages, followers, the bias at vcas
+    for deck in ("model_stage.sp", "model_follower.sp", "model_bias.sp"):
         ngspice(prepare_deck(ROOT / "benches" / deck, run_dir, files), run_dir, who="model")
 
     # followers' offset over the short mismatch run
@@ -647,7 +745,7 @@ def density_points(f, density, per_decade=(1, 2, 5)):
 
 def parameter_figures(circuit):
     """The main side's named parameters as figures, in the units that their names carry."""
-    stage, follower, coil = circuit.stage["m"], circuit.follower["m"], circuit.coil
+    stage, follower, coil, vcas = circuit.stage["m"], circuit.follower["m"], circuit.coil, circuit.vcas
     return {
         "gm1_ms": stage.gm1 * 1e3, "gs_ms": stage.gs * 1e3, "fx_ghz": 1e-9 / (2 * math.pi * stage.tau_x),
         "cin_ff": stage.cin * 1e15, "cio_ff": stage.cio * 1e15, "cfb_ff": stage.cfb * 1e15,
@@ -657,7 +755,11 @@ def parameter_figures(circuit):
         "cj_ff": circuit.photodiode.cj * 1e15, "cd_ff": circuit.c_dummy * 1e15,
         "gsf": follower.gsf, "kcc": follower.kcc, "follower_gain": follower.gsf * follower.kcc,
         "cc_ff": follower.cc * 1e15, "cg_ff": follower.cg * 1e15, "cf_ff": follower.cf * 1e15, "gf_us": follower.gf * 1e6,
+        "gfneg_us": follower.kf * (2 * math.pi * POLE_HZ) ** 2 * 1e6,
         "rb_kohm": follower.rb * 1e-3, "fsf_ghz": follower.f_pole * 1e-9, "gsink": follower.sink_gain,
+        "gvo_ms": stage.gvo * 1e3, "cvo_ff": stage.cvo * 1e15, "cov_ff": stage.cov * 1e15, "cvi_ff": stage.cvi * 1e15,
+        "civ_ff": stage.civ * 1e15, "gcas_ms": vcas.g_bias * 1e3, "ccas_ff": vcas.c_bias * 1e15,
+        "ggates_us": vcas.g_gates * 1e6, "cgates_ff": vcas.c_gates * 1e15,
     }
 
 
@@ -688,7 +790,9 @@ def model(circuit, temperature, offset=None, avt=None, area=None, circuit_ac=Non
         reference = ac_figures(f_circuit, z_circuit)
         shape_db, shape_hz = largest_db_error(f_circuit, transimpedance(f_circuit, circuit), z_circuit)
         figures.update({"circuit_bw_ghz": reference["bw_ghz"], "circuit_zt_db": reference["zt_db"],
+                        "circuit_peaking_db": reference["peaking_db"],
                         "bw_error_pct": bandwidth_error_pct(figures["bw_ghz"], reference["bw_ghz"]),
+                        "peaking_error_db": figures["peaking_db"] - reference["peaking_db"],
                         "shape_error_db": shape_db, "shape_error_ghz": shape_hz / 1e9})
     curves = {"f_noise": f_noise, "input_density": np.sqrt(total) / np.abs(transimpedance(f_noise, circuit)),
               "noise_shares": {name: noise_share(f_noise, part, total) for name, part in parts.items()},

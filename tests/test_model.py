@@ -9,7 +9,7 @@ import pytest
 
 from roapeak import model
 from roapeak.measure import MeasureError
-from roapeak.model import Coil, Follower, ModelError, Photodiode, Stage
+from roapeak.model import Coil, Follower, ModelError, Photodiode, Stage, Vcas
 
 CASE = model.ROOT / "tests" / "cases" / "model_tt"
 T = 300.15
@@ -19,21 +19,29 @@ KT4 = 4 * model.BOLTZMANN * T
 def stage(**changes):
     """A stage with round numbers: A = 9 at DC into a 0.5556 mS load."""
     values = dict(gm1=10e-3, tau_x=20e-12, gs=2e-3, cin=200e-15, cio=4e-15, cfb=2e-15, cout=120e-15, clx=5e-15,
-                  go=0.1e-3, rd=800.0, rf=3000.0, tau_g=4e-12, noise_white=3e-22, flicker_hz=5e6)
+                  go=0.1e-3, rd=800.0, rf=3000.0, tau_g=4e-12, noise_white=3e-22, flicker_hz=5e6,
+                  gvo=1.25e-3, cvo=35e-15, cov=90e-15, cvi=50e-15, civ=120e-15)
     values.update(changes)
     return Stage(**values)
 
 
 def follower(**changes):
-    values = dict(gsf=0.85, kcc=0.96, cc=1e-12, cg=40e-15, rb=77e3, f_pole=5e9, cf=38e-15, gf=-10e-6, sink_gain=0.4)
+    values = dict(gsf=0.85, kcc=0.96, cc=1e-12, cg=40e-15, rb=77e3, f_pole=5e9, cf=38e-15, gf=12e-6, kf=6e-25,
+                  sink_gain=0.4)
     values.update(changes)
     return Follower(**values)
 
 
+def vcas(**changes):
+    values = dict(g_bias=1e-3, c_bias=450e-15, g_gates=-60e-6, c_gates=230e-15)
+    values.update(changes)
+    return Vcas(**values)
+
+
 def circuit(**changes):
-    values = dict(stage={"m": stage(), "d": stage()}, follower={"m": follower(), "d": follower()},
+    values = dict(stage={"m": stage(), "d": stage()}, follower={"m": follower(), "d": follower()}, vcas=vcas(),
                   coil=Coil(l=57e-9, r=45.0, cox=65e-15), photodiode=Photodiode(cj=250e-15, rs=50.0, cpad=50e-15),
-                  c_dummy=300e-15, c_wire={"out_m": 5e-15, "out_d": 5e-15, "lx_m": 10e-15, "lx_d": 10e-15},
+                  c_dummy=300e-15, c_wire={"out_m": 5e-15, "out_d": 5e-15, "lx_m": 10e-15, "lx_d": 10e-15, "vcas": 20e-15},
                   follower_noise_white=8e-18, follower_flicker_hz=3e6)
     values.update(changes)
     return model.Circuit(**values)
@@ -48,35 +56,102 @@ def test_single_pole_stage_known_answer():
     plain = stage(gm1=10e-3, rf=2000.0, tau_x=0.0, cio=0.0, cfb=0.0, cin=500e-15)
     load = (10e-3 - 0.5e-3) / 9 - 0.5e-3
     f = np.array([1e3, 1.5915494e9])
-    h_in, _ = model.stage_responses(2j * math.pi * f, plain, 0.0, load)
+    h_in = model.stage_responses(2j * math.pi * f, plain, 0.0, load)[0]
     assert h_in[0] == pytest.approx(-1800.0, rel=1e-6)
     assert abs(h_in[1]) == pytest.approx(1800.0 / math.sqrt(2), rel=1e-5)
     assert math.degrees(np.angle(h_in[1])) == pytest.approx(180 - 45, abs=0.01)
 
 
 def nodal_solution(s, part, y_source, y_load, i_in, i_out):
-    """v_out of the two-node equations solved as a matrix, for comparison with Cramer's rule."""
+    """(v_in, v_out) of the two-node equations solved as a matrix, for comparison with Cramer's rule."""
     gm = part.gm1 / (1 + s * part.tau_x)
     gf = 1 / part.rf + s * part.cio
-    matrix = np.array([[s * (part.cin + part.cfb) + y_source + gf, -gf], [gm - gf, y_load + gf]])
-    return np.linalg.solve(matrix, [i_in, i_out])[1]
+    miller = part.gm1 * part.tau_g
+    y_in = s * (part.cin - miller + part.cfb) + s * miller / (1 + s * part.tau_x) + y_source
+    matrix = np.array([[y_in + gf, -gf], [gm - gf, y_load + gf]])
+    return np.linalg.solve(matrix, [i_in, i_out])
 
 
 @pytest.mark.parametrize("f_hz", [1e6, 1e9, 3e9])
 def test_stage_responses_against_the_nodal_equations(f_hz):
     s = 2j * math.pi * f_hz
     part, y_source, y_load = stage(), s * 300e-15, 1.5e-3 + s * 150e-15
-    h_in, h_out = model.stage_responses(s, part, y_source, y_load)
-    assert h_in == pytest.approx(nodal_solution(s, part, y_source, y_load, 1.0, 0.0), rel=1e-12)
-    assert h_out == pytest.approx(nodal_solution(s, part, y_source, y_load, 0.0, 1.0), rel=1e-12)
+    h_in, h_out, g_in, g_out = model.stage_responses(s, part, y_source, y_load)
+    assert (g_in, h_in) == pytest.approx(nodal_solution(s, part, y_source, y_load, 1.0, 0.0), rel=1e-12)
+    assert (g_out, h_out) == pytest.approx(nodal_solution(s, part, y_source, y_load, 0.0, 1.0), rel=1e-12)
     # a drain current at x: i at out and s tau_g i at in
-    both = nodal_solution(s, part, y_source, y_load, s * part.tau_g, 1.0)
+    both = nodal_solution(s, part, y_source, y_load, s * part.tau_g, 1.0)[1]
     assert h_out + s * part.tau_g * h_in == pytest.approx(both, rel=1e-12)
+
+
+def test_miller_part_through_the_cascode_pole_known_answer():
+    # at omega tau_x = 1, s Cm / (1 + s tau_x) = omega Cm (1 + j) / 2: a loss of omega Cm / 2
+    # beside omega (Cin - Cm/2 + Cfb); Cm = 10 mS x 4 ps = 40 fF, 20 ps gives 7.958 GHz
+    part = stage()
+    omega = 1 / part.tau_x
+    y = model.input_admittance(1j * omega, part, 0.0)
+    assert y.real == pytest.approx(omega * 40e-15 / 2, rel=1e-9)
+    assert y.imag / omega == pytest.approx(200e-15 - 20e-15 + 2e-15, rel=1e-9)
+    # far below the pole it is Cin + Cfb
+    assert model.input_admittance(2j * math.pi * 1e6, part, 0.0).imag / (2 * math.pi * 1e6) == pytest.approx(202e-15, rel=1e-6)
+
+
+def five_node_solution(f, whole, side, into_in, into_out):
+    """ref - out for currents into one side's in and out, from the nodal equations of in_m,
+    out_m, in_d, out_d and vcas solved as a matrix, for comparison with the model's elimination."""
+    s = 2j * math.pi * f
+    nodes = {"in_m": 0, "out_m": 1, "in_d": 2, "out_d": 3, "vcas": 4}
+    matrix = np.zeros((5, 5), complex)
+    source = model.sources(s, whole)
+    for name in ("m", "d"):
+        part, buffer = whole.stage[name], whole.follower[name]
+        i, o, c = nodes[f"in_{name}"], nodes[f"out_{name}"], nodes["vcas"]
+        gf = 1 / part.rf + s * part.cio
+        y_load = model.load_admittance(s, part, whole.coil, buffer, whole.c_wire[f"out_{name}"], whole.c_wire[f"lx_{name}"])
+        matrix[i, i] = model.input_admittance(s, part, source[name]) + gf
+        matrix[i, o] = -gf
+        matrix[o, i] = part.gm1 / (1 + s * part.tau_x) - gf
+        matrix[o, o] = y_load + gf
+        matrix[o, c] = part.gvo + s * part.cvo
+        matrix[i, c] = -s * part.cvi
+        matrix[c, i] = s * part.civ / (1 + s * part.tau_x)
+        matrix[c, o] = -s * part.cov
+    rail = whole.vcas
+    matrix[4, 4] = rail.g_bias + rail.g_gates + s * (rail.c_bias + rail.c_gates + whole.c_wire["vcas"])
+    currents = np.zeros(5, complex)
+    currents[nodes[f"in_{side}"]], currents[nodes[f"out_{side}"]] = into_in, into_out
+    v = np.linalg.solve(matrix, currents)
+    follower = {name: model.follower_response(s, whole.follower[name]) for name in ("m", "d")}
+    return follower["d"] * v[3] - follower["m"] * v[1]
+
+
+@pytest.mark.parametrize("f_hz", [1e6, 1e9, 2.5e9])
+@pytest.mark.parametrize("side, into_in, into_out", [("m", 1.0, 0.0), ("m", 1.0, -1.0), ("d", 0.0, 1.0), ("d", 0.3, 1.0)])
+def test_vcas_node_against_the_nodal_equations(f_hz, side, into_in, into_out):
+    whole = circuit(stage={"m": stage(), "d": stage(gm1=11e-3, cov=80e-15, gvo=1e-3)})
+    f = np.array([f_hz])
+    sides, y_vcas = model.responses(f, whole)
+    got = model.to_output(sides, y_vcas, side, into_in, into_out)[0]
+    assert got == pytest.approx(five_node_solution(f_hz, whole, side, into_in, into_out), rel=1e-9)
+
+
+def test_vcas_held_still_leaves_the_dummy_out():
+    # with the bias a short at vcas, ref - out is the main stage alone: -H_F h_in (Norton share)
+    held = circuit(vcas=vcas(c_bias=1.0))
+    f = np.array([1e8, 1.5e9])
+    s = 2j * math.pi * f
+    sides, _ = model.responses(f, held)
+    _, passed = model.photodiode_branch(s, held.photodiode)
+    expected = -sides["m"]["follower"] * sides["m"]["h_in"] * passed
+    assert model.transimpedance(f, held) == pytest.approx(expected, rel=1e-6)
+    # free, vcas lifts the response near the peak by 0.05 dB: out_m's swing through Cov reaches both outs
+    lift = 20 * np.log10(abs(model.transimpedance(f, circuit())[1]) / abs(expected[1]))
+    assert lift == pytest.approx(0.045, abs=0.01)
 
 
 def test_shunt_peaked_load_known_answer():
     # nothing at out but RD in series with the coil: 1/Y_L = RD + R + sL
-    part, buffer = stage(go=0.0, cout=0.0, clx=0.0), follower(gf=0.0, cf=0.0)
+    part, buffer = stage(go=0.0, cout=0.0, clx=0.0), follower(gf=0.0, cf=0.0, kf=0.0)
     coil = Coil(l=57e-9, r=45.0, cox=0.0)
     s = 2j * math.pi * np.array([10e3, 1e9])
     load = model.load_admittance(s, part, coil, buffer, 0.0, 0.0)
@@ -160,23 +235,26 @@ def frozen():
 def test_frozen_parameters(frozen):
     print("named parameters from the frozen block results at tt")
     got = model.parameter_figures(frozen)
-    known = {"gm1_ms": 16.2257, "gs_ms": 3.95491, "fx_ghz": 7.05394, "cin_ff": 221.466, "cio_ff": 4.22089,
-             "cm_ff": 67.1320, "cout_ff": 132.938, "clx_ff": 4.14598, "go_us": 110.556, "rd_ohm": 795.177,
+    known = {"gm1_ms": 16.2257, "gs_ms": 3.95491, "fx_ghz": 7.01400, "cin_ff": 221.850, "cio_ff": 4.21874,
+             "cm_ff": 67.0789, "cout_ff": 132.003, "clx_ff": 3.80027, "go_us": 110.556, "rd_ohm": 795.177,
              "rf_ohm": 3461.31, "l_nh": 57.1105, "cd_ff": 302.172, "gsf": 0.856084, "kcc": 0.962934,
-             "cc_ff": 1002.56, "cg_ff": 39.7882, "gsink": 0.408245, "cf_ff": 37.9324, "gf_us": -11.6770, "rb_kohm": 76.7375, "fsf_ghz": 5.09762}
+             "cc_ff": 1002.56, "cg_ff": 39.7882, "gsink": 0.408245, "cf_ff": 37.1907, "gf_us": 12.0775,
+             "gfneg_us": 24.6687, "rb_kohm": 76.7375, "fsf_ghz": 5.09759, "gvo_ms": 1.20924, "cvo_ff": 32.8320,
+             "cov_ff": 86.7335, "cvi_ff": 46.0780, "civ_ff": 114.517, "gcas_ms": 0.841776, "ccas_ff": 495.080,
+             "ggates_us": -69.7988, "cgates_ff": 230.341, "t0": 12.4718, "a0": 10.0238}
     for name, value in known.items():
         assert got[name] == pytest.approx(value, rel=1e-4), name
 
 
 def test_frozen_model_output(frozen):
-    print("model figures from the frozen block results: 68.28 dBohm, 1.737 GHz, 135.5 nA")
+    print("model figures from the frozen block results: 68.26 dBohm, 1.755 GHz, 134.6 nA")
     figures, curves = model.model(frozen, T, offset=model.offsets(CASE, 8))
-    known = {"zt_db": 68.2765, "bw_ghz": 1.73740, "fhp_mhz": 1.98509, "in_rms_na": 135.479,
+    known = {"zt_db": 68.2638, "bw_ghz": 1.75512, "fhp_mhz": 1.98469, "in_rms_na": 134.591,
              "offset_mv": 6.01665, "offset_sigma_mv": 3.34759}
     for name, value in known.items():
         assert figures[name] == pytest.approx(value, rel=1e-4), name
     assert sum(curves["noise_shares"].values()) == pytest.approx(1.0, rel=1e-9)
-    assert curves["noise_shares"]["Rf m"] == pytest.approx(0.2519, abs=1e-3)
+    assert curves["noise_shares"]["Rf m"] == pytest.approx(0.2527, abs=1e-3)
 
 
 def test_frozen_model_against_a_wider_circuit(frozen):
@@ -290,7 +368,7 @@ def test_no_sim_takes_the_temperature_from_the_run_folder(tmp_path, capsys, monk
     folder = run_folder(tmp_path / "tt", frozen, 27)
     assert model.main(["--dir", str(folder), "--no-sim"]) == 0
     at_27 = printed(capsys.readouterr().out)
-    assert at_27["in_rms_na"] == pytest.approx(135.479, rel=1e-4)
+    assert at_27["in_rms_na"] == pytest.approx(134.591, rel=1e-4)
     assert at_27["bw_error_pct"] == pytest.approx(0.0, abs=1e-6)
     folder = run_folder(tmp_path / "hot", frozen, 125)
     assert model.main(["--dir", str(folder), "--no-sim"]) == 0
@@ -326,7 +404,10 @@ def write_stage_runs(folder, part, c_dummy=300e-15, c_in_fb=3e-15):
          ("out_m", "out_m"): part.go + 1 / part.rd + 1 / part.rf + s * (part.cout + part.cio),
          ("lx_m", "lx_m"): 1 / part.rd + s * part.clx, ("lx_m", "out_m"): -1 / part.rd + 0 * s,
          ("out_m", "lx_m"): -1 / part.rd + 0 * s, ("out_m", "vbp"): part.gs + 0 * s,
-         ("in_m", "vbp"): s * part.tau_g * part.gs, ("cin", "cin"): s * c_dummy}
+         ("in_m", "vbp"): s * part.tau_g * part.gs, ("cin", "cin"): s * c_dummy,
+         ("out_m", "vcas"): part.gvo + s * part.cvo, ("in_m", "vcas"): -s * part.cvi,
+         ("vcas", "in_m"): s * part.civ / (1 + s * part.tau_x), ("vcas", "out_m"): -s * part.cov,
+         ("vcas", "vcas"): s * 230e-15 - 60e-6 * (DECADES / 1e9) ** 2}
     for driven, j in model.STAGE_PORTS.items():
         columns = {}
         for port, k in model.STAGE_PORTS.items():
@@ -400,6 +481,33 @@ def test_read_followers_known_answer(tmp_path):
         assert got[side].gf == pytest.approx(expected_gf, rel=2e-3)
 
 
+def test_follower_input_known_answer():
+    print("a follower input of 12 uS, 38 fF and kf 6e-25 behind a 5 GHz pole, read at 100 MHz and 1 GHz")
+    gf, cf, kf, f_pole = 12e-6, 38e-15, 6e-25, 5e9
+    y = []
+    for f in (model.CAP_HZ, model.POLE_HZ):
+        s = 2j * math.pi * f
+        y.append(gf + s * cf + s ** 2 * kf / (1 + s / (2 * math.pi * f_pole)))
+    # at 1 GHz the negative part is -omega^2 kf / (1 + (f/f_pole)^2) = -22.78 uS
+    assert y[1].real == pytest.approx(12e-6 - 22.78e-6, rel=1e-3)
+    assert model.follower_input(y, f_pole) == pytest.approx({"gf": gf, "cf": cf, "kf": kf}, rel=1e-9)
+
+
+def test_read_vcas_known_answer(tmp_path):
+    print("the bias at vcas (0.84 mS, 495 fF) and both gates (-70 uS, 230 fF) read back at 1 GHz")
+    part = stage()
+    write_stage_runs(tmp_path, part)
+    s = 2j * math.pi * DECADES
+    bias = 0.84e-3 + s * 495e-15
+    write_columns(tmp_path / "bias_1.data", DECADES, {"real(i(v1))": -bias.real, "imag(i(v1))": -bias.imag})
+    got = model.read_vcas(tmp_path)
+    assert (got.g_bias, got.c_bias) == pytest.approx((0.84e-3, 495e-15), rel=1e-9)
+    assert (got.g_gates, got.c_gates) == pytest.approx((-60e-6, 230e-15), rel=1e-9)
+    (tmp_path / "bias_1.data").unlink()
+    with pytest.raises(MeasureError, match="bias_1.data"):
+        model.read_vcas(tmp_path)
+
+
 def test_white_and_flicker_known_answer():
     # S = 1e-22 (1 + 5 MHz/f)
     low, high = 1e-22 * (1 + 5e6 / 1e4), 1e-22 * (1 + 5e6 / 1e8)
@@ -436,6 +544,24 @@ def test_largest_db_error_either_end_and_sign(bump_ghz, sign):
     error, at = model.largest_db_error(f, z, circuit_z)
     assert error == pytest.approx(0.5, abs=0.02)
     assert at == pytest.approx(bump_ghz * 1e9, rel=0.05)
+
+
+def test_peaking_error_is_model_minus_circuit(frozen):
+    print("peaking error: a circuit 2 dB up at 1 GHz reads low; a model with 100 fF of photodiode reads high")
+    f = model.sweep(10e3, 20e9)
+    base = model.transimpedance(f, frozen)
+    bump = 10 ** (2.0 * np.exp(-np.log(f / 1e9) ** 2 / 0.02) / 20)
+    figures, _ = model.model(frozen, T, circuit_ac=(f, base * bump))
+    assert figures["circuit_peaking_db"] > 1.0
+    assert figures["peaking_error_db"] == pytest.approx(figures["peaking_db"] - figures["circuit_peaking_db"], abs=1e-12)
+    assert figures["peaking_error_db"] < -1.0
+
+    # the other order: the model peaks, the circuit does not
+    peaked = model.changed(frozen, photodiode_ff=100)
+    figures, _ = model.model(peaked, T, circuit_ac=(f, base))
+    assert figures["peaking_db"] > 1.0
+    assert figures["peaking_error_db"] == pytest.approx(figures["peaking_db"] - model.ac_figures(f, base)["peaking_db"], abs=1e-12)
+    assert figures["peaking_error_db"] > 1.0
 
 
 @pytest.mark.parametrize("model_ghz, circuit_ghz, expected", [(1.1, 1.0, 10.0), (0.9, 1.0, 10.0), (1.0, 1.1, 9.0909)])
