@@ -546,9 +546,10 @@ def output_noise(f, circuit, temperature):
         parts[f"RD {side}"] = kt4 * stage.rd * power(0, 1 / (stage.rd + z_lx))
         parts[f"coil {side}"] = kt4 * coil.r * power(0, z_lx / (coil.r + s * coil.l) / (stage.rd + z_lx))
 
-        # the transistors' drain noise at x, at out and through Cgd1 at in, split between M1
-        # and the share by their transconductances
-        drain = stage.noise_white * (1 + stage.flicker_hz / f) * power(s * stage.tau_g, 1)
+        # the transistors' drain noise, a current into x: M2 passes 1/(1 + s tau_x) of it on to
+        # out and Cgd1 s tau_g/(1 + s tau_x) to in; split between M1 and the share as gm1 : gs
+        x_pole = 1 / (1 + s * stage.tau_x)
+        drain = stage.noise_white * (1 + stage.flicker_hz / f) * power(s * stage.tau_g * x_pole, x_pole)
         parts[f"M1 {side}"] = drain * stage.gm1 / (stage.gm1 + stage.gs)
         parts[f"share {side}"] = drain * stage.gs / (stage.gm1 + stage.gs)
         parts[f"RB {side}"] = rb_noise(f, circuit.follower[side], temperature)

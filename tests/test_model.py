@@ -200,6 +200,51 @@ def test_rf_noise_referred_to_the_input():
     assert referred[0] == pytest.approx(KT4 / part.rf * (part.gm1 / (part.gm1 - 1 / part.rf)) ** 2, rel=0.02)
 
 
+def test_drain_noise_through_the_cascode_pole_known_answer():
+    # without Cgd1 (tau_g = 0) the drain noise reaches out through M2 alone: at f = 1/(2 pi tau_x)
+    # (7.958 GHz) the pole passes half of its power, and at 1/10 of it 1/1.01
+    whole = circuit(stage={"m": stage(tau_g=0.0), "d": stage(tau_g=0.0)}, vcas=vcas(c_bias=1.0))
+    part = whole.stage["m"]
+    f = np.array([0.1, 1.0]) / (2 * math.pi * part.tau_x)
+    s = 2j * math.pi * f
+    sides, y_vcas = model.responses(f, whole)
+    at_out = np.abs(model.to_output(sides, y_vcas, "m", 0, 1)) ** 2
+    density = part.noise_white * (1 + part.flicker_hz / f) * part.gm1 / (part.gm1 + part.gs)
+    got = model.output_noise(f, whole, T)["M1 m"]
+    assert got == pytest.approx(density * at_out / np.array([1.01, 2.0]), rel=1e-9)
+    assert np.abs(1 / (1 + s * part.tau_x)) ** 2 == pytest.approx([1 / 1.01, 0.5])
+
+
+def three_node_drain_noise(f, whole, side, cgd1, cgs1, cx, gm2):
+    """v_out per ampere into x of one stage whose x is a node of its own (in, x, out; vcas held):
+    M1 (gm1) from x to ground, M2 (gm2) from out to x, Cgd1 from in to x, Cx at x."""
+    s = 2j * math.pi * f
+    part, buffer = whole.stage[side], whole.follower[side]
+    gf = 1 / part.rf + s * part.cio
+    y_load = model.load_admittance(s, part, whole.coil, buffer, whole.c_wire[f"out_{side}"], whole.c_wire[f"lx_{side}"])
+    y_source = model.sources(s, whole)[side]
+    matrix = np.array([[s * cgs1 + s * cgd1 + part.cfb * s + gf + y_source, -s * cgd1, -gf],
+                       [part.gm1 - s * cgd1, gm2 + s * (cx + cgd1), 0],
+                       [-gf, -gm2, y_load + gf]])
+    return np.linalg.solve(matrix, [0, 1, 0])[2]
+
+
+@pytest.mark.parametrize("f_hz", [100e6, 2e9, 3e9])
+def test_drain_noise_against_a_stage_with_x_as_a_node(f_hz):
+    print("drain noise of a stage with x a node: gm1 10 mS, gm2 12 mS, Cgd1 10 fF, Cx 230 fF, Cgs1 140 fF")
+    gm1, gm2, cgd1, cx, cgs1 = 10e-3, 12e-3, 10e-15, 230e-15, 140e-15
+    # the stage as the model reads it at its ports: tau_x = (Cx + Cgd1)/gm2, tau_g = Cgd1/gm2,
+    # Cin = Cgs1 + Cgd1 (1 + gm1/gm2) with its Miller part, and no in-out feedthrough. Without the
+    # cascode pole the model would read 6% high at 2 GHz and 14% at 3 GHz.
+    part = stage(gm1=gm1, tau_x=(cx + cgd1) / gm2, tau_g=cgd1 / gm2, cin=cgs1 + cgd1 * (1 + gm1 / gm2), cio=0.0)
+    whole = circuit(stage={"m": part, "d": part}, vcas=vcas(c_bias=1.0))
+    f = np.array([f_hz])
+    exact = three_node_drain_noise(f_hz, whole, "m", cgd1, cgs1, cx, gm2)
+    follower = model.follower_response(2j * math.pi * f, whole.follower["m"])
+    expected = part.noise_white * (1 + part.flicker_hz / f) * part.gm1 / (part.gm1 + part.gs) * np.abs(follower * exact) ** 2
+    assert model.output_noise(f, whole, T)["M1 m"] == pytest.approx(expected, rel=0.01)
+
+
 def test_transimpedance_sign_and_midband():
     # light raises ref - out; midband Rf A/(1 + A) times the follower, A at DC from forward_gain_dc
     whole = circuit()
@@ -247,14 +292,14 @@ def test_frozen_parameters(frozen):
 
 
 def test_frozen_model_output(frozen):
-    print("model figures from the frozen block results: 68.26 dBohm, 1.755 GHz, 134.6 nA")
+    print("model figures from the frozen block results: 68.26 dBohm, 1.755 GHz, 134.3 nA")
     figures, curves = model.model(frozen, T, offset=model.offsets(CASE, 8))
-    known = {"zt_db": 68.2638, "bw_ghz": 1.75512, "fhp_mhz": 1.98469, "in_rms_na": 134.591,
+    known = {"zt_db": 68.2638, "bw_ghz": 1.75512, "fhp_mhz": 1.98469, "in_rms_na": 134.338,
              "offset_mv": 6.01665, "offset_sigma_mv": 3.34759}
     for name, value in known.items():
         assert figures[name] == pytest.approx(value, rel=1e-4), name
     assert sum(curves["noise_shares"].values()) == pytest.approx(1.0, rel=1e-9)
-    assert curves["noise_shares"]["Rf m"] == pytest.approx(0.2527, abs=1e-3)
+    assert curves["noise_shares"]["Rf m"] == pytest.approx(0.2536, abs=1e-3)
 
 
 def test_frozen_model_against_a_wider_circuit(frozen):
@@ -368,7 +413,7 @@ def test_no_sim_takes_the_temperature_from_the_run_folder(tmp_path, capsys, monk
     folder = run_folder(tmp_path / "tt", frozen, 27)
     assert model.main(["--dir", str(folder), "--no-sim"]) == 0
     at_27 = printed(capsys.readouterr().out)
-    assert at_27["in_rms_na"] == pytest.approx(134.591, rel=1e-4)
+    assert at_27["in_rms_na"] == pytest.approx(134.338, rel=1e-4)
     assert at_27["bw_error_pct"] == pytest.approx(0.0, abs=1e-6)
     folder = run_folder(tmp_path / "hot", frozen, 125)
     assert model.main(["--dir", str(folder), "--no-sim"]) == 0
