@@ -143,7 +143,7 @@ MODEL_CASE := tests/cases/model_tt
 model-case: build
 	signoff sim signoff/roapeak.toml model --corner tt --out build/signoff/model-case
 	@mkdir -p $(MODEL_CASE)
-	cd build/signoff/model-case/spec/model/tt && cp y_*.data noise_out_*.data follower_*.data noise_follower.data bias_1.data offset.txt $(CURDIR)/$(MODEL_CASE)/
+	cd build/signoff/model-case/spec/model/tt && cp y_*.data noise_out_*.data follower_*.data noise_follower.data bias_1.data offset.txt length.txt $(CURDIR)/$(MODEL_CASE)/
 	cp $(COIL) $(MODEL_CASE)/
 
 clean:

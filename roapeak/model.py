@@ -31,6 +31,7 @@ RESPONSE_HZ = (10e3, 20e9)       # the model's own sweep, 100 points a decade li
 DENSITY_TOP_HZ = 5e9             # the records' noise density goes this high
 
 SIDES = ("m", "d")
+ROLES = ("follower", "sink")     # sf_buffer's devices that set its offset
 # Ports of the stage deck (source v1 to v11)
 STAGE_PORTS = {"in_m": 1, "fb_m": 2, "out_m": 3, "lx_m": 4, "in_d": 5, "fb_d": 6, "out_d": 7, "lx_d": 8,
                "vcas": 9, "vbp": 10, "cin": 11}
@@ -81,43 +82,74 @@ def top_level(text):
     return loads, dummy_input
 
 
-def kit_avt(header_text):
-    """A_VT (V um) of sg13_lv_nmos: the kit's delvto mismatch at 1 um2, from the MOS library
-    beside the corner header's MOS section."""
+def kit_mismatch(header_text, name):
+    """One mismatch parameter of sg13_lv_nmos (delvto: A_VT in V um; dl: the sigma of its
+    length in m), from the MOS library beside the corner header's MOS section."""
     match = re.search(r"^\.lib\s+(\S+)\s+mos_", header_text, re.I | re.M)
     if not match:
         raise ModelError("the corner header names no MOS section")
     path = Path(match.group(1)).parent / "sg13g2_moslv_mismatch.lib"
     if not path.is_file():
         raise ModelError(f"{path}: no such file (the kit's mismatch parameters)")
-    found = re.search(r"^\.param\s+sg13g2_lv_nmos_delvto_mm\s*=\s*(\S+)", path.read_text(), re.I | re.M)
+    found = re.search(rf"^\.param\s+sg13g2_lv_nmos_{name}_mm\s*=\s*(\S+)", path.read_text(), re.I | re.M)
     if not found:
-        raise ModelError(f"{path}: no sg13g2_lv_nmos_delvto_mm")
+        raise ModelError(f"{path}: no sg13g2_lv_nmos_{name}_mm")
     return spice_number(found.group(1))
 
 
+def follower_role(words):
+    """follower (vdd to out), sink (out to vss, its gate on vbn) or None, for one instance line
+    of sf_buffer split into words."""
+    if not (words[0][0].lower() == "x" and "sg13_lv_nmos" in [word.lower() for word in words]):
+        return None
+    drain, gate, source = words[1:4]
+    if (drain, source) == ("vdd", "out"):
+        return "follower"
+    if (drain, gate, source) == ("out", "vbn", "vss"):
+        return "sink"
+    return None
+
+
+def device_size(words, line):
+    size = {key.lower(): spice_number(value) for key, value in (word.split("=", 1) for word in words if "=" in word)}
+    if "w" not in size or "l" not in size:
+        raise ModelError(f"sf_buffer: no w or l on {line!r}")
+    return size
+
+
 def follower_devices(netlist_text):
-    """Gate areas (m2) of sf_buffer's follower and sink, found by their ports (the follower
-    from vdd to out, the sink from out to vss with its gate on vbn), parallel pieces summed."""
+    """Gate area (m2) and number of instances of sf_buffer's follower and sink, found by their
+    ports, parallel pieces summed."""
     _, lines = subcircuit(netlist_text, "sf_buffer")
-    area = {"follower": 0.0, "sink": 0.0}
+    found = {"follower": {"area": 0.0, "count": 0}, "sink": {"area": 0.0, "count": 0}}
     for line in lines:
         words = line.split()
-        if not (words[0][0].lower() == "x" and "sg13_lv_nmos" in [word.lower() for word in words]):
-            continue
-        drain, gate, source = words[1:4]
-        size = {key.lower(): spice_number(value) for key, value in (word.split("=", 1) for word in words if "=" in word)}
-        if "w" not in size or "l" not in size:
-            raise ModelError(f"sf_buffer: no w or l on {line!r}")
-        part = size["w"] * size["l"] * size.get("m", 1.0)
-        if (drain, source) == ("vdd", "out"):
-            area["follower"] += part
-        elif (drain, gate, source) == ("out", "vbn", "vss"):
-            area["sink"] += part
-    missing = [name for name, value in area.items() if value == 0]
+        role = follower_role(words)
+        if role:
+            size = device_size(words, line)
+            found[role]["area"] += size["w"] * size["l"] * size.get("m", 1.0)
+            found[role]["count"] += 1
+    missing = [name for name, value in found.items() if value["count"] == 0]
     if missing:
         raise ModelError(f"sf_buffer: no {' or '.join(missing)} device found at its ports")
-    return area
+    return found
+
+
+def lengthened(netlist_text, role, shift):
+    """sf_buffer as a subcircuit sf_buffer_<role>, with the length of each instance of that
+    role (follower or sink) longer by shift (m)."""
+    ports, lines = subcircuit(netlist_text, "sf_buffer")
+    out, changed = [f".subckt sf_buffer_{role} {' '.join(ports)}"], 0
+    for line in lines:
+        words = line.split()
+        if follower_role(words) == role:
+            length = device_size(words, line)["l"] + shift
+            words = [f"l={length:.9g}" if word.lower().startswith("l=") else word for word in words]
+            line, changed = " ".join(words), changed + 1
+        out.append(line)
+    if not changed:
+        raise ModelError(f"sf_buffer: no {role} device found at its ports")
+    return "\n".join(out + [f".ends sf_buffer_{role}"]) + "\n"
 
 
 # --- the blocks' parameters --------------------------------------------------------------
@@ -561,13 +593,21 @@ def output_noise(f, circuit, temperature):
     return parts
 
 
-def offset_sigma_avt(circuit, avt, area):
+def offset_sigma_vt(circuit, avt, devices):
     """Sigma of ref - out (V) from A_VT/sqrt(WL) of each side's follower and sink: the
     follower's through gsf, the sink's through its gain at out. A_VT in V um, areas in m2."""
-    per_side = [math.hypot(follower.gsf * avt / math.sqrt(area["follower"] * 1e12),
-                           follower.sink_gain * avt / math.sqrt(area["sink"] * 1e12))
+    per_side = [math.hypot(follower.gsf * avt / math.sqrt(devices["follower"]["area"] * 1e12),
+                           follower.sink_gain * avt / math.sqrt(devices["sink"]["area"] * 1e12))
                 for follower in circuit.follower.values()]
     return math.hypot(*per_side)
+
+
+def offset_sigma_length(shift, devices):
+    """Sigma of ref - out (V) from the kit's length shift, one draw of sigma_L per instance:
+    shift[role] is out's move with every instance of that role sigma_L longer, so n equal
+    instances give shift/sqrt(n) each. Both sides alike."""
+    per_side = math.hypot(*(shift[role] / math.sqrt(devices[role]["count"]) for role in ("follower", "sink")))
+    return math.sqrt(2) * per_side
 
 
 def forward_gain_dc(stage, coil):
@@ -652,6 +692,18 @@ def offset_deck(samples, op, header, cells):
     return "\n".join(lines) + "\n"
 
 
+def length_deck(op, header, cells, longer):
+    """One follower and its copies with the follower's or the sink's length sigma_L longer, on
+    the nominal corner and one bias."""
+    lines = ["roapeak model length shift", f'.include "{header}"', f'.include "{cells}"', f'.include "{longer}"',
+             "vdd vdd 0 {vdd}", f"vin in 0 {op['out_m']:.10g}", "xbias vdd 0 vcas vrb vbn vbp bias",
+             "xnominal in out_nominal vrb vbn vdd 0 sf_buffer"]
+    lines += [f"x{role} in out_{role} vrb vbn vdd 0 sf_buffer_{role}" for role in ROLES]
+    lines += [".control", "op", "print v(out_nominal) " + " ".join(f"v(out_{role})" for role in ROLES) + " v(vbn) > length.txt",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def simulate(run_dir, files, samples):
     """Every block run the model needs, and the full-circuit ac, in the run folder."""
     run_dir = Path(run_dir)
@@ -674,10 +726,25 @@ def simulate(run_dir, files, samples):
     (run_dir / "model_offset.sp").write_text(offset_deck(samples, op, run_dir / "header_mismatch.spice", files["cells.spice"]))
     ngspice(run_dir / "model_offset.sp", run_dir, who="model")
 
+    # the follower's and the sink's length sigma_L longer, for the offset's closed form
+    cells = Path(files["cells.spice"]).read_text()
+    sigma_l = kit_mismatch(header, "dl")
+    (run_dir / "longer.spice").write_text("".join(lengthened(cells, role, sigma_l) for role in ROLES))
+    (run_dir / "model_length.sp").write_text(length_deck(op, files["header.spice"], files["cells.spice"], run_dir / "longer.spice"))
+    ngspice(run_dir / "model_length.sp", run_dir, who="model")
+
     # the transistors' own response: the ac bench as it stands
     ngspice(prepare_deck(ROOT / "benches" / "ac.sp", run_dir, files, name="model_circuit_ac.sp",
                          add_includes=("header.spice", "cells.spice")), run_dir, who="model")
     shutil.move(run_dir / "ac.data", run_dir / "circuit_ac.data")
+
+
+def length_shifts(run_dir):
+    """out's move (V) with every follower or every sink instance sigma_L longer."""
+    values = printed_values(Path(run_dir) / "length.txt", ["v(out_nominal)", "v(vbn)"] + [f"v(out_{role})" for role in ROLES])
+    if values["v(vbn)"] < 0.2:
+        raise ModelError("length run: the bias did not start (vbn below 0.2 V)")
+    return {role: values[f"v(out_{role})"] - values["v(out_nominal)"] for role in ROLES}
 
 
 def offsets(run_dir, samples):
@@ -764,9 +831,10 @@ def parameter_figures(circuit):
     }
 
 
-def model(circuit, temperature, offset=None, avt=None, area=None, circuit_ac=None):
-    """The model's figures and curves; with circuit_ac (frequencies, Zt of the transistors)
-    also its errors against them."""
+def model(circuit, temperature, offset=None, mismatch=None, circuit_ac=None):
+    """The model's figures and curves; with mismatch (the kit's A_VT, sf_buffer's devices and
+    the length run's shifts) the offset's closed form; with circuit_ac (frequencies, Zt of the
+    transistors) also its errors against them."""
     f = sweep(*RESPONSE_HZ)
     zt = transimpedance(f, circuit)
     figures = ac_figures(f, zt)
@@ -784,8 +852,10 @@ def model(circuit, temperature, offset=None, avt=None, area=None, circuit_ac=Non
     if offset is not None:
         figures["offset_mv"] = largest_magnitude(offset) * 1e3
         figures["offset_sigma_mv"] = float(np.std(offset, ddof=1)) * 1e3
-    if avt is not None:
-        figures["offset_avt_mv"] = offset_sigma_avt(circuit, avt, area) * 1e3
+    if mismatch is not None:
+        vt = offset_sigma_vt(circuit, mismatch["avt"], mismatch["devices"])
+        length = offset_sigma_length(mismatch["shift"], mismatch["devices"])
+        figures.update({"offset_vt_mv": vt * 1e3, "offset_length_mv": length * 1e3, "offset_form_mv": math.hypot(vt, length) * 1e3})
     if circuit_ac is not None:
         f_circuit, z_circuit = circuit_ac
         reference = ac_figures(f_circuit, z_circuit)
@@ -860,11 +930,11 @@ def main(argv=None):
         else:
             circuit_ac = None
         offset = None if is_changed else offsets(run_dir, args.samples)
-        avt = area = None
+        mismatch = None
         if not is_changed:
-            avt = kit_avt((run_dir / "header.spice").read_text())
-            area = follower_devices((run_dir / "cells.spice").read_text())
-        figures, curves = model(circuit, temperature, offset, avt, area, circuit_ac)
+            mismatch = {"avt": kit_mismatch((run_dir / "header.spice").read_text(), "delvto"),
+                        "devices": follower_devices((run_dir / "cells.spice").read_text()), "shift": length_shifts(run_dir)}
+        figures, curves = model(circuit, temperature, offset, mismatch, circuit_ac)
     except (MeasureError, OSError) as error:
         print(f"roapeak.model: error: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from roapeak import model
+from roapeak import model, spice
 from roapeak.measure import MeasureError
 from roapeak.model import Coil, Follower, ModelError, Photodiode, Stage, Vcas
 
@@ -263,11 +263,22 @@ def test_forward_and_loop_gain_known_answer():
     assert model.forward_gain_dc(part, coil) == pytest.approx(5.9790, rel=1e-4)
 
 
-def test_offset_sigma_avt_known_answer():
+DEVICES = {"follower": {"area": 52e-6 * 0.13e-6, "count": 1}, "sink": {"area": 26e-6 * 1e-6, "count": 1}}
+
+
+def test_offset_sigma_vt_known_answer():
     # 3.9 mV um over 52 x 0.13 um2 (1.5 mV) times 0.85, and over 26 um2 (0.7649 mV) times 0.4:
     # 1.3112 mV a side, 1.8543 mV for ref - out
-    area = {"follower": 52e-6 * 0.13e-6, "sink": 26e-6 * 1e-6}
-    assert model.offset_sigma_avt(circuit(), 3.9e-3, area) == pytest.approx(1.8543e-3, rel=1e-3)
+    assert model.offset_sigma_vt(circuit(), 3.9e-3, DEVICES) == pytest.approx(1.8543e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("shift", [{"follower": 1.6e-3, "sink": -0.3e-3}, {"follower": -0.3e-3, "sink": 1.6e-3}])
+def test_offset_sigma_length_known_answer(shift):
+    # 1.6 and 0.3 mV a side (either sign, either device): 1.6279 mV, 2.3022 mV for ref - out
+    assert model.offset_sigma_length(shift, DEVICES) == pytest.approx(2.3022e-3, rel=1e-4)
+    # the follower as four instances, each its own length draw: 0.8 mV of it a side
+    four = dict(DEVICES, follower={"area": DEVICES["follower"]["area"], "count": 4})
+    assert model.offset_sigma_length({"follower": 1.6e-3, "sink": 0.0}, four) == pytest.approx(math.sqrt(2) * 0.8e-3, rel=1e-9)
 
 
 # --- the frozen block results -----------------------------------------------------------------
@@ -395,8 +406,8 @@ def run_folder(tmp_path, frozen, celsius):
     kit = tmp_path / "kit"
     kit.mkdir()
     (kit / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
+    (folder / "cells.spice").write_text(SF_BUFFER.replace("XMF2", "* XMF2").replace("w=26u l=0.13u", "w=52u l=0.13u", 1))
     (folder / "header.spice").write_text(f"* corner\n.lib {kit}/cornerMOSlv.lib mos_tt\n.temp {celsius}\n")
-    (folder / "cells.spice").write_text(SF_BUFFER)
     f = model.sweep(*model.RESPONSE_HZ)
     z = model.transimpedance(f, frozen)
     write_columns(folder / "circuit_ac.data", f, {"real(z)": z.real, "imag(z)": z.imag})
@@ -415,6 +426,9 @@ def test_no_sim_takes_the_temperature_from_the_run_folder(tmp_path, capsys, monk
     at_27 = printed(capsys.readouterr().out)
     assert at_27["in_rms_na"] == pytest.approx(134.338, rel=1e-4)
     assert at_27["bw_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    # the offset's closed form: 1.869 mV of threshold and 2.243 mV of length (MF 1.584 mV, MS 0.079 mV a side)
+    assert (at_27["offset_vt_mv"], at_27["offset_length_mv"]) == pytest.approx((1.8690, 2.2434), rel=1e-3)
+    assert at_27["offset_form_mv"] == pytest.approx(math.hypot(1.8690, 2.2434), rel=1e-3)
     folder = run_folder(tmp_path / "hot", frozen, 125)
     assert model.main(["--dir", str(folder), "--no-sim"]) == 0
     assert printed(capsys.readouterr().out)["in_rms_na"] > 1.05 * at_27["in_rms_na"]
@@ -664,15 +678,19 @@ def test_coil_otherwise_connected_fails():
         model.read_coil(text.replace("R1 m b", "R1 m 0"))
 
 
-def test_kit_avt(tmp_path):
-    (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
+def test_kit_mismatch(tmp_path):
+    (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n"
+                                                       ".param sg13g2_lv_nmos_dl_mm      = 2e-9\n")
     header = f".lib {tmp_path}/cornerMOSlv.lib mos_tt\n"
-    assert model.kit_avt(header) == pytest.approx(3.9e-3)
+    assert model.kit_mismatch(header, "delvto") == pytest.approx(3.9e-3)
+    assert model.kit_mismatch(header, "dl") == pytest.approx(2e-9)
+    with pytest.raises(ModelError, match="sg13g2_lv_nmos_dw_mm"):
+        model.kit_mismatch(header, "dw")
 
 
-def test_kit_avt_of_a_missing_kit_fails():
+def test_kit_mismatch_of_a_missing_kit_fails():
     with pytest.raises(ModelError, match="sg13g2_moslv_mismatch.lib"):
-        model.kit_avt(".lib /nokit/models/cornerMOSlv.lib mos_tt\n")
+        model.kit_mismatch(".lib /nokit/models/cornerMOSlv.lib mos_tt\n", "delvto")
 
 
 SF_BUFFER = """.subckt sf_buffer in out vrb vbn vdd vss
@@ -686,9 +704,35 @@ XMS out vbn vss vss sg13_lv_nmos w=26u l=1u ng=13 m=1
 
 
 def test_follower_devices_by_their_ports():
-    area = model.follower_devices(SF_BUFFER)
-    assert area["follower"] == pytest.approx(52e-6 * 0.13e-6)
-    assert area["sink"] == pytest.approx(26e-6 * 1e-6)
+    found = model.follower_devices(SF_BUFFER)
+    assert found["follower"] == {"area": pytest.approx(52e-6 * 0.13e-6), "count": 2}
+    assert found["sink"] == {"area": pytest.approx(26e-6 * 1e-6), "count": 1}
+
+
+def test_lengthened_follower_and_sink():
+    print("sf_buffer with its two follower instances 2 nm longer, and with its sink 2 nm longer")
+    ports, body = spice.subcircuit(model.lengthened(SF_BUFFER, "follower", 2e-9), "sf_buffer_follower")
+    assert ports == ["in", "out", "vrb", "vbn", "vdd", "vss"]
+    lengths = {line.split()[0]: model.device_size(line.split(), line)["l"] for line in body if line.split()[0].startswith("XM")}
+    assert lengths == pytest.approx({"XMF1": 0.132e-6, "XMF2": 0.132e-6, "XMS": 1e-6})
+    _, body = spice.subcircuit(model.lengthened(SF_BUFFER, "sink", 2e-9), "sf_buffer_sink")
+    lengths = {line.split()[0]: model.device_size(line.split(), line)["l"] for line in body if line.split()[0].startswith("XM")}
+    assert lengths == pytest.approx({"XMF1": 0.13e-6, "XMF2": 0.13e-6, "XMS": 1.002e-6})
+    with pytest.raises(ModelError, match="sink"):
+        model.lengthened(SF_BUFFER.replace("XMS out vbn vss", "XMS out vrb vss"), "sink", 2e-9)
+
+
+def test_length_shifts_are_out_minus_nominal(tmp_path):
+    (tmp_path / "length.txt").write_text("v(out_nominal) = 0.3204\nv(out_follower) = 0.3220\nv(out_sink) = 0.3201\n"
+                                         "v(vbn) = 0.525\n")
+    assert model.length_shifts(tmp_path) == pytest.approx({"follower": 1.6e-3, "sink": -0.3e-3})
+    (tmp_path / "length.txt").write_text("v(out_nominal) = 0.3204\nv(out_follower) = 0.3220\nv(out_sink) = 0.3201\n"
+                                         "v(vbn) = 0.01\n")
+    with pytest.raises(ModelError, match="did not start"):
+        model.length_shifts(tmp_path)
+    (tmp_path / "length.txt").write_text("v(out_nominal) = 0.3204\nv(vbn) = 0.525\n")
+    with pytest.raises(MeasureError, match="out_follower"):
+        model.length_shifts(tmp_path)
 
 
 def test_follower_devices_without_a_sink_fails():
