@@ -3,8 +3,9 @@ roapeak model operating point
 * the stages' ports at DC (the followers are AC coupled and draw no DC from out)
 .include header.spice
 .include cells.spice
+.include core.spice
 vdd vdd 0 {vdd}
-xcore in_m in_m out_m lx_m in_d in_d out_d lx_d vcas 0 vbp vdd tia_core
+xcore in_m in_m out_m lx_m in_d in_d out_d lx_d vcas 0 vbp vdd core
 xcoil_m vdd lx_m roapeak_coil
 xcoil_d vdd lx_d roapeak_coil
 xbias vdd 0 vcas vrb vbn vbp bias

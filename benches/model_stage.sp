@@ -5,9 +5,10 @@ roapeak model stage ports
 * the model holds it as a node of its own, coupled into each stage through M2.
 .include header.spice
 .include cells.spice
+.include core.spice
 .include ports.spice
 vdd vdd 0 {vdd}
-xcore in_m fb_m out_m lx_m in_d fb_d out_d lx_d vcas 0 vbp vdd tia_core
+xcore in_m fb_m out_m lx_m in_d fb_d out_d lx_d vcas 0 vbp vdd core
 
 * ports 1 to 10
 v1 in_m 0 dc {v_in_m} ac 0

@@ -38,6 +38,13 @@ STAGE_PORTS = {"in_m": 1, "fb_m": 2, "out_m": 3, "lx_m": 4, "in_d": 5, "fb_d": 6
 # Ports of the follower deck, per side: (input, vrb, vbn) sources and the output
 FOLLOWER_PORTS = {"m": (1, 2, 3, "out"), "d": (4, 5, 6, "ref")}
 
+# tia_core's ports, and those that the model decks hold at a fixed net (port: net). The decks
+# reach tia_core through the subcircuit core (the model's own ports, written into core.spice),
+# so a new port of tia_core is added here and nowhere else.
+CORE_PORTS = ["in_m", "fb_m", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d", "vcas", "vss", "vbp", "vdd"]
+CORE_HELD = {}
+MODEL_PORTS = ["in_m", "fb_m", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d", "vcas", "vss", "vbp", "vdd"]
+
 # How roapeak_open connects the blocks (subcircuit name: nets, one list per instance). The
 # model's equations assume exactly this, so a changed top level stops the model.
 TOP_LEVEL = {
@@ -668,6 +675,19 @@ def scale_argument(text):
 OP_NETS = ["in_m", "out_m", "lx_m", "in_d", "out_d", "lx_d", "vcas", "vbp", "vrb", "vbn"]
 
 
+def core_include(cells_text, ports=CORE_PORTS, held=CORE_HELD):
+    """The subcircuit core: tia_core with the model's ports, each further port of tia_core held
+    at its net. tia_core's ports in the run's netlist must be exactly `ports`."""
+    found, _ = subcircuit(cells_text, "tia_core")
+    if [port.lower() for port in found] != ports:
+        raise ModelError(f"tia_core's ports are {' '.join(found)}, the model expects {' '.join(ports)}")
+    extra = [port for port in ports if port not in MODEL_PORTS]
+    if sorted(extra) != sorted(held):
+        raise ModelError(f"tia_core's ports {' '.join(extra) or '(none)'} beyond the model's are not all held")
+    nets = [held.get(port, port) for port in ports]
+    return "\n".join([f".subckt core {' '.join(MODEL_PORTS)}", f"xcore {' '.join(nets)} tia_core", ".ends core"]) + "\n"
+
+
 def ports_include(op, dummy_input):
     """The block decks' .params: the ports' operating point, and the dummy input's capacitor."""
     lines = ["* operating point of the ports, written by python -m roapeak.model"]
@@ -708,6 +728,10 @@ def simulate(run_dir, files, samples):
     """Every block run the model needs, and the full-circuit ac, in the run folder."""
     run_dir = Path(run_dir)
     _, dummy_input = top_level((ROOT / "spice" / "roapeak.spice").read_text())
+
+    # tia_core at the model's ports
+    files = dict(files, **{"core.spice": run_dir / "core.spice"})
+    files["core.spice"].write_text(core_include(Path(files["cells.spice"]).read_text()))
 
     # operating point of the ports and the bias rails
     ngspice(prepare_deck(ROOT / "benches" / "model_op.sp", run_dir, files), run_dir, who="model")

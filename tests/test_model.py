@@ -654,6 +654,31 @@ def test_top_level_changed_fails(old, new):
         model.top_level(text.replace(old, new))
 
 
+CORE = ".subckt tia_core {ports}\nR1 out_m fb_m 3k\n.ends tia_core\n"
+
+
+def test_core_include_with_the_present_ports():
+    ports = " ".join(model.CORE_PORTS)
+    text = model.core_include(CORE.format(ports=ports))
+    assert text.splitlines() == [f".subckt core {' '.join(model.MODEL_PORTS)}", f"xcore {ports} tia_core", ".ends core"]
+
+
+def test_core_include_holds_further_ports():
+    print("a tia_core with vk after vdd: the model's core holds vk at vss")
+    ports = model.CORE_PORTS + ["vk"]
+    text = model.core_include(CORE.format(ports=" ".join(ports)), ports=ports, held={"vk": "vss"})
+    assert text.splitlines()[1] == f"xcore {' '.join(model.MODEL_PORTS)} vss tia_core"
+
+
+def test_core_include_with_other_ports_fails():
+    # tia_core's ports in another order, and a new port that the model does not hold
+    with pytest.raises(ModelError, match="expects"):
+        model.core_include(CORE.format(ports=" ".join(model.CORE_PORTS[::-1])))
+    ports = model.CORE_PORTS + ["vk"]
+    with pytest.raises(ModelError, match="not all held"):
+        model.core_include(CORE.format(ports=" ".join(ports)), ports=ports, held={})
+
+
 def test_photodiode_of_the_project():
     diode = model.read_photodiode((model.ROOT / "benches" / "photodiode.spice").read_text())
     assert (diode.cj, diode.rs, diode.cpad) == pytest.approx((250e-15, 50.0, 50e-15))
