@@ -88,7 +88,7 @@ fast_hot (ff, 1.14 V, 125 C, bcs).
 | bandwidth over the coil-shorted circuit | >= 1.4 x | 1.44 | | | | | met, tt only |
 | supply power (mW) | <= 6 | 4.56 | | | | | met, tt only |
 | function at tt over 8 mismatch samples, least (dBohm) | >= 66 | 68.74 | | | | | met, tt only |
-| model bandwidth error (%), model against the transistors | <= 10 | 0.94 | 0.85 | 1.03 | 0.81 | 1.33 | met |
+| model bandwidth error (%), model against the transistors | <= 10 | 0.08 | 0.47 | 0.23 | 0.14 | 0.16 | met (model bench alone, section "Model") |
 
 The specification places the shunt-peaking ratio on the schematic at typical: `signoff sim
 signoff/roapeak.toml shunt_peaking --corner tt --schematic` gives 1.52 (1.92 GHz against
@@ -100,41 +100,59 @@ input) are caught by the start-up row, the high-pass row and LVS.
 
 ## Model
 
-`roapeak/model.py` is the IP written as its small-signal equations. At a corner it runs each
-block alone at its ports (tia_core, the two followers, a short mismatch run of the
-followers and the bias), reads named parameters at single frequencies (the stage's gm1 and
-cascode-node time constant, its input, out and lx capacitances, its output conductance, RD,
-Rf, the follower's gain, coupling share and pole, RB), takes the coil's L, R and Cox from
-its generated model, and evaluates closed forms: each stage's loop gain A = (Gm - Gf)/(Y_L
-+ Gf) with the RD + sL load, h_in = -A/(Y_I + (1 + A) Gf), the follower's high-pass and
-pole, and the noise of Rf, RD, the coil, M1, the share, Rs, RB and the followers, each
-through its own transfer. The design notes list every parameter with how it is read
-(section "The model"). The `model` bench of `signoff/roapeak.toml` runs it beside the ac
-bench; its figures, with tia_core extracted (same `signoff run`):
+`roapeak/model.py` is the IP written as its small-signal equations, and `roapeak/spice.py`
+holds the SPICE reading and the ngspice runs that it shares with `roapeak/margins.py`. At a
+corner the model runs each block alone at its ports (tia_core with vcas driven as a port of
+its own, the two followers, the bias at vcas, a short mismatch run of the followers and the
+bias, and one follower with its follower or its sink one sigma of length longer), reads
+named parameters at single frequencies, takes the coil's L, R and Cox from its generated
+model, and evaluates closed forms: each stage's forward gain A = (Gm - Gf)/(Y_L + Gf) with
+the RD + sL load, h_in = -A/(Y_I + (1 + A) Gf), the input's Miller part through the
+cascode pole, the follower's input, high-pass and pole, and vcas as a node that both
+stages load through M2 and the bias holds. The noise of Rf, RD, the coil, M1, the share,
+Rs, RB and the followers goes each through its own transfer. The design notes list every
+parameter with how it is read (section "The model"). The figures below are from `signoff
+sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --out
+build/signoff/model` at commit 4617791, tia_core extracted, with the ac bench that the
+model runs beside it:
 
 | model figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | stage transconductance gm1_ms (mS) | 16.23 | 13.58 | 16.43 | 19.14 | 16.45 |
 | input capacitance cin_ff (fF) | 221.8 | 217.6 | 224.3 | 229.1 | 224.1 |
 | RD, Rf (ohm) | 795, 3461 | 889, 3870 | 712, 3097 | 712, 3097 | 730, 3178 |
-| loop gain at DC, a0 | 10.02 | 9.16 | 9.43 | 10.81 | 8.91 |
+| loop gain at DC, t0 (as the loop bench reads it) | 12.47 | 11.35 | 11.86 | 13.50 | 10.99 |
+| forward gain at DC, a0 | 10.02 | 9.16 | 9.43 | 10.81 | 8.91 |
 | follower gain gsf | 0.856 | 0.843 | 0.862 | 0.862 | 0.835 |
-| midband transimpedance (dBohm) | 68.28 | 69.07 | 67.29 | 67.38 | 67.15 |
-| bandwidth (GHz) | 1.740 | 1.297 | 1.963 | 2.079 | 1.765 |
-| bandwidth error against the transistors (%) | 0.94 | 0.85 | 1.03 | 0.81 | 1.33 |
-| largest error against the transistors, 0.1 to 2 GHz (dB) | 0.13 | 0.14 | 0.38 | 0.38 | 0.19 |
-| input-referred noise, 10 kHz to 1 GHz (nA rms) | 135.4 | 150.7 | 125.6 | 123.2 | 156.9 |
+| midband transimpedance (dBohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 |
+| bandwidth (GHz) | 1.755 | 1.292 | 1.979 | 2.093 | 1.792 |
+| bandwidth error against the transistors (%) | 0.08 | 0.47 | 0.23 | 0.14 | 0.16 |
+| peaking, model and transistors (dB) | 0.00, 0.00 | 0.00, 0.00 | 0.19, 0.25 | 0.72, 0.73 | 0.01, 0.01 |
+| peaking error, model minus transistors (dB) | 0.00 | 0.00 | -0.05 | -0.01 | 0.00 |
+| largest error against the transistors, 0.1 to 2 GHz (dB) | 0.05 | 0.07 | 0.07 | 0.04 | 0.07 |
+| input-referred noise, 10 kHz to 1 GHz (nA rms) | 134.3 | 148.9 | 124.7 | 122.5 | 155.9 |
 | untrimmed offset over 8 samples, sample sigma (mV) | 3.35 | 3.51 | 3.21 | 3.19 | 3.10 |
-| offset from A_VT/sqrt(WL), sigma (mV) | 1.87 | 1.82 | 1.90 | 1.90 | 1.81 |
 
-You can change a parameter without rerunning the blocks (`--scale rf=1.1`, `--coil-nh 40`,
-`--photodiode-ff 200`); at tt those predictions fell within 1.5% of the transistors'
-bandwidth (design notes, "Predictions at tt without rerunning the blocks"). The offset
-figure is the short mismatch run's; the A_VT form leaves out the kit's length, width and
-mobility mismatch and reads lower. The model's 8 offset samples and the echo bench's 8
-(-1.70 to +4.02 mV at tt, above) are different draws, because ngspice draws the mismatch in
-the order of the netlist and the two decks hold different circuits, so their sample sigmas
-differ (3.35 and 2.1 mV at tt).
+The loop bench reads t0 within 0.01% of these values at every corner. The noise bench reads
+134.5, 149.3, 124.8, 122.6 and 156.1 nA, so the model lies 0.03 to 0.3% below it.
+
+You can change a parameter without rerunning the blocks. Give the run folder of a corner,
+for example:
+
+```
+python3 -m roapeak.model --dir build/signoff/model/spec/model/fast_cold --no-sim --photodiode-ff 200
+```
+
+with `--scale NAME=FACTOR` (for example `rf=0.92`), `--coil-nh N` or `--photodiode-ff N`.
+The corner's temperature is read from the run folder's header when $SIGNOFF_TEMP is unset.
+At fast_cold the model predicts 1.57 dB of peaking with a 200 fF photodiode, 1.61 dB with
+20 fF more on lx (`--scale clx=6.28`) and 1.26 dB with Rf 8% smaller, against 1.58, 1.63 and
+1.28 dB from the transistors (design notes, section "The model"). The offset is the short
+mismatch run's. Its closed form (threshold and length mismatch of the followers and the
+sinks, 2.76 to 3.01 mV over the corners) lies 2 to 4% above the 200-sample sigma. The model's 8
+offset samples and the echo bench's 8 (-1.70 to +4.02 mV at tt, above) are different draws,
+because ngspice draws the mismatch in the order of the netlist and the two decks hold
+different circuits, so their sample sigmas differ (3.35 and 2.1 mV at tt).
 
 `make records` runs the model at the five corners with 200 offset samples (sigma 2.69 to 2.94
 mV) and lists the input-referred noise density from 10 kHz to 5 GHz; the design notes hold the

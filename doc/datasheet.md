@@ -139,7 +139,7 @@ extracted one. In the source column, "extracted core" means this netlist.
 | supply power, no light (mW) | <= 6 | 4.56 | extracted core |
 | echo gain over 8 mismatch samples, least (dBohm) | >= 66 | 68.74 | extracted core |
 | untrimmed offset of ref - out over the same samples (mV) | none | -1.70 to +4.02 | extracted core |
-| model bandwidth error, worst of the five corners | <= 10 % | 1.33 % (fast_hot) | model against extracted core |
+| model bandwidth error, worst of the five corners | <= 10 % | 0.47 % (slow_hot) | model against extracted core (model bench alone, section "Model") |
 
 Every row is met. The stretch bandwidth of 1.5 GHz is missed at slow_hot
 (1.29 GHz). It is a stretch row and gates nothing. The noise meets its stretch of 350 nA
@@ -195,49 +195,66 @@ omega, each stage is
 ```
 Gm(s)   = gm1 / (1 + s tau_x)                                cascode transconductance
 Gf(s)   = 1/Rf + s Cio                                       feedback
-Y_I(s)  = s (Cin + Cfb + Cpad) + s Cj / (1 + s Cj Rs)         input with the photodiode
+Y_I(s)  = s (Cin - Cm + Cfb) + s Cm / (1 + s tau_x) + Y_S     input, Miller part through x
+Y_S(s)  = s Cpad + s Cj / (1 + s Cj Rs)                      the photodiode
 Z_lx(s) = 1 / (s (Clx + Cw_lx + Cox/2) + 1 / (R_L + s L))     the coil to vdd
-Y_L(s)  = go + gf + s (Cout + Cw_out + Cf) + 1 / (RD + Z_lx)  load at out
-A(s)    = (Gm - Gf) / (Y_L + Gf)                             loop gain
-h_in(s) = -A / (Y_I + (1 + A) Gf)                            out per ampere into in
+Y_F(s)  = gf + s Cf + s^2 kf / (1 + s/omega_sf)               the follower's input
+Y_L(s)  = go + s (Cout + Cw_out) + Y_F + 1 / (RD + Z_lx)      load at out
+A(s)    = (Gm - Gf) / (Y_L + Gf)                             forward gain
+h_in(s) = -A / (Y_I + (1 + A) Gf)                            out per ampere into in, vcas held
 ```
 
 and the follower adds kcc gsf s tau / (1 + s tau) / (1 + s/omega_sf) with tau = RB (Cc +
-Cg). The noise sums Rf, RD, the coil's R, M1 and the share (a drain current into the
-cascode node), the photodiode's Rs, RB and the followers, each through its own transfer.
-You can run it at any corner of `signoff/roapeak.toml`:
+Cg). vcas is a node of its own. The bias holds it with its conductance and capacitance,
+both M2 gates load it, and each stage couples into it and out of it through M2, so the main
+stage's swing at out reaches the dummy's out and its own. The noise sums Rf, RD, the
+coil's R, M1 and the share (a drain current into the cascode node, which reaches out
+through the cascode pole), the photodiode's Rs, RB and the followers, each through its own
+transfer. You can run it at any corner of `signoff/roapeak.toml`:
 
 ```
-signoff sim signoff/roapeak.toml model --corner slow_hot
+signoff sim signoff/roapeak.toml model --corner slow_hot --out build/signoff/model
 ```
 
 It prints its parameters (gm1_ms, cin_ff, cout_ff, clx_ff, l_nh, rd_ohm, rf_ohm, gsf and
-more) beside its figures, the transistors' bandwidth and transimpedance from the ac bench
-run beside it, the bandwidth error and the largest dB error from 0.1 to 2 GHz. You can
-change a parameter without rerunning the blocks, for a quick look at a different
-photodiode, coil or Rf: `python3 -m roapeak.model --dir RUN --no-sim --photodiode-ff 200`
-(also `--coil-nh N` and `--scale NAME=FACTOR`). At tt such predictions came within 1.5% of
-the transistors' bandwidth. The figures below are from the model bench of the same `signoff
-run`, with tia_core extracted.
+more) beside its figures, the transistors' bandwidth, transimpedance and peaking from the
+ac bench run beside it, the bandwidth error, the peaking error and the largest dB error
+from 0.1 to 2 GHz. It also prints the loop gain at DC (t0), as the loop bench reads it
+with the loop broken between Rf's end and the gate, and the forward gain at DC (a0). You
+can change a parameter without rerunning the blocks, for a quick look at a different
+photodiode, coil or Rf. Give the run folder of the corner:
+
+```
+python3 -m roapeak.model --dir build/signoff/model/spec/model/slow_hot --no-sim --photodiode-ff 200
+```
+
+(also `--coil-nh N` and `--scale NAME=FACTOR`). The corner's temperature is read from the
+run folder's header when $SIGNOFF_TEMP is unset. At fast_cold such predictions came within
+0.03 dB of the transistors' peaking for a 200 fF photodiode, 20 fF more on lx and Rf 8%
+smaller (1.57, 1.61 and 1.26 dB against 1.58, 1.63 and 1.28 dB). The figures below are from
+`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j
+2 --out build/signoff/model` at commit 4617791, with tia_core extracted. They were not rerun
+by a whole `signoff run`.
 
 | figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | stage transconductance gm1 (mS) | 16.23 | 13.58 | 16.43 | 19.14 | 16.45 |
 | input capacitance cin (fF) | 221.8 | 217.6 | 224.3 | 229.1 | 224.1 |
-| loop gain at DC | 10.02 | 9.16 | 9.43 | 10.81 | 8.91 |
-| midband transimpedance (dBohm) | 68.28 | 69.07 | 67.29 | 67.38 | 67.15 |
-| bandwidth (GHz) | 1.740 | 1.297 | 1.963 | 2.079 | 1.765 |
-| bandwidth error against the transistors (%) | 0.94 | 0.85 | 1.03 | 0.81 | 1.33 |
-| largest error 0.1 to 2 GHz (dB) | 0.13 | 0.14 | 0.38 | 0.38 | 0.19 |
-| input-referred noise, 10 kHz to 1 GHz (nA rms) | 135.4 | 150.7 | 125.6 | 123.2 | 156.9 |
+| loop gain at DC, t0 | 12.47 | 11.35 | 11.86 | 13.50 | 10.99 |
+| forward gain at DC, a0 | 10.02 | 9.16 | 9.43 | 10.81 | 8.91 |
+| midband transimpedance (dBohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 |
+| bandwidth (GHz) | 1.755 | 1.292 | 1.979 | 2.093 | 1.792 |
+| bandwidth error against the transistors (%) | 0.08 | 0.47 | 0.23 | 0.14 | 0.16 |
+| peaking (dB) | 0.00 | 0.00 | 0.19 | 0.72 | 0.01 |
+| peaking error against the transistors (dB) | 0.00 | 0.00 | -0.05 | -0.01 | 0.00 |
+| largest error 0.1 to 2 GHz (dB) | 0.05 | 0.07 | 0.07 | 0.04 | 0.07 |
+| input-referred noise, 10 kHz to 1 GHz (nA rms) | 134.3 | 148.9 | 124.7 | 122.5 | 155.9 |
 | offset over 8 samples, sample sigma (mV) | 3.35 | 3.51 | 3.21 | 3.19 | 3.10 |
 | offset over 8 samples, largest (mV) | +6.02 | +6.40 | +5.67 | +5.62 | +5.40 |
 
-Note that the model reads the peaking low at the cold corners (0.47 dB against 0.73 dB at
-fast_cold), in part because it holds the bias rails still, while in the circuit vcas
-couples the main stage's swing into the dummy (design notes, section "The model"). At tt, 50.7% of the output noise power comes from the
-two Rf, 26.3% from M1, 6.4% from the shares, 6.0% from the followers, 4.8% from RB, 3.3%
-from the photodiode's series resistance and 2.6% from RD and the coils.
+At tt, 51.0% of the output noise power comes from the two Rf, 25.9% from M1, 6.3% from the
+shares, 6.1% from the followers, 4.8% from RB, 3.3% from the photodiode's series resistance
+and 2.6% from RD and the coils.
 
 `make records` runs the model at the five corners with 200 offset samples and lists the
 input-referred noise density from 10 kHz to 5 GHz. Near 100 MHz the density is 3.2 to 4.1

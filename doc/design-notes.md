@@ -591,18 +591,22 @@ The model is one command bench. At the run's corner it simulates each block alon
 port held at the operating point by a voltage source, reads named small-signal parameters
 from the port currents at single frequencies, and evaluates the circuit's equations in closed
 form. It reads no response over frequency. The blocks are reached through their ports only,
-because the signed-off tia_core is the extracted netlist, whose devices are renumbered.
+because the signed-off tia_core is the extracted netlist, whose devices are renumbered. The
+decks reach tia_core through the subcircuit core, which the model writes from one port
+list, so a new port of tia_core is held there and nowhere else. The SPICE reading and the
+ngspice runs live in roapeak/spice.py, which the margins share.
 
 | deck | what it holds | what the model reads |
 |---|---|---|
 | benches/model_op.sp | tia_core with its loops closed, the coils and the bias | DC voltages of the ports and the bias rails |
-| benches/model_stage.sp | tia_core with in and fb held apart, vcas and vbp held | each port driven in turn at 10 kHz, 100 kHz ... 1 GHz, and the short-circuit noise current of each out |
+| benches/model_stage.sp | tia_core with in and fb held apart, vcas and vbp held | each port (vcas too) driven in turn at 10 kHz, 100 kHz ... 1 GHz, and the short-circuit noise current of each out |
 | benches/model_follower.sp | both sf_buffer with in, vrb and vbn held, 100 fF comparator loads | each port driven in turn at the same points, and the output noise of ref - out |
+| benches/model_bias.sp | the bias with vcas held and driven, its other rails free | its admittance at vcas at the same points |
 | model_offset.sp, written by the model | 8 copies of the bias and both followers, each with its own mismatch draw (seed 1) | ref - out of each copy |
+| model_length.sp, written by the model | one bias and three followers: as drawn, with the follower sigma_L longer, with the sink sigma_L longer | out of each |
 
-The parameters, how each is read, and their values at tt (the sign-off run below, present drawing). Y(a, b)
-is the current into port a per volt driven at port b, and omega is taken at the frequency
-named.
+The parameters, how each is read, and their values at tt (the run below). Y(a, b) is the
+current into port a per volt driven at port b, and omega is taken at the frequency named.
 
 | parameter | figure | read as | tt |
 |---|---|---|---|
@@ -616,66 +620,98 @@ named.
 | output conductance of the cascode | go_us | Re Y(out, out) less 1/RD and 1/Rf at 10 kHz | 110.6 uS |
 | RD and Rf | rd_ohm, rf_ohm | 1/Re Y(lx, lx) and -1/Re Y(out, fb) at 10 kHz | 795.2 and 3461 ohm |
 | PMOS share's transconductance | gs_ms | Re Y(out, vbp) at 10 kHz | 3.95 mS |
+| vcas to out through M2 | gvo_ms, cvo_ff | Re Y(out, vcas) at 10 kHz, Im Y(out, vcas)/omega at 1 GHz | 1.21 mS, 32.8 fF |
+| out to vcas (M2's Cgd with the wiring) | cov_ff | -Im Y(vcas, out)/omega at 1 GHz | 86.7 fF |
+| vcas to in (Cgd1 as x follows vcas) | cvi_ff | -Im Y(in, vcas)/omega at 1 GHz | 46.1 fF |
+| in to vcas (M1's swing at x through Cgs2) | civ_ff | Y(vcas, in) = s civ/(1 + s tau_x) at 100 MHz | 114.5 fF |
+| both M2 gates at vcas | ggates_us, cgates_ff | Y(vcas, vcas) at 1 GHz | -69.8 uS, 230.3 fF |
+| the bias at vcas | gcas_ms, ccas_ff | Y of the bias deck at 1 GHz | 0.84 mS, 495 fF |
 | drain noise of M1, the share and M2 | gamma, flicker_mhz | out's short-circuit noise at 10 kHz and 100 MHz less 4kT/RD and 4kT/Rf, fitted to S_w (1 + f_c/f) | S_w = 0.85 x 4kT (gm1 + gs), f_c = 7.6 MHz |
 | follower gain from its gate | gsf | v(out)/v(vrb) at 10 kHz | 0.856 |
 | coupling share Cc/(Cc + Cg) and the follower's pole | kcc, fsf_ghz | \|H\| from in at 100 MHz and 1 GHz, the high-pass divided out | 0.963, 5.10 GHz |
 | Cc and Cg | cc_ff, cg_ff | Im Y(in, in)/omega and Im Y(vrb, vrb)/omega at 10 kHz | 1003 and 39.8 fF |
 | RB | rb_kohm | Re Y(vrb, vrb) at 100 MHz with Cc + Cg, RB in series with them | 76.7 kohm |
-| follower's input at 1 GHz | cf_ff, gf_us | Y(in, in) at 1 GHz | 37.9 fF, -11.7 uS |
+| follower's input | cf_ff, gf_us, gfneg_us | Y(in, in) at 100 MHz and 1 GHz fitted to Y_F below (gfneg_us is omega^2 kf at 1 GHz) | 37.2 fF, 12.1 uS, 24.7 uS |
 | sink's gain at out | gsink | v(out)/v(vbn) at 10 kHz | 0.408 |
 | coil | l_nh, rcoil_ohm, cox_ff | build/coil/roapeak_coil.spice | 57.1 nH, 44.9 ohm, 65.0 fF |
 | photodiode | cj_ff | benches/photodiode.spice (Cj, Rs, Cpad) | 250 fF, 50 ohm, 50 fF |
 | dummy input, cap_cmim | cd_ff | Im Y/omega of its own one-port at 100 MHz | 302.2 fF |
-| wire loads | | spice/roapeak.spice | 5 fF on out, 10 fF on lx |
+| wire loads | | spice/roapeak.spice | 5 fF on out, 10 fF on lx, 20 fF on vcas |
 
 Main and dummy stage each get their own set. The model prints the main one as figures and
-the dummy's on a comment line. With s = j omega, Zt of ref - out is
+the dummy's on a comment line. The bias at vcas has rolled its regulation off by 1 GHz (2.24
+mS at 10 kHz, 0.84 mS at 1 GHz at tt), so its admittance is read where the peaking lies.
+With s = j omega, each stage with vcas held is
 
 ```
 Gm(s)   = gm1 / (1 + s tau_x)                               cascode transconductance
 Gf(s)   = 1/Rf + s Cio                                      feedback
-Y_I(s)  = s (Cin + Cfb + Cpad) + s Cj / (1 + s Cj Rs)        in, with the photodiode
+Y_I(s)  = s (Cin - Cm + Cfb) + s Cm / (1 + s tau_x) + Y_S    in, Cm = gm1 tau_g through x
+Y_S(s)  = s Cpad + s Cj / (1 + s Cj Rs)  (main), s Cd (dummy) the source at in
 Z_lx(s) = 1 / (s (Clx + Cw_lx + Cox/2) + 1 / (R_L + s L))    lx to vdd through the coil
-Y_L(s)  = go + gf + s (Cout + Cw_out + Cf) + 1 / (RD + Z_lx) load at out
-A(s)    = (Gm - Gf) / (Y_L + Gf)                            loop gain
-h_in(s) = -A / (Y_I + (1 + A) Gf)                           v(out_m) per ampere into in
+Y_F(s)  = gf + s Cf + s^2 kf / (1 + s/omega_sf)              the follower's input
+Y_L(s)  = go + s (Cout + Cw_out) + Y_F + 1 / (RD + Z_lx)     load at out
+A(s)    = (Gm - Gf) / (Y_L + Gf)                            forward gain
+h_in(s) = -A / (Y_I + (1 + A) Gf)                           v(out) per ampere into in
 H_F(s)  = kcc gsf s tau / (1 + s tau) / (1 + s/omega_sf)    follower, tau = RB (Cc + Cg)
-Zt(s)   = H_F h_in / (1 + s Cj Rs)                          per ampere of photocurrent
 ```
 
-At DC, A = (gm1 - 1/Rf)/(go + 1/Rf + 1/(RD + R_L)) is 10.0 at tt (figure a0). The
-output noise of ref - out sums each source through its own transfer. Rf's 4kT/Rf lies
-between in and out (h_in - h_out, where h_out = (Y_I + Gf)/D is the transfer from out).
-RD's and the coil's series 4kTR enter out as currents. The photodiode's Rs enters in
-through Cj. The transistors' drain noise S_w (1 + f_c/f) is a current into the cascode
-node, which reaches out and, through Cgd1, in as s tau_g of it, so the Miller part cm of
-cin does not raise it. It is split between M1 and the share as gm1 : gs. The dummy stage
-adds the same sources behind its 300 fF input. Each follower adds RB's 4kT RB gsf^2 /
-(1 + (omega tau)^2), which integrates to kT/(Cc + Cg) at the gate, and both add their own
-noise, read from their deck less RB's part. The bias rails are held in the block decks,
-because their noise reaches both sides alike and leaves ref - out.
+with h_out, g_in and g_out the other transfers of the same two nodal equations (in the code).
+vcas is a node of its own. Each stage couples into it and out of it through M2:
+
+```
+y_iv = -s Cvi    y_ov = gvo + s Cvo    y_vi = s Civ / (1 + s tau_x)    y_vo = -s Cov
+a_in = g_in y_iv + g_out y_ov,  a_out = h_in y_iv + h_out y_ov       each side's move per volt on vcas
+Y_V  = G_cas + G_gates + s (C_cas + C_gates + Cw_vcas) - sum over both sides of (y_vi a_in + y_vo a_out)
+v_c  = -(y_vi v_in0 + y_vo v_out0) / Y_V                            for a source on one side
+v_out = v_out0 - a_out v_c  on that side,  -a_out v_c  on the other
+ref - out = H_F,d v_out,d - H_F,m v_out,m
+```
+
+where v_in0 and v_out0 are that side's response with vcas held. Zt is ref - out per ampere
+of photocurrent, of which 1/(1 + s Cj Rs) reaches the main stage's in.
+
+At DC the loop gain as the loop bench reads it, with the loop broken between Rf's end and
+the gate, is T0 = gm1/(go + 1/(RD + R_L)), 12.47 at tt (figure t0), because Rf ends in the
+open gate and carries no current. The forward gain A = (gm1 - 1/Rf)/(go + 1/Rf + 1/(RD +
+R_L)) is 10.02 (figure a0). The output noise of ref - out sums each source through its own
+transfer, vcas included. Rf's 4kT/Rf lies between in and out. RD's and the coil's series
+4kTR enter out as currents. The photodiode's Rs enters in through Cj. The transistors'
+drain noise S_w (1 + f_c/f) is a current into the cascode node x, of which M2 passes 1/(1 +
+s tau_x) on to out, and Cgd1 s tau_g/(1 + s tau_x) on to in, so the Miller part cm of cin
+does not raise it. It is split between M1 and the share as gm1 : gs. The dummy stage adds
+the same sources behind its 300 fF input. Each follower adds RB's 4kT RB gsf^2 / (1 +
+(omega tau)^2), which integrates to kT/(Cc + Cg) at the gate, and both add their own noise,
+read from their deck less RB's part. The bias rails' own noise reaches both sides nearly
+alike and is not counted.
 
 The offset's closed form is sigma(ref - out) = sqrt(2) sqrt((gsf A_VT/sqrt(WL_MF))^2 +
-(gsink A_VT/sqrt(WL_MS))^2), with the kit's A_VT of 3.9 mV um (sg13g2_moslv_mismatch.lib)
-and the gate areas of the follower and the sink found at sf_buffer's ports. It is printed
-as offset_avt_mv beside the short mismatch run, whose figures offset_mv and
-offset_sigma_mv stay the offset.
+(gsink A_VT/sqrt(WL_MS))^2 + (dV_MF/sqrt(n_MF))^2 + (dV_MS/sqrt(n_MS))^2). A_VT is the kit's
+3.9 mV um (sg13g2_moslv_mismatch.lib), and the gate areas of the follower and the sink are
+found at sf_buffer's ports. dV is out's move in model_length.sp with every instance of that
+device (n of them) one sigma of length longer (the kit's 2 nm, one draw per instance). It is
+printed as offset_form_mv, with its threshold part offset_vt_mv and its length part
+offset_length_mv, beside the short mismatch run, whose figures offset_mv and
+offset_sigma_mv stay the offset. The kit's width (4 nm) and mobility terms are left out;
+on MF's 52 um and MS's 26 um2 they are far smaller.
 
 You can change named parameters without rerunning the blocks: `python3 -m roapeak.model
---dir RUN --no-sim` with `--scale NAME=FACTOR` (both stages or both followers, for example
-`rf=1.1`), `--coil-nh N` (R follows at the coil's Q) or `--photodiode-ff N`, and `--circuit
-FILE` to compare with the ac.data of a transistor run.
+--dir build/signoff/model/spec/model/tt --no-sim` with `--scale NAME=FACTOR` (both stages,
+both followers or the vcas node, for example `rf=1.1` or `c_bias=1e6` to hold vcas still),
+`--coil-nh N` (R follows at the coil's Q) or `--photodiode-ff N`, and `--circuit FILE` to
+compare with the ac.data of a transistor run. The temperature is read from the run folder's
+header when $SIGNOFF_TEMP is unset.
 
 The model leaves out three things.
 
-- vcas and vbp move in the circuit. M2's Cgd couples out_m onto vcas, which moves out_d
-  by up to 26% of out_m at 1.5 GHz at tt, and the two effects nearly cancel in ref - out.
-  With 1 uF on vcas in a scratch copy of the ac bench, the bandwidth moved 0.16% at tt and
-  0.4% at fast_cold, where the peaking fell from 0.75 to 0.60 dB. Against that circuit the
-  model's largest error at fast_cold falls from 0.35 to 0.14 dB.
+- vbp moves in the circuit as vcas does, but its share drives x, not out, and its 486 fF
+  reservoir holds it; the model holds it still.
 - The cascode node x is inside the cell, so its capacitance alone is not seen at the
-  ports. The model names its time constant instead.
-- The input's conductance at high frequency (Re Y(in, in), 0.06 mS at 1 GHz at tt).
+  ports. The model names its time constant instead, and reaches x through it (the Miller
+  part, the drain noise, vcas to in).
+- The coupling between the two stages inside tia_core (about 2 fF from in_m to in_d). In a
+  scratch composition of the port admittances (below), leaving it out raised fast_cold's
+  peaking by 0.01 dB.
 
 ### Failures and fixes
 
@@ -714,27 +750,60 @@ The model leaves out three things.
   4.898 GHz, so the 5 GHz point of the records was missing, in the first model's decks
   and again in the equation model's own sweep. The model's sweeps now include both ends.
 
+- **vcas held still (design review R32).** The model read fast_cold's peaking 0.47 dB
+  against the transistors' 0.73 dB, and 1.42 against 1.58 dB with a 200 fF photodiode.
+  Cause: M2's Cgd with its wiring (87 fF) couples out onto vcas, where the bias holds only
+  0.84 mS and 495 fF at 1 GHz, and vcas moves both outs through M2. Fix: vcas as a node,
+  with the bias deck's admittance and the stage deck's vcas port. The model then read 0.62
+  dB at fast_cold (-0.11 dB at fast_cold and slow_cold).
+- **Two errors that cancelled.** The remaining 0.11 dB was searched in a scratch
+  composition, not committed: the stage, follower and bias decks rerun at 20 points a
+  decade from 10 MHz to 5 GHz and joined as a nodal matrix. It matched the transistors (0.929
+  against 0.931 dB over 10 MHz at fast_cold), so the split into blocks holds, and putting
+  the model's closed forms in one group at a time found two errors of opposite sign. The
+  follower's input conductance, read at 1 GHz as a constant -11.6 uS, goes from +13 uS at
+  100 MHz to -74 uS at 2 GHz (the follower's negative input conductance grows as omega^2).
+  The input's own conductance, left out, grows as omega^2 cm tau_x (0.19 mS at 2 GHz), because
+  the Miller part at x follows x through the cascode pole. Fix: Y_F with gf, Cf and kf read
+  at 100 MHz and 1 GHz, and the Miller part s Cm/(1 + s tau_x). The peaking error is then
+  -0.05 dB at most, and the bandwidth error 0.47% at most.
+- **Drain noise without the cascode pole (design review R33).** M1's and the share's noise
+  reached out as a flat current, so the model read 134.59 nA at tt. Fix: x as a node for
+  the drain noise, which reaches out as 1/(1 + s tau_x) of it (134.34 nA, against the
+  noise bench's 134.54 nA).
+- **The offset from threshold mismatch alone (design review R33).** The A_VT form read 1.87
+  mV at tt against the 200-sample sigma of 2.84 mV. Cause: the kit also shifts each
+  instance's length by 2 nm (sigma), 1.5% of MF's 0.13 um, which moves out by 1.58 mV a
+  side. Fix: the length term, read from model_length.sp (2.92 mV at tt).
+- **The documented --no-sim command failed (design review R35).** It stopped with
+  "$SIGNOFF_TEMP is not set" outside signoff. Fix: with --no-sim the temperature comes from
+  the run folder's header.
+
 ### Agreement with the transistors (`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --out build/signoff/model`)
 
 These figures are from the extracted core of the present drawing (fb pins beside the in
-pins), in the model bench of `signoff run signoff/roapeak.toml` at commit f4c5dff (build/signoff/roapeak/spec/model).
-The circuit figures are the ac bench that the model runs beside it, and the noise bench
-figures are the noise row of the same run.
+pins), in the model bench run alone by the command above at commit 4617791. The circuit
+figures are the ac bench that the model runs beside it. The noise bench figures are from
+`signoff sim signoff/roapeak.toml noise --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2
+--out build/signoff/noise` on the same netlists.
 
-| corner | model bw (GHz) | circuit bw (GHz) | bw error (%) | largest error 0.1 to 2 GHz (dB, at GHz) | model zt (dBohm) | circuit zt (dBohm) | model noise (nA rms) | noise bench (nA rms) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.7401 | 1.7566 | 0.94 | 0.13 at 1.74 | 68.28 | 68.26 | 135.41 | 134.54 |
-| slow_hot | 1.2968 | 1.2859 | 0.85 | 0.14 at 0.91 | 69.07 | 69.06 | 150.65 | 149.29 |
-| slow_cold | 1.9628 | 1.9831 | 1.03 | 0.38 at 1.74 | 67.29 | 67.28 | 125.60 | 124.84 |
-| fast_cold | 2.0786 | 2.0955 | 0.81 | 0.38 at 1.82 | 67.38 | 67.37 | 123.17 | 122.58 |
-| fast_hot | 1.7651 | 1.7889 | 1.33 | 0.19 at 1.95 | 67.15 | 67.14 | 156.89 | 156.05 |
+| corner | model bw (GHz) | circuit bw (GHz) | bw error (%) | peaking, model / circuit (dB) | peaking error (dB) | largest error 0.1 to 2 GHz (dB, at GHz) | model zt (dBohm) | circuit zt (dBohm) | model noise (nA rms) | noise bench (nA rms) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.7551 | 1.7566 | 0.08 | 0.00 / 0.00 | 0.00 | 0.05 at 2.00 | 68.26 | 68.26 | 134.34 | 134.54 |
+| slow_hot | 1.2920 | 1.2859 | 0.47 | 0.00 / 0.00 | 0.00 | 0.07 at 2.00 | 69.06 | 69.06 | 148.87 | 149.29 |
+| slow_cold | 1.9786 | 1.9831 | 0.23 | 0.19 / 0.25 | -0.05 | 0.07 at 1.78 | 67.28 | 67.28 | 124.67 | 124.84 |
+| fast_cold | 2.0925 | 2.0955 | 0.14 | 0.72 / 0.73 | -0.01 | 0.04 at 2.00 | 67.37 | 67.37 | 122.54 | 122.59 |
+| fast_hot | 1.7918 | 1.7889 | 0.16 | 0.01 / 0.01 | 0.00 | 0.07 at 1.42 | 67.14 | 67.14 | 155.85 | 156.05 |
 
-The row model_bandwidth (at most 10%) is met at every corner, with 1.33% at most (fast_hot).
-The model's noise lies 0.5 to 0.9% above the bench's. On the previous drawing its output
-noise density was within 0.4% of the noise bench's up to 300 MHz and 1.1 to 1.6% at 1 GHz
-(compared point by point at tt, slow_hot and fast_hot; not repeated on the present
-drawing). At tt the model splits the output noise power into Rf 50.7% (both stages), M1
-26.3%, the share 6.4%, the followers' own noise 6.0%, RB 4.8%, the photodiode's Rs 3.3%,
+The row model_bandwidth (at most 10%) is met at every corner, with 0.47% at most
+(slow_hot), and the peaking error is within 0.1 dB at every corner (-0.05 dB at most, at
+slow_cold). With vcas held still (`--scale c_bias=1e6` on the same runs) the peaking error
+is -0.17 dB at fast_cold and -0.18 dB at slow_cold, so the vcas node is worth 0.15 dB there.
+The loop bench (`signoff sim signoff/roapeak.toml loop --corner tt,slow_hot,slow_cold,fast_cold,fast_hot
+-j 2 --out build/signoff/loop`) reads t0_main 12.471, 11.354, 11.865, 13.501 and 10.994,
+within 0.01% of the model's t0. The model's noise lies 0.03 to 0.3% below the noise
+bench's. At tt the model splits the output noise power into Rf 51.0% (both stages), M1
+25.9%, the share 6.3%, the followers' own noise 6.1%, RB 4.8%, the photodiode's Rs 3.3%,
 RD 2.4% and the coils 0.2%.
 
 | parameter | tt | slow_hot | slow_cold | fast_cold | fast_hot |
@@ -749,23 +818,47 @@ RD 2.4% and the coils 0.2%.
 | go_us | 110.6 | 125.0 | 63.3 | 96.2 | 205.8 |
 | rd_ohm | 795.2 | 888.9 | 711.8 | 711.8 | 730.1 |
 | rf_ohm | 3461 | 3870 | 3097 | 3097 | 3178 |
+| t0 | 12.47 | 11.35 | 11.86 | 13.50 | 10.99 |
 | a0 | 10.02 | 9.16 | 9.43 | 10.81 | 8.91 |
+| gvo_ms | 1.21 | 1.17 | 0.97 | 1.25 | 1.58 |
+| cvo_ff | 32.8 | 28.8 | 49.9 | 34.7 | 10.8 |
+| cov_ff | 86.7 | 84.4 | 84.0 | 89.1 | 90.0 |
+| cvi_ff | 46.1 | 42.6 | 47.9 | 49.3 | 43.0 |
+| civ_ff | 114.5 | 113.1 | 120.9 | 119.8 | 116.2 |
+| gcas_ms | 0.84 | 0.73 | 0.81 | 0.97 | 0.95 |
+| ccas_ff | 495 | 547 | 447 | 443 | 440 |
+| ggates_us | -69.8 | -77.7 | -82.4 | -64.3 | -57.8 |
+| cgates_ff | 230.3 | 228.8 | 219.9 | 233.8 | 245.5 |
 | l_nh | 57.11 | 57.11 | 57.11 | 57.11 | 57.11 |
 | cd_ff | 302.2 | 332.3 | 272.1 | 272.1 | 272.3 |
 | gsf | 0.856 | 0.843 | 0.862 | 0.862 | 0.835 |
 | kcc | 0.963 | 0.966 | 0.960 | 0.958 | 0.957 |
 | fsf_ghz | 5.10 | 5.22 | 4.66 | 5.13 | 6.62 |
-| cf_ff | 37.9 | 37.7 | 37.5 | 38.3 | 39.2 |
-| gf_us | -11.7 | -10.3 | -13.5 | -11.6 | +1.0 |
+| cf_ff | 37.2 | 37.0 | 36.6 | 37.5 | 38.7 |
+| gf_us | 12.1 | 12.3 | 13.7 | 13.7 | 20.0 |
+| gfneg_us | 24.7 | 23.4 | 28.5 | 26.2 | 19.4 |
 | rb_kohm | 76.7 | 76.2 | 67.1 | 67.1 | 45.8 |
 | gamma | 0.85 | 0.85 | 0.85 | 0.85 | 0.87 |
 | flicker_mhz | 7.6 | 7.4 | 7.9 | 7.9 | 7.9 |
 
+### Peaking at fast_cold without rerunning the blocks
+
+The cases that design review R32 named, predicted from the fast_cold run of the table
+above (`python3 -m roapeak.model --dir build/signoff/model/spec/model/fast_cold --no-sim`
+with the change named). The transistor figures are the margins run (section "Margins
+against the source") and, for Rf, the review's. 20 fF more on lx is clx scaled from 3.79 to
+23.79 fF.
+
+| change | model peaking (dB) | transistors (dB) |
+|---|---|---|
+| photodiode 200 fF (`--photodiode-ff 200`) | 1.57 | 1.58 |
+| lx +20 fF (`--scale clx=6.278`) | 1.61 | 1.63 |
+| Rf 8% smaller (`--scale rf=0.92`) | 1.26 | 1.28 |
 
 ### Predictions at tt without rerunning the blocks
 
-These were run on the previous drawing (before the feedback wire was drawn), whose tt
-figures without a change are the first row. The model read the tt run's blocks (`python3 -m roapeak.model --dir
+These were run on the previous drawing (before the feedback wire was drawn) with the
+model before vcas became a node, whose tt figures without a change are the first row. The model read the tt run's blocks (`python3 -m roapeak.model --dir
 build/signoff/model/spec/model/tt --no-sim` with the change named). The transistor figures
 come from scratch copies of the ac bench on the same header and netlists, which are not
 committed. Rf 10% larger is an ideal resistor of 346.1 ohm (a tenth of the extracted Rf)
@@ -785,17 +878,27 @@ of the photodiode model with Cj 200 fF.
 
 Over the bench's 8 samples the model reads a largest offset of +6.02 mV and a sample
 sigma of 3.35 mV at tt (3.10 to 3.51 mV over the five corners, the same draws at each).
-The A_VT form gives 1.87 mV at tt (1.81 to 1.90 mV over the corners), with MF's 52 x
-0.13 um and MS's 26 x 1 um, against a 200-sample sigma of 2.84 mV (section "Model
-records"). The kit's mismatch section also varies each device's length and width (by 2
-and 4 nm) and its mobility factor, which the A_VT form leaves out and the mismatch run
-includes. The echo bench's 8 full-circuit samples at tt gave -1.70 to +4.02 mV (sigma 2.1
-mV). The draws differ, because the mismatch sequence follows the order of the netlist.
+The closed form gives 2.92 mV at tt (2.76 to 3.01 mV over the corners), of which 1.87 mV is
+threshold mismatch (MF's 52 x 0.13 um and MS's 26 x 1 um) and 2.24 mV the length shift,
+nearly all MF's (1.58 mV a side against MS's 0.08 mV). Against the 200-sample sigma (2.84
+mV at tt, section "Model records") it reads 2 to 4% high at every corner, within that
+sigma's own spread of about 5%. The echo bench's 8 full-circuit samples at tt gave -1.70 to
++4.02 mV (sigma 2.1 mV). The draws differ, because the mismatch sequence follows the order
+of the netlist.
+
+| corner | threshold (mV) | length (mV) | closed form (mV) | 200 samples, sigma (mV) |
+|---|---|---|---|---|
+| tt | 1.87 | 2.24 | 2.92 | 2.84 |
+| slow_hot | 1.82 | 2.39 | 3.01 | 2.94 |
+| slow_cold | 1.90 | 2.13 | 2.85 | 2.75 |
+| fast_cold | 1.90 | 2.09 | 2.83 | 2.73 |
+| fast_hot | 1.81 | 2.09 | 2.76 | 2.69 |
 
 ### The planted fault that moves the model (tests/faults/short_rb.patch)
 
 RB entered as 2.36 um for 23.6 um raises the high-pass corner, which the highpass_corner
-row catches. The model follows it through the follower's named parameters
+row catches. The table is from the model before vcas became a node, when gf was the
+follower's input conductance read at 1 GHz. The model follows it through the follower's named parameters
 (`signoff sim signoff/roapeak.toml model --corner tt` on a patched copy of the worktree;
 the circuit columns are the ac bench that the model runs beside it):
 
@@ -818,28 +921,29 @@ noise integrates to kT/(Cc + Cg) whatever RB is, while the transimpedance falls.
 
 `make records` runs the model with 200 offset samples and lists the input-referred noise
 density of ref - out (its output noise density over |Zt(f)|) from 10 kHz to 5 GHz. The
-tables are from one run of the equation model at the five corners on the present drawing
-of tia_core, at commit 340179a (about 1 minute with two runs side by side).
+tables are from one run of the model at the five corners on the present drawing of
+tia_core, at commit 4617791 (about 1 minute with two runs side by side).
 
 | f | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 10 kHz | 4829 | 4790 | 6224 | 5839 | 10704 |
-| 100 kHz | 349.7 | 334.5 | 419.5 | 409.9 | 666.4 |
-| 1 MHz | 33.58 | 31.93 | 39.53 | 38.99 | 61.34 |
-| 10 MHz | 4.760 | 4.856 | 5.079 | 5.017 | 7.315 |
-| 50 MHz | 3.434 | 3.706 | 3.284 | 3.253 | 4.210 |
-| 100 MHz | 3.405 | 3.698 | 3.227 | 3.196 | 4.097 |
-| 500 MHz | 4.139 | 4.757 | 3.813 | 3.715 | 4.893 |
-| 1 GHz | 5.931 | 7.144 | 5.313 | 5.065 | 6.931 |
-| 2 GHz | 10.50 | 13.17 | 9.492 | 8.890 | 12.37 |
-| 5 GHz | 46.39 | 64.55 | 43.67 | 35.00 | 47.20 |
+| 10 kHz | 4836 | 4798 | 6234 | 5846 | 10720 |
+| 100 kHz | 350.2 | 335.0 | 420.1 | 410.4 | 667.1 |
+| 1 MHz | 33.62 | 31.98 | 39.59 | 39.04 | 61.41 |
+| 10 MHz | 4.764 | 4.860 | 5.084 | 5.021 | 7.321 |
+| 50 MHz | 3.434 | 3.707 | 3.284 | 3.253 | 4.210 |
+| 100 MHz | 3.406 | 3.700 | 3.227 | 3.196 | 4.097 |
+| 500 MHz | 4.141 | 4.742 | 3.825 | 3.727 | 4.911 |
+| 1 GHz | 5.881 | 7.059 | 5.290 | 5.060 | 6.904 |
+| 2 GHz | 10.20 | 12.62 | 9.077 | 8.554 | 11.90 |
+| 5 GHz | 43.52 | 58.68 | 41.16 | 33.48 | 43.15 |
 
 (pA/sqrt(Hz)). Below the high-pass corner |Zt| falls, so the referred density rises; it
 is the followers' and RB's noise, which the coupling does not filter, over a falling gain.
-The floor is 3.2 to 4.1 pA/sqrt(Hz) near 100 MHz, highest at fast_hot. At tt the equation
-model agreed with the first model (the tabulated six-port, previous drawing) within 1.1% up
-to 2 GHz; at 5 GHz, above the band in which the model is read and checked, it read 27%
-higher (46.40 against 36.62 pA/sqrt(Hz)).
+The floor is 3.2 to 4.1 pA/sqrt(Hz) near 100 MHz, highest at fast_hot. At tt the
+previous version of the equation model agreed with the first model (the tabulated six-port,
+previous drawing) within 1.1% up to 2 GHz; at 5 GHz, above the band in which the model is
+read and checked, it read 27% higher (46.40 against 36.62 pA/sqrt(Hz)). The cascode pole in
+the drain noise and the input's loss bring the present model's 5 GHz figure down to 43.52.
 
 | corner | mean (mV) | sigma (mV) | least (mV) | largest (mV) |
 |---|---|---|---|---|
