@@ -6,15 +6,14 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from roapeak.measure import NOISE_BAND_HZ, MeasureError, ac_figures, input_noise_na, read_table
-
-ROOT = Path(__file__).resolve().parent.parent
+from roapeak.spice import (ROOT, complex_at, element, header_temperature, mismatch_header, ngspice, noise_point,
+                           prepare_deck, printed_values, run_files, spice_number, subcircuit, two_port)
 BOLTZMANN = 1.380649e-23
 
 # Where the block runs are read. The stage's own poles (the cascode node, 6 to 8 GHz) lie
@@ -32,11 +31,19 @@ RESPONSE_HZ = (10e3, 20e9)       # the model's own sweep, 100 points a decade li
 DENSITY_TOP_HZ = 5e9             # the records' noise density goes this high
 
 SIDES = ("m", "d")
-# Ports of the stage deck (source v1 to v11; vcas, v9, is held and not driven)
+ROLES = ("follower", "sink")     # sf_buffer's devices that set its offset
+# Ports of the stage deck (source v1 to v11)
 STAGE_PORTS = {"in_m": 1, "fb_m": 2, "out_m": 3, "lx_m": 4, "in_d": 5, "fb_d": 6, "out_d": 7, "lx_d": 8,
-               "vbp": 10, "cin": 11}
+               "vcas": 9, "vbp": 10, "cin": 11}
 # Ports of the follower deck, per side: (input, vrb, vbn) sources and the output
 FOLLOWER_PORTS = {"m": (1, 2, 3, "out"), "d": (4, 5, 6, "ref")}
+
+# tia_core's ports, and those that the model decks hold at a fixed net (port: net). The decks
+# reach tia_core through the subcircuit core (the model's own ports, written into core.spice),
+# so a new port of tia_core is added here and nowhere else.
+CORE_PORTS = ["in_m", "fb_m", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d", "vcas", "vss", "vbp", "vdd"]
+CORE_HELD = {}
+MODEL_PORTS = ["in_m", "fb_m", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d", "vcas", "vss", "vbp", "vdd"]
 
 # How roapeak_open connects the blocks (subcircuit name: nets, one list per instance). The
 # model's equations assume exactly this, so a changed top level stops the model.
@@ -48,74 +55,15 @@ TOP_LEVEL = {
     "cap_cmim": [["in_d", "vss"]],
 }
 CLOSED_LOOPS = ["in", "in", "in_d", "in_d", "out", "ref", "vdd", "vss", "roapeak_open"]
-WIRED_NETS = {"out_m", "out_d", "lx_m", "lx_d"}        # wire loads that enter the equations
-BIAS_RAILS = {"vcas", "vrb", "vbn", "vbp"}             # held in the block decks: common to both sides
+WIRED_NETS = {"out_m", "out_d", "lx_m", "lx_d", "vcas"}    # wire loads that enter the equations
+BIAS_RAILS = {"vrb", "vbn", "vbp"}                         # held in the block decks: common to both sides
 
 
 class ModelError(MeasureError):
     """A model figure that cannot be decided from the block runs."""
 
 
-# --- reading SPICE ---------------------------------------------------------------------
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(word):
-    """A SPICE value such as 250f, 5.711053e-08 or 1.5meg."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.strip().lower())
-    if not match:
-        raise ModelError(f"not a SPICE number: {word!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def logical_lines(text):
-    """Lines with continuations joined, comments and blank lines dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuit(text, name):
-    """(ports, element lines) of `.subckt name` in a SPICE text."""
-    found, inside, ports, body = 0, False, [], []
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            found, inside, ports = found + 1, True, [word for word in words[2:] if "=" not in word]
-        elif inside and words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            body.append(line)
-    if found != 1 or inside:
-        raise ModelError(f"subcircuit {name}: found {found} times{' with no .ends' if inside else ''}")
-    return ports, body
-
-
-def elements(lines, name):
-    """{element name (lower case): (nodes, value)} of a subcircuit of R, C and L only."""
-    found = {}
-    for line in lines:
-        words = line.split()
-        if words[0][0].lower() not in "rcl" or len(words) < 4:
-            raise ModelError(f"{name}: the model knows resistors, capacitors and inductors only: {line!r}")
-        found[words[0].lower()] = ((words[1], words[2]), spice_number(words[3]))
-    return found
-
-
-def element(found, name, nodes, subckt):
-    """The value of one element, which must sit between `nodes` (in either order)."""
-    if name not in found or set(found[name][0]) != set(nodes):
-        raise ModelError(f"{subckt}: no element {name} between {' and '.join(nodes)}")
-    return found[name][1]
-
+# --- the project's SPICE files ------------------------------------------------------------
 
 def top_level(text):
     """The wire loads {net: farad} and the dummy input's instance line of roapeak_open, after
@@ -141,83 +89,74 @@ def top_level(text):
     return loads, dummy_input
 
 
-def printed_values(path, names):
-    """Values of an ngspice `print` listing (`v(in) = 5.53e-01`), by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file (did the deck run?)")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise ModelError(f"{path}:{number}: not 'name = value': {line!r}")
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number: {line!r}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ModelError(f"{path}: no value of {', '.join(missing)}")
-    return values
-
-
-def mismatch_header(text, seed):
-    """The run's corner header with each device family's section turned into its mismatch
-    section and the seed fixed."""
-    lines, changed = [], 0
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\.lib\s+\S+\s+)((?:mos|res|cap|hbt)_(?:tt|ss|ff|sf|fs|typ|bcs|wcs))(_mismatch)?\s*", line, re.I)
-        if match:
-            line, changed = f"{match.group(1)}{match.group(2)}_mismatch", changed + 1
-        elif re.match(r"\.option", line, re.I) and "seed=" in line.lower():
-            line = re.sub(r"seed=\d+", f"seed={seed}", line, flags=re.I)
-        lines.append(line)
-    if not any(re.match(r"\.lib\s+\S+\s+mos_\w+_mismatch", line, re.I) for line in lines):
-        raise ModelError("the corner header names no MOS section")
-    if not any("seed=" in line.lower() for line in lines):
-        lines.append(f".option seed={seed}")
-    return "\n".join(lines) + "\n"
-
-
-def kit_avt(header_text):
-    """A_VT (V um) of sg13_lv_nmos: the kit's delvto mismatch at 1 um2, from the MOS library
-    beside the corner header's MOS section."""
+def kit_mismatch(header_text, name):
+    """One mismatch parameter of sg13_lv_nmos (delvto: A_VT in V um; dl: the sigma of its
+    length in m), from the MOS library beside the corner header's MOS section."""
     match = re.search(r"^\.lib\s+(\S+)\s+mos_", header_text, re.I | re.M)
     if not match:
         raise ModelError("the corner header names no MOS section")
     path = Path(match.group(1)).parent / "sg13g2_moslv_mismatch.lib"
     if not path.is_file():
         raise ModelError(f"{path}: no such file (the kit's mismatch parameters)")
-    found = re.search(r"^\.param\s+sg13g2_lv_nmos_delvto_mm\s*=\s*(\S+)", path.read_text(), re.I | re.M)
+    found = re.search(rf"^\.param\s+sg13g2_lv_nmos_{name}_mm\s*=\s*(\S+)", path.read_text(), re.I | re.M)
     if not found:
-        raise ModelError(f"{path}: no sg13g2_lv_nmos_delvto_mm")
+        raise ModelError(f"{path}: no sg13g2_lv_nmos_{name}_mm")
     return spice_number(found.group(1))
 
 
+def follower_role(words):
+    """follower (vdd to out), sink (out to vss, its gate on vbn) or None, for one instance line
+    of sf_buffer split into words."""
+    if not (words[0][0].lower() == "x" and "sg13_lv_nmos" in [word.lower() for word in words]):
+        return None
+    drain, gate, source = words[1:4]
+    if (drain, source) == ("vdd", "out"):
+        return "follower"
+    if (drain, gate, source) == ("out", "vbn", "vss"):
+        return "sink"
+    return None
+
+
+def device_size(words, line):
+    size = {key.lower(): spice_number(value) for key, value in (word.split("=", 1) for word in words if "=" in word)}
+    if "w" not in size or "l" not in size:
+        raise ModelError(f"sf_buffer: no w or l on {line!r}")
+    return size
+
+
 def follower_devices(netlist_text):
-    """Gate areas (m2) of sf_buffer's follower and sink, found by their ports (the follower
-    from vdd to out, the sink from out to vss with its gate on vbn), parallel pieces summed."""
+    """Gate area (m2) and number of instances of sf_buffer's follower and sink, found by their
+    ports, parallel pieces summed."""
     _, lines = subcircuit(netlist_text, "sf_buffer")
-    area = {"follower": 0.0, "sink": 0.0}
+    found = {"follower": {"area": 0.0, "count": 0}, "sink": {"area": 0.0, "count": 0}}
     for line in lines:
         words = line.split()
-        if not (words[0][0].lower() == "x" and "sg13_lv_nmos" in [word.lower() for word in words]):
-            continue
-        drain, gate, source = words[1:4]
-        size = {key.lower(): spice_number(value) for key, value in (word.split("=", 1) for word in words if "=" in word)}
-        if "w" not in size or "l" not in size:
-            raise ModelError(f"sf_buffer: no w or l on {line!r}")
-        part = size["w"] * size["l"] * size.get("m", 1.0)
-        if (drain, source) == ("vdd", "out"):
-            area["follower"] += part
-        elif (drain, gate, source) == ("out", "vbn", "vss"):
-            area["sink"] += part
-    missing = [name for name, value in area.items() if value == 0]
+        role = follower_role(words)
+        if role:
+            size = device_size(words, line)
+            found[role]["area"] += size["w"] * size["l"] * size.get("m", 1.0)
+            found[role]["count"] += 1
+    missing = [name for name, value in found.items() if value["count"] == 0]
     if missing:
         raise ModelError(f"sf_buffer: no {' or '.join(missing)} device found at its ports")
-    return area
+    return found
+
+
+def lengthened(netlist_text, role, shift):
+    """sf_buffer as a subcircuit sf_buffer_<role>, with the length of each instance of that
+    role (follower or sink) longer by shift (m)."""
+    ports, lines = subcircuit(netlist_text, "sf_buffer")
+    out, changed = [f".subckt sf_buffer_{role} {' '.join(ports)}"], 0
+    for line in lines:
+        words = line.split()
+        if follower_role(words) == role:
+            length = device_size(words, line)["l"] + shift
+            words = [f"l={length:.9g}" if word.lower().startswith("l=") else word for word in words]
+            line, changed = " ".join(words), changed + 1
+        out.append(line)
+    if not changed:
+        raise ModelError(f"sf_buffer: no {role} device found at its ports")
+    return "\n".join(out + [f".ends sf_buffer_{role}"]) + "\n"
 
 
 # --- the blocks' parameters --------------------------------------------------------------
@@ -239,6 +178,11 @@ class Stage:
     tau_g: float        # a current into x reaches in through Cgd1 as s tau_g times its share at out
     noise_white: float  # the transistors' short-circuit drain noise at out (A2/Hz), RD's and Rf's taken out
     flicker_hz: float   # its 1/f corner
+    gvo: float          # vcas to out at DC: M1's and the share's output conductance, seen through M2
+    cvo: float          # vcas to out at POLE_HZ: x following vcas, less M2's Cgd
+    cov: float          # out to vcas: M2's Cgd and the wiring between them
+    cvi: float          # vcas to in: Cgd1, as x follows vcas
+    civ: float          # in to vcas: M1's swing at x through Cgs2, Y(vcas, in) = s civ / (1 + s tau_x)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -250,10 +194,20 @@ class Follower:
     cg: float           # the gate node: MF's bootstrapped Cgs, RB's end, wiring
     rb: float
     f_pole: float       # the follower's pole into the comparator, from |H| at POLE_HZ
-    cf: float           # input capacitance at POLE_HZ: Cc in series with the gate
-    gf: float           # input conductance at POLE_HZ: RB's loss through Cc less the follower's
-                        # negative input conductance (either sign)
+    cf: float           # input capacitance: Cc in series with the gate
+    gf: float           # input conductance above the high-pass corner: RB's loss through Cc
+    kf: float           # the follower's negative input conductance, -omega^2 kf below its pole
     sink_gain: float    # out per volt on the sink's gate
+
+
+@dataclasses.dataclass(frozen=True)
+class Vcas:
+    """The cascode rail as a node: the bias's output at vcas and both M2 gates' own load,
+    each as a conductance and a capacitance at POLE_HZ."""
+    g_bias: float       # the bias's regulation has rolled off at POLE_HZ, so this is well below its DC value
+    c_bias: float       # its reservoir capacitor
+    g_gates: float      # both stages at vcas, the other ports held (negative: M2 follows into a capacitive x)
+    c_gates: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -275,25 +229,13 @@ class Circuit:
     """Every named parameter of the model."""
     stage: dict          # side: Stage
     follower: dict       # side: Follower
+    vcas: Vcas
     coil: Coil
     photodiode: Photodiode
     c_dummy: float       # the dummy input's cap_cmim
     c_wire: dict         # net: wire load
     follower_noise_white: float   # both followers' own output noise of ref - out (V2/Hz), RB's taken out
     follower_flicker_hz: float
-
-
-def point(table, path, f_hz):
-    """The row of a block run's table at exactly the frequency f_hz."""
-    row = np.nonzero(np.abs(table["frequency"] / f_hz - 1) < 1e-3)[0]
-    if len(row) != 1:
-        raise ModelError(f"{path}: no point at {f_hz:.4g} Hz")
-    return row[0]
-
-
-def complex_at(table, path, vector, f_hz):
-    row = point(table, path, f_hz)
-    return complex(table[f"real({vector})"][row], table[f"imag({vector})"][row])
 
 
 def stage_admittance(run_dir):
@@ -309,12 +251,6 @@ def stage_admittance(run_dir):
         table, path = tables[driven]
         return -complex_at(table, path, f"i(v{STAGE_PORTS[port]})", f_hz)
     return y
-
-
-def noise_point(path, f_hz):
-    """A .noise run's density (unit^2/Hz) at f_hz."""
-    table = read_table(path, ["onoise_spectrum"])
-    return float(table["onoise_spectrum"][point(table, path, f_hz)]) ** 2
 
 
 def white_and_flicker(path, low, high, f_low=FLICKER_HZ, f_high=WHITE_HZ):
@@ -344,6 +280,9 @@ def read_stage(run_dir, side, temperature):
     # through Cgd1 as s tau_g times what it gives at out
     into_x = y(port["in"], "vbp", CAP_HZ) / y(port["out"], "vbp", CAP_HZ)
 
+    # couplings to vcas through M2, each way
+    to_out = y(port["out"], "vcas", POLE_HZ)
+
     # drain noise of the transistors: the resistors' 4kT/R off the short-circuit density
     kt4 = 4 * BOLTZMANN * temperature
     path = Path(run_dir) / f"noise_out_{side}.data"
@@ -360,7 +299,10 @@ def read_stage(run_dir, side, temperature):
         cout=y(port["out"], port["out"], CAP_HZ).imag / omega - cio,
         clx=y(port["lx"], port["lx"], CAP_HZ).imag / omega,
         go=y(port["out"], port["out"], DC_HZ).real - 1 / rd - 1 / rf, rd=rd, rf=rf,
-        tau_g=into_x.imag / (2 * math.pi * CAP_HZ), noise_white=white, flicker_hz=flicker_hz)
+        tau_g=into_x.imag / (2 * math.pi * CAP_HZ), noise_white=white, flicker_hz=flicker_hz,
+        gvo=y(port["out"], "vcas", DC_HZ).real, cvo=to_out.imag / omega_pole,
+        cov=-y("vcas", port["out"], POLE_HZ).imag / omega_pole, cvi=-y(port["in"], "vcas", POLE_HZ).imag / omega_pole,
+        civ=(y("vcas", port["in"], CAP_HZ) * (1 + 1j * omega * tau_x) / (1j * omega)).real)
     check_positive(stage, f"stage {side} (y_*.data)")
     return stage
 
@@ -403,10 +345,21 @@ def read_followers(run_dir):
         gain = mid * math.sqrt(1 + (CAP_HZ / f_pole) ** 2)
         followers[side] = Follower(
             gsf=gsf, kcc=gain / gsf, cc=cc, cg=c_gate - cc, rb=rb, f_pole=f_pole,
-            cf=-at(j_in, f"i(v{j_in})", POLE_HZ).imag / (2 * math.pi * POLE_HZ), gf=-at(j_in, f"i(v{j_in})", POLE_HZ).real,
+            **follower_input([-at(j_in, f"i(v{j_in})", f) for f in (CAP_HZ, POLE_HZ)], f_pole),
             sink_gain=abs(at(j_vbn, f"v({output})", DC_HZ)))
         check_positive(followers[side], f"follower {side} (follower_*.data)")
     return followers
+
+
+def follower_input(y, f_pole):
+    """gf, cf and kf of the follower's input Y_F(s) = gf + s cf + s^2 kf / (1 + s/omega_sf)
+    from Y at CAP_HZ and POLE_HZ: the real parts give gf and kf, the imaginary part at
+    POLE_HZ then gives cf."""
+    omega = [2 * math.pi * f for f in (CAP_HZ, POLE_HZ)]
+    omega_sf = 2 * math.pi * f_pole
+    shape = [-w ** 2 / (1 + 1j * w / omega_sf) for w in omega]      # the kf term per unit kf
+    kf = (y[0].real - y[1].real) / (shape[0].real - shape[1].real)
+    return {"gf": y[1].real - kf * shape[1].real, "kf": kf, "cf": (y[1].imag - kf * shape[1].imag) / omega[1]}
 
 
 def read_follower_noise(run_dir, followers, temperature):
@@ -419,20 +372,24 @@ def read_follower_noise(run_dir, followers, temperature):
                              noise_point(path, WHITE_HZ) - rb_part[WHITE_HZ])
 
 
-def check_positive(block, name, signed=("gf",)):
+def read_vcas(run_dir):
+    """The bias's and both stages' admittance at vcas, from the bias deck's and the stage
+    deck's runs."""
+    path = Path(run_dir) / "bias_1.data"
+    bias = -complex_at(read_table(path, ["real(i(v1))", "imag(i(v1))"]), path, "i(v1)", POLE_HZ)
+    gates = stage_admittance(run_dir)("vcas", "vcas", POLE_HZ)
+    omega = 2 * math.pi * POLE_HZ
+    vcas = Vcas(g_bias=bias.real, c_bias=bias.imag / omega, g_gates=gates.real, c_gates=gates.imag / omega)
+    check_positive(vcas, "vcas (bias_1.data, y_9.data)")
+    return vcas
+
+
+def check_positive(block, name, signed=("kf", "g_gates")):
     """Every parameter of a block must be a finite number, and positive unless it is signed."""
     bad = [field.name for field in dataclasses.fields(block) if not math.isfinite(getattr(block, field.name))
            or (field.name not in signed and not getattr(block, field.name) > 0)]
     if bad:
         raise ModelError(f"{name}: {', '.join(f'{key} = {getattr(block, key):.4g}' for key in bad)}, not a positive number")
-
-
-def two_port(text, name):
-    """(ports, elements) of a passive two-port subcircuit."""
-    ports, lines = subcircuit(text, name)
-    if len(ports) != 2:
-        raise ModelError(f"{name}: ports {ports}, the model expects two")
-    return ports, elements(lines, name)
 
 
 def read_coil(text):
@@ -474,7 +431,7 @@ def read_circuit(run_dir, temperature, coil_file=ROOT / "build" / "coil" / "roap
     if not Path(coil_file).is_file():
         raise ModelError(f"{coil_file}: no coil model (make coil)")
     return Circuit(
-        stage=stages, follower=followers,
+        stage=stages, follower=followers, vcas=read_vcas(run_dir),
         coil=read_coil(Path(coil_file).read_text()),
         photodiode=read_photodiode((ROOT / "benches" / "photodiode.spice").read_text()),
         c_dummy=c_dummy, c_wire={net: loads.get(net, 0.0) for net in WIRED_NETS},
@@ -500,23 +457,42 @@ def lx_impedance(s, stage, coil, c_wire):
 def load_admittance(s, stage, coil, follower, c_wire_out, c_wire_lx):
     """Y_L at out: the cascode's output conductance, out's capacitance with the wire, the
     follower's input, and RD in series with lx to the AC ground.
-        Y_L(s) = go + gf + s (Cout + Cw + Cf) + 1 / (RD + Z_lx(s))"""
+        Y_L(s) = go + s (Cout + Cw) + Y_F(s) + 1 / (RD + Z_lx(s))
+        Y_F(s) = gf + s Cf + s^2 kf / (1 + s / omega_sf)"""
     z_lx = lx_impedance(s, stage, coil, c_wire_lx)
-    return stage.go + follower.gf + s * (stage.cout + c_wire_out + follower.cf) + 1 / (stage.rd + z_lx)
+    y_follower = follower.gf + s * follower.cf + s ** 2 * follower.kf / (1 + s / (2 * math.pi * follower.f_pole))
+    return stage.go + s * (stage.cout + c_wire_out) + y_follower + 1 / (stage.rd + z_lx)
+
+
+def input_admittance(s, stage, y_source):
+    """Y_I at in, with the source Y_S beside it. The Miller part of Cin, Cm = gm1 tau_g, reaches
+    x through Cgd1 and follows x's swing through the cascode pole, which gives the input its loss.
+        Y_I(s) = s (Cin - Cm + Cfb) + s Cm / (1 + s tau_x) + Y_S(s)"""
+    miller = stage.gm1 * stage.tau_g
+    return s * (stage.cin - miller + stage.cfb) + s * miller / (1 + s * stage.tau_x) + y_source
 
 
 def stage_responses(s, stage, y_source, y_load):
-    """v_out per ampere into in (h_in) and into out (h_out). With Gm(s) = gm1 / (1 + s tau_x),
-    G_f = 1/Rf + s Cio and Y_I = s (Cin + Cfb) + Y_S (the source at in), the nodal equations
+    """v_out per ampere into in (h_in) and into out (h_out), and v_in per ampere into each
+    (g_in, g_out), vcas held. With Gm(s) = gm1 / (1 + s tau_x), G_f = 1/Rf + s Cio and the
+    input admittance Y_I, the nodal equations
         (Y_I + G_f) v_in - G_f v_out = i_in
         (Gm - G_f) v_in + (Y_L + G_f) v_out = i_out
-    give h_in = -(Gm - G_f) / D and h_out = (Y_I + G_f) / D, D = Y_I (Y_L + G_f) + G_f (Y_L + Gm).
-    The loop gain is A = (Gm - G_f)/(Y_L + G_f), so h_in = -A / (Y_I + (1 + A) G_f)."""
+    give h_in = -(Gm - G_f) / D, h_out = (Y_I + G_f) / D, g_in = (Y_L + G_f) / D and
+    g_out = G_f / D, with D = Y_I (Y_L + G_f) + G_f (Y_L + Gm). The forward gain is
+    A = (Gm - G_f)/(Y_L + G_f), so h_in = -A / (Y_I + (1 + A) G_f)."""
     gm = stage.gm1 / (1 + s * stage.tau_x)
     gf = 1 / stage.rf + s * stage.cio
-    y_in = s * (stage.cin + stage.cfb) + y_source
+    y_in = input_admittance(s, stage, y_source)
     determinant = y_in * (y_load + gf) + gf * (y_load + gm)
-    return -(gm - gf) / determinant, (y_in + gf) / determinant
+    return -(gm - gf) / determinant, (y_in + gf) / determinant, (y_load + gf) / determinant, gf / determinant
+
+
+def vcas_couplings(s, stage):
+    """One stage's admittances through M2: into in and out per volt on vcas (y_iv, y_ov), and
+    into vcas per volt on in and out (y_vi, y_vo).
+        y_iv = -s Cvi    y_ov = gvo + s Cvo    y_vi = s Civ / (1 + s tau_x)    y_vo = -s Cov"""
+    return -s * stage.cvi, stage.gvo + s * stage.cvo, s * stage.civ / (1 + s * stage.tau_x), -s * stage.cov
 
 
 def photodiode_branch(s, diode):
@@ -532,24 +508,54 @@ def sources(s, circuit):
 
 
 def responses(f, circuit):
-    """(h_in, h_out, follower gain) of each side at the frequencies f."""
+    """Each side's transfers at the frequencies f with vcas held (h_in, h_out, g_in, g_out),
+    its follower, its couplings into vcas, and how vcas moves it: v_in and v_out fall by
+    a_in = g_in y_iv + g_out y_ov and a_out = h_in y_iv + h_out y_ov per volt on vcas.
+    Also vcas's own admittance with both stages closed on it (vcas_admittance)."""
     s = 2j * math.pi * np.asarray(f, float)
     source = sources(s, circuit)
-    found = {}
+    sides = {}
     for side in SIDES:
         stage, follower = circuit.stage[side], circuit.follower[side]
         y_load = load_admittance(s, stage, circuit.coil, follower, circuit.c_wire[f"out_{side}"], circuit.c_wire[f"lx_{side}"])
-        found[side] = stage_responses(s, stage, source[side], y_load) + (follower_response(s, follower),)
-    return found
+        h_in, h_out, g_in, g_out = stage_responses(s, stage, source[side], y_load)
+        y_iv, y_ov, y_vi, y_vo = vcas_couplings(s, stage)
+        sides[side] = {"h_in": h_in, "h_out": h_out, "g_in": g_in, "g_out": g_out,
+                       "follower": follower_response(s, follower), "y_vi": y_vi, "y_vo": y_vo,
+                       "a_in": g_in * y_iv + g_out * y_ov, "a_out": h_in * y_iv + h_out * y_ov}
+    return sides, vcas_admittance(s, circuit, sides)
+
+
+def vcas_admittance(s, circuit, sides):
+    """vcas to the AC ground: the bias, both M2 gates and the wire, less what each stage
+    feeds back onto vcas through its own swing.
+        Y_V = G_B + G_G + s (C_B + C_G + C_w) - sum of (y_vi a_in + y_vo a_out) over the sides"""
+    vcas = circuit.vcas
+    own = vcas.g_bias + vcas.g_gates + s * (vcas.c_bias + vcas.c_gates + circuit.c_wire["vcas"])
+    return own - sum(side["y_vi"] * side["a_in"] + side["y_vo"] * side["a_out"] for side in sides.values())
+
+
+def to_output(sides, y_vcas, side, into_in, into_out):
+    """ref - out per ampere of currents into_in at one side's in and into_out at its out.
+    With vcas held they give v_in0 and v_out0 on that side; vcas then moves by
+        v_c = -(y_vi v_in0 + y_vo v_out0) / Y_V
+    and each side's out by -a_out v_c, which its follower passes on:
+        ref - out = H_F,d v_out,d - H_F,m v_out,m"""
+    here = sides[side]
+    v_in0 = here["g_in"] * into_in + here["g_out"] * into_out
+    v_out0 = here["h_in"] * into_in + here["h_out"] * into_out
+    v_c = -(here["y_vi"] * v_in0 + here["y_vo"] * v_out0) / y_vcas
+    v_out = {name: (v_out0 if name == side else 0) - other["a_out"] * v_c for name, other in sides.items()}
+    return sides["d"]["follower"] * v_out["d"] - sides["m"]["follower"] * v_out["m"]
 
 
 def transimpedance(f, circuit):
-    """Zt(s) of ref - out per ampere of photocurrent: the photodiode's share into in, the
-    main stage's h_in and the follower, whose output falls as out_m falls."""
+    """Zt(s) of ref - out per ampere of photocurrent: the photodiode's share into the main
+    stage's in, through both stages and vcas to the followers."""
     s = 2j * math.pi * np.asarray(f, float)
-    h_in, _, follower = responses(f, circuit)["m"]
+    sides, y_vcas = responses(f, circuit)
     _, passed = photodiode_branch(s, circuit.photodiode)
-    return -follower * h_in * passed
+    return to_output(sides, y_vcas, "m", passed, 0)
 
 
 def rb_noise(f, follower, temperature):
@@ -559,49 +565,68 @@ def rb_noise(f, follower, temperature):
 
 
 def output_noise(f, circuit, temperature):
-    """Output noise power density of ref - out (V2/Hz) by source. The bias rails are common
-    to both sides and leave ref - out, so they carry no noise here."""
+    """Output noise power density of ref - out (V2/Hz) by source. The bias rails' own noise
+    reaches both sides nearly alike and leaves ref - out, so it is not counted."""
     f = np.asarray(f, float)
     s = 2j * math.pi * f
     kt4 = 4 * BOLTZMANN * temperature
     coil = circuit.coil
+    sides, y_vcas = responses(f, circuit)
     parts = {}
-    for side, (h_in, h_out, follower) in responses(f, circuit).items():
+    for side in SIDES:
         stage = circuit.stage[side]
-        to_output = np.abs(follower) ** 2
-        z_lx = lx_impedance(s, stage, coil, circuit.c_wire[f"lx_{side}"])
-        # Rf between in and out; RD's and the coil's series noise as currents into out
-        parts[f"Rf {side}"] = kt4 / stage.rf * np.abs(h_in - h_out) ** 2 * to_output
-        parts[f"RD {side}"] = kt4 * stage.rd * np.abs(h_out / (stage.rd + z_lx)) ** 2 * to_output
-        parts[f"coil {side}"] = kt4 * coil.r * np.abs(h_out * z_lx / (coil.r + s * coil.l) / (stage.rd + z_lx)) ** 2 * to_output
 
-        # the transistors' drain noise at x, at out and through Cgd1 at in, split between M1
-        # and the share by their transconductances
-        drain = stage.noise_white * (1 + stage.flicker_hz / f) * np.abs(h_out + s * stage.tau_g * h_in) ** 2 * to_output
+        def power(into_in, into_out):
+            return np.abs(to_output(sides, y_vcas, side, into_in, into_out)) ** 2
+
+        # Rf between in and out; RD's and the coil's series noise as currents into out
+        z_lx = lx_impedance(s, stage, coil, circuit.c_wire[f"lx_{side}"])
+        parts[f"Rf {side}"] = kt4 / stage.rf * power(1, -1)
+        parts[f"RD {side}"] = kt4 * stage.rd * power(0, 1 / (stage.rd + z_lx))
+        parts[f"coil {side}"] = kt4 * coil.r * power(0, z_lx / (coil.r + s * coil.l) / (stage.rd + z_lx))
+
+        # the transistors' drain noise, a current into x: M2 passes 1/(1 + s tau_x) of it on to
+        # out and Cgd1 s tau_g/(1 + s tau_x) to in; split between M1 and the share as gm1 : gs
+        x_pole = 1 / (1 + s * stage.tau_x)
+        drain = stage.noise_white * (1 + stage.flicker_hz / f) * power(s * stage.tau_g * x_pole, x_pole)
         parts[f"M1 {side}"] = drain * stage.gm1 / (stage.gm1 + stage.gs)
         parts[f"share {side}"] = drain * stage.gs / (stage.gm1 + stage.gs)
         parts[f"RB {side}"] = rb_noise(f, circuit.follower[side], temperature)
 
     # the photodiode's Rs as a current into in through Cj
-    h_in, _, follower = responses(f, circuit)["m"]
     y_diode, _ = photodiode_branch(s, circuit.photodiode)
-    parts["Rs"] = kt4 * circuit.photodiode.rs * np.abs(h_in * y_diode * follower) ** 2
+    parts["Rs"] = kt4 * circuit.photodiode.rs * np.abs(to_output(sides, y_vcas, "m", y_diode, 0)) ** 2
     parts["followers"] = circuit.follower_noise_white * (1 + circuit.follower_flicker_hz / f)
     return parts
 
 
-def offset_sigma_avt(circuit, avt, area):
+def offset_sigma_vt(circuit, avt, devices):
     """Sigma of ref - out (V) from A_VT/sqrt(WL) of each side's follower and sink: the
     follower's through gsf, the sink's through its gain at out. A_VT in V um, areas in m2."""
-    per_side = [math.hypot(follower.gsf * avt / math.sqrt(area["follower"] * 1e12),
-                           follower.sink_gain * avt / math.sqrt(area["sink"] * 1e12))
+    per_side = [math.hypot(follower.gsf * avt / math.sqrt(devices["follower"]["area"] * 1e12),
+                           follower.sink_gain * avt / math.sqrt(devices["sink"]["area"] * 1e12))
                 for follower in circuit.follower.values()]
     return math.hypot(*per_side)
 
 
-def loop_gain_dc(stage, coil):
-    """A at DC: (gm1 - 1/Rf) over the conductance at out, RD and the coil's R in series."""
+def offset_sigma_length(shift, devices):
+    """Sigma of ref - out (V) from the kit's length shift, one draw of sigma_L per instance:
+    shift[role] is out's move with every instance of that role sigma_L longer, so n equal
+    instances give shift/sqrt(n) each. Both sides alike."""
+    per_side = math.hypot(*(shift[role] / math.sqrt(devices[role]["count"]) for role in ("follower", "sink")))
+    return math.sqrt(2) * per_side
+
+
+def forward_gain_dc(stage, coil):
+    """The forward gain A at DC: (gm1 - 1/Rf) over the conductance at out, Rf's included,
+    RD and the coil's R in series."""
     return (stage.gm1 - 1 / stage.rf) / (stage.go + 1 / stage.rf + 1 / (stage.rd + coil.r))
+
+
+def loop_gain_dc(stage, coil):
+    """The loop gain T0 as the loop bench reads it, the loop broken between Rf's end and the
+    gate: gm1 over the conductance at out, where Rf ends in the open gate and carries no current."""
+    return stage.gm1 / (stage.go + 1 / (stage.rd + coil.r))
 
 
 # --- changes on the command line ---------------------------------------------------------
@@ -609,6 +634,7 @@ def loop_gain_dc(stage, coil):
 # --scale NAME=FACTOR: which block's parameter NAME is (both sides where a block has two)
 SCALABLE = {**{field.name: "stage" for field in dataclasses.fields(Stage)},
             **{field.name: "follower" for field in dataclasses.fields(Follower)},
+            **{field.name: "vcas" for field in dataclasses.fields(Vcas)},
             "l": "coil", "rcoil": "coil", "cox": "coil", "cj": "photodiode", "rs": "photodiode", "cpad": "photodiode"}
 
 
@@ -646,51 +672,20 @@ def scale_argument(text):
 
 # --- the run -----------------------------------------------------------------------------
 
-def run_files():
-    """The corner header and netlists that signoff gives the command."""
-    files = {}
-    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        value = os.environ.get(variable)
-        if not value or not Path(value).is_file():
-            raise ModelError(f"${variable} names no file ({value!r}): run the model as a signoff command bench")
-        files[name] = Path(value).resolve()
-    return files
-
-
-def prepare_deck(deck, run_dir, files, name=None, add_includes=()):
-    """Copy `deck` into the run folder with every .include made a full path: the run's own
-    files from `files`, the rest beside the deck. `add_includes` go after the title line."""
-    deck = Path(deck)
-    if not deck.is_file():
-        raise ModelError(f"{deck}: no such deck")
-    lines = deck.read_text().splitlines()
-    out = lines[:1] + [f'.include "{files[item]}"' for item in add_includes]
-    for line in lines[1:]:
-        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
-        if match:
-            target = match.group(1)
-            path = files.get(target) or (deck.parent / target).resolve()
-            if not Path(path).is_file():
-                raise ModelError(f"{deck}: include {target} not found")
-            line = f'.include "{path}"'
-        out.append(line)
-    written = Path(run_dir) / (name or deck.name)
-    written.write_text("\n".join(out) + "\n")
-    return written
-
-
-def ngspice(deck, run_dir, who="model"):
-    """Run one deck in the run folder; fail on a non-zero exit or an error line."""
-    log = Path(run_dir) / (Path(deck).stem + ".log")
-    print(f"# {who}: ngspice {Path(deck).name}", flush=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text(errors="replace").splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise ModelError(f"{Path(deck).name}: ngspice exit {result.returncode}{', ' + errors[0].strip() if errors else ''} (log {log})")
-
-
 OP_NETS = ["in_m", "out_m", "lx_m", "in_d", "out_d", "lx_d", "vcas", "vbp", "vrb", "vbn"]
+
+
+def core_include(cells_text, ports=CORE_PORTS, held=CORE_HELD):
+    """The subcircuit core: tia_core with the model's ports, each further port of tia_core held
+    at its net. tia_core's ports in the run's netlist must be exactly `ports`."""
+    found, _ = subcircuit(cells_text, "tia_core")
+    if [port.lower() for port in found] != ports:
+        raise ModelError(f"tia_core's ports are {' '.join(found)}, the model expects {' '.join(ports)}")
+    extra = [port for port in ports if port not in MODEL_PORTS]
+    if sorted(extra) != sorted(held):
+        raise ModelError(f"tia_core's ports {' '.join(extra) or '(none)'} beyond the model's are not all held")
+    nets = [held.get(port, port) for port in ports]
+    return "\n".join([f".subckt core {' '.join(MODEL_PORTS)}", f"xcore {' '.join(nets)} tia_core", ".ends core"]) + "\n"
 
 
 def ports_include(op, dummy_input):
@@ -717,32 +712,63 @@ def offset_deck(samples, op, header, cells):
     return "\n".join(lines) + "\n"
 
 
+def length_deck(op, header, cells, longer):
+    """One follower and its copies with the follower's or the sink's length sigma_L longer, on
+    the nominal corner and one bias."""
+    lines = ["roapeak model length shift", f'.include "{header}"', f'.include "{cells}"', f'.include "{longer}"',
+             "vdd vdd 0 {vdd}", f"vin in 0 {op['out_m']:.10g}", "xbias vdd 0 vcas vrb vbn vbp bias",
+             "xnominal in out_nominal vrb vbn vdd 0 sf_buffer"]
+    lines += [f"x{role} in out_{role} vrb vbn vdd 0 sf_buffer_{role}" for role in ROLES]
+    lines += [".control", "op", "print v(out_nominal) " + " ".join(f"v(out_{role})" for role in ROLES) + " v(vbn) > length.txt",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def simulate(run_dir, files, samples):
     """Every block run the model needs, and the full-circuit ac, in the run folder."""
     run_dir = Path(run_dir)
     _, dummy_input = top_level((ROOT / "spice" / "roapeak.spice").read_text())
 
+    # tia_core at the model's ports
+    files = dict(files, **{"core.spice": run_dir / "core.spice"})
+    files["core.spice"].write_text(core_include(Path(files["cells.spice"]).read_text()))
+
     # operating point of the ports and the bias rails
-    ngspice(prepare_deck(ROOT / "benches" / "model_op.sp", run_dir, files), run_dir)
+    ngspice(prepare_deck(ROOT / "benches" / "model_op.sp", run_dir, files), run_dir, who="model")
     values = printed_values(run_dir / "op.txt", [f"v({net})" for net in OP_NETS])
     op = {net: values[f"v({net})"] for net in OP_NETS}
     files = dict(files, **{"ports.spice": run_dir / "ports.spice"})
     files["ports.spice"].write_text(ports_include(op, dummy_input))
 
-    # stages, followers
-    for deck in ("model_stage.sp", "model_follower.sp"):
-        ngspice(prepare_deck(ROOT / "benches" / deck, run_dir, files), run_dir)
+    # stages, followers, the bias at vcas
+    for deck in ("model_stage.sp", "model_follower.sp", "model_bias.sp"):
+        ngspice(prepare_deck(ROOT / "benches" / deck, run_dir, files), run_dir, who="model")
 
     # followers' offset over the short mismatch run
     header = Path(files["header.spice"]).read_text()
     (run_dir / "header_mismatch.spice").write_text(mismatch_header(header, OFFSET_SEED))
     (run_dir / "model_offset.sp").write_text(offset_deck(samples, op, run_dir / "header_mismatch.spice", files["cells.spice"]))
-    ngspice(run_dir / "model_offset.sp", run_dir)
+    ngspice(run_dir / "model_offset.sp", run_dir, who="model")
+
+    # the follower's and the sink's length sigma_L longer, for the offset's closed form
+    cells = Path(files["cells.spice"]).read_text()
+    sigma_l = kit_mismatch(header, "dl")
+    (run_dir / "longer.spice").write_text("".join(lengthened(cells, role, sigma_l) for role in ROLES))
+    (run_dir / "model_length.sp").write_text(length_deck(op, files["header.spice"], files["cells.spice"], run_dir / "longer.spice"))
+    ngspice(run_dir / "model_length.sp", run_dir, who="model")
 
     # the transistors' own response: the ac bench as it stands
     ngspice(prepare_deck(ROOT / "benches" / "ac.sp", run_dir, files, name="model_circuit_ac.sp",
-                         add_includes=("header.spice", "cells.spice")), run_dir)
+                         add_includes=("header.spice", "cells.spice")), run_dir, who="model")
     shutil.move(run_dir / "ac.data", run_dir / "circuit_ac.data")
+
+
+def length_shifts(run_dir):
+    """out's move (V) with every follower or every sink instance sigma_L longer."""
+    values = printed_values(Path(run_dir) / "length.txt", ["v(out_nominal)", "v(vbn)"] + [f"v(out_{role})" for role in ROLES])
+    if values["v(vbn)"] < 0.2:
+        raise ModelError("length run: the bias did not start (vbn below 0.2 V)")
+    return {role: values[f"v(out_{role})"] - values["v(out_nominal)"] for role in ROLES}
 
 
 def offsets(run_dir, samples):
@@ -811,23 +837,28 @@ def density_points(f, density, per_decade=(1, 2, 5)):
 
 def parameter_figures(circuit):
     """The main side's named parameters as figures, in the units that their names carry."""
-    stage, follower, coil = circuit.stage["m"], circuit.follower["m"], circuit.coil
+    stage, follower, coil, vcas = circuit.stage["m"], circuit.follower["m"], circuit.coil, circuit.vcas
     return {
         "gm1_ms": stage.gm1 * 1e3, "gs_ms": stage.gs * 1e3, "fx_ghz": 1e-9 / (2 * math.pi * stage.tau_x),
         "cin_ff": stage.cin * 1e15, "cio_ff": stage.cio * 1e15, "cfb_ff": stage.cfb * 1e15,
         "cm_ff": stage.gm1 * stage.tau_g * 1e15, "cout_ff": stage.cout * 1e15, "clx_ff": stage.clx * 1e15, "go_us": stage.go * 1e6,
-        "rd_ohm": stage.rd, "rf_ohm": stage.rf, "a0": loop_gain_dc(stage, coil),
+        "rd_ohm": stage.rd, "rf_ohm": stage.rf, "a0": forward_gain_dc(stage, coil), "t0": loop_gain_dc(stage, coil),
         "l_nh": coil.l * 1e9, "rcoil_ohm": coil.r, "cox_ff": coil.cox * 1e15,
         "cj_ff": circuit.photodiode.cj * 1e15, "cd_ff": circuit.c_dummy * 1e15,
         "gsf": follower.gsf, "kcc": follower.kcc, "follower_gain": follower.gsf * follower.kcc,
         "cc_ff": follower.cc * 1e15, "cg_ff": follower.cg * 1e15, "cf_ff": follower.cf * 1e15, "gf_us": follower.gf * 1e6,
+        "gfneg_us": follower.kf * (2 * math.pi * POLE_HZ) ** 2 * 1e6,
         "rb_kohm": follower.rb * 1e-3, "fsf_ghz": follower.f_pole * 1e-9, "gsink": follower.sink_gain,
+        "gvo_ms": stage.gvo * 1e3, "cvo_ff": stage.cvo * 1e15, "cov_ff": stage.cov * 1e15, "cvi_ff": stage.cvi * 1e15,
+        "civ_ff": stage.civ * 1e15, "gcas_ms": vcas.g_bias * 1e3, "ccas_ff": vcas.c_bias * 1e15,
+        "ggates_us": vcas.g_gates * 1e6, "cgates_ff": vcas.c_gates * 1e15,
     }
 
 
-def model(circuit, temperature, offset=None, avt=None, area=None, circuit_ac=None):
-    """The model's figures and curves; with circuit_ac (frequencies, Zt of the transistors)
-    also its errors against them."""
+def model(circuit, temperature, offset=None, mismatch=None, circuit_ac=None):
+    """The model's figures and curves; with mismatch (the kit's A_VT, sf_buffer's devices and
+    the length run's shifts) the offset's closed form; with circuit_ac (frequencies, Zt of the
+    transistors) also its errors against them."""
     f = sweep(*RESPONSE_HZ)
     zt = transimpedance(f, circuit)
     figures = ac_figures(f, zt)
@@ -845,14 +876,18 @@ def model(circuit, temperature, offset=None, avt=None, area=None, circuit_ac=Non
     if offset is not None:
         figures["offset_mv"] = largest_magnitude(offset) * 1e3
         figures["offset_sigma_mv"] = float(np.std(offset, ddof=1)) * 1e3
-    if avt is not None:
-        figures["offset_avt_mv"] = offset_sigma_avt(circuit, avt, area) * 1e3
+    if mismatch is not None:
+        vt = offset_sigma_vt(circuit, mismatch["avt"], mismatch["devices"])
+        length = offset_sigma_length(mismatch["shift"], mismatch["devices"])
+        figures.update({"offset_vt_mv": vt * 1e3, "offset_length_mv": length * 1e3, "offset_form_mv": math.hypot(vt, length) * 1e3})
     if circuit_ac is not None:
         f_circuit, z_circuit = circuit_ac
         reference = ac_figures(f_circuit, z_circuit)
         shape_db, shape_hz = largest_db_error(f_circuit, transimpedance(f_circuit, circuit), z_circuit)
         figures.update({"circuit_bw_ghz": reference["bw_ghz"], "circuit_zt_db": reference["zt_db"],
+                        "circuit_peaking_db": reference["peaking_db"],
                         "bw_error_pct": bandwidth_error_pct(figures["bw_ghz"], reference["bw_ghz"]),
+                        "peaking_error_db": figures["peaking_db"] - reference["peaking_db"],
                         "shape_error_db": shape_db, "shape_error_ghz": shape_hz / 1e9})
     curves = {"f_noise": f_noise, "input_density": np.sqrt(total) / np.abs(transimpedance(f_noise, circuit)),
               "noise_shares": {name: noise_share(f_noise, part, total) for name, part in parts.items()},
@@ -864,6 +899,27 @@ def circuit_response(path):
     """Frequencies and Zt of an ac bench's ac.data."""
     table = read_table(path, ["real(z)", "imag(z)"])
     return table["frequency"], table["real(z)"] + 1j * table["imag(z)"]
+
+
+def corner_temperature(run_dir, no_sim):
+    """The corner's temperature (Celsius): $SIGNOFF_TEMP, or with no_sim the run folder's
+    header, which must agree with $SIGNOFF_TEMP where both are given."""
+    given = os.environ.get("SIGNOFF_TEMP")
+    if given is not None:
+        try:
+            given = float(given)
+        except ValueError:
+            raise ModelError(f"$SIGNOFF_TEMP is not a number: {given!r}") from None
+    if not no_sim:
+        if given is None:
+            raise ModelError("$SIGNOFF_TEMP is not set: the resistors' thermal noise needs the corner's temperature")
+        return given
+    header = Path(run_dir) / "header.spice"
+    if given is None:
+        return header_temperature(header)
+    if header.is_file() and header_temperature(header) != given:
+        raise ModelError(f"$SIGNOFF_TEMP {given:g} C and {header} at {header_temperature(header):g} C are different corners")
+    return given
 
 
 def main(argv=None):
@@ -884,11 +940,8 @@ def main(argv=None):
             raise ModelError("no run folder: give --dir or run as a signoff command bench")
         if args.samples < 2:
             raise ModelError("the offset run needs two samples or more")
-        temperature = os.environ.get("SIGNOFF_TEMP")
-        if temperature is None:
-            raise ModelError("$SIGNOFF_TEMP is not set: the resistors' thermal noise needs the corner's temperature")
-        temperature = float(temperature) + 273.15
         run_dir = Path(args.dir)
+        temperature = corner_temperature(run_dir, args.no_sim) + 273.15
         if not args.no_sim:
             simulate(run_dir, run_files(), args.samples)
         circuit = read_circuit(run_dir, temperature)
@@ -901,11 +954,11 @@ def main(argv=None):
         else:
             circuit_ac = None
         offset = None if is_changed else offsets(run_dir, args.samples)
-        avt = area = None
+        mismatch = None
         if not is_changed:
-            avt = kit_avt((run_dir / "header.spice").read_text())
-            area = follower_devices((run_dir / "cells.spice").read_text())
-        figures, curves = model(circuit, temperature, offset, avt, area, circuit_ac)
+            mismatch = {"avt": kit_mismatch((run_dir / "header.spice").read_text(), "delvto"),
+                        "devices": follower_devices((run_dir / "cells.spice").read_text()), "shift": length_shifts(run_dir)}
+        figures, curves = model(circuit, temperature, offset, mismatch, circuit_ac)
     except (MeasureError, OSError) as error:
         print(f"roapeak.model: error: {error}", file=sys.stderr)
         return 1

@@ -7,8 +7,9 @@ import shutil
 import numpy as np
 import pytest
 
-from roapeak import model
-from roapeak.model import Coil, Follower, ModelError, Photodiode, Stage
+from roapeak import model, spice
+from roapeak.measure import MeasureError
+from roapeak.model import Coil, Follower, ModelError, Photodiode, Stage, Vcas
 
 CASE = model.ROOT / "tests" / "cases" / "model_tt"
 T = 300.15
@@ -18,21 +19,29 @@ KT4 = 4 * model.BOLTZMANN * T
 def stage(**changes):
     """A stage with round numbers: A = 9 at DC into a 0.5556 mS load."""
     values = dict(gm1=10e-3, tau_x=20e-12, gs=2e-3, cin=200e-15, cio=4e-15, cfb=2e-15, cout=120e-15, clx=5e-15,
-                  go=0.1e-3, rd=800.0, rf=3000.0, tau_g=4e-12, noise_white=3e-22, flicker_hz=5e6)
+                  go=0.1e-3, rd=800.0, rf=3000.0, tau_g=4e-12, noise_white=3e-22, flicker_hz=5e6,
+                  gvo=1.25e-3, cvo=35e-15, cov=90e-15, cvi=50e-15, civ=120e-15)
     values.update(changes)
     return Stage(**values)
 
 
 def follower(**changes):
-    values = dict(gsf=0.85, kcc=0.96, cc=1e-12, cg=40e-15, rb=77e3, f_pole=5e9, cf=38e-15, gf=-10e-6, sink_gain=0.4)
+    values = dict(gsf=0.85, kcc=0.96, cc=1e-12, cg=40e-15, rb=77e3, f_pole=5e9, cf=38e-15, gf=12e-6, kf=6e-25,
+                  sink_gain=0.4)
     values.update(changes)
     return Follower(**values)
 
 
+def vcas(**changes):
+    values = dict(g_bias=1e-3, c_bias=450e-15, g_gates=-60e-6, c_gates=230e-15)
+    values.update(changes)
+    return Vcas(**values)
+
+
 def circuit(**changes):
-    values = dict(stage={"m": stage(), "d": stage()}, follower={"m": follower(), "d": follower()},
+    values = dict(stage={"m": stage(), "d": stage()}, follower={"m": follower(), "d": follower()}, vcas=vcas(),
                   coil=Coil(l=57e-9, r=45.0, cox=65e-15), photodiode=Photodiode(cj=250e-15, rs=50.0, cpad=50e-15),
-                  c_dummy=300e-15, c_wire={"out_m": 5e-15, "out_d": 5e-15, "lx_m": 10e-15, "lx_d": 10e-15},
+                  c_dummy=300e-15, c_wire={"out_m": 5e-15, "out_d": 5e-15, "lx_m": 10e-15, "lx_d": 10e-15, "vcas": 20e-15},
                   follower_noise_white=8e-18, follower_flicker_hz=3e6)
     values.update(changes)
     return model.Circuit(**values)
@@ -47,35 +56,102 @@ def test_single_pole_stage_known_answer():
     plain = stage(gm1=10e-3, rf=2000.0, tau_x=0.0, cio=0.0, cfb=0.0, cin=500e-15)
     load = (10e-3 - 0.5e-3) / 9 - 0.5e-3
     f = np.array([1e3, 1.5915494e9])
-    h_in, _ = model.stage_responses(2j * math.pi * f, plain, 0.0, load)
+    h_in = model.stage_responses(2j * math.pi * f, plain, 0.0, load)[0]
     assert h_in[0] == pytest.approx(-1800.0, rel=1e-6)
     assert abs(h_in[1]) == pytest.approx(1800.0 / math.sqrt(2), rel=1e-5)
     assert math.degrees(np.angle(h_in[1])) == pytest.approx(180 - 45, abs=0.01)
 
 
 def nodal_solution(s, part, y_source, y_load, i_in, i_out):
-    """v_out of the two-node equations solved as a matrix, for comparison with Cramer's rule."""
+    """(v_in, v_out) of the two-node equations solved as a matrix, for comparison with Cramer's rule."""
     gm = part.gm1 / (1 + s * part.tau_x)
     gf = 1 / part.rf + s * part.cio
-    matrix = np.array([[s * (part.cin + part.cfb) + y_source + gf, -gf], [gm - gf, y_load + gf]])
-    return np.linalg.solve(matrix, [i_in, i_out])[1]
+    miller = part.gm1 * part.tau_g
+    y_in = s * (part.cin - miller + part.cfb) + s * miller / (1 + s * part.tau_x) + y_source
+    matrix = np.array([[y_in + gf, -gf], [gm - gf, y_load + gf]])
+    return np.linalg.solve(matrix, [i_in, i_out])
 
 
 @pytest.mark.parametrize("f_hz", [1e6, 1e9, 3e9])
 def test_stage_responses_against_the_nodal_equations(f_hz):
     s = 2j * math.pi * f_hz
     part, y_source, y_load = stage(), s * 300e-15, 1.5e-3 + s * 150e-15
-    h_in, h_out = model.stage_responses(s, part, y_source, y_load)
-    assert h_in == pytest.approx(nodal_solution(s, part, y_source, y_load, 1.0, 0.0), rel=1e-12)
-    assert h_out == pytest.approx(nodal_solution(s, part, y_source, y_load, 0.0, 1.0), rel=1e-12)
+    h_in, h_out, g_in, g_out = model.stage_responses(s, part, y_source, y_load)
+    assert (g_in, h_in) == pytest.approx(nodal_solution(s, part, y_source, y_load, 1.0, 0.0), rel=1e-12)
+    assert (g_out, h_out) == pytest.approx(nodal_solution(s, part, y_source, y_load, 0.0, 1.0), rel=1e-12)
     # a drain current at x: i at out and s tau_g i at in
-    both = nodal_solution(s, part, y_source, y_load, s * part.tau_g, 1.0)
+    both = nodal_solution(s, part, y_source, y_load, s * part.tau_g, 1.0)[1]
     assert h_out + s * part.tau_g * h_in == pytest.approx(both, rel=1e-12)
+
+
+def test_miller_part_through_the_cascode_pole_known_answer():
+    # at omega tau_x = 1, s Cm / (1 + s tau_x) = omega Cm (1 + j) / 2: a loss of omega Cm / 2
+    # beside omega (Cin - Cm/2 + Cfb); Cm = 10 mS x 4 ps = 40 fF, 20 ps gives 7.958 GHz
+    part = stage()
+    omega = 1 / part.tau_x
+    y = model.input_admittance(1j * omega, part, 0.0)
+    assert y.real == pytest.approx(omega * 40e-15 / 2, rel=1e-9)
+    assert y.imag / omega == pytest.approx(200e-15 - 20e-15 + 2e-15, rel=1e-9)
+    # far below the pole it is Cin + Cfb
+    assert model.input_admittance(2j * math.pi * 1e6, part, 0.0).imag / (2 * math.pi * 1e6) == pytest.approx(202e-15, rel=1e-6)
+
+
+def five_node_solution(f, whole, side, into_in, into_out):
+    """ref - out for currents into one side's in and out, from the nodal equations of in_m,
+    out_m, in_d, out_d and vcas solved as a matrix, for comparison with the model's elimination."""
+    s = 2j * math.pi * f
+    nodes = {"in_m": 0, "out_m": 1, "in_d": 2, "out_d": 3, "vcas": 4}
+    matrix = np.zeros((5, 5), complex)
+    source = model.sources(s, whole)
+    for name in ("m", "d"):
+        part, buffer = whole.stage[name], whole.follower[name]
+        i, o, c = nodes[f"in_{name}"], nodes[f"out_{name}"], nodes["vcas"]
+        gf = 1 / part.rf + s * part.cio
+        y_load = model.load_admittance(s, part, whole.coil, buffer, whole.c_wire[f"out_{name}"], whole.c_wire[f"lx_{name}"])
+        matrix[i, i] = model.input_admittance(s, part, source[name]) + gf
+        matrix[i, o] = -gf
+        matrix[o, i] = part.gm1 / (1 + s * part.tau_x) - gf
+        matrix[o, o] = y_load + gf
+        matrix[o, c] = part.gvo + s * part.cvo
+        matrix[i, c] = -s * part.cvi
+        matrix[c, i] = s * part.civ / (1 + s * part.tau_x)
+        matrix[c, o] = -s * part.cov
+    rail = whole.vcas
+    matrix[4, 4] = rail.g_bias + rail.g_gates + s * (rail.c_bias + rail.c_gates + whole.c_wire["vcas"])
+    currents = np.zeros(5, complex)
+    currents[nodes[f"in_{side}"]], currents[nodes[f"out_{side}"]] = into_in, into_out
+    v = np.linalg.solve(matrix, currents)
+    follower = {name: model.follower_response(s, whole.follower[name]) for name in ("m", "d")}
+    return follower["d"] * v[3] - follower["m"] * v[1]
+
+
+@pytest.mark.parametrize("f_hz", [1e6, 1e9, 2.5e9])
+@pytest.mark.parametrize("side, into_in, into_out", [("m", 1.0, 0.0), ("m", 1.0, -1.0), ("d", 0.0, 1.0), ("d", 0.3, 1.0)])
+def test_vcas_node_against_the_nodal_equations(f_hz, side, into_in, into_out):
+    whole = circuit(stage={"m": stage(), "d": stage(gm1=11e-3, cov=80e-15, gvo=1e-3)})
+    f = np.array([f_hz])
+    sides, y_vcas = model.responses(f, whole)
+    got = model.to_output(sides, y_vcas, side, into_in, into_out)[0]
+    assert got == pytest.approx(five_node_solution(f_hz, whole, side, into_in, into_out), rel=1e-9)
+
+
+def test_vcas_held_still_leaves_the_dummy_out():
+    # with the bias a short at vcas, ref - out is the main stage alone: -H_F h_in (Norton share)
+    held = circuit(vcas=vcas(c_bias=1.0))
+    f = np.array([1e8, 1.5e9])
+    s = 2j * math.pi * f
+    sides, _ = model.responses(f, held)
+    _, passed = model.photodiode_branch(s, held.photodiode)
+    expected = -sides["m"]["follower"] * sides["m"]["h_in"] * passed
+    assert model.transimpedance(f, held) == pytest.approx(expected, rel=1e-6)
+    # free, vcas lifts the response near the peak by 0.05 dB: out_m's swing through Cov reaches both outs
+    lift = 20 * np.log10(abs(model.transimpedance(f, circuit())[1]) / abs(expected[1]))
+    assert lift == pytest.approx(0.045, abs=0.01)
 
 
 def test_shunt_peaked_load_known_answer():
     # nothing at out but RD in series with the coil: 1/Y_L = RD + R + sL
-    part, buffer = stage(go=0.0, cout=0.0, clx=0.0), follower(gf=0.0, cf=0.0)
+    part, buffer = stage(go=0.0, cout=0.0, clx=0.0), follower(gf=0.0, cf=0.0, kf=0.0)
     coil = Coil(l=57e-9, r=45.0, cox=0.0)
     s = 2j * math.pi * np.array([10e3, 1e9])
     load = model.load_admittance(s, part, coil, buffer, 0.0, 0.0)
@@ -124,21 +200,85 @@ def test_rf_noise_referred_to_the_input():
     assert referred[0] == pytest.approx(KT4 / part.rf * (part.gm1 / (part.gm1 - 1 / part.rf)) ** 2, rel=0.02)
 
 
+def test_drain_noise_through_the_cascode_pole_known_answer():
+    # without Cgd1 (tau_g = 0) the drain noise reaches out through M2 alone: at f = 1/(2 pi tau_x)
+    # (7.958 GHz) the pole passes half of its power, and at 1/10 of it 1/1.01
+    whole = circuit(stage={"m": stage(tau_g=0.0), "d": stage(tau_g=0.0)}, vcas=vcas(c_bias=1.0))
+    part = whole.stage["m"]
+    f = np.array([0.1, 1.0]) / (2 * math.pi * part.tau_x)
+    s = 2j * math.pi * f
+    sides, y_vcas = model.responses(f, whole)
+    at_out = np.abs(model.to_output(sides, y_vcas, "m", 0, 1)) ** 2
+    density = part.noise_white * (1 + part.flicker_hz / f) * part.gm1 / (part.gm1 + part.gs)
+    got = model.output_noise(f, whole, T)["M1 m"]
+    assert got == pytest.approx(density * at_out / np.array([1.01, 2.0]), rel=1e-9)
+    assert np.abs(1 / (1 + s * part.tau_x)) ** 2 == pytest.approx([1 / 1.01, 0.5])
+
+
+def three_node_drain_noise(f, whole, side, cgd1, cgs1, cx, gm2):
+    """v_out per ampere into x of one stage whose x is a node of its own (in, x, out; vcas held):
+    M1 (gm1) from x to ground, M2 (gm2) from out to x, Cgd1 from in to x, Cx at x."""
+    s = 2j * math.pi * f
+    part, buffer = whole.stage[side], whole.follower[side]
+    gf = 1 / part.rf + s * part.cio
+    y_load = model.load_admittance(s, part, whole.coil, buffer, whole.c_wire[f"out_{side}"], whole.c_wire[f"lx_{side}"])
+    y_source = model.sources(s, whole)[side]
+    matrix = np.array([[s * cgs1 + s * cgd1 + part.cfb * s + gf + y_source, -s * cgd1, -gf],
+                       [part.gm1 - s * cgd1, gm2 + s * (cx + cgd1), 0],
+                       [-gf, -gm2, y_load + gf]])
+    return np.linalg.solve(matrix, [0, 1, 0])[2]
+
+
+@pytest.mark.parametrize("f_hz", [100e6, 2e9, 3e9])
+def test_drain_noise_against_a_stage_with_x_as_a_node(f_hz):
+    print("drain noise of a stage with x a node: gm1 10 mS, gm2 12 mS, Cgd1 10 fF, Cx 230 fF, Cgs1 140 fF")
+    gm1, gm2, cgd1, cx, cgs1 = 10e-3, 12e-3, 10e-15, 230e-15, 140e-15
+    # the stage as the model reads it at its ports: tau_x = (Cx + Cgd1)/gm2, tau_g = Cgd1/gm2,
+    # Cin = Cgs1 + Cgd1 (1 + gm1/gm2) with its Miller part, and no in-out feedthrough. Without the
+    # cascode pole the model would read 6% high at 2 GHz and 14% at 3 GHz.
+    part = stage(gm1=gm1, tau_x=(cx + cgd1) / gm2, tau_g=cgd1 / gm2, cin=cgs1 + cgd1 * (1 + gm1 / gm2), cio=0.0)
+    whole = circuit(stage={"m": part, "d": part}, vcas=vcas(c_bias=1.0))
+    f = np.array([f_hz])
+    exact = three_node_drain_noise(f_hz, whole, "m", cgd1, cgs1, cx, gm2)
+    follower = model.follower_response(2j * math.pi * f, whole.follower["m"])
+    expected = part.noise_white * (1 + part.flicker_hz / f) * part.gm1 / (part.gm1 + part.gs) * np.abs(follower * exact) ** 2
+    assert model.output_noise(f, whole, T)["M1 m"] == pytest.approx(expected, rel=0.01)
+
+
 def test_transimpedance_sign_and_midband():
-    # light raises ref - out; midband Rf A/(1 + A) times the follower, A at DC from loop_gain_dc
+    # light raises ref - out; midband Rf A/(1 + A) times the follower, A at DC from forward_gain_dc
     whole = circuit()
     z = model.transimpedance(np.array([50e6]), whole)[0]
     part = whole.stage["m"]
-    a = model.loop_gain_dc(part, whole.coil)
+    a = model.forward_gain_dc(part, whole.coil)
     assert z.real > 0
     assert abs(z) == pytest.approx(part.rf * a / (1 + a) * 0.85 * 0.96, rel=0.02)
 
 
-def test_offset_sigma_avt_known_answer():
+def test_forward_and_loop_gain_known_answer():
+    # gm1 10 mS, go 0.1 mS, RD 800 + R 45 ohm, Rf 3 kohm: T0 = 10/(0.1 + 1.18343) = 7.7916 with
+    # Rf ending in the open gate, A = (10 - 0.33333)/(0.1 + 0.33333 + 1.18343) = 5.9790 with it loading out
+    part, coil = stage(), Coil(l=57e-9, r=45.0, cox=65e-15)
+    assert model.loop_gain_dc(part, coil) == pytest.approx(7.7916, rel=1e-4)
+    assert model.forward_gain_dc(part, coil) == pytest.approx(5.9790, rel=1e-4)
+
+
+DEVICES = {"follower": {"area": 52e-6 * 0.13e-6, "count": 1}, "sink": {"area": 26e-6 * 1e-6, "count": 1}}
+
+
+def test_offset_sigma_vt_known_answer():
     # 3.9 mV um over 52 x 0.13 um2 (1.5 mV) times 0.85, and over 26 um2 (0.7649 mV) times 0.4:
     # 1.3112 mV a side, 1.8543 mV for ref - out
-    area = {"follower": 52e-6 * 0.13e-6, "sink": 26e-6 * 1e-6}
-    assert model.offset_sigma_avt(circuit(), 3.9e-3, area) == pytest.approx(1.8543e-3, rel=1e-3)
+    assert model.offset_sigma_vt(circuit(), 3.9e-3, DEVICES) == pytest.approx(1.8543e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("shift", [{"follower": 1.6e-3, "sink": -0.3e-3}, {"follower": -0.3e-3, "sink": 1.6e-3}])
+def test_offset_sigma_length_known_answer(shift):
+    # 1.6 and 0.3 mV a side (either sign, either device): 1.6279 mV, 2.3022 mV for ref - out
+    assert model.offset_sigma_length(shift, DEVICES) == pytest.approx(2.3022e-3, rel=1e-4)
+    # the follower as four instances, each its own length draw: 0.8 mV of it a side
+    four = dict(DEVICES, follower={"area": DEVICES["follower"]["area"], "count": 4})
+    assert model.offset_sigma_length({"follower": 1.6e-3, "sink": 0.0}, four) == pytest.approx(math.sqrt(2) * 0.8e-3, rel=1e-9)
 
 
 # --- the frozen block results -----------------------------------------------------------------
@@ -151,23 +291,26 @@ def frozen():
 def test_frozen_parameters(frozen):
     print("named parameters from the frozen block results at tt")
     got = model.parameter_figures(frozen)
-    known = {"gm1_ms": 16.2257, "gs_ms": 3.95491, "fx_ghz": 7.05394, "cin_ff": 221.466, "cio_ff": 4.22089,
-             "cm_ff": 67.1320, "cout_ff": 132.938, "clx_ff": 4.14598, "go_us": 110.556, "rd_ohm": 795.177,
+    known = {"gm1_ms": 16.2257, "gs_ms": 3.95491, "fx_ghz": 7.01400, "cin_ff": 221.850, "cio_ff": 4.21874,
+             "cm_ff": 67.0789, "cout_ff": 132.003, "clx_ff": 3.80027, "go_us": 110.556, "rd_ohm": 795.177,
              "rf_ohm": 3461.31, "l_nh": 57.1105, "cd_ff": 302.172, "gsf": 0.856084, "kcc": 0.962934,
-             "cc_ff": 1002.56, "cg_ff": 39.7882, "gsink": 0.408245, "cf_ff": 37.9324, "gf_us": -11.6770, "rb_kohm": 76.7375, "fsf_ghz": 5.09762}
+             "cc_ff": 1002.56, "cg_ff": 39.7882, "gsink": 0.408245, "cf_ff": 37.1907, "gf_us": 12.0775,
+             "gfneg_us": 24.6687, "rb_kohm": 76.7375, "fsf_ghz": 5.09759, "gvo_ms": 1.20924, "cvo_ff": 32.8320,
+             "cov_ff": 86.7335, "cvi_ff": 46.0780, "civ_ff": 114.517, "gcas_ms": 0.841776, "ccas_ff": 495.080,
+             "ggates_us": -69.7988, "cgates_ff": 230.341, "t0": 12.4718, "a0": 10.0238}
     for name, value in known.items():
         assert got[name] == pytest.approx(value, rel=1e-4), name
 
 
 def test_frozen_model_output(frozen):
-    print("model figures from the frozen block results: 68.28 dBohm, 1.737 GHz, 135.5 nA")
+    print("model figures from the frozen block results: 68.26 dBohm, 1.755 GHz, 134.3 nA")
     figures, curves = model.model(frozen, T, offset=model.offsets(CASE, 8))
-    known = {"zt_db": 68.2765, "bw_ghz": 1.73740, "fhp_mhz": 1.98509, "in_rms_na": 135.479,
+    known = {"zt_db": 68.2638, "bw_ghz": 1.75512, "fhp_mhz": 1.98469, "in_rms_na": 134.338,
              "offset_mv": 6.01665, "offset_sigma_mv": 3.34759}
     for name, value in known.items():
         assert figures[name] == pytest.approx(value, rel=1e-4), name
     assert sum(curves["noise_shares"].values()) == pytest.approx(1.0, rel=1e-9)
-    assert curves["noise_shares"]["Rf m"] == pytest.approx(0.2519, abs=1e-3)
+    assert curves["noise_shares"]["Rf m"] == pytest.approx(0.2536, abs=1e-3)
 
 
 def test_frozen_model_against_a_wider_circuit(frozen):
@@ -250,8 +393,50 @@ def test_noise_below_the_resistors_fails(tmp_path):
 
 def test_model_needs_the_corner_temperature(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    assert model.main(["--dir", str(tmp_path), "--no-sim"]) == 1
+    assert model.main(["--dir", str(tmp_path)]) == 1
     assert "SIGNOFF_TEMP" in capsys.readouterr().err
+    assert model.main(["--dir", str(tmp_path), "--no-sim"]) == 1
+    assert "header.spice" in capsys.readouterr().err
+
+
+def run_folder(tmp_path, frozen, celsius):
+    """The frozen block results as a whole run folder: a corner header at celsius, the
+    followers' netlist, a kit mismatch file and the transistors' response (here the model's own)."""
+    folder = copy_case(tmp_path)
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
+    (folder / "cells.spice").write_text(SF_BUFFER.replace("XMF2", "* XMF2").replace("w=26u l=0.13u", "w=52u l=0.13u", 1))
+    (folder / "header.spice").write_text(f"* corner\n.lib {kit}/cornerMOSlv.lib mos_tt\n.temp {celsius}\n")
+    f = model.sweep(*model.RESPONSE_HZ)
+    z = model.transimpedance(f, frozen)
+    write_columns(folder / "circuit_ac.data", f, {"real(z)": z.real, "imag(z)": z.imag})
+    return folder
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_no_sim_takes_the_temperature_from_the_run_folder(tmp_path, capsys, monkeypatch, frozen):
+    print("--no-sim without $SIGNOFF_TEMP: 27 C from the run's header gives the frozen noise, 125 C more")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    folder = run_folder(tmp_path / "tt", frozen, 27)
+    assert model.main(["--dir", str(folder), "--no-sim"]) == 0
+    at_27 = printed(capsys.readouterr().out)
+    assert at_27["in_rms_na"] == pytest.approx(134.338, rel=1e-4)
+    assert at_27["bw_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    # the offset's closed form: 1.869 mV of threshold and 2.243 mV of length (MF 1.584 mV, MS 0.079 mV a side)
+    assert (at_27["offset_vt_mv"], at_27["offset_length_mv"]) == pytest.approx((1.8690, 2.2434), rel=1e-3)
+    assert at_27["offset_form_mv"] == pytest.approx(math.hypot(1.8690, 2.2434), rel=1e-3)
+    folder = run_folder(tmp_path / "hot", frozen, 125)
+    assert model.main(["--dir", str(folder), "--no-sim"]) == 0
+    assert printed(capsys.readouterr().out)["in_rms_na"] > 1.05 * at_27["in_rms_na"]
+
+    # a $SIGNOFF_TEMP that names another corner than the run's header
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert model.main(["--dir", str(folder), "--no-sim"]) == 1
+    assert "different corners" in capsys.readouterr().err
 
 
 # --- readers against synthetic block runs ----------------------------------------------------
@@ -278,7 +463,10 @@ def write_stage_runs(folder, part, c_dummy=300e-15, c_in_fb=3e-15):
          ("out_m", "out_m"): part.go + 1 / part.rd + 1 / part.rf + s * (part.cout + part.cio),
          ("lx_m", "lx_m"): 1 / part.rd + s * part.clx, ("lx_m", "out_m"): -1 / part.rd + 0 * s,
          ("out_m", "lx_m"): -1 / part.rd + 0 * s, ("out_m", "vbp"): part.gs + 0 * s,
-         ("in_m", "vbp"): s * part.tau_g * part.gs, ("cin", "cin"): s * c_dummy}
+         ("in_m", "vbp"): s * part.tau_g * part.gs, ("cin", "cin"): s * c_dummy,
+         ("out_m", "vcas"): part.gvo + s * part.cvo, ("in_m", "vcas"): -s * part.cvi,
+         ("vcas", "in_m"): s * part.civ / (1 + s * part.tau_x), ("vcas", "out_m"): -s * part.cov,
+         ("vcas", "vcas"): s * 230e-15 - 60e-6 * (DECADES / 1e9) ** 2}
     for driven, j in model.STAGE_PORTS.items():
         columns = {}
         for port, k in model.STAGE_PORTS.items():
@@ -352,6 +540,33 @@ def test_read_followers_known_answer(tmp_path):
         assert got[side].gf == pytest.approx(expected_gf, rel=2e-3)
 
 
+def test_follower_input_known_answer():
+    print("a follower input of 12 uS, 38 fF and kf 6e-25 behind a 5 GHz pole, read at 100 MHz and 1 GHz")
+    gf, cf, kf, f_pole = 12e-6, 38e-15, 6e-25, 5e9
+    y = []
+    for f in (model.CAP_HZ, model.POLE_HZ):
+        s = 2j * math.pi * f
+        y.append(gf + s * cf + s ** 2 * kf / (1 + s / (2 * math.pi * f_pole)))
+    # at 1 GHz the negative part is -omega^2 kf / (1 + (f/f_pole)^2) = -22.78 uS
+    assert y[1].real == pytest.approx(12e-6 - 22.78e-6, rel=1e-3)
+    assert model.follower_input(y, f_pole) == pytest.approx({"gf": gf, "cf": cf, "kf": kf}, rel=1e-9)
+
+
+def test_read_vcas_known_answer(tmp_path):
+    print("the bias at vcas (0.84 mS, 495 fF) and both gates (-70 uS, 230 fF) read back at 1 GHz")
+    part = stage()
+    write_stage_runs(tmp_path, part)
+    s = 2j * math.pi * DECADES
+    bias = 0.84e-3 + s * 495e-15
+    write_columns(tmp_path / "bias_1.data", DECADES, {"real(i(v1))": -bias.real, "imag(i(v1))": -bias.imag})
+    got = model.read_vcas(tmp_path)
+    assert (got.g_bias, got.c_bias) == pytest.approx((0.84e-3, 495e-15), rel=1e-9)
+    assert (got.g_gates, got.c_gates) == pytest.approx((-60e-6, 230e-15), rel=1e-9)
+    (tmp_path / "bias_1.data").unlink()
+    with pytest.raises(MeasureError, match="bias_1.data"):
+        model.read_vcas(tmp_path)
+
+
 def test_white_and_flicker_known_answer():
     # S = 1e-22 (1 + 5 MHz/f)
     low, high = 1e-22 * (1 + 5e6 / 1e4), 1e-22 * (1 + 5e6 / 1e8)
@@ -390,6 +605,24 @@ def test_largest_db_error_either_end_and_sign(bump_ghz, sign):
     assert at == pytest.approx(bump_ghz * 1e9, rel=0.05)
 
 
+def test_peaking_error_is_model_minus_circuit(frozen):
+    print("peaking error: a circuit 2 dB up at 1 GHz reads low; a model with 100 fF of photodiode reads high")
+    f = model.sweep(10e3, 20e9)
+    base = model.transimpedance(f, frozen)
+    bump = 10 ** (2.0 * np.exp(-np.log(f / 1e9) ** 2 / 0.02) / 20)
+    figures, _ = model.model(frozen, T, circuit_ac=(f, base * bump))
+    assert figures["circuit_peaking_db"] > 1.0
+    assert figures["peaking_error_db"] == pytest.approx(figures["peaking_db"] - figures["circuit_peaking_db"], abs=1e-12)
+    assert figures["peaking_error_db"] < -1.0
+
+    # the other order: the model peaks, the circuit does not
+    peaked = model.changed(frozen, photodiode_ff=100)
+    figures, _ = model.model(peaked, T, circuit_ac=(f, base))
+    assert figures["peaking_db"] > 1.0
+    assert figures["peaking_error_db"] == pytest.approx(figures["peaking_db"] - model.ac_figures(f, base)["peaking_db"], abs=1e-12)
+    assert figures["peaking_error_db"] > 1.0
+
+
 @pytest.mark.parametrize("model_ghz, circuit_ghz, expected", [(1.1, 1.0, 10.0), (0.9, 1.0, 10.0), (1.0, 1.1, 9.0909)])
 def test_bandwidth_error_both_sides(model_ghz, circuit_ghz, expected):
     assert model.bandwidth_error_pct(model_ghz, circuit_ghz) == pytest.approx(expected, rel=1e-4)
@@ -400,19 +633,7 @@ def test_bandwidth_error_needs_a_circuit_bandwidth():
         model.bandwidth_error_pct(1.0, 0.0)
 
 
-# --- SPICE readers ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("word, value", [("250f", 250e-15), ("1.5meg", 1.5e6), ("10m", 10e-3),
-                                         ("5.711053e-08", 5.711053e-8), ("50", 50.0), ("14.14u", 14.14e-6)])
-def test_spice_number(word, value):
-    assert model.spice_number(word) == pytest.approx(value, rel=1e-12)
-
-
-@pytest.mark.parametrize("word", ["abc", "", "1..5f"])
-def test_spice_number_garbled_fails(word):
-    with pytest.raises(ModelError):
-        model.spice_number(word)
-
+# --- the project's SPICE files ----------------------------------------------------------------
 
 def test_top_level_of_the_project():
     loads, dummy_input = model.top_level((model.ROOT / "spice" / "roapeak.spice").read_text())
@@ -433,6 +654,31 @@ def test_top_level_changed_fails(old, new):
         model.top_level(text.replace(old, new))
 
 
+CORE = ".subckt tia_core {ports}\nR1 out_m fb_m 3k\n.ends tia_core\n"
+
+
+def test_core_include_with_the_present_ports():
+    ports = " ".join(model.CORE_PORTS)
+    text = model.core_include(CORE.format(ports=ports))
+    assert text.splitlines() == [f".subckt core {' '.join(model.MODEL_PORTS)}", f"xcore {ports} tia_core", ".ends core"]
+
+
+def test_core_include_holds_further_ports():
+    print("a tia_core with vk after vdd: the model's core holds vk at vss")
+    ports = model.CORE_PORTS + ["vk"]
+    text = model.core_include(CORE.format(ports=" ".join(ports)), ports=ports, held={"vk": "vss"})
+    assert text.splitlines()[1] == f"xcore {' '.join(model.MODEL_PORTS)} vss tia_core"
+
+
+def test_core_include_with_other_ports_fails():
+    # tia_core's ports in another order, and a new port that the model does not hold
+    with pytest.raises(ModelError, match="expects"):
+        model.core_include(CORE.format(ports=" ".join(model.CORE_PORTS[::-1])))
+    ports = model.CORE_PORTS + ["vk"]
+    with pytest.raises(ModelError, match="not all held"):
+        model.core_include(CORE.format(ports=" ".join(ports)), ports=ports, held={})
+
+
 def test_photodiode_of_the_project():
     diode = model.read_photodiode((model.ROOT / "benches" / "photodiode.spice").read_text())
     assert (diode.cj, diode.rs, diode.cpad) == pytest.approx((250e-15, 50.0, 50e-15))
@@ -440,7 +686,7 @@ def test_photodiode_of_the_project():
 
 def test_photodiode_otherwise_connected_fails():
     text = (model.ROOT / "benches" / "photodiode.spice").read_text()
-    with pytest.raises(ModelError, match="rs"):
+    with pytest.raises(MeasureError, match="rs"):
         model.read_photodiode(text.replace("Rs  pd in 50", "Rs  pd 0 50"))
 
 
@@ -453,39 +699,23 @@ def test_coil_known_answer():
 
 def test_coil_otherwise_connected_fails():
     text = (CASE / "roapeak_coil.spice").read_text()
-    with pytest.raises(ModelError, match="r1"):
+    with pytest.raises(MeasureError, match="r1"):
         model.read_coil(text.replace("R1 m b", "R1 m 0"))
 
 
-def test_mismatch_header():
-    header = "\n".join(["* slow_hot",
-                        ".lib /kit/cornerMOSlv.lib mos_ss",
-                        ".lib /kit/cornerRES.lib res_wcs",
-                        ".lib /kit/cornerCAP.lib cap_wcs_mismatch",
-                        ".lib /kit/cornerDIO.lib dio_ss",
-                        ".option seed=7 method=gear reltol=1e-4"])
-    got = model.mismatch_header(header, 1).splitlines()
-    assert got[1].endswith("mos_ss_mismatch")
-    assert got[2].endswith("res_wcs_mismatch")
-    assert got[3].endswith("cap_wcs_mismatch")
-    assert got[4].endswith("dio_ss")
-    assert got[5] == ".option seed=1 method=gear reltol=1e-4"
-
-
-def test_mismatch_header_without_mos_fails():
-    with pytest.raises(ModelError):
-        model.mismatch_header(".lib /kit/cornerRES.lib res_typ\n", 1)
-
-
-def test_kit_avt(tmp_path):
-    (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
+def test_kit_mismatch(tmp_path):
+    (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n"
+                                                       ".param sg13g2_lv_nmos_dl_mm      = 2e-9\n")
     header = f".lib {tmp_path}/cornerMOSlv.lib mos_tt\n"
-    assert model.kit_avt(header) == pytest.approx(3.9e-3)
+    assert model.kit_mismatch(header, "delvto") == pytest.approx(3.9e-3)
+    assert model.kit_mismatch(header, "dl") == pytest.approx(2e-9)
+    with pytest.raises(ModelError, match="sg13g2_lv_nmos_dw_mm"):
+        model.kit_mismatch(header, "dw")
 
 
-def test_kit_avt_of_a_missing_kit_fails():
+def test_kit_mismatch_of_a_missing_kit_fails():
     with pytest.raises(ModelError, match="sg13g2_moslv_mismatch.lib"):
-        model.kit_avt(".lib /nokit/models/cornerMOSlv.lib mos_tt\n")
+        model.kit_mismatch(".lib /nokit/models/cornerMOSlv.lib mos_tt\n", "delvto")
 
 
 SF_BUFFER = """.subckt sf_buffer in out vrb vbn vdd vss
@@ -499,28 +729,40 @@ XMS out vbn vss vss sg13_lv_nmos w=26u l=1u ng=13 m=1
 
 
 def test_follower_devices_by_their_ports():
-    area = model.follower_devices(SF_BUFFER)
-    assert area["follower"] == pytest.approx(52e-6 * 0.13e-6)
-    assert area["sink"] == pytest.approx(26e-6 * 1e-6)
+    found = model.follower_devices(SF_BUFFER)
+    assert found["follower"] == {"area": pytest.approx(52e-6 * 0.13e-6), "count": 2}
+    assert found["sink"] == {"area": pytest.approx(26e-6 * 1e-6), "count": 1}
+
+
+def test_lengthened_follower_and_sink():
+    print("sf_buffer with its two follower instances 2 nm longer, and with its sink 2 nm longer")
+    ports, body = spice.subcircuit(model.lengthened(SF_BUFFER, "follower", 2e-9), "sf_buffer_follower")
+    assert ports == ["in", "out", "vrb", "vbn", "vdd", "vss"]
+    lengths = {line.split()[0]: model.device_size(line.split(), line)["l"] for line in body if line.split()[0].startswith("XM")}
+    assert lengths == pytest.approx({"XMF1": 0.132e-6, "XMF2": 0.132e-6, "XMS": 1e-6})
+    _, body = spice.subcircuit(model.lengthened(SF_BUFFER, "sink", 2e-9), "sf_buffer_sink")
+    lengths = {line.split()[0]: model.device_size(line.split(), line)["l"] for line in body if line.split()[0].startswith("XM")}
+    assert lengths == pytest.approx({"XMF1": 0.13e-6, "XMF2": 0.13e-6, "XMS": 1.002e-6})
+    with pytest.raises(ModelError, match="sink"):
+        model.lengthened(SF_BUFFER.replace("XMS out vbn vss", "XMS out vrb vss"), "sink", 2e-9)
+
+
+def test_length_shifts_are_out_minus_nominal(tmp_path):
+    (tmp_path / "length.txt").write_text("v(out_nominal) = 0.3204\nv(out_follower) = 0.3220\nv(out_sink) = 0.3201\n"
+                                         "v(vbn) = 0.525\n")
+    assert model.length_shifts(tmp_path) == pytest.approx({"follower": 1.6e-3, "sink": -0.3e-3})
+    (tmp_path / "length.txt").write_text("v(out_nominal) = 0.3204\nv(out_follower) = 0.3220\nv(out_sink) = 0.3201\n"
+                                         "v(vbn) = 0.01\n")
+    with pytest.raises(ModelError, match="did not start"):
+        model.length_shifts(tmp_path)
+    (tmp_path / "length.txt").write_text("v(out_nominal) = 0.3204\nv(vbn) = 0.525\n")
+    with pytest.raises(MeasureError, match="out_follower"):
+        model.length_shifts(tmp_path)
 
 
 def test_follower_devices_without_a_sink_fails():
     with pytest.raises(ModelError, match="sink"):
         model.follower_devices(SF_BUFFER.replace("XMS out vbn vss", "XMS out vrb vss"))
-
-
-def test_printed_values(tmp_path):
-    path = tmp_path / "op.txt"
-    path.write_text("v(in) = 5.5341350448e-01\nv(xdut.xopen.out_m) = -1.0e-03\n")
-    assert model.printed_values(path, ["v(in)", "v(xdut.xopen.out_m)"]) == {"v(in)": 0.55341350448, "v(xdut.xopen.out_m)": -1e-3}
-
-
-@pytest.mark.parametrize("text", ["v(in) = 5.5e-01\nsomething else\n", "v(in) = fast\n", "v(out) = 1\n"])
-def test_printed_values_garbled_or_missing_fails(tmp_path, text):
-    path = tmp_path / "op.txt"
-    path.write_text(text)
-    with pytest.raises(ModelError):
-        model.printed_values(path, ["v(in)"])
 
 
 def test_offsets_of_a_dead_bias_fail(tmp_path):
