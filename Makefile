@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records margins model-case clean
+.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records margins merged model-case clean
 
 all: build echo
 
@@ -124,17 +124,55 @@ records: build
 	  grep '^#' $$log | tee -a build/records.log || { echo "records: no model output at $$c"; rc=1; }; \
 	done; exit $$rc
 
+# Records outside CI (design review R29): the sign-off's extraction of tia_core with each
+# device's fingers merged into the kit's ng device (pre_layout=1), beside the signed-off form
+# in which every finger is its own device (pre_layout=0). Both run the ac and loop benches at
+# the five corners; the merged form through sweeps/merged.toml. Like make margins, a missed
+# locked limit is printed and the target still exits 0; it exits non-zero only when a run
+# failed or a figure is missing. The table (also in build/merged.md) goes into the design
+# notes, section "Two forms of the extracted core".
+EXTRACTED := build/signoff/tia_core/netlists/tia_core.spice
+MERGED_NETLIST := build/merged/tia_core.spice
+
+$(EXTRACTED): $(LAYOUT_GDS) signoff/tia_core.toml
+	signoff run signoff/tia_core.toml --only pex
+	@test -s $@ || { echo "signoff left no extracted netlist $@"; exit 1; }
+
+$(MERGED_NETLIST): $(EXTRACTED) roapeak/merged.py
+	$(PYTHON) -m roapeak.merged $< $@
+
+merged: build $(MERGED_NETLIST)
+	@set -o pipefail; : > build/merged.log; rc=0; \
+	signoff sim signoff/roapeak.toml ac loop --corner $(subst $(space),$(comma),$(MARGIN_CORNERS)) -j 2 --out build/signoff/merged-signoff 2>&1 | tee -a build/merged.log; \
+	signoff sim sweeps/merged.toml ac loop --corner $(subst $(space),$(comma),$(MARGIN_CORNERS)) -j 2 --out build/signoff/merged 2>&1 | tee -a build/merged.log; \
+	cmp -s build/signoff/merged-signoff/netlists/tia_core.spice $(EXTRACTED) || { echo "merged: the sign-off run extracted another tia_core than $(EXTRACTED)"; rc=1; }; \
+	$(PYTHON) -m roapeak.forms build/signoff/merged-signoff build/signoff/merged --corners $(subst $(space),$(comma),$(MARGIN_CORNERS)) \
+	  --netlist $(MERGED_NETLIST) >build/merged.md || rc=1; \
+	echo "== two forms of the extracted core"; cat build/merged.md; \
+	[ $$rc -eq 0 ] || echo "merged: a run failed or a figure is missing (build/merged.log)"; exit $$rc
+
 # Records outside CI (design review R22): Zt, bandwidth, peaking and phase margin at the five
 # corners with the photodiode and lx cases of roapeak/margins.py, on the ac and loop decks as
 # they stand. A missed locked limit is printed with its figure and the target still exits 0,
 # because it gates nothing; it exits non-zero only when a run failed or a figure is missing.
 # The tables it prints (also in build/margins.md) go into the design notes, section "Margins
 # against the source".
+# The same cases run again on the merged form of the core (sweeps/merged.toml, see make merged),
+# whose tables go to build/margins-merged.md and the design notes, section "Two forms of the
+# extracted core".
 MARGIN_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
-margins: build
-	@set -o pipefail; signoff sim sweeps/roapeak.toml margins --corner $(subst $(space),$(comma),$(MARGIN_CORNERS)) -j 2 --out build/signoff/margins 2>&1 | tee build/margins.log; rc=$$?; \
+MERGED_FORM := tia_core extracted by Magic with its fingers merged into the kit's ng devices ($(MERGED_NETLIST))
+margins: build $(MERGED_NETLIST)
+	@set -o pipefail; : > build/margins.log; rc=0; \
+	signoff sim sweeps/roapeak.toml margins --corner $(subst $(space),$(comma),$(MARGIN_CORNERS)) -j 2 --out build/signoff/margins 2>&1 | tee -a build/margins.log || rc=1; \
+	signoff sim sweeps/merged.toml margins --corner $(subst $(space),$(comma),$(MARGIN_CORNERS)) -j 2 --out build/signoff/margins-merged 2>&1 | tee -a build/margins.log || rc=1; \
+	for c in $(MARGIN_CORNERS); do grep -qF '$(MERGED_NETLIST)"' build/signoff/margins-merged/spec/margins/$$c/cells.spice \
+	  || { echo "margins: the merged run at $$c did not include $(MERGED_NETLIST)"; rc=1; }; done; \
 	$(PYTHON) -m roapeak.margins table build/signoff/margins/spec/margins --corners $(subst $(space),$(comma),$(MARGIN_CORNERS)) >build/margins.md || rc=1; \
-	echo "== margins against the source"; cat build/margins.md; \
+	$(PYTHON) -m roapeak.margins table build/signoff/margins-merged/spec/margins --corners $(subst $(space),$(comma),$(MARGIN_CORNERS)) \
+	  --form "$(MERGED_FORM)" >build/margins-merged.md || rc=1; \
+	echo "== margins against the source, signed-off form"; cat build/margins.md; \
+	echo "== margins against the source, merged form"; cat build/margins-merged.md; \
 	[ $$rc -eq 0 ] || echo "margins: a run failed or a figure is missing (build/margins.log)"; exit $$rc
 
 # The frozen block results that tests/test_model.py reads: the model bench's own runs at tt,

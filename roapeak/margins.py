@@ -226,9 +226,9 @@ def netlist_views(text):
     return views
 
 
-def run_line(logs, commit):
+def run_line(logs, commit, form=""):
     """The run, as the notes cite it: the commit and each cell's view, which must be the
-    same at every corner."""
+    same at every corner, and the form of the core where it is given."""
     seen = set()
     for path in logs.values():
         lines = [line for line in Path(path).read_text(errors="replace").splitlines() if line.startswith("# netlists: ")]
@@ -237,8 +237,8 @@ def run_line(logs, commit):
         seen.add(lines[0][len("# netlists: "):])
     if len(seen) != 1:
         raise MarginsError(f"the corners ran on different netlists: {' / '.join(sorted(seen))}")
-    return (f"From `make margins` at commit {commit}: {seen.pop()}; the coils and the top level"
-            " as written, with estimated wire loads.")
+    return (f"From `make margins` at commit {commit}: {form + ', ' if form else ''}{seen.pop()}; the coils"
+            " and the top level as written, with estimated wire loads.")
 
 
 def commit():
@@ -269,7 +269,7 @@ def run_command(args):
 
 def table_command(args):
     logs = {corner: Path(args.folder) / corner / "command.log" for corner in args.corners.split(",")}
-    text, _ = report(gather(logs), locked_limits(args.limits), run_line(logs, commit()))
+    text, _ = report(gather(logs), locked_limits(args.limits), run_line(logs, commit(), args.form))
     print(text, end="")
     return 0
 
@@ -284,6 +284,7 @@ def main(argv=None):
     table.add_argument("folder", help="the bench's folder of corner runs (build/signoff/margins/spec/margins)")
     table.add_argument("--corners", required=True, help="the corners, with commas between them")
     table.add_argument("--limits", default=str(ROOT / "signoff" / "roapeak.limits.toml"))
+    table.add_argument("--form", default="", help="the form of tia_core, where its netlist carries no label")
     args = parser.parse_args(argv)
     try:
         return run_command(args) if args.command == "run" else table_command(args)

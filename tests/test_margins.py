@@ -186,6 +186,13 @@ def test_run_line_needs_one_netlist(tmp_path):
         margins.run_line({"tt": tmp_path / "tt" / "command.log"}, "abc1234")
 
 
+def test_run_line_names_the_form(tmp_path):
+    print("the merged form: its netlist is included by path and carries no label")
+    logs = corner_logs(tmp_path, {"tt": log_text(netlists="sf_buffer schematic, bias schematic")})
+    line = margins.run_line(logs, "abc1234", form="tia_core merged")
+    assert line.startswith("From `make margins` at commit abc1234: tia_core merged, sf_buffer schematic, bias schematic;")
+
+
 def test_netlist_views():
     text = ("* The cells of bench margins\n* tia_core, extracted by Magic\n.subckt tia_core a b\n.ends tia_core\n"
             "* bias\n.subckt bias a b\n.ends bias\n* a comment, not a cell\n")

@@ -177,7 +177,8 @@ Records too long for CI, whose results are in the design notes:
 | `make rules` | LU.b and the wide-metal spacing rules on the drawn core (tools/rules.py; also part of `make test`) |
 | `make layout-png` | doc/tia_core_layout.png from the GDS |
 | `make records` | the model at the five corners: input-referred noise density from 10 kHz to 5 GHz and the offset over 200 fixed-seed samples |
-| `make margins` | the ac and loop benches at the five corners with the photodiode and lx cases of roapeak/margins.py; prints the tables and the misses of locked limits |
+| `make margins` | the ac and loop benches at the five corners with the photodiode and lx cases of roapeak/margins.py, in both forms of the extracted core; prints the tables and the misses of locked limits |
+| `make merged` | the ac and loop benches at the five corners on the extracted core with its fingers merged into the kit's ng devices (roapeak/merged.py, sweeps/merged.toml), beside the signed-off form |
 | `make model-case` | the model's block results at tt, copied into tests/cases/model_tt for tests/test_model.py |
 | `make plots` | the datasheet's plots in doc/ (tools/plots.py) from build/signoff/roapeak/spec, which `signoff run signoff/roapeak.toml` leaves |
 
@@ -202,6 +203,7 @@ spice/       roapeak.spice                                roapeak_open, roapeak
 layout/      tia_core.tcl fix_gds.py                      the drawn core (Magic), EXTBlock added to the GDS
 roapeak/     coil.py coil.toml measure.py model.py        coil model; the benches' measurements; the model
              margins.py                                   the margins against the source (make margins)
+             merged.py forms.py                           the extracted fingers merged into ng devices; both forms side by side (make merged)
 benches/     photodiode.spice ac.sp shunt_peaking.sp loop.sp noise.sp echo.sp startup.sp
              headroom.sp tia_core_stage.sp
              model_op.sp model_stage.sp model_follower.sp the model's block decks
@@ -210,7 +212,7 @@ tests/       test_*.py faults/ cases/                     pytest; planted faults
 tools/       rules.py layout_png.py sweep_coil.py         rule script, layout picture, coil sweep
              plots.py                                     the datasheet's plots
 signoff/     roapeak.limits.toml (the locked limits) roapeak.toml tia_core.toml pending
-sweeps/      roapeak.toml crossings.toml                  the sweeps outside CI
+sweeps/      roapeak.toml crossings.toml merged.toml      the sweeps outside CI; merged.toml holds the merged form of tia_core
 doc/         datasheet.md design-notes.md design_review.rst
              zt_corners.png coil_effect.png noise_density.png echo_corners.png tia_core_layout.png
 ```
