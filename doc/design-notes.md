@@ -867,11 +867,13 @@ copies of benches/photodiode.spice and spice/roapeak.spice into the run folder a
 the decks' includes at them, so no product netlist, bench or sign-off run carries a switch
 for these cases. The nominal case reproduces the sign-off's ac and loop figures.
 
-The target needs about 40 s with two runs in parallel. A missed locked limit is listed
-under the tables and the target still exits 0, because it gates nothing; it exits
-non-zero only when a run fails or a figure is missing. It prints the block below (and
-leaves it in build/margins.md), so you can refresh the section by pasting the new block
-in place of the old one.
+The target needs about 70 s with two runs in parallel, because it runs every case in both
+forms of the extracted core. A missed locked limit is listed under the tables and the
+target still exits 0, because it gates nothing; it exits non-zero only when a run fails or
+a figure is missing. It prints the block below for the signed-off form (and leaves it in
+build/margins.md), so you can refresh the section by pasting the new block in place of the
+old one. The merged form's block (build/margins-merged.md) belongs in section "Two forms
+of the extracted core".
 
 From `make margins` at commit c474af5: tia_core extracted by Magic, sf_buffer schematic, bias schematic; the coils and the top level as written, with estimated wire loads.
 
@@ -941,3 +943,152 @@ Cj at 200 fF and Rs at 10 ohm (1.89 dB) and with lx +20 fF (1.63 dB). So the aim
 locked row for 200 to 300 fF and lx +20 fF is not met at fast_cold. Cj at 300 fF alone keeps
 1.13 GHz at slow_hot. The transimpedance moves by at most 0.01 dB, and the lesser loop's
 phase margin stays at 74.0 deg or more in every case.
+
+## Two forms of the extracted core (`make merged`, design review R29)
+
+The sign-off simulates each extracted MOS finger as its own device with pre_layout=0.
+The kit's own estimate of the same layout is its multi-finger device with pre_layout=1.
+Neither is known to be silicon, so the locked rows of the ac and loop benches and the
+margins are recorded in both forms. Both forms come from the same extraction of the drawn
+core, with every wiring capacitor kept.
+
+`python3 -m roapeak.merged IN OUT` writes the merged form. It reads the extracted netlist
+that `signoff run signoff/tia_core.toml --only pex` leaves in
+build/signoff/tia_core/netlists/tia_core.spice and groups the fingers of the kit's MOS
+models by model, L, finger width, gate, bulk and the pair of diffusion nets, so a finger
+whose drain and source are swapped joins its device. Each group becomes one instance of
+the kit's device with ng fingers, the total w and pre_layout=1. The kit passes the
+instance's as, ad, ps and pd straight to PSP as the whole device's figures (it computes
+them from ng only when as = 0), so each net's areas and perimeters are summed over the
+fingers on it. Every other line (wiring capacitors, resistors, any other device) is kept
+as it is, and the subcircuit keeps its name and ports. The script prints each merged
+device and the instance count of each model, and it stops with a message and exit 1 on a
+missing file or a line it cannot read.
+
+On the drawing at commit 8694621 the 130 MOS fingers become 7 devices:
+
+| device | merged | fingers |
+|---|---|---|
+| M2M, M2D (cascodes) | ng=32, w=160u, l=0.13u | 32 each |
+| M1 of each stage (its two halves together) | ng=24, w=120u, l=0.13u | 24 each |
+| MSM, MSD (shares) | ng=8, w=100u, l=0.5u | 8 each |
+| tied-off dummy fingers (all on vss) | ng=2, w=10u, l=0.13u | 2 |
+
+For the cascodes and the shares the summed areas and perimeters equal the kit's own
+formula for an ng device (M2M has as=31.9p and ad=30.4p, that is 31.9 and 30.4 um2). M1
+holds the outer diffusions of both halves, so its source area is 25.8 um2 where one
+24-finger device would have 24.3 um2. Two parallel devices on the same nets cannot be told
+apart in the netlist, so each stage's two M1 halves merge into one ng=24 device, while the
+schematic has two ng=12 halves. A scratch run with each M1 split back into two ng=12
+halves (summed areas of one half each) gave 1.364 GHz at slow_hot, 0.92 dB of peaking and
+74.3 deg at fast_cold, so this choice moves the merged form by about 1% of bandwidth and
+0.06 dB of peaking.
+
+`make merged` runs the pex if the GDS is newer, writes build/merged/tia_core.spice, and runs
+the ac and loop benches at the five corners in both forms: `signoff sim
+signoff/roapeak.toml ac loop` for the signed-off form and `signoff sim sweeps/merged.toml ac
+loop` for the merged one. sweeps/merged.toml names the merged netlist in tia_core's
+`[[cell]]` with `netlist`. It includes the locked limits but not signoff/roapeak.toml,
+because that file's tia_core `[[cell]]` names the layout and an included key cannot be
+overridden, so its library, `[spice]` and benches repeat those of signoff/roapeak.toml and
+must follow them. The target checks that the sign-off run extracted the very netlist that
+was merged and that every merged run included build/merged/tia_core.spice. It then prints
+the table below (also in build/merged.md). A missed locked limit is listed and the target
+still exits 0; it exits non-zero only when a run fails or a figure is missing.
+
+These figures are for the core as drawn at commit 8694621 (layout/tia_core.tcl as at
+041f5bc). tia_core is being redrawn, so rerun `make merged` and `make margins` on the new
+drawing and replace the blocks below.
+
+From `make merged` at commit 8694621: ac and loop benches, tia_core extracted by Magic in both forms (build/merged/tia_core.spice for the merged one), sf_buffer and bias schematic.
+
+| corner | zt_db, signoff | zt_db, merged | bw_ghz, signoff | bw_ghz, merged | peaking_db, signoff | peaking_db, merged | pm_deg, signoff | pm_deg, merged |
+|---|---|---|---|---|---|---|---|---|
+| tt | 68.26 | 68.26 | 1.757 | 1.848 | 0.00 | 0.00 | 76.6 | 76.3 |
+| slow_hot | 69.06 | 69.06 | 1.286 | 1.378 | 0.00 | 0.00 | 77.8 | 77.7 |
+| slow_cold | 67.28 | 67.28 | 1.983 | 2.065 | 0.25 | 0.58 | 75.6 | 75.0 |
+| fast_cold | 67.37 | 67.37 | 2.096 | 2.155 | 0.73 | 0.97 | 74.7 | 74.1 |
+| fast_hot | 67.14 | 67.14 | 1.789 | 1.875 | 0.01 | 0.01 | 79.9 | 79.6 |
+
+Forms: signoff is each finger its own device (pre_layout=0), as signed off; merged is the fingers merged into the kit's ng devices (pre_layout=1).
+Limits: zt_db at least 66 dBohm; bw_ghz at least 1 GHz; peaking_db at most 1.5 dB; pm_deg at least 50 deg.
+
+Both forms meet every locked limit at every corner.
+
+The merged form reads 3 to 7% more bandwidth (1.378 against 1.286 GHz at slow_hot), 0.33
+dB more peaking at slow_cold and 0.24 dB more at fast_cold, up to 0.6 deg less phase
+margin and the same transimpedance. Both forms meet every locked limit at every corner
+with the nominal source.
+
+### Margins in the merged form (`make margins`)
+
+`make margins` runs the cases of section "Margins against the source" on sweeps/merged.toml
+too. Its block for the merged form (build/margins-merged.md):
+
+From `make margins` at commit 8694621: tia_core extracted by Magic with its fingers merged into the kit's ng devices (build/merged/tia_core.spice), sf_buffer schematic, bias schematic; the coils and the top level as written, with estimated wire loads.
+
+| midband transimpedance (dBohm), at least 66 dBohm | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
+|---|---|---|---|---|---|---|
+| nominal (Cj 250 fF, Rs 50 ohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
+| Cj 200 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
+| Cj 300 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.13 | 67.13 (fast_hot) |
+| Cj 350 fF | 68.26 | 69.06 | 67.27 | 67.37 | 67.13 | 67.13 (fast_hot) |
+| Rs 10 ohm | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
+| Rs 200 ohm | 68.26 | 69.05 | 67.27 | 67.37 | 67.13 | 67.13 (fast_hot) |
+| Cj 200 fF, Rs 10 ohm | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
+| Cj 300 fF, Rs 200 ohm | 68.26 | 69.05 | 67.27 | 67.36 | 67.13 | 67.13 (fast_hot) |
+| lx +20 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
+
+| bandwidth (GHz), at least 1 GHz | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
+|---|---|---|---|---|---|---|
+| nominal (Cj 250 fF, Rs 50 ohm) | 1.848 | 1.378 | 2.065 | 2.155 | 1.875 | 1.378 (slow_hot) |
+| Cj 200 fF | 1.961 | 1.558 | 2.151 | 2.240 | 1.997 | 1.558 (slow_hot) |
+| Cj 300 fF | 1.724 | 1.189 | 1.983 | 2.076 | 1.733 | 1.189 (slow_hot) |
+| Cj 350 fF | 1.567 | 1.016 | 1.900 | 1.999 | 1.514 | 1.016 (slow_hot) |
+| Rs 10 ohm | 1.878 | 1.427 | 2.083 | 2.175 | 1.911 | 1.427 (slow_hot) |
+| Rs 200 ohm | 1.684 | 1.155 | 1.983 | 2.067 | 1.658 | 1.155 (slow_hot) |
+| Cj 200 fF, Rs 10 ohm | 1.980 | 1.589 | 2.164 | 2.254 | 2.019 | 1.589 (slow_hot) |
+| Cj 300 fF, Rs 200 ohm | 1.343 | 0.938 (missed) | 1.857 | 1.953 | 1.118 | 0.938 (slow_hot) |
+| lx +20 fF | 1.880 | 1.471 | 2.039 | 2.119 | 1.910 | 1.471 (slow_hot) |
+
+| peaking above midband (dB), at most 1.5 dB | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
+|---|---|---|---|---|---|---|
+| nominal (Cj 250 fF, Rs 50 ohm) | 0.00 | 0.00 | 0.58 | 0.97 | 0.01 | 0.97 (fast_cold) |
+| Cj 200 fF | 0.00 | 0.00 | 1.55 (missed) | 1.89 (missed) | 0.01 | 1.89 (fast_cold) |
+| Cj 300 fF | 0.00 | 0.00 | 0.00 | 0.13 | 0.00 | 0.13 (fast_cold) |
+| Cj 350 fF | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
+| Rs 10 ohm | 0.00 | 0.00 | 0.98 | 1.40 | 0.01 | 1.40 (fast_cold) |
+| Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
+| Cj 200 fF, Rs 10 ohm | 0.09 | 0.00 | 1.88 (missed) | 2.23 (missed) | 0.01 | 2.23 (fast_cold) |
+| Cj 300 fF, Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
+| lx +20 fF | 0.00 | 0.00 | 1.58 (missed) | 1.99 (missed) | 0.01 | 1.99 (fast_cold) |
+
+| loop phase margin, lesser loop (deg), at least 50 deg | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
+|---|---|---|---|---|---|---|
+| nominal (Cj 250 fF, Rs 50 ohm) | 76.3 | 77.7 | 75.0 | 74.1 | 79.6 | 74.1 (fast_cold) |
+| Cj 200 fF | 75.7 | 76.4 | 75.0 | 74.2 | 79.7 | 74.2 (fast_cold) |
+| Cj 300 fF | 76.3 | 77.6 | 74.9 | 74.0 | 79.6 | 74.0 (fast_cold) |
+| Cj 350 fF | 76.2 | 77.6 | 74.8 | 73.9 | 79.5 | 73.9 (fast_cold) |
+| Rs 10 ohm | 76.4 | 77.1 | 75.0 | 74.1 | 79.7 | 74.1 (fast_cold) |
+| Rs 200 ohm | 76.3 | 77.6 | 74.9 | 74.1 | 79.6 | 74.1 (fast_cold) |
+| Cj 200 fF, Rs 10 ohm | 74.8 | 75.7 | 74.1 | 73.3 | 79.3 | 73.3 (fast_cold) |
+| Cj 300 fF, Rs 200 ohm | 76.2 | 77.6 | 74.9 | 74.0 | 79.5 | 74.0 (fast_cold) |
+| lx +20 fF | 76.3 | 77.7 | 74.7 | 73.7 | 79.6 | 73.7 (fast_cold) |
+
+Misses of a locked limit (7):
+
+- missed: bandwidth 0.938 GHz at slow_hot with Cj 300 fF, Rs 200 ohm (limit at least 1 GHz)
+- missed: peaking above midband 1.55 dB at slow_cold with Cj 200 fF (limit at most 1.5 dB)
+- missed: peaking above midband 1.89 dB at fast_cold with Cj 200 fF (limit at most 1.5 dB)
+- missed: peaking above midband 1.88 dB at slow_cold with Cj 200 fF, Rs 10 ohm (limit at most 1.5 dB)
+- missed: peaking above midband 2.23 dB at fast_cold with Cj 200 fF, Rs 10 ohm (limit at most 1.5 dB)
+- missed: peaking above midband 1.58 dB at slow_cold with lx +20 fF (limit at most 1.5 dB)
+- missed: peaking above midband 1.99 dB at fast_cold with lx +20 fF (limit at most 1.5 dB)
+
+The merged form misses 7 locked limits in these cases, against 5 in the signed-off form.
+The peaking misses now include slow_cold: 1.55 dB with Cj 200 fF, 1.88 dB with Cj 200 fF
+and Rs 10 ohm and 1.58 dB with lx +20 fF. At fast_cold the same cases read 1.89, 2.23 and
+1.99 dB (1.58, 1.89 and 1.63 dB signed off), and Rs 10 ohm reaches 1.40 dB (1.12 dB signed
+off). The slow_hot bandwidth with Cj 350 fF is met in the merged form (1.016 GHz against
+0.984 GHz signed off), while Cj 300 fF behind 200 ohm still misses (0.938 GHz). These
+findings are listed in signoff/pending. The circuit is not changed for them here.
