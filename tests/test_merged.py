@@ -1,5 +1,7 @@
 """Tests of the merged form of the extracted core (roapeak.merged, roapeak.forms)."""
 
+import tomllib
+
 import pytest
 
 from roapeak import forms, merged
@@ -141,6 +143,21 @@ def test_missing_file_fails(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert "absent.spice" in error and "No such file" in error
+
+
+# --- the merged configuration ---------------------------------------------------------
+
+def test_merged_configuration_follows_the_signoff():
+    print("sweeps/merged.toml repeats the library, [spice] and benches of the sign-off")
+    read = lambda name: tomllib.loads((ROOT / name).read_text())
+    mine, signoff, sweeps = read("sweeps/merged.toml"), read("signoff/roapeak.toml"), read("sweeps/roapeak.toml")
+    assert mine["include"] == signoff["include"]
+    assert mine["library"] == signoff["library"] and mine["spice"] == signoff["spice"]
+    theirs = {bench["name"]: bench for bench in signoff["bench"] + sweeps["bench"]}
+    for bench in mine["bench"]:
+        assert bench == theirs[bench["name"]]
+    assert mine["cell"] == [{"name": "tia_core", "netlist": "build/merged/tia_core.spice"}]
+    assert [cell["name"] for cell in signoff["cell"]] == ["tia_core"]
 
 
 # --- the table of both forms -----------------------------------------------------------
