@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from roapeak.measure import MeasureError
-from roapeak.model import spice_number
+from roapeak.spice import spice_number
 
 # The kit's MOS subcircuits (sg13g2_moslv_mod.lib, sg13g2_moshv_mod.lib), each d g s b
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
