@@ -14,17 +14,19 @@ CASE = Path("tests/cases/symbols.sch")
 
 PORTS = {
     "tia_core": ["in_m", "fb_m", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d",
-                 "vcas", "vss", "vbp", "vdd"],
+                 "vcas", "vss", "vbp", "vdd", "vk", "vcl"],
     "sf_buffer": ["in", "out", "vrb", "vbn", "vdd", "vss"],
     "bias": ["vdd", "vss", "vcas", "vrb", "vbn", "vbp"],
+    "alc": ["out_m", "out_d", "vk", "vcl", "alc_en", "vbn", "vbp", "vdd", "vss"],
 }
 
 # the nets of tests/cases/symbols.sch, in each cell's port order
 CASE_INSTANCES = {
     "xcore": ("tia_core", ["in", "fb", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d",
-                           "vcas", "vss", "vbp", "vdd"]),
+                           "vcas", "vss", "vbp", "vdd", "vk", "vcl"]),
     "xbuf": ("sf_buffer", ["out_m", "out", "vrb", "vbn", "vdd", "vss"]),
     "xbias": ("bias", ["vdd", "vss", "vcas", "vrb", "vbn", "vbp"]),
+    "xalc": ("alc", ["out_m", "out_d", "vk", "vcl", "alc_en", "vbn", "vbp", "vdd", "vss"]),
 }
 
 PORT_SYMBOLS = ("iopin.sym", "ipin.sym", "opin.sym")
@@ -185,6 +187,6 @@ def test_placed_swapped_symbol_fails(tmp_path):
 
 
 def test_missing_instance_fails():
-    text = "xcore in fb out_m lx_m in_d fb_d out_d lx_d vcas vss vbp vdd tia_core\n"
+    text = "xcore in fb out_m lx_m in_d fb_d out_d lx_d vcas vss vbp vdd vk vcl tia_core\n"
     with pytest.raises(SymbolError, match="no instance line xbuf"):
         check_instances(text, CASE_INSTANCES)

@@ -18,6 +18,8 @@ C {lab_pin.sym} -120 80 0 0 {name=l9 lab=vcas}
 C {lab_pin.sym} 0 150 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -120 100 0 0 {name=l11 lab=vbp}
 C {lab_pin.sym} 0 -150 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 120 80 0 1 {name=l25 lab=vk}
+C {lab_pin.sym} 120 100 0 1 {name=l26 lab=vcl}
 C {xschem/sf_buffer.sym} 400 -100 0 0 {name=xbuf}
 C {lab_pin.sym} 320 -120 0 0 {name=l13 lab=out_m}
 C {lab_pin.sym} 480 -120 0 1 {name=l14 lab=out}
@@ -32,3 +34,13 @@ C {lab_pin.sym} 480 160 0 1 {name=l21 lab=vcas}
 C {lab_pin.sym} 480 180 0 1 {name=l22 lab=vrb}
 C {lab_pin.sym} 480 200 0 1 {name=l23 lab=vbn}
 C {lab_pin.sym} 480 220 0 1 {name=l24 lab=vbp}
+C {xschem/alc.sym} 800 -100 0 0 {name=xalc}
+C {lab_pin.sym} 700 -160 0 0 {name=l27 lab=out_m}
+C {lab_pin.sym} 700 -140 0 0 {name=l28 lab=out_d}
+C {lab_pin.sym} 700 -120 0 0 {name=l29 lab=alc_en}
+C {lab_pin.sym} 700 -100 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 700 -80 0 0 {name=l31 lab=vbp}
+C {lab_pin.sym} 900 -160 0 1 {name=l32 lab=vk}
+C {lab_pin.sym} 900 -140 0 1 {name=l33 lab=vcl}
+C {lab_pin.sym} 800 -200 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 800 0 0 1 {name=l35 lab=vss}
