@@ -359,14 +359,21 @@ def baseline_shift_mv(t, vdiff, i_echo):
 
 def power_on_us(t, vdiff, i_echo, t_ready, within_db=WITHIN_DB):
     """Time from t_ready until the first echo from which every echo reads within within_db of
-    the last one's height."""
-    found = heights_db(t, vdiff, i_echo)
+    the last one's height; an echo that does not raise ref - out at all has not settled."""
+    found = []
+    for start, amp in pulses(t, i_echo):
+        level = _mean(t, vdiff, start - LEVEL_WINDOW_S, start)
+        window = (np.asarray(t) >= start) & (np.asarray(t) <= start + HEIGHT_WINDOW_S)
+        height = float(np.max(np.asarray(vdiff, float)[window])) - level
+        found.append((start, 20 * math.log10(height / amp) if height > 0 else -math.inf))
     if len(found) < 3:
         raise MeasureError("too few echoes to tell when the output settled")
-    final = found[-1][2]
+    final = found[-1][1]
+    if not math.isfinite(final):
+        raise MeasureError("the last echo does not raise ref - out: the IP never worked")
     settled = None
-    for start, _, gain in reversed(found):
-        if abs(gain - final) > within_db:
+    for start, gain in reversed(found):
+        if not abs(gain - final) <= within_db:
             break
         settled = start
     return max(0.0, (settled - t_ready) * 1e6)
@@ -520,7 +527,8 @@ def _echo_train(folder):
     for mode in ("on", "off"):
         table = read_table(folder / f"echo_{mode}.data", ["vdiff", "iecho"])
         gains[mode] = heights_db(table["time"], table["vdiff"], table["iecho"])[0][2]
-    return {"baseline_shift_mv": baseline_shift_mv(train["time"], train["vdiff"], train["iecho"]),
+    shift = baseline_shift_mv(train["time"], train["vdiff"], train["iecho"])
+    return {"baseline_shift_signed_mv": shift, "baseline_shift_mv": abs(shift),
             "gain_on_db": gains["on"], "gain_off_db": gains["off"],
             "loop_gain_change_db": abs(gains["on"] - gains["off"])}
 

@@ -426,6 +426,10 @@ def test_power_on_known_answer():
     echoes = [(k * 1e-6, 20e-6, 2500 * (10 ** (-3 / 20) if k < 6 else 1)) for k in range(1, 12)]
     t, v, i = echo_trace(echoes, 12e-6, dt=2e-10)
     assert measure.power_on_us(t, v, i, t_ready=0.1e-6) == pytest.approx(5.9, abs=0.01)
+    # echoes that do not raise ref - out at all count as not settled
+    echoes = [(k * 1e-6, 20e-6, -100 if k < 4 else 2500) for k in range(1, 8)]
+    t, v, i = echo_trace(echoes, 8e-6, dt=2e-10)
+    assert measure.power_on_us(t, v, i, t_ready=0.1e-6) == pytest.approx(3.9, abs=0.01)
     # within 1 dB from the first echo: settled at the first echo
     t, v, i = echo_trace([(k * 1e-6, 20e-6, 2500) for k in range(1, 6)], 6e-6, dt=2e-10)
     assert measure.power_on_us(t, v, i, t_ready=0.1e-6) == pytest.approx(0.9, abs=0.01)

@@ -15,11 +15,11 @@ T {Cc, cap_cmim 25.8u x 25.8u, 1.0 pF (1.5 fF/um2 and 40 aF/um):
 PLUS (top plate) on in, MINUS (bottom plate, Metal5) on g: the bottom plate's substrate capacitance (estimate
 below, about 8 fF) on g costs under 1% of gain, while on the stage's drain it would add to the node that limits
 the coil-shorted loop bandwidth.} -560 -440 0 0 0.3 0.3 {}
-T {Rb, rhigh 0.5u x 23.6u, 77 kohm at 27 C (1360 ohm/sq): 1/(2 pi Rb (Cc + Cg)) = 2.0 MHz from Rb alone;
-with the bias block's vrb source (RA 24.5 kohm plus MFR) in series, one buffer measured 1.6 MHz at typical and
-2.8 MHz at fast_hot (rhigh bcs -25% and -2300 ppm/K, cmim -10%), 2.9 MHz at most over the crossings. In the whole
-IP (ac bench, ref - out) 2.0 MHz typical and 3.6 MHz at fast_hot: the shared vrb passes part of the main signal
-to the dummy's gate below a few MHz. Under the 5 MHz row.} -560 -270 0 0 0.3 0.3 {}
+T {Rb, rhigh 0.5u x 47.2u, 154 kohm at 27 C (1360 ohm/sq): 1/(2 pi Rb (Cc + Cg)) = 1.0 MHz from Rb alone. In the
+whole IP (ac bench, ref - out) 0.99 MHz typical and 1.81 MHz at fast_hot (rhigh bcs and hot, the shared vrb passing
+part of the main signal to the dummy's gate below a few MHz), under the 5 MHz row. Rb was 77 kohm (2.0 to 3.6 MHz):
+a 1 mA echo holds the drain low for about 3 ns, and the coupling's tail after it, 20 mV decaying with Rb Cc, lifted
+a 2 uA echo 50 ns later by 1.09 dB at fast_hot; twice Rb halves the tail and quarters its slope (0.48 dB).} -560 -270 0 0 0.3 0.3 {}
 T {MF (follower), 52u/0.13u, 26 fingers of 2 um, drain vdd, bulk vss (body effect included in G_sf):
 13 x Iref = 0.31 mA at typical (0.18 to 0.54 mA over corners and crossings); G_sf 0.83 to 0.86 measured
 (gmb and the sink's gds included); 3.6 GHz or more into 100 fF from a 550 ohm source at every corner.
@@ -42,7 +42,7 @@ C {iopin.sym} -520 310 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=CC model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 0 1 {name=l1 lab=in}
 C {lab_pin.sym} -300 230 0 1 {name=l2 lab=g}
-C {sg13g2_pr/rhigh.sym} -180 200 0 0 {name=RB w=0.5e-6 l=23.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -180 200 0 0 {name=RB w=0.5e-6 l=47.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -180 170 0 1 {name=l3 lab=g}
 C {lab_pin.sym} -180 230 0 1 {name=l4 lab=vrb}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 200 0 0 {name=MF l=0.13u w=52u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
