@@ -959,6 +959,89 @@ present drawing, because the offset stops at the coupling capacitors and the dra
 only the bias and the followers. A comparator threshold of 3 sigma above the baseline is
 about 9 mV, against an echo pulse of 47 to 60 mV from 20 uA.
 
+## Ambient-light cancellation and the input clamp (alc, MKM and MKD, the clamps)
+
+The loop and the clamp were designed on the schematic with the rest of the IP around them.
+Each step below names its run: `signoff sim signoff/roapeak.toml BENCH --corner ... --schematic`
+(the drawn core did not hold the new devices yet), or a scratch deck on the netlists of
+build/netlist, which is not in the project. The reasons for each size are beside the
+devices in xschem/alc.sch and xschem/tia_core.sch.
+
+### The clamp (scratch overload deck, 5 mA for 2 ns with 0.3 ns edges, in the dark)
+
+A diode-connected npn13G2 leaks about 1.8 uA at 125 C at the input's idle voltage (design
+review R38), so the npn's base is not joined to the input. It is fed from the input by the
+PMOS MPC, whose gate vcl sits one PMOS knee below a replica of M1's gate voltage (alc's
+MRB, MRN, MRP, MRS). Idle, MPC carries a few hundred nA into RBC, the base sits at 8 to 28
+mV and the npn are off. Three failures set the sizes:
+
+- One npn with MPC 2u held 5 mA only at 1.17 V at ss, 1.14 V, -40 C with wcs passives and
+  hbt (above that corner's vdd). Two npn bring the flat part of the echo to 1.04 V there.
+- With two npn and MPC 2u, the input overshot to 1.21 V during the 0.3 ns edge, because
+  the base charges late. MPC 6u gives 1.10 V at the peak, at 9 fF on each input at 0.55 V
+  (npn 5 fF, MPC 4 fF), against a budget of 5 fF; the budget moves, because no smaller
+  clamp held the input under vdd at the cold wcs crossing.
+- The idle conductance of the clamp is 17 to 22 uS at tt (scratch ac at 0.55 V), against
+  the input's 2.6 mS.
+
+### The integrator (ambient_step and scratch operating points at the five corners)
+
+- **A five-transistor OTA latched.** Its output cannot fall below its tail node, which
+  follows the inputs' common level. The operating point of the IP in the dark at tt came
+  out with out_m at 0.786 V, vk at 0.41 V and the sink carrying 67 uA: the sink lifts
+  out_m, out_m lifts the tail node, the tail node lifts vk's floor. A symmetrical OTA,
+  whose output swings to within one saturation voltage of either rail, replaced it.
+- **A source-follower floor on vk leaked into the loop.** With a thin-oxide sink, the
+  floor device's few tens of nA had to be sunk by the integrator, which needed an input
+  error to do it, which the sink then made: the sink settled at 1.2 uA (tt) to 4.7 uA
+  (fast_hot) in the dark. The floor was removed for the next step.
+- **A thin-oxide sink never turned off.** sg13_lv_nmos 10u/0.5u at ff 125 C carries 0.4 uA
+  with its gate at 0 V and 3.7 uA at the 0.1 V where the OTA's output stops sinking, so
+  out_m sat 9.5 mV above out_d in the dark at fast_hot, and the ambient step could not come
+  within 5 mV of the dark value at slow_hot and fast_hot. The sink is now sg13_hv_nmos
+  20u/0.5u (1.5 nA at 0.1 V, 9.5 fF on the input), with a floor that holds vk just under
+  its threshold (MFA, a scaled copy of the sink, and MFL).
+- **Long mirrors gave 22% overshoot.** With the symmetrical OTA's mirrors at 2u/16u, the
+  ambient step overshot by 22% at tt, because the mirrors' gate capacitance put poles near
+  0.8 MHz, close to the loop's crossing. 2u/4u mirrors gave 0 to 4%.
+- **One stage had too little gain for the thick-oxide sink.** The sink's gate swings 0.35
+  to 0.5 V between dark and 100 uA, and the single stage's output conductance turned that
+  into 5 to 11 mV between the dark and the lit level of out_m, so the ambient step never
+  settled within 5 mV of the dark value at any corner. A two-stage Miller integrator (first
+  stage MA, MB with the mirror MLA, MLB; second stage MCS on MSK; CINT with RZ) leaves 0.17
+  to 0.42 mV. A clamp on the first stage's output (MOC, on a knee over r1) keeps it from
+  winding up in the dark.
+
+After these steps (`signoff sim signoff/roapeak.toml ambient_step --corner
+tt,slow_hot,slow_cold,fast_cold,fast_hot --schematic`) the slower edge settles in 3.1 to
+9.6 us with at most 2.6% overshoot.
+
+### The coupling's tail after an overload (overload and overload_light)
+
+A 1 mA echo holds out_m near 0 V for about 3 ns. The follower's AC coupling passes that as
+a tail of about 20 mV on ref - out after the echo, decaying with Rb Cc (77 ns), and a 2 uA
+echo 50 ns later rides on its slope: +1.09 dB at fast_hot in the dark and 1.02 to 1.10 dB
+at slow_cold, fast_cold and fast_hot under 100 uA of light; the 5 mA echo under light
+also stopped the run at slow_hot with a time step too small in the npn. Doubling Rb (154
+kohm) halves the tail and quarters its slope: 0.33 to 0.48 dB in the dark and 0.10 to 0.44
+dB under light at the same corners, the slow_hot run converges, and the high-pass corner
+falls to 0.91 to 1.81 MHz. The planted short_rb fault follows the new length.
+
+### No hold during an overload
+
+The loop has no hold: the 1 mA and 5 mA echoes under light reach the integrator through
+the 4 MHz low-pass, and their kick is part of what the recovery_in_light row measures. The
+row is met with the margins above, so no hold was added; a hold remains the fix if a
+later change makes the kick matter.
+
+### The operating point does not show the loop's sign
+
+ngspice's operating point finds the loop's equilibrium whether the integrator's sign is
+right or not, so an ac bench alone cannot tell a stable loop from an unstable one. The
+transient benches (ambient_step, echo_train, overload_light, alc_power_on) carry the
+stability. The planted fault with the integrator's inputs swapped fails the ambient bench
+(its operating point latches with ref - out reversed) and the ambient step.
+
 ## Margins against the source
 
 `make margins` (design review R22) runs the ac and loop benches as they stand at the five
