@@ -978,11 +978,12 @@ mV and the npn are off. Three failures set the sizes:
 - One npn with MPC 2u held 5 mA only at 1.17 V at ss, 1.14 V, -40 C with wcs passives and
   hbt (above that corner's vdd). Two npn bring the flat part of the echo to 1.04 V there.
 - With two npn and MPC 2u, the input overshot to 1.21 V during the 0.3 ns edge, because
-  the base charges late. MPC 6u gives 1.10 V at the peak, at 9 fF on each input at 0.55 V
-  (npn 5 fF, MPC 4 fF), against a budget of 5 fF; the budget moves, because no smaller
-  clamp held the input under vdd at the cold wcs crossing.
-- The idle conductance of the clamp is 17 to 22 uS at tt (scratch ac at 0.55 V), against
-  the input's 2.6 mS.
+  the base charges late. MPC 6u gives 1.10 V at the peak. The clamp then puts 9.7 fF on
+  each input at 0.55 V and tt (scratch ac at 1 GHz: the two npn 5 fF, MPC the rest),
+  against a budget of 5 fF. The budget moves, because no smaller clamp held the input
+  under vdd at the cold wcs crossing, and the bandwidth rows hold with it.
+- The idle conductance of the clamp is 24 uS at tt and 15 uS at slow_hot (same scratch
+  ac), against the input's 2.6 mS.
 
 ### The integrator (ambient_step and scratch operating points at the five corners)
 
