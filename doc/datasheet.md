@@ -38,6 +38,7 @@ the comparator.
 | `in` | input | photodiode current (light flows into the pin) |
 | `out` | output | main follower output, falls with light; drives a 100 fF comparator input |
 | `ref` | output | dummy follower output, the comparator's reference; drives a 100 fF comparator input |
+| `alc_en` | input | ambient-light cancellation on when high (tie to `vdd`, the product's mode); low holds the sink off |
 | `vdd` | supply | 1.14 to 1.26 V |
 | `vss` | ground | substrate and return |
 
