@@ -20,8 +20,8 @@ fix_gds = load("layout/fix_gds.py", "fix_gds")
 layout_png = load("tools/layout_png.py", "layout_png")
 
 
-def write_gds(path, rppd_cells=1):
-    """A top cell with an FET-like cell and rppd cells of unequal SalBlock sizes."""
+def write_gds(path, rppd_cells=1, rhigh_cells=0, rhigh_psd=True):
+    """A top cell with an FET-like cell, rppd cells of unequal SalBlock sizes and rhigh cells."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("top")
@@ -35,14 +35,22 @@ def write_gds(path, rppd_cells=1):
         res.shapes(layout.layer(128, 0)).insert(db.Box(0, 0, width, 12000))
         res.shapes(layout.layer(28, 0)).insert(db.Box(-200, 0, width + 200, 12000))
         top.insert(db.CellInstArray(res.cell_index(), db.Trans(db.Vector(5000 * (index + 1), 0))))
+    for index in range(rhigh_cells):
+        res = layout.create_cell(f"rhigh_{index}")
+        length = 18000 + 2000 * index
+        res.shapes(layout.layer(128, 0)).insert(db.Box(0, 0, 500, length))
+        res.shapes(layout.layer(28, 0)).insert(db.Box(-200, 0, 700, length))
+        if rhigh_psd:
+            res.shapes(layout.layer(14, 0)).insert(db.Box(-180, -610, 680, length + 610))
+        top.insert(db.CellInstArray(res.cell_index(), db.Trans(db.Vector(-5000 * (index + 1), 0))))
     layout.write(str(path))
 
 
-def extblock_boxes(path):
+def layer_boxes(path, layer_number=111):
     layout = db.Layout()
     layout.read(str(path))
     found = {}
-    layer = layout.find_layer(111, 0)
+    layer = layout.find_layer(layer_number, 0)
     if layer is None:
         return found
     for cell in layout.each_cell():
@@ -56,7 +64,7 @@ def test_extblock_equals_salblock_of_each_resistor(tmp_path):
     gds = tmp_path / "two.gds"
     write_gds(gds, rppd_cells=2)
     fix_gds.main([str(gds)])
-    found = extblock_boxes(gds)
+    found = layer_boxes(gds)
     assert found == {"rppd_0": [db.Box(-200, 0, 1200, 12000)],
                      "rppd_1": [db.Box(-200, 0, 2200, 12000)]}
 
@@ -66,7 +74,7 @@ def test_extblock_not_added_twice(tmp_path):
     write_gds(gds)
     fix_gds.main([str(gds)])
     fix_gds.main([str(gds)])
-    assert extblock_boxes(gds) == {"rppd_0": [db.Box(-200, 0, 1200, 12000)]}
+    assert layer_boxes(gds) == {"rppd_0": [db.Box(-200, 0, 1200, 12000)]}
 
 
 def test_no_resistor_fails(tmp_path):
@@ -74,7 +82,34 @@ def test_no_resistor_fails(tmp_path):
     write_gds(gds, rppd_cells=0)
     with pytest.raises(SystemExit) as error:
         fix_gds.main([str(gds)])
-    assert "no rppd" in str(error.value)
+    assert "no poly resistor" in str(error.value)
+
+
+def test_rhigh_gets_nsd_over_its_psd(tmp_path):
+    gds = tmp_path / "rhigh.gds"
+    write_gds(gds, rppd_cells=1, rhigh_cells=2)
+    fix_gds.main([str(gds)])
+    assert layer_boxes(gds, 7) == {"rhigh_0": [db.Box(-180, -610, 680, 18610)],
+                                   "rhigh_1": [db.Box(-180, -610, 680, 20610)]}
+    extblock = layer_boxes(gds)
+    assert extblock["rhigh_1"] == [db.Box(-200, 0, 700, 20000)]
+    assert "rppd_0" in extblock
+
+
+def test_rhigh_nsd_not_added_twice(tmp_path):
+    gds = tmp_path / "rhigh_twice.gds"
+    write_gds(gds, rppd_cells=0, rhigh_cells=1)
+    fix_gds.main([str(gds)])
+    fix_gds.main([str(gds)])
+    assert layer_boxes(gds, 7) == {"rhigh_0": [db.Box(-180, -610, 680, 18610)]}
+
+
+def test_rhigh_without_psd_fails(tmp_path):
+    gds = tmp_path / "rhigh_bare.gds"
+    write_gds(gds, rppd_cells=1, rhigh_cells=1, rhigh_psd=False)
+    with pytest.raises(SystemExit) as error:
+        fix_gds.main([str(gds)])
+    assert "rhigh_0 holds no rhigh body with pSD" in str(error.value)
 
 
 @pytest.mark.parametrize("content", [None, b"", b"not a stream file\n"])
