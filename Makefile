@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records margins model-case clean
+.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom feeds records margins model-case clean
 
 all: build echo
 
@@ -111,6 +111,12 @@ crossings: build
 # recorded in the design notes, section "Headroom over mismatch".
 headroom: build
 	signoff sim sweeps/roapeak.toml headroom --corner fast_hot,ff_hot_low_wcs --samples 30 --schematic -j 2 --out build/signoff/headroom
+
+# Records outside CI (design review R30): the branch currents of tia_core's feeds at ff 1.26 V
+# 125 C, in the dark and under 200 uA of ambient light; the feed table built from them is in
+# the design notes, section "Feed branches".
+feeds: build
+	signoff sim sweeps/roapeak.toml feeds --corner ff_hot_high --schematic --out build/signoff/feeds
 
 # Records too long for CI, from the model: the input-referred noise density from 10 kHz to
 # 5 GHz and the offset of ref - out over 200 fixed-seed samples, at the five corners. The

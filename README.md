@@ -47,19 +47,39 @@ Light (current into `in`) pulls the main stage's drain down, so ref - out rises.
 | `vdd` | supply | 1.14 to 1.26 V |
 | `vss` | ground | substrate and return |
 
+### Ports of tia_core
+
+The drawn core's pins, and how the level above must join them:
+
+| port | pin in the layout | what it carries | the level above joins |
+|---|---|---|---|
+| `in_m`, `in_d` | Metal2, outer end of each in track | each stage's input | each to its own fb pin, with no wire |
+| `fb_m`, `fb_d` | Metal2, 1 um beyond the in pin | Rf's feedback end | to its stage's in pin |
+| `out_m`, `out_d` | Metal2, on each RD drop | each stage's drain | to its follower |
+| `lx_m`, `lx_d` | Metal2, top of each RD | RD's coil end | to its coil |
+| `vcas`, `vbp` | Metal1 bar under the cascodes; Metal3 rail at the top | cascode and share bias | to the bias block |
+| `vk`, `vcl` | Metal2 at the bottom edge; Metal4 line across the clamp row | MKM's gate and the clamp knee | to alc |
+| `vss` | Metal2 and Metal3, at both ends of the vss bus | return and substrate | both pins: one alone would carry 4.48 mA, 1.02 mA/um |
+| `vdd` | Metal4 strap over the vdd rail, and Metal3 at the rail's ends | supply of the shares and the clamp wells | from above, on Metal4 or higher over the strap: one Metal3 end alone would put 1.41 mA/um into the rail's end |
+
 ## Layout
 
 ![tia_core layout](doc/tia_core_layout.png)
 
-tia_core is drawn by `layout/tia_core.tcl` (41.8 x 41.2 um): the four M1 halves of main and
+tia_core is drawn by `layout/tia_core.tcl` (49.0 x 50.5 um): the four M1 halves of main and
 dummy interdigitated ABBA with tied-off dummy fingers at the row ends, their sources on a
 Metal2 and Metal3 vss bus with a vss pin at each side, the cascodes above them, each Rf
 upright beside its cascode with its fb pin 1 um from its stage's in pin, the RD array
 between the PMOS shares, a P+ guard ring on vss around the NMOS devices and an N+ ring on
-vdd around each share. No ring carries stage current, and every vss and vdd branch stays
-within 1 mA/um at the fast_hot currents (design notes, section "Feed branches").
-`signoff run signoff/tia_core.toml` passes DRC and LVS, and every roapeak row is judged with
-this core extracted, the whole feedback wire included. The coils, the followers, the bias
+vdd around each share. Under the in tracks a clamp row holds the ambient sinks MKM and MKD
+side by side at the centre and, mirrored on each side, the input's two npn13G2 (the kit's
+cell), its clamp PMOS in an N+ ring and NWell of its own, and its rhigh along the bottom.
+x_m and x_d, with their lifts to the cascodes, are drawn as mirror images. No ring carries
+stage current, and every vss and vdd branch stays within 1 mA/um and 0.4 mA a via cut at
+ff 1.26 V 125 C with 200 uA in the sink, with both vss pins joined and vdd fed from above
+(design notes, section "Feed branches"). `signoff run signoff/tia_core.toml` passes DRC and
+LVS, and every roapeak row is judged with this core extracted, the whole feedback wire
+included; the results below were run on the drawing before the sinks and clamps. The coils, the followers, the bias
 and the top level stay schematic with estimated wire loads. The picture is made from the
 GDS by `make layout-png` (tools/layout_png.py).
 
@@ -140,11 +160,12 @@ differ (3.35 and 2.1 mV at tt).
 mV) and lists the input-referred noise density from 10 kHz to 5 GHz; the design notes hold the
 tables (section "Model records"). doc/datasheet.md is the user guide, with the plots.
 
-The drawn core alone (`signoff run signoff/tia_core.toml`, extracted): zero DRC errors, an LVS
-match, and the main stage's bandwidth on its own bench at 1.75, 1.28, 2.02, 2.14 and 1.75 GHz
-at the five corners (row of the project's own, at least 1.0 GHz). The extracted wiring puts
-21 fF on each drain node, 12 fF on each input with its fb wire, and about 1 aF from out to in
-and nothing from out to fb, inside the budgets of 30 fF, 20 fF and 2 fF.
+The drawn core alone (`signoff run signoff/tia_core.toml`, extracted, with the sinks and
+clamps): zero DRC errors, an LVS match, and the main stage's bandwidth on its own bench at
+1.70, 1.22, 1.98, 2.10 and 1.69 GHz at the five corners (row of the project's own, at least
+1.0 GHz). The extracted wiring puts 21 fF on each drain node, 17.5 fF on each input with its
+fb wire (5 fF of it from the sink and the clamp), and about 1 aF from out to in and nothing
+from out to fb, inside the budgets of 30 fF, 20 fF and 0.5 fF.
 
 Outside CI, on the same netlists: `make crossings` runs the ac, loop, echo and startup benches at
 ten crossings of process, supply, temperature and passives (every row met), `make headroom`
@@ -173,6 +194,7 @@ Records too long for CI, whose results are in the design notes:
 |---|---|
 | `make crossings` | the ac, loop, echo and startup benches at the ten crossings of `sweeps/crossings.toml` |
 | `make headroom` | M1 and M2 margins over saturation in 30 fixed-seed mismatch samples at fast_hot and ff 1.14 V 125 C wcs |
+| `make feeds` | the branch currents of tia_core's vss and vdd feeds at ff 1.26 V 125 C, in the dark and under 200 uA of ambient light |
 | `make sweep-coil` | the coil's inductance against bandwidth ratio and peaking at tt |
 | `make rules` | LU.b and the wide-metal spacing rules on the drawn core (tools/rules.py; also part of `make test`) |
 | `make layout-png` | doc/tia_core_layout.png from the GDS |
@@ -203,7 +225,7 @@ layout/      tia_core.tcl fix_gds.py                      the drawn core (Magic)
 roapeak/     coil.py coil.toml measure.py model.py        coil model; the benches' measurements; the model
              margins.py                                   the margins against the source (make margins)
 benches/     photodiode.spice ac.sp shunt_peaking.sp loop.sp noise.sp echo.sp startup.sp
-             headroom.sp tia_core_stage.sp
+             headroom.sp tia_core_stage.sp feeds.sp
              model_op.sp model_stage.sp model_follower.sp the model's block decks
 tests/       test_*.py faults/ cases/                     pytest; planted faults; a schematic placing the symbols,
                                                           the model's frozen block results

@@ -148,22 +148,44 @@ resized to 50u/10 fingers for M1, 96u/24 fingers of 4 um for M2, RD 4 x 9.7 um a
 doc/tia_core_layout.png (`make layout-png`).
 
 The present drawing follows design review R17 to R20 (the feedback wire, the source
-return, the guard rings and the rule script's ties). From the bottom up, it holds these:
+return, the guard rings and the rule script's ties), R30 (the feeds and pins) and R31 (the
+mirrored x routing), and it holds the ambient sinks and the input clamps. From the bottom
+up, it holds these:
 
 - A P+ ring (pSD, contacted, Metal1, 1 um) on vss runs round the whole cell. A P+ bar
   across the cell above the cascodes closes it round the NMOS devices and both Rf, so
   that the share wells lie outside it.
+- The rhigh RBCM and RBCD lie along the bottom of the ring, one under each half. The
+  outer end of each is tied to the ring by Metal1, and the inner end rises in Metal2 to
+  its b wire.
+- The clamp row sits under the in tracks, the dummy's the mirror of the main's. From the
+  centre out it holds MKM beside MKD, the two npn13G2 of each input (the kit's cell, pSD
+  rings abutted), a contacted P+ bar, and MPCM (MPCD) inside an N+ ring on vdd inside
+  its own NWell. A Metal2 in bus under the in tracks takes MK's drain, both collectors and
+  MPC's source to a lead between the in pin and the other stage's track. The main lead
+  goes on past in_m to the height of in_d, so the two leads are mirror images. The b
+  wire (Metal2) joins MPC's drains, both bases and the rhigh. A Metal3 vss rail runs over
+  the emitters, MK's sources and both P+ bars, and a 1 um riser between MKM and MKD takes
+  it up to the vss bus. MKM's gate comes down in Metal2 to the vk pin at the bottom edge,
+  and MKD's, drawn alike, lands on the P+ ring. MPC's gate bars are stacked up to a vcl
+  line on Metal4 across the row, and a Metal4 drop from the vdd strap comes down each
+  side of the cell to its N+ ring.
 - The in tracks (Metal2, in_m lower, in_d upper) run under the M1 row, and each M1 half
   reaches its track by three Metal1 stubs. The in_m pin is at the left end of its track
   and the in_d pin at the right end. Each stage's fb pin sits 1 um beyond its in pin, on
   the Metal2 pad over the bottom terminal of its Rf.
 - The M1 row holds a tied-off dummy finger, M1MA, M1DA, M1DB, M1MB (ABBA) and a tied-off
   dummy finger. The sources are on the vss bus (Metal2 under Metal3, 2.2 um each, joined
-  by via2 all along), which runs out through the ring to a vss pin at each side of the
-  cell. The drains are on Metal2 bands under two
-  Metal3 x tracks (x_m across all four halves, so it crosses the dummy halves).
+  by via2 all along, labelled vss on both metals), which runs out through the ring to a
+  vss pin at each side of the cell. The drains are on Metal2 bands under two Metal3 x
+  tracks, both across all four halves. x_m runs on the upper level left of the centre
+  and on the lower level right of it, and x_d the other way round. x_m changes level in
+  Metal3 between the dummy halves, where x_d passes under it on the joined bands of M1DA
+  and M1DB.
 - The vcas bar (Metal1) runs under both cascodes, then M2M over the left halves and M2D
-  over the right, each lifted from its x track by two Metal3 straps.
+  over the right. x_m is lifted from its upper level over M1MA to M2M by two Metal3
+  straps (at -13.24 and -7.82 um), and x_d from its upper level over M1MB to M2D by their
+  mirror (at +7.82 and +13.24 um).
 - RFM stands upright beside M2M's outer end and RFD beside M2D's. The top terminal is
   level with the cascode's out band, which runs straight across to it in Metal2, and the
   bottom terminal comes out beside the in tracks. The whole feedback wire is therefore
@@ -179,18 +201,23 @@ return, the guard rings and the rule script's ties). From the bottom up, it hold
   band, which runs to a 1.5 um Metal2 column over the inner side of the N+ ring and up to
   the vdd rail. The ring joins that band by one via patch.
 - The vdd rail (Metal3, 1.6 um, a pin at each end) and above it the vbp rail (Metal3) run
-  across the top. Each gate bar reaches vbp by a lift from its outer end.
+  across the top. Metal4 doubles the vdd rail (joined by 114 via3 cuts, labelled vdd at
+  its centre for a feed from above) and runs on to both sides for the clamp wells. Each
+  gate bar reaches vbp by a lift from its outer end.
 
-The cell is 41.84 x 41.22 um. The P+ ring joins the vss bus by one via patch, at the left
+The cell is 48.98 x 50.50 um. The P+ ring joins the vss bus by one via patch, at the left
 side of the cell, and the N+ rings join their source bands alike, so no ring carries any
 stage current. Read from the GDS, the only other vias on the rings' Metal1 are those of
-the end resistors' terminals, which lead nowhere. `make rules` reports no violation, with
-a tie counted only at its contacts. The farthest N+ corner (M1MA's inner top corner) is
-7.8 um from a contact of the P+ bar, and LU.b asks for at most 20 um.
+the end resistors' terminals, which lead nowhere, and MKD's gate lead, which draws no
+current. The ring also takes the rhigh's current at its outer ends, under 25 uA with b
+clamped at the input's limit of about 1.05 V and about 0.5 uA idle. The two P+ bars of the
+clamp row are tied to the vss rail, which joins the bus only through the riser. `make rules` reports no violation, with
+a tie counted only at its contacts (LU.b asks for at most 20 um). The npn13G2's own pSD
+rings carry no contact and so count as no tie.
 
 `signoff run signoff/tia_core.toml` ends SIGNOFF PASS: no DRC error in the kit's deck,
-10 devices (parallel fingers and halves merged) and 12 ports matched by LVS, the stage row
-met at every corner, and the planted fault caught (below). It takes about 10 s.
+18 devices (parallel fingers, halves and npn pairs merged) and 14 ports matched by LVS, the
+stage row met at every corner, and the planted fault caught (below). It takes about 20 s.
 
 ### Stage bench
 
@@ -202,17 +229,22 @@ signoff/tia_core.toml, read from an operating point of the bias schematic at tha
 
 | corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) |
 |---|---|---|---|---|
-| tt | 27.2 | 0.550 | 0.553 | 1.752 |
-| slow_hot | 30.8 | 0.437 | 0.553 | 1.277 |
-| slow_cold | 23.2 | 0.463 | 0.627 | 2.022 |
-| fast_cold | 27.3 | 0.658 | 0.543 | 2.140 |
-| fast_hot | 43.2 | 0.477 | 0.471 | 1.750 |
+| corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) | without the sinks and clamps (GHz) |
+|---|---|---|---|---|---|
+| tt | 27.2 | 0.550 | 0.554 | 1.698 | 1.752 |
+| slow_hot | 30.8 | 0.437 | 0.554 | 1.219 | 1.277 |
+| slow_cold | 23.2 | 0.463 | 0.627 | 1.981 | 2.022 |
+| fast_cold | 27.3 | 0.658 | 0.544 | 2.102 | 2.140 |
+| fast_hot | 43.2 | 0.477 | 0.473 | 1.691 | 1.750 |
 
 vbp, out and the bandwidths are those of `signoff run signoff/tia_core.toml` on the
-extracted core of the present drawing; vbp agrees with the bias schematic's within 1 mV
-at every corner. The row asks for 1.0 GHz, so slow_hot keeps 28%. In a scratch copy of the
-deck at slow_hot on the previous drawing, 140 fF on out_m in place of 40 fF gave 1.11 GHz
-and 220 fF gave 1.00 GHz.
+extracted core of the present drawing (the last column on the previous drawing, before
+the sinks and clamps); the bench holds vk at 0 and vcl from a replica copy. vbp agrees
+with the bias schematic's within 1 mV at every corner. The row asks for 1.0 GHz, so
+slow_hot keeps 22%. The sinks and clamps took 4.5% at slow_hot, mostly their devices'
+own capacitance (the wiring added 5 fF to each input). In a scratch copy of the deck at
+slow_hot on the drawing before them, 140 fF on out_m in place of 40 fF gave 1.11 GHz and
+220 fF gave 1.00 GHz.
 
 ### Failures and fixes
 
@@ -267,104 +299,141 @@ and 220 fF gave 1.00 GHz.
   at its far end (design review R20). Fix: a tie counts only where a contact joins its P+
   active to Metal1, and the reach of 20 um is measured from those contacts.
   tests/test_rules.py holds both cases, each reported.
+- The first cut of the clamp row failed DRC twice. The P+ bar beside each clamp well
+  stood 0.30 um from the npn13G2's pSD ring (pSD.b asks for 0.31 um): `pbar_gap` is now
+  0.4 um. The rhigh's outer ends, tied to the ring by Metal1 only, kept just the
+  generator's Metal2 over their via, 0.133 um2 against M2.d's 0.144 um2: a Metal2 patch of
+  0.37 x 0.5 um now covers each.
+- x_m crossed all four M1 halves and x_d only the centre, with the dummy's lifts at +0.95
+  and +6.22 um rather than at the mirror of the main's, so x_m carried 56.6 fF and x_d
+  53.5 fF (design review R31). Fix: both tracks across the whole row, each on the upper
+  level on its own cascode's side, x_m changing level between the dummy halves over the
+  joined Metal2 bands of M1DA and M1DB, and x_d lifted over M1MB: 57.68 and 57.73 fF.
+- The vss pins were labelled on Metal2 only, the feed table used fast_hot rather than the
+  largest current in the operating range, and it gave RD's terminals 18 via1 cuts where
+  the GDS holds 9 (design review R30). Fix: vss labelled on Metal3 too, the table redone
+  at ff 1.26 V 125 C from benches/feeds.sp with MKM's sink, and the pins that the level
+  above must join written in the README's ports table.
 
-### Extracted capacitance (C only, `signoff run signoff/tia_core.toml --only drc,lvs,pex`)
+### Extracted capacitance (C only, `signoff run signoff/tia_core.toml`)
 
 The figures are the wiring capacitance in build/signoff/tia_core/netlists/tia_core.spice
-of the present drawing, summed by pairs of nets. Magic keeps each rppd body as its own
-floating net, called "Rf body" and "RD body" below.
+of the present drawing, summed by pairs of nets, main beside dummy. Magic keeps each
+resistor body as its own floating net, called "Rf body" and "RD body" below. The parts
+are the main net's; the dummy's mirror them, with the other stage's net in place of the
+main's own.
 
-| net | total wiring | largest parts (fF) |
-|---|---|---|
-| fb_m | 0.61 fF | vss 0.47, RFM body 0.11, in_m 0.03 |
-| fb_d | 0.61 fF | vss 0.47, RFD body 0.11, in_d 0.03 |
-| in_m | 12.14 fF | vss 8.36, in_d 1.97, x_m 1.59, vcas 0.16 |
-| in_d | 11.54 fF | vss 7.76, in_m 1.97, x_d 1.59, vcas 0.16 |
-| out_m | 21.21 fF | x_m 17.69, vss 1.85, vcas 1.10, RDM body 0.29, out_d 0.10, RFM body 0.08 |
-| out_d | 21.19 fF | x_d 17.67, vss 1.85, vcas 1.10, RDD body 0.29, out_m 0.10, RFD body 0.08 |
-| x_m | 56.63 fF | vss 24.98, out_m 17.69, vdd 5.56, x_d 2.92, vcas 2.01, vbp 1.74, in_m 1.59 |
-| x_d | 53.48 fF | vss 21.84, out_d 17.67, vdd 5.56, x_m 2.92, vcas 2.05, vbp 1.74, in_d 1.59 |
-| vbp | 24.35 fF | vdd 18.13, vss 2.71, x_m 1.74, x_d 1.74 |
-| vdd | 33.92 fF | vbp 18.13, x_m 5.56, x_d 5.56, vss 3.96 |
+| net | main | dummy | largest parts of the main net (fF) |
+|---|---|---|---|
+| in | 17.14 fF | 17.24 fF | vss 10.72, in_d 2.62, x_m 1.58, b_m 1.07, vdd 0.34, vk 0.28, vcl 0.16, fb_m 0.16 |
+| x | 57.68 fF | 57.73 fF | vss 23.54, out_m 17.71, vdd 5.58, x_d 5.35, vcas 2.06, vbp 1.74, in_m 1.58 |
+| out | 21.20 fF | 21.20 fF | x_m 17.71, vss 1.83, vcas 1.10, RD body 0.29, out_d 0.10, Rf body 0.08 |
+| lx | 1.15 fF | 1.15 fF | vss 0.77, RD body 0.29, lx_d 0.05 |
+| fb | 0.65 fF | 0.65 fF | vss 0.35, in_m 0.16, Rf body 0.11, vdd 0.03 |
+| b | 4.87 fF | 4.87 fF | vss 2.44, in_m 1.07, vdd 0.74, vcl 0.47, vk 0.07 |
 
-The budget is at most 30 fF on each drain node, 20 fF on each input node (with fb, which
-the top level joins to it, 12.70 fF main and 12.10 fF dummy) and 2 fF from out to in and
-fb in each stage:
+vdd carries 48.39 fF (19.07 of it to vbp), vbp 25.30 fF, vcl 5.23 fF and vk 2.14 fF. The
+whole cell holds 232.9 fF of wiring (191.0 fF before the sinks and clamps). The mirrored x
+routing brought x_m and x_d within 0.05 fF of each other (56.63 and 53.48 fF before), at
+the cost of 2.4 fF more between them, since both tracks now cross all four halves.
 
-| stage | out to in | out to fb | sum | budget |
+The budgets are at most 30 fF on each drain node, 20 fF on each input node with its fb
+wire (which the top level joins to it: 17.47 fF main, 17.57 fF dummy), 10 fF more on
+each input from the sink and 5 fF from the clamp, equal main to dummy, and 0.5 fF from
+out to in and fb in each stage:
+
+| added to the input | main | dummy | budget |
+|---|---|---|---|
+| by MK, its gate lead and the in bus and lead | 2.31 fF | 3.01 fF | 10 fF |
+| by the clamp (npn pair, MPC, b wire, vcl, well) | 2.69 fF | 2.69 fF | 5 fF |
+| in all, against the drawing before them | 5.00 fF | 5.70 fF | 15 fF |
+
+The split comes from a scratch Magic extraction (C only, not committed) of the GDS with
+the clamp devices and their wiring left out and the in bus ended at the lead. The same
+extraction gives exactly the sign-off's figures for the full drawing and for the drawing
+before (12.14 and 11.54 fF), so the three can be subtracted. The dummy gains 0.7 fF more
+from the sink, because its in bus runs under the in_m track where the main's runs under
+its own; in_m to in_d rose from 1.97 to 2.62 fF, which both inputs carry.
+
+| stage | out to in | out to fb | out to b | budget |
 |---|---|---|---|---|
-| main | 1.17 aF | 0 | 1.17 aF | 2 fF |
-| dummy | 1.41 aF | 0 | 1.41 aF | 2 fF |
+| main | 1.2 aF | 0 | 0 | 0.5 fF |
+| dummy | 1.4 aF | 0 | 0 | 0.5 fF |
 
-Across the stages, out_m to in_d is 1.41 aF and out_d to in_m 1.17 aF. Through Rf's body
-net, out reaches fb by 0.08 fF and 0.11 fF in series with 2.58 fF to vss, about 3 aF more.
-The whole cell holds 191.0 fF of wiring (186 fF in the previous drawing, with the out
-tracks and without the feedback wire).
+Through Rf's body net, out reaches fb by 0.08 fF and 0.11 fF in series with the body's
+capacitance to vss, a few aF more.
 
-### Feed branches (fast_hot currents)
+### Feed branches (ff 1.26 V 125 C, `make feeds`)
 
-The currents are from an operating point of the whole IP in the dark at fast_hot, with
-tia_core extracted from the present drawing and sf_buffer and bias as schematics, with
-0 V sources in the core's vss, vdd and lx feeds. It was run by `signoff sim` on a scratch
-configuration (signoff/roapeak.toml and one scratch deck, not committed). Each stage
-draws 1.920 mA through M1 (3.841 mA at the vss pins), 0.864 mA through RD and 1.056 mA
-through its share. fast_hot is the largest corner for vss and the shares, while RD's
-largest is 0.949 mA at fast_cold (tt: 2.88 mA at vss, 0.770 mA in RD). The widths come
-from the script's variables (its `feed` lines) and the generators' strips, and the cut
-counts from the GDS. The limit is 1 mA/um for every branch of the vss and vdd feeds,
-whose metal allows 1 mA/um on Metal1 and 2 mA/um on Metal2 to Metal5, and 0.4 mA for a
-via cut (the kit's LEF technology data).
+ff at 1.26 V and 125 C (bcs passives) draws the largest current in the operating range.
+benches/feeds.sp takes an operating point of the whole IP there (schematic, since it
+probes devices by their names; the drawn core's extraction holds only capacitance and
+moves no DC current), first in the dark with alc_en low and then with 200 uA of ambient
+light and alc_en high. In the dark each stage draws 2.134 mA through M1, 1.004 mA through
+RD and 1.131 mA through its share (the dummy's figures, which neither sink nor loop moves).
+Under the light MKM sinks 0.214 mA, the light and 15 uA that the first-cut alc leaves in
+Rf. The feeds are sized for both stages' dark current with MKM's sink on top, 4.48 mA at
+vss, and for 1.131 mA a share at vdd. The widths come from the script's variables (its
+`feed` lines) and the generators' strips, and the cut counts from the GDS. The limit is
+1 mA/um for every branch of the vss and vdd feeds, whose metal allows 1 mA/um on Metal1 and
+2 mA/um on Metal2 to Metal5, and 0.4 mA for a via cut (the kit's LEF technology data).
 
 | branch | layer | width or cuts | current | density |
 |---|---|---|---|---|
-| M1 source strip, inner (two fingers) | Metal1 | 0.26 um | 0.087 mA past its via row (0.160 mA in all) | 0.33 mA/um |
-| one M1 source strip to the vss bus | Via1 | 5 cuts | 0.160 mA | 0.032 mA a cut |
-| vss bus, each end, inside the row and out to its pin | Metal2 and Metal3 | 2.20 um each | 1.920 mA, about half in each | 0.44 mA/um |
-| vss bus, Metal2 to Metal3 | Via2 | 348 cuts, 48 between each pin and the row | at most 0.96 mA | 0.020 mA a cut |
+| M1 source strip, inner (two fingers) | Metal1 | 0.26 um | 0.096 mA past its via row (0.178 mA in all) | 0.37 mA/um |
+| one M1 source strip to the vss bus | Via1 | 5 cuts | 0.178 mA | 0.036 mA a cut |
+| vss bus, each end, inside the row and out to its pin, both pins joined | Metal2 and Metal3 | 2.20 um each | 2.24 mA, about half in each | 0.51 mA/um |
+| vss bus, as above, one pin alone | Metal2 and Metal3 | 2.20 um each | 4.48 mA | 1.02 mA/um, over the limit |
+| vss bus, Metal2 to Metal3 | Via2 | 80 cuts between each pin and the row | at most 1.12 mA | 0.014 mA a cut |
+| MK source strip (one finger) | Metal1 | 0.26 um | 0.047 mA past its via row (0.107 mA in all) | 0.18 mA/um |
+| one MK source strip to its band | Via1 | 3 cuts | 0.107 mA | 0.036 mA a cut |
+| MK source band to the vss rail | Via2 | 33 cuts | 0.214 mA | 0.006 mA a cut |
+| vss rail and riser to the vss bus | Metal3 | 1.00 um | 0.214 mA | 0.21 mA/um |
 | vss bus to the P+ ring | Via1 | 10 cuts | none | |
-| P+ ring and bar | Metal1 | 1.0 um | none | |
-| share source strip, inner (two fingers) | Metal1 | 0.26 um | 0.139 mA past its via row (0.264 mA in all) | 0.53 mA/um |
-| one share source strip to its band | Via1 | 8 cuts | 0.264 mA | 0.033 mA a cut |
-| share source band, at the column | Metal2 | 3.48 um | 1.056 mA | 0.30 mA/um |
-| vdd column | Metal2 | 1.50 um | 1.056 mA | 0.70 mA/um |
-| vdd column to the rail | Via2 | 12 cuts | 1.056 mA | 0.088 mA a cut |
-| vdd rail between the columns, one pin left open | Metal3 | 1.60 um | 1.056 mA | 0.66 mA/um |
+| P+ ring and bars | Metal1 | 1.0 um | RBC's current only, under 25 uA | |
+| share source strip, inner (two fingers) | Metal1 | 0.26 um | 0.150 mA past its via row (0.283 mA in all) | 0.58 mA/um |
+| one share source strip to its band | Via1 | 8 cuts | 0.283 mA | 0.035 mA a cut |
+| share source band, at the column | Metal2 | 3.48 um | 1.131 mA | 0.33 mA/um |
+| vdd column | Metal2 | 1.50 um | 1.131 mA | 0.75 mA/um |
+| vdd column to the rail | Via2 | 12 cuts | 1.131 mA | 0.094 mA a cut |
+| vdd rail and strap between the columns, fed from above | Metal3 and Metal4 | 1.60 um each | at most 1.131 mA | 0.35 mA/um |
+| vdd strap to the rail | Via3 | 57 cuts each half | 1.131 mA | 0.020 mA a cut |
+| vdd drops to the clamp wells | Metal4 | 0.60 um | none | |
 | share source band to the N+ ring | Via1 | 16 cuts | none | |
-| N+ ring | Metal1 | 1.0 um | none | |
-| lx pin to RD | Metal2 | 3.96 um | 0.864 mA (0.949 at fast_cold) | 0.22 mA/um (0.24) |
-| RD's top and bottom terminals | Via1 | 18 cuts each | 0.864 mA | 0.048 mA a cut |
-| RD drop to the out band | Metal2 | 1.20 um | 0.864 mA (0.949 at fast_cold) | 0.72 mA/um (0.79) |
-| out band beside the RD drop | Metal2 | 1.23 um | 0.756 mA (14 of the 16 drain strips) | 0.62 mA/um |
+| N+ rings | Metal1 | 1.0 um | none | |
+| lx pin to RD | Metal2 | 3.96 um | 1.004 mA | 0.25 mA/um |
+| RD's top and bottom terminals | Via1 | 9 cuts each | 1.004 mA | 0.112 mA a cut |
+| RD drop to the out band | Metal2 | 1.20 um | 1.004 mA | 0.84 mA/um |
+| out band beside the RD drop | Metal2 | 1.23 um | 0.878 mA (14 of the 16 drain strips) | 0.71 mA/um |
 
 A source strip carries the current of its contacts on one side of its via row. The
 contacts are spread evenly along the finger, so past its via row a strip carries 54% (M1)
-and 53% (share) of its current. All of a share strip's 0.264 mA at one point would be 1.02
-mA/um, which no point of the strip carries. Metal2 and Metal3 have the same sheet
-resistance (0.103 ohm a square in the LEF), so each layer of the vss bus carries about
-half of its current. With one vss pin left open, the bus would carry 3.84 mA at that end, 0.87
-mA/um. The vdd rail meets its figure with either pin alone.
-
-A scratch RC extraction gives the M1 source potentials (`parasitics = "rc"` in a scratch
-copy of signoff/tia_core.toml, the stage bench's operating point at fast_hot, run in
-ngspice on a copy of its deck). The extracted netlist has one vss port, at the left pin,
-so the right pin was added by hand as a resistor from the bus's far end, equal to the
-left pin's own. With both pins the sources sit 0.72 to 1.36 mV above vss, the dummy
-halves 0.16 mV above the main halves on average. With the left pin alone they sit 1.04 to
-2.40 mV above it, 0.15 mV apart. With Metal2 alone the figures were 0.73 to 1.47 mV
-(0.26 mV) with both pins and 1.31 to 3.64 mV (0.27 mV) with one.
+and 53% (share) of its current; MK's via row sits above the middle of its fingers, so 44%
+of the strip lies below it. Metal2 and Metal3 have the same sheet resistance
+(0.103 ohm a square in the LEF), so each layer of the vss bus carries about half of its
+current. With one vss pin left open the bus would carry 4.48 mA at the other end, 1.02
+mA/um, so the level above must join both vss pins. The vdd strap is doubled along the
+whole rail; fed from above, each half carries one share's current. Fed instead at one
+Metal3 end pin, that end would take both shares' 2.262 mA through 1.6 um of Metal3 before
+the first via3 cuts, 1.41 mA/um, so the level above must feed vdd from above. The
+operating points in the dark with alc_en low showed vk at 0.262 V rather than at vss, and
+MKM sinking 39 uA with no light (ff 1.26 V 125 C; 29 uA at fast_hot in the same bench), which is a matter
+for the alc block; the feeds are sized for more than that.
 
 The x nodes carry the stage current too, but they are not feeds. The share drain drop
-(Metal3, 1.20 um) carries 1.056 mA (0.88 mA/um), with 9 via2 cuts at each end (0.117 mA a
-cut), and the two x lifts of each stage (Metal3, 1.0 um each) carry 1.92 mA together. The
-x_m track (Metal3, 0.90 um) carries M1MB's 0.96 mA across the dummy halves, 1.07 mA/um,
-and x_d carries M1DA's alike. Both are within Metal3's 2 mA/um but over the 1 mA/um held
-for the feeds.
+(Metal3, 1.20 um) carries 1.131 mA (0.94 mA/um), with 9 via2 cuts at each end (0.126 mA a
+cut), and the two x lifts of each stage (Metal3, 1.0 um each) carry 2.13 mA together. x_m
+carries M1MB's 1.07 mA from the lifts over M1MA across the row, through its change of
+level (Metal3, 0.90 um, 1.19 mA/um), and x_d carries M1DA's alike from the lifts over
+M1MB, across the joined Metal2 bands (2.20 um). Both are within Metal3's 2 mA/um but over
+the 1 mA/um held for the feeds.
 
-### Figures with the present drawing (`signoff run signoff/roapeak.toml`)
+### Figures with the drawing before the sinks and clamps (`signoff run signoff/roapeak.toml`)
 
-The whole IP's rows with tia_core extracted from the present drawing and the other blocks
-as schematics, from the sign-off run at commit f4c5dff, against the signed-off figures of
-the previous drawing (next section):
+The whole IP's rows with tia_core extracted from the drawing before the sinks and clamps
+and the other blocks as schematics, from the sign-off run at commit f4c5dff, against the
+signed-off figures of the drawing before that (next section). They have not been rerun on
+the present drawing:
 
 | corner | zt (dBohm) | bw (GHz) | bw, previous drawing (GHz) | peaking (dB) | peaking, previous (dB) | f_HP (MHz) | phase margin (deg) | margin, previous (deg) |
 |---|---|---|---|---|---|---|---|---|
