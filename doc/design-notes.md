@@ -480,7 +480,7 @@ wiring removed gave 1.25 GHz against 1.36 GHz on the schematic, and the wiring t
 
 tests/faults/dummy_gate_on_in_m.patch puts M1DB's gate stubs on the in_m track, a slip in
 the script's list of halves; it was rewritten for the present script. `make layout`
-rebuilds the GDS, and LVS refuses it (five NMOS groups in the layout against four in the
+rebuilds the GDS, and LVS refuses it (seven NMOS groups in the layout against six in the
 schematic, parallel ones merged, and x_m and x_d unmatched); `signoff run
 signoff/tia_core.toml` reports the fault caught.
 
