@@ -258,14 +258,20 @@ def pulses(t, i_echo, threshold=PULSE_A):
     return found
 
 
-def echo_height(t, vdiff, start, level_s=LEVEL_WINDOW_S, window_s=HEIGHT_WINDOW_S):
-    """Height of ref - out over the level just before the echo, and that level (V)."""
+def raw_height(t, vdiff, start, level_s=LEVEL_WINDOW_S, window_s=HEIGHT_WINDOW_S):
+    """Height of ref - out over the level just before the echo (V, of either sign), and that level."""
     level = _mean(t, vdiff, start - level_s, start)
     t = np.asarray(t, float)
     window = (t >= start) & (t <= start + window_s)
     if not np.any(window):
         raise MeasureError(f"no sample within {window_s:.3g} s of the echo at {start:.4g} s")
-    height = float(np.max(np.asarray(vdiff, float)[window])) - level
+    return float(np.max(np.asarray(vdiff, float)[window])) - level, level
+
+
+def echo_height(t, vdiff, start):
+    """Height of ref - out over the level just before the echo, and that level (V); an echo
+    that does not raise ref - out fails."""
+    height, level = raw_height(t, vdiff, start)
     if height <= 0:
         raise MeasureError(f"the echo at {start:.4g} s does not raise ref - out")
     return height, level
@@ -335,11 +341,11 @@ def step_figures(t, out_m, i_amb, tol=DC_TOL_V):
         if len(outside) and outside[-1] == len(part) - 1:
             raise MeasureError(f"out_m is still {part[-1] * 1e3:.3g} mV from its dark value at the end of the {name} step")
         out[f"settle_{name}_us"] = (float(times[outside[-1] + 1]) - float(t[begin])) * 1e6 if len(outside) else 0.0
-        excursion = part[int(np.argmax(np.abs(part)))]
+        peak = int(np.argmax(np.abs(part)))
+        excursion = part[peak]
         if abs(excursion) <= tol:
             out[f"overshoot_{name}_pct"] = 0.0
             continue
-        peak = int(np.argmax(np.abs(part)))
         beyond = -part[peak:] if excursion > 0 else part[peak:]
         out[f"overshoot_{name}_pct"] = max(0.0, float(np.max(beyond))) / abs(excursion) * 100
     out["settle_us"] = max(out["settle_up_us"], out["settle_down_us"])
@@ -362,9 +368,7 @@ def power_on_us(t, vdiff, i_echo, t_ready, within_db=WITHIN_DB):
     the last one's height; an echo that does not raise ref - out at all has not settled."""
     found = []
     for start, amp in pulses(t, i_echo):
-        level = _mean(t, vdiff, start - LEVEL_WINDOW_S, start)
-        window = (np.asarray(t) >= start) & (np.asarray(t) <= start + HEIGHT_WINDOW_S)
-        height = float(np.max(np.asarray(vdiff, float)[window])) - level
+        height, _ = raw_height(t, vdiff, start)
         found.append((start, 20 * math.log10(height / amp) if height > 0 else -math.inf))
     if len(found) < 3:
         raise MeasureError("too few echoes to tell when the output settled")
