@@ -177,11 +177,14 @@ margins: build $(MERGED_NETLIST)
 
 # The frozen block results that tests/test_model.py reads: the model bench's own runs at tt,
 # copied with the coil model that they go with. The test's known figures must follow by hand.
+# The drawn core in build/gds predates the sinks and clamps (no vk or vcl), so the case is
+# taken on the schematic core until the drawing follows.
 MODEL_CASE := tests/cases/model_tt
 model-case: build
-	signoff sim signoff/roapeak.toml model --corner tt --out build/signoff/model-case
+	signoff sim signoff/roapeak.toml model --corner tt --schematic --out build/signoff/model-case
 	@mkdir -p $(MODEL_CASE)
-	cd build/signoff/model-case/spec/model/tt && cp y_*.data noise_out_*.data follower_*.data noise_follower.data bias_1.data offset.txt length.txt $(CURDIR)/$(MODEL_CASE)/
+	cd build/signoff/model-case/spec/model/tt && cp y_*.data noise_out_*.data noise_in_*.data follower_*.data noise_follower.data \
+	  bias_1.data alc_*.data sink.txt ambient.spice offset.txt length.txt $(CURDIR)/$(MODEL_CASE)/
 	cp $(COIL) $(MODEL_CASE)/
 
 clean:

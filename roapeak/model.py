@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from roapeak.measure import NOISE_BAND_HZ, MeasureError, ac_figures, input_noise_na, read_table
-from roapeak.spice import (ROOT, complex_at, element, header_temperature, mismatch_header, ngspice, noise_point,
-                           prepare_deck, printed_values, run_files, spice_number, subcircuit, two_port)
+from roapeak.spice import (ROOT, complex_at, element, header_temperature, logical_lines, mismatch_header, ngspice,
+                           noise_point, prepare_deck, printed_values, run_files, spice_number, subcircuit, two_port)
 BOLTZMANN = 1.380649e-23
 
 # Where the block runs are read. The stage's own poles (the cascode node, 6 to 8 GHz) lie
@@ -23,6 +23,7 @@ CAP_HZ = 100e6        # capacitances as Im(Y)/omega, RB, the follower's midband 
 POLE_HZ = 1e9         # the cascode node's and the follower's poles, the follower's input
 WHITE_HZ = 100e6      # white noise densities
 FLICKER_HZ = 10e3     # 1/f corners
+LOWPASS_HZ = 100e3    # alc's low-pass capacitor, above the Miller rise of its OTA's input at 10 kHz
 
 OFFSET_SAMPLES = 8               # the model bench's short mismatch run
 OFFSET_SEED = 1
@@ -32,31 +33,33 @@ DENSITY_TOP_HZ = 5e9             # the records' noise density goes this high
 
 SIDES = ("m", "d")
 ROLES = ("follower", "sink")     # sf_buffer's devices that set its offset
-# Ports of the stage deck (source v1 to v11)
+# Ports of the stage deck (source v1 to v13)
 STAGE_PORTS = {"in_m": 1, "fb_m": 2, "out_m": 3, "lx_m": 4, "in_d": 5, "fb_d": 6, "out_d": 7, "lx_d": 8,
-               "vcas": 9, "vbp": 10, "cin": 11}
+               "vcas": 9, "vbp": 10, "cin": 11, "vk": 12, "vcl": 13}
 # Ports of the follower deck, per side: (input, vrb, vbn) sources and the output
 FOLLOWER_PORTS = {"m": (1, 2, 3, "out"), "d": (4, 5, 6, "ref")}
 
 # tia_core's ports, and those that the model decks hold at a fixed net (port: net). The decks
 # reach tia_core through the subcircuit core (the model's own ports, written into core.spice),
 # so a new port of tia_core is added here and nowhere else.
-CORE_PORTS = ["in_m", "fb_m", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d", "vcas", "vss", "vbp", "vdd"]
+CORE_PORTS = ["in_m", "fb_m", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d", "vcas", "vss", "vbp", "vdd", "vk", "vcl"]
 CORE_HELD = {}
-MODEL_PORTS = ["in_m", "fb_m", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d", "vcas", "vss", "vbp", "vdd"]
+MODEL_PORTS = ["in_m", "fb_m", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d", "vcas", "vss", "vbp", "vdd", "vk", "vcl"]
 
 # How roapeak_open connects the blocks (subcircuit name: nets, one list per instance). The
 # model's equations assume exactly this, so a changed top level stops the model.
 TOP_LEVEL = {
-    "tia_core": [["in", "fb", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d", "vcas", "vss", "vbp", "vdd"]],
+    "tia_core": [["in", "fb", "out_m", "lx_m", "in_d", "fb_d", "out_d", "lx_d", "vcas", "vss", "vbp", "vdd", "vk", "vcl"]],
+    "alc": [["out_m", "out_d", "vk", "vcl", "alc_en", "vbn", "vbp", "vdd", "vss"]],
     "roapeak_coil": [["vdd", "lx_m"], ["vdd", "lx_d"]],
     "sf_buffer": [["out_m", "out", "vrb", "vbn", "vdd", "vss"], ["out_d", "ref", "vrb", "vbn", "vdd", "vss"]],
     "bias": [["vdd", "vss", "vcas", "vrb", "vbn", "vbp"]],
     "cap_cmim": [["in_d", "vss"]],
 }
-CLOSED_LOOPS = ["in", "in", "in_d", "in_d", "out", "ref", "vdd", "vss", "roapeak_open"]
+CLOSED_LOOPS = ["in", "in", "in_d", "in_d", "out", "ref", "alc_en", "vdd", "vss", "roapeak_open"]
 WIRED_NETS = {"out_m", "out_d", "lx_m", "lx_d", "vcas"}    # wire loads that enter the equations
 BIAS_RAILS = {"vrb", "vbn", "vbp"}                         # held in the block decks: common to both sides
+ALC_RAILS = {"vk", "vcl"}                                  # held at their operating point: AC grounds
 
 
 class ModelError(MeasureError):
@@ -77,7 +80,7 @@ def top_level(text):
             instances.setdefault(nets[-1], []).append(nets[:-1])
             if nets[-1] == "cap_cmim":
                 dummy_input = line
-        elif words[0][0].lower() == "c" and len(words) >= 4 and words[2] == "vss" and words[1] in WIRED_NETS | BIAS_RAILS:
+        elif words[0][0].lower() == "c" and len(words) >= 4 and words[2] == "vss" and words[1] in WIRED_NETS | BIAS_RAILS | ALC_RAILS:
             loads[words[1]] = loads.get(words[1], 0.0) + spice_number(words[3])
         else:
             raise ModelError(f"roapeak_open holds an element the model does not know: {line!r}")
@@ -165,14 +168,18 @@ def lengthened(netlist_text, role, shift):
 class Stage:
     """One gain stage of tia_core at its ports (SI units)."""
     gm1: float          # transconductance in to out with out held: M1 through the cascode
-    tau_x: float        # the cascode node's time constant, Gm(s) = gm1 / (1 + s tau_x)
+    tau_x: float        # the cascode node's time constant, Gm(s) = gm1 (1 - s tau_z) / (1 + s tau_x)
+    tau_z: float        # Cgd1/gm1: in drives x through Cgd1 against M1's current
     gs: float           # the PMOS share's transconductance vbp to out
     cin: float          # in to the AC ground: Cgs1, and Cgd1 with its Miller share at x
+    gin: float          # in's own conductance: the clamp's MPC, and the sink's output conductance
+    tau_m: float        # the pole through which the Miller part cm follows x, from the input's loss
     cio: float          # from out back to in and fb
     cfb: float          # fb to the AC ground: Rf's end, wiring
     cout: float         # out to the AC ground: M2's drain, RD's and Rf's ends, wiring
     clx: float          # RD's end and wiring at lx
     go: float           # the cascode's output conductance
+    ko: float           # its rise with frequency, go + omega^2 ko
     rd: float
     rf: float
     tau_g: float        # a current into x reaches in through Cgd1 as s tau_g times its share at out
@@ -211,6 +218,30 @@ class Vcas:
 
 
 @dataclasses.dataclass(frozen=True)
+class AlcInput:
+    """alc's low-pass at one drain, as out sees it (SI units)."""
+    rl: float           # the low-pass resistor
+    cl: float           # its capacitor, an AC ground above the low-pass corner
+    ca: float           # capacitance at out beside them: the resistor's own, its end
+
+
+@dataclasses.dataclass(frozen=True)
+class Sink:
+    """The ambient sink MKM at in_m, vk held at its operating point (SI units)."""
+    current: float      # its drain current
+    gm: float           # MKM's transconductance from vk
+    noise_white: float  # MKM's channel noise into in_m (A2/Hz)
+    flicker_hz: float   # its 1/f corner
+
+
+@dataclasses.dataclass(frozen=True)
+class Clamp:
+    """One input's clamp at idle: MPC's channel noise into in (A2/Hz) and its 1/f corner."""
+    noise_white: float
+    flicker_hz: float
+
+
+@dataclasses.dataclass(frozen=True)
 class Coil:
     l: float
     r: float
@@ -230,6 +261,9 @@ class Circuit:
     stage: dict          # side: Stage
     follower: dict       # side: Follower
     vcas: Vcas
+    alc: dict            # side: AlcInput
+    sink: Sink
+    clamp: dict          # side: Clamp
     coil: Coil
     photodiode: Photodiode
     c_dummy: float       # the dummy input's cap_cmim
@@ -270,11 +304,15 @@ def read_stage(run_dir, side, temperature):
     rd = 1 / y(port["lx"], port["lx"], DC_HZ).real
     cio = -(y(port["in"], port["out"], CAP_HZ) + y(port["fb"], port["out"], CAP_HZ)).imag / omega
 
-    # cascode transconductance, with the feedthrough from in to out taken out
+    # cascode transconductance, with the feedthrough from in to out taken out. Its value r gm1
+    # at POLE_HZ fits r (1 + s tau_x) = 1 - s tau_z exactly: with q = (1 - r)/s, q = tau_x r + tau_z
     omega_pole = 2 * math.pi * POLE_HZ
     gm_pole = y(port["out"], port["in"], POLE_HZ) - 1j * y(port["in"], port["out"], POLE_HZ).imag
     gm1 = y(port["out"], port["in"], DC_HZ).real
-    tau_x = -gm_pole.imag / gm_pole.real / omega_pole
+    ratio = gm_pole / gm1
+    q = (1 - ratio) / (1j * omega_pole)
+    tau_x = q.imag / ratio.imag
+    tau_z = q.real - tau_x * ratio.real
 
     # a current into the cascode node x (the share's, or M1's drain noise) reaches in
     # through Cgd1 as s tau_g times what it gives at out
@@ -291,15 +329,27 @@ def read_stage(run_dir, side, temperature):
 
     # capacitances to the AC ground: each port's own less its coupling to out and, because
     # roapeak joins them, to each other
+    def own_in(f_hz):
+        in_fb = y(port["in"], port["fb"], f_hz) + y(port["fb"], port["in"], f_hz)
+        return y(port["in"], port["in"], f_hz) + y(port["in"], port["out"], f_hz) + in_fb / 2
+
     in_fb = y(port["in"], port["fb"], CAP_HZ) + y(port["fb"], port["in"], CAP_HZ)
+    gin, tau_g = own_in(DC_HZ).real, into_x.imag / (2 * math.pi * CAP_HZ)
+
+    # the Miller part's loss at POLE_HZ, omega^2 cm tau_m / (1 + (omega tau_m)^2), gives tau_m
+    loss, miller = own_in(POLE_HZ).real - gin, gm1 * tau_g
+    if not 0 < loss < omega_pole * miller / 2:
+        raise ModelError(f"stage {side}: the input's loss {loss:.4g} S at {POLE_HZ:.3g} Hz fits no Miller pole (y_*.data)")
+    tau_m = (omega_pole * miller - math.sqrt((omega_pole * miller) ** 2 - 4 * loss ** 2)) / (2 * loss * omega_pole)
     stage = Stage(
-        gm1=gm1, tau_x=tau_x, gs=y(port["out"], "vbp", DC_HZ).real,
-        cin=(y(port["in"], port["in"], CAP_HZ) + y(port["in"], port["out"], CAP_HZ) + in_fb / 2).imag / omega, cio=cio,
+        gm1=gm1, tau_x=tau_x, tau_z=tau_z, gs=y(port["out"], "vbp", DC_HZ).real,
+        cin=own_in(CAP_HZ).imag / omega, gin=gin, tau_m=tau_m, cio=cio,
         cfb=(y(port["fb"], port["fb"], CAP_HZ) + y(port["fb"], port["out"], CAP_HZ) + in_fb / 2).imag / omega,
         cout=y(port["out"], port["out"], CAP_HZ).imag / omega - cio,
         clx=y(port["lx"], port["lx"], CAP_HZ).imag / omega,
-        go=y(port["out"], port["out"], DC_HZ).real - 1 / rd - 1 / rf, rd=rd, rf=rf,
-        tau_g=into_x.imag / (2 * math.pi * CAP_HZ), noise_white=white, flicker_hz=flicker_hz,
+        go=y(port["out"], port["out"], DC_HZ).real - 1 / rd - 1 / rf,
+        ko=(y(port["out"], port["out"], POLE_HZ) - y(port["out"], port["out"], DC_HZ)).real / omega_pole ** 2, rd=rd, rf=rf,
+        tau_g=tau_g, noise_white=white, flicker_hz=flicker_hz,
         gvo=y(port["out"], "vcas", DC_HZ).real, cvo=to_out.imag / omega_pole,
         cov=-y("vcas", port["out"], POLE_HZ).imag / omega_pole, cvi=-y(port["in"], "vcas", POLE_HZ).imag / omega_pole,
         civ=(y("vcas", port["in"], CAP_HZ) * (1 + 1j * omega * tau_x) / (1j * omega)).real)
@@ -384,6 +434,70 @@ def read_vcas(run_dir):
     return vcas
 
 
+def alc_input(y, side):
+    """rl, cl and ca of Y_A(s) = s cl / (1 + s rl cl) + s ca from Y at LOWPASS_HZ, CAP_HZ and
+    POLE_HZ: cl + ca from Im Y at LOWPASS_HZ, rl from Re Y at CAP_HZ (rl in series with cl, as
+    RB in the follower) and ca from Im Y at POLE_HZ, each less the others' small parts,
+    repeated until they settle."""
+    omega = {f: 2 * math.pi * f for f in (LOWPASS_HZ, CAP_HZ, POLE_HZ)}
+    total = y[LOWPASS_HZ].imag / omega[LOWPASS_HZ]
+    conductance = y[CAP_HZ].real
+    cl, ca = total, 0.0
+    for _ in range(50):
+        ratio = 2 * conductance / (omega[CAP_HZ] * cl) if cl > 0 else math.inf
+        if not (conductance > 0 and 0 < ratio < 1):
+            raise ModelError(f"alc {side}: no resistor in series with a capacitor fits alc_*.data")
+        rl = (1 + math.sqrt(1 - ratio ** 2)) / (2 * conductance)
+        ca = y[POLE_HZ].imag / omega[POLE_HZ] - cl / (1 + (omega[POLE_HZ] * rl * cl) ** 2)
+        cl = (total - ca) * (1 + (omega[LOWPASS_HZ] * rl * cl) ** 2)
+    return AlcInput(rl=rl, cl=cl, ca=ca)
+
+
+def read_alc(run_dir):
+    """alc's input at each drain, from the alc deck's runs alc_1.data (out_m) and alc_2.data (out_d)."""
+    names = [f"{part}(i(v{k}))" for k in (1, 2) for part in ("real", "imag")]
+    inputs = {}
+    for j, side in ((1, "m"), (2, "d")):
+        path = Path(run_dir) / f"alc_{j}.data"
+        table = read_table(path, names)
+        inputs[side] = alc_input({f: -complex_at(table, path, f"i(v{j})", f) for f in (LOWPASS_HZ, CAP_HZ, POLE_HZ)}, side)
+        check_positive(inputs[side], f"alc {side} ({path.name})")
+    return inputs
+
+
+def difference_noise(on, off):
+    """S_w and f_c of the noise that one device adds at a port: the density in `on` less that
+    in `off`, the same run with that device turned off, fitted to S_w (1 + f_c/f)."""
+    low, high = (noise_point(on, f) - noise_point(off, f) for f in (FLICKER_HZ, WHITE_HZ))
+    return white_and_flicker(on, low, high)
+
+
+def read_sink(run_dir):
+    """MKM at the operating point: its current as in_m's DC current less in_d's (the clamps idle
+    alike, and MKD is off), its gm as Re Y(in_m, vk) at DC_HZ, and its noise as in_m's
+    short-circuit noise less that with vk at vss, where MKM is off and every other source at
+    in_m is as it was."""
+    run_dir = Path(run_dir)
+    values = printed_values(run_dir / "sink.txt", ["i(v1)", "i(v5)"])
+    white, flicker_hz = difference_noise(run_dir / "noise_in_m.data", run_dir / "noise_in_m_sink_off.data")
+    sink = Sink(current=values["i(v5)"] - values["i(v1)"], gm=stage_admittance(run_dir)("in_m", "vk", DC_HZ).real,
+                noise_white=white, flicker_hz=flicker_hz)
+    check_positive(sink, "sink MKM (sink.txt, y_12.data, noise_in_m*.data)")
+    return sink
+
+
+def read_clamps(run_dir):
+    """Each clamp's idle noise into its input: the input's short-circuit noise with the sink off
+    less that with vcl at vdd, where MPC is off too."""
+    run_dir = Path(run_dir)
+    clamps = {}
+    for side, on in (("m", "noise_in_m_sink_off.data"), ("d", "noise_in_d.data")):
+        white, flicker_hz = difference_noise(run_dir / on, run_dir / f"noise_in_{side}_clamp_off.data")
+        clamps[side] = Clamp(noise_white=white, flicker_hz=flicker_hz)
+        check_positive(clamps[side], f"clamp {side} (noise_in_{side}*.data)")
+    return clamps
+
+
 def check_positive(block, name, signed=("kf", "g_gates")):
     """Every parameter of a block must be a finite number, and positive unless it is signed."""
     bad = [field.name for field in dataclasses.fields(block) if not math.isfinite(getattr(block, field.name))
@@ -431,7 +545,8 @@ def read_circuit(run_dir, temperature, coil_file=ROOT / "build" / "coil" / "roap
     if not Path(coil_file).is_file():
         raise ModelError(f"{coil_file}: no coil model (make coil)")
     return Circuit(
-        stage=stages, follower=followers, vcas=read_vcas(run_dir),
+        stage=stages, follower=followers, vcas=read_vcas(run_dir), alc=read_alc(run_dir),
+        sink=read_sink(run_dir), clamp=read_clamps(run_dir),
         coil=read_coil(Path(coil_file).read_text()),
         photodiode=read_photodiode((ROOT / "benches" / "photodiode.spice").read_text()),
         c_dummy=c_dummy, c_wire={net: loads.get(net, 0.0) for net in WIRED_NETS},
@@ -454,34 +569,41 @@ def lx_impedance(s, stage, coil, c_wire):
     return 1 / (s * (stage.clx + c_wire + coil.cox / 2) + 1 / (coil.r + s * coil.l))
 
 
-def load_admittance(s, stage, coil, follower, c_wire_out, c_wire_lx):
-    """Y_L at out: the cascode's output conductance, out's capacitance with the wire, the
-    follower's input, and RD in series with lx to the AC ground.
-        Y_L(s) = go + s (Cout + Cw) + Y_F(s) + 1 / (RD + Z_lx(s))
+def alc_admittance(s, alc):
+    """Y_A, alc's low-pass at out: rl into cl, beside ca.
+        Y_A(s) = s cl / (1 + s rl cl) + s ca"""
+    return s * alc.cl / (1 + s * alc.rl * alc.cl) + s * alc.ca
+
+
+def load_admittance(s, stage, coil, follower, alc, c_wire_out, c_wire_lx):
+    """Y_L at out: the cascode's output conductance with its rise, out's capacitance with the
+    wire, the follower's input, alc's low-pass, and RD in series with lx to the AC ground.
+        Y_L(s) = go - s^2 ko + s (Cout + Cw) + Y_F(s) + Y_A(s) + 1 / (RD + Z_lx(s))
         Y_F(s) = gf + s Cf + s^2 kf / (1 + s / omega_sf)"""
     z_lx = lx_impedance(s, stage, coil, c_wire_lx)
     y_follower = follower.gf + s * follower.cf + s ** 2 * follower.kf / (1 + s / (2 * math.pi * follower.f_pole))
-    return stage.go + s * (stage.cout + c_wire_out) + y_follower + 1 / (stage.rd + z_lx)
+    return (stage.go - s ** 2 * stage.ko + s * (stage.cout + c_wire_out) + y_follower + alc_admittance(s, alc)
+            + 1 / (stage.rd + z_lx))
 
 
 def input_admittance(s, stage, y_source):
     """Y_I at in, with the source Y_S beside it. The Miller part of Cin, Cm = gm1 tau_g, reaches
-    x through Cgd1 and follows x's swing through the cascode pole, which gives the input its loss.
-        Y_I(s) = s (Cin - Cm + Cfb) + s Cm / (1 + s tau_x) + Y_S(s)"""
+    x through Cgd1 and follows x's swing through a pole, which gives the input its loss.
+        Y_I(s) = Gin + s (Cin - Cm + Cfb) + s Cm / (1 + s tau_m) + Y_S(s)"""
     miller = stage.gm1 * stage.tau_g
-    return s * (stage.cin - miller + stage.cfb) + s * miller / (1 + s * stage.tau_x) + y_source
+    return stage.gin + s * (stage.cin - miller + stage.cfb) + s * miller / (1 + s * stage.tau_m) + y_source
 
 
 def stage_responses(s, stage, y_source, y_load):
     """v_out per ampere into in (h_in) and into out (h_out), and v_in per ampere into each
-    (g_in, g_out), vcas held. With Gm(s) = gm1 / (1 + s tau_x), G_f = 1/Rf + s Cio and the
-    input admittance Y_I, the nodal equations
+    (g_in, g_out), vcas held. With Gm(s) = gm1 (1 - s tau_z) / (1 + s tau_x), G_f = 1/Rf + s Cio
+    and the input admittance Y_I, the nodal equations
         (Y_I + G_f) v_in - G_f v_out = i_in
         (Gm - G_f) v_in + (Y_L + G_f) v_out = i_out
     give h_in = -(Gm - G_f) / D, h_out = (Y_I + G_f) / D, g_in = (Y_L + G_f) / D and
     g_out = G_f / D, with D = Y_I (Y_L + G_f) + G_f (Y_L + Gm). The forward gain is
     A = (Gm - G_f)/(Y_L + G_f), so h_in = -A / (Y_I + (1 + A) G_f)."""
-    gm = stage.gm1 / (1 + s * stage.tau_x)
+    gm = stage.gm1 * (1 - s * stage.tau_z) / (1 + s * stage.tau_x)
     gf = 1 / stage.rf + s * stage.cio
     y_in = input_admittance(s, stage, y_source)
     determinant = y_in * (y_load + gf) + gf * (y_load + gm)
@@ -517,7 +639,8 @@ def responses(f, circuit):
     sides = {}
     for side in SIDES:
         stage, follower = circuit.stage[side], circuit.follower[side]
-        y_load = load_admittance(s, stage, circuit.coil, follower, circuit.c_wire[f"out_{side}"], circuit.c_wire[f"lx_{side}"])
+        y_load = load_admittance(s, stage, circuit.coil, follower, circuit.alc[side], circuit.c_wire[f"out_{side}"],
+                                 circuit.c_wire[f"lx_{side}"])
         h_in, h_out, g_in, g_out = stage_responses(s, stage, source[side], y_load)
         y_iv, y_ov, y_vi, y_vo = vcas_couplings(s, stage)
         sides[side] = {"h_in": h_in, "h_out": h_out, "g_in": g_in, "g_out": g_out,
@@ -592,10 +715,15 @@ def output_noise(f, circuit, temperature):
         parts[f"M1 {side}"] = drain * stage.gm1 / (stage.gm1 + stage.gs)
         parts[f"share {side}"] = drain * stage.gs / (stage.gm1 + stage.gs)
         parts[f"RB {side}"] = rb_noise(f, circuit.follower[side], temperature)
+        parts[f"alc {side}"] = kt4 * alc_admittance(s, circuit.alc[side]).real * power(0, 1)
+        clamp = circuit.clamp[side]
+        parts[f"clamp {side}"] = clamp.noise_white * (1 + clamp.flicker_hz / f) * power(1, 0)
 
-    # the photodiode's Rs as a current into in through Cj
+    # the photodiode's Rs as a current into in through Cj; the sink's channel noise into in
     y_diode, _ = photodiode_branch(s, circuit.photodiode)
     parts["Rs"] = kt4 * circuit.photodiode.rs * np.abs(to_output(sides, y_vcas, "m", y_diode, 0)) ** 2
+    sink = circuit.sink
+    parts["sink"] = sink.noise_white * (1 + sink.flicker_hz / f) * np.abs(to_output(sides, y_vcas, "m", 1, 0)) ** 2
     parts["followers"] = circuit.follower_noise_white * (1 + circuit.follower_flicker_hz / f)
     return parts
 
@@ -672,7 +800,7 @@ def scale_argument(text):
 
 # --- the run -----------------------------------------------------------------------------
 
-OP_NETS = ["in_m", "out_m", "lx_m", "in_d", "out_d", "lx_d", "vcas", "vbp", "vrb", "vbn"]
+OP_NETS = ["in_m", "out_m", "lx_m", "in_d", "out_d", "lx_d", "vcas", "vbp", "vrb", "vbn", "vk", "vcl"]
 
 
 def core_include(cells_text, ports=CORE_PORTS, held=CORE_HELD):
@@ -724,10 +852,38 @@ def length_deck(op, header, cells, longer):
     return "\n".join(lines) + "\n"
 
 
-def simulate(run_dir, files, samples):
-    """Every block run the model needs, and the full-circuit ac, in the run folder."""
+def ambient_include(amperes):
+    """The op deck's .param of the ambient photocurrent into in_m."""
+    return f"* ambient photocurrent into in_m, written by python -m roapeak.model\n.param i_ambient={amperes:.10g}\n"
+
+
+def read_ambient(run_dir):
+    """The ambient photocurrent (A) that the run folder's blocks were run at."""
+    path = Path(run_dir) / "ambient.spice"
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file (the ambient current of the block runs)")
+    values = [line.split("=", 1)[1] for line in logical_lines(path.read_text()) if line.lower().startswith(".param i_ambient=")]
+    if len(values) != 1:
+        raise ModelError(f"{path}: {len(values)} values of i_ambient, not one")
+    return spice_number(values[0])
+
+
+def with_ambient(text, amperes):
+    """The ac bench's text with its photocurrent source carrying `amperes` of DC."""
+    pattern = re.compile(r"^(iph\s+0\s+pd\s+dc\s+)\S+(\s+ac\s+1\s*)$", re.I | re.M)
+    found = len(pattern.findall(text))
+    if found != 1:
+        raise ModelError(f"the ac bench has {found} lines 'iph 0 pd dc ... ac 1', not one")
+    return pattern.sub(lambda match: f"{match.group(1)}{amperes:.10g}{match.group(2)}", text)
+
+
+def simulate(run_dir, files, samples, ambient=0.0):
+    """Every block run the model needs, and the full-circuit ac, in the run folder, with
+    `ambient` amperes of DC photocurrent into in_m."""
     run_dir = Path(run_dir)
     _, dummy_input = top_level((ROOT / "spice" / "roapeak.spice").read_text())
+    files = dict(files, **{"ambient.spice": run_dir / "ambient.spice"})
+    files["ambient.spice"].write_text(ambient_include(ambient))
 
     # tia_core at the model's ports
     files = dict(files, **{"core.spice": run_dir / "core.spice"})
@@ -741,7 +897,7 @@ def simulate(run_dir, files, samples):
     files["ports.spice"].write_text(ports_include(op, dummy_input))
 
     # stages, followers, the bias at vcas
-    for deck in ("model_stage.sp", "model_follower.sp", "model_bias.sp"):
+    for deck in ("model_stage.sp", "model_follower.sp", "model_bias.sp", "model_alc.sp"):
         ngspice(prepare_deck(ROOT / "benches" / deck, run_dir, files), run_dir, who="model")
 
     # followers' offset over the short mismatch run
@@ -757,9 +913,11 @@ def simulate(run_dir, files, samples):
     (run_dir / "model_length.sp").write_text(length_deck(op, files["header.spice"], files["cells.spice"], run_dir / "longer.spice"))
     ngspice(run_dir / "model_length.sp", run_dir, who="model")
 
-    # the transistors' own response: the ac bench as it stands
-    ngspice(prepare_deck(ROOT / "benches" / "ac.sp", run_dir, files, name="model_circuit_ac.sp",
-                         add_includes=("header.spice", "cells.spice")), run_dir, who="model")
+    # the transistors' own response: the ac bench as it stands, at the same ambient current
+    deck = prepare_deck(ROOT / "benches" / "ac.sp", run_dir, files, name="model_circuit_ac.sp",
+                        add_includes=("header.spice", "cells.spice"))
+    deck.write_text(with_ambient(deck.read_text(), ambient))
+    ngspice(deck, run_dir, who="model")
     shutil.move(run_dir / "ac.data", run_dir / "circuit_ac.data")
 
 
@@ -840,8 +998,11 @@ def parameter_figures(circuit):
     stage, follower, coil, vcas = circuit.stage["m"], circuit.follower["m"], circuit.coil, circuit.vcas
     return {
         "gm1_ms": stage.gm1 * 1e3, "gs_ms": stage.gs * 1e3, "fx_ghz": 1e-9 / (2 * math.pi * stage.tau_x),
+        "fz_ghz": 1e-9 / (2 * math.pi * stage.tau_z),
         "cin_ff": stage.cin * 1e15, "cio_ff": stage.cio * 1e15, "cfb_ff": stage.cfb * 1e15,
         "cm_ff": stage.gm1 * stage.tau_g * 1e15, "cout_ff": stage.cout * 1e15, "clx_ff": stage.clx * 1e15, "go_us": stage.go * 1e6,
+        "gohf_us": stage.ko * (2 * math.pi * POLE_HZ) ** 2 * 1e6, "gin_us": stage.gin * 1e6,
+        "fm_ghz": 1e-9 / (2 * math.pi * stage.tau_m),
         "rd_ohm": stage.rd, "rf_ohm": stage.rf, "a0": forward_gain_dc(stage, coil), "t0": loop_gain_dc(stage, coil),
         "l_nh": coil.l * 1e9, "rcoil_ohm": coil.r, "cox_ff": coil.cox * 1e15,
         "cj_ff": circuit.photodiode.cj * 1e15, "cd_ff": circuit.c_dummy * 1e15,
@@ -852,6 +1013,8 @@ def parameter_figures(circuit):
         "gvo_ms": stage.gvo * 1e3, "cvo_ff": stage.cvo * 1e15, "cov_ff": stage.cov * 1e15, "cvi_ff": stage.cvi * 1e15,
         "civ_ff": stage.civ * 1e15, "gcas_ms": vcas.g_bias * 1e3, "ccas_ff": vcas.c_bias * 1e15,
         "ggates_us": vcas.g_gates * 1e6, "cgates_ff": vcas.c_gates * 1e15,
+        "rl_kohm": circuit.alc["m"].rl * 1e-3, "cl_pf": circuit.alc["m"].cl * 1e12, "ca_ff": circuit.alc["m"].ca * 1e15,
+        "sink_ua": circuit.sink.current * 1e6, "sink_gm_ms": circuit.sink.gm * 1e3,
     }
 
 
@@ -872,6 +1035,8 @@ def model(circuit, temperature, offset=None, mismatch=None, circuit_ac=None):
     stage = circuit.stage["m"]
     figures["gamma"] = stage.noise_white / (4 * BOLTZMANN * temperature * (stage.gm1 + stage.gs))
     figures["flicker_mhz"] = stage.flicker_hz * 1e-6
+    figures["sink_gamma"] = circuit.sink.noise_white / (4 * BOLTZMANN * temperature * circuit.sink.gm)
+    figures["sink_flicker_mhz"] = circuit.sink.flicker_hz * 1e-6
 
     if offset is not None:
         figures["offset_mv"] = largest_magnitude(offset) * 1e3
@@ -928,6 +1093,8 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=OFFSET_SAMPLES, help="mismatch samples of the offset run")
     parser.add_argument("--density", action="store_true", help="also list the input-referred noise density")
     parser.add_argument("--no-sim", action="store_true", help="read the runs already in the folder")
+    parser.add_argument("--ambient-ua", type=float, help="DC photocurrent into in_m, which the sink MKM "
+                                                         "carries (default 0; not with --no-sim)")
     parser.add_argument("--scale", type=scale_argument, action="append", default=[], metavar="NAME=FACTOR",
                         help="scale a named parameter, the blocks not re-run (e.g. rf=1.1)")
     parser.add_argument("--coil-nh", type=float, help="the coils' inductance, R following at the same Q")
@@ -940,10 +1107,15 @@ def main(argv=None):
             raise ModelError("no run folder: give --dir or run as a signoff command bench")
         if args.samples < 2:
             raise ModelError("the offset run needs two samples or more")
+        if args.ambient_ua is not None and args.no_sim:
+            raise ModelError("--ambient-ua sets the block runs' operating point, so it needs them run (not --no-sim)")
+        if args.ambient_ua is not None and not 0 <= args.ambient_ua <= 1e3:
+            raise ModelError(f"--ambient-ua {args.ambient_ua:g}: not a photocurrent from 0 to 1000 uA")
         run_dir = Path(args.dir)
         temperature = corner_temperature(run_dir, args.no_sim) + 273.15
         if not args.no_sim:
-            simulate(run_dir, run_files(), args.samples)
+            simulate(run_dir, run_files(), args.samples, (args.ambient_ua or 0.0) * 1e-6)
+        ambient = read_ambient(run_dir)
         circuit = read_circuit(run_dir, temperature)
         is_changed = bool(args.scale) or args.coil_nh is not None or args.photodiode_ff is not None
         circuit = changed(circuit, args.scale, args.coil_nh, args.photodiode_ff)
@@ -966,6 +1138,8 @@ def main(argv=None):
         print("# input-referred noise density of ref - out, from the model's closed forms")
         for at, value in density_points(curves["f_noise"], curves["input_density"]):
             print(f"# density {at:10.4g} Hz  {value * 1e12:8.3f} pA/sqrt(Hz)")
+    print(f"# ambient photocurrent into in_m: {ambient * 1e6:.4g} uA; the sink MKM carries {circuit.sink.current * 1e6:.4g} uA"
+          f" at gm {circuit.sink.gm * 1e3:.4g} mS")
     print("# shares of the output noise power, 10 kHz to 1 GHz: "
           + ", ".join(f"{name} {100 * share:.1f}%" for name, share in curves["noise_shares"].items()))
     dummy = parameter_figures(dataclasses.replace(circuit, stage={"m": circuit.stage["d"]}, follower={"m": circuit.follower["d"]}))

@@ -50,7 +50,8 @@ def test_top_level_copy_adds_to_each_lx():
     femto = {net: value * 1e15 for net, value in loads.items()}
     assert femto["lx_m"] == pytest.approx(30)
     assert femto["lx_d"] == pytest.approx(30)
-    assert femto["out_m"] == pytest.approx(5)
+    assert femto["out_m"] == pytest.approx(10)
+    assert femto["vk"] == pytest.approx(10)
     # the IP itself and everything else as written
     assert spice.subcircuit(copy, "roapeak") == spice.subcircuit(TOP_LEVEL, "roapeak")
     assert margins.top_level_copy(TOP_LEVEL, "") == TOP_LEVEL

@@ -9,7 +9,7 @@ import pytest
 
 from roapeak import model, spice
 from roapeak.measure import MeasureError
-from roapeak.model import Coil, Follower, ModelError, Photodiode, Stage, Vcas
+from roapeak.model import AlcInput, Clamp, Coil, Follower, ModelError, Photodiode, Sink, Stage, Vcas
 
 CASE = model.ROOT / "tests" / "cases" / "model_tt"
 T = 300.15
@@ -18,8 +18,8 @@ KT4 = 4 * model.BOLTZMANN * T
 
 def stage(**changes):
     """A stage with round numbers: A = 9 at DC into a 0.5556 mS load."""
-    values = dict(gm1=10e-3, tau_x=20e-12, gs=2e-3, cin=200e-15, cio=4e-15, cfb=2e-15, cout=120e-15, clx=5e-15,
-                  go=0.1e-3, rd=800.0, rf=3000.0, tau_g=4e-12, noise_white=3e-22, flicker_hz=5e6,
+    values = dict(gm1=10e-3, tau_x=20e-12, tau_z=0.0, gs=2e-3, cin=200e-15, gin=0.0, tau_m=20e-12, cio=4e-15, cfb=2e-15,
+                  cout=120e-15, clx=5e-15, go=0.1e-3, ko=0.0, rd=800.0, rf=3000.0, tau_g=4e-12, noise_white=3e-22, flicker_hz=5e6,
                   gvo=1.25e-3, cvo=35e-15, cov=90e-15, cvi=50e-15, civ=120e-15)
     values.update(changes)
     return Stage(**values)
@@ -38,8 +38,19 @@ def vcas(**changes):
     return Vcas(**values)
 
 
+NO_ALC = AlcInput(rl=1e30, cl=1e-30, ca=0.0)
+
+
+def alc(**changes):
+    values = dict(rl=48e3, cl=1.08e-12, ca=0.75e-15)
+    values.update(changes)
+    return AlcInput(**values)
+
+
 def circuit(**changes):
     values = dict(stage={"m": stage(), "d": stage()}, follower={"m": follower(), "d": follower()}, vcas=vcas(),
+                  alc={"m": NO_ALC, "d": NO_ALC}, sink=Sink(current=0.26e-6, gm=7.4e-6, noise_white=8.3e-26, flicker_hz=25e3),
+                  clamp={"m": Clamp(noise_white=1.3e-25, flicker_hz=0.4e6), "d": Clamp(noise_white=1.3e-25, flicker_hz=0.4e6)},
                   coil=Coil(l=57e-9, r=45.0, cox=65e-15), photodiode=Photodiode(cj=250e-15, rs=50.0, cpad=50e-15),
                   c_dummy=300e-15, c_wire={"out_m": 5e-15, "out_d": 5e-15, "lx_m": 10e-15, "lx_d": 10e-15, "vcas": 20e-15},
                   follower_noise_white=8e-18, follower_flicker_hz=3e6)
@@ -53,7 +64,7 @@ def test_single_pole_stage_known_answer():
     # Rf 2 kohm, gm 10 mS, no feedthrough, a load of 0.5556 mS: A = (gm - 1/Rf)/(G_L + 1/Rf) = 9,
     # so Zt = -Rf A/(1 + A) = -1800 ohm with its corner at (1 + A)/(2 pi Rf Cin) = 1.5915 GHz
     print("single-pole stage: Zt(0) = -1800 ohm, corner 1.5915 GHz")
-    plain = stage(gm1=10e-3, rf=2000.0, tau_x=0.0, cio=0.0, cfb=0.0, cin=500e-15)
+    plain = stage(gm1=10e-3, rf=2000.0, tau_x=0.0, tau_m=0.0, cio=0.0, cfb=0.0, cin=500e-15)
     load = (10e-3 - 0.5e-3) / 9 - 0.5e-3
     f = np.array([1e3, 1.5915494e9])
     h_in = model.stage_responses(2j * math.pi * f, plain, 0.0, load)[0]
@@ -64,10 +75,10 @@ def test_single_pole_stage_known_answer():
 
 def nodal_solution(s, part, y_source, y_load, i_in, i_out):
     """(v_in, v_out) of the two-node equations solved as a matrix, for comparison with Cramer's rule."""
-    gm = part.gm1 / (1 + s * part.tau_x)
+    gm = part.gm1 * (1 - s * part.tau_z) / (1 + s * part.tau_x)
     gf = 1 / part.rf + s * part.cio
     miller = part.gm1 * part.tau_g
-    y_in = s * (part.cin - miller + part.cfb) + s * miller / (1 + s * part.tau_x) + y_source
+    y_in = part.gin + s * (part.cin - miller + part.cfb) + s * miller / (1 + s * part.tau_m) + y_source
     matrix = np.array([[y_in + gf, -gf], [gm - gf, y_load + gf]])
     return np.linalg.solve(matrix, [i_in, i_out])
 
@@ -75,7 +86,7 @@ def nodal_solution(s, part, y_source, y_load, i_in, i_out):
 @pytest.mark.parametrize("f_hz", [1e6, 1e9, 3e9])
 def test_stage_responses_against_the_nodal_equations(f_hz):
     s = 2j * math.pi * f_hz
-    part, y_source, y_load = stage(), s * 300e-15, 1.5e-3 + s * 150e-15
+    part, y_source, y_load = stage(tau_z=4e-12, gin=10e-6, tau_m=17e-12), s * 300e-15, 1.5e-3 + s * 150e-15
     h_in, h_out, g_in, g_out = model.stage_responses(s, part, y_source, y_load)
     assert (g_in, h_in) == pytest.approx(nodal_solution(s, part, y_source, y_load, 1.0, 0.0), rel=1e-12)
     assert (g_out, h_out) == pytest.approx(nodal_solution(s, part, y_source, y_load, 0.0, 1.0), rel=1e-12)
@@ -107,10 +118,11 @@ def five_node_solution(f, whole, side, into_in, into_out):
         part, buffer = whole.stage[name], whole.follower[name]
         i, o, c = nodes[f"in_{name}"], nodes[f"out_{name}"], nodes["vcas"]
         gf = 1 / part.rf + s * part.cio
-        y_load = model.load_admittance(s, part, whole.coil, buffer, whole.c_wire[f"out_{name}"], whole.c_wire[f"lx_{name}"])
+        y_load = model.load_admittance(s, part, whole.coil, buffer, whole.alc[name], whole.c_wire[f"out_{name}"],
+                                       whole.c_wire[f"lx_{name}"])
         matrix[i, i] = model.input_admittance(s, part, source[name]) + gf
         matrix[i, o] = -gf
-        matrix[o, i] = part.gm1 / (1 + s * part.tau_x) - gf
+        matrix[o, i] = part.gm1 * (1 - s * part.tau_z) / (1 + s * part.tau_x) - gf
         matrix[o, o] = y_load + gf
         matrix[o, c] = part.gvo + s * part.cvo
         matrix[i, c] = -s * part.cvi
@@ -128,7 +140,8 @@ def five_node_solution(f, whole, side, into_in, into_out):
 @pytest.mark.parametrize("f_hz", [1e6, 1e9, 2.5e9])
 @pytest.mark.parametrize("side, into_in, into_out", [("m", 1.0, 0.0), ("m", 1.0, -1.0), ("d", 0.0, 1.0), ("d", 0.3, 1.0)])
 def test_vcas_node_against_the_nodal_equations(f_hz, side, into_in, into_out):
-    whole = circuit(stage={"m": stage(), "d": stage(gm1=11e-3, cov=80e-15, gvo=1e-3)})
+    whole = circuit(stage={"m": stage(tau_z=4e-12, ko=1e-26), "d": stage(gm1=11e-3, cov=80e-15, gvo=1e-3)},
+                    alc={"m": alc(), "d": alc(rl=50e3)})
     f = np.array([f_hz])
     sides, y_vcas = model.responses(f, whole)
     got = model.to_output(sides, y_vcas, side, into_in, into_out)[0]
@@ -154,7 +167,7 @@ def test_shunt_peaked_load_known_answer():
     part, buffer = stage(go=0.0, cout=0.0, clx=0.0), follower(gf=0.0, cf=0.0, kf=0.0)
     coil = Coil(l=57e-9, r=45.0, cox=0.0)
     s = 2j * math.pi * np.array([10e3, 1e9])
-    load = model.load_admittance(s, part, coil, buffer, 0.0, 0.0)
+    load = model.load_admittance(s, part, coil, buffer, NO_ALC, 0.0, 0.0)
     assert 1 / load == pytest.approx(800.0 + 45.0 + s * 57e-9, rel=1e-12)
 
     # half of Cox at lx: 40 fF of oxide and 10 fF of wire give C = 30 fF beside L, which
@@ -221,7 +234,8 @@ def three_node_drain_noise(f, whole, side, cgd1, cgs1, cx, gm2):
     s = 2j * math.pi * f
     part, buffer = whole.stage[side], whole.follower[side]
     gf = 1 / part.rf + s * part.cio
-    y_load = model.load_admittance(s, part, whole.coil, buffer, whole.c_wire[f"out_{side}"], whole.c_wire[f"lx_{side}"])
+    y_load = model.load_admittance(s, part, whole.coil, buffer, whole.alc[side], whole.c_wire[f"out_{side}"],
+                                   whole.c_wire[f"lx_{side}"])
     y_source = model.sources(s, whole)[side]
     matrix = np.array([[s * cgs1 + s * cgd1 + part.cfb * s + gf + y_source, -s * cgd1, -gf],
                        [part.gm1 - s * cgd1, gm2 + s * (cx + cgd1), 0],
@@ -233,10 +247,11 @@ def three_node_drain_noise(f, whole, side, cgd1, cgs1, cx, gm2):
 def test_drain_noise_against_a_stage_with_x_as_a_node(f_hz):
     print("drain noise of a stage with x a node: gm1 10 mS, gm2 12 mS, Cgd1 10 fF, Cx 230 fF, Cgs1 140 fF")
     gm1, gm2, cgd1, cx, cgs1 = 10e-3, 12e-3, 10e-15, 230e-15, 140e-15
-    # the stage as the model reads it at its ports: tau_x = (Cx + Cgd1)/gm2, tau_g = Cgd1/gm2,
-    # Cin = Cgs1 + Cgd1 (1 + gm1/gm2) with its Miller part, and no in-out feedthrough. Without the
+    # the stage as the model reads it at its ports: tau_x = tau_m = (Cx + Cgd1)/gm2, tau_z = Cgd1/gm1,
+    # tau_g = Cgd1/gm2, Cin = Cgs1 + Cgd1 (1 + gm1/gm2) with its Miller part, and no in-out feedthrough. Without the
     # cascode pole the model would read 6% high at 2 GHz and 14% at 3 GHz.
-    part = stage(gm1=gm1, tau_x=(cx + cgd1) / gm2, tau_g=cgd1 / gm2, cin=cgs1 + cgd1 * (1 + gm1 / gm2), cio=0.0)
+    part = stage(gm1=gm1, tau_x=(cx + cgd1) / gm2, tau_z=cgd1 / gm1, tau_m=(cx + cgd1) / gm2, tau_g=cgd1 / gm2,
+                 cin=cgs1 + cgd1 * (1 + gm1 / gm2), cio=0.0)
     whole = circuit(stage={"m": part, "d": part}, vcas=vcas(c_bias=1.0))
     f = np.array([f_hz])
     exact = three_node_drain_noise(f_hz, whole, "m", cgd1, cgs1, cx, gm2)
@@ -291,26 +306,31 @@ def frozen():
 def test_frozen_parameters(frozen):
     print("named parameters from the frozen block results at tt")
     got = model.parameter_figures(frozen)
-    known = {"gm1_ms": 16.2257, "gs_ms": 3.95491, "fx_ghz": 7.01400, "cin_ff": 221.850, "cio_ff": 4.21874,
-             "cm_ff": 67.0789, "cout_ff": 132.003, "clx_ff": 3.80027, "go_us": 110.556, "rd_ohm": 795.177,
-             "rf_ohm": 3461.31, "l_nh": 57.1105, "cd_ff": 302.172, "gsf": 0.856084, "kcc": 0.962934,
-             "cc_ff": 1002.56, "cg_ff": 39.7882, "gsink": 0.408245, "cf_ff": 37.1907, "gf_us": 12.0775,
-             "gfneg_us": 24.6687, "rb_kohm": 76.7375, "fsf_ghz": 5.09759, "gvo_ms": 1.20924, "cvo_ff": 32.8320,
-             "cov_ff": 86.7335, "cvi_ff": 46.0780, "civ_ff": 114.517, "gcas_ms": 0.841776, "ccas_ff": 495.080,
-             "ggates_us": -69.7988, "cgates_ff": 230.341, "t0": 12.4718, "a0": 10.0238}
+    known = {"gm1_ms": 16.2042, "gs_ms": 3.95455, "fx_ghz": 9.85402, "fz_ghz": 37.4503, "cin_ff": 222.809,
+             "gin_us": 9.76411, "fm_ghz": 8.48782, "cio_ff": 3.67277, "cm_ff": 58.6550, "cout_ff": 114.607,
+             "clx_ff": 2.67674, "go_us": 110.196, "gohf_us": 10.5131, "rd_ohm": 795.177, "rf_ohm": 3461.31,
+             "l_nh": 57.1105, "cd_ff": 302.172, "gsf": 0.856084, "kcc": 0.962935, "cc_ff": 1002.56, "cg_ff": 39.7881,
+             "gsink": 0.408245, "cf_ff": 37.1907, "gf_us": 12.0775, "gfneg_us": 24.6687, "rb_kohm": 76.7375,
+             "fsf_ghz": 5.09759, "gvo_ms": 1.20675, "cvo_ff": 22.4930, "cov_ff": 75.1281, "cvi_ff": 40.2357,
+             "civ_ff": 115.169, "gcas_ms": 0.841775, "ccas_ff": 495.080, "ggates_us": -51.4709, "cgates_ff": 201.617,
+             "rl_kohm": 47.9199, "cl_pf": 1.07979, "ca_ff": 0.746699, "sink_ua": 0.258962, "sink_gm_ms": 0.00735665,
+             "t0": 12.4588, "a0": 10.0126}
     for name, value in known.items():
         assert got[name] == pytest.approx(value, rel=1e-4), name
 
 
 def test_frozen_model_output(frozen):
-    print("model figures from the frozen block results: 68.26 dBohm, 1.755 GHz, 134.3 nA")
+    print("model figures from the frozen block results: 68.22 dBohm, 1.806 GHz, 134.6 nA")
     figures, curves = model.model(frozen, T, offset=model.offsets(CASE, 8))
-    known = {"zt_db": 68.2638, "bw_ghz": 1.75512, "fhp_mhz": 1.98469, "in_rms_na": 134.338,
-             "offset_mv": 6.01665, "offset_sigma_mv": 3.34759}
+    known = {"zt_db": 68.2247, "bw_ghz": 1.80612, "fhp_mhz": 1.98086, "in_rms_na": 134.573,
+             "offset_mv": 6.01665, "offset_sigma_mv": 3.34759, "sink_gamma": 0.671404}
     for name, value in known.items():
         assert figures[name] == pytest.approx(value, rel=1e-4), name
     assert sum(curves["noise_shares"].values()) == pytest.approx(1.0, rel=1e-9)
-    assert curves["noise_shares"]["Rf m"] == pytest.approx(0.2536, abs=1e-3)
+    assert curves["noise_shares"]["Rf m"] == pytest.approx(0.2470, abs=1e-3)
+    # the sink's 0.26 uA and the clamp's idle current, each under 1% of the noise power
+    assert curves["noise_shares"]["sink"] == pytest.approx(0.0041, abs=2e-4)
+    assert curves["noise_shares"]["clamp m"] == pytest.approx(0.0067, abs=2e-4)
 
 
 def test_frozen_model_against_a_wider_circuit(frozen):
@@ -424,7 +444,7 @@ def test_no_sim_takes_the_temperature_from_the_run_folder(tmp_path, capsys, monk
     folder = run_folder(tmp_path / "tt", frozen, 27)
     assert model.main(["--dir", str(folder), "--no-sim"]) == 0
     at_27 = printed(capsys.readouterr().out)
-    assert at_27["in_rms_na"] == pytest.approx(134.338, rel=1e-4)
+    assert at_27["in_rms_na"] == pytest.approx(134.573, rel=1e-4)
     assert at_27["bw_error_pct"] == pytest.approx(0.0, abs=1e-6)
     # the offset's closed form: 1.869 mV of threshold and 2.243 mV of length (MF 1.584 mV, MS 0.079 mV a side)
     assert (at_27["offset_vt_mv"], at_27["offset_length_mv"]) == pytest.approx((1.8690, 2.2434), rel=1e-3)
@@ -456,17 +476,21 @@ def write_stage_runs(folder, part, c_dummy=300e-15, c_in_fb=3e-15):
     c_in_fb between in and fb, which roapeak shorts."""
     s = 2j * math.pi * DECADES
     cio_in, cio_fb = 0.75 * part.cio, 0.25 * part.cio
-    y = {("out_m", "in_m"): part.gm1 / (1 + s * part.tau_x) - s * cio_in, ("in_m", "out_m"): -s * cio_in,
+    # the Miller part's loss, and out's conductance rising as omega^2: real parts only
+    miller = part.gm1 * part.tau_g
+    loss = (s * miller / (1 + s * part.tau_m)).real
+    y = {("out_m", "in_m"): part.gm1 * (1 - s * part.tau_z) / (1 + s * part.tau_x) - s * cio_in, ("in_m", "out_m"): -s * cio_in,
          ("in_m", "fb_m"): -s * c_in_fb, ("fb_m", "in_m"): -s * c_in_fb,
-         ("in_m", "in_m"): s * (part.cin + cio_in + c_in_fb), ("fb_m", "fb_m"): 1 / part.rf + s * (part.cfb + cio_fb + c_in_fb),
+         ("in_m", "in_m"): part.gin + loss + s * (part.cin + cio_in + c_in_fb),
+         ("fb_m", "fb_m"): 1 / part.rf + s * (part.cfb + cio_fb + c_in_fb),
          ("fb_m", "out_m"): -1 / part.rf - s * cio_fb, ("out_m", "fb_m"): -1 / part.rf - s * cio_fb,
-         ("out_m", "out_m"): part.go + 1 / part.rd + 1 / part.rf + s * (part.cout + part.cio),
+         ("out_m", "out_m"): part.go + 1 / part.rd + 1 / part.rf - (s ** 2).real * part.ko + s * (part.cout + part.cio),
          ("lx_m", "lx_m"): 1 / part.rd + s * part.clx, ("lx_m", "out_m"): -1 / part.rd + 0 * s,
          ("out_m", "lx_m"): -1 / part.rd + 0 * s, ("out_m", "vbp"): part.gs + 0 * s,
          ("in_m", "vbp"): s * part.tau_g * part.gs, ("cin", "cin"): s * c_dummy,
          ("out_m", "vcas"): part.gvo + s * part.cvo, ("in_m", "vcas"): -s * part.cvi,
          ("vcas", "in_m"): s * part.civ / (1 + s * part.tau_x), ("vcas", "out_m"): -s * part.cov,
-         ("vcas", "vcas"): s * 230e-15 - 60e-6 * (DECADES / 1e9) ** 2}
+         ("vcas", "vcas"): s * 230e-15 - 60e-6 * (DECADES / 1e9) ** 2, ("in_m", "vk"): 7.4e-6 - s * 6.9e-15}
     for driven, j in model.STAGE_PORTS.items():
         columns = {}
         for port, k in model.STAGE_PORTS.items():
@@ -480,7 +504,7 @@ def write_stage_runs(folder, part, c_dummy=300e-15, c_in_fb=3e-15):
 
 def test_read_stage_known_answer(tmp_path):
     print("a known stage written as the stage deck's files and read back")
-    part = stage(tau_x=25e-12, cio=4.2e-15)
+    part = stage(tau_x=25e-12, tau_z=4e-12, gin=9.8e-6, tau_m=18e-12, ko=1e-26, cio=4.2e-15)
     write_stage_runs(tmp_path, part)
     got = model.read_stage(tmp_path, "m", T)
     for field in dataclasses.fields(Stage):
@@ -489,7 +513,7 @@ def test_read_stage_known_answer(tmp_path):
 
 def test_read_stage_swapped_rf_sign_fails(tmp_path):
     # Rf entered with the wrong sign of its transfer reads as a negative resistor
-    part = stage()
+    part = stage(tau_z=4e-12, gin=9.8e-6, ko=1e-26)
     write_stage_runs(tmp_path, part)
     path = tmp_path / "y_2.data"
     lines = path.read_text().splitlines()
@@ -567,6 +591,112 @@ def test_read_vcas_known_answer(tmp_path):
         model.read_vcas(tmp_path)
 
 
+def write_noise(path, density):
+    write_columns(path, DECADES, {"onoise_spectrum": np.sqrt(density)})
+
+
+def test_read_sink_and_clamps_known_answer(tmp_path):
+    print("the sink at 0.26 uA (2qI, 25 kHz corner) and both clamps, written as the stage deck's files")
+    write_stage_runs(tmp_path, stage())
+    (tmp_path / "sink.txt").write_text("i(v1) = -5.66e-07\ni(v5) = -3.07e-07\n")
+    sink = 2 * 1.602e-19 * 0.259e-6 * (1 + 25e3 / DECADES)
+    clamp = {"m": 1.34e-25 * (1 + 0.42e6 / DECADES), "d": 1.30e-25 * (1 + 0.40e6 / DECADES)}
+    drain = 2e-27 * (DECADES / 1e8) ** 2    # M1's drain noise through Cgd1, in every run alike
+    write_noise(tmp_path / "noise_in_m_clamp_off.data", drain)
+    write_noise(tmp_path / "noise_in_m_sink_off.data", drain + clamp["m"])
+    write_noise(tmp_path / "noise_in_m.data", drain + clamp["m"] + sink)
+    write_noise(tmp_path / "noise_in_d_clamp_off.data", drain)
+    write_noise(tmp_path / "noise_in_d.data", drain + clamp["d"])
+    got = model.read_sink(tmp_path)
+    # MKM's own current is in_m's less in_d's, whose MKD is off
+    assert got.current == pytest.approx(0.259e-6, rel=1e-9)
+    assert got.gm == pytest.approx(7.4e-6, rel=1e-9)
+    assert (got.noise_white, got.flicker_hz) == pytest.approx((2 * 1.602e-19 * 0.259e-6, 25e3), rel=1e-6)
+    clamps = model.read_clamps(tmp_path)
+    assert (clamps["m"].noise_white, clamps["m"].flicker_hz) == pytest.approx((1.34e-25, 0.42e6), rel=1e-6)
+    assert (clamps["d"].noise_white, clamps["d"].flicker_hz) == pytest.approx((1.30e-25, 0.40e6), rel=1e-6)
+
+    # the runs swapped: the sink's noise would be negative
+    (tmp_path / "noise_in_m.data").rename(tmp_path / "swap.data")
+    (tmp_path / "noise_in_m_sink_off.data").rename(tmp_path / "noise_in_m.data")
+    (tmp_path / "swap.data").rename(tmp_path / "noise_in_m_sink_off.data")
+    with pytest.raises(ModelError, match="noise_in_m.data"):
+        model.read_sink(tmp_path)
+    (tmp_path / "sink.txt").write_text("i(v1) = -5.66e-07\n")
+    with pytest.raises(MeasureError, match="i\\(v5\\)"):
+        model.read_sink(tmp_path)
+
+
+def test_sink_noise_reaches_out_as_a_photocurrent():
+    # at 5 MHz a current into in_m is the photocurrent itself (Cj passes it all), so the sink's
+    # noise referred to the input is its own density
+    whole = circuit()
+    f = np.array([5e6])
+    referred = model.output_noise(f, whole, T)["sink"] / np.abs(model.transimpedance(f, whole)) ** 2
+    sink = whole.sink
+    assert referred[0] == pytest.approx(sink.noise_white * (1 + sink.flicker_hz / 5e6), rel=1e-3)
+    assert model.output_noise(f, whole, T)["clamp m"][0] == pytest.approx(
+        whole.clamp["m"].noise_white * (1 + whole.clamp["m"].flicker_hz / 5e6) * np.abs(model.transimpedance(f, whole)[0]) ** 2,
+        rel=1e-3)
+
+
+def test_alc_input_known_answer(tmp_path):
+    print("alc's low-pass at each drain: 48 kohm into 1.08 pF beside 0.75 fF, and 50 kohm into 1.2 pF")
+    s = 2j * math.pi * DECADES
+    parts = {"m": alc(), "d": alc(rl=50e3, cl=1.2e-12)}
+    for j, side in ((1, "m"), (2, "d")):
+        y = model.alc_admittance(s, parts[side])
+        other = 0.01 * y
+        columns = {f"real(i(v{j}))": -y.real, f"imag(i(v{j}))": -y.imag,
+                   f"real(i(v{3 - j}))": -other.real, f"imag(i(v{3 - j}))": -other.imag}
+        write_columns(tmp_path / f"alc_{j}.data", DECADES, dict(sorted(columns.items())))
+    got = model.read_alc(tmp_path)
+    for side in ("m", "d"):
+        for name in ("rl", "cl", "ca"):
+            assert getattr(got[side], name) == pytest.approx(getattr(parts[side], name), rel=1e-6), (side, name)
+    # above the low-pass corner (3.3 MHz) out sees rl
+    assert model.alc_admittance(2j * math.pi * 100e6, parts["m"]).real == pytest.approx(1 / 48e3, rel=2e-3)
+
+
+def test_alc_input_of_a_plain_capacitor_fails():
+    y = {f: 2j * math.pi * f * 1e-12 for f in (model.LOWPASS_HZ, model.CAP_HZ, model.POLE_HZ)}
+    with pytest.raises(ModelError, match="alc m"):
+        model.alc_input(y, "m")
+
+
+def test_ambient_include_and_the_ac_bench():
+    print("100 uA of ambient light: the op deck's parameter and the ac bench's source")
+    text = model.ambient_include(100e-6)
+    assert ".param i_ambient=0.0001" in text
+    bench = (model.ROOT / "benches" / "ac.sp").read_text()
+    lit = model.with_ambient(bench, 100e-6)
+    assert "iph 0 pd dc 0.0001 ac 1" in lit
+    assert lit.replace("dc 0.0001 ac 1", "dc 0 ac 1") == bench
+    with pytest.raises(ModelError, match="not one"):
+        model.with_ambient(bench.replace("iph 0 pd dc 0 ac 1", "iph 0 pd dc 0 ac 0"), 100e-6)
+    with pytest.raises(ModelError, match="not one"):
+        model.with_ambient(bench + "iph 0 pd dc 0 ac 1\n", 100e-6)
+
+
+def test_read_ambient(tmp_path):
+    with pytest.raises(ModelError, match="ambient.spice"):
+        model.read_ambient(tmp_path)
+    (tmp_path / "ambient.spice").write_text(model.ambient_include(2e-4))
+    assert model.read_ambient(tmp_path) == pytest.approx(2e-4)
+    (tmp_path / "ambient.spice").write_text("* nothing\n")
+    with pytest.raises(ModelError, match="not one"):
+        model.read_ambient(tmp_path)
+
+
+def test_ambient_needs_the_blocks_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    folder = copy_case(tmp_path)
+    assert model.main(["--dir", str(folder), "--no-sim", "--ambient-ua", "100"]) == 1
+    assert "--ambient-ua" in capsys.readouterr().err
+    assert model.main(["--dir", str(folder), "--ambient-ua", "-5"]) == 1
+    assert "-5" in capsys.readouterr().err
+
+
 def test_white_and_flicker_known_answer():
     # S = 1e-22 (1 + 5 MHz/f)
     low, high = 1e-22 * (1 + 5e6 / 1e4), 1e-22 * (1 + 5e6 / 1e8)
@@ -606,10 +736,10 @@ def test_largest_db_error_either_end_and_sign(bump_ghz, sign):
 
 
 def test_peaking_error_is_model_minus_circuit(frozen):
-    print("peaking error: a circuit 2 dB up at 1 GHz reads low; a model with 100 fF of photodiode reads high")
+    print("peaking error: a circuit 3 dB up at 1 GHz reads low; a model with 100 fF of photodiode reads high")
     f = model.sweep(10e3, 20e9)
     base = model.transimpedance(f, frozen)
-    bump = 10 ** (2.0 * np.exp(-np.log(f / 1e9) ** 2 / 0.02) / 20)
+    bump = 10 ** (3.0 * np.exp(-np.log(f / 1e9) ** 2 / 0.02) / 20)
     figures, _ = model.model(frozen, T, circuit_ac=(f, base * bump))
     assert figures["circuit_peaking_db"] > 1.0
     assert figures["peaking_error_db"] == pytest.approx(figures["peaking_db"] - figures["circuit_peaking_db"], abs=1e-12)
@@ -637,8 +767,11 @@ def test_bandwidth_error_needs_a_circuit_bandwidth():
 
 def test_top_level_of_the_project():
     loads, dummy_input = model.top_level((model.ROOT / "spice" / "roapeak.spice").read_text())
-    assert loads["out_m"] == pytest.approx(5e-15)
+    # out_m carries the run to its buffer and the run to alc, 5 fF each
+    assert loads["out_m"] == pytest.approx(10e-15)
     assert loads["lx_d"] == pytest.approx(10e-15)
+    assert loads["vk"] == pytest.approx(10e-15)
+    assert loads["vcl"] == pytest.approx(10e-15)
     assert "cap_cmim" in dummy_input
 
 
@@ -646,6 +779,8 @@ def test_top_level_of_the_project():
     ("xbuf_d out_d ref", "xbuf_d out_m ref"),           # both followers on the main stage
     ("Cw_om out_m vss 5f", "Cw_om out_m vss 5f\nRx out_m vss 1k"),   # an element the model does not know
     ("xopen in in in_d in_d", "xopen in fb in_d in_d"),  # the main loop left open
+    ("xalc out_m out_d vk vcl", "xalc out_d out_m vk vcl"),  # alc's inputs swapped
+    ("Cw_vk vk vss 10f", "Cw_vk vk out_m 10f"),          # a wire load between two signals
 ])
 def test_top_level_changed_fails(old, new):
     text = (model.ROOT / "spice" / "roapeak.spice").read_text()
@@ -664,17 +799,19 @@ def test_core_include_with_the_present_ports():
 
 
 def test_core_include_holds_further_ports():
-    print("a tia_core with vk after vdd: the model's core holds vk at vss")
-    ports = model.CORE_PORTS + ["vk"]
-    text = model.core_include(CORE.format(ports=" ".join(ports)), ports=ports, held={"vk": "vss"})
+    print("a tia_core with a further port vsub after vcl: the model's core ties it to vss")
+    ports = model.CORE_PORTS + ["vsub"]
+    text = model.core_include(CORE.format(ports=" ".join(ports)), ports=ports, held={"vsub": "vss"})
     assert text.splitlines()[1] == f"xcore {' '.join(model.MODEL_PORTS)} vss tia_core"
 
 
 def test_core_include_with_other_ports_fails():
-    # tia_core's ports in another order, and a new port that the model does not hold
+    # tia_core's ports in another order, the ports before vk and vcl, and a new port that the model does not hold
     with pytest.raises(ModelError, match="expects"):
         model.core_include(CORE.format(ports=" ".join(model.CORE_PORTS[::-1])))
-    ports = model.CORE_PORTS + ["vk"]
+    with pytest.raises(ModelError, match="expects"):
+        model.core_include(CORE.format(ports=" ".join(model.CORE_PORTS[:-2])))
+    ports = model.CORE_PORTS + ["vsub"]
     with pytest.raises(ModelError, match="not all held"):
         model.core_include(CORE.format(ports=" ".join(ports)), ports=ports, held={})
 

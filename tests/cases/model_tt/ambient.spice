@@ -1,0 +1,2 @@
+* ambient photocurrent into in_m, written by python -m roapeak.model
+.param i_ambient=0
