@@ -193,13 +193,14 @@ closed forms for the transimpedance, bandwidth, noise and offset of ref - out. W
 omega, each stage is
 
 ```
-Gm(s)   = gm1 / (1 + s tau_x)                                cascode transconductance
+Gm(s)   = gm1 (1 - s tau_z) / (1 + s tau_x)                  cascode transconductance
 Gf(s)   = 1/Rf + s Cio                                       feedback
-Y_I(s)  = s (Cin - Cm + Cfb) + s Cm / (1 + s tau_x) + Y_S     input, Miller part through x
+Y_I(s)  = Gin + s (Cin - Cm + Cfb) + s Cm / (1 + s tau_m) + Y_S   input, Miller part through x
 Y_S(s)  = s Cpad + s Cj / (1 + s Cj Rs)                      the photodiode
 Z_lx(s) = 1 / (s (Clx + Cw_lx + Cox/2) + 1 / (R_L + s L))     the coil to vdd
 Y_F(s)  = gf + s Cf + s^2 kf / (1 + s/omega_sf)               the follower's input
-Y_L(s)  = go + s (Cout + Cw_out) + Y_F + 1 / (RD + Z_lx)      load at out
+Y_A(s)  = s cl / (1 + s rl cl) + s ca                         alc's low-pass at each drain
+Y_L(s)  = go - s^2 ko + s (Cout + Cw_out) + Y_F + Y_A + 1 / (RD + Z_lx)   load at out
 A(s)    = (Gm - Gf) / (Y_L + Gf)                             forward gain
 h_in(s) = -A / (Y_I + (1 + A) Gf)                            out per ampere into in, vcas held
 ```
@@ -209,8 +210,10 @@ Cg). vcas is a node of its own. The bias holds it with its conductance and capac
 both M2 gates load it, and each stage couples into it and out of it through M2, so the main
 stage's swing at out reaches the dummy's out and its own. The noise sums Rf, RD, the
 coil's R, M1 and the share (a drain current into the cascode node, which reaches out
-through the cascode pole), the photodiode's Rs, RB and the followers, each through its own
-transfer. You can run it at any corner of `signoff/roapeak.toml`:
+through the cascode pole), the photodiode's Rs, the sink MKM, the clamps, RB and the
+followers, each through its own transfer. vk and vcl are held at the operating point that
+alc gives them, and the sinks' and clamps' capacitance and the clamp's conductance are read
+in the input admittance at the ports. You can run it at any corner of `signoff/roapeak.toml`:
 
 ```
 signoff sim signoff/roapeak.toml model --corner slow_hot --out build/signoff/model
@@ -228,13 +231,17 @@ photodiode, coil or Rf. Give the run folder of the corner:
 python3 -m roapeak.model --dir build/signoff/model/spec/model/slow_hot --no-sim --photodiode-ff 200
 ```
 
-(also `--coil-nh N` and `--scale NAME=FACTOR`). The corner's temperature is read from the
+(also `--coil-nh N` and `--scale NAME=FACTOR`). With `--ambient-ua N` the blocks run with N uA
+of DC photocurrent into in, which MKM carries, and the model prints MKM's gm (sink_gm_ms)
+and counts its channel noise; `signoff sim sweeps/roapeak.toml model_ambient` runs it at 100
+uA. The model holds vk still, so under light it reads the midband about 0.25 dB high. The corner's temperature is read from the
 run folder's header when $SIGNOFF_TEMP is unset. At fast_cold such predictions came within
 0.03 dB of the transistors' peaking for a 200 fF photodiode, 20 fF more on lx and Rf 8%
 smaller (1.57, 1.61 and 1.26 dB against 1.58, 1.63 and 1.28 dB). The figures below are from
 `signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j
 2 --out build/signoff/model` at commit 4617791, with tia_core extracted. They were not rerun
-by a whole `signoff run`.
+by a whole `signoff run`. They predate the sinks, the clamps and alc; the design notes give
+the model's figures on the present core's schematic (section "The model").
 
 | figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|

@@ -585,7 +585,7 @@ The supply power, judged at tt only (4.56 mW against 6 mW), reaches 5.69 mW at t
 1.9x from cold to hot. No block stopped working and no row was missed, so no crossing became
 a row of the project's own.
 
-## The model (roapeak/model.py; `signoff sim signoff/roapeak.toml model`, tia_core extracted)
+## The model (roapeak/model.py; `signoff sim signoff/roapeak.toml model`)
 
 The model is one command bench. At the run's corner it simulates each block alone with every
 port held at the operating point by a voltage source, reads named small-signal parameters
@@ -596,37 +596,52 @@ decks reach tia_core through the subcircuit core, which the model writes from on
 list, so a new port of tia_core is held there and nowhere else. The SPICE reading and the
 ngspice runs live in roapeak/spice.py, which the margins share.
 
+tia_core's vk and vcl are ports of the model. The op deck includes alc, so vk and vcl come
+from the loop itself. In the dark the integrator rests on its floor and MKM carries 0.08 to
+0.8 uA. Every other deck holds vk and vcl at that operating point, as AC grounds. With
+`--ambient-ua N` the op deck puts N uA of DC photocurrent into in_m, every block runs at the
+operating point that this gives (MKM then carries the light), and the ac bench beside it runs
+with the same DC photocurrent.
+
 | deck | what it holds | what the model reads |
 |---|---|---|
-| benches/model_op.sp | tia_core with its loops closed, the coils and the bias | DC voltages of the ports and the bias rails |
-| benches/model_stage.sp | tia_core with in and fb held apart, vcas and vbp held | each port (vcas too) driven in turn at 10 kHz, 100 kHz ... 1 GHz, and the short-circuit noise current of each out |
+| benches/model_op.sp | tia_core with its loops closed, the coils, the bias and alc, the ambient current into in_m | DC voltages of the ports, the bias rails, vk and vcl |
+| benches/model_stage.sp | tia_core with in and fb held apart, vcas, vbp, vk and vcl held | each port (vcas, vk and vcl too) driven in turn at 10 kHz, 100 kHz ... 1 GHz, the DC current of each in, the short-circuit noise current of each out, and that of each in as biased, with vk at vss and then with vcl at vdd |
+| benches/model_alc.sp | alc alone with its ports held | each drain input driven in turn at the same points |
 | benches/model_follower.sp | both sf_buffer with in, vrb and vbn held, 100 fF comparator loads | each port driven in turn at the same points, and the output noise of ref - out |
 | benches/model_bias.sp | the bias with vcas held and driven, its other rails free | its admittance at vcas at the same points |
 | model_offset.sp, written by the model | 8 copies of the bias and both followers, each with its own mismatch draw (seed 1) | ref - out of each copy |
 | model_length.sp, written by the model | one bias and three followers: as drawn, with the follower sigma_L longer, with the sink sigma_L longer | out of each |
 
-The parameters, how each is read, and their values at tt (the run below). Y(a, b) is the
-current into port a per volt driven at port b, and omega is taken at the frequency named.
+The parameters, how each is read, and their values at tt (the run below, on the schematic
+core). Y(a, b) is the current into port a per volt driven at port b, and omega is taken at
+the frequency named.
 
 | parameter | figure | read as | tt |
 |---|---|---|---|
-| stage transconductance, M1 through the cascode | gm1_ms | Re Y(out, in) at 10 kHz | 16.23 mS |
-| cascode node, as its time constant tau_x | fx_ghz | phase of Y(out, in) at 1 GHz, the in-out feedthrough taken out | 7.01 GHz |
-| input capacitance to ground | cin_ff | Im(Y(in, in) + Y(in, out) + Y(in, fb))/omega at 100 MHz (roapeak joins in and fb) | 221.8 fF |
-| its Miller part at the cascode node, gm1 tau_g | cm_ff | tau_g = Im(Y(in, vbp)/Y(out, vbp))/omega at 100 MHz | 67.1 fF |
-| out to in and fb | cio_ff | -Im(Y(in, out) + Y(fb, out))/omega at 100 MHz | 4.2 fF |
-| out to ground | cout_ff | Im Y(out, out)/omega less cio at 100 MHz | 132.0 fF |
-| lx to ground (RD's end) | clx_ff | Im Y(lx, lx)/omega at 100 MHz | 3.8 fF |
-| output conductance of the cascode | go_us | Re Y(out, out) less 1/RD and 1/Rf at 10 kHz | 110.6 uS |
+| stage transconductance, M1 through the cascode | gm1_ms | Re Y(out, in) at 10 kHz | 16.20 mS |
+| cascode node's pole and Cgd1's zero, Gm = gm1 (1 - s tau_z)/(1 + s tau_x) | fx_ghz, fz_ghz | Y(out, in)/gm1 at 1 GHz, the in-out feedthrough taken out, fitted exactly | 9.85 and 37.5 GHz |
+| input capacitance to ground | cin_ff | Im(Y(in, in) + Y(in, out) + Y(in, fb))/omega at 100 MHz (roapeak joins in and fb) | 222.8 fF |
+| input conductance (the clamp's MPC) | gin_us | the same sum's real part at 10 kHz | 9.76 uS |
+| its Miller part at the cascode node, gm1 tau_g | cm_ff | tau_g = Im(Y(in, vbp)/Y(out, vbp))/omega at 100 MHz | 58.7 fF |
+| the Miller part's pole | fm_ghz | the input's loss at 1 GHz less gin, omega^2 cm tau_m/(1 + (omega tau_m)^2) | 8.49 GHz |
+| out to in and fb | cio_ff | -Im(Y(in, out) + Y(fb, out))/omega at 100 MHz | 3.7 fF |
+| out to ground | cout_ff | Im Y(out, out)/omega less cio at 100 MHz | 114.6 fF |
+| lx to ground (RD's end) | clx_ff | Im Y(lx, lx)/omega at 100 MHz | 2.7 fF |
+| output conductance of the cascode, and its rise as omega^2 ko | go_us, gohf_us | Re Y(out, out) less 1/RD and 1/Rf at 10 kHz; its rise from 10 kHz to 1 GHz | 110.2 and 10.5 uS |
 | RD and Rf | rd_ohm, rf_ohm | 1/Re Y(lx, lx) and -1/Re Y(out, fb) at 10 kHz | 795.2 and 3461 ohm |
 | PMOS share's transconductance | gs_ms | Re Y(out, vbp) at 10 kHz | 3.95 mS |
-| vcas to out through M2 | gvo_ms, cvo_ff | Re Y(out, vcas) at 10 kHz, Im Y(out, vcas)/omega at 1 GHz | 1.21 mS, 32.8 fF |
-| out to vcas (M2's Cgd with the wiring) | cov_ff | -Im Y(vcas, out)/omega at 1 GHz | 86.7 fF |
-| vcas to in (Cgd1 as x follows vcas) | cvi_ff | -Im Y(in, vcas)/omega at 1 GHz | 46.1 fF |
-| in to vcas (M1's swing at x through Cgs2) | civ_ff | Y(vcas, in) = s civ/(1 + s tau_x) at 100 MHz | 114.5 fF |
-| both M2 gates at vcas | ggates_us, cgates_ff | Y(vcas, vcas) at 1 GHz | -69.8 uS, 230.3 fF |
+| vcas to out through M2 | gvo_ms, cvo_ff | Re Y(out, vcas) at 10 kHz, Im Y(out, vcas)/omega at 1 GHz | 1.21 mS, 22.5 fF |
+| out to vcas (M2's Cgd with the wiring) | cov_ff | -Im Y(vcas, out)/omega at 1 GHz | 75.1 fF |
+| vcas to in (Cgd1 as x follows vcas) | cvi_ff | -Im Y(in, vcas)/omega at 1 GHz | 40.2 fF |
+| in to vcas (M1's swing at x through Cgs2) | civ_ff | Y(vcas, in) = s civ/(1 + s tau_x) at 100 MHz | 115.2 fF |
+| both M2 gates at vcas | ggates_us, cgates_ff | Y(vcas, vcas) at 1 GHz | -51.5 uS, 201.6 fF |
 | the bias at vcas | gcas_ms, ccas_ff | Y of the bias deck at 1 GHz | 0.84 mS, 495 fF |
 | drain noise of M1, the share and M2 | gamma, flicker_mhz | out's short-circuit noise at 10 kHz and 100 MHz less 4kT/RD and 4kT/Rf, fitted to S_w (1 + f_c/f) | S_w = 0.85 x 4kT (gm1 + gs), f_c = 7.6 MHz |
+| alc's low-pass at each drain | rl_kohm, cl_pf, ca_ff | Y of the alc deck: Im at 100 kHz, Re at 100 MHz (rl in series with cl), Im at 1 GHz, fitted to Y_A below | 47.9 kohm, 1.08 pF, 0.75 fF |
+| the sink MKM | sink_ua, sink_gm_ms | in_m's DC current less in_d's (MKD is off, the clamps idle alike); Re Y(in_m, vk) at 10 kHz | 0.26 uA, 7.36 uS |
+| MKM's channel noise | sink_gamma, sink_flicker_mhz | in_m's short-circuit noise less that with vk at vss, fitted to S_w (1 + f_c/f) | S_w = 0.67 x 4kT gm (2qI), f_c = 25 kHz |
+| each clamp's idle noise | | each in's short-circuit noise (in_m's with vk at vss) less that with vcl at vdd | 1.34e-25 A2/Hz, f_c = 0.42 MHz |
 | follower gain from its gate | gsf | v(out)/v(vrb) at 10 kHz | 0.856 |
 | coupling share Cc/(Cc + Cg) and the follower's pole | kcc, fsf_ghz | \|H\| from in at 100 MHz and 1 GHz, the high-pass divided out | 0.963, 5.10 GHz |
 | Cc and Cg | cc_ff, cg_ff | Im Y(in, in)/omega and Im Y(vrb, vrb)/omega at 10 kHz | 1003 and 39.8 fF |
@@ -636,7 +651,7 @@ current into port a per volt driven at port b, and omega is taken at the frequen
 | coil | l_nh, rcoil_ohm, cox_ff | build/coil/roapeak_coil.spice | 57.1 nH, 44.9 ohm, 65.0 fF |
 | photodiode | cj_ff | benches/photodiode.spice (Cj, Rs, Cpad) | 250 fF, 50 ohm, 50 fF |
 | dummy input, cap_cmim | cd_ff | Im Y/omega of its own one-port at 100 MHz | 302.2 fF |
-| wire loads | | spice/roapeak.spice | 5 fF on out, 10 fF on lx, 20 fF on vcas |
+| wire loads | | spice/roapeak.spice | 10 fF on out (the buffer's run and alc's), 10 fF on lx, 20 fF on vcas; vk's and vcl's 10 fF lie on held nodes |
 
 Main and dummy stage each get their own set. The model prints the main one as figures and
 the dummy's on a comment line. The bias at vcas has rolled its regulation off by 1 GHz (2.24
@@ -644,13 +659,14 @@ mS at 10 kHz, 0.84 mS at 1 GHz at tt), so its admittance is read where the peaki
 With s = j omega, each stage with vcas held is
 
 ```
-Gm(s)   = gm1 / (1 + s tau_x)                               cascode transconductance
+Gm(s)   = gm1 (1 - s tau_z) / (1 + s tau_x)                 cascode transconductance
 Gf(s)   = 1/Rf + s Cio                                      feedback
-Y_I(s)  = s (Cin - Cm + Cfb) + s Cm / (1 + s tau_x) + Y_S    in, Cm = gm1 tau_g through x
+Y_I(s)  = Gin + s (Cin - Cm + Cfb) + s Cm / (1 + s tau_m) + Y_S   in, Cm = gm1 tau_g through x
 Y_S(s)  = s Cpad + s Cj / (1 + s Cj Rs)  (main), s Cd (dummy) the source at in
 Z_lx(s) = 1 / (s (Clx + Cw_lx + Cox/2) + 1 / (R_L + s L))    lx to vdd through the coil
 Y_F(s)  = gf + s Cf + s^2 kf / (1 + s/omega_sf)              the follower's input
-Y_L(s)  = go + s (Cout + Cw_out) + Y_F + 1 / (RD + Z_lx)     load at out
+Y_A(s)  = s cl / (1 + s rl cl) + s ca                        alc's low-pass
+Y_L(s)  = go - s^2 ko + s (Cout + Cw_out) + Y_F + Y_A + 1 / (RD + Z_lx)   load at out
 A(s)    = (Gm - Gf) / (Y_L + Gf)                            forward gain
 h_in(s) = -A / (Y_I + (1 + A) Gf)                           v(out) per ampere into in
 H_F(s)  = kcc gsf s tau / (1 + s tau) / (1 + s/omega_sf)    follower, tau = RB (Cc + Cg)
@@ -679,8 +695,9 @@ transfer, vcas included. Rf's 4kT/Rf lies between in and out. RD's and the coil'
 4kTR enter out as currents. The photodiode's Rs enters in through Cj. The transistors'
 drain noise S_w (1 + f_c/f) is a current into the cascode node x, of which M2 passes 1/(1 +
 s tau_x) on to out, and Cgd1 s tau_g/(1 + s tau_x) on to in, so the Miller part cm of cin
-does not raise it. It is split between M1 and the share as gm1 : gs. The dummy stage adds
-the same sources behind its 300 fF input. Each follower adds RB's 4kT RB gsf^2 / (1 +
+does not raise it. It is split between M1 and the share as gm1 : gs. The sink MKM's channel noise and each clamp's idle
+noise enter their input as currents, like the photocurrent, and alc's low-pass adds 4kT Re Y_A
+at out. The dummy stage adds the same sources behind its 300 fF input, without a sink. Each follower adds RB's 4kT RB gsf^2 / (1 +
 (omega tau)^2), which integrates to kT/(Cc + Cg) at the gate, and both add their own noise,
 read from their deck less RB's part. The bias rails' own noise reaches both sides nearly
 alike and is not counted.
@@ -702,7 +719,14 @@ both followers or the vcas node, for example `rf=1.1` or `c_bias=1e6` to hold vc
 compare with the ac.data of a transistor run. The temperature is read from the run folder's
 header when $SIGNOFF_TEMP is unset.
 
-The model leaves out three things.
+The model leaves out four things.
+
+- vk moves in the circuit above the loop's bandwidth, because alc holds it through its
+  integrator's output and its floor, not through a capacitor to vss. In the dark MKM's gm
+  (3 to 16 uS) makes this worthless: grounding vk in a scratch copy of the ac bench moved the
+  response by 0.01 dB at 1.5 GHz at tt. Under light it is not: at 100 uA MKM's gm is about
+  1 mS, its gate follows in_m through its Cgd, and the circuit's midband lies 0.26 dB (tt)
+  and 0.23 dB (fast_cold) below the model's, which holds vk.
 
 - vbp moves in the circuit as vcas does, but its share drives x, not out, and its 486 fF
   reservoir holds it; the model holds it still.
@@ -775,14 +799,96 @@ The model leaves out three things.
   mV at tt against the 200-sample sigma of 2.84 mV. Cause: the kit also shifts each
   instance's length by 2 nm (sigma), 1.5% of MF's 0.13 um, which moves out by 1.58 mV a
   side. Fix: the length term, read from model_length.sp (2.92 mV at tt).
+- **alc's load at out left out.** On the new core the model read 1.834 GHz against the
+  transistors' 1.823 GHz at tt, and 0.25 dB high at 1.5 GHz. Cause: alc's low-pass puts
+  48 kohm of rhigh (into 1.08 pF) on each drain, which a scratch copy of the ac bench without
+  it (alc driven from a copy of out_m and out_d) showed to be worth 1.1% of bandwidth and
+  0.17 dB at 1.5 GHz. Fix: the alc deck and Y_A, which follows that copy within 0.003 dB.
+- **The clamp's conductance left out.** The midband then read 0.03 dB high at tt. Cause:
+  MPC idles at about 0.3 uA in weak inversion, so in sees 9.8 uS at DC (4 to 19 uS over the
+  corners). Fix: Gin from the input's real part at 10 kHz.
+- **The sink's current read with the clamp's.** in_m's DC current (0.57 uA at tt) against
+  MKM's gm of 7.4 uS gave a gm/I far below weak inversion. Cause: the clamp's idle current
+  flows into in_m too. Fix: in_m's current less in_d's, whose MKD is off (0.26 uA, gm/I =
+  28/V).
+- **The cascode's zero read alone.** On the schematic core |Y(out, in)| at 2 to 5 GHz lies up
+  to 7% above gm1/(1 + s tau_x) with the phase fitted at 1 GHz, because Cgd1 feeds x against
+  M1's current (a right-half-plane zero, Cgd1 = 69 fF at tt). Fitting gm1 (1 - s tau_z)/(1 + s
+  tau_x) at 1 GHz follows Y(out, in) within 0.1% to 5 GHz, but alone it moved tau_x from 20.5
+  to 16.2 ps, which took 17% of the input's loss at 1 GHz away, and the peaking error rose
+  to +0.20 dB at fast_cold. Fix: the Miller part's own pole tau_m, read from the input's loss,
+  and out's conductance rising as omega^2 (10.5 uS at 1 GHz, 39 uS at 2 GHz at tt), which the
+  single-pole form had left out as well. The peaking error is then -0.012 dB at most.
 - **The documented --no-sim command failed (design review R35).** It stopped with
   "$SIGNOFF_TEMP is not set" outside signoff. Fix: with --no-sim the temperature comes from
   the run folder's header.
 
-### Agreement with the transistors (`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --out build/signoff/model`)
+### Agreement with the transistors on the schematic core (`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --schematic --out build/signoff/model`)
 
-These figures are from the extracted core of the present drawing (fb pins beside the in
-pins), in the model bench run alone by the command above at commit 4617791. The circuit
+These figures are from the schematic of tia_core with the sinks MKM and MKD and the input
+clamps, and alc, sf_buffer and bias as schematics, in the model bench run alone by the
+command above at commit d14c4e6. The drawn core does not have vk and vcl yet, so nothing
+here was run on an extracted netlist. The circuit figures are the ac bench that the model
+runs beside it. The noise bench figures are from `signoff sim signoff/roapeak.toml noise
+--corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --schematic --out build/signoff/noise`
+on the same netlists. t0 is the model's.
+
+| corner | model bw (GHz) | circuit bw (GHz) | bw error (%) | peaking, model / circuit (dB) | peaking error (dB) | largest error 0.1 to 2 GHz (dB, at GHz) | model zt (dBohm) | circuit zt (dBohm) | model noise (nA rms) | noise bench (nA rms) | t0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8061 | 1.8231 | 0.93 | 0.00 / 0.00 | +0.000 | 0.16 at 2.00 | 68.22 | 68.22 | 134.57 | 134.29 | 12.459 |
+| slow_hot | 1.2868 | 1.2971 | 0.79 | 0.00 / 0.00 | +0.000 | 0.20 at 2.00 | 69.03 | 69.03 | 148.23 | 148.30 | 11.344 |
+| slow_cold | 2.0486 | 2.0611 | 0.61 | 0.00 / 0.00 | +0.000 | 0.16 at 2.00 | 67.24 | 67.24 | 124.69 | 124.30 | 11.857 |
+| fast_cold | 2.1446 | 2.1552 | 0.49 | 0.42 / 0.43 | -0.012 | 0.12 at 2.00 | 67.31 | 67.31 | 124.23 | 123.83 | 13.483 |
+| fast_hot | 1.8180 | 1.8414 | 1.27 | 0.00 / 0.00 | +0.001 | 0.20 at 2.00 | 67.10 | 67.09 | 156.31 | 156.36 | 10.992 |
+
+The row model_bandwidth (at most 10%) is met at every corner, with 1.27% at most (fast_hot),
+and the peaking error is within 0.1 dB at every corner (-0.012 dB at most, at fast_cold). The
+largest dB error lies at the 2 GHz edge of its band, where the response falls about 1.2 dB
+per 100 MHz, so 0.2 dB there is a frequency error of under 1%. The model's noise lies within
+0.32% of the noise bench's. At tt the model splits the output noise power into Rf 49.7% (both
+stages), M1 25.6%, the share 6.3%, the followers' own noise 6.2%, RB 4.8%, the photodiode's Rs
+3.1%, RD 2.3%, the clamps 1.4%, the sink 0.4% and the coils 0.2%. MKM carries 0.08 (slow_cold)
+to 0.79 uA (fast_hot) in the dark, with sink_gamma 0.66 to 0.71, its shot noise 2qI.
+
+| parameter | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| gm1_ms | 16.20 | 13.56 | 16.42 | 19.11 | 16.42 |
+| fx_ghz | 9.85 | 8.03 | 9.36 | 11.60 | 10.11 |
+| fz_ghz | 37.5 | 35.8 | 34.6 | 38.3 | 40.6 |
+| fm_ghz | 8.49 | 6.90 | 7.92 | 10.28 | 8.59 |
+| cin_ff | 222.8 | 215.8 | 224.8 | 233.5 | 226.5 |
+| gin_us | 9.8 | 4.4 | 9.0 | 19.5 | 7.1 |
+| cm_ff | 58.7 | 59.6 | 58.9 | 59.1 | 61.6 |
+| cout_ff | 114.6 | 115.3 | 111.7 | 114.7 | 118.6 |
+| go_us | 110.2 | 124.4 | 63.2 | 95.7 | 203.6 |
+| gohf_us | 10.5 | 13.7 | 8.7 | 8.2 | 12.9 |
+| rl_kohm | 47.9 | 47.5 | 41.9 | 41.9 | 28.6 |
+| cl_pf | 1.08 | 1.18 | 0.98 | 0.98 | 0.99 |
+| sink_ua | 0.26 | 0.40 | 0.08 | 0.31 | 0.79 |
+| sink_gm_ms | 0.0074 | 0.0083 | 0.0031 | 0.0115 | 0.0161 |
+| t0 | 12.46 | 11.34 | 11.86 | 13.48 | 10.99 |
+| a0 | 10.01 | 9.15 | 9.43 | 10.80 | 8.91 |
+
+### Under 100 uA of ambient light (`signoff sim sweeps/roapeak.toml model_ambient --corner tt,fast_cold -j 2 --schematic --out build/signoff/model-ambient`)
+
+The same model with `--ambient-ua 100`, against the ac bench with 100 uA of DC photocurrent,
+on the same schematic netlists. MKM carries 100.2 uA at both corners. Its noise is then the
+largest single source, about 40% of the output noise power, and it is not in the noise bench
+(which runs in the dark), so these noise figures are the model's alone.
+
+| corner | sink_gm_ms | sink_gamma | model bw (GHz) | circuit bw (GHz) | bw error (%) | peaking error (dB) | model zt (dBohm) | circuit zt (dBohm) | model noise (nA rms) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.902 | 0.86 | 1.8101 | 1.8447 | 1.87 | +0.000 | 68.16 | 67.90 | 173.3 |
+| fast_cold | 1.051 | 0.85 | 2.1468 | 2.1667 | 0.92 | -0.073 | 67.25 | 67.03 | 161.9 |
+
+The midband lies 0.26 and 0.23 dB above the circuit's, because the model holds vk (see the
+four things that it leaves out).
+
+### Agreement on the previous drawn core (`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --out build/signoff/model`)
+
+These figures are from the model before the sinks, the clamps and alc, on the extracted core
+of the drawing of that time (fb pins beside the in pins), in the model bench run alone by the
+command above at commit 4617791. The circuit
 figures are the ac bench that the model runs beside it. The noise bench figures are from
 `signoff sim signoff/roapeak.toml noise --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2
 --out build/signoff/noise` on the same netlists.
