@@ -15,9 +15,9 @@ set dummy_l    $rd_l   ;# as long as RD
 set ms_l       0.5     ;# MSM and MSD (PMOS share) gate length
 set ms_w       12.5    ;# MSM and MSD finger width
 set ms_nf      8       ;# fingers of each share device
-set mk_w       5.0     ;# MKM and MKD (ambient sinks) finger width, two fingers, drain shared
+set mk_w       10.0    ;# MKM and MKD (ambient sinks, thick oxide) finger width, two fingers, drain shared
 set mk_l       0.5
-set mk_nf      2
+set mk_nf      2       ;# two tall fingers keep one drain strip on the input
 set mpc_w      3.0     ;# MPCM and MPCD (clamp feed) finger width, two fingers, source shared
 set mpc_l      0.13
 set mpc_nf     2
@@ -73,8 +73,10 @@ if {$out_gds eq "" || [file extension $out_gds] ne ".gds"} {
     set out_gds build/gds/tia_core.gds
 }
 
-# Generator geometry for sg13_lv_nmos and sg13_lv_pmos (checked against each placed cell);
-# the PMOS cell also holds its NWell, 0.31 um around the active area
+# Generator geometry for sg13_lv_nmos, sg13_hv_nmos and sg13_lv_pmos (checked against each
+# placed cell); the PMOS cell also holds its NWell, 0.31 um around the active area. Magic
+# writes ThickGateOx 0.27 um around the active area of a thick-oxide device, and thin
+# active areas must stay 0.27 um beyond that (TGO.b).
 set pitch [expr {$l_gate + 0.38}]
 set ms_pitch [expr {$ms_l + 0.38}]
 set strip_w 0.26
@@ -112,14 +114,16 @@ proc pmos_height {w} {
     return [expr {$w + $well_edge + 0.37}]
 }
 
-# Place one NMOS (gate bar below) or PMOS (gate bar above unless bar is "bottom") with its
-# lower-left corner at x, y; l defaults to M1's for NMOS and the share's for PMOS
+# Place one NMOS (type nmos or hv_nmos, gate bar below) or PMOS (gate bar above unless bar
+# is "bottom") with its lower-left corner at x, y; l defaults to M1's for NMOS and the
+# share's for PMOS
 proc place_fet {name w nf cover x y {type nmos} {l ""} {bar ""}} {
     global l_gate ms_l
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    if {$type eq "nmos"} {
+    if {$type eq "nmos" || $type eq "hv_nmos"} {
         if {$l eq ""} { set l $l_gate }
-        magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l nf $nf diffcov $cover \
+        set device [expr {$type eq "nmos" ? "sg13_lv_nmos" : "sg13_hv_nmos"}]
+        magic::gencell sg13g2::$device $name w $w l $l nf $nf diffcov $cover \
             viasrc 0 viadrn 0 viagate 0 guard 0 topc 0 botc 1 conn_gates 1
         set width [fet_width $nf [expr {$l + 0.38}]]
         set height [fet_height $w]
@@ -524,8 +528,8 @@ set mpc_cell_w [pmos_width $mpc_nf $mpc_pitch]
 set mpc_cell_y [expr {$mpc_active_y1 - 0.37}]
 set rbc_x [expr {-$ring_half + $rbc_gap}]
 set rbc_len [expr {$rbc_l + 0.86}]
-place_fet MKM $mk_w $mk_nf 100 $x_mk $y_mk nmos $mk_l
-place_fet MKD $mk_w $mk_nf 100 [expr {-$x_mk - $mk_cell_w}] $y_mk nmos $mk_l
+place_fet MKM $mk_w $mk_nf 100 $x_mk $y_mk hv_nmos $mk_l
+place_fet MKD $mk_w $mk_nf 100 [expr {-$x_mk - $mk_cell_w}] $y_mk hv_nmos $mk_l
 place_npn QCMB $xc_qb $yc_q
 place_npn QCMA $xc_qa $yc_q
 place_npn QCDB [expr {-$xc_qb}] $yc_q
