@@ -20,8 +20,8 @@ let m2_m_ma = 1e3 * @n.xdut.xopen.xcore.xm2m.nsg13_lv_nmos[ids]
 let m2_d_ma = 1e3 * @n.xdut.xopen.xcore.xm2d.nsg13_lv_nmos[ids]
 let ms_m_ma = 1e3 * abs(@n.xdut.xopen.xcore.xmsm.nsg13_lv_pmos[ids])
 let ms_d_ma = 1e3 * abs(@n.xdut.xopen.xcore.xmsd.nsg13_lv_pmos[ids])
-let mk_m_ma = 1e3 * @n.xdut.xopen.xcore.xmkm.nsg13_lv_nmos[ids]
-let mk_d_ma = 1e3 * @n.xdut.xopen.xcore.xmkd.nsg13_lv_nmos[ids]
+let mk_m_ma = 1e3 * @n.xdut.xopen.xcore.xmkm.nsg13_hv_nmos[ids]
+let mk_d_ma = 1e3 * @n.xdut.xopen.xcore.xmkd.nsg13_hv_nmos[ids]
 
 * RD carries its coil's current
 let rd_m_ma = 1e3 * i(l.xdut.xopen.xcoil_m.l1)
@@ -46,8 +46,8 @@ let lit_m2_m_ma = 1e3 * @n.xdut.xopen.xcore.xm2m.nsg13_lv_nmos[ids]
 let lit_m2_d_ma = 1e3 * @n.xdut.xopen.xcore.xm2d.nsg13_lv_nmos[ids]
 let lit_ms_m_ma = 1e3 * abs(@n.xdut.xopen.xcore.xmsm.nsg13_lv_pmos[ids])
 let lit_ms_d_ma = 1e3 * abs(@n.xdut.xopen.xcore.xmsd.nsg13_lv_pmos[ids])
-let lit_mk_m_ma = 1e3 * @n.xdut.xopen.xcore.xmkm.nsg13_lv_nmos[ids]
-let lit_mk_d_ma = 1e3 * @n.xdut.xopen.xcore.xmkd.nsg13_lv_nmos[ids]
+let lit_mk_m_ma = 1e3 * @n.xdut.xopen.xcore.xmkm.nsg13_hv_nmos[ids]
+let lit_mk_d_ma = 1e3 * @n.xdut.xopen.xcore.xmkd.nsg13_hv_nmos[ids]
 
 let lit_rd_m_ma = 1e3 * i(l.xdut.xopen.xcoil_m.l1)
 let lit_rd_d_ma = 1e3 * i(l.xdut.xopen.xcoil_d.l1)
