@@ -170,6 +170,13 @@ up, it holds these:
   and MKD's, drawn alike, lands on the P+ ring. MPC's gate bars are stacked up to a vcl
   line on Metal4 across the row, and a Metal4 drop from the vdd strap comes down each
   side of the cell to its N+ ring.
+- MKM and MKD are the kit's thick-oxide NMOS (sg13_hv_nmos), each two fingers of 10 um by
+  0.5 um on one shared drain strip, so that each input sees one drain strip. Magic draws
+  ThickGateOx 0.27 um round each active area, and the two areas, 0.6 um apart, merge into
+  one of 5.26 x 10.54 um across both sinks. The nearest thin active area is the npn13G2's
+  ring, 0.53 um beyond it (TGO.b asks for 0.27 um). The 10 um fingers set the depth of the
+  clamp row, so the rhigh row and the bottom of the ring lie 3 um lower than with the
+  thin-oxide sinks' 5 um fingers.
 - The in tracks (Metal2, in_m lower, in_d upper) run under the M1 row, and each M1 half
   reaches its track by three Metal1 stubs. The in_m pin is at the left end of its track
   and the in_d pin at the right end. Each stage's fb pin sits 1 um beyond its in pin, on
@@ -205,9 +212,9 @@ up, it holds these:
   its centre for a feed from above) and runs on to both sides for the clamp wells. Each
   gate bar reaches vbp by a lift from its outer end.
 
-The cell is 48.98 x 50.50 um. The P+ ring joins the vss bus by one via patch, at the left
-side of the cell, and the N+ rings join their source bands alike, so no ring carries any
-stage current. Read from the GDS, the only other vias on the rings' Metal1 are those of
+The cell is 49.18 x 53.49 um (50.50 um high with the thin-oxide sinks). The P+ ring joins
+the vss bus by one via patch, at the left side of the cell, and the N+ rings join their
+source bands alike, so no ring carries any stage current. Read from the GDS, the only other vias on the rings' Metal1 are those of
 the end resistors' terminals, which lead nowhere, and MKD's gate lead, which draws no
 current. The ring also takes the rhigh's current at its outer ends, under 25 uA with b
 clamped at the input's limit of about 1.05 V and about 0.5 uA idle. The two P+ bars of the
@@ -216,8 +223,8 @@ a tie counted only at its contacts (LU.b asks for at most 20 um). The npn13G2's 
 rings carry no contact and so count as no tie.
 
 `signoff run signoff/tia_core.toml` ends SIGNOFF PASS: no DRC error in the kit's deck,
-18 devices (parallel fingers, halves and npn pairs merged) and 14 ports matched by LVS, the
-stage row met at every corner, and the planted fault caught (below). It takes about 20 s.
+22 devices and 14 ports matched by LVS (the count of its report), the stage row met at
+every corner, and the planted fault caught (below). It takes about 20 s.
 
 ### Stage bench
 
@@ -227,24 +234,24 @@ Iref and held by 0.5 pF, as CVBP holds it. Iref is a parameter of each corner in
 signoff/tia_core.toml, read from an operating point of the bias schematic at that corner
 (a scratch deck, not committed):
 
-| corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) |
-|---|---|---|---|---|
-| corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) | without the sinks and clamps (GHz) |
-|---|---|---|---|---|---|
-| tt | 27.2 | 0.550 | 0.554 | 1.698 | 1.752 |
-| slow_hot | 30.8 | 0.437 | 0.554 | 1.219 | 1.277 |
-| slow_cold | 23.2 | 0.463 | 0.627 | 1.981 | 2.022 |
-| fast_cold | 27.3 | 0.658 | 0.544 | 2.102 | 2.140 |
-| fast_hot | 43.2 | 0.477 | 0.473 | 1.691 | 1.750 |
+| corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) | with thin-oxide sinks (GHz) | without the sinks and clamps (GHz) |
+|---|---|---|---|---|---|---|
+| tt | 27.2 | 0.550 | 0.554 | 1.693 | 1.698 | 1.752 |
+| slow_hot | 30.8 | 0.437 | 0.554 | 1.213 | 1.219 | 1.277 |
+| slow_cold | 23.2 | 0.463 | 0.627 | 1.977 | 1.981 | 2.022 |
+| fast_cold | 27.3 | 0.658 | 0.544 | 2.098 | 2.102 | 2.140 |
+| fast_hot | 43.2 | 0.477 | 0.472 | 1.684 | 1.691 | 1.750 |
 
-vbp, out and the bandwidths are those of `signoff run signoff/tia_core.toml` on the
-extracted core of the present drawing (the last column on the previous drawing, before
-the sinks and clamps); the bench holds vk at 0 and vcl from a replica copy. vbp agrees
-with the bias schematic's within 1 mV at every corner. The row asks for 1.0 GHz, so
-slow_hot keeps 22%. The sinks and clamps took 4.5% at slow_hot, mostly their devices'
-own capacitance (the wiring added 5 fF to each input). In a scratch copy of the deck at
-slow_hot on the drawing before them, 140 fF on out_m in place of 40 fF gave 1.11 GHz and
-220 fF gave 1.00 GHz.
+vbp, out and the stage bandwidth are those of `signoff run signoff/tia_core.toml` on the
+extracted core of the present drawing, with the thick-oxide sinks. The next column is the
+same run on the drawing with thin-oxide sinks (sg13_lv_nmos, two 5 um fingers), and the
+last on the drawing before the sinks and clamps. The bench holds vk at 0 and vcl from a
+replica copy. vbp agrees with the bias schematic's within 1 mV at every corner. The row
+asks for 1.0 GHz, so slow_hot keeps 21%. The sinks and clamps took 5.0% at slow_hot (4.5%
+with the thin-oxide sinks), mostly their devices' own capacitance, since the wiring added
+only 5.8 and 6.5 fF to the inputs. In a scratch copy of the deck at slow_hot on the
+drawing before them, 140 fF on out_m in place of 40 fF gave 1.11 GHz and 220 fF gave
+1.00 GHz.
 
 ### Failures and fixes
 
@@ -314,6 +321,10 @@ slow_hot on the drawing before them, 140 fF on out_m in place of 40 fF gave 1.11
   the GDS holds 9 (design review R30). Fix: vss labelled on Metal3 too, the table redone
   at ff 1.26 V 125 C from benches/feeds.sp with MKM's sink, and the pins that the level
   above must join written in the README's ports table.
+- After the schematic's sinks became sg13_hv_nmos, `make feeds` stopped with "no such
+  device or model name n.xdut.xopen.xcore.xmkm.nsg13_lv_nmos", because benches/feeds.sp
+  still probed the thin-oxide model inside MKM and MKD. Fix: the probes name
+  nsg13_hv_nmos, and the table in section "Feed branches" is from that run.
 
 ### Extracted capacitance (C only, `signoff run signoff/tia_core.toml`)
 
@@ -325,35 +336,41 @@ main's own.
 
 | net | main | dummy | largest parts of the main net (fF) |
 |---|---|---|---|
-| in | 17.14 fF | 17.24 fF | vss 10.72, in_d 2.62, x_m 1.58, b_m 1.07, vdd 0.34, vk 0.28, vcl 0.16, fb_m 0.16 |
+| in | 17.89 fF | 18.00 fF | vss 11.25, in_d 2.62, x_m 1.58, b_m 1.08, vk 0.48, vdd 0.34, vcl 0.18, fb_m 0.16 |
 | x | 57.68 fF | 57.73 fF | vss 23.54, out_m 17.71, vdd 5.58, x_d 5.35, vcas 2.06, vbp 1.74, in_m 1.58 |
 | out | 21.20 fF | 21.20 fF | x_m 17.71, vss 1.83, vcas 1.10, RD body 0.29, out_d 0.10, Rf body 0.08 |
 | lx | 1.15 fF | 1.15 fF | vss 0.77, RD body 0.29, lx_d 0.05 |
 | fb | 0.65 fF | 0.65 fF | vss 0.35, in_m 0.16, Rf body 0.11, vdd 0.03 |
-| b | 4.87 fF | 4.87 fF | vss 2.44, in_m 1.07, vdd 0.74, vcl 0.47, vk 0.07 |
+| b | 5.13 fF | 5.13 fF | vss 2.69, in_m 1.08, vdd 0.74, vcl 0.48, vk 0.06 |
 
-vdd carries 48.39 fF (19.07 of it to vbp), vbp 25.30 fF, vcl 5.23 fF and vk 2.14 fF. The
-whole cell holds 232.9 fF of wiring (191.0 fF before the sinks and clamps). The mirrored x
+vdd carries 48.19 fF (19.07 of it to vbp), vbp 25.30 fF, vcl 5.18 fF and vk 2.82 fF. The
+whole cell holds 235.2 fF of wiring (232.9 fF with the thin-oxide sinks, 191.0 fF before
+the sinks and clamps). b gained 0.26 fF on the longer riser down to the rhigh row. The mirrored x
 routing brought x_m and x_d within 0.05 fF of each other (56.63 and 53.48 fF before), at
 the cost of 2.4 fF more between them, since both tracks now cross all four halves.
 
 The budgets are at most 30 fF on each drain node, 20 fF on each input node with its fb
-wire (which the top level joins to it: 17.47 fF main, 17.57 fF dummy), 10 fF more on
+wire (which the top level joins to it: 18.22 fF main, 18.33 fF dummy), 10 fF more on
 each input from the sink and 5 fF from the clamp, equal main to dummy, and 0.5 fF from
 out to in and fb in each stage:
 
 | added to the input | main | dummy | budget |
 |---|---|---|---|
-| by MK, its gate lead and the in bus and lead | 2.31 fF | 3.01 fF | 10 fF |
-| by the clamp (npn pair, MPC, b wire, vcl, well) | 2.69 fF | 2.69 fF | 5 fF |
-| in all, against the drawing before them | 5.00 fF | 5.70 fF | 15 fF |
+| by MK, its gate lead and the in bus and lead | 3.05 fF | 3.75 fF | 10 fF |
+| by the clamp (npn pair, MPC, b wire, vcl, well) | 2.70 fF | 2.71 fF | 5 fF |
+| in all, against the drawing before them | 5.75 fF | 6.46 fF | 15 fF |
 
 The split comes from a scratch Magic extraction (C only, not committed) of the GDS with
 the clamp devices and their wiring left out and the in bus ended at the lead. The same
 extraction gives exactly the sign-off's figures for the full drawing and for the drawing
-before (12.14 and 11.54 fF), so the three can be subtracted. The dummy gains 0.7 fF more
-from the sink, because its in bus runs under the in_m track where the main's runs under
-its own; in_m to in_d rose from 1.97 to 2.62 fF, which both inputs carry.
+before (12.14 and 11.54 fF), so the three can be subtracted; on the drawing with
+thin-oxide sinks it gave the sink 2.31 and 3.01 fF. The thick-oxide sink adds 0.74 fF to
+each input over the thin one, 0.53 fF (main) to vss beside its drain strip, now 10 um
+long, and 0.20 fF to vk from its 10 um gate fingers. The extracted drain of each sink is
+3.8 um2 of junction with 20.8 um of perimeter, the two fingers' halves of one strip. The
+dummy gains 0.7 fF more from the sink, because its in bus runs under the in_m track where
+the main's runs under its own; in_m to in_d rose from 1.97 to 2.62 fF, which both inputs
+carry.
 
 | stage | out to in | out to fb | out to b | budget |
 |---|---|---|---|---|
@@ -369,11 +386,11 @@ ff at 1.26 V and 125 C (bcs passives) draws the largest current in the operating
 benches/feeds.sp takes an operating point of the whole IP there (schematic, since it
 probes devices by their names; the drawn core's extraction holds only capacitance and
 moves no DC current), first in the dark with alc_en low and then with 200 uA of ambient
-light and alc_en high. In the dark each stage draws 2.134 mA through M1, 1.004 mA through
+light and alc_en high. In the dark each stage draws 2.136 mA through M1, 1.005 mA through
 RD and 1.131 mA through its share (the dummy's figures, which neither sink nor loop moves).
-Under the light MKM sinks 0.214 mA, the light and 15 uA that the first-cut alc leaves in
-Rf. The feeds are sized for both stages' dark current with MKM's sink on top, 4.48 mA at
-vss, and for 1.131 mA a share at vdd. The widths come from the script's variables (its
+Under the light MKM sinks 0.201 mA, the light and 0.6 uA that alc leaves in Rf. The feeds
+are sized for both stages' dark current with MKM's sink on top, 4.47 mA at vss, and for
+1.131 mA a share at vdd. The widths come from the script's variables (its
 `feed` lines) and the generators' strips, and the cut counts from the GDS. The limit is
 1 mA/um for every branch of the vss and vdd feeds, whose metal allows 1 mA/um on Metal1 and
 2 mA/um on Metal2 to Metal5, and 0.4 mA for a via cut (the kit's LEF technology data).
@@ -383,12 +400,12 @@ vss, and for 1.131 mA a share at vdd. The widths come from the script's variable
 | M1 source strip, inner (two fingers) | Metal1 | 0.26 um | 0.096 mA past its via row (0.178 mA in all) | 0.37 mA/um |
 | one M1 source strip to the vss bus | Via1 | 5 cuts | 0.178 mA | 0.036 mA a cut |
 | vss bus, each end, inside the row and out to its pin, both pins joined | Metal2 and Metal3 | 2.20 um each | 2.24 mA, about half in each | 0.51 mA/um |
-| vss bus, as above, one pin alone | Metal2 and Metal3 | 2.20 um each | 4.48 mA | 1.02 mA/um, over the limit |
+| vss bus, as above, one pin alone | Metal2 and Metal3 | 2.20 um each | 4.47 mA | 1.02 mA/um, over the limit |
 | vss bus, Metal2 to Metal3 | Via2 | 80 cuts between each pin and the row | at most 1.12 mA | 0.014 mA a cut |
-| MK source strip (one finger) | Metal1 | 0.26 um | 0.047 mA past its via row (0.107 mA in all) | 0.18 mA/um |
-| one MK source strip to its band | Via1 | 3 cuts | 0.107 mA | 0.036 mA a cut |
-| MK source band to the vss rail | Via2 | 33 cuts | 0.214 mA | 0.006 mA a cut |
-| vss rail and riser to the vss bus | Metal3 | 1.00 um | 0.214 mA | 0.21 mA/um |
+| MK source strip (one finger) | Metal1 | 0.26 um | 0.072 mA past its via row (0.100 mA in all) | 0.28 mA/um |
+| one MK source strip to its band | Via1 | 3 cuts | 0.100 mA | 0.033 mA a cut |
+| MK source band to the vss rail | Via2 | 33 cuts | 0.201 mA | 0.006 mA a cut |
+| vss rail and riser to the vss bus | Metal3 | 1.00 um | 0.201 mA | 0.20 mA/um |
 | vss bus to the P+ ring | Via1 | 10 cuts | none | |
 | P+ ring and bars | Metal1 | 1.0 um | RBC's current only, under 25 uA | |
 | share source strip, inner (two fingers) | Metal1 | 0.26 um | 0.150 mA past its via row (0.283 mA in all) | 0.58 mA/um |
@@ -401,24 +418,24 @@ vss, and for 1.131 mA a share at vdd. The widths come from the script's variable
 | vdd drops to the clamp wells | Metal4 | 0.60 um | none | |
 | share source band to the N+ ring | Via1 | 16 cuts | none | |
 | N+ rings | Metal1 | 1.0 um | none | |
-| lx pin to RD | Metal2 | 3.96 um | 1.004 mA | 0.25 mA/um |
-| RD's top and bottom terminals | Via1 | 9 cuts each | 1.004 mA | 0.112 mA a cut |
-| RD drop to the out band | Metal2 | 1.20 um | 1.004 mA | 0.84 mA/um |
-| out band beside the RD drop | Metal2 | 1.23 um | 0.878 mA (14 of the 16 drain strips) | 0.71 mA/um |
+| lx pin to RD | Metal2 | 3.96 um | 1.005 mA | 0.25 mA/um |
+| RD's top and bottom terminals | Via1 | 9 cuts each | 1.005 mA | 0.112 mA a cut |
+| RD drop to the out band | Metal2 | 1.20 um | 1.005 mA | 0.84 mA/um |
+| out band beside the RD drop | Metal2 | 1.23 um | 0.879 mA (14 of the 16 drain strips) | 0.71 mA/um |
 
 A source strip carries the current of its contacts on one side of its via row. The
 contacts are spread evenly along the finger, so past its via row a strip carries 54% (M1)
-and 53% (share) of its current; MK's via row sits above the middle of its fingers, so 44%
-of the strip lies below it. Metal2 and Metal3 have the same sheet resistance
+and 53% (share) of its current; MK's via row sits near the top of its 10 um fingers, so
+72% of the strip lies below it. Metal2 and Metal3 have the same sheet resistance
 (0.103 ohm a square in the LEF), so each layer of the vss bus carries about half of its
-current. With one vss pin left open the bus would carry 4.48 mA at the other end, 1.02
+current. With one vss pin left open the bus would carry 4.47 mA at the other end, 1.02
 mA/um, so the level above must join both vss pins. The vdd strap is doubled along the
 whole rail; fed from above, each half carries one share's current. Fed instead at one
 Metal3 end pin, that end would take both shares' 2.262 mA through 1.6 um of Metal3 before
-the first via3 cuts, 1.41 mA/um, so the level above must feed vdd from above. The
-operating points in the dark with alc_en low showed vk at 0.262 V rather than at vss, and
-MKM sinking 39 uA with no light (ff 1.26 V 125 C; 29 uA at fast_hot in the same bench), which is a matter
-for the alc block; the feeds are sized for more than that.
+the first via3 cuts, 1.41 mA/um, so the level above must feed vdd from above. In the
+dark with alc_en low, vk sits at 0.077 V and the thick-oxide MKM sinks 1.7 nA. With the
+thin-oxide sinks the same bench gave vk at 0.262 V, 39 uA in MKM and 0.214 mA under the
+light.
 
 The x nodes carry the stage current too, but they are not feeds. The share drain drop
 (Metal3, 1.20 um) carries 1.131 mA (0.94 mA/um), with 9 via2 cuts at each end (0.126 mA a
