@@ -523,6 +523,7 @@ tag fb_d metal2 [expr {-$rf_x2}] $in_d_lo [expr {-$rf_x1}] $in_d_hi
 require {abs($in_m_lo - $in_m_bottom) < 0.001} "the clamp row's plan misreads the in tracks"
 require {$cwell_y2 + $well_space <= $y_rf - 0.2} "the clamp well runs into Rf"
 require {$yc_q + $npn_above <= $y_m1} "the npn runs into the M1 row"
+require {$npn_gap + 0.2 >= 0.54} "the npn's active area is too near the sinks' ThickGateOx"
 set mpc_cell_x [expr {$mpc_active_x1 - $well_edge}]
 set mpc_cell_w [pmos_width $mpc_nf $mpc_pitch]
 set mpc_cell_y [expr {$mpc_active_y1 - 0.37}]
