@@ -179,7 +179,7 @@ class Stage:
     cout: float         # out to the AC ground: M2's drain, RD's and Rf's ends, wiring
     clx: float          # RD's end and wiring at lx
     go: float           # the cascode's output conductance
-    ko: float           # its rise with frequency, go + omega^2 ko
+    ko: float           # its rise with frequency, go + omega^2 ko (signed: about 0 on some corners)
     rd: float
     rf: float
     tau_g: float        # a current into x reaches in through Cgd1 as s tau_g times its share at out
@@ -498,7 +498,7 @@ def read_clamps(run_dir):
     return clamps
 
 
-def check_positive(block, name, signed=("kf", "g_gates")):
+def check_positive(block, name, signed=("kf", "g_gates", "ko")):
     """Every parameter of a block must be a finite number, and positive unless it is signed."""
     bad = [field.name for field in dataclasses.fields(block) if not math.isfinite(getattr(block, field.name))
            or (field.name not in signed and not getattr(block, field.name) > 0)]
