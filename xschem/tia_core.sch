@@ -89,11 +89,12 @@ carries 0.4 uA with its gate at 0 V and 3.7 uA at the 0.1 V that the integrator 
 into 12 mV at out_m in the dark; this one carries 1.5 nA there. 20u for 200 uA at slow_cold with vk at 0.97 V, the
 integrator's top at 1.14 V; 9.5 fF on in_m. MKD, its copy on in_d, has its gate on vss: off, it matches the capacitance.} 900 -560 0 0 0.3 0.3 {}
 T {Clamp, one per input, matched main to dummy. Two npn13G2 (Nx = 1 each) from the input to vss sink the overload; their base b
-is fed from the input by MPC (6u/0.13u, 2 fingers), whose gate vcl sits one PMOS knee below a replica of M1's gate voltage
-(alc). Idle, MPC carries about 0.2 uA into RBC (rhigh 0.5u x 18u, 49 kohm), so b sits at 10 to 25 mV and the npn are off:
-no diode leakage at 125 C. A rise of about 0.15 V at the input turns MPC on and b follows the input, so the npn hold it
-near 1.05 V with 5 mA. Two npn rather than one: one alone holds 5 mA only at 1.17 V at -40 C hbt wcs (above vdd).
-MPC is 6u wide so that b charges within the 0.3 ns edge. About 9 fF on each input (npn 5 fF, MPC 4 fF).} 900 -440 0 0 0.3 0.3 {}
+is fed from the input by MPC (10u/0.13u, 2 fingers), whose gate vcl sits one PMOS knee below a replica of M1's gate voltage
+(alc, whose replica MRP is 6u, so MPC idles at 10/6 of MRS's current, about 0.35 uA at 125 C, into RBC (rhigh 0.5u x 18u,
+49 kohm): b sits at 10 to 25 mV and the npn are off, with no diode leakage at 125 C. A rise of about 0.15 V at the input
+turns MPC on and b follows the input, so the npn hold it near 1.05 V with 5 mA. Two npn rather than one: one alone holds
+5 mA only at 1.17 V at -40 C hbt wcs (above vdd). MPC is 10u wide so that b charges within the 0.3 ns edge: with 6u the
+extracted core's input peaked at 1.167 V at slow_hot. About 13 fF on each input (npn 5 fF, MPC 8 fF).} 900 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MKM l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 1 {name=l100 lab=in_m}
 C {lab_pin.sym} 980 100 0 0 {name=l101 lab=vk}
@@ -104,7 +105,7 @@ C {lab_pin.sym} 1180 70 0 1 {name=l104 lab=in_d}
 C {lab_pin.sym} 1140 100 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 1180 130 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1180 100 0 1 {name=l107 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 260 0 0 {name=MPCM l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 260 0 0 {name=MPCM l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 230 0 1 {name=l108 lab=in_m}
 C {lab_pin.sym} 980 260 0 0 {name=l109 lab=vcl}
 C {lab_pin.sym} 1020 290 0 1 {name=l110 lab=b_m}
@@ -122,7 +123,7 @@ C {lab_pin.sym} 1260 260 0 1 {name=l119 lab=vss}
 C {sg13g2_pr/rhigh.sym} 1080 400 0 0 {name=RBCM w=0.5e-6 l=18e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 370 0 1 {name=l120 lab=b_m}
 C {lab_pin.sym} 1080 430 0 1 {name=l121 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 260 0 0 {name=MPCD l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 260 0 0 {name=MPCD l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 230 0 1 {name=l122 lab=in_d}
 C {lab_pin.sym} 1380 260 0 0 {name=l123 lab=vcl}
 C {lab_pin.sym} 1420 290 0 1 {name=l124 lab=b_d}
