@@ -321,10 +321,14 @@ def tail_mv(t, vdiff, i_echo, delay_s=50e-9):
     return (before - at) * 1e3
 
 
-def step_figures(t, out_m, i_amb, tol=DC_TOL_V):
-    """From a step of ambient light up and back down: the time after each edge until out_m
-    stays within tol of its dark value (the mean over the 200 ns before the step), and the
-    overshoot beyond that value after the first excursion, in percent of the excursion."""
+def step_figures(t, out_m, i_amb, tol=DC_TOL_V, lit_s=1e-6):
+    """From a step of ambient light up and back down: out_m's error against its dark value
+    (the mean over the 200 ns before the step) over the last lit_s of light, the time after
+    each edge until out_m stays within tol of the dark value, and the overshoot beyond that
+    value after the first excursion, in percent of the excursion.
+
+    An edge after which out_m never settles gets no time, and then neither does the slower
+    edge, so that its row fails for want of a figure."""
     t, out_m, i_amb = (np.asarray(a, float) for a in (t, out_m, i_amb))
     top = float(np.max(i_amb))
     lit = i_amb > 0.01 * top
@@ -334,13 +338,15 @@ def step_figures(t, out_m, i_amb, tol=DC_TOL_V):
     full = np.nonzero(i_amb >= 0.99 * top)[0]
     fall = int(full[-1]) + 1
     dark = _mean(t, out_m, t[rise] - 200e-9, t[rise])
-    out = {}
+    out = {"lit_error_mv": abs(_mean(t, out_m, t[fall - 1] - lit_s, t[fall - 1]) - dark) * 1e3}
+    settled = {}
     for name, begin, end in (("up", rise, fall), ("down", fall, len(t))):
         part, times = out_m[begin:end] - dark, t[begin:end]
         outside = np.nonzero(np.abs(part) > tol)[0]
-        if len(outside) and outside[-1] == len(part) - 1:
-            raise MeasureError(f"out_m is still {part[-1] * 1e3:.3g} mV from its dark value at the end of the {name} step")
-        out[f"settle_{name}_us"] = (float(times[outside[-1] + 1]) - float(t[begin])) * 1e6 if len(outside) else 0.0
+        if not len(outside):
+            settled[name] = 0.0
+        elif outside[-1] < len(part) - 1:
+            settled[name] = (float(times[outside[-1] + 1]) - float(t[begin])) * 1e6
         peak = int(np.argmax(np.abs(part)))
         excursion = part[peak]
         if abs(excursion) <= tol:
@@ -348,7 +354,9 @@ def step_figures(t, out_m, i_amb, tol=DC_TOL_V):
             continue
         beyond = -part[peak:] if excursion > 0 else part[peak:]
         out[f"overshoot_{name}_pct"] = max(0.0, float(np.max(beyond))) / abs(excursion) * 100
-    out["settle_us"] = max(out["settle_up_us"], out["settle_down_us"])
+    out.update({f"settle_{name}_us": value for name, value in settled.items()})
+    if len(settled) == 2:
+        out["settle_us"] = max(settled.values())
     out["overshoot_pct"] = max(out["overshoot_up_pct"], out["overshoot_down_pct"])
     return out
 

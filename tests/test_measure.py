@@ -383,6 +383,7 @@ def test_step_known_answer():
     assert got["settle_down_us"] == pytest.approx(3 * math.log(60), rel=0.01)
     assert got["settle_us"] == pytest.approx(got["settle_down_us"])
     assert got["overshoot_pct"] == pytest.approx(0, abs=0.1)
+    assert got["lit_error_mv"] == pytest.approx(0, abs=0.01)
 
 
 def test_step_overshoot_known_answer():
@@ -396,10 +397,13 @@ def test_step_overshoot_known_answer():
 
 
 def test_step_light_offset_counts_against_the_dark_value():
-    # lit, out_m settles 8 mV below its dark value: the up step never settles within 5 mV
+    # lit, out_m settles 8 mV below its dark value: the up step never settles within 5 mV,
+    # so neither it nor the slower edge gets a time, and the lit error reads 8 mV
     t, v, i = step_trace(light_offset=-0.008)
-    with pytest.raises(MeasureError, match="still"):
-        measure.step_figures(t, v, i)
+    got = measure.step_figures(t, v, i)
+    assert "settle_up_us" not in got and "settle_us" not in got
+    assert got["settle_down_us"] > 0
+    assert got["lit_error_mv"] == pytest.approx(8, rel=0.01)
     # 3 mV settles, once the rest of the dip is within 2 mV: 2 us ln(297/2)
     t, v, i = step_trace(light_offset=-0.003)
     assert measure.step_figures(t, v, i)["settle_up_us"] == pytest.approx(2 * math.log(297 / 2), rel=0.01)
