@@ -30,8 +30,8 @@ T {Hold. MEN pulls vk to vss when alc_en is low (inverter MIP, MIN), MST while t
 does not fight the pull-down. All four are 0.5u/2u, so that their off current at 125 C stays a few nA.} -560 -280 0 0 0.3 0.3 {}
 T {vcl. MRB (1u/0.5u on vbp, 1/100 of a share, 6.7 uA at tt) feeds MRN, a 0.5u/0.13u diode at about M1's current
 density, so na follows M1's gate voltage. MRP (6u/0.13u, the clamp's MPC at 6/10 of its width) stands between na and
-vcl and carries MRS's 30 to 200 nA (0.15u/4u on na), so vcl = na - VSG(MRP): at the input's idle voltage MPC carries
-10/6 of that current. CVG cap_cmim 10u x 10u (150 fF) holds vcl through an overload edge.} -560 -210 0 0 0.3 0.3 {}
+vcl and carries MRS's 0.16 to 0.3 uA (0.15u/4u on na), so vcl = na - VSG(MRP): at the input's idle voltage MPC carries
+10/6 of that current, 0.26 uA at slow_hot and 0.45 uA at fast_hot. CVG cap_cmim 10u x 10u (150 fF) holds vcl through an overload edge.} -560 -210 0 0 0.3 0.3 {}
 
 C {iopin.sym} -520 30 0 0 {name=p1 lab=out_m}
 C {iopin.sym} -520 60 0 0 {name=p2 lab=out_d}

@@ -90,7 +90,7 @@ into 12 mV at out_m in the dark; this one carries 1.5 nA there. 20u for 200 uA a
 integrator's top at 1.14 V; 9.5 fF on in_m. MKD, its copy on in_d, has its gate on vss: off, it matches the capacitance.} 900 -560 0 0 0.3 0.3 {}
 T {Clamp, one per input, matched main to dummy. Two npn13G2 (Nx = 1 each) from the input to vss sink the overload; their base b
 is fed from the input by MPC (10u/0.13u, 2 fingers), whose gate vcl sits one PMOS knee below a replica of M1's gate voltage
-(alc, whose replica MRP is 6u, so MPC idles at 10/6 of MRS's current, about 0.35 uA at 125 C, into RBC (rhigh 0.5u x 18u,
+(alc, whose replica MRP is 6u, so MPC idles at 10/6 of MRS's current, 0.26 to 0.47 uA at 125 C, into RBC (rhigh 0.5u x 18u,
 49 kohm): b sits at 10 to 25 mV and the npn are off, with no diode leakage at 125 C. A rise of about 0.15 V at the input
 turns MPC on and b follows the input, so the npn hold it near 1.05 V with 5 mA. Two npn rather than one: one alone holds
 5 mA only at 1.17 V at -40 C hbt wcs (above vdd). MPC is 10u wide so that b charges within the 0.3 ns edge: with 6u the
