@@ -18,7 +18,7 @@ set ms_nf      8       ;# fingers of each share device
 set mk_w       10.0    ;# MKM and MKD (ambient sinks, thick oxide) finger width, two fingers, drain shared
 set mk_l       0.5
 set mk_nf      2       ;# two tall fingers keep one drain strip on the input
-set mpc_w      3.0     ;# MPCM and MPCD (clamp feed) finger width, two fingers, source shared
+set mpc_w      5.0     ;# MPCM and MPCD (clamp feed) finger width, two fingers, source shared
 set mpc_l      0.13
 set mpc_nf     2
 set rbc_w      0.5     ;# RBCM and RBCD rhigh width and length
@@ -28,6 +28,7 @@ set rbc_l      18.0
 set m1_cover   100
 set m2_cover   60      ;# less out-to-x strip coupling on the drain node
 set ms_cover   60      ;# less vdd-to-x strip coupling on the cascode node
+set mpc_cover  50      ;# b-to-in strips shorter than with the 3 um fingers
 
 # Spacings
 set fet_gap    0.6     ;# between FETs in a row
@@ -51,7 +52,7 @@ set npn_pitch  6.7     ;# npn13G2 cells side by side, pSD rings abutted
 set pbar_gap   0.4     ;# npn pSD ring to the P+ bar beside the clamp well
 set cring_gap  0.4     ;# clamp N+ ring to the MPC active area and gate bar
 set lead_gap   1.0     ;# in_m track to the clamp row's in bus
-set rbc_gap    0.6     ;# clamp row to the rhigh row, and the rhigh to the P+ ring
+set rbc_gap    0.6     ;# clamp well and npn to the rhigh row, and the rhigh to the P+ ring
 
 # Current-carrying widths, for the fast_hot currents (vss 1.9 mA a stage, each share 1.06 mA)
 set rd_drop_w  1.2     ;# Metal2 from RD down to its cascode's out band
@@ -334,8 +335,9 @@ set y_vbp_hi [expr {$y_vbp_lo + $track_w}]
 set y_top [expr {$y_vbp_hi + 0.6}]
 
 # Clamp row, top down: the in bus under the in tracks, the npn centres with the vss rail
-# over their emitters, the b wire under the base bars, MPC's gate bar on the vcl line,
-# the rhigh row and the P+ ring
+# over their emitters, the b wire under the base bars and across the lower part of MPC's
+# strips, MPC's gate bar on the vcl line, the rhigh row just under the clamp well and
+# the npn, and the P+ ring
 set in_m_bottom [expr {$y_m1 - 0.3 - $space - 2 * $track_w - $pair_space}]
 set bus_hi [expr {$in_m_bottom - $lead_gap}]
 set bus_lo [expr {$bus_hi - $track_w}]
@@ -345,16 +347,22 @@ set rail_hi [expr {$yc_q + 0.7}]
 set bw_hi [expr {$yc_q - 2.4}]
 set bw_lo [expr {$bw_hi - $track_w}]
 set y_mk [expr {$bus_hi - $mk_w - 0.3}]
-set mpc_active_y1 [expr {$bw_lo - 0.12}]
-set mpc_active_y2 [expr {$mpc_active_y1 + $mpc_w}]
+
+# MPC's active as high as Rf above its well allows, so that the well and the rhigh row
+# below it sit high and the b wire meets the lower part of the strips
+lassign [fet_bands $y_m2 $m2_w $m2_cover] - - rf_out_lo rf_out_hi
+set rf_bottom [expr {($rf_out_lo + $rf_out_hi) / 2 - $rf_l - 0.86 + 0.19}]
+set mpc_active_y2 [expr {floor(($rf_bottom - 0.2 - $well_space - $well_over - $ring_w - $cring_gap) * 200) / 200}]
+set mpc_active_y1 [expr {$mpc_active_y2 - $mpc_w}]
+lassign [fet_bands [expr {$mpc_active_y1 - 0.37}] $mpc_w $mpc_cover] mpc_strip_lo - - mpc_strip_hi
 set vcl_lo [expr {$mpc_active_y1 - 0.8}]
 set vcl_hi [expr {$vcl_lo + 0.6}]
 set cring_y1 [expr {$vcl_lo - $cring_gap - $ring_w}]
 set cring_y2 [expr {$mpc_active_y2 + $cring_gap + $ring_w}]
 set cwell_y1 [expr {$cring_y1 - $well_over}]
 set cwell_y2 [expr {$cring_y2 + $well_over}]
-set y_rbc [expr {min($cwell_y1, $yc_q - $npn_below, $y_mk - 0.35) - $rbc_gap - 0.43}]
-set ring_y1 [expr {$y_rbc - 0.43 - $rbc_gap - $ring_w}]
+set y_rbc [expr {min($cwell_y1, $yc_q - $npn_below) - $rbc_gap - 0.43}]
+set ring_y1 [expr {min($y_rbc - 0.43, $y_mk - 0.35) - $rbc_gap - $ring_w}]
 set ring_y2 [expr {$y_top + $ring_w}]
 
 # M1 row: dummy, M1MA, M1DA, M1DB, M1MB, dummy
@@ -535,8 +543,8 @@ place_npn QCMB $xc_qb $yc_q
 place_npn QCMA $xc_qa $yc_q
 place_npn QCDB [expr {-$xc_qb}] $yc_q
 place_npn QCDA [expr {-$xc_qa}] $yc_q
-place_fet MPCM $mpc_w $mpc_nf 100 $mpc_cell_x $mpc_cell_y pmos $mpc_l bottom
-place_fet MPCD $mpc_w $mpc_nf 100 [expr {-$mpc_cell_x - $mpc_cell_w}] $mpc_cell_y pmos $mpc_l bottom
+place_fet MPCM $mpc_w $mpc_nf $mpc_cover $mpc_cell_x $mpc_cell_y pmos $mpc_l bottom
+place_fet MPCD $mpc_w $mpc_nf $mpc_cover [expr {-$mpc_cell_x - $mpc_cell_w}] $mpc_cell_y pmos $mpc_l bottom
 place_rhigh RBCM $rbc_w $rbc_l $rbc_x $y_rbc
 place_rhigh RBCD $rbc_w $rbc_l [expr {-$rbc_x - $rbc_len}] $y_rbc
 
@@ -613,12 +621,16 @@ foreach side {-1 1} {
     }
 }
 
-# MPC: source up to the in bus, drains on the b wire, which runs on over the base bars to
-# the rhigh's inner end; gate bar widened and stacked up to the vcl line (Metal4)
+# MPC: source from the top of its strip up to the in bus, drains on the b wire, which runs
+# on over the base bars to the rhigh's inner end; gate bar widened and stacked up to the
+# vcl line (Metal4)
 set rbc_b [expr {$rbc_x + $rbc_len - 0.19}]
+require {$mpc_strip_hi - 0.6 >= $bw_hi + $space} "MPC's source via runs into the b wire"
+require {$bw_lo >= $mpc_strip_lo} "the b wire misses MPC's drain strips"
+require {$rbc_x + $rbc_len + 0.43 + $rbc_gap <= $x_mk - 0.27} "the rhigh runs into the sinks' ThickGateOx"
 foreach side {-1 1} {
-    strip_via $side $mpc_s1 [expr {$mpc_active_y2 - 0.7}] [expr {$mpc_active_y2 - 0.07}]
-    side_rect $side metal2 [expr {$mpc_s1 - 0.3}] [expr {$mpc_active_y2 - 0.7}] [expr {$mpc_s1 + 0.3}] $bus_hi
+    strip_via $side $mpc_s1 [expr {$mpc_strip_hi - 0.6}] $mpc_strip_hi
+    side_rect $side metal2 [expr {$mpc_s1 - 0.3}] [expr {$mpc_strip_hi - 0.6}] [expr {$mpc_s1 + 0.3}] $bus_hi
     strip_via $side $mpc_s0 $bw_lo $bw_hi
     strip_via $side $mpc_s2 $bw_lo $bw_hi
     side_rect $side metal2 [expr {$mpc_s0 - 0.2}] $bw_lo [expr {$rbc_b + 0.3}] $bw_hi
