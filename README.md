@@ -67,7 +67,7 @@ The drawn core's pins, and how the level above must join them:
 
 ![tia_core layout](doc/tia_core_layout.png)
 
-tia_core is drawn by `layout/tia_core.tcl` (49.2 x 53.5 um): the four M1 halves of main and
+tia_core is drawn by `layout/tia_core.tcl` (49.2 x 52.3 um): the four M1 halves of main and
 dummy interdigitated ABBA with tied-off dummy fingers at the row ends, their sources on a
 Metal2 and Metal3 vss bus with a vss pin at each side, the cascodes above them, each Rf
 upright beside its cascode with its fb pin 1 um from its stage's in pin, the RD array
@@ -75,7 +75,8 @@ between the PMOS shares, a P+ guard ring on vss around the NMOS devices and an N
 vdd around each share. Under the in tracks a clamp row holds the ambient sinks MKM and MKD
 (thick-oxide sg13_hv_nmos, two 10 um fingers on one drain strip each, under one ThickGateOx
 area) side by side at the centre and, mirrored on each side, the input's two npn13G2 (the kit's
-cell), its clamp PMOS in an N+ ring and NWell of its own, and its rhigh along the bottom.
+cell), its clamp PMOS (two 5 um fingers) in an N+ ring and NWell of its own, and its rhigh
+just under that well and the npn pair, so that the base node's wiring stays short.
 x_m and x_d, with their lifts to the cascodes, are drawn as mirror images. No ring carries
 stage current, and every vss and vdd branch stays within 1 mA/um and 0.4 mA a via cut at
 ff 1.26 V 125 C with 200 uA in the sink, with both vss pins joined and vdd fed from above
@@ -182,10 +183,10 @@ tables (section "Model records"). doc/datasheet.md is the user guide, with the p
 
 The drawn core alone (`signoff run signoff/tia_core.toml`, extracted, with the thick-oxide
 sinks and the clamps): zero DRC errors, an LVS match, and the main stage's bandwidth on its
-own bench at 1.69, 1.21, 1.98, 2.10 and 1.68 GHz at the five corners (row of the project's
+own bench at 1.69, 1.21, 1.97, 2.09 and 1.68 GHz at the five corners (row of the project's
 own, at least 1.0 GHz). The extracted wiring puts 21 fF on each drain node, 18.2 fF (main)
-and 18.3 fF (dummy) on each input with its fb wire (5.8 and 6.5 fF of it from the sink and
-the clamp), and about 1 aF from out to in and nothing from out to fb, inside the budgets of
+and 18.3 fF (dummy) on each input with its fb wire (5.7 and 6.5 fF of it from the sink and
+the clamp), 4.6 fF on each clamp's base node b, and about 1 aF from out to in and nothing from out to fb, inside the budgets of
 30 fF, 20 fF and 0.5 fF.
 
 Outside CI, on the same netlists: `make crossings` runs the ac, loop, echo and startup benches at

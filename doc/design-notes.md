@@ -155,13 +155,16 @@ up, it holds these:
 - A P+ ring (pSD, contacted, Metal1, 1 um) on vss runs round the whole cell. A P+ bar
   across the cell above the cascodes closes it round the NMOS devices and both Rf, so
   that the share wells lie outside it.
-- The rhigh RBCM and RBCD lie along the bottom of the ring, one under each half. The
-  outer end of each is tied to the ring by Metal1, and the inner end rises in Metal2 to
-  its b wire.
+- The rhigh RBCM and RBCD lie along the row just under the clamp wells and the npn pairs,
+  one under each half. The outer end of each is tied to the ring by Metal1, and the inner
+  end rises 6.1 um in Metal2 to its b wire.
 - The clamp row sits under the in tracks, the dummy's the mirror of the main's. From the
   centre out it holds MKM beside MKD, the two npn13G2 of each input (the kit's cell, pSD
   rings abutted), a contacted P+ bar, and MPCM (MPCD) inside an N+ ring on vdd inside
-  its own NWell. A Metal2 in bus under the in tracks takes MK's drain, both collectors and
+  its own NWell. MPC is two 5 um fingers with in on the shared middle strip and b on the
+  outer ones, contacted over half of each finger so that the b-to-in strips are no longer
+  than with 3 um fingers. It stands as high as Rf above its well allows, and the b wire
+  crosses the lower part of its strips. A Metal2 in bus under the in tracks takes MK's drain, both collectors and
   MPC's source to a lead between the in pin and the other stage's track. The main lead
   goes on past in_m to the height of in_d, so the two leads are mirror images. The b
   wire (Metal2) joins MPC's drains, both bases and the rhigh. A Metal3 vss rail runs over
@@ -175,8 +178,8 @@ up, it holds these:
   ThickGateOx 0.27 um round each active area, and the two areas, 0.6 um apart, merge into
   one of 5.26 x 10.54 um across both sinks. The nearest thin active area is the npn13G2's
   ring, 0.53 um beyond it (TGO.b asks for 0.27 um). The 10 um fingers set the depth of the
-  clamp row, so the rhigh row and the bottom of the ring lie 3 um lower than with the
-  thin-oxide sinks' 5 um fingers.
+  clamp row, so the bottom of the ring lies 3 um lower than with the thin-oxide sinks'
+  5 um fingers. The rhigh row ends 1.5 um short of the sinks' ThickGateOx.
 - The in tracks (Metal2, in_m lower, in_d upper) run under the M1 row, and each M1 half
   reaches its track by three Metal1 stubs. The in_m pin is at the left end of its track
   and the in_d pin at the right end. Each stage's fb pin sits 1 um beyond its in pin, on
@@ -212,7 +215,8 @@ up, it holds these:
   its centre for a feed from above) and runs on to both sides for the clamp wells. Each
   gate bar reaches vbp by a lift from its outer end.
 
-The cell is 49.18 x 53.49 um (50.50 um high with the thin-oxide sinks). The P+ ring joins
+The cell is 49.18 x 52.26 um (53.49 um high with the rhigh row along the bottom, 50.50 um
+with the thin-oxide sinks). The P+ ring joins
 the vss bus by one via patch, at the left side of the cell, and the N+ rings join their
 source bands alike, so no ring carries any stage current. Read from the GDS, the only other vias on the rings' Metal1 are those of
 the end resistors' terminals, which lead nowhere, and MKD's gate lead, which draws no
@@ -234,22 +238,24 @@ Iref and held by 0.5 pF, as CVBP holds it. Iref is a parameter of each corner in
 signoff/tia_core.toml, read from an operating point of the bias schematic at that corner
 (a scratch deck, not committed):
 
-| corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) | with thin-oxide sinks (GHz) | without the sinks and clamps (GHz) |
-|---|---|---|---|---|---|---|
-| tt | 27.2 | 0.550 | 0.554 | 1.693 | 1.698 | 1.752 |
-| slow_hot | 30.8 | 0.437 | 0.554 | 1.213 | 1.219 | 1.277 |
-| slow_cold | 23.2 | 0.463 | 0.627 | 1.977 | 1.981 | 2.022 |
-| fast_cold | 27.3 | 0.658 | 0.544 | 2.098 | 2.102 | 2.140 |
-| fast_hot | 43.2 | 0.477 | 0.472 | 1.684 | 1.691 | 1.750 |
+| corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) | with MPC at 6u (GHz) | with thin-oxide sinks (GHz) | without the sinks and clamps (GHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 27.2 | 0.550 | 0.555 | 1.688 | 1.693 | 1.698 | 1.752 |
+| slow_hot | 30.8 | 0.437 | 0.554 | 1.208 | 1.213 | 1.219 | 1.277 |
+| slow_cold | 23.2 | 0.463 | 0.628 | 1.972 | 1.977 | 1.981 | 2.022 |
+| fast_cold | 27.3 | 0.658 | 0.545 | 2.095 | 2.098 | 2.102 | 2.140 |
+| fast_hot | 43.2 | 0.477 | 0.472 | 1.679 | 1.684 | 1.691 | 1.750 |
 
 vbp, out and the stage bandwidth are those of `signoff run signoff/tia_core.toml` on the
-extracted core of the present drawing, with the thick-oxide sinks. The next column is the
-same run on the drawing with thin-oxide sinks (sg13_lv_nmos, two 5 um fingers), and the
-last on the drawing before the sinks and clamps. The bench holds vk at 0 and vcl from a
+extracted core of the present drawing, with the thick-oxide sinks and MPC at 10u. The next
+column is the same run on the drawing with MPC at 6u (two 3 um fingers, the rhigh row
+along the bottom of the ring), the next on the drawing with thin-oxide sinks
+(sg13_lv_nmos, two 5 um fingers), and the last on the drawing before the sinks and
+clamps. The bench holds vk at 0 and vcl from a
 replica copy. vbp agrees with the bias schematic's within 1 mV at every corner. The row
-asks for 1.0 GHz, so slow_hot keeps 21%. The sinks and clamps took 5.0% at slow_hot (4.5%
-with the thin-oxide sinks), mostly their devices' own capacitance, since the wiring added
-only 5.8 and 6.5 fF to the inputs. In a scratch copy of the deck at slow_hot on the
+asks for 1.0 GHz, so slow_hot keeps 21%. The sinks and clamps took 5.4% at slow_hot (5.0%
+with MPC at 6u, 4.5% with the thin-oxide sinks), mostly their devices' own capacitance,
+since the wiring added only 5.7 and 6.5 fF to the inputs. In a scratch copy of the deck at slow_hot on the
 drawing before them, 140 fF on out_m in place of 40 fF gave 1.11 GHz and 220 fF gave
 1.00 GHz.
 
@@ -321,6 +327,11 @@ drawing before them, 140 fF on out_m in place of 40 fF gave 1.11 GHz and 220 fF 
   the GDS holds 9 (design review R30). Fix: vss labelled on Metal3 too, the table redone
   at ff 1.26 V 125 C from benches/feeds.sp with MKM's sink, and the pins that the level
   above must join written in the README's ports table.
+- The first cut of MPC at 10u (two 5 um fingers, contacts over 60% of each, the b wire
+  across the middle of the strips) raised b to in from 1.08 to 1.14 fF. The strips were
+  slightly longer than the 3 um fingers' and the source via at the strip top came within
+  0.56 um of the b wire. Fix: contacts over 50% (`mpc_cover`) and MPC raised as far as Rf
+  allows, so that the b wire meets the lower part of the strips: 0.99 fF.
 - After the schematic's sinks became sg13_hv_nmos, `make feeds` stopped with "no such
   device or model name n.xdut.xopen.xcore.xmkm.nsg13_lv_nmos", because benches/feeds.sp
   still probed the thin-oxide model inside MKM and MKD. Fix: the probes name
@@ -336,32 +347,47 @@ main's own.
 
 | net | main | dummy | largest parts of the main net (fF) |
 |---|---|---|---|
-| in | 17.89 fF | 18.00 fF | vss 11.25, in_d 2.62, x_m 1.58, b_m 1.08, vk 0.48, vdd 0.34, vcl 0.18, fb_m 0.16 |
+| in | 17.88 fF | 18.01 fF | vss 11.30, in_d 2.62, x_m 1.58, b_m 0.99, vk 0.48, vdd 0.43, fb_m 0.16, vcas 0.16, vcl 0.11 |
 | x | 57.68 fF | 57.73 fF | vss 23.54, out_m 17.71, vdd 5.58, x_d 5.35, vcas 2.06, vbp 1.74, in_m 1.58 |
 | out | 21.20 fF | 21.20 fF | x_m 17.71, vss 1.83, vcas 1.10, RD body 0.29, out_d 0.10, Rf body 0.08 |
 | lx | 1.15 fF | 1.15 fF | vss 0.77, RD body 0.29, lx_d 0.05 |
 | fb | 0.65 fF | 0.65 fF | vss 0.35, in_m 0.16, Rf body 0.11, vdd 0.03 |
-| b | 5.13 fF | 5.13 fF | vss 2.69, in_m 1.08, vdd 0.74, vcl 0.48, vk 0.06 |
+| b | 4.63 fF | 4.63 fF | vss 2.58, in_m 0.99, vdd 0.70, vcl 0.23, vk 0.05 |
 
-vdd carries 48.19 fF (19.07 of it to vbp), vbp 25.30 fF, vcl 5.18 fF and vk 2.82 fF. The
-whole cell holds 235.2 fF of wiring (232.9 fF with the thin-oxide sinks, 191.0 fF before
-the sinks and clamps). b gained 0.26 fF on the longer riser down to the rhigh row. The mirrored x
+vdd carries 48.80 fF (19.07 of it to vbp), vbp 25.30 fF, vcl 4.73 fF and vk 2.74 fF. The
+whole cell holds 234.7 fF of wiring (235.2 fF with MPC at 6u, 232.9 fF with the thin-oxide
+sinks, 191.0 fF before the sinks and clamps).
+
+With MPC at 6u and the rhigh row along the bottom of the ring, b carried 5.13 fF (vss 2.69,
+in 1.08, vdd 0.74, vcl 0.48) and in 17.89 and 18.00 fF. Taken apart in scratch extractions
+(not committed), b's 2.69 fF to vss held 0.58 fF on the 7.4 um riser, 0.27 fF in each
+npn13G2 cell's own base wiring, about 0.3 fF on the two base bars' leads, and 1.1 fF on
+MPC and the b wire, which must span the 15 um from MPC to the inner npn. Raising the rhigh
+row under the clamp well shortened the riser to 6.1 um, and it can rise no further
+because the well reaches 2 um lower with the 5 um fingers. The contacts over half of each
+MPC finger took b to in from 1.08 to 0.99 fF (1.13 fF with contacts over 60%). A b wire
+and riser of 0.3 um in place of 0.6 um saved another 0.07 fF to vss in a scratch run,
+too little to draw. The mirrored x
 routing brought x_m and x_d within 0.05 fF of each other (56.63 and 53.48 fF before), at
 the cost of 2.4 fF more between them, since both tracks now cross all four halves.
 
 The budgets are at most 30 fF on each drain node, 20 fF on each input node with its fb
-wire (which the top level joins to it: 18.22 fF main, 18.33 fF dummy), 10 fF more on
+wire (which the top level joins to it: 18.21 fF main, 18.34 fF dummy), 10 fF more on
 each input from the sink and 5 fF from the clamp, equal main to dummy, and 0.5 fF from
 out to in and fb in each stage:
 
 | added to the input | main | dummy | budget |
 |---|---|---|---|
 | by MK, its gate lead and the in bus and lead | 3.05 fF | 3.75 fF | 10 fF |
-| by the clamp (npn pair, MPC, b wire, vcl, well) | 2.70 fF | 2.71 fF | 5 fF |
-| in all, against the drawing before them | 5.75 fF | 6.46 fF | 15 fF |
+| by the clamp (npn pair, MPC, b wire, vcl, well) | 2.69 fF | 2.72 fF | 5 fF |
+| in all, against the drawing before them | 5.74 fF | 6.47 fF | 15 fF |
+
+The clamp gave 2.70 and 2.71 fF with MPC at 6u.
 
 The split comes from a scratch Magic extraction (C only, not committed) of the GDS with
-the clamp devices and their wiring left out and the in bus ended at the lead. The same
+the clamp devices and their wiring left out and the in bus ended at the lead (for the
+present drawing, `signoff run signoff/tia_core.toml --only pex` on such a GDS, with a stub
+labelled vcl so that the port stays drawn). The same
 extraction gives exactly the sign-off's figures for the full drawing and for the drawing
 before (12.14 and 11.54 fF), so the three can be subtracted; on the drawing with
 thin-oxide sinks it gave the sink 2.31 and 3.01 fF. The thick-oxide sink adds 0.74 fF to
