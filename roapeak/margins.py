@@ -19,13 +19,15 @@ PHOTODIODE = "photodiode.spice"
 @dataclass(frozen=True)
 class Case:
     """One source or load beside the nominal one: the photodiode's junction capacitance
-    (Cj) and series resistance (Rs) in place of its own, and more capacitance on each
-    stage's coil node (lx_m and lx_d alike)."""
+    (Cj) and series resistance (Rs) in place of its own, more capacitance on each stage's
+    coil node (lx_m and lx_d alike), and a DC photocurrent (ambient light) on the bench's
+    source."""
     name: str
     label: str
     junction: str = ""
     series: str = ""
     lx_more: str = ""
+    ambient: str = ""
 
 
 CASES = [
@@ -38,7 +40,11 @@ CASES = [
     Case("pd200_rs10", "Cj 200 fF, Rs 10 ohm", junction="200f", series="10"),
     Case("pd300_rs200", "Cj 300 fF, Rs 200 ohm", junction="300f", series="200"),
     Case("lx20", "lx +20 fF", lx_more="20f"),
+    Case("amb50", "ambient 50 uA", ambient="50u"),
+    Case("amb100", "ambient 100 uA", ambient="100u"),
+    Case("amb200", "ambient 200 uA", ambient="200u"),
 ]
+SOURCE = "iph"                           # the photocurrent source of the ac and loop decks
 
 # The figures, the bench that gives each, and the locked row that holds it
 FIGURES = {
@@ -96,6 +102,25 @@ def top_level_copy(text, lx_more=""):
     return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
 
 
+def deck_with_light(text, ambient=""):
+    """A bench deck with the DC value of its photocurrent source set to `ambient`."""
+    if not ambient:
+        return text
+    lines, found = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == SOURCE:
+            dc = [index for index, word in enumerate(words) if word.lower() == "dc"]
+            if len(words) < 5 or len(dc) != 1 or dc[0] + 1 >= len(words):
+                raise MarginsError(f"{SOURCE} has no single DC value: {line!r}")
+            words[dc[0] + 1] = ambient
+            line, found = " ".join(words), found + 1
+        lines.append(line)
+    if found != 1:
+        raise MarginsError(f"the deck has {found} sources {SOURCE}, not one")
+    return "\n".join(lines) + "\n"
+
+
 # --- the runs at one corner ----------------------------------------------------------
 
 def run_case(case, run_dir, files):
@@ -109,7 +134,9 @@ def run_case(case, run_dir, files):
     files = dict(files, **{PHOTODIODE: photodiode, TOP_LEVEL: top})
     figures = {}
     for bench in ("ac", "loop"):
-        deck = prepare_deck(ROOT / "benches" / f"{bench}.sp", folder, files, add_includes=("header.spice", "cells.spice"))
+        source = folder / f"{bench}.sp"
+        source.write_text(deck_with_light((ROOT / "benches" / f"{bench}.sp").read_text(), case.ambient))
+        deck = prepare_deck(source, folder, files, add_includes=("header.spice", "cells.spice"))
         ngspice(deck, folder, who=f"margins {case.name}")
         figures.update(BENCHES[bench](folder))
     return {name: figures[name] for name in FIGURES}

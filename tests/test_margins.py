@@ -66,10 +66,39 @@ def test_top_level_copy_without_its_nets_fails(text):
 
 
 def test_cases_cover_the_brief():
-    got = {(case.junction, case.series, case.lx_more) for case in CASES}
-    assert got == {("", "", ""), ("200f", "", ""), ("300f", "", ""), ("350f", "", ""), ("", "10", ""), ("", "200", ""),
-                   ("200f", "10", ""), ("300f", "200", ""), ("", "", "20f")}
+    got = {(case.junction, case.series, case.lx_more, case.ambient) for case in CASES}
+    assert got == {("", "", "", ""), ("200f", "", "", ""), ("300f", "", "", ""), ("350f", "", "", ""),
+                   ("", "10", "", ""), ("", "200", "", ""), ("200f", "10", "", ""), ("300f", "200", "", ""),
+                   ("", "", "20f", ""), ("", "", "", "50u"), ("", "", "", "100u"), ("", "", "", "200u")}
     assert len({case.name for case in CASES}) == len(CASES)
+
+
+# --- ambient light on the decks -------------------------------------------------------------
+
+def source_line(text):
+    return [line.split() for line in text.splitlines() if line.split()[:1] == ["iph"]]
+
+
+@pytest.mark.parametrize("bench, ac", [("ac", "1"), ("loop", "0")])
+def test_deck_with_light_sets_the_dc_value_only(bench, ac):
+    print(f"{bench} deck: 100 uA of DC photocurrent, the ac value kept")
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    copy = margins.deck_with_light(text, "100u")
+    assert source_line(copy) == [["iph", "0", "pd", "dc", "100u", "ac", ac]]
+    others = [line for line in copy.splitlines() if line.split()[:1] != ["iph"]]
+    assert others == [line for line in text.splitlines() if line.split()[:1] != ["iph"]]
+    assert margins.deck_with_light(text, "") == text
+
+
+@pytest.mark.parametrize("text", [
+    "title\nvdd vdd 0 1.2\n.end\n",
+    "title\niph 0 pd dc 0 ac 1\niph 0 pd dc 0 ac 1\n.end\n",
+    "title\niph 0 pd 0 ac 1\n.end\n",
+    "title\niph 0 pd ac 1 dc\n.end\n",
+])
+def test_deck_with_light_without_a_single_source_fails(text):
+    with pytest.raises(MarginsError):
+        margins.deck_with_light(text, "50u")
 
 
 # --- limits, misses and the worst corner --------------------------------------------------
