@@ -106,9 +106,10 @@ crossings: build
 	done; done; \
 	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi; echo "crossings: every run met its rows"
 
-# Records too long for CI (design review R13): M1 and M2 margins over saturation in 30
-# fixed-seed mismatch samples at fast_hot and at ff 1.14 V 125 C wcs; the results are
-# recorded in the design notes, section "Headroom over mismatch".
+# Records too long for CI (design review R13, R23): M1 and M2 margins over saturation in 30
+# fixed-seed mismatch samples at fast_hot and at ff 1.14 V 125 C wcs, in the dark and under
+# 100 uA of ambient light with the loop settled; the results are recorded in the design notes,
+# sections "Headroom over mismatch" and "Records of the ambient loop and the clamp".
 headroom: build
 	signoff sim sweeps/roapeak.toml headroom --corner fast_hot,ff_hot_low_wcs --samples 30 --schematic -j 2 --out build/signoff/headroom
 
