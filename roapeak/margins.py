@@ -1,6 +1,7 @@
 """Margins of roapeak against its source."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -9,7 +10,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from roapeak.measure import BENCHES, MeasureError
+import numpy as np
+
+from roapeak.measure import BENCHES, MIDBAND_HZ, MeasureError, complex_column, lesser_margin, loop_gain, read_table
 from roapeak.spice import ROOT, logical_lines, ngspice, prepare_deck, run_files, subcircuit
 
 TOP_LEVEL = "../spice/roapeak.spice"     # as the ac and loop decks include them
@@ -121,6 +124,47 @@ def deck_with_light(text, ambient=""):
     return "\n".join(lines) + "\n"
 
 
+# --- the stage's loop under light --------------------------------------------------------
+
+def stage_margin(f, t, reference_hz=MIDBAND_HZ):
+    """Phase margin of T at the first fall of |T| through 1 above reference_hz, the phase
+    unwrapped from there, with that frequency.
+
+    Under ambient light the ambient loop holds the gate at low frequencies, so T rises from
+    below 1 and passes a second crossing near 1 MHz. The gain stage's own margin is read
+    above the midband, where T must be above 1 and in its first quadrant or its fourth."""
+    f, t = np.asarray(f, float), np.asarray(t, complex)
+    above = np.nonzero(f >= reference_hz)[0]
+    if len(above) < 2 or f[0] > reference_hz:
+        raise MarginsError(f"the sweep {f[0]:.3g} to {f[-1]:.3g} Hz does not hold {reference_hz:.3g} Hz and above")
+    start = above[0]
+    if abs(t[start]) <= 1 or t[start].real <= 0:
+        raise MarginsError(f"T = {t[start]:.3g} at {f[start]:.3g} Hz: not a negative-feedback loop with gain there")
+    db = 20 * np.log10(np.abs(t[start:]))
+    falls = np.nonzero((db[:-1] > 0) & (db[1:] <= 0))[0]
+    if not len(falls):
+        raise MarginsError(f"|T| does not fall to 1 by {f[-1]:.3g} Hz")
+    low, high = start + falls[0], start + falls[0] + 1
+    share = db[falls[0]] / (db[falls[0]] - db[falls[0] + 1])
+    log_fc = math.log10(f[low]) + share * (math.log10(f[high]) - math.log10(f[low]))
+    phase = np.degrees(np.unwrap(np.angle(t[start:])))
+    at = float(np.interp(log_fc, np.log10(f[start:]), phase))
+    return 180.0 + at, 10 ** log_fc
+
+
+def stage_loop_margin(folder):
+    """The lesser of the two stages' margins (stage_margin) from the loop deck's injections."""
+    margins = {}
+    for loop in ("main", "dummy"):
+        volt = read_table(Path(folder) / f"{loop}_v.data", ["real(vy)", "imag(vy)", "real(vx)", "imag(vx)"])
+        cur = read_table(Path(folder) / f"{loop}_i.data", ["real(iy)", "imag(iy)"])
+        if not np.array_equal(volt["frequency"], cur["frequency"]):
+            raise MarginsError(f"the {loop} loop's two injections are not at the same frequencies")
+        t = loop_gain(complex_column(volt, "vy"), complex_column(volt, "vx"), complex_column(cur, "iy"))
+        margins[loop], _ = stage_margin(volt["frequency"], t)
+    return {"pm_deg": lesser_margin(margins)[0]}
+
+
 # --- the runs at one corner ----------------------------------------------------------
 
 def run_case(case, run_dir, files):
@@ -138,7 +182,8 @@ def run_case(case, run_dir, files):
         source.write_text(deck_with_light((ROOT / "benches" / f"{bench}.sp").read_text(), case.ambient))
         deck = prepare_deck(source, folder, files, add_includes=("header.spice", "cells.spice"))
         ngspice(deck, folder, who=f"margins {case.name}")
-        figures.update(BENCHES[bench](folder))
+        # under light the loop deck's own reading fails by design (stage_margin)
+        figures.update(stage_loop_margin(folder) if bench == "loop" and case.ambient else BENCHES[bench](folder))
     return {name: figures[name] for name in FIGURES}
 
 

@@ -1,10 +1,11 @@
 """Tests of the margins against the source (roapeak.margins)."""
 
+import numpy as np
 import pytest
 
 from roapeak import margins, model, spice
 from roapeak.margins import CASES, FIGURES, MarginsError
-from roapeak.measure import MeasureError
+from roapeak.measure import MeasureError, phase_margin
 
 ROOT = margins.ROOT
 PHOTODIODE = (ROOT / "benches" / "photodiode.spice").read_text()
@@ -244,3 +245,78 @@ def test_table_command_fails_on_a_missing_corner(tmp_path, capsys):
     corner_logs(tmp_path, {"tt": log_text()})
     assert margins.main(["table", str(tmp_path), "--corners", "tt,slow_hot"]) == 1
     assert "slow_hot" in capsys.readouterr().err
+
+
+# --- the stage's loop under light --------------------------------------------------------
+
+F = np.logspace(3, 10.5, 751)
+
+
+def two_poles(f, t0=10.0, pole_hz=300e6, high_pass_hz=0.0):
+    s = 2j * np.pi * f
+    t = t0 / (1 + s / (2 * np.pi * pole_hz)) ** 2
+    if high_pass_hz:
+        t = t * (s / (2 * np.pi * high_pass_hz)) / (1 + s / (2 * np.pi * high_pass_hz))
+    return t
+
+
+def test_stage_margin_known_answer():
+    print("two equal poles, T0 = 10: |T| = 1 at 3 times the pole, margin 180 - 2 atan(3) = 36.87 deg")
+    margin, fc = margins.stage_margin(F, two_poles(F))
+    assert margin == pytest.approx(36.87, abs=0.05)
+    assert fc == pytest.approx(900e6, rel=0.01)
+    assert margin == pytest.approx(phase_margin(F, two_poles(F))[0], abs=1e-6)
+
+
+def test_stage_margin_under_light_reads_the_stage_crossing():
+    print("the same loop with a 100 kHz high-pass: |T| = 0.1 at 1 kHz, the stage's margin unchanged")
+    t = two_poles(F, high_pass_hz=100e3)
+    assert abs(t[0]) < 1
+    with pytest.raises(MeasureError):
+        phase_margin(F, t)
+    margin, fc = margins.stage_margin(F, t)
+    assert margin == pytest.approx(36.87, abs=0.05)
+    assert fc == pytest.approx(900e6, rel=0.01)
+
+
+@pytest.mark.parametrize("t, f", [
+    (-two_poles(F), F),                                   # positive feedback at midband
+    (two_poles(F, t0=0.5), F),                            # no gain at midband
+    (two_poles(F, pole_hz=1e12), F),                      # no crossing within the sweep
+    (two_poles(F[F > 1e8]), F[F > 1e8]),                  # the sweep starts above midband
+])
+def test_stage_margin_undecided_fails(t, f):
+    with pytest.raises(MarginsError):
+        margins.stage_margin(f, t)
+
+
+def write_loop(folder, loop, t):
+    """Injection files whose T is t: Tv = Ti = 2T + 1 gives T = (Tv Ti - 1)/(2 + Tv + Ti)."""
+    vx, iy = -(2 * t + 1), 1 / (2 * t + 2)
+    with open(folder / f"{loop}_v.data", "w") as handle:
+        handle.write("frequency real(vy) imag(vy) real(vx) imag(vx)\n")
+        for f, x in zip(F, vx):
+            handle.write(f"{f:.9e} 1 0 {x.real:.12e} {x.imag:.12e}\n")
+    with open(folder / f"{loop}_i.data", "w") as handle:
+        handle.write("frequency real(iy) imag(iy)\n")
+        for f, y in zip(F, iy):
+            handle.write(f"{f:.9e} {y.real:.12e} {y.imag:.12e}\n")
+
+
+@pytest.mark.parametrize("main, dummy", [(10.0, 20.0), (20.0, 10.0)])
+def test_stage_loop_margin_takes_the_lesser_loop(tmp_path, main, dummy):
+    print(f"main T0 {main:g}, dummy T0 {dummy:g}: the lesser margin is the T0 = 20 loop's")
+    write_loop(tmp_path, "main", two_poles(F, t0=main, high_pass_hz=100e3))
+    write_loop(tmp_path, "dummy", two_poles(F, t0=dummy, high_pass_hz=100e3))
+    expected = 180 - 2 * np.degrees(np.arctan(np.sqrt(20 - 1)))
+    assert margins.stage_loop_margin(tmp_path)["pm_deg"] == pytest.approx(expected, abs=0.05)
+
+
+def test_stage_loop_margin_missing_or_garbled_fails(tmp_path):
+    write_loop(tmp_path, "main", two_poles(F))
+    with pytest.raises(MeasureError):
+        margins.stage_loop_margin(tmp_path)
+    write_loop(tmp_path, "dummy", two_poles(F))
+    (tmp_path / "dummy_i.data").write_text("frequency real(iy) imag(iy)\n1 x 0\n2 0 0\n3 0 0\n")
+    with pytest.raises(MeasureError):
+        margins.stage_loop_margin(tmp_path)
