@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records margins merged model-case clean
+.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records margins merged model-case clamp clean
 
 all: build echo
 
@@ -92,16 +92,21 @@ test: build pytest rules signoff
 sweep-coil: build
 	$(PYTHON) tools/sweep_coil.py
 
+# The records below run on the extracted core; SCHEMATIC=1 runs them on every cell's
+# schematic instead (signoff sim --schematic), for a core whose drawing is behind its schematic.
+SCHEMATIC ?=
+VIEW := $(if $(SCHEMATIC),--schematic)
+
 # Records too long for CI: the whole IP's benches once at each crossing (sweeps/crossings.toml);
 # a missed row is printed and the run goes on, and the target fails at the end if any run missed
 # or could not run. The results are recorded in the design notes, section "Crossings".
 CROSSINGS := ss_hot_bcs ss_cold_wcs ff_hot_low_wcs ff_cold_low_bcs tt_cold tt_hot sf_hot fs_cold tt_bcs tt_wcs
-CROSSING_BENCHES := ac loop echo startup
+CROSSING_BENCHES := ac loop echo startup ambient ambient_step echo_train overload overload_light alc_power_on
 crossings: build
 	@mkdir -p build; : > build/crossings.log; failed=""; \
 	for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
 	  echo "== $$b at $$c" | tee -a build/crossings.log; \
-	  signoff sim sweeps/roapeak.toml $$b --corner $$c --out build/signoff/crossings 2>&1 | tee -a build/crossings.log; \
+	  signoff sim sweeps/roapeak.toml $$b --corner $$c $(VIEW) --out build/signoff/crossings 2>&1 | tee -a build/crossings.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || failed="$$failed $$b@$$c"; \
 	done; done; \
 	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi; echo "crossings: every run met its rows"
@@ -175,6 +180,20 @@ margins: build $(MERGED_NETLIST)
 	echo "== margins against the source, signed-off form"; cat build/margins.md; \
 	echo "== margins against the source, merged form"; cat build/margins-merged.md; \
 	[ $$rc -eq 0 ] || echo "margins: a run failed or a figure is missing (build/margins.log)"; exit $$rc
+
+# Records outside CI (design review R28, R38): the input clamp's own share of a 20 and a 100 uA
+# echo, against a copy of the core's netlist without the clamp that roapeak/clamp.py writes, the
+# stage's own 100 uA compression and the clamp's idle leakage from each input, at the five corners
+# and the crossings. Misses of the clamp's budgets are printed and the target still exits 0; it
+# exits non-zero only when a run failed or a figure is missing. The table (also in build/clamp.md)
+# goes into the design notes, section "Records of the ambient loop and the clamp".
+CLAMP_CORNERS := $(MARGIN_CORNERS) $(CROSSINGS)
+clamp: build
+	@set -o pipefail; rc=0; \
+	signoff sim sweeps/roapeak.toml clamp --corner $(subst $(space),$(comma),$(CLAMP_CORNERS)) $(VIEW) -j 2 --out build/signoff/clamp 2>&1 | tee build/clamp.log || rc=1; \
+	$(PYTHON) -m roapeak.clamp table build/signoff/clamp/spec/clamp --corners $(subst $(space),$(comma),$(CLAMP_CORNERS)) >build/clamp.md || rc=1; \
+	echo "== the clamp's share and leakage"; cat build/clamp.md; \
+	[ $$rc -eq 0 ] || echo "clamp: a run failed or a figure is missing (build/clamp.log)"; exit $$rc
 
 # The frozen block results that tests/test_model.py reads: the model bench's own runs at tt,
 # copied with the coil model that they go with. The test's known figures must follow by hand.
