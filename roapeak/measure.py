@@ -379,6 +379,17 @@ def power_on_us(t, vdiff, i_echo, t_ready, within_db=WITHIN_DB):
     return max(0.0, (settled - t_ready) * 1e6)
 
 
+def light_end(t, i_amb):
+    """When the ambient light has fallen to 1% of its top for good: the first sample after
+    the last one above that."""
+    t, i_amb = np.asarray(t, float), np.asarray(i_amb, float)
+    top = float(np.max(np.abs(i_amb)))
+    lit = np.nonzero(np.abs(i_amb) > 0.01 * top)[0] if top > 0 else []
+    if not len(lit) or lit[-1] == len(t) - 1:
+        raise MeasureError("the ambient light does not go dark within the run")
+    return float(t[lit[-1] + 1])
+
+
 # --- the command that each bench's post runs -------------------------------------------
 
 def _ac(folder):
@@ -558,10 +569,19 @@ def _alc_power_on(folder):
     return {"power_on_us": power_on_us(table["time"], table["vdiff"], table["iecho"], ready)}
 
 
+def _blind_time(folder):
+    """The time from the light's end until every later 20 uA echo reads within 1 dB of the last one."""
+    table = read_table(folder / "blind.data", ["vdiff", "iecho", "iamb"])
+    dark = light_end(table["time"], table["iamb"])
+    if not np.any(np.abs(table["iecho"][table["time"] > dark]) > PULSE_A):
+        raise MeasureError("no echo follows the light's end")
+    return {"blind_us": power_on_us(table["time"], table["vdiff"], table["iecho"], dark)}
+
+
 BENCHES = {"ac": _ac, "shunt_peaking": _shunt_peaking, "loop": _loop, "noise": _noise,
            "echo": _echo, "startup": _startup, "ambient": _ambient, "ambient_step": _ambient_step,
            "echo_train": _echo_train, "overload": _overload, "overload_light": _overload_light,
-           "alc_power_on": _alc_power_on}
+           "alc_power_on": _alc_power_on, "blind_time": _blind_time}
 
 
 def main(argv=None):

@@ -436,5 +436,41 @@ def test_power_on_known_answer():
 
 
 def test_new_commands_fail_on_missing_files(tmp_path):
-    for bench in ("ambient", "ambient_step", "echo_train", "overload", "overload_light", "alc_power_on"):
+    for bench in ("ambient", "ambient_step", "echo_train", "overload", "overload_light", "alc_power_on", "blind_time"):
         assert measure.main([bench, "--dir", str(tmp_path)]) == 1
+
+
+def test_light_end_known_answer_and_garbled():
+    t = np.linspace(0, 40e-6, 4001)
+    i = np.interp(t, [0, 1e-6, 1.1e-6, 31e-6, 31.1e-6, 40e-6], [0, 0, 500e-6, 500e-6, 0, 0])
+    # 1% of 500 uA is passed 99% of the way down the 100 ns edge
+    assert measure.light_end(t, i) == pytest.approx(31.1e-6, abs=0.02e-6)
+    with pytest.raises(MeasureError, match="dark"):
+        measure.light_end(t, np.where(t > 1e-6, 500e-6, 0.0))
+    with pytest.raises(MeasureError, match="dark"):
+        measure.light_end(t, np.zeros_like(t))
+
+
+def test_blind_time_known_answer(tmp_path):
+    print("light until 5 us; echoes every 0.5 us from 5.5 us read 3 dB low until 8 us: blind for 3 us")
+    echoes = [(5.5e-6 + k * 0.5e-6, 20e-6, 2500 * (10 ** (-3 / 20) if k < 5 else 1)) for k in range(12)]
+    t, v, i = echo_trace(echoes, 12e-6, dt=1e-9)
+    amb = np.interp(t, [0, 1e-6, 1.1e-6, 4.9e-6, 5e-6, 12e-6], [0, 0, 500e-6, 500e-6, 0, 0])
+    with open(tmp_path / "blind.data", "w") as handle:
+        handle.write("time vdiff iecho iamb\n")
+        for row in zip(t, v, i, amb):
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    got = measure.BENCHES["blind_time"](tmp_path)
+    # the first good echo starts at 8 us (its window begins one sample before)
+    assert got["blind_us"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_blind_time_needs_an_echo_after_the_light(tmp_path):
+    t, v, i = echo_trace([(0.5e-6, 20e-6, 2500), (1e-6, 20e-6, 2500), (1.5e-6, 20e-6, 2500)], 6e-6, dt=1e-9)
+    amb = np.where((t > 2e-6) & (t < 4e-6), 500e-6, 0.0)
+    with open(tmp_path / "blind.data", "w") as handle:
+        handle.write("time vdiff iecho iamb\n")
+        for row in zip(t, v, i, amb):
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    with pytest.raises(MeasureError, match="no echo follows"):
+        measure.BENCHES["blind_time"](tmp_path)
