@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records margins merged model-case clamp clean
+.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records margins merged model-case clamp noise-loop blind-time ambient-bound clean
 
 all: build echo
 
@@ -194,6 +194,29 @@ clamp: build
 	$(PYTHON) -m roapeak.clamp table build/signoff/clamp/spec/clamp --corners $(subst $(space),$(comma),$(CLAMP_CORNERS)) >build/clamp.md || rc=1; \
 	echo "== the clamp's share and leakage"; cat build/clamp.md; \
 	[ $$rc -eq 0 ] || echo "clamp: a run failed or a figure is missing (build/clamp.log)"; exit $$rc
+
+# Records outside CI (design review R40): the input-referred noise with the ambient loop on
+# against alc_en low, in the dark, at the five corners, against a budget of 5%. The table (also in
+# build/noise-loop.md) goes into the design notes, section "Records of the ambient loop and the clamp".
+noise-loop: build
+	@set -o pipefail; rc=0; \
+	signoff sim sweeps/roapeak.toml noise noise_alc_off --corner $(subst $(space),$(comma),$(MARGIN_CORNERS)) $(VIEW) -j 2 --out build/signoff/noise-loop 2>&1 | tee build/noise-loop.log || rc=1; \
+	$(PYTHON) -m roapeak.compare build/signoff/noise-loop/spec noise noise_alc_off --figure in_rms_na \
+	  --corners $(subst $(space),$(comma),$(MARGIN_CORNERS)) --budget-pct 5 >build/noise-loop.md || rc=1; \
+	echo "== noise with the loop on against alc_en low"; cat build/noise-loop.md; exit $$rc
+
+# Records outside CI: the blind time after 500 uA of ambient light for 30 us, beyond the sink's
+# range, at the five corners; recorded in the design notes, section "Records of the ambient loop
+# and the clamp".
+blind-time: build
+	signoff sim sweeps/roapeak.toml blind_time --corner $(subst $(space),$(comma),$(MARGIN_CORNERS)) $(VIEW) -j 2 --out build/signoff/blind-time
+
+# Records outside CI (design review R34): the datasheet's ambient-light bound, the largest DC
+# photocurrent up to which every M1 and M2 stays above saturation in each of 10 fixed-seed samples
+# at ff 1.14 V 125 C wcs, with the loop on and with alc_en low (the least of bound_on_ua and
+# bound_off_ua over the samples). It probes devices by their schematic names, so it needs --schematic.
+ambient-bound: build
+	signoff sim sweeps/roapeak.toml ambient_bound --corner ff_hot_low_wcs --samples 10 --schematic --out build/signoff/ambient-bound
 
 # The frozen block results that tests/test_model.py reads: the model bench's own runs at tt,
 # copied with the coil model that they go with. The test's known figures must follow by hand.
