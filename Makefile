@@ -216,7 +216,7 @@ blind-time: build
 # at ff 1.14 V 125 C wcs, with the loop on and with alc_en low (the least of bound_on_ua and
 # bound_off_ua over the samples). It probes devices by their schematic names, so it needs --schematic.
 ambient-bound: build
-	signoff sim sweeps/roapeak.toml ambient_bound --corner ff_hot_low_wcs --samples 10 --schematic --out build/signoff/ambient-bound
+	signoff sim sweeps/roapeak.toml ambient_bound --corner ff_hot_low_wcs --samples 10 --schematic -j 2 --out build/signoff/ambient-bound
 
 # The frozen block results that tests/test_model.py reads: the model bench's own runs at tt,
 # copied with the coil model that they go with. The test's known figures must follow by hand.
