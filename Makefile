@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom records margins merged model-case clamp noise-loop blind-time ambient-bound clean
+.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom feeds records margins merged model-case clamp noise-loop blind-time ambient-bound clean
 
 all: build echo
 
@@ -117,6 +117,12 @@ crossings: build
 # sections "Headroom over mismatch" and "Records of the ambient loop and the clamp".
 headroom: build
 	signoff sim sweeps/roapeak.toml headroom --corner fast_hot,ff_hot_low_wcs --samples 30 --schematic -j 2 --out build/signoff/headroom
+
+# Records outside CI (design review R30): the branch currents of tia_core's feeds at ff 1.26 V
+# 125 C, in the dark and under 200 uA of ambient light; the feed table built from them is in
+# the design notes, section "Feed branches".
+feeds: build
+	signoff sim sweeps/roapeak.toml feeds --corner ff_hot_high --schematic --out build/signoff/feeds
 
 # Records too long for CI, from the model: the input-referred noise density from 10 kHz to
 # 5 GHz and the offset of ref - out over 200 fixed-seed samples, at the five corners. The
@@ -220,11 +226,14 @@ ambient-bound: build
 
 # The frozen block results that tests/test_model.py reads: the model bench's own runs at tt,
 # copied with the coil model that they go with. The test's known figures must follow by hand.
+# The drawn core in build/gds predates the sinks and clamps (no vk or vcl), so the case is
+# taken on the schematic core until the drawing follows.
 MODEL_CASE := tests/cases/model_tt
 model-case: build
-	signoff sim signoff/roapeak.toml model --corner tt --out build/signoff/model-case
+	signoff sim signoff/roapeak.toml model --corner tt --schematic --out build/signoff/model-case
 	@mkdir -p $(MODEL_CASE)
-	cd build/signoff/model-case/spec/model/tt && cp y_*.data noise_out_*.data follower_*.data noise_follower.data bias_1.data offset.txt length.txt $(CURDIR)/$(MODEL_CASE)/
+	cd build/signoff/model-case/spec/model/tt && cp y_*.data noise_out_*.data noise_in_*.data follower_*.data noise_follower.data \
+	  bias_1.data alc_*.data sink.txt ambient.spice offset.txt length.txt $(CURDIR)/$(MODEL_CASE)/
 	cp $(COIL) $(MODEL_CASE)/
 
 clean:

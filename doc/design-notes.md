@@ -148,22 +148,44 @@ resized to 50u/10 fingers for M1, 96u/24 fingers of 4 um for M2, RD 4 x 9.7 um a
 doc/tia_core_layout.png (`make layout-png`).
 
 The present drawing follows design review R17 to R20 (the feedback wire, the source
-return, the guard rings and the rule script's ties). From the bottom up, it holds these:
+return, the guard rings and the rule script's ties), R30 (the feeds and pins) and R31 (the
+mirrored x routing), and it holds the ambient sinks and the input clamps. From the bottom
+up, it holds these:
 
 - A P+ ring (pSD, contacted, Metal1, 1 um) on vss runs round the whole cell. A P+ bar
   across the cell above the cascodes closes it round the NMOS devices and both Rf, so
   that the share wells lie outside it.
+- The rhigh RBCM and RBCD lie along the bottom of the ring, one under each half. The
+  outer end of each is tied to the ring by Metal1, and the inner end rises in Metal2 to
+  its b wire.
+- The clamp row sits under the in tracks, the dummy's the mirror of the main's. From the
+  centre out it holds MKM beside MKD, the two npn13G2 of each input (the kit's cell, pSD
+  rings abutted), a contacted P+ bar, and MPCM (MPCD) inside an N+ ring on vdd inside
+  its own NWell. A Metal2 in bus under the in tracks takes MK's drain, both collectors and
+  MPC's source to a lead between the in pin and the other stage's track. The main lead
+  goes on past in_m to the height of in_d, so the two leads are mirror images. The b
+  wire (Metal2) joins MPC's drains, both bases and the rhigh. A Metal3 vss rail runs over
+  the emitters, MK's sources and both P+ bars, and a 1 um riser between MKM and MKD takes
+  it up to the vss bus. MKM's gate comes down in Metal2 to the vk pin at the bottom edge,
+  and MKD's, drawn alike, lands on the P+ ring. MPC's gate bars are stacked up to a vcl
+  line on Metal4 across the row, and a Metal4 drop from the vdd strap comes down each
+  side of the cell to its N+ ring.
 - The in tracks (Metal2, in_m lower, in_d upper) run under the M1 row, and each M1 half
   reaches its track by three Metal1 stubs. The in_m pin is at the left end of its track
   and the in_d pin at the right end. Each stage's fb pin sits 1 um beyond its in pin, on
   the Metal2 pad over the bottom terminal of its Rf.
 - The M1 row holds a tied-off dummy finger, M1MA, M1DA, M1DB, M1MB (ABBA) and a tied-off
   dummy finger. The sources are on the vss bus (Metal2 under Metal3, 2.2 um each, joined
-  by via2 all along), which runs out through the ring to a vss pin at each side of the
-  cell. The drains are on Metal2 bands under two
-  Metal3 x tracks (x_m across all four halves, so it crosses the dummy halves).
+  by via2 all along, labelled vss on both metals), which runs out through the ring to a
+  vss pin at each side of the cell. The drains are on Metal2 bands under two Metal3 x
+  tracks, both across all four halves. x_m runs on the upper level left of the centre
+  and on the lower level right of it, and x_d the other way round. x_m changes level in
+  Metal3 between the dummy halves, where x_d passes under it on the joined bands of M1DA
+  and M1DB.
 - The vcas bar (Metal1) runs under both cascodes, then M2M over the left halves and M2D
-  over the right, each lifted from its x track by two Metal3 straps.
+  over the right. x_m is lifted from its upper level over M1MA to M2M by two Metal3
+  straps (at -13.24 and -7.82 um), and x_d from its upper level over M1MB to M2D by their
+  mirror (at +7.82 and +13.24 um).
 - RFM stands upright beside M2M's outer end and RFD beside M2D's. The top terminal is
   level with the cascode's out band, which runs straight across to it in Metal2, and the
   bottom terminal comes out beside the in tracks. The whole feedback wire is therefore
@@ -179,18 +201,23 @@ return, the guard rings and the rule script's ties). From the bottom up, it hold
   band, which runs to a 1.5 um Metal2 column over the inner side of the N+ ring and up to
   the vdd rail. The ring joins that band by one via patch.
 - The vdd rail (Metal3, 1.6 um, a pin at each end) and above it the vbp rail (Metal3) run
-  across the top. Each gate bar reaches vbp by a lift from its outer end.
+  across the top. Metal4 doubles the vdd rail (joined by 114 via3 cuts, labelled vdd at
+  its centre for a feed from above) and runs on to both sides for the clamp wells. Each
+  gate bar reaches vbp by a lift from its outer end.
 
-The cell is 41.84 x 41.22 um. The P+ ring joins the vss bus by one via patch, at the left
+The cell is 48.98 x 50.50 um. The P+ ring joins the vss bus by one via patch, at the left
 side of the cell, and the N+ rings join their source bands alike, so no ring carries any
 stage current. Read from the GDS, the only other vias on the rings' Metal1 are those of
-the end resistors' terminals, which lead nowhere. `make rules` reports no violation, with
-a tie counted only at its contacts. The farthest N+ corner (M1MA's inner top corner) is
-7.8 um from a contact of the P+ bar, and LU.b asks for at most 20 um.
+the end resistors' terminals, which lead nowhere, and MKD's gate lead, which draws no
+current. The ring also takes the rhigh's current at its outer ends, under 25 uA with b
+clamped at the input's limit of about 1.05 V and about 0.5 uA idle. The two P+ bars of the
+clamp row are tied to the vss rail, which joins the bus only through the riser. `make rules` reports no violation, with
+a tie counted only at its contacts (LU.b asks for at most 20 um). The npn13G2's own pSD
+rings carry no contact and so count as no tie.
 
 `signoff run signoff/tia_core.toml` ends SIGNOFF PASS: no DRC error in the kit's deck,
-10 devices (parallel fingers and halves merged) and 12 ports matched by LVS, the stage row
-met at every corner, and the planted fault caught (below). It takes about 10 s.
+18 devices (parallel fingers, halves and npn pairs merged) and 14 ports matched by LVS, the
+stage row met at every corner, and the planted fault caught (below). It takes about 20 s.
 
 ### Stage bench
 
@@ -202,17 +229,22 @@ signoff/tia_core.toml, read from an operating point of the bias schematic at tha
 
 | corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) |
 |---|---|---|---|---|
-| tt | 27.2 | 0.550 | 0.553 | 1.752 |
-| slow_hot | 30.8 | 0.437 | 0.553 | 1.277 |
-| slow_cold | 23.2 | 0.463 | 0.627 | 2.022 |
-| fast_cold | 27.3 | 0.658 | 0.543 | 2.140 |
-| fast_hot | 43.2 | 0.477 | 0.471 | 1.750 |
+| corner | Iref (uA) | vbp (V) | out (V) | stage bandwidth (GHz) | without the sinks and clamps (GHz) |
+|---|---|---|---|---|---|
+| tt | 27.2 | 0.550 | 0.554 | 1.698 | 1.752 |
+| slow_hot | 30.8 | 0.437 | 0.554 | 1.219 | 1.277 |
+| slow_cold | 23.2 | 0.463 | 0.627 | 1.981 | 2.022 |
+| fast_cold | 27.3 | 0.658 | 0.544 | 2.102 | 2.140 |
+| fast_hot | 43.2 | 0.477 | 0.473 | 1.691 | 1.750 |
 
 vbp, out and the bandwidths are those of `signoff run signoff/tia_core.toml` on the
-extracted core of the present drawing; vbp agrees with the bias schematic's within 1 mV
-at every corner. The row asks for 1.0 GHz, so slow_hot keeps 28%. In a scratch copy of the
-deck at slow_hot on the previous drawing, 140 fF on out_m in place of 40 fF gave 1.11 GHz
-and 220 fF gave 1.00 GHz.
+extracted core of the present drawing (the last column on the previous drawing, before
+the sinks and clamps); the bench holds vk at 0 and vcl from a replica copy. vbp agrees
+with the bias schematic's within 1 mV at every corner. The row asks for 1.0 GHz, so
+slow_hot keeps 22%. The sinks and clamps took 4.5% at slow_hot, mostly their devices'
+own capacitance (the wiring added 5 fF to each input). In a scratch copy of the deck at
+slow_hot on the drawing before them, 140 fF on out_m in place of 40 fF gave 1.11 GHz and
+220 fF gave 1.00 GHz.
 
 ### Failures and fixes
 
@@ -267,104 +299,141 @@ and 220 fF gave 1.00 GHz.
   at its far end (design review R20). Fix: a tie counts only where a contact joins its P+
   active to Metal1, and the reach of 20 um is measured from those contacts.
   tests/test_rules.py holds both cases, each reported.
+- The first cut of the clamp row failed DRC twice. The P+ bar beside each clamp well
+  stood 0.30 um from the npn13G2's pSD ring (pSD.b asks for 0.31 um): `pbar_gap` is now
+  0.4 um. The rhigh's outer ends, tied to the ring by Metal1 only, kept just the
+  generator's Metal2 over their via, 0.133 um2 against M2.d's 0.144 um2: a Metal2 patch of
+  0.37 x 0.5 um now covers each.
+- x_m crossed all four M1 halves and x_d only the centre, with the dummy's lifts at +0.95
+  and +6.22 um rather than at the mirror of the main's, so x_m carried 56.6 fF and x_d
+  53.5 fF (design review R31). Fix: both tracks across the whole row, each on the upper
+  level on its own cascode's side, x_m changing level between the dummy halves over the
+  joined Metal2 bands of M1DA and M1DB, and x_d lifted over M1MB: 57.68 and 57.73 fF.
+- The vss pins were labelled on Metal2 only, the feed table used fast_hot rather than the
+  largest current in the operating range, and it gave RD's terminals 18 via1 cuts where
+  the GDS holds 9 (design review R30). Fix: vss labelled on Metal3 too, the table redone
+  at ff 1.26 V 125 C from benches/feeds.sp with MKM's sink, and the pins that the level
+  above must join written in the README's ports table.
 
-### Extracted capacitance (C only, `signoff run signoff/tia_core.toml --only drc,lvs,pex`)
+### Extracted capacitance (C only, `signoff run signoff/tia_core.toml`)
 
 The figures are the wiring capacitance in build/signoff/tia_core/netlists/tia_core.spice
-of the present drawing, summed by pairs of nets. Magic keeps each rppd body as its own
-floating net, called "Rf body" and "RD body" below.
+of the present drawing, summed by pairs of nets, main beside dummy. Magic keeps each
+resistor body as its own floating net, called "Rf body" and "RD body" below. The parts
+are the main net's; the dummy's mirror them, with the other stage's net in place of the
+main's own.
 
-| net | total wiring | largest parts (fF) |
-|---|---|---|
-| fb_m | 0.61 fF | vss 0.47, RFM body 0.11, in_m 0.03 |
-| fb_d | 0.61 fF | vss 0.47, RFD body 0.11, in_d 0.03 |
-| in_m | 12.14 fF | vss 8.36, in_d 1.97, x_m 1.59, vcas 0.16 |
-| in_d | 11.54 fF | vss 7.76, in_m 1.97, x_d 1.59, vcas 0.16 |
-| out_m | 21.21 fF | x_m 17.69, vss 1.85, vcas 1.10, RDM body 0.29, out_d 0.10, RFM body 0.08 |
-| out_d | 21.19 fF | x_d 17.67, vss 1.85, vcas 1.10, RDD body 0.29, out_m 0.10, RFD body 0.08 |
-| x_m | 56.63 fF | vss 24.98, out_m 17.69, vdd 5.56, x_d 2.92, vcas 2.01, vbp 1.74, in_m 1.59 |
-| x_d | 53.48 fF | vss 21.84, out_d 17.67, vdd 5.56, x_m 2.92, vcas 2.05, vbp 1.74, in_d 1.59 |
-| vbp | 24.35 fF | vdd 18.13, vss 2.71, x_m 1.74, x_d 1.74 |
-| vdd | 33.92 fF | vbp 18.13, x_m 5.56, x_d 5.56, vss 3.96 |
+| net | main | dummy | largest parts of the main net (fF) |
+|---|---|---|---|
+| in | 17.14 fF | 17.24 fF | vss 10.72, in_d 2.62, x_m 1.58, b_m 1.07, vdd 0.34, vk 0.28, vcl 0.16, fb_m 0.16 |
+| x | 57.68 fF | 57.73 fF | vss 23.54, out_m 17.71, vdd 5.58, x_d 5.35, vcas 2.06, vbp 1.74, in_m 1.58 |
+| out | 21.20 fF | 21.20 fF | x_m 17.71, vss 1.83, vcas 1.10, RD body 0.29, out_d 0.10, Rf body 0.08 |
+| lx | 1.15 fF | 1.15 fF | vss 0.77, RD body 0.29, lx_d 0.05 |
+| fb | 0.65 fF | 0.65 fF | vss 0.35, in_m 0.16, Rf body 0.11, vdd 0.03 |
+| b | 4.87 fF | 4.87 fF | vss 2.44, in_m 1.07, vdd 0.74, vcl 0.47, vk 0.07 |
 
-The budget is at most 30 fF on each drain node, 20 fF on each input node (with fb, which
-the top level joins to it, 12.70 fF main and 12.10 fF dummy) and 2 fF from out to in and
-fb in each stage:
+vdd carries 48.39 fF (19.07 of it to vbp), vbp 25.30 fF, vcl 5.23 fF and vk 2.14 fF. The
+whole cell holds 232.9 fF of wiring (191.0 fF before the sinks and clamps). The mirrored x
+routing brought x_m and x_d within 0.05 fF of each other (56.63 and 53.48 fF before), at
+the cost of 2.4 fF more between them, since both tracks now cross all four halves.
 
-| stage | out to in | out to fb | sum | budget |
+The budgets are at most 30 fF on each drain node, 20 fF on each input node with its fb
+wire (which the top level joins to it: 17.47 fF main, 17.57 fF dummy), 10 fF more on
+each input from the sink and 5 fF from the clamp, equal main to dummy, and 0.5 fF from
+out to in and fb in each stage:
+
+| added to the input | main | dummy | budget |
+|---|---|---|---|
+| by MK, its gate lead and the in bus and lead | 2.31 fF | 3.01 fF | 10 fF |
+| by the clamp (npn pair, MPC, b wire, vcl, well) | 2.69 fF | 2.69 fF | 5 fF |
+| in all, against the drawing before them | 5.00 fF | 5.70 fF | 15 fF |
+
+The split comes from a scratch Magic extraction (C only, not committed) of the GDS with
+the clamp devices and their wiring left out and the in bus ended at the lead. The same
+extraction gives exactly the sign-off's figures for the full drawing and for the drawing
+before (12.14 and 11.54 fF), so the three can be subtracted. The dummy gains 0.7 fF more
+from the sink, because its in bus runs under the in_m track where the main's runs under
+its own; in_m to in_d rose from 1.97 to 2.62 fF, which both inputs carry.
+
+| stage | out to in | out to fb | out to b | budget |
 |---|---|---|---|---|
-| main | 1.17 aF | 0 | 1.17 aF | 2 fF |
-| dummy | 1.41 aF | 0 | 1.41 aF | 2 fF |
+| main | 1.2 aF | 0 | 0 | 0.5 fF |
+| dummy | 1.4 aF | 0 | 0 | 0.5 fF |
 
-Across the stages, out_m to in_d is 1.41 aF and out_d to in_m 1.17 aF. Through Rf's body
-net, out reaches fb by 0.08 fF and 0.11 fF in series with 2.58 fF to vss, about 3 aF more.
-The whole cell holds 191.0 fF of wiring (186 fF in the previous drawing, with the out
-tracks and without the feedback wire).
+Through Rf's body net, out reaches fb by 0.08 fF and 0.11 fF in series with the body's
+capacitance to vss, a few aF more.
 
-### Feed branches (fast_hot currents)
+### Feed branches (ff 1.26 V 125 C, `make feeds`)
 
-The currents are from an operating point of the whole IP in the dark at fast_hot, with
-tia_core extracted from the present drawing and sf_buffer and bias as schematics, with
-0 V sources in the core's vss, vdd and lx feeds. It was run by `signoff sim` on a scratch
-configuration (signoff/roapeak.toml and one scratch deck, not committed). Each stage
-draws 1.920 mA through M1 (3.841 mA at the vss pins), 0.864 mA through RD and 1.056 mA
-through its share. fast_hot is the largest corner for vss and the shares, while RD's
-largest is 0.949 mA at fast_cold (tt: 2.88 mA at vss, 0.770 mA in RD). The widths come
-from the script's variables (its `feed` lines) and the generators' strips, and the cut
-counts from the GDS. The limit is 1 mA/um for every branch of the vss and vdd feeds,
-whose metal allows 1 mA/um on Metal1 and 2 mA/um on Metal2 to Metal5, and 0.4 mA for a
-via cut (the kit's LEF technology data).
+ff at 1.26 V and 125 C (bcs passives) draws the largest current in the operating range.
+benches/feeds.sp takes an operating point of the whole IP there (schematic, since it
+probes devices by their names; the drawn core's extraction holds only capacitance and
+moves no DC current), first in the dark with alc_en low and then with 200 uA of ambient
+light and alc_en high. In the dark each stage draws 2.134 mA through M1, 1.004 mA through
+RD and 1.131 mA through its share (the dummy's figures, which neither sink nor loop moves).
+Under the light MKM sinks 0.214 mA, the light and 15 uA that the first-cut alc leaves in
+Rf. The feeds are sized for both stages' dark current with MKM's sink on top, 4.48 mA at
+vss, and for 1.131 mA a share at vdd. The widths come from the script's variables (its
+`feed` lines) and the generators' strips, and the cut counts from the GDS. The limit is
+1 mA/um for every branch of the vss and vdd feeds, whose metal allows 1 mA/um on Metal1 and
+2 mA/um on Metal2 to Metal5, and 0.4 mA for a via cut (the kit's LEF technology data).
 
 | branch | layer | width or cuts | current | density |
 |---|---|---|---|---|
-| M1 source strip, inner (two fingers) | Metal1 | 0.26 um | 0.087 mA past its via row (0.160 mA in all) | 0.33 mA/um |
-| one M1 source strip to the vss bus | Via1 | 5 cuts | 0.160 mA | 0.032 mA a cut |
-| vss bus, each end, inside the row and out to its pin | Metal2 and Metal3 | 2.20 um each | 1.920 mA, about half in each | 0.44 mA/um |
-| vss bus, Metal2 to Metal3 | Via2 | 348 cuts, 48 between each pin and the row | at most 0.96 mA | 0.020 mA a cut |
+| M1 source strip, inner (two fingers) | Metal1 | 0.26 um | 0.096 mA past its via row (0.178 mA in all) | 0.37 mA/um |
+| one M1 source strip to the vss bus | Via1 | 5 cuts | 0.178 mA | 0.036 mA a cut |
+| vss bus, each end, inside the row and out to its pin, both pins joined | Metal2 and Metal3 | 2.20 um each | 2.24 mA, about half in each | 0.51 mA/um |
+| vss bus, as above, one pin alone | Metal2 and Metal3 | 2.20 um each | 4.48 mA | 1.02 mA/um, over the limit |
+| vss bus, Metal2 to Metal3 | Via2 | 80 cuts between each pin and the row | at most 1.12 mA | 0.014 mA a cut |
+| MK source strip (one finger) | Metal1 | 0.26 um | 0.047 mA past its via row (0.107 mA in all) | 0.18 mA/um |
+| one MK source strip to its band | Via1 | 3 cuts | 0.107 mA | 0.036 mA a cut |
+| MK source band to the vss rail | Via2 | 33 cuts | 0.214 mA | 0.006 mA a cut |
+| vss rail and riser to the vss bus | Metal3 | 1.00 um | 0.214 mA | 0.21 mA/um |
 | vss bus to the P+ ring | Via1 | 10 cuts | none | |
-| P+ ring and bar | Metal1 | 1.0 um | none | |
-| share source strip, inner (two fingers) | Metal1 | 0.26 um | 0.139 mA past its via row (0.264 mA in all) | 0.53 mA/um |
-| one share source strip to its band | Via1 | 8 cuts | 0.264 mA | 0.033 mA a cut |
-| share source band, at the column | Metal2 | 3.48 um | 1.056 mA | 0.30 mA/um |
-| vdd column | Metal2 | 1.50 um | 1.056 mA | 0.70 mA/um |
-| vdd column to the rail | Via2 | 12 cuts | 1.056 mA | 0.088 mA a cut |
-| vdd rail between the columns, one pin left open | Metal3 | 1.60 um | 1.056 mA | 0.66 mA/um |
+| P+ ring and bars | Metal1 | 1.0 um | RBC's current only, under 25 uA | |
+| share source strip, inner (two fingers) | Metal1 | 0.26 um | 0.150 mA past its via row (0.283 mA in all) | 0.58 mA/um |
+| one share source strip to its band | Via1 | 8 cuts | 0.283 mA | 0.035 mA a cut |
+| share source band, at the column | Metal2 | 3.48 um | 1.131 mA | 0.33 mA/um |
+| vdd column | Metal2 | 1.50 um | 1.131 mA | 0.75 mA/um |
+| vdd column to the rail | Via2 | 12 cuts | 1.131 mA | 0.094 mA a cut |
+| vdd rail and strap between the columns, fed from above | Metal3 and Metal4 | 1.60 um each | at most 1.131 mA | 0.35 mA/um |
+| vdd strap to the rail | Via3 | 57 cuts each half | 1.131 mA | 0.020 mA a cut |
+| vdd drops to the clamp wells | Metal4 | 0.60 um | none | |
 | share source band to the N+ ring | Via1 | 16 cuts | none | |
-| N+ ring | Metal1 | 1.0 um | none | |
-| lx pin to RD | Metal2 | 3.96 um | 0.864 mA (0.949 at fast_cold) | 0.22 mA/um (0.24) |
-| RD's top and bottom terminals | Via1 | 18 cuts each | 0.864 mA | 0.048 mA a cut |
-| RD drop to the out band | Metal2 | 1.20 um | 0.864 mA (0.949 at fast_cold) | 0.72 mA/um (0.79) |
-| out band beside the RD drop | Metal2 | 1.23 um | 0.756 mA (14 of the 16 drain strips) | 0.62 mA/um |
+| N+ rings | Metal1 | 1.0 um | none | |
+| lx pin to RD | Metal2 | 3.96 um | 1.004 mA | 0.25 mA/um |
+| RD's top and bottom terminals | Via1 | 9 cuts each | 1.004 mA | 0.112 mA a cut |
+| RD drop to the out band | Metal2 | 1.20 um | 1.004 mA | 0.84 mA/um |
+| out band beside the RD drop | Metal2 | 1.23 um | 0.878 mA (14 of the 16 drain strips) | 0.71 mA/um |
 
 A source strip carries the current of its contacts on one side of its via row. The
 contacts are spread evenly along the finger, so past its via row a strip carries 54% (M1)
-and 53% (share) of its current. All of a share strip's 0.264 mA at one point would be 1.02
-mA/um, which no point of the strip carries. Metal2 and Metal3 have the same sheet
-resistance (0.103 ohm a square in the LEF), so each layer of the vss bus carries about
-half of its current. With one vss pin left open, the bus would carry 3.84 mA at that end, 0.87
-mA/um. The vdd rail meets its figure with either pin alone.
-
-A scratch RC extraction gives the M1 source potentials (`parasitics = "rc"` in a scratch
-copy of signoff/tia_core.toml, the stage bench's operating point at fast_hot, run in
-ngspice on a copy of its deck). The extracted netlist has one vss port, at the left pin,
-so the right pin was added by hand as a resistor from the bus's far end, equal to the
-left pin's own. With both pins the sources sit 0.72 to 1.36 mV above vss, the dummy
-halves 0.16 mV above the main halves on average. With the left pin alone they sit 1.04 to
-2.40 mV above it, 0.15 mV apart. With Metal2 alone the figures were 0.73 to 1.47 mV
-(0.26 mV) with both pins and 1.31 to 3.64 mV (0.27 mV) with one.
+and 53% (share) of its current; MK's via row sits above the middle of its fingers, so 44%
+of the strip lies below it. Metal2 and Metal3 have the same sheet resistance
+(0.103 ohm a square in the LEF), so each layer of the vss bus carries about half of its
+current. With one vss pin left open the bus would carry 4.48 mA at the other end, 1.02
+mA/um, so the level above must join both vss pins. The vdd strap is doubled along the
+whole rail; fed from above, each half carries one share's current. Fed instead at one
+Metal3 end pin, that end would take both shares' 2.262 mA through 1.6 um of Metal3 before
+the first via3 cuts, 1.41 mA/um, so the level above must feed vdd from above. The
+operating points in the dark with alc_en low showed vk at 0.262 V rather than at vss, and
+MKM sinking 39 uA with no light (ff 1.26 V 125 C; 29 uA at fast_hot in the same bench), which is a matter
+for the alc block; the feeds are sized for more than that.
 
 The x nodes carry the stage current too, but they are not feeds. The share drain drop
-(Metal3, 1.20 um) carries 1.056 mA (0.88 mA/um), with 9 via2 cuts at each end (0.117 mA a
-cut), and the two x lifts of each stage (Metal3, 1.0 um each) carry 1.92 mA together. The
-x_m track (Metal3, 0.90 um) carries M1MB's 0.96 mA across the dummy halves, 1.07 mA/um,
-and x_d carries M1DA's alike. Both are within Metal3's 2 mA/um but over the 1 mA/um held
-for the feeds.
+(Metal3, 1.20 um) carries 1.131 mA (0.94 mA/um), with 9 via2 cuts at each end (0.126 mA a
+cut), and the two x lifts of each stage (Metal3, 1.0 um each) carry 2.13 mA together. x_m
+carries M1MB's 1.07 mA from the lifts over M1MA across the row, through its change of
+level (Metal3, 0.90 um, 1.19 mA/um), and x_d carries M1DA's alike from the lifts over
+M1MB, across the joined Metal2 bands (2.20 um). Both are within Metal3's 2 mA/um but over
+the 1 mA/um held for the feeds.
 
-### Figures with the present drawing (`signoff run signoff/roapeak.toml`)
+### Figures with the drawing before the sinks and clamps (`signoff run signoff/roapeak.toml`)
 
-The whole IP's rows with tia_core extracted from the present drawing and the other blocks
-as schematics, from the sign-off run at commit f4c5dff, against the signed-off figures of
-the previous drawing (next section):
+The whole IP's rows with tia_core extracted from the drawing before the sinks and clamps
+and the other blocks as schematics, from the sign-off run at commit f4c5dff, against the
+signed-off figures of the drawing before that (next section). They have not been rerun on
+the present drawing:
 
 | corner | zt (dBohm) | bw (GHz) | bw, previous drawing (GHz) | peaking (dB) | peaking, previous (dB) | f_HP (MHz) | phase margin (deg) | margin, previous (deg) |
 |---|---|---|---|---|---|---|---|---|
@@ -411,7 +480,7 @@ wiring removed gave 1.25 GHz against 1.36 GHz on the schematic, and the wiring t
 
 tests/faults/dummy_gate_on_in_m.patch puts M1DB's gate stubs on the in_m track, a slip in
 the script's list of halves; it was rewritten for the present script. `make layout`
-rebuilds the GDS, and LVS refuses it (five NMOS groups in the layout against four in the
+rebuilds the GDS, and LVS refuses it (seven NMOS groups in the layout against six in the
 schematic, parallel ones merged, and x_m and x_d unmatched); `signoff run
 signoff/tia_core.toml` reports the fault caught.
 
@@ -585,7 +654,7 @@ The supply power, judged at tt only (4.56 mW against 6 mW), reaches 5.69 mW at t
 1.9x from cold to hot. No block stopped working and no row was missed, so no crossing became
 a row of the project's own.
 
-## The model (roapeak/model.py; `signoff sim signoff/roapeak.toml model`, tia_core extracted)
+## The model (roapeak/model.py; `signoff sim signoff/roapeak.toml model`)
 
 The model is one command bench. At the run's corner it simulates each block alone with every
 port held at the operating point by a voltage source, reads named small-signal parameters
@@ -596,37 +665,52 @@ decks reach tia_core through the subcircuit core, which the model writes from on
 list, so a new port of tia_core is held there and nowhere else. The SPICE reading and the
 ngspice runs live in roapeak/spice.py, which the margins share.
 
+tia_core's vk and vcl are ports of the model. The op deck includes alc, so vk and vcl come
+from the loop itself. In the dark the integrator rests on its floor and MKM carries 0.08 to
+0.8 uA. Every other deck holds vk and vcl at that operating point, as AC grounds. With
+`--ambient-ua N` the op deck puts N uA of DC photocurrent into in_m, every block runs at the
+operating point that this gives (MKM then carries the light), and the ac bench beside it runs
+with the same DC photocurrent.
+
 | deck | what it holds | what the model reads |
 |---|---|---|
-| benches/model_op.sp | tia_core with its loops closed, the coils and the bias | DC voltages of the ports and the bias rails |
-| benches/model_stage.sp | tia_core with in and fb held apart, vcas and vbp held | each port (vcas too) driven in turn at 10 kHz, 100 kHz ... 1 GHz, and the short-circuit noise current of each out |
+| benches/model_op.sp | tia_core with its loops closed, the coils, the bias and alc, the ambient current into in_m | DC voltages of the ports, the bias rails, vk and vcl |
+| benches/model_stage.sp | tia_core with in and fb held apart, vcas, vbp, vk and vcl held | each port (vcas, vk and vcl too) driven in turn at 10 kHz, 100 kHz ... 1 GHz, the DC current of each in, the short-circuit noise current of each out, and that of each in as biased, with vk at vss and then with vcl at vdd |
+| benches/model_alc.sp | alc alone with its ports held | each drain input driven in turn at the same points |
 | benches/model_follower.sp | both sf_buffer with in, vrb and vbn held, 100 fF comparator loads | each port driven in turn at the same points, and the output noise of ref - out |
 | benches/model_bias.sp | the bias with vcas held and driven, its other rails free | its admittance at vcas at the same points |
 | model_offset.sp, written by the model | 8 copies of the bias and both followers, each with its own mismatch draw (seed 1) | ref - out of each copy |
 | model_length.sp, written by the model | one bias and three followers: as drawn, with the follower sigma_L longer, with the sink sigma_L longer | out of each |
 
-The parameters, how each is read, and their values at tt (the run below). Y(a, b) is the
-current into port a per volt driven at port b, and omega is taken at the frequency named.
+The parameters, how each is read, and their values at tt (the run below, on the schematic
+core). Y(a, b) is the current into port a per volt driven at port b, and omega is taken at
+the frequency named.
 
 | parameter | figure | read as | tt |
 |---|---|---|---|
-| stage transconductance, M1 through the cascode | gm1_ms | Re Y(out, in) at 10 kHz | 16.23 mS |
-| cascode node, as its time constant tau_x | fx_ghz | phase of Y(out, in) at 1 GHz, the in-out feedthrough taken out | 7.01 GHz |
-| input capacitance to ground | cin_ff | Im(Y(in, in) + Y(in, out) + Y(in, fb))/omega at 100 MHz (roapeak joins in and fb) | 221.8 fF |
-| its Miller part at the cascode node, gm1 tau_g | cm_ff | tau_g = Im(Y(in, vbp)/Y(out, vbp))/omega at 100 MHz | 67.1 fF |
-| out to in and fb | cio_ff | -Im(Y(in, out) + Y(fb, out))/omega at 100 MHz | 4.2 fF |
-| out to ground | cout_ff | Im Y(out, out)/omega less cio at 100 MHz | 132.0 fF |
-| lx to ground (RD's end) | clx_ff | Im Y(lx, lx)/omega at 100 MHz | 3.8 fF |
-| output conductance of the cascode | go_us | Re Y(out, out) less 1/RD and 1/Rf at 10 kHz | 110.6 uS |
+| stage transconductance, M1 through the cascode | gm1_ms | Re Y(out, in) at 10 kHz | 16.20 mS |
+| cascode node's pole and Cgd1's zero, Gm = gm1 (1 - s tau_z)/(1 + s tau_x) | fx_ghz, fz_ghz | Y(out, in)/gm1 at 1 GHz, the in-out feedthrough taken out, fitted exactly | 9.85 and 37.5 GHz |
+| input capacitance to ground | cin_ff | Im(Y(in, in) + Y(in, out) + Y(in, fb))/omega at 100 MHz (roapeak joins in and fb) | 222.8 fF |
+| input conductance (the clamp's MPC) | gin_us | the same sum's real part at 10 kHz | 9.76 uS |
+| its Miller part at the cascode node, gm1 tau_g | cm_ff | tau_g = Im(Y(in, vbp)/Y(out, vbp))/omega at 100 MHz | 58.7 fF |
+| the Miller part's pole | fm_ghz | the input's loss at 1 GHz less gin, omega^2 cm tau_m/(1 + (omega tau_m)^2) | 8.49 GHz |
+| out to in and fb | cio_ff | -Im(Y(in, out) + Y(fb, out))/omega at 100 MHz | 3.7 fF |
+| out to ground | cout_ff | Im Y(out, out)/omega less cio at 100 MHz | 114.6 fF |
+| lx to ground (RD's end) | clx_ff | Im Y(lx, lx)/omega at 100 MHz | 2.7 fF |
+| output conductance of the cascode, and its rise as omega^2 ko | go_us, gohf_us | Re Y(out, out) less 1/RD and 1/Rf at 10 kHz; its rise from 10 kHz to 1 GHz | 110.2 and 10.5 uS |
 | RD and Rf | rd_ohm, rf_ohm | 1/Re Y(lx, lx) and -1/Re Y(out, fb) at 10 kHz | 795.2 and 3461 ohm |
 | PMOS share's transconductance | gs_ms | Re Y(out, vbp) at 10 kHz | 3.95 mS |
-| vcas to out through M2 | gvo_ms, cvo_ff | Re Y(out, vcas) at 10 kHz, Im Y(out, vcas)/omega at 1 GHz | 1.21 mS, 32.8 fF |
-| out to vcas (M2's Cgd with the wiring) | cov_ff | -Im Y(vcas, out)/omega at 1 GHz | 86.7 fF |
-| vcas to in (Cgd1 as x follows vcas) | cvi_ff | -Im Y(in, vcas)/omega at 1 GHz | 46.1 fF |
-| in to vcas (M1's swing at x through Cgs2) | civ_ff | Y(vcas, in) = s civ/(1 + s tau_x) at 100 MHz | 114.5 fF |
-| both M2 gates at vcas | ggates_us, cgates_ff | Y(vcas, vcas) at 1 GHz | -69.8 uS, 230.3 fF |
+| vcas to out through M2 | gvo_ms, cvo_ff | Re Y(out, vcas) at 10 kHz, Im Y(out, vcas)/omega at 1 GHz | 1.21 mS, 22.5 fF |
+| out to vcas (M2's Cgd with the wiring) | cov_ff | -Im Y(vcas, out)/omega at 1 GHz | 75.1 fF |
+| vcas to in (Cgd1 as x follows vcas) | cvi_ff | -Im Y(in, vcas)/omega at 1 GHz | 40.2 fF |
+| in to vcas (M1's swing at x through Cgs2) | civ_ff | Y(vcas, in) = s civ/(1 + s tau_x) at 100 MHz | 115.2 fF |
+| both M2 gates at vcas | ggates_us, cgates_ff | Y(vcas, vcas) at 1 GHz | -51.5 uS, 201.6 fF |
 | the bias at vcas | gcas_ms, ccas_ff | Y of the bias deck at 1 GHz | 0.84 mS, 495 fF |
 | drain noise of M1, the share and M2 | gamma, flicker_mhz | out's short-circuit noise at 10 kHz and 100 MHz less 4kT/RD and 4kT/Rf, fitted to S_w (1 + f_c/f) | S_w = 0.85 x 4kT (gm1 + gs), f_c = 7.6 MHz |
+| alc's low-pass at each drain | rl_kohm, cl_pf, ca_ff | Y of the alc deck: Im at 100 kHz, Re at 100 MHz (rl in series with cl), Im at 1 GHz, fitted to Y_A below | 47.9 kohm, 1.08 pF, 0.75 fF |
+| the sink MKM | sink_ua, sink_gm_ms | in_m's DC current less in_d's (MKD is off, the clamps idle alike); Re Y(in_m, vk) at 10 kHz | 0.26 uA, 7.36 uS |
+| MKM's channel noise | sink_gamma, sink_flicker_mhz | in_m's short-circuit noise less that with vk at vss, fitted to S_w (1 + f_c/f) | S_w = 0.67 x 4kT gm (2qI), f_c = 25 kHz |
+| each clamp's idle noise | | each in's short-circuit noise (in_m's with vk at vss) less that with vcl at vdd | 1.34e-25 A2/Hz, f_c = 0.42 MHz |
 | follower gain from its gate | gsf | v(out)/v(vrb) at 10 kHz | 0.856 |
 | coupling share Cc/(Cc + Cg) and the follower's pole | kcc, fsf_ghz | \|H\| from in at 100 MHz and 1 GHz, the high-pass divided out | 0.963, 5.10 GHz |
 | Cc and Cg | cc_ff, cg_ff | Im Y(in, in)/omega and Im Y(vrb, vrb)/omega at 10 kHz | 1003 and 39.8 fF |
@@ -636,7 +720,7 @@ current into port a per volt driven at port b, and omega is taken at the frequen
 | coil | l_nh, rcoil_ohm, cox_ff | build/coil/roapeak_coil.spice | 57.1 nH, 44.9 ohm, 65.0 fF |
 | photodiode | cj_ff | benches/photodiode.spice (Cj, Rs, Cpad) | 250 fF, 50 ohm, 50 fF |
 | dummy input, cap_cmim | cd_ff | Im Y/omega of its own one-port at 100 MHz | 302.2 fF |
-| wire loads | | spice/roapeak.spice | 5 fF on out, 10 fF on lx, 20 fF on vcas |
+| wire loads | | spice/roapeak.spice | 10 fF on out (the buffer's run and alc's), 10 fF on lx, 20 fF on vcas; vk's and vcl's 10 fF lie on held nodes |
 
 Main and dummy stage each get their own set. The model prints the main one as figures and
 the dummy's on a comment line. The bias at vcas has rolled its regulation off by 1 GHz (2.24
@@ -644,13 +728,14 @@ mS at 10 kHz, 0.84 mS at 1 GHz at tt), so its admittance is read where the peaki
 With s = j omega, each stage with vcas held is
 
 ```
-Gm(s)   = gm1 / (1 + s tau_x)                               cascode transconductance
+Gm(s)   = gm1 (1 - s tau_z) / (1 + s tau_x)                 cascode transconductance
 Gf(s)   = 1/Rf + s Cio                                      feedback
-Y_I(s)  = s (Cin - Cm + Cfb) + s Cm / (1 + s tau_x) + Y_S    in, Cm = gm1 tau_g through x
+Y_I(s)  = Gin + s (Cin - Cm + Cfb) + s Cm / (1 + s tau_m) + Y_S   in, Cm = gm1 tau_g through x
 Y_S(s)  = s Cpad + s Cj / (1 + s Cj Rs)  (main), s Cd (dummy) the source at in
 Z_lx(s) = 1 / (s (Clx + Cw_lx + Cox/2) + 1 / (R_L + s L))    lx to vdd through the coil
 Y_F(s)  = gf + s Cf + s^2 kf / (1 + s/omega_sf)              the follower's input
-Y_L(s)  = go + s (Cout + Cw_out) + Y_F + 1 / (RD + Z_lx)     load at out
+Y_A(s)  = s cl / (1 + s rl cl) + s ca                        alc's low-pass
+Y_L(s)  = go - s^2 ko + s (Cout + Cw_out) + Y_F + Y_A + 1 / (RD + Z_lx)   load at out
 A(s)    = (Gm - Gf) / (Y_L + Gf)                            forward gain
 h_in(s) = -A / (Y_I + (1 + A) Gf)                           v(out) per ampere into in
 H_F(s)  = kcc gsf s tau / (1 + s tau) / (1 + s/omega_sf)    follower, tau = RB (Cc + Cg)
@@ -679,8 +764,9 @@ transfer, vcas included. Rf's 4kT/Rf lies between in and out. RD's and the coil'
 4kTR enter out as currents. The photodiode's Rs enters in through Cj. The transistors'
 drain noise S_w (1 + f_c/f) is a current into the cascode node x, of which M2 passes 1/(1 +
 s tau_x) on to out, and Cgd1 s tau_g/(1 + s tau_x) on to in, so the Miller part cm of cin
-does not raise it. It is split between M1 and the share as gm1 : gs. The dummy stage adds
-the same sources behind its 300 fF input. Each follower adds RB's 4kT RB gsf^2 / (1 +
+does not raise it. It is split between M1 and the share as gm1 : gs. The sink MKM's channel noise and each clamp's idle
+noise enter their input as currents, like the photocurrent, and alc's low-pass adds 4kT Re Y_A
+at out. The dummy stage adds the same sources behind its 300 fF input, without a sink. Each follower adds RB's 4kT RB gsf^2 / (1 +
 (omega tau)^2), which integrates to kT/(Cc + Cg) at the gate, and both add their own noise,
 read from their deck less RB's part. The bias rails' own noise reaches both sides nearly
 alike and is not counted.
@@ -702,7 +788,14 @@ both followers or the vcas node, for example `rf=1.1` or `c_bias=1e6` to hold vc
 compare with the ac.data of a transistor run. The temperature is read from the run folder's
 header when $SIGNOFF_TEMP is unset.
 
-The model leaves out three things.
+The model leaves out four things.
+
+- vk moves in the circuit above the loop's bandwidth, because alc holds it through its
+  integrator's output and its floor, not through a capacitor to vss. In the dark MKM's gm
+  (3 to 16 uS) makes this worthless: grounding vk in a scratch copy of the ac bench moved the
+  response by 0.01 dB at 1.5 GHz at tt. Under light it is not: at 100 uA MKM's gm is about
+  1 mS, its gate follows in_m through its Cgd, and the circuit's midband lies 0.26 dB (tt)
+  and 0.23 dB (fast_cold) below the model's, which holds vk.
 
 - vbp moves in the circuit as vcas does, but its share drives x, not out, and its 486 fF
   reservoir holds it; the model holds it still.
@@ -775,14 +868,96 @@ The model leaves out three things.
   mV at tt against the 200-sample sigma of 2.84 mV. Cause: the kit also shifts each
   instance's length by 2 nm (sigma), 1.5% of MF's 0.13 um, which moves out by 1.58 mV a
   side. Fix: the length term, read from model_length.sp (2.92 mV at tt).
+- **alc's load at out left out.** On the new core the model read 1.834 GHz against the
+  transistors' 1.823 GHz at tt, and 0.25 dB high at 1.5 GHz. Cause: alc's low-pass puts
+  48 kohm of rhigh (into 1.08 pF) on each drain, which a scratch copy of the ac bench without
+  it (alc driven from a copy of out_m and out_d) showed to be worth 1.1% of bandwidth and
+  0.17 dB at 1.5 GHz. Fix: the alc deck and Y_A, which follows that copy within 0.003 dB.
+- **The clamp's conductance left out.** The midband then read 0.03 dB high at tt. Cause:
+  MPC idles at about 0.3 uA in weak inversion, so in sees 9.8 uS at DC (4 to 19 uS over the
+  corners). Fix: Gin from the input's real part at 10 kHz.
+- **The sink's current read with the clamp's.** in_m's DC current (0.57 uA at tt) against
+  MKM's gm of 7.4 uS gave a gm/I far below weak inversion. Cause: the clamp's idle current
+  flows into in_m too. Fix: in_m's current less in_d's, whose MKD is off (0.26 uA, gm/I =
+  28/V).
+- **The cascode's zero read alone.** On the schematic core |Y(out, in)| at 2 to 5 GHz lies up
+  to 7% above gm1/(1 + s tau_x) with the phase fitted at 1 GHz, because Cgd1 feeds x against
+  M1's current (a right-half-plane zero, Cgd1 = 69 fF at tt). Fitting gm1 (1 - s tau_z)/(1 + s
+  tau_x) at 1 GHz follows Y(out, in) within 0.1% to 5 GHz, but alone it moved tau_x from 20.5
+  to 16.2 ps, which took 17% of the input's loss at 1 GHz away, and the peaking error rose
+  to +0.20 dB at fast_cold. Fix: the Miller part's own pole tau_m, read from the input's loss,
+  and out's conductance rising as omega^2 (10.5 uS at 1 GHz, 39 uS at 2 GHz at tt), which the
+  single-pole form had left out as well. The peaking error is then -0.012 dB at most.
 - **The documented --no-sim command failed (design review R35).** It stopped with
   "$SIGNOFF_TEMP is not set" outside signoff. Fix: with --no-sim the temperature comes from
   the run folder's header.
 
-### Agreement with the transistors (`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --out build/signoff/model`)
+### Agreement with the transistors on the schematic core (`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --schematic --out build/signoff/model`)
 
-These figures are from the extracted core of the present drawing (fb pins beside the in
-pins), in the model bench run alone by the command above at commit 4617791. The circuit
+These figures are from the schematic of tia_core with the sinks MKM and MKD and the input
+clamps, and alc, sf_buffer and bias as schematics, in the model bench run alone by the
+command above at commit d14c4e6. The drawn core does not have vk and vcl yet, so nothing
+here was run on an extracted netlist. The circuit figures are the ac bench that the model
+runs beside it. The noise bench figures are from `signoff sim signoff/roapeak.toml noise
+--corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --schematic --out build/signoff/noise`
+on the same netlists. t0 is the model's.
+
+| corner | model bw (GHz) | circuit bw (GHz) | bw error (%) | peaking, model / circuit (dB) | peaking error (dB) | largest error 0.1 to 2 GHz (dB, at GHz) | model zt (dBohm) | circuit zt (dBohm) | model noise (nA rms) | noise bench (nA rms) | t0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8061 | 1.8231 | 0.93 | 0.00 / 0.00 | +0.000 | 0.16 at 2.00 | 68.22 | 68.22 | 134.57 | 134.29 | 12.459 |
+| slow_hot | 1.2868 | 1.2971 | 0.79 | 0.00 / 0.00 | +0.000 | 0.20 at 2.00 | 69.03 | 69.03 | 148.23 | 148.30 | 11.344 |
+| slow_cold | 2.0486 | 2.0611 | 0.61 | 0.00 / 0.00 | +0.000 | 0.16 at 2.00 | 67.24 | 67.24 | 124.69 | 124.30 | 11.857 |
+| fast_cold | 2.1446 | 2.1552 | 0.49 | 0.42 / 0.43 | -0.012 | 0.12 at 2.00 | 67.31 | 67.31 | 124.23 | 123.83 | 13.483 |
+| fast_hot | 1.8180 | 1.8414 | 1.27 | 0.00 / 0.00 | +0.001 | 0.20 at 2.00 | 67.10 | 67.09 | 156.31 | 156.36 | 10.992 |
+
+The row model_bandwidth (at most 10%) is met at every corner, with 1.27% at most (fast_hot),
+and the peaking error is within 0.1 dB at every corner (-0.012 dB at most, at fast_cold). The
+largest dB error lies at the 2 GHz edge of its band, where the response falls about 1.2 dB
+per 100 MHz, so 0.2 dB there is a frequency error of under 1%. The model's noise lies within
+0.32% of the noise bench's. At tt the model splits the output noise power into Rf 49.7% (both
+stages), M1 25.6%, the share 6.3%, the followers' own noise 6.2%, RB 4.8%, the photodiode's Rs
+3.1%, RD 2.3%, the clamps 1.4%, the sink 0.4% and the coils 0.2%. MKM carries 0.08 (slow_cold)
+to 0.79 uA (fast_hot) in the dark, with sink_gamma 0.66 to 0.71, its shot noise 2qI.
+
+| parameter | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| gm1_ms | 16.20 | 13.56 | 16.42 | 19.11 | 16.42 |
+| fx_ghz | 9.85 | 8.03 | 9.36 | 11.60 | 10.11 |
+| fz_ghz | 37.5 | 35.8 | 34.6 | 38.3 | 40.6 |
+| fm_ghz | 8.49 | 6.90 | 7.92 | 10.28 | 8.59 |
+| cin_ff | 222.8 | 215.8 | 224.8 | 233.5 | 226.5 |
+| gin_us | 9.8 | 4.4 | 9.0 | 19.5 | 7.1 |
+| cm_ff | 58.7 | 59.6 | 58.9 | 59.1 | 61.6 |
+| cout_ff | 114.6 | 115.3 | 111.7 | 114.7 | 118.6 |
+| go_us | 110.2 | 124.4 | 63.2 | 95.7 | 203.6 |
+| gohf_us | 10.5 | 13.7 | 8.7 | 8.2 | 12.9 |
+| rl_kohm | 47.9 | 47.5 | 41.9 | 41.9 | 28.6 |
+| cl_pf | 1.08 | 1.18 | 0.98 | 0.98 | 0.99 |
+| sink_ua | 0.26 | 0.40 | 0.08 | 0.31 | 0.79 |
+| sink_gm_ms | 0.0074 | 0.0083 | 0.0031 | 0.0115 | 0.0161 |
+| t0 | 12.46 | 11.34 | 11.86 | 13.48 | 10.99 |
+| a0 | 10.01 | 9.15 | 9.43 | 10.80 | 8.91 |
+
+### Under 100 uA of ambient light (`signoff sim sweeps/roapeak.toml model_ambient --corner tt,fast_cold -j 2 --schematic --out build/signoff/model-ambient`)
+
+The same model with `--ambient-ua 100`, against the ac bench with 100 uA of DC photocurrent,
+on the same schematic netlists. MKM carries 100.2 uA at both corners. Its noise is then the
+largest single source, about 40% of the output noise power, and it is not in the noise bench
+(which runs in the dark), so these noise figures are the model's alone.
+
+| corner | sink_gm_ms | sink_gamma | model bw (GHz) | circuit bw (GHz) | bw error (%) | peaking error (dB) | model zt (dBohm) | circuit zt (dBohm) | model noise (nA rms) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.902 | 0.86 | 1.8101 | 1.8447 | 1.87 | +0.000 | 68.16 | 67.90 | 173.3 |
+| fast_cold | 1.051 | 0.85 | 2.1468 | 2.1667 | 0.92 | -0.073 | 67.25 | 67.03 | 161.9 |
+
+The midband lies 0.26 and 0.23 dB above the circuit's, because the model holds vk (see the
+four things that it leaves out).
+
+### Agreement on the previous drawn core (`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --out build/signoff/model`)
+
+These figures are from the model before the sinks, the clamps and alc, on the extracted core
+of the drawing of that time (fb pins beside the in pins), in the model bench run alone by the
+command above at commit 4617791. The circuit
 figures are the ac bench that the model runs beside it. The noise bench figures are from
 `signoff sim signoff/roapeak.toml noise --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j 2
 --out build/signoff/noise` on the same netlists.
@@ -978,11 +1153,12 @@ mV and the npn are off. Three failures set the sizes:
 - One npn with MPC 2u held 5 mA only at 1.17 V at ss, 1.14 V, -40 C with wcs passives and
   hbt (above that corner's vdd). Two npn bring the flat part of the echo to 1.04 V there.
 - With two npn and MPC 2u, the input overshot to 1.21 V during the 0.3 ns edge, because
-  the base charges late. MPC 6u gives 1.10 V at the peak, at 9 fF on each input at 0.55 V
-  (npn 5 fF, MPC 4 fF), against a budget of 5 fF; the budget moves, because no smaller
-  clamp held the input under vdd at the cold wcs crossing.
-- The idle conductance of the clamp is 17 to 22 uS at tt (scratch ac at 0.55 V), against
-  the input's 2.6 mS.
+  the base charges late. MPC 6u gives 1.10 V at the peak. The clamp then puts 9.7 fF on
+  each input at 0.55 V and tt (scratch ac at 1 GHz: the two npn 5 fF, MPC the rest),
+  against a budget of 5 fF. The budget moves, because no smaller clamp held the input
+  under vdd at the cold wcs crossing, and the bandwidth rows hold with it.
+- The idle conductance of the clamp is 24 uS at tt and 15 uS at slow_hot (same scratch
+  ac), against the input's 2.6 mS.
 
 ### The integrator (ambient_step and scratch operating points at the five corners)
 
