@@ -213,17 +213,25 @@ Records too long for CI, whose results are in the design notes:
 
 | target | what it runs |
 |---|---|
-| `make crossings` | the ac, loop, echo and startup benches at the ten crossings of `sweeps/crossings.toml` |
-| `make headroom` | M1 and M2 margins over saturation in 30 fixed-seed mismatch samples at fast_hot and ff 1.14 V 125 C wcs |
+| `make crossings` | the ac, loop, echo and startup benches and the ambient, ambient_step, echo_train, overload, overload_light and alc_power_on benches at the ten crossings of `sweeps/crossings.toml` |
+| `make headroom` | M1 and M2 margins over saturation in 30 fixed-seed mismatch samples at fast_hot and ff 1.14 V 125 C wcs, in the dark and under 100 uA of ambient light |
 | `make feeds` | the branch currents of tia_core's vss and vdd feeds at ff 1.26 V 125 C, in the dark and under 200 uA of ambient light |
 | `make sweep-coil` | the coil's inductance against bandwidth ratio and peaking at tt |
 | `make rules` | LU.b and the wide-metal spacing rules on the drawn core (tools/rules.py; also part of `make test`) |
 | `make layout-png` | doc/tia_core_layout.png from the GDS |
 | `make records` | the model at the five corners: input-referred noise density from 10 kHz to 5 GHz and the offset over 200 fixed-seed samples |
-| `make margins` | the ac and loop benches at the five corners with the photodiode and lx cases of roapeak/margins.py, in both forms of the extracted core; prints the tables and the misses of locked limits |
+| `make margins` | the ac and loop benches at the five corners with the photodiode, lx and ambient-light cases of roapeak/margins.py, in both forms of the extracted core; prints the tables and the misses of locked limits |
+| `make clamp` | the input clamp's share of a 20 and a 100 uA echo against a core without it, the stage's 100 uA compression and the clamp's idle leakage, at the five corners and the crossings (roapeak/clamp.py) |
+| `make noise-loop` | input-referred noise with the ambient loop on against `alc_en` low, at the five corners |
+| `make blind-time` | the blind time after 500 uA of ambient light for 30 us, at the five corners |
+| `make ambient-bound` | the datasheet's ambient-light bound: M1 and M2 margins at 10 to 200 uA over 10 fixed-seed samples at ff 1.14 V 125 C wcs, loop on and `alc_en` low |
 | `make merged` | the ac and loop benches at the five corners on the extracted core with its fingers merged into the kit's ng devices (roapeak/merged.py, sweeps/merged.toml), beside the signed-off form |
 | `make model-case` | the model's block results at tt, copied into tests/cases/model_tt for tests/test_model.py |
 | `make plots` | the datasheet's plots in doc/ (tools/plots.py) from build/signoff/roapeak/spec, which `signoff run signoff/roapeak.toml` leaves |
+
+The records run on the extracted core; `SCHEMATIC=1` (for example `make crossings SCHEMATIC=1`)
+runs them on every cell's schematic. `make headroom` and `make ambient-bound` probe devices by
+their schematic names and always run on the schematic.
 
 ## Tools
 
@@ -247,8 +255,10 @@ layout/      tia_core.tcl fix_gds.py                      the drawn core (Magic)
 roapeak/     coil.py coil.toml measure.py model.py        coil model; the benches' measurements; the model
              margins.py                                   the margins against the source (make margins)
              merged.py forms.py                           the extracted fingers merged into ng devices; both forms side by side (make merged)
+             clamp.py compare.py                          the clamp's share and leakage (make clamp); one figure of two benches (make noise-loop)
 benches/     photodiode.spice ac.sp shunt_peaking.sp loop.sp noise.sp echo.sp startup.sp
              headroom.sp tia_core_stage.sp feeds.sp
+             clamp_echo.sp clamp_leak.sp noise_alc_off.sp blind_time.sp ambient_bound.sp   the records of the loop and the clamp
              model_op.sp model_stage.sp model_follower.sp the model's block decks
 tests/       test_*.py faults/ cases/                     pytest; planted faults; a schematic placing the symbols,
                                                           the model's frozen block results

@@ -51,6 +51,13 @@ the comparator.
 | source on `in` | photodiode of 250 fF with 50 ohm in series, plus a 50 fF pad |
 | load on `out` and on `ref` | 100 fF comparator input each |
 | supply power | 4.56 mW at tt, no light |
+| ambient (DC) photocurrent on `in` | up to 200 uA with `alc_en` high; up to 20 uA with `alc_en` low |
+
+The ambient-light bound is the largest DC photocurrent, of 10, 20, 50, 100 and 200 uA, at
+which every input device and cascode stays above saturation in each of 10 fixed-seed
+mismatch samples at ff, 1.14 V, 125 C with wcs passives (`make ambient-bound`, schematic).
+With `alc_en` high the least margin is still 20.7 mV at 200 uA, the largest current tried.
+With `alc_en` low 50 uA takes the main cascode 4.6 mV below saturation in one sample of 10.
 
 Every figure in this datasheet is taken at the five corners below.
 
@@ -305,9 +312,9 @@ These limits of this release remain:
 - The stretch bandwidth of 1.5 GHz is missed at slow_hot (1.29 GHz).
 - The source margins above are missed at fast_cold (lighter photodiode, lx +20 fF) and
   slow_hot (350 fF, or 300 fF behind 200 ohm).
-- There is no ambient-light cancellation and no input clamp yet: 20 uA of DC photocurrent
-  takes the main cascode out of saturation at fast_hot, and a 5 mA echo drives `in` far
-  above the supply. Keep ambient photocurrent and echoes within these bounds.
+- Keep ambient photocurrent within the bound under "Operating conditions" (200 uA with
+  `alc_en` high, 20 uA with it low). Light beyond the sink's range leaves the IP blind for
+  up to 5.4 us after it goes dark (500 uA for 30 us at slow_hot and slow_cold).
 - The leading edge's walk against echo amplitude is not yet recorded.
 - Magic extracts each finger of tia_core's devices as a device of its own, which adds gate
   fringe capacitance, so the extracted figures are somewhat pessimistic.

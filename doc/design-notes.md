@@ -1235,6 +1235,241 @@ transient benches (ambient_step, echo_train, overload_light, alc_power_on) carry
 stability. The planted fault with the integrator's inputs swapped fails the ambient bench
 (its operating point latches with ref - out reversed) and the ambient step.
 
+## Records of the ambient loop and the clamp
+
+These records gate nothing. Each names the command that made it and the view of tia_core
+that it ran on. The first pass ran on every cell's schematic (`SCHEMATIC=1` or
+`--schematic`), because the drawn core did not hold the sinks and the clamps yet. It ran
+between commits 8ad7ca5 and 79f4712, which change no circuit, no bench that these records
+use and no measurement. Where the core was drawn again (main at 7783321, merged here at
+0bdbe80), the records that do not probe devices by name ran once more with tia_core
+extracted. headroom and ambient_bound probe M1 and M2 by their schematic names, so they
+stay on the schematic. The crossings were not run on the extracted core for lack of time.
+
+### Margins with ambient light (`make margins`)
+
+roapeak/margins.py has three more cases, 50, 100 and 200 uA of DC photocurrent, set as the
+DC value of the photocurrent source `iph` in copies of the ac and loop decks. The ambient
+loop settles in each deck's operating point.
+
+The loop deck's own phase-margin reading failed under light with "|T| = 0.202 at 1e+05
+Hz: no loop gain to cross over" (tt, 50 uA). The ambient loop holds the gate at low
+frequencies, so T of the stage's loop, read at its break, starts at 0.05 to 0.31 at 100
+kHz and rises through 1 at 0.3 to 1.5 MHz. For the light cases margins.py now reads the
+margin at the first fall of |T| through 1 above 50 MHz, with the phase unwrapped from 50
+MHz (`stage_margin`). On the dark cases that reading equals the loop deck's within 0.001
+degree. Between the two crossings, T peaks at 17 to 168 near 2 to 8 MHz. That peak is the
+ambient loop seen with the stage's own loop broken (the stage's gain is then about 10
+rather than its closed-loop transimpedance), so it says nothing about the product. The
+ambient loop's stability is carried by the ambient_step bench.
+
+On the extracted core (`signoff sim sweeps/roapeak.toml margins --corner
+tt,slow_hot,slow_cold,fast_cold,fast_hot -j 1 --out build/signoff/margins-x`, then
+`python3 -m roapeak.margins table build/signoff/margins-x/spec/margins --corners ...`, at
+commit 0bdbe80; the merged form was not run):
+
+| case, extracted core | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Zt (dBohm), dark / 50 / 100 / 200 uA | 68.22 / 68.04 / 67.93 / 67.77 | 69.03 / 68.86 / 68.75 / 68.60 | 67.24 / 67.06 / 66.96 / 66.81 | 67.31 / 67.15 / 67.05 / 66.90 | 67.11 / 66.97 / 66.89 / 66.72 |
+| bandwidth (GHz) | 1.657 / 1.671 / 1.678 / 1.690 | 1.193 / 1.210 / 1.220 / 1.235 | 1.900 / 1.910 / 1.914 / 1.921 | 2.016 / 2.023 / 2.027 / 2.034 | 1.674 / 1.685 / 1.693 / 1.706 |
+| peaking (dB) | 0.00 at every light | 0.00 | 0.00 | 0.31 / 0.36 / 0.40 / 0.45 | 0.00 |
+| phase margin (deg) | 76.8 at every light | 77.9 | 75.9 / 76.0 / 76.0 / 76.0 | 75.2 | 80.1 / 80.1 / 80.1 / 80.0 |
+
+On the schematic (`make margins`'s first command with `--schematic`, out
+build/signoff/margins, at commit 8ad7ca5):
+
+| case, schematic | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Zt (dBohm), dark / 50 / 100 / 200 uA | 68.22 / 68.02 / 67.91 / 67.73 | 69.03 / 68.84 / 68.73 / 68.56 | 67.24 / 67.04 / 66.94 / 66.78 | 67.31 / 67.13 / 67.03 / 66.87 | 67.11 / 66.96 / 66.87 / 66.70 |
+| bandwidth (GHz) | 1.820 / 1.834 / 1.841 / 1.853 | 1.304 / 1.326 / 1.339 / 1.358 | 2.056 / 2.065 / 2.069 / 2.076 | 2.150 / 2.158 / 2.162 / 2.168 | 1.841 / 1.852 / 1.859 / 1.871 |
+| peaking (dB) | 0.00 at every light | 0.00 | 0.01 / 0.08 / 0.11 / 0.17 | 0.47 / 0.52 / 0.54 / 0.59 | 0.00 |
+| phase margin (deg) | 77.8 at every light | 78.9 | 76.7 / 76.8 / 76.8 / 76.8 | 75.9 | 81.1 / 81.1 / 81.1 / 81.0 |
+
+Every locked limit holds with 200 uA of light at every corner in both views. Light costs
+0.4 to 0.5 dB of transimpedance at 200 uA and adds up to 0.16 dB of peaking (slow_cold, schematic).
+The source cases of section "Margins against the source" were run too. On the extracted
+new core they miss the bandwidth at slow_hot with Cj 350 fF (0.926 GHz) and with Cj 300 fF
+behind 200 ohm (0.879 GHz), and meet every other limit.
+
+### Headroom under 100 uA of light (`make headroom`)
+
+benches/headroom.sp takes the six margins again after `alter iph dc = 100u`, the loop
+settled in the operating point (`make headroom`, schematic, at commit 8eb44ef). The least
+margin over 30 fixed-seed samples, in mV:
+
+| corner | least, dark | least, 100 uA | M2M, dark | M2M, 100 uA | M1 halves of the main stage, 100 uA | vk at 100 uA (V) |
+|---|---|---|---|---|---|---|
+| fast_hot | 22.28 | 22.28 | 24.02 | 23.71 | 33.96 | 0.732 to 0.743 |
+| ff_hot_low_wcs | 19.24 | 19.24 | 20.84 | 20.59 | 27.99 | 0.733 to 0.743 |
+
+Every M1 and M2 stays at least 19 mV above saturation in every sample, against the aim of
+10 mV. The loop holds out_m within a few mV of out_d, so the main cascode's least margin
+over the samples falls by only 0.3 mV under the light, and the least device is the dummy's
+M2D, which the light does not reach.
+
+### Crossings with the ambient and overload benches (`make crossings SCHEMATIC=1`)
+
+CROSSING_BENCHES now holds ambient, ambient_step, echo_train, overload, overload_light and
+alc_power_on as well. The run was on the schematic at commit 79f4712. Seven runs (overload,
+overload_light and alc_power_on at ss_cold_wcs; ac, loop, echo and startup at
+ff_hot_low_wcs) stopped with "Invalid statement" while this branch's copy of
+sweeps/roapeak.toml held a merge conflict. They were run again one by one with the same
+command (`signoff sim sweeps/roapeak.toml BENCH --corner CORNER --schematic --out
+build/signoff/crossings`), on the same circuit.
+
+| crossing | ambient Zt, bw, peaking | settle (us), overshoot (%) | baseline shift (mV) | echo gain change (dB) | vdd - vin (mV) | recovery, dark / 100 / 200 uA (dB) | power-on (us) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_bcs | 66.90, 1.915, 0 | 6.25, 0.56 | 0.020 | 0.003 | 26.7 | 0.56 / 0.35 / 0.24 | 3.9 |
+| ss_cold_wcs | 68.61, 1.624, 0.03 | 8.19, 0.21 | 0.146 | 0.001 | 52.0 | 0.09 / 0.13 / 0.18 | 8.9 |
+| ff_hot_low_wcs | 68.66, 1.259, 0 | 6.56, 0.80 | 0.086 | 0.000 | 135.7 | 0.14 / 0.13 / 0.19 | 5.9 |
+| ff_cold_low_bcs | 66.88, 2.066, 0 | 3.33, 2.41 | 0.011 | 0.003 | 152.3 | 0.33 / 0.31 / 0.45 | 5.9 |
+| tt_cold | 67.82, 1.888, 0 | 5.13, 0.91 | 0.048 | 0.001 | 162.5 | 0.16 / 0.21 / 0.30 | 7.9 |
+| tt_hot | 67.91, 1.628, 0 | 6.50, 0.68 | 0.049 | 0.002 | 138.3 | 0.26 / 0.16 / 0.22 | 4.9 |
+| sf_hot | 67.86, 1.611, 0 | 6.51, 0.59 | 0.052 | 0.004 | 60.3 | 0.27 / 0.19 / 0.21 | 4.9 |
+| fs_cold | 67.90, 1.942, 0 | 5.02, 0.95 | 0.043 | 0.000 | 226.8 | 0.16 / 0.21 / 0.31 | 8.9 |
+| tt_bcs | 67.00, 2.073, 0 | 4.64, 1.72 | 0.007 | 0.002 | 158.5 | 0.40 / 0.27 / 0.35 | 4.9 |
+| tt_wcs | 68.71, 1.587, 0 | 7.17, 0.41 | 0.126 | 0.001 | 145.6 | 0.11 / 0.13 / 0.20 | 7.9 |
+
+Every figure is inside its row's limit at every crossing, and the ac, loop, echo and
+startup rows are met as before (least bandwidth 1.221 GHz at ff_hot_low_wcs). The
+baseline_shift row was not judged at ss_hot_bcs, ff_cold_low_bcs and tt_bcs: signoff
+reported "baseline_shift_mv is 0.019554 against at most 1 mV, so it seems not to be printed
+in mV", because the shift there is below 0.02 mV. The figure is printed in mV, so the
+echo_train bench needs `as_printed = ["baseline_shift_mv"]` in signoff/roapeak.toml; until
+then `make crossings` ends with those three runs listed as missed. The power-on time is read
+at the 1 us echo spacing. ss_hot_bcs leaves the input 26.7 mV under vdd during the 5 mA echo,
+the least of any crossing.
+
+### The clamp's share of an echo, and its leakage (`make clamp`)
+
+roapeak/clamp.py runs a 20 uA and a 100 uA echo (benches/clamp_echo.sp, the echo bench with
+its height as a parameter) once on the run's netlist and once on a copy in which tia_core
+has no clamp (every npn13G2 and rhigh of the core, and every MOS with its gate on vcl,
+removed). The share is the gain with the clamps less the gain without them. The leakage is
+read on a second copy in which each clamp device's pins on in_m or in_d go through a 0 V
+source, in the dark with the loop on, after 3 us (benches/clamp_leak.sp). The copies live in
+the run folder only.
+
+On the schematic (`make clamp SCHEMATIC=1`, at commit d14019a):
+
+| corner | 20 uA (dBohm) | 100 uA (dBohm) | share, 20 uA (dB) | share, 100 uA (dB) | 100 against 20 uA (dB) | leakage from in_m (uA) | leakage from in_d (uA) |
+|---|---|---|---|---|---|---|---|
+| tt (27 C) | 68.45 | 67.50 | -0.040 | -0.034 | -0.95 | 0.295 | 0.307 |
+| slow_hot (125 C) | 69.12 | 68.25 | -0.036 | -0.020 | -0.88 | 0.153 | 0.161 |
+| slow_cold (-40 C) | 67.55 | 66.47 | -0.042 | -0.037 | -1.09 | 0.213 | 0.214 |
+| fast_cold (-40 C) | 67.65 | 66.66 | -0.056 | -0.046 | -0.99 | 0.531 | 0.545 |
+| fast_hot (125 C) | 67.06 | 66.39 | -0.038 | -0.030 | -0.67 | 0.273 | 0.282 |
+| ss_hot_bcs (125 C) | 67.18 | 66.63 | -0.038 | -0.019 | -0.54 | 0.149 | 0.154 |
+| ss_cold_wcs (-40 C) | 69.40 | 67.27 | -0.045 | -0.016 | -2.13 | 0.216 | 0.217 |
+| ff_hot_low_wcs (125 C) | 68.96 | 67.80 | -0.039 | -0.033 | -1.16 | 0.274 | 0.292 |
+| ff_cold_low_bcs (-40 C) | 67.46 | 66.41 | -0.060 | -0.044 | -1.05 | 0.509 | 0.521 |
+| tt_cold (-40 C) | 68.52 | 67.22 | -0.053 | -0.037 | -1.30 | 0.369 | 0.381 |
+| tt_hot (125 C) | 68.23 | 67.50 | -0.035 | -0.025 | -0.73 | 0.215 | 0.226 |
+| sf_hot (125 C) | 68.19 | 67.47 | -0.039 | -0.024 | -0.72 | 0.214 | 0.223 |
+| fs_cold (-40 C) | 68.62 | 67.28 | -0.050 | -0.042 | -1.34 | 0.244 | 0.255 |
+| tt_bcs (27 C) | 67.47 | 66.78 | -0.043 | -0.025 | -0.69 | 0.294 | 0.303 |
+| tt_wcs (27 C) | 69.30 | 68.07 | -0.050 | -0.036 | -1.24 | 0.293 | 0.308 |
+
+On the extracted core (`signoff sim sweeps/roapeak.toml clamp --corner` with the same fifteen corners, `-j 1`, out
+build/signoff/clamp-x, then `python3 -m roapeak.clamp table`, at commit 0bdbe80), the copy without the clamp
+lost ten devices (MPC's fingers are devices of their own there):
+
+| corner | 20 uA (dBohm) | 100 uA (dBohm) | clamp share, 20 uA (dB) | clamp share, 100 uA (dB) | 100 against 20 uA (dB) | leakage from in_m (uA) | leakage from in_d (uA) |
+| tt (27 C) | 68.70 | 67.62 | -0.043 | -0.031 | -1.08 | 0.295 | 0.307 |
+| slow_hot (125 C) | 69.42 | 68.29 | -0.023 | -0.023 | -1.12 | 0.153 | 0.161 |
+| slow_cold (-40 C) | 67.71 | 66.59 | -0.042 | -0.031 | -1.12 | 0.213 | 0.214 |
+| fast_cold (-40 C) | 67.90 | 66.76 | -0.052 | -0.039 | -1.14 | 0.531 | 0.545 |
+| fast_hot (125 C) | 67.38 | 66.39 | -0.014 | -0.029 | -0.99 | 0.273 | 0.282 |
+| ss_hot_bcs (125 C) | 67.49 | 66.73 | -0.024 | -0.027 | -0.76 | 0.149 | 0.154 |
+| ss_cold_wcs (-40 C) | 69.61 | 67.39 | -0.047 | -0.020 | -2.23 | 0.216 | 0.217 |
+| ff_hot_low_wcs (125 C) | 69.29 | 67.79 | -0.031 | -0.032 | -1.50 | 0.274 | 0.292 |
+| ff_cold_low_bcs (-40 C) | 67.68 | 66.51 | -0.057 | -0.042 | -1.18 | 0.509 | 0.521 |
+| tt_cold (-40 C) | 68.72 | 67.33 | -0.048 | -0.036 | -1.39 | 0.369 | 0.381 |
+| tt_hot (125 C) | 68.58 | 67.50 | -0.030 | -0.025 | -1.08 | 0.215 | 0.226 |
+| sf_hot (125 C) | 68.53 | 67.47 | -0.033 | -0.023 | -1.06 | 0.214 | 0.223 |
+| fs_cold (-40 C) | 68.80 | 67.38 | -0.035 | -0.051 | -1.41 | 0.244 | 0.255 |
+| tt_bcs (27 C) | 67.75 | 66.89 | -0.035 | -0.034 | -0.85 | 0.294 | 0.303 |
+| tt_wcs (27 C) | 69.60 | 68.18 | -0.040 | -0.022 | -1.42 | 0.293 | 0.308 |
+
+The clamp takes at most 0.060 dB of either echo at any corner or crossing in either view,
+against the budget of 0.3 dB. The stage's own compression of a 100 uA echo against a 20 uA
+one is -0.54 to -1.34 dB on the schematic and -0.76 to -1.50 dB extracted, and at
+ss_cold_wcs -2.13 and -2.23 dB, beyond the 0.8 to 1.3 dB that the architecture states. At
+125 C the leakage is 0.15 to 0.29 uA from either input (slow_hot, hbt wcs, 0.16 uA;
+fast_hot, hbt bcs, 0.28 uA), inside 0.5 uA. It is a DC figure, so the two views agree. It is not the npn's: idle,
+b_m sits at 17 mV (tt), so the leakage is MPC's standing current on into RBC. It rises when
+cold and passes 0.5 uA at fast_cold (0.545 uA) and ff_cold_low_bcs (0.521 uA), where the
+budget does not apply.
+
+A failure of the leakage bench: its first version tied the photodiode's anode to vss, which
+put Rs (50 ohm) from the input to ground. The input sat at 14 mV, out_m at 0.97 V, and
+in_m's clamp read 0 uA against 0.31 uA from in_d. The bench now drives the photodiode from
+a 0 A source, as the other benches do.
+
+### Noise with the loop on against alc_en low (`make noise-loop`)
+
+benches/noise_alc_off.sp is the noise bench with alc_en tied to vss. roapeak/compare.py
+reads in_rms_na from each bench's post at each corner.
+
+| corner | loop on, schematic (nA) | alc_en low, schematic (nA) | change (%) | loop on, extracted (nA) | alc_en low, extracted (nA) | change (%) |
+|---|---|---|---|---|---|---|
+| tt | 134.6 | 134.2 | +0.29 | 137.4 | 137.0 | +0.28 |
+| slow_hot | 148.7 | 148.1 | +0.36 | 151.5 | 151.0 | +0.34 |
+| slow_cold | 124.5 | 124.3 | +0.12 | 127.2 | 127.1 | +0.11 |
+| fast_cold | 124.0 | 123.5 | +0.45 | 126.2 | 125.7 | +0.44 |
+| fast_hot | 156.6 | 155.6 | +0.65 | 159.2 | 158.1 | +0.64 |
+
+The schematic columns are from `make noise-loop SCHEMATIC=1` at commit b3175fb, the
+extracted ones from the same two benches without `--schematic` at commit 0bdbe80
+(`-j 1`, out build/signoff/noise-loop-x). The loop adds at most 0.65% (fast_hot), inside the
+budget of 5%.
+
+### Blind time after light beyond the sink's range (`make blind-time`)
+
+benches/blind_time.sp lights the photodiode with 500 uA from 1 to 31 us (100 ns edges),
+then sends a 20 uA echo every 0.5 us from 31.5 us. The blind time runs from the light's end
+until the first echo from which every later one reads within 1 dB of the last. It is read
+at the 0.5 us echo spacing. The deck also prints vk and out_m's shift from its dark value at
+the end of the light.
+
+| corner | blind time, schematic (us) | vk at the light's end (V) | out_m at the light's end less dark (mV) |
+|---|---|---|---|
+| tt | 2.4 | 1.096 | -0.5 |
+| slow_hot | 5.4 | 1.127 | -378.4 |
+| slow_cold | 5.4 | 1.131 | -126.6 |
+| fast_cold | 1.4 | 1.006 | -0.5 |
+| fast_hot | 1.4 | 1.060 | -2.4 |
+
+These are from `signoff sim sweeps/roapeak.toml blind_time --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --schematic -j 1 --out build/signoff/blind-time` at commit 79f4712 (`make blind-time SCHEMATIC=1` runs the same with `-j 2`).
+
+500 uA is beyond the sink's range only at the slow corners, where out_m has fallen 127 mV
+(slow_cold) and 378 mV (slow_hot) by the end of the light. There the IP is blind for 5.4 us.
+At tt and the fast corners the loop still holds out_m within 2.4 mV with vk at 1.01 to 1.10
+V, so their figure is the ordinary return from a 500 uA step.
+
+### The ambient-light bound (`make ambient-bound`)
+
+benches/ambient_bound.sp sweeps the DC photocurrent from 0 to 200 uA in 10 uA steps with the
+loop on, then again with alc_en low, and prints the least M1 and M2 margin at 10, 20, 50, 100
+and 200 uA and the largest of those currents up to which every margin is positive. Over 10
+fixed-seed samples at ff 1.14 V 125 C wcs (`make ambient-bound`, schematic, at commit
+79f4712), the least margin was, in mV:
+
+| DC photocurrent | 10 uA | 20 uA | 50 uA | 100 uA | 200 uA |
+|---|---|---|---|---|---|
+| loop on, least over the samples | 20.82 | 20.80 | 20.76 | 20.73 | 20.67 |
+| alc_en low, least over the samples | 4.51 | 1.00 | -4.58 | -10.34 | -26.11 |
+| alc_en low, samples below saturation | 0 of 10 | 0 of 10 | 1 of 10 | 4 of 10 | 10 of 10 |
+
+The bound is 200 uA with the loop on (the largest current tried) and 20 uA with alc_en
+low. With alc_en low the worst sample keeps only 1.0 mV at 20 uA.
+
+A failure of the first version: it took a lone operating point at each current. At 50 uA
+in sample 2 the operating point did not converge ("Transient op failed, timestep too
+small"), the margin came out as NaN, and the bound's test `least <= 0` let it pass. The
+bench now sweeps the light with `dc`, which starts each point from the last, and a margin
+passes only when it is greater than zero.
+
 ## Margins against the source
 
 `make margins` (design review R22) runs the ac and loop benches as they stand at the five
