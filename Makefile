@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom feeds records margins merged model-case clean
+.PHONY: all build packages netlists coil layout layout-png plots rules echo test pytest signoff sweep-coil crossings headroom feeds records margins merged model-case clamp noise-loop blind-time ambient-bound clean
 
 all: build echo
 
@@ -92,23 +92,29 @@ test: build pytest rules signoff
 sweep-coil: build
 	$(PYTHON) tools/sweep_coil.py
 
+# The records below run on the extracted core; SCHEMATIC=1 runs them on every cell's
+# schematic instead (signoff sim --schematic), for a core whose drawing is behind its schematic.
+SCHEMATIC ?=
+VIEW := $(if $(SCHEMATIC),--schematic)
+
 # Records too long for CI: the whole IP's benches once at each crossing (sweeps/crossings.toml);
 # a missed row is printed and the run goes on, and the target fails at the end if any run missed
 # or could not run. The results are recorded in the design notes, section "Crossings".
 CROSSINGS := ss_hot_bcs ss_cold_wcs ff_hot_low_wcs ff_cold_low_bcs tt_cold tt_hot sf_hot fs_cold tt_bcs tt_wcs
-CROSSING_BENCHES := ac loop echo startup
+CROSSING_BENCHES := ac loop echo startup ambient ambient_step echo_train overload overload_light alc_power_on
 crossings: build
 	@mkdir -p build; : > build/crossings.log; failed=""; \
 	for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
 	  echo "== $$b at $$c" | tee -a build/crossings.log; \
-	  signoff sim sweeps/roapeak.toml $$b --corner $$c --out build/signoff/crossings 2>&1 | tee -a build/crossings.log; \
+	  signoff sim sweeps/roapeak.toml $$b --corner $$c $(VIEW) --out build/signoff/crossings 2>&1 | tee -a build/crossings.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || failed="$$failed $$b@$$c"; \
 	done; done; \
 	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi; echo "crossings: every run met its rows"
 
-# Records too long for CI (design review R13): M1 and M2 margins over saturation in 30
-# fixed-seed mismatch samples at fast_hot and at ff 1.14 V 125 C wcs; the results are
-# recorded in the design notes, section "Headroom over mismatch".
+# Records too long for CI (design review R13, R23): M1 and M2 margins over saturation in 30
+# fixed-seed mismatch samples at fast_hot and at ff 1.14 V 125 C wcs, in the dark and under
+# 100 uA of ambient light with the loop settled; the results are recorded in the design notes,
+# sections "Headroom over mismatch" and "Records of the ambient loop and the clamp".
 headroom: build
 	signoff sim sweeps/roapeak.toml headroom --corner fast_hot,ff_hot_low_wcs --samples 30 --schematic -j 2 --out build/signoff/headroom
 
@@ -180,6 +186,43 @@ margins: build $(MERGED_NETLIST)
 	echo "== margins against the source, signed-off form"; cat build/margins.md; \
 	echo "== margins against the source, merged form"; cat build/margins-merged.md; \
 	[ $$rc -eq 0 ] || echo "margins: a run failed or a figure is missing (build/margins.log)"; exit $$rc
+
+# Records outside CI (design review R28, R38): the input clamp's own share of a 20 and a 100 uA
+# echo, against a copy of the core's netlist without the clamp that roapeak/clamp.py writes, the
+# stage's own 100 uA compression and the clamp's idle leakage from each input, at the five corners
+# and the crossings. Misses of the clamp's budgets are printed and the target still exits 0; it
+# exits non-zero only when a run failed or a figure is missing. The table (also in build/clamp.md)
+# goes into the design notes, section "Records of the ambient loop and the clamp".
+CLAMP_CORNERS := $(MARGIN_CORNERS) $(CROSSINGS)
+clamp: build
+	@set -o pipefail; rc=0; \
+	signoff sim sweeps/roapeak.toml clamp --corner $(subst $(space),$(comma),$(CLAMP_CORNERS)) $(VIEW) -j 2 --out build/signoff/clamp 2>&1 | tee build/clamp.log || rc=1; \
+	$(PYTHON) -m roapeak.clamp table build/signoff/clamp/spec/clamp --corners $(subst $(space),$(comma),$(CLAMP_CORNERS)) >build/clamp.md || rc=1; \
+	echo "== the clamp's share and leakage"; cat build/clamp.md; \
+	[ $$rc -eq 0 ] || echo "clamp: a run failed or a figure is missing (build/clamp.log)"; exit $$rc
+
+# Records outside CI (design review R40): the input-referred noise with the ambient loop on
+# against alc_en low, in the dark, at the five corners, against a budget of 5%. The table (also in
+# build/noise-loop.md) goes into the design notes, section "Records of the ambient loop and the clamp".
+noise-loop: build
+	@set -o pipefail; rc=0; \
+	signoff sim sweeps/roapeak.toml noise noise_alc_off --corner $(subst $(space),$(comma),$(MARGIN_CORNERS)) $(VIEW) -j 2 --out build/signoff/noise-loop 2>&1 | tee build/noise-loop.log || rc=1; \
+	$(PYTHON) -m roapeak.compare build/signoff/noise-loop/spec noise noise_alc_off --figure in_rms_na \
+	  --corners $(subst $(space),$(comma),$(MARGIN_CORNERS)) --budget-pct 5 >build/noise-loop.md || rc=1; \
+	echo "== noise with the loop on against alc_en low"; cat build/noise-loop.md; exit $$rc
+
+# Records outside CI: the blind time after 500 uA of ambient light for 30 us, beyond the sink's
+# range, at the five corners; recorded in the design notes, section "Records of the ambient loop
+# and the clamp".
+blind-time: build
+	signoff sim sweeps/roapeak.toml blind_time --corner $(subst $(space),$(comma),$(MARGIN_CORNERS)) $(VIEW) -j 2 --out build/signoff/blind-time
+
+# Records outside CI (design review R34): the datasheet's ambient-light bound, the largest DC
+# photocurrent up to which every M1 and M2 stays above saturation in each of 10 fixed-seed samples
+# at ff 1.14 V 125 C wcs, with the loop on and with alc_en low (the least of bound_on_ua and
+# bound_off_ua over the samples). It probes devices by their schematic names, so it needs --schematic.
+ambient-bound: build
+	signoff sim sweeps/roapeak.toml ambient_bound --corner ff_hot_low_wcs --samples 10 --schematic -j 2 --out build/signoff/ambient-bound
 
 # The frozen block results that tests/test_model.py reads: the model bench's own runs at tt,
 # copied with the coil model that they go with. The test's known figures must follow by hand.

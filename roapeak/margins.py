@@ -1,6 +1,7 @@
 """Margins of roapeak against its source."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -9,7 +10,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from roapeak.measure import BENCHES, MeasureError
+import numpy as np
+
+from roapeak.measure import BENCHES, MIDBAND_HZ, MeasureError, complex_column, lesser_margin, loop_gain, read_table
 from roapeak.spice import ROOT, logical_lines, ngspice, prepare_deck, run_files, subcircuit
 
 TOP_LEVEL = "../spice/roapeak.spice"     # as the ac and loop decks include them
@@ -19,13 +22,15 @@ PHOTODIODE = "photodiode.spice"
 @dataclass(frozen=True)
 class Case:
     """One source or load beside the nominal one: the photodiode's junction capacitance
-    (Cj) and series resistance (Rs) in place of its own, and more capacitance on each
-    stage's coil node (lx_m and lx_d alike)."""
+    (Cj) and series resistance (Rs) in place of its own, more capacitance on each stage's
+    coil node (lx_m and lx_d alike), and a DC photocurrent (ambient light) on the bench's
+    source."""
     name: str
     label: str
     junction: str = ""
     series: str = ""
     lx_more: str = ""
+    ambient: str = ""
 
 
 CASES = [
@@ -38,7 +43,11 @@ CASES = [
     Case("pd200_rs10", "Cj 200 fF, Rs 10 ohm", junction="200f", series="10"),
     Case("pd300_rs200", "Cj 300 fF, Rs 200 ohm", junction="300f", series="200"),
     Case("lx20", "lx +20 fF", lx_more="20f"),
+    Case("amb50", "ambient 50 uA", ambient="50u"),
+    Case("amb100", "ambient 100 uA", ambient="100u"),
+    Case("amb200", "ambient 200 uA", ambient="200u"),
 ]
+SOURCE = "iph"                           # the photocurrent source of the ac and loop decks
 
 # The figures, the bench that gives each, and the locked row that holds it
 FIGURES = {
@@ -96,6 +105,66 @@ def top_level_copy(text, lx_more=""):
     return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
 
 
+def deck_with_light(text, ambient=""):
+    """A bench deck with the DC value of its photocurrent source set to `ambient`."""
+    if not ambient:
+        return text
+    lines, found = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == SOURCE:
+            dc = [index for index, word in enumerate(words) if word.lower() == "dc"]
+            if len(words) < 5 or len(dc) != 1 or dc[0] + 1 >= len(words):
+                raise MarginsError(f"{SOURCE} has no single DC value: {line!r}")
+            words[dc[0] + 1] = ambient
+            line, found = " ".join(words), found + 1
+        lines.append(line)
+    if found != 1:
+        raise MarginsError(f"the deck has {found} sources {SOURCE}, not one")
+    return "\n".join(lines) + "\n"
+
+
+# --- the stage's loop under light --------------------------------------------------------
+
+def stage_margin(f, t, reference_hz=MIDBAND_HZ):
+    """Phase margin of T at the first fall of |T| through 1 above reference_hz, the phase
+    unwrapped from there, with that frequency.
+
+    Under ambient light the ambient loop holds the gate at low frequencies, so T rises from
+    below 1 and passes a second crossing near 1 MHz. The gain stage's own margin is read
+    above the midband, where T must be above 1 and in its first quadrant or its fourth."""
+    f, t = np.asarray(f, float), np.asarray(t, complex)
+    above = np.nonzero(f >= reference_hz)[0]
+    if len(above) < 2 or f[0] > reference_hz:
+        raise MarginsError(f"the sweep {f[0]:.3g} to {f[-1]:.3g} Hz does not hold {reference_hz:.3g} Hz and above")
+    start = above[0]
+    if abs(t[start]) <= 1 or t[start].real <= 0:
+        raise MarginsError(f"T = {t[start]:.3g} at {f[start]:.3g} Hz: not a negative-feedback loop with gain there")
+    db = 20 * np.log10(np.abs(t[start:]))
+    falls = np.nonzero((db[:-1] > 0) & (db[1:] <= 0))[0]
+    if not len(falls):
+        raise MarginsError(f"|T| does not fall to 1 by {f[-1]:.3g} Hz")
+    low, high = start + falls[0], start + falls[0] + 1
+    share = db[falls[0]] / (db[falls[0]] - db[falls[0] + 1])
+    log_fc = math.log10(f[low]) + share * (math.log10(f[high]) - math.log10(f[low]))
+    phase = np.degrees(np.unwrap(np.angle(t[start:])))
+    at = float(np.interp(log_fc, np.log10(f[start:]), phase))
+    return 180.0 + at, 10 ** log_fc
+
+
+def stage_loop_margin(folder):
+    """The lesser of the two stages' margins (stage_margin) from the loop deck's injections."""
+    margins = {}
+    for loop in ("main", "dummy"):
+        volt = read_table(Path(folder) / f"{loop}_v.data", ["real(vy)", "imag(vy)", "real(vx)", "imag(vx)"])
+        cur = read_table(Path(folder) / f"{loop}_i.data", ["real(iy)", "imag(iy)"])
+        if not np.array_equal(volt["frequency"], cur["frequency"]):
+            raise MarginsError(f"the {loop} loop's two injections are not at the same frequencies")
+        t = loop_gain(complex_column(volt, "vy"), complex_column(volt, "vx"), complex_column(cur, "iy"))
+        margins[loop], _ = stage_margin(volt["frequency"], t)
+    return {"pm_deg": lesser_margin(margins)[0]}
+
+
 # --- the runs at one corner ----------------------------------------------------------
 
 def run_case(case, run_dir, files):
@@ -109,9 +178,12 @@ def run_case(case, run_dir, files):
     files = dict(files, **{PHOTODIODE: photodiode, TOP_LEVEL: top})
     figures = {}
     for bench in ("ac", "loop"):
-        deck = prepare_deck(ROOT / "benches" / f"{bench}.sp", folder, files, add_includes=("header.spice", "cells.spice"))
+        source = folder / f"{bench}.sp"
+        source.write_text(deck_with_light((ROOT / "benches" / f"{bench}.sp").read_text(), case.ambient))
+        deck = prepare_deck(source, folder, files, add_includes=("header.spice", "cells.spice"))
         ngspice(deck, folder, who=f"margins {case.name}")
-        figures.update(BENCHES[bench](folder))
+        # under light the loop deck's own reading fails by design (stage_margin)
+        figures.update(stage_loop_margin(folder) if bench == "loop" and case.ambient else BENCHES[bench](folder))
     return {name: figures[name] for name in FIGURES}
 
 
