@@ -753,8 +753,14 @@ def forward_gain_dc(stage, coil):
 
 def loop_gain_dc(stage, coil):
     """The loop gain T0 as the loop bench reads it, the loop broken between Rf's end and the
-    gate: gm1 over the conductance at out, where Rf ends in the open gate and carries no current."""
-    return stage.gm1 / (stage.go + 1 / (stage.rd + coil.r))
+    gate: gm1 over the conductance at out, Rf in series with the gate's own conductance gin (the
+    clamp and the sink) loading it, times the share of Rf's current that gin turns back into
+    gate voltage. With gin = 0, Rf ends in an open gate and T0 = gm1/(go + 1/(RD + R))."""
+    r_in = math.inf if stage.gin <= 0 else 1 / stage.gin
+    if math.isinf(r_in):
+        return stage.gm1 / (stage.go + 1 / (stage.rd + coil.r))
+    g_out = stage.go + 1 / (stage.rd + coil.r) + 1 / (stage.rf + r_in)
+    return stage.gm1 / g_out * r_in / (stage.rf + r_in)
 
 
 # --- changes on the command line ---------------------------------------------------------

@@ -278,6 +278,14 @@ def test_forward_and_loop_gain_known_answer():
     assert model.forward_gain_dc(part, coil) == pytest.approx(5.9790, rel=1e-4)
 
 
+def test_loop_gain_with_input_conductance_known_answer():
+    # the same stage with 20 uS at the gate (50 kohm): out sees 0.1 + 1.18343 + 1/53 mS =
+    # 1.30230 mS, and 50/53 of Rf's current returns as gate voltage: T0 = 10/1.30230 * 50/53 = 7.2441
+    part, coil = stage(gin=20e-6), Coil(l=57e-9, r=45.0, cox=65e-15)
+    assert model.loop_gain_dc(part, coil) == pytest.approx(7.2441, rel=1e-4)
+    assert model.loop_gain_dc(part, coil) < model.loop_gain_dc(stage(), coil)
+
+
 DEVICES = {"follower": {"area": 52e-6 * 0.13e-6, "count": 1}, "sink": {"area": 26e-6 * 1e-6, "count": 1}}
 
 
@@ -314,7 +322,7 @@ def test_frozen_parameters(frozen):
              "fsf_ghz": 5.09759, "gvo_ms": 1.20675, "cvo_ff": 22.4930, "cov_ff": 75.1281, "cvi_ff": 40.2357,
              "civ_ff": 115.169, "gcas_ms": 0.841775, "ccas_ff": 495.080, "ggates_us": -51.4709, "cgates_ff": 201.617,
              "rl_kohm": 47.9199, "cl_pf": 1.07979, "ca_ff": 0.746699, "sink_ua": 0.258962, "sink_gm_ms": 0.00735665,
-             "t0": 12.4588, "a0": 10.0126}
+             "t0": 11.9646, "a0": 10.0126}
     for name, value in known.items():
         assert got[name] == pytest.approx(value, rel=1e-4), name
 
