@@ -4,11 +4,14 @@ roapeak design review
 The plan was reviewed twice before design work: the first version before any circuit
 existed (R1 to R10), and the second version after the first cut had landed (R11 to R16).
 The signed-off design was then reviewed with tia_core drawn and extracted (R17 to R27),
-and the plan's third version, for the ambient-light loop and the input clamp, once more
-(R28).
+the plan's third version, for the ambient-light loop and the input clamp, once more
+(R28), and the fourth round with the core, its extraction and the model (R29 to R36) and
+the plan of the loop and the clamp (R37 to R41).
 Each finding below has its failing case, its severity, the fix or the reason for none, and
 the test or run in this project that covers it, with its result now. Unless a result
-says otherwise it is from ``signoff run signoff/roapeak.toml`` at the five locked corners.
+says otherwise it is from ``signoff run signoff/roapeak.toml`` at the five locked corners, with
+tia_core extracted from its present drawing (MPC at two 5 um fingers) and the other cells as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -229,17 +232,29 @@ says otherwise it is from ``signoff run signoff/roapeak.toml`` at the five locke
      - Ambient light takes the cascode out of saturation: 20 uA at fast_hot, 10 uA in the
        worst mismatch sample; 50 uA gives 0.70 GHz at ff 1.14 V 125 C wcs
      - high
-     - The ambient-light cancellation loop (cell alc and the sink MK), planned as the next
-       step
-     - ambient rows at 100 uA at every corner; headroom over mismatch with ambient light
-     - Open: not built yet, listed in signoff/pending
+     - The ambient-light cancellation loop: cell alc integrates out_d - out_m onto vk, and
+       the thick-oxide sink MKM on in_m carries the light; MKD, its copy on in_d, is held
+       off
+     - rows ambient_transimpedance, ambient_bandwidth and ambient_peaking with 100 uA at the
+       five corners; ``make headroom`` under 100 uA of light; ``make margins`` at 50, 100 and
+       200 uA
+     - Met: with 100 uA, 66.87 to 68.74 dBohm, 1.215 to 2.024 GHz, peaking 0.37 dB at most
+       (fast_cold); with 200 uA (printed) 66.71 dBohm, 1.229 GHz and 0.42 dB at worst.
+       Headroom under 100 uA over 30 samples (schematic, design notes "Records of the
+       ambient loop and the clamp"): 22.86 mV least at fast_hot, 19.95 mV at ff 1.14 V
+       125 C wcs
    * - R24
      - No input clamp: the input rises 2.0 V at 1 mA and 11 to 12 V at 5 mA; a 2 uA echo
        50 ns after 1 mA reads +1.30 to +1.70 dB
      - high
-     - An input clamp on each input, matched main to dummy, planned with the ambient loop
-     - overload bench: input peak, recovery echo, 100 uA gain at every corner
-     - Open: not built yet, listed in signoff/pending
+     - An input clamp on each input, matched main to dummy: two npn13G2 whose base MPC feeds
+       from the input, with MPC's gate vcl one PMOS knee below a replica of M1's gate; the
+       follower's RB doubled, which halves the coupling's tail after an overload
+     - rows input_protected (vdd less the input's peak with 5 mA) and recovery (2 uA echo
+       50 ns after 1 mA)
+     - Met: the input stays 38.6 mV (slow_hot) to 276.1 mV under vdd with 5 mA; recovery
+       0.15 to 0.49 dB (fast_hot). At the crossings (schematic) the least is 26.7 mV
+       (ss_hot_bcs)
    * - R25
      - Documents disagreed with their run, R10's and R12's decks were not in the repository,
        and ``make`` on a fresh machine needed NumPy, which only .ci/run installed
@@ -273,5 +288,143 @@ says otherwise it is from ``signoff run signoff/roapeak.toml`` at the five locke
      - medium
      - The clamp is judged by its own share, at most 0.3 dB of a 100 uA echo against the
        same bench without it; the stage's own compression is recorded
-     - overload bench with and without the clamp
-     - Open: the clamp is not built yet
+     - ``make clamp`` (roapeak/clamp.py): the echo benches on the core and on a copy without
+       the clamp, at the five corners and the ten crossings
+     - Met: the clamp takes at most 0.085 dB of a 20 or 100 uA echo at any corner or
+       crossing (extracted core, ``make clamp`` at commit ed77848). The stage's own 100 uA
+       compression is -0.76 to -1.50 dB, and -2.22 dB at ss_cold_wcs (design notes,
+       "Records of the ambient loop and the clamp")
+   * - R29
+     - The sign-off simulates every extracted finger as its own device with pre_layout=0,
+       which neither the kit's multi-finger device nor the schematic is
+     - high
+     - Both forms recorded: roapeak/merged.py writes the extracted core with its fingers
+       merged into the kit's ng devices (pre_layout=1, each net's junction areas and
+       perimeters summed, every wiring capacitor kept), and sweeps/merged.toml runs it
+     - ``make merged`` (ac and loop benches at the five corners in both forms); ``make
+       margins`` in both forms; tests/test_merged.py
+     - Both forms meet every locked limit of the ac and loop benches at the five corners
+       (``make merged`` at commit ed77848): the merged form reads 3 to 7% more bandwidth
+       (slow_hot 1.253 against 1.188 GHz) and 0.16 dB more peaking at fast_cold (0.44
+       against 0.28 dB). In the margins the merged form misses the peaking with Cj 200 fF
+       and Rs 10 ohm (1.56 dB at fast_cold) and, as the signed-off form, the bandwidth at
+       slow_hot with Cj 350 fF or 300 fF behind 200 ohm; listed in signoff/pending
+   * - R30
+     - The feed check used fast_hot; vss was labelled on Metal2 only; RD's terminals were
+       written with 18 via1 cuts where the GDS holds 9
+     - medium
+     - vss labelled on Metal3 as well as Metal2; the feed table redone at ff 1.26 V 125 C
+       with 200 uA in the sink; the pins that the level above must join in the README's
+       ports table
+     - ``make feeds`` (schematic operating point); the feed table in the design notes,
+       section "Feed branches"
+     - Every vss and vdd branch within 1 mA/um and 0.4 mA a cut with both vss pins joined
+       and vdd fed from above (4.47 mA at vss, 0.51 mA/um at each bus end); one vss pin
+       alone would give 1.02 mA/um, which the ports table forbids
+   * - R31
+     - The x routing of main and dummy was not mirrored: x_m 56.6 fF against x_d 53.5 fF
+     - low
+     - x_d and its lifts drawn as the mirror of x_m, both tracks across the whole row
+     - extracted capacitance table, main beside dummy (``signoff run
+       signoff/tia_core.toml``; design notes, section "Extracted capacitance")
+     - x_m 57.68 fF against x_d 57.73 fF; in_m 17.88 against in_d 18.01 fF
+   * - R32
+     - The model held vcas still and read fast_cold's peaking 0.47 dB against 0.73
+     - medium
+     - vcas as a node of the model, with the bias's admittance, coupled through M2; the
+       Miller part through the cascode pole and the follower's frequency-dependent input
+       conductance; the model prints peaking_error_db beside bw_error_pct
+     - the model bench at the five corners, beside the ac bench (same sign-off run)
+     - Peaking error within 0.06 dB at every corner (+0.057 dB at fast_cold, 0.34 against
+       0.28 dB); bandwidth error 0.05 to 0.66%
+   * - R33
+     - The model named the forward gain as loop gain; M1's and the share's noise reached out
+       without the cascode pole; the offset used threshold mismatch only
+     - low
+     - t0 printed as the loop bench reads it and a0 named the forward gain; x as a node for
+       the drain noise; the kit's length-shift term in the offset. t0 now includes the
+       gate's own conductance (the clamp and the sink), which loads Rf at the break
+     - tests/test_model.py: the loop gain with and without the gate's conductance, the hand-
+       solved noise case with x a node of its own, the length term
+     - t0 11.68, 10.98, 11.22, 12.08 and 10.54 at the five corners against the loop bench's
+       dummy loop 11.69, 10.99, 11.22, 12.09 and 10.55 (within 0.1%). The main loop reads
+       less (10.02 at tt, 5.24 at fast_hot) because alc's path through MKM stays closed at
+       the bench's 100 kHz; the model holds vk still. Noise 0.1 to 0.5% below the noise bench
+   * - R34
+     - The datasheet's ambient bound of 20 uA was unsafe
+     - medium
+     - The bound from a mismatch run at the worst corner, with the loop on and with alc_en
+       low
+     - ``make ambient-bound``: 10 samples at ff 1.14 V 125 C wcs (schematic)
+     - 200 uA with the loop on (least margin 20.67 mV, the largest current tried), 20 uA with
+       alc_en low (1.0 mV least; 50 uA leaves one sample of 10 below saturation); the
+       datasheet gives both
+   * - R35
+     - The documented commands and set-up fail a new user: ``--no-sim`` stopped on an unset
+       $SIGNOFF_TEMP; no prerequisites list; power at the corners missing; a deck not in the
+       repository named for the output level
+     - medium
+     - In part: ``--no-sim`` reads the temperature from the run folder's header; the README
+       names signoff, PDK_ROOT, patch and rsync and says why SIGNOFF PASS stands with open
+       rows of the project's own; the datasheet gives power at every corner
+     - the documented commands run as written on a clean clone with an empty HOME
+     - Not closed by this step: each documented command has not been run as written on a
+       clean clone. The step that draws the remaining blocks and writes the datasheet for a
+       receiver designer closes it
+   * - R36
+     - Supply ripple is neither recorded nor designed for: 10 mV at 1 GHz leaves 0.35 to
+       0.59 mV on ref - out
+     - medium
+     - None yet
+     - an ac bench with the source on vdd
+     - Open: not built. The step that draws the remaining blocks and writes the datasheet
+       closes it, with the supply rejection from 1 MHz to 2 GHz at three corners
+   * - R37
+     - A strong echo in daylight kicks the ambient loop; the planned recovery bench ran in
+       the dark only
+     - high
+     - The recovery budget held under 100 and 200 uA of light for 1 and 5 mA echoes and 2 uA
+       echoes 50 ns to 1 us later. No hold was added: the kick stays inside the budget
+       (design notes, "No hold during an overload")
+     - row recovery_in_light (overload_light bench), 200 uA printed
+     - Met: 0.10 to 0.30 dB under 100 uA, 0.12 to 0.44 dB under 200 uA (printed)
+   * - R38
+     - A diode-connected npn13G2 on the input leaks 1.8 uA at 125 C and would take 0.32 dB
+       of a 100 uA echo
+     - high
+     - The npn's base is fed from the input by MPC, whose gate vcl follows a replica of M1's
+       gate voltage, so the npn idle off
+     - ``make clamp``: the share and the idle leakage at the five corners and the crossings;
+       row input_protected; ``make crossings``
+     - Met: idle leakage 0.25 to 0.47 uA at the 125 C corners and crossings (0.465 uA from
+       in_d at ff_hot_low_wcs, 35 nA inside the budget), up to 0.87 uA at -40 C where no
+       budget applies; the input 38.6 mV or more under vdd with 5 mA at the five corners.
+       At ss_cold_wcs (-40 C, hbt wcs) CROSS_RESULT
+   * - R39
+     - Power-on with vk high leaves the IP blind for 10 to 32 us
+     - high
+     - vk held at vss until the bias has started, by the same pull-down as alc_en
+     - row alc_power_on (vk initialised at vdd, the supply ramping)
+     - Met: 3.9 to 6.9 us at the five corners (at most 30 us); 3.9 to 8.9 us at the
+       crossings (schematic)
+   * - R40
+     - In light the loop's own error eats the cascode's headroom, and the climb from the
+       dark rail is slow
+     - medium
+     - A two-stage integrator whose first-stage offset sigma is held to 1.7 mV, and a vk
+       floor just under MKM's threshold (MFA, MFL)
+     - row alc_offset (30 samples at tt); rows ambient_error and ambient_settling; the alc
+       bench at the five corners with 30 samples each; ``make headroom`` under light
+     - Met: offset sigma 1.03 mV at tt (1.00 to 1.07 mV at the five corners); the loop's
+       error 0.16 to 0.40 mV; settling from the dark 3.1 to 9.7 us; headroom under 100 uA
+       19.95 mV least (schematic)
+   * - R41
+     - The OTA's inputs did not fit its bias: an NMOS pair on vbn leaves its tail about
+       0.15 V
+     - medium
+     - The input range stated as 0.40 to 0.65 V at 1.14 V; the first stage's tail margin
+       printed at both ends of it
+     - the alc_block bench: ``signoff sim signoff/roapeak.toml alc_block --corner
+       tt,slow_hot,slow_cold,fast_cold,fast_hot -j 1``, 30 samples each
+     - The tail stays 93.9 mV (slow_cold) or more above saturation with both inputs at 0.40
+       V, and 309.9 mV or more at 0.65 V, in every sample

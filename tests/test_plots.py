@@ -23,7 +23,9 @@ ONOISE = 1e-8    # V/sqrt(Hz), flat
 T_ECHO = 200e-9
 BASELINE_V = 3e-3
 PULSE_V = 40e-3  # 20 uA into 2 kohm
-PNG_NAMES = ["zt_corners.png", "coil_effect.png", "noise_density.png", "echo_corners.png"]
+PNG_NAMES = ["zt_corners.png", "coil_effect.png", "noise_density.png", "echo_corners.png", "ambient_step.png"]
+DARK_V = 0.55
+T_LIGHT = 1e-6
 
 
 def bandpass(f, f_bw=F_BW):
@@ -48,6 +50,17 @@ def echo_columns(sign=1.0):
     return t, vdiff, np.full_like(t, 4.5e-3), i_echo
 
 
+def step_columns(up=True):
+    """100 uA of light from 1 to 11 us; out_m falls 40 mV at the top of the edge and returns over 2 us"""
+    t = np.arange(0, 20e-6, 10e-9)
+    i_amb = np.interp(t, [0, T_LIGHT, T_LIGHT + 0.1e-6, 11e-6, 11.1e-6, 1], [0, 0, 100e-6, 100e-6, 0, 0])
+    top = T_LIGHT + 0.1e-6
+    dip = np.where(t >= top, -40e-3 * np.exp(-(t - top) / 0.5e-6), 0.0)
+    if not up:
+        i_amb = 100e-6 - i_amb
+    return t, DARK_V + dip, np.full_like(t, 0.8), i_amb
+
+
 def cells(folder, extracted=True):
     header = "* tia_core, extracted by Magic" if extracted else "* tia_core"
     (folder / "cells.spice").write_text(f"* The cells of bench\n{header}\n* sf_buffer\n* bias\n")
@@ -61,7 +74,7 @@ def make_run(root):
     f_ac = np.logspace(4, np.log10(20e9), 200)
     f_noise = np.logspace(4, 9, 60)
     for corner in plots.CORNERS:
-        for bench in ("ac", "noise", "echo"):
+        for bench in ("ac", "noise", "echo", "ambient_step"):
             (spec_folder / bench / corner).mkdir(parents=True)
             cells(spec_folder / bench / corner)
         write_response(spec_folder / "ac" / corner / "ac.data", f_ac, bandpass(f_ac))
@@ -70,6 +83,8 @@ def make_run(root):
                     [f_noise, np.full_like(f_noise, ONOISE)])
         write_table(spec_folder / "echo" / corner / "echo.data", ["time", "vdiff", "psupply", "iecho"],
                     echo_columns())
+        write_table(spec_folder / "ambient_step" / corner / "step.data", ["time", "out_m", "vk", "iamb"],
+                    step_columns())
     coil = spec_folder / "shunt_peaking" / "tt"
     coil.mkdir(parents=True)
     cells(coil)
@@ -120,6 +135,22 @@ def test_echo_trace_fails_on_a_falling_echo():
     t, vdiff, power, i_echo = echo_columns(sign=-1.0)
     with pytest.raises(MeasureError, match="does not raise"):
         plots.echo_trace({"time": t, "vdiff": vdiff, "psupply": power, "iecho": i_echo})
+
+
+def test_step_trace_from_the_rising_edge_less_the_dark_value():
+    t, out_m, vk, i_amb = step_columns()
+    time_us, shift_mv = plots.step_trace({"time": t, "out_m": out_m, "vk": vk, "iamb": i_amb})
+    # the light passes 1% of 100 uA at the first step after 1 us, 10 ns later
+    assert time_us[np.argmin(np.abs(t - 2e-6))] == pytest.approx(0.99, abs=1e-6)
+    assert shift_mv[t < T_LIGHT].max() == pytest.approx(0.0, abs=1e-9)
+    # out_m falls: the trace is negative, 40 mV at its deepest, not 40 V or +40 mV
+    assert shift_mv.min() == pytest.approx(-40.0, rel=0.01)
+
+
+def test_step_trace_fails_without_a_step():
+    t, out_m, vk, i_amb = step_columns(up=False)
+    with pytest.raises(MeasureError, match="does not step up"):
+        plots.step_trace({"time": t, "out_m": out_m, "vk": vk, "iamb": i_amb})
 
 
 # the caption

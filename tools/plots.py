@@ -82,6 +82,16 @@ def echo_trace(table):
     return (table["time"] - start) * 1e9, table["vdiff"] * 1e3 - figures["offset_mv"]
 
 
+def step_trace(table):
+    """Time from the light's rising edge (us) and out_m less its dark value (mV); the dark
+    value is the mean over the 200 ns before the edge, as the ambient_step rows take it"""
+    t, out_m, i_amb = (np.asarray(table[name], float) for name in ("time", "out_m", "iamb"))
+    measure.step_figures(t, out_m, i_amb)   # fails as the rows do on a step that is not there
+    rise = int(np.argmax(i_amb > 0.01 * np.max(i_amb)))
+    dark = measure._mean(t, out_m, t[rise] - 200e-9, t[rise])
+    return (t - t[rise]) * 1e6, (out_m - dark) * 1e3
+
+
 # the plots
 
 def new_axes(title, caption):
@@ -160,7 +170,29 @@ def plot_echo_corners(spec_folder, caption):
     return figure, "echo_corners.png"
 
 
-PLOTS = [plot_zt_corners, plot_coil_effect, plot_noise_density, plot_echo_corners]
+def plot_ambient_step(spec_folder, caption):
+    figure, axes = new_axes("out_m as 100 uA of ambient light comes and goes, five corners", caption)
+    for corner in CORNERS:
+        table = measure.read_table(corner_folder(spec_folder, "ambient_step", corner) / "step.data",
+                                   ["out_m", "iamb"])
+        time_us, shift_mv = step_trace(table)
+        settle = measure.step_figures(table["time"], table["out_m"], table["iamb"]).get("settle_us")
+        label = f"{corner}: {shift_mv.min():.0f} to +{shift_mv.max():.0f} mV"
+        if settle is not None:
+            label += f", within 5 mV in {settle:.1f} us"
+        axes.plot(time_us, shift_mv, linewidth=1, label=label)
+    for level in (-measure.DC_TOL_V * 1e3, measure.DC_TOL_V * 1e3):
+        axes.axhline(level, color="black", linestyle="--", linewidth=0.8)
+    # the first excursion of each edge (a few hundred mV) runs off the scale, so that the
+    # 5 mV band in which the rows judge the settling can be read
+    axes.set_ylim(-20, 20)
+    axes.set_xlabel("time from the light's rising edge (us)")
+    axes.set_ylabel("out_m less its dark value (mV)", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    return figure, "ambient_step.png"
+
+
+PLOTS = [plot_zt_corners, plot_coil_effect, plot_noise_density, plot_echo_corners, plot_ambient_step]
 
 
 def main(argv=None):
@@ -172,7 +204,7 @@ def main(argv=None):
     try:
         # name the run from the benches plotted
         folders = [corner_folder(spec_folder, bench, corner)
-                   for bench in ("ac", "noise", "echo") for corner in CORNERS]
+                   for bench in ("ac", "noise", "echo", "ambient_step") for corner in CORNERS]
         folders.append(corner_folder(spec_folder, "shunt_peaking", "tt"))
         caption = run_name(spec_folder, folders)
         print(f"plots: {spec_folder}: {caption}")

@@ -14,6 +14,12 @@ across the load. A matched dummy stage, whose input sees a capacitor equal to ph
 and pad, gives the reference output. Source followers, AC coupled to the stages, drive
 the comparator.
 
+For a receiver in daylight, an ambient-light cancellation loop (cell alc with the sink MKM
+at the input) carries the DC photocurrent of ambient light, so that the stage keeps its
+operating point and its bandwidth, and an input clamp on each input holds the input under
+vdd through echoes of up to 5 mA from retroreflectors. Both are on in the product's mode
+(`alc_en` high), and every figure below is taken with them.
+
 ## Block diagram
 
 ```
@@ -29,6 +35,11 @@ the comparator.
  photodiode   vss                                   vss
  250 fF, 50 Ω, 50 fF pad
       └────────────── tia_core: both stages, drawn ──────┘
+
+ in ── MKM (sink, gate vk) ── vss        in_d ── MKD (held off) ── vss
+ in ── clamp (MPC on vcl, two npn) ── vss   in_d ── clamp, the same
+ out_m, out_d ── alc: low-pass each, integrate out_d - out_m onto vk ── vk, vcl
+                 alc_en low, or the bias not started: vk held at vss
 ```
 
 ## Ports
@@ -50,14 +61,17 @@ the comparator.
 | temperature | -40 to 125 C |
 | source on `in` | photodiode of 250 fF with 50 ohm in series, plus a 50 fF pad |
 | load on `out` and on `ref` | 100 fF comparator input each |
-| supply power | 4.56 mW at tt, no light |
+| supply power, no light | 4.56 mW at tt; 4.34 (slow_hot), 3.68 (slow_cold), 5.26 (fast_cold) and 6.11 mW (fast_hot) |
 | ambient (DC) photocurrent on `in` | up to 200 uA with `alc_en` high; up to 20 uA with `alc_en` low |
 
 The ambient-light bound is the largest DC photocurrent, of 10, 20, 50, 100 and 200 uA, at
 which every input device and cascode stays above saturation in each of 10 fixed-seed
 mismatch samples at ff, 1.14 V, 125 C with wcs passives (`make ambient-bound`, schematic).
 With `alc_en` high the least margin is still 20.7 mV at 200 uA, the largest current tried.
-With `alc_en` low 50 uA takes the main cascode 4.6 mV below saturation in one sample of 10.
+With `alc_en` low 20 uA leaves 1.0 mV in the worst sample, and 50 uA takes the main cascode
+4.6 mV below saturation in one sample of 10. These bounds come from the schematic. The
+supply power is the echo bench's mean supply power before the echo (same run as the
+results below); the specification limits it at tt only, where it is 4.56 mW against 6 mW.
 
 Every figure in this datasheet is taken at the five corners below.
 
@@ -69,12 +83,54 @@ Every figure in this datasheet is taken at the five corners below.
 | fast_cold | ff | 1.26 V | -40 C | bcs |
 | fast_hot | ff | 1.14 V | 125 C | bcs |
 
+## Ambient light, overload and power-on
+
+**Ambient-light cancellation (`alc_en` high).** alc low-passes each stage's drain (40 kohm
+rhigh into 1.0 pF, about 4 MHz) and integrates out_d - out_m onto vk, the gate of the
+thick-oxide sink MKM on the main input. Light lowers out_m, so vk rises until MKM carries
+the ambient photocurrent and Rf carries none of it; out_m then sits within 0.4 mV of its
+dark value (row ambient_error). The dummy's sink MKD is held off, so the dummy's operating
+point never moves with the light. The loop crosses over at about 0.2 to 0.6 MHz at 100 uA (alc's schematic notes), so ref - out
+keeps a high-pass corner of 0.91 to 1.81 MHz in the dark (the follower's coupling) and 0.70
+to 1.21 MHz with 100 uA of light: an echo of a few ns passes, and the ambient level does
+not. A 100 uA step of light, either way, settles within 5 mV of the dark level in 3.1 to
+9.7 us with at most 2.6% overshoot (ambient_step plot below). 20 echoes of 100 uA at 1 us
+intervals under 100 uA of light move the baseline of ref - out by at most 0.15 mV, and a
+20 uA echo reads the same with the loop on and with `alc_en` low within 0.003 dB.
+
+**`alc_en` low.** MEN holds vk at vss and the sink is off. The IP is then a plain
+transimpedance stage, and ambient light must stay within 20 uA (operating conditions). The
+loop adds at most 0.65% to the input-referred noise against `alc_en` low (design notes,
+`make noise-loop`).
+
+**Input clamp.** Each input (main and dummy alike) has two npn13G2 to vss whose base MPC
+feeds from the input. MPC's gate vcl sits one PMOS knee below a replica of M1's gate
+voltage (in alc), so the clamp stays off at the input's idle voltage at every temperature
+and turns on when an echo lifts the input. With a 5 mA, 2 ns echo the input stays 38.6 mV
+(slow_hot) or more under vdd. Idle, each clamp leaks 0.25 to 0.47 uA at 125 C and up to
+0.87 uA at -40 C (fast_cold) from its input, the same on both inputs; it takes at most
+0.085 dB of a 20 or 100 uA echo against the same circuit without it (`make clamp`, design
+notes).
+
+**After a strong echo.** A 1 mA echo holds out_m near 0 V for about 3 ns. A 2 uA echo 50
+ns later reads within 0.49 dB of a lone one in the dark (fast_hot), and 2 uA echoes 50 ns
+to 1 us after a 1 mA or a 5 mA echo read within 0.30 dB under 100 uA of light and 0.44 dB
+under 200 uA. The loop has no hold; the kick of a strong echo stays inside these figures.
+
+**Power-on.** alc holds vk at vss until the bias has started, as when `alc_en` is low. With
+vk starting at vdd (a supply dip) while the supply ramps, a 20 uA echo reads within 1 dB
+of its settled height 3.9 to 6.9 us after the ramp's end (row alc_power_on).
+
+**Light beyond the sink's range.** 500 uA for 30 us is beyond the sink at the slow corners,
+where out_m falls 127 to 378 mV; after the light goes dark the IP is blind for 5.4 us there
+(2.4 us at tt, 1.4 us at the fast corners; `make blind-time`, schematic).
+
 ## Using roapeak
 
-The IP is the SPICE subcircuit `roapeak` in `spice/roapeak.spice` (ports `in out ref vdd
-vss`). You can place it in a netlist as it is, or build it in your own xschem schematic
-from the three leaf cells. Their symbols are `xschem/tia_core.sym`, `xschem/sf_buffer.sym`
-and `xschem/bias.sym`. Wire them as `roapeak_open` in `spice/roapeak.spice` does:
+The IP is the SPICE subcircuit `roapeak` in `spice/roapeak.spice` (ports `in out ref alc_en
+vdd vss`). You can place it in a netlist as it is, or build it in your own xschem schematic
+from the four leaf cells. Their symbols are `xschem/tia_core.sym`, `xschem/sf_buffer.sym`,
+`xschem/bias.sym` and `xschem/alc.sym`. Wire them as `roapeak_open` in `spice/roapeak.spice` does:
 
 | pins | connect to |
 |---|---|
@@ -85,7 +141,11 @@ and `xschem/bias.sym`. Wire them as `roapeak_open` in `spice/roapeak.spice` does
 | tia_core `out_d` | `in` of a second sf_buffer, whose `out` is the pin `ref` |
 | tia_core `vcas`, `vbp` | bias `vcas`, `vbp` |
 | sf_buffer `vrb`, `vbn` (both buffers) | bias `vrb`, `vbn` |
-| `vdd`, `vss` of every cell | the supply and ground; tia_core has a vss pin at each side of its source bus and a vdd pin at each end of its rail, and each pair must be joined |
+| alc `out_m`, `out_d` | tia_core `out_m`, `out_d` (the drains, beside the followers) |
+| alc `vk`, `vcl` | tia_core `vk`, `vcl` (the sink's gate and the clamps' gate) |
+| alc `alc_en` | the pin `alc_en`: `vdd` for the product's mode, `vss` to hold the sink off |
+| alc `vbn`, `vbp` | bias `vbn`, `vbp` |
+| `vdd`, `vss` of every cell | the supply and ground; tia_core's two vss pins (Metal2 and Metal3, one at each end of its source bus) must both be joined, and its vdd is fed from above on Metal4 or higher over the strap (one Metal3 end pin alone would overload the rail's end) |
 
 Each symbol's pins are in the order of its schematic's ports. Note that xschem orders a
 netlist's `.subckt` ports by the symbol's pins once a symbol sits beside its schematic, so
@@ -107,57 +167,77 @@ corner.
 ### What the outputs do
 
 Light pulls the main stage's drain down, so `out` falls and ref - out rises. A 20 uA echo
-gives a pulse of 47 to 60 mV over the corners (see the echo plot). Each stage is AC
+gives a pulse of 47 to 59 mV over the corners (see the echo plot). Each stage is AC
 coupled into its follower, and the follower's gate is re-biased at `vrb`, so `out` and
 `ref` each sit one follower gate-source voltage below `vrb`, whatever the stages' drain
 levels. The sf_buffer schematic's notes give 0.22 to 0.47 V for `out` over the corners
 and crossings, from the follower's own deck. Your comparator must accept an input common
 mode in that range.
 
-Because of the AC coupling, the response falls below its high-pass corner (1.8 to 3.7
-MHz), and ref - out returns to its baseline after each echo. The baseline is the
-untrimmed offset between main and dummy. It is -1.70 to +4.02 mV over 8 mismatch samples
-at tt (sample standard deviation 2.1 mV). Over 200 samples the model puts its standard
+Because of the AC coupling, the response falls below its high-pass corner (0.91 to 1.81
+MHz in the dark), and ref - out returns to its baseline after each echo. The baseline is
+the untrimmed offset between main and dummy. It is -3.92 to +5.05 mV over 8 mismatch
+samples at tt (sample standard deviation 2.9 mV). Over 200 samples the model puts its standard
 deviation at 2.7 to 2.9 mV at the five corners, with the worst sample at 8.8 mV, so a
 comparator threshold of about 9 mV above the baseline clears it.
 
 ## Results
 
-The figures below come from `signoff run signoff/roapeak.toml`. In that run tia_core is
-extracted from its drawn layout (capacitance only), while sf_buffer, bias, the coils and
-the top level are schematics with estimated wire loads. signoff prints these figures as
-"on the schematic" because two of the three cells are schematics; the core in them is the
-extracted one. In the source column, "extracted core" means this netlist.
+The figures below come from `signoff run signoff/roapeak.toml` at commit ed77848. In that
+run tia_core is extracted from its drawn layout (capacitance only), while sf_buffer, bias,
+alc, the coils and the top level are schematics with estimated wire loads, and `alc_en` is
+tied to `vdd`. signoff prints these figures as "on the schematic" because three of the four
+cells are schematics; the core in them is the extracted one. In the source column,
+"extracted core" means this netlist. The margin is the worst corner's distance from the
+limit.
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | source |
-|---|---|---|---|---|---|---|---|
-| midband transimpedance at 50 MHz (dBohm) | >= 66 | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | extracted core |
-| -3 dB bandwidth (GHz) | >= 1.0 (stretch 1.5) | 1.76 | 1.29 | 1.98 | 2.10 | 1.79 | extracted core |
-| peaking above midband (dB) | <= 1.5 | 0.00 | 0.00 | 0.25 | 0.73 | 0.01 | extracted core |
-| high-pass corner (MHz) | < 5 | 1.99 | 1.82 | 2.51 | 2.51 | 3.65 | extracted core |
-| loop phase margin, lesser loop (deg) | >= 50 | 76.6 | 77.8 | 75.6 | 74.7 | 79.9 | extracted core |
-| input-referred noise, 10 kHz to 1 GHz (nA rms) | <= 450 (stretch 350) | 134.5 | 149.3 | 124.8 | 122.6 | 156.1 | extracted core |
-| echo gain, 20 uA echo (dBohm) | >= 66 | 68.79 | 69.49 | 67.78 | 67.97 | 67.36 | extracted core |
-| start-up, slower of 10 ns and 20 us ramps (us) | <= 5 | 0.46 | 0.52 | 0.45 | 0.35 | 0.33 | extracted core |
+| row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | margin | source |
+|---|---|---|---|---|---|---|---|---|
+| midband transimpedance at 50 MHz (dBohm) | >= 66 | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 1.10 dB | extracted core |
+| -3 dB bandwidth (GHz) | >= 1.0 (stretch 1.5) | 1.65 | 1.19 | 1.90 | 2.01 | 1.67 | 0.19 GHz | extracted core |
+| peaking above midband (dB) | <= 1.5 | 0.00 | 0.00 | 0.00 | 0.28 | 0.00 | 1.22 dB | extracted core |
+| high-pass corner (MHz) | < 5 | 0.99 | 0.91 | 1.26 | 1.25 | 1.81 | 3.19 MHz | extracted core |
+| loop phase margin, lesser loop (deg) | >= 50 | 76.9 | 78.0 | 76.1 | 75.4 | 80.2 | 25.4 deg | extracted core |
+| input-referred noise, 10 kHz to 1 GHz (nA rms) | <= 450 (stretch 350) | 138.1 | 151.9 | 127.8 | 127.3 | 159.7 | 290 nA | extracted core |
+| echo gain, 20 uA echo (dBohm) | >= 66 | 68.68 | 69.41 | 67.69 | 67.88 | 67.35 | 1.35 dB | extracted core |
+| start-up, slower of 10 ns and 20 us ramps (us) | <= 5 | 0.56 | 0.63 | 0.52 | 0.48 | 0.44 | 4.37 us | extracted core |
+| Zt with 100 uA of ambient light (dBohm) | >= 66 | 67.92 | 68.74 | 66.94 | 67.03 | 66.87 | 0.87 dB | extracted core |
+| bandwidth with 100 uA (GHz) | >= 1.0 | 1.67 | 1.21 | 1.91 | 2.02 | 1.69 | 0.21 GHz | extracted core |
+| peaking with 100 uA (dB) | <= 1.5 | 0.00 | 0.00 | 0.00 | 0.37 | 0.00 | 1.13 dB | extracted core |
+| Zt, bandwidth, peaking with 200 uA | printed | 67.75, 1.69, 0.00 | 68.59, 1.23, 0.00 | 66.79, 1.92, 0.00 | 66.88, 2.03, 0.42 | 66.71, 1.70, 0.00 | | extracted core |
+| settling after a 100 uA step, slower edge (us) | <= 20 | 5.84 | 9.67 | 5.26 | 3.11 | 4.36 | 10.3 us | extracted core |
+| out_m lit against dark (mV) | <= 5 | 0.21 | 0.26 | 0.16 | 0.40 | 0.33 | 4.60 mV | extracted core |
+| overshoot after either edge (%) | <= 10 | 0.95 | 0.06 | 1.12 | 2.61 | 1.87 | 7.4 points | extracted core |
+| baseline shift over 20 echoes of 100 uA (mV) | <= 1 | 0.053 | 0.151 | 0.020 | 0.007 | 0.014 | 0.85 mV | extracted core |
+| 20 uA echo, loop on against `alc_en` low (dB) | <= 0.2 | 0.002 | 0.003 | 0.000 | 0.002 | 0.001 | 0.197 dB | extracted core |
+| vdd less the input's peak, 5 mA echo (mV) | >= 0 | 166.8 | 38.6 | 73.7 | 276.1 | 155.6 | 38.6 mV | extracted core |
+| 2 uA echo 50 ns after 1 mA, dark (dB off) | <= 1 | 0.20 | 0.15 | 0.36 | 0.31 | 0.49 | 0.51 dB | extracted core |
+| 2 uA echoes after 1 and 5 mA, 100 uA of light (dB off) | <= 1 | 0.18 | 0.10 | 0.25 | 0.30 | 0.27 | 0.70 dB | extracted core |
+| the same under 200 uA (dB off) | printed | 0.26 | 0.12 | 0.44 | 0.40 | 0.32 | | extracted core |
+| power-on with vk starting at vdd (us) | <= 30 | 6.9 | 5.9 | 4.9 | 5.9 | 3.9 | 23.1 us | extracted core |
+
+The first eight rows are the specification's locked rows; the rest are the project's own
+rows for the ambient loop and the clamp (signoff/roapeak.toml).
 
 | row at tt | limit | value | source |
 |---|---|---|---|
-| bandwidth over the circuit with both coils shorted | >= 1.4 x | 1.44 (1.76 against 1.22 GHz) | extracted core |
-| the same ratio on the schematic | >= 1.4 x | 1.52 (1.92 against 1.27 GHz) | schematic |
+| bandwidth over the circuit with both coils shorted | >= 1.4 x | 1.42 (1.65 against 1.16 GHz) | extracted core |
+| the same ratio on the schematic | >= 1.4 x | 1.50 (1.81 against 1.21 GHz) | schematic |
 | supply power, no light (mW) | <= 6 | 4.56 | extracted core |
-| echo gain over 8 mismatch samples, least (dBohm) | >= 66 | 68.74 | extracted core |
-| untrimmed offset of ref - out over the same samples (mV) | none | -1.70 to +4.02 | extracted core |
-| model bandwidth error, worst of the five corners | <= 10 % | 0.47 % (slow_hot) | model against extracted core (model bench alone, section "Model") |
+| echo gain over 8 mismatch samples, least (dBohm) | >= 66 | 68.62 | extracted core |
+| untrimmed offset of ref - out over the same samples (mV) | none | -3.92 to +5.05 | extracted core |
+| alc's first-stage offset over 30 samples, sigma (mV) | <= 1.7 | 1.03 | alc schematic |
+| model bandwidth error, worst of the five corners | <= 10 % | 0.66 % (slow_cold) | model against extracted core |
 
-Every row is met. The stretch bandwidth of 1.5 GHz is missed at slow_hot
-(1.29 GHz). It is a stretch row and gates nothing. The noise meets its stretch of 350 nA
-rms at every corner. The schematic ratio comes from `signoff sim signoff/roapeak.toml
-shunt_peaking --corner tt --schematic`, which the specification places on the schematic
-at typical.
+Every row is met. The stretch bandwidth of 1.5 GHz is missed at slow_hot (1.19 GHz); it is
+a stretch row and gates nothing. The noise meets its stretch of 350 nA rms at every
+corner. The coil ratio with the core extracted, 1.42, is 1.4% above its limit; the
+specification places it on the schematic at typical (`signoff sim signoff/roapeak.toml
+shunt_peaking --corner tt --schematic`, 1.50).
 
 The drawn core is also checked on its own by `signoff run signoff/tia_core.toml`, with
-zero DRC errors and an LVS match. Its main stage alone reaches 1.75, 1.28, 2.02, 2.14 and
-1.75 GHz at tt, slow_hot, slow_cold, fast_cold and fast_hot on the extracted netlist. The
+zero DRC errors and an LVS match. Its main stage alone reaches 1.69, 1.21, 1.97, 2.09 and
+1.68 GHz at tt, slow_hot, slow_cold, fast_cold and fast_hot on the extracted netlist. The
 extraction holds the whole feedback wire: Rf stands beside its cascode and its fb pin lies
 1 um from the in pin, so the top level joins them with no wire.
 
@@ -188,9 +268,17 @@ itself refers the integrated output noise through the midband transimpedance.
 ref - out around the 20 uA echo (0.3 ns edges, 2 ns flat) at the five corners. Each
 corner's own pre-echo baseline is subtracted, and time is counted from the echo's start.
 
+![Ambient-light step](ambient_step.png)
+
+out_m, less its dark value, as 100 uA of ambient light is switched on (100 ns edge) and
+off again 30 us later, at the five corners, from the ambient_step bench. The first
+excursion of each edge (a few hundred mV, given in the legend) runs off the scale so that
+the 5 mV band in which the settling row is judged can be read. The legend gives the slower
+edge's settling time.
+
 ![tia_core layout](tia_core_layout.png)
 
-The drawn core, 41.8 x 41.2 um, rendered from the GDS that `layout/tia_core.tcl` writes
+The drawn core, 49.2 x 52.3 um, rendered from the GDS that `layout/tia_core.tcl` writes
 (`make layout-png`).
 
 ## Model
@@ -231,7 +319,14 @@ It prints its parameters (gm1_ms, cin_ff, cout_ff, clx_ff, l_nh, rd_ohm, rf_ohm,
 more) beside its figures, the transistors' bandwidth, transimpedance and peaking from the
 ac bench run beside it, the bandwidth error, the peaking error and the largest dB error
 from 0.1 to 2 GHz. It also prints the loop gain at DC (t0), as the loop bench reads it
-with the loop broken between Rf's end and the gate, and the forward gain at DC (a0). You
+with the loop broken between Rf's end and the gate, and the forward gain at DC (a0):
+
+```
+t0 = gm1 / (go + 1/(RD + R_L) + 1/(Rf + 1/Gin)) * (1/Gin) / (Rf + 1/Gin)
+a0 = (gm1 - 1/Rf) / (go + 1/Rf + 1/(RD + R_L))
+```
+
+where Gin, the input's own conductance (the clamp and the sink), loads Rf at the break. You
 can change a parameter without rerunning the blocks, for a quick look at a different
 photodiode, coil or Rf. Give the run folder of the corner:
 
@@ -242,34 +337,37 @@ python3 -m roapeak.model --dir build/signoff/model/spec/model/slow_hot --no-sim 
 (also `--coil-nh N` and `--scale NAME=FACTOR`). With `--ambient-ua N` the blocks run with N uA
 of DC photocurrent into in, which MKM carries, and the model prints MKM's gm (sink_gm_ms)
 and counts its channel noise; `signoff sim sweeps/roapeak.toml model_ambient` runs it at 100
-uA. The model holds vk still, so under light it reads the midband about 0.25 dB high. The corner's temperature is read from the
-run folder's header when $SIGNOFF_TEMP is unset. At fast_cold such predictions came within
-0.03 dB of the transistors' peaking for a 200 fF photodiode, 20 fF more on lx and Rf 8%
-smaller (1.57, 1.61 and 1.26 dB against 1.58, 1.63 and 1.28 dB). The figures below are from
-`signoff sim signoff/roapeak.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot -j
-2 --out build/signoff/model` at commit 4617791, with tia_core extracted. They were not rerun
-by a whole `signoff run`. They predate the sinks, the clamps and alc; the design notes give
-the model's figures on the present core's schematic (section "The model").
+uA. The model holds vk still, so under light it reads the midband about 0.25 dB high. The
+corner's temperature is read from the run folder's header when $SIGNOFF_TEMP is unset.
+
+The figures below are from the model bench of the same `signoff run
+signoff/roapeak.toml` (commit ed77848, tia_core extracted); t0 was read again from its run
+folders with `--no-sim` after the gate's own conductance was added to it.
 
 | figure | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| stage transconductance gm1 (mS) | 16.23 | 13.58 | 16.43 | 19.14 | 16.45 |
-| input capacitance cin (fF) | 221.8 | 217.6 | 224.3 | 229.1 | 224.1 |
-| loop gain at DC, t0 | 12.47 | 11.35 | 11.86 | 13.50 | 10.99 |
-| forward gain at DC, a0 | 10.02 | 9.16 | 9.43 | 10.81 | 8.91 |
-| midband transimpedance (dBohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 |
-| bandwidth (GHz) | 1.755 | 1.292 | 1.979 | 2.093 | 1.792 |
-| bandwidth error against the transistors (%) | 0.08 | 0.47 | 0.23 | 0.14 | 0.16 |
-| peaking (dB) | 0.00 | 0.00 | 0.19 | 0.72 | 0.01 |
-| peaking error against the transistors (dB) | 0.00 | 0.00 | -0.05 | -0.01 | 0.00 |
-| largest error 0.1 to 2 GHz (dB) | 0.05 | 0.07 | 0.07 | 0.04 | 0.07 |
-| input-referred noise, 10 kHz to 1 GHz (nA rms) | 134.3 | 148.9 | 124.7 | 122.5 | 155.9 |
+| stage transconductance gm1 (mS) | 16.20 | 13.56 | 16.41 | 19.10 | 16.42 |
+| input capacitance cin (fF) | 243.8 | 241.7 | 246.1 | 249.2 | 247.0 |
+| the input's own conductance gin, the clamp and the sink (uS) | 15.6 | 7.1 | 14.8 | 30.4 | 11.2 |
+| loop gain at DC, t0 | 11.68 | 10.98 | 11.22 | 12.08 | 10.54 |
+| forward gain at DC, a0 | 10.01 | 9.15 | 9.42 | 10.79 | 8.91 |
+| midband transimpedance (dBohm) | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 |
+| bandwidth (GHz) | 1.661 | 1.193 | 1.909 | 2.024 | 1.670 |
+| bandwidth error against the transistors (%) | 0.57 | 0.40 | 0.66 | 0.58 | 0.05 |
+| peaking (dB) | 0.00 | 0.00 | 0.00 | 0.34 | 0.00 |
+| peaking error against the transistors (dB) | 0.00 | 0.00 | 0.00 | +0.06 | 0.00 |
+| largest error 0.1 to 2 GHz (dB) | 0.10 | 0.04 | 0.17 | 0.15 | 0.03 |
+| input-referred noise, 10 kHz to 1 GHz (nA rms) | 137.7 | 151.1 | 127.6 | 127.1 | 159.1 |
 | offset over 8 samples, sample sigma (mV) | 3.35 | 3.51 | 3.21 | 3.19 | 3.10 |
-| offset over 8 samples, largest (mV) | +6.02 | +6.40 | +5.67 | +5.62 | +5.40 |
 
-At tt, 51.0% of the output noise power comes from the two Rf, 25.9% from M1, 6.3% from the
-shares, 6.1% from the followers, 4.8% from RB, 3.3% from the photodiode's series resistance
-and 2.6% from RD and the coils.
+t0 is the loop gain as the loop bench's dummy loop reads it (within 0.1%). The main loop
+reads less at the bench's 100 kHz, because alc's path through MKM is still closed there
+and the model holds vk still.
+
+At tt, 48.3% of the output noise power comes from the two Rf, 26.6% from M1, 6.5% from the
+shares, 5.9% from the followers, 4.6% from RB, 3.1% from the photodiode's series resistance,
+2.5% from RD, 2.0% from the clamps' idle noise, 0.4% from the sink MKM and 0.2% from the
+coils (model bench of the same run).
 
 `make records` runs the model at the five corners with 200 offset samples and lists the
 input-referred noise density from 10 kHz to 5 GHz. Near 100 MHz the density is 3.2 to 4.1
@@ -280,25 +378,39 @@ deviation of the offset over the 200 samples is 2.69 to 2.94 mV, and no sample e
 ## Margins against the source
 
 `make margins` runs the ac and loop benches at the five corners with the photodiode and
-the coil node moved from their nominal values. The worst corner of each case:
+the coil node moved from their nominal values, one case at a time, with tia_core extracted
+(each finger its own device, as signed off). The worst corner of each case, from the run at
+commit ed77848:
 
 | case | transimpedance (dBohm) | bandwidth (GHz) | peaking (dB) | phase margin (deg) |
 |---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 67.14 | 1.286 | 0.73 | 74.7 |
-| Cj 200 fF | 67.14 | 1.446 | 1.58 (fast_cold, missed) | 74.8 |
-| Cj 300 fF | 67.14 | 1.128 | 0.00 | 74.6 |
-| Cj 350 fF | 67.13 | 0.984 (slow_hot, missed) | 0.00 | 74.5 |
-| Rs 10 ohm | 67.14 | 1.327 | 1.12 | 74.7 |
-| Rs 200 ohm | 67.13 | 1.105 | 0.00 | 74.7 |
-| Cj 200 fF, Rs 10 ohm | 67.14 | 1.474 | 1.89 (fast_cold, missed) | 74.0 |
-| Cj 300 fF, Rs 200 ohm | 67.13 | 0.922 (slow_hot, missed) | 0.00 | 74.6 |
-| lx +20 fF | 67.14 | 1.353 | 1.63 (fast_cold, missed) | 74.4 |
+| nominal (Cj 250 fF, Rs 50 ohm) | 67.10 | 1.188 | 0.28 | 75.4 |
+| Cj 200 fF | 67.10 | 1.335 | 1.07 | 75.5 |
+| Cj 300 fF | 67.10 | 1.048 | 0.00 | 75.3 |
+| Cj 350 fF | 67.09 | 0.923 (slow_hot, missed) | 0.00 | 75.2 |
+| Rs 10 ohm | 67.10 | 1.224 | 0.63 | 75.4 |
+| Rs 200 ohm | 67.09 | 1.035 | 0.00 | 75.4 |
+| Cj 200 fF, Rs 10 ohm | 67.10 | 1.361 | 1.34 | 74.9 |
+| Cj 300 fF, Rs 200 ohm | 67.09 | 0.876 (slow_hot, missed) | 0.00 | 75.3 |
+| lx +20 fF | 67.10 | 1.236 | 1.06 | 75.2 |
+| ambient 100 uA | 66.87 | 1.215 | 0.37 | 75.4 |
+| ambient 200 uA | 66.71 | 1.229 | 0.42 | 75.5 |
 
-The nominal photodiode with 10 or 200 ohm in series, and 300 fF with the nominal 50 ohm,
-meet every row at every corner. A lighter photodiode (200 fF) or more capacitance on the
-coil node takes fast_cold's peaking over 1.5 dB, and 350 fF, or 300 fF behind 200 ohm,
-takes slow_hot's bandwidth under 1.0 GHz. The design notes give every corner (section
-"Margins against the source").
+Transimpedance is the least over the corners (fast_hot), bandwidth the least (slow_hot),
+peaking the largest (fast_cold) and phase margin the least (fast_cold in every case).
+Every case meets every row at every corner except two at slow_hot: a 350 fF photodiode,
+or 300 fF behind 200 ohm, takes the bandwidth under 1.0 GHz. Cj at 300 fF alone keeps
+1.048 GHz, so the bandwidth fails between 300 and 350 fF. A lighter photodiode raises the
+peaking at fast_cold, to 1.34 dB at worst (200 fF behind 10 ohm), 0.16 dB inside the limit.
+
+In the merged form of the extracted core (the kit's multi-finger devices, see the design
+notes, section "Two forms of the extracted core") the same cases read 3 to 7% more
+bandwidth and more peaking: slow_hot's bandwidth is 0.943 GHz with 350 fF and 0.887 GHz
+with 300 fF behind 200 ohm, and fast_cold's peaking reaches 1.56 dB with 200 fF behind
+10 ohm, over the limit. Which form silicon follows is not known, so plan on a photodiode
+of 200 to 300 fF with a series resistance of 10 to 200 ohm, and keep a 200 fF photodiode's
+series resistance above 10 ohm. The design notes give every corner of both forms (sections
+"Margins against the source" and "Margins in the merged form").
 
 ## Open items
 

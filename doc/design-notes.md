@@ -471,12 +471,35 @@ level (Metal3, 0.90 um, 1.19 mA/um), and x_d carries M1DA's alike from the lifts
 M1MB, across the joined Metal2 bands (2.20 um). Both are within Metal3's 2 mA/um but over
 the 1 mA/um held for the feeds.
 
+### Figures with the present drawing (`signoff run signoff/roapeak.toml`)
+
+The whole IP's rows with tia_core extracted from the present drawing (the sinks, the clamps
+with MPC at two 5 um fingers, the mirrored x) and the other blocks as schematics, from the
+sign-off run at commit ed77848, against the drawing before the sinks and clamps (next
+section, commit f4c5dff):
+
+| corner | zt (dBohm) | bw (GHz) | bw, before (GHz) | peaking (dB) | peaking, before (dB) | f_HP (MHz) | f_HP, before (MHz) | phase margin (deg) | noise (nA rms) | noise, before (nA rms) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 68.21 | 1.652 | 1.757 | 0.00 | 0.00 | 0.99 | 1.99 | 76.9 | 138.1 | 134.5 |
+| slow_hot | 69.02 | 1.188 | 1.286 | 0.00 | 0.00 | 0.91 | 1.82 | 78.0 | 151.9 | 149.3 |
+| slow_cold | 67.23 | 1.896 | 1.983 | 0.00 | 0.25 | 1.26 | 2.51 | 76.1 | 127.8 | 124.8 |
+| fast_cold | 67.29 | 2.012 | 2.096 | 0.28 | 0.73 | 1.25 | 2.51 | 75.4 | 127.3 | 122.6 |
+| fast_hot | 67.10 | 1.669 | 1.789 | 0.00 | 0.01 | 1.81 | 3.65 | 80.2 | 159.7 | 156.1 |
+
+The sinks, the clamps and alc's low-pass cost 5 to 8% of bandwidth (slow_hot 1.188 against
+1.286 GHz, still 0.188 GHz over the limit) and 2 to 4% more noise, and took fast_cold's
+peaking from 0.73 to 0.28 dB. The input carries 22 fF more (the model's cin, 243.8
+against 221.8 fF at tt) and the clamp's idle conductance (7 to 30 uS), both of which damp
+the peaked response; the split between them was not run. The high-pass corner halved with RB doubled
+(section "The coupling's tail after an overload"). The coil ratio at tt fell from 1.44 to
+1.42 (limit 1.4); the same bench on the schematic reads 1.50.
+
 ### Figures with the drawing before the sinks and clamps (`signoff run signoff/roapeak.toml`)
 
 The whole IP's rows with tia_core extracted from the drawing before the sinks and clamps
 and the other blocks as schematics, from the sign-off run at commit f4c5dff, against the
 signed-off figures of the drawing before that (next section). They have not been rerun on
-the present drawing:
+the drawing that followed:
 
 | corner | zt (dBohm) | bw (GHz) | bw, previous drawing (GHz) | peaking (dB) | peaking, previous (dB) | f_HP (MHz) | phase margin (deg) | margin, previous (deg) |
 |---|---|---|---|---|---|---|---|---|
@@ -931,6 +954,18 @@ The model leaves out four things.
   to +0.20 dB at fast_cold. Fix: the Miller part's own pole tau_m, read from the input's loss,
   and out's conductance rising as omega^2 (10.5 uS at 1 GHz, 39 uS at 2 GHz at tt), which the
   single-pole form had left out as well. The peaking error is then -0.012 dB at most.
+- **t0 read the gate as open.** On the present core the loop bench (signoff run at commit
+  ed77848) read t0 11.69 at tt on the dummy loop, and on the main loop with alc_en low (a
+  scratch copy of the loop bench, `signoff sim` at tt and fast_hot), against the model's
+  12.45. Cause: with the loop broken between Rf's end and the gate, Rf's current flows into
+  the gate's own conductance Gin (the clamp's MPC and the sink, 15.6 uS at tt), which both
+  loads out through Rf and turns only part of Rf's current back into gate voltage. Fix: t0
+  = gm1/(go + 1/(RD + R_L) + 1/(Rf + 1/Gin)) (1/Gin)/(Rf + 1/Gin), with a known answer in
+  tests/test_model.py; it reads 11.68, 10.98, 11.22, 12.08 and 10.54 at the five corners
+  against the dummy loop's 11.69, 10.99, 11.22, 12.09 and 10.55. With alc_en high the main
+  loop reads less (10.02 at tt, 5.24 at fast_hot), because alc's path from out_m through
+  MKM to in is still closed at the bench's 100 kHz; the model holds vk still and does not
+  describe that path.
 - **The documented --no-sim command failed (design review R35).** It stopped with
   "$SIGNOFF_TEMP is not set" outside signoff. Fix: with --no-sim the temperature comes from
   the run folder's header.
@@ -1235,6 +1270,26 @@ After these steps (`signoff sim signoff/roapeak.toml ambient_step --corner
 tt,slow_hot,slow_cold,fast_cold,fast_hot --schematic`) the slower edge settles in 3.1 to
 9.6 us with at most 2.6% overshoot.
 
+### alc alone at the five corners (alc_block bench)
+
+`signoff sim signoff/roapeak.toml alc_block --corner tt,slow_hot,slow_cold,fast_cold,fast_hot
+-j 1 --out build/signoff/alc-block`, at commit ed77848, 30 fixed-seed samples at each corner
+(the alc_offset row asks for them; the sign-off itself runs the bench at tt only). vbn and
+vbp are the bias block's values at each corner (design review R41):
+
+| corner | first stage's tail above saturation, inputs at 0.40 V (mV) | at 0.65 V (mV) | offset, sigma (mV) | offset, range (mV) | vk's floor (V) | integrator's unity (kHz) |
+|---|---|---|---|---|---|---|
+| tt | 157.0 to 167.5 | 371.3 to 381.9 | 1.03 | -3.47 to +1.49 | 0.374 to 0.404 | 207 to 275 |
+| slow_hot | 178.8 to 189.2 | 387.5 to 398.3 | 1.07 | -4.22 to +1.09 | 0.227 to 0.254 | 162 to 200 |
+| slow_cold | 93.9 to 104.4 | 310.0 to 320.6 | 1.02 | -2.96 to +1.92 | 0.489 to 0.519 | 181 to 264 |
+| fast_cold | 150.5 to 160.6 | 368.6 to 378.8 | 1.00 | -3.16 to +1.44 | 0.455 to 0.483 | 315 to 439 |
+| fast_hot | 220.8 to 230.3 | 431.5 to 441.5 | 1.04 | -5.11 to -0.15 | 0.176 to 0.204 | 349 to 415 |
+
+The tail stays saturated over the whole stated input range in every sample, and the
+offset's sigma is 1.00 to 1.07 mV against 1.7 mV. Its mean over the samples is -0.30
+(slow_cold) to -2.58 mV (fast_hot), a systematic part that moves out_m against out_d; the
+headroom records under light, which take it in, keep 19 mV or more.
+
 ### The coupling's tail after an overload (overload and overload_light)
 
 A 1 mA echo holds out_m near 0 V for about 3 ns. The follower's AC coupling passes that as
@@ -1267,10 +1322,12 @@ These records gate nothing. Each names the command that made it and the view of 
 that it ran on. The first pass ran on every cell's schematic (`SCHEMATIC=1` or
 `--schematic`), because the drawn core did not hold the sinks and the clamps yet. It ran
 between commits 8ad7ca5 and 79f4712, which change no circuit, no bench that these records
-use and no measurement. Where the core was drawn again (main at 7783321, merged here at
-0bdbe80), the records that do not probe devices by name ran once more with tia_core
-extracted. headroom and ambient_bound probe M1 and M2 by their schematic names, so they
-stay on the schematic. The crossings were not run on the extracted core for lack of time.
+use and no measurement, with the clamp's MPC at 6u. A second pass ran with tia_core
+extracted from the drawing with MPC at 6u (commit 0bdbe80). MPC then became 10u (commit
+04dc5a0) and the core was drawn again, and the records below that say "commit ed77848" ran
+a third time on that drawing, extracted, or (headroom and ambient_bound, which probe M1 and
+M2 by their schematic names) on the schematic with MPC at 10u. Tables of the earlier passes
+are kept where they are named so.
 
 ### Margins with ambient light (`make margins`)
 
@@ -1289,19 +1346,24 @@ ambient loop seen with the stage's own loop broken (the stage's gain is then abo
 rather than its closed-loop transimpedance), so it says nothing about the product. The
 ambient loop's stability is carried by the ambient_step bench.
 
-On the extracted core (`signoff sim sweeps/roapeak.toml margins --corner
-tt,slow_hot,slow_cold,fast_cold,fast_hot -j 1 --out build/signoff/margins-x`, then
-`python3 -m roapeak.margins table build/signoff/margins-x/spec/margins --corners ...`, at
-commit 0bdbe80; the merged form was not run):
+On the present drawing, extracted, in both forms (`make margins` at commit ed77848; the
+working tree held document and plot-script changes only):
 
-| case, extracted core | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+| case, extracted | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Zt (dBohm), dark / 50 / 100 / 200 uA | 68.22 / 68.04 / 67.93 / 67.77 | 69.03 / 68.86 / 68.75 / 68.60 | 67.24 / 67.06 / 66.96 / 66.81 | 67.31 / 67.15 / 67.05 / 66.90 | 67.11 / 66.97 / 66.89 / 66.72 |
-| bandwidth (GHz) | 1.657 / 1.671 / 1.678 / 1.690 | 1.193 / 1.210 / 1.220 / 1.235 | 1.900 / 1.910 / 1.914 / 1.921 | 2.016 / 2.023 / 2.027 / 2.034 | 1.674 / 1.685 / 1.693 / 1.706 |
-| peaking (dB) | 0.00 at every light | 0.00 | 0.00 | 0.31 / 0.36 / 0.40 / 0.45 | 0.00 |
-| phase margin (deg) | 76.8 at every light | 77.9 | 75.9 / 76.0 / 76.0 / 76.0 | 75.2 | 80.1 / 80.1 / 80.1 / 80.0 |
+| Zt (dBohm), dark / 50 / 100 / 200 uA | 68.21 / 68.02 / 67.92 / 67.75 | 69.02 / 68.85 / 68.74 / 68.59 | 67.23 / 67.04 / 66.94 / 66.79 | 67.29 / 67.12 / 67.03 / 66.88 | 67.10 / 66.96 / 66.87 / 66.71 |
+| bandwidth (GHz) | 1.652 / 1.666 / 1.674 / 1.685 | 1.188 / 1.205 / 1.215 / 1.229 | 1.896 / 1.906 / 1.911 / 1.917 | 2.012 / 2.020 / 2.024 / 2.031 | 1.669 / 1.680 / 1.688 / 1.702 |
+| peaking (dB) | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 / 0.00 | 0.28 / 0.34 / 0.37 / 0.42 | 0.00 / 0.00 / 0.00 / 0.00 |
+| phase margin (deg) | 76.9 / 76.9 / 76.9 / 76.9 | 78.0 / 78.0 / 78.0 / 78.0 | 76.1 / 76.1 / 76.1 / 76.1 | 75.4 / 75.4 / 75.4 / 75.5 | 80.2 / 80.2 / 80.2 / 80.1 |
 
-On the schematic (`make margins`'s first command with `--schematic`, out
+| case, merged form | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Zt (dBohm), dark / 50 / 100 / 200 uA | 68.21 / 68.00 / 67.88 / 67.70 | 69.02 / 68.83 / 68.71 / 68.54 | 67.23 / 67.02 / 66.91 / 66.75 | 67.29 / 67.10 / 67.00 / 66.84 | 67.10 / 66.95 / 66.85 / 66.68 |
+| bandwidth (GHz) | 1.733 / 1.748 / 1.755 / 1.767 | 1.253 / 1.273 / 1.284 / 1.301 | 1.972 / 1.981 / 1.986 / 1.993 | 2.066 / 2.074 / 2.078 / 2.085 | 1.748 / 1.758 / 1.765 / 1.778 |
+| peaking (dB) | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.06 / 0.09 / 0.15 | 0.44 / 0.48 / 0.51 / 0.56 | 0.00 / 0.00 / 0.00 / 0.00 |
+| phase margin (deg) | 76.8 / 76.8 / 76.8 / 76.8 | 77.9 / 77.9 / 77.9 / 77.9 | 75.7 / 75.8 / 75.8 / 75.8 | 75.0 / 75.1 / 75.1 / 75.1 | 80.0 / 80.0 / 80.0 / 80.0 |
+
+On the schematic with MPC at 6u (`make margins`'s first command with `--schematic`, out
 build/signoff/margins, at commit 8ad7ca5):
 
 | case, schematic | tt | slow_hot | slow_cold | fast_cold | fast_hot |
@@ -1311,25 +1373,25 @@ build/signoff/margins, at commit 8ad7ca5):
 | peaking (dB) | 0.00 at every light | 0.00 | 0.01 / 0.08 / 0.11 / 0.17 | 0.47 / 0.52 / 0.54 / 0.59 | 0.00 |
 | phase margin (deg) | 77.8 at every light | 78.9 | 76.7 / 76.8 / 76.8 / 76.8 | 75.9 | 81.1 / 81.1 / 81.1 / 81.0 |
 
-Every locked limit holds with 200 uA of light at every corner in both views. Light costs
-0.4 to 0.5 dB of transimpedance at 200 uA and adds up to 0.16 dB of peaking (slow_cold, schematic).
-The source cases of section "Margins against the source" were run too. On the extracted
-new core they miss the bandwidth at slow_hot with Cj 350 fF (0.926 GHz) and with Cj 300 fF
-behind 200 ohm (0.879 GHz), and meet every other limit.
+Every locked limit holds with 200 uA of light at every corner, in both forms of the
+extracted core and on the schematic. Light costs 0.38 to 0.46 dB of transimpedance at 200
+uA (least 66.71 dBohm extracted, 66.68 dBohm merged, both at fast_hot), raises the
+bandwidth by 1 to 4%, and adds up to 0.15 dB of peaking (slow_cold, merged form). The
+source cases of section "Margins against the source" ran in the same runs.
 
 ### Headroom under 100 uA of light (`make headroom`)
 
 benches/headroom.sp takes the six margins again after `alter iph dc = 100u`, the loop
-settled in the operating point (`make headroom`, schematic, at commit 8eb44ef). The least
-margin over 30 fixed-seed samples, in mV:
+settled in the operating point (`make headroom`, schematic with MPC at 10u, at commit
+ed77848). The least margin over 30 fixed-seed samples, in mV:
 
 | corner | least, dark | least, 100 uA | M2M, dark | M2M, 100 uA | M1 halves of the main stage, 100 uA | vk at 100 uA (V) |
 |---|---|---|---|---|---|---|
-| fast_hot | 22.28 | 22.28 | 24.02 | 23.71 | 33.96 | 0.732 to 0.743 |
-| ff_hot_low_wcs | 19.24 | 19.24 | 20.84 | 20.59 | 27.99 | 0.733 to 0.743 |
+| fast_hot | 22.86 | 22.86 | 24.60 | 24.28 | 34.13 | 0.732 to 0.743 |
+| ff_hot_low_wcs | 19.95 | 19.95 | 21.34 | 21.09 | 28.19 | 0.733 to 0.743 |
 
-Every M1 and M2 stays at least 19 mV above saturation in every sample, against the aim of
-10 mV. The loop holds out_m within a few mV of out_d, so the main cascode's least margin
+With MPC at 6u (commit 8eb44ef) the least was 22.28 and 19.24 mV. Every M1 and M2 stays at
+least 19.9 mV above saturation in every sample, against the aim of 10 mV. The loop holds out_m within a few mV of out_d, so the main cascode's least margin
 over the samples falls by only 0.3 mV under the light, and the least device is the dummy's
 M2D, which the light does not reach.
 
@@ -1396,36 +1458,38 @@ On the schematic (`make clamp SCHEMATIC=1`, at commit d14019a):
 | tt_bcs (27 C) | 67.47 | 66.78 | -0.043 | -0.025 | -0.69 | 0.294 | 0.303 |
 | tt_wcs (27 C) | 69.30 | 68.07 | -0.050 | -0.036 | -1.24 | 0.293 | 0.308 |
 
-On the extracted core (`signoff sim sweeps/roapeak.toml clamp --corner` with the same fifteen corners, `-j 1`, out
-build/signoff/clamp-x, then `python3 -m roapeak.clamp table`, at commit 0bdbe80), the copy without the clamp
-lost ten devices (MPC's fingers are devices of their own there):
+On the schematic above MPC was 6u. On the present drawing, extracted, with MPC at 10u
+(`make clamp` at commit ed77848; the working tree held document and plot-script changes
+only), the copy without the clamp lost ten devices:
 
 | corner | 20 uA (dBohm) | 100 uA (dBohm) | clamp share, 20 uA (dB) | clamp share, 100 uA (dB) | 100 against 20 uA (dB) | leakage from in_m (uA) | leakage from in_d (uA) |
-| tt (27 C) | 68.70 | 67.62 | -0.043 | -0.031 | -1.08 | 0.295 | 0.307 |
-| slow_hot (125 C) | 69.42 | 68.29 | -0.023 | -0.023 | -1.12 | 0.153 | 0.161 |
-| slow_cold (-40 C) | 67.71 | 66.59 | -0.042 | -0.031 | -1.12 | 0.213 | 0.214 |
-| fast_cold (-40 C) | 67.90 | 66.76 | -0.052 | -0.039 | -1.14 | 0.531 | 0.545 |
-| fast_hot (125 C) | 67.38 | 66.39 | -0.014 | -0.029 | -0.99 | 0.273 | 0.282 |
-| ss_hot_bcs (125 C) | 67.49 | 66.73 | -0.024 | -0.027 | -0.76 | 0.149 | 0.154 |
-| ss_cold_wcs (-40 C) | 69.61 | 67.39 | -0.047 | -0.020 | -2.23 | 0.216 | 0.217 |
-| ff_hot_low_wcs (125 C) | 69.29 | 67.79 | -0.031 | -0.032 | -1.50 | 0.274 | 0.292 |
-| ff_cold_low_bcs (-40 C) | 67.68 | 66.51 | -0.057 | -0.042 | -1.18 | 0.509 | 0.521 |
-| tt_cold (-40 C) | 68.72 | 67.33 | -0.048 | -0.036 | -1.39 | 0.369 | 0.381 |
-| tt_hot (125 C) | 68.58 | 67.50 | -0.030 | -0.025 | -1.08 | 0.215 | 0.226 |
-| sf_hot (125 C) | 68.53 | 67.47 | -0.033 | -0.023 | -1.06 | 0.214 | 0.223 |
-| fs_cold (-40 C) | 68.80 | 67.38 | -0.035 | -0.051 | -1.41 | 0.244 | 0.255 |
-| tt_bcs (27 C) | 67.75 | 66.89 | -0.035 | -0.034 | -0.85 | 0.294 | 0.303 |
-| tt_wcs (27 C) | 69.60 | 68.18 | -0.040 | -0.022 | -1.42 | 0.293 | 0.308 |
+|---|---|---|---|---|---|---|---|
+| tt (27 C) | 68.68 | 67.60 | -0.062 | -0.045 | -1.07 | 0.478 | 0.497 |
+| slow_hot (125 C) | 69.41 | 68.29 | -0.033 | -0.032 | -1.12 | 0.250 | 0.262 |
+| slow_cold (-40 C) | 67.69 | 66.57 | -0.060 | -0.048 | -1.12 | 0.352 | 0.353 |
+| fast_cold (-40 C) | 67.88 | 66.74 | -0.079 | -0.058 | -1.13 | 0.846 | 0.869 |
+| fast_hot (125 C) | 67.35 | 66.37 | -0.037 | -0.045 | -0.98 | 0.437 | 0.452 |
+| ss_hot_bcs (125 C) | 67.48 | 66.72 | -0.033 | -0.037 | -0.76 | 0.245 | 0.253 |
+| ss_cold_wcs (-40 C) | 69.59 | 67.38 | -0.067 | -0.031 | -2.22 | 0.354 | 0.356 |
+| ff_hot_low_wcs (125 C) | 69.27 | 67.77 | -0.044 | -0.047 | -1.50 | 0.437 | 0.465 |
+| ff_cold_low_bcs (-40 C) | 67.66 | 66.49 | -0.085 | -0.065 | -1.17 | 0.812 | 0.831 |
+| tt_cold (-40 C) | 68.69 | 67.31 | -0.073 | -0.057 | -1.38 | 0.597 | 0.616 |
+| tt_hot (125 C) | 68.57 | 67.48 | -0.043 | -0.038 | -1.08 | 0.349 | 0.366 |
+| sf_hot (125 C) | 68.52 | 67.46 | -0.045 | -0.036 | -1.06 | 0.345 | 0.359 |
+| fs_cold (-40 C) | 68.78 | 67.37 | -0.053 | -0.064 | -1.41 | 0.400 | 0.417 |
+| tt_bcs (27 C) | 67.73 | 66.88 | -0.051 | -0.050 | -0.85 | 0.478 | 0.492 |
+| tt_wcs (27 C) | 69.58 | 68.17 | -0.059 | -0.033 | -1.41 | 0.473 | 0.497 |
 
-The clamp takes at most 0.060 dB of either echo at any corner or crossing in either view,
-against the budget of 0.3 dB. The stage's own compression of a 100 uA echo against a 20 uA
-one is -0.54 to -1.34 dB on the schematic and -0.76 to -1.50 dB extracted, and at
-ss_cold_wcs -2.13 and -2.23 dB, beyond the 0.8 to 1.3 dB that the architecture states. At
-125 C the leakage is 0.15 to 0.29 uA from either input (slow_hot, hbt wcs, 0.16 uA;
-fast_hot, hbt bcs, 0.28 uA), inside 0.5 uA. It is a DC figure, so the two views agree. It is not the npn's: idle,
-b_m sits at 17 mV (tt), so the leakage is MPC's standing current on into RBC. It rises when
-cold and passes 0.5 uA at fast_cold (0.545 uA) and ff_cold_low_bcs (0.521 uA), where the
-budget does not apply.
+The clamp takes at most 0.085 dB of either echo at any corner or crossing (ff_cold_low_bcs,
+20 uA), against the budget of 0.3 dB; with MPC at 6u it took at most 0.060 dB in either
+view. The stage's own compression of a 100 uA echo against a 20 uA one is -0.76 to -1.50
+dB, and -2.22 dB at ss_cold_wcs, beyond the 0.8 to 1.3 dB that the architecture states.
+At 125 C the leakage is 0.25 to 0.47 uA from either input (slow_hot, hbt wcs, 0.26 uA;
+fast_hot, hbt bcs, 0.45 uA; the most, 0.465 uA from in_d at ff_hot_low_wcs), inside 0.5 uA
+with 35 nA to spare. It is MPC's standing current on into RBC, which grew with MPC from 6u
+to 10u as the replica sets it (10/6 of MRS's current): with 6u it was 0.15 to 0.29 uA at 125
+C. It rises when cold, to 0.87 uA at fast_cold, where the budget does not apply. In_d leaks
+2 to 6% more than in_m at every corner.
 
 A failure of the leakage bench: its first version tied the photodiode's anode to vss, which
 put Rs (50 ohm) from the input to ground. The input sat at 14 mV, out_m at 0.97 V, and
@@ -1437,18 +1501,18 @@ a 0 A source, as the other benches do.
 benches/noise_alc_off.sp is the noise bench with alc_en tied to vss. roapeak/compare.py
 reads in_rms_na from each bench's post at each corner.
 
-| corner | loop on, schematic (nA) | alc_en low, schematic (nA) | change (%) | loop on, extracted (nA) | alc_en low, extracted (nA) | change (%) |
-|---|---|---|---|---|---|---|
-| tt | 134.6 | 134.2 | +0.29 | 137.4 | 137.0 | +0.28 |
-| slow_hot | 148.7 | 148.1 | +0.36 | 151.5 | 151.0 | +0.34 |
-| slow_cold | 124.5 | 124.3 | +0.12 | 127.2 | 127.1 | +0.11 |
-| fast_cold | 124.0 | 123.5 | +0.45 | 126.2 | 125.7 | +0.44 |
-| fast_hot | 156.6 | 155.6 | +0.65 | 159.2 | 158.1 | +0.64 |
+| corner | loop on, schematic (nA) | alc_en low, schematic (nA) | change (%) | loop on, extracted MPC 6u (nA) | alc_en low (nA) | change (%) | loop on, extracted (nA) | alc_en low (nA) | change (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 134.6 | 134.2 | +0.29 | 137.4 | 137.0 | +0.28 | 138.1 | 137.7 | +0.28 |
+| slow_hot | 148.7 | 148.1 | +0.36 | 151.5 | 151.0 | +0.34 | 151.9 | 151.4 | +0.34 |
+| slow_cold | 124.5 | 124.3 | +0.12 | 127.2 | 127.1 | +0.11 | 127.8 | 127.7 | +0.11 |
+| fast_cold | 124.0 | 123.5 | +0.45 | 126.2 | 125.7 | +0.44 | 127.3 | 126.7 | +0.43 |
+| fast_hot | 156.6 | 155.6 | +0.65 | 159.2 | 158.1 | +0.64 | 159.7 | 158.7 | +0.63 |
 
-The schematic columns are from `make noise-loop SCHEMATIC=1` at commit b3175fb, the
-extracted ones from the same two benches without `--schematic` at commit 0bdbe80
-(`-j 1`, out build/signoff/noise-loop-x). The loop adds at most 0.65% (fast_hot), inside the
-budget of 5%.
+The schematic columns are from `make noise-loop SCHEMATIC=1` at commit b3175fb (MPC 6u), the
+middle ones from the same two benches without `--schematic` at commit 0bdbe80 (`-j 1`, out
+build/signoff/noise-loop-x), and the last from `make noise-loop` on the present drawing at
+commit ed77848. The loop adds at most 0.65% (fast_hot), inside the budget of 5%.
 
 ### Blind time after light beyond the sink's range (`make blind-time`)
 
@@ -1516,74 +1580,94 @@ build/margins.md), so you can refresh the section by pasting the new block in pl
 old one. The merged form's block (build/margins-merged.md) belongs in section "Two forms
 of the extracted core".
 
-From `make margins` at commit c474af5: tia_core extracted by Magic, sf_buffer schematic, bias schematic; the coils and the top level as written, with estimated wire loads.
+From `make margins` at commit ed77848 (the working tree held document and plot-script changes only): tia_core extracted by Magic, sf_buffer schematic, bias schematic, alc schematic; the coils and the top level as written, with estimated wire loads.
 
 | midband transimpedance (dBohm), at least 66 dBohm | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
-| Cj 200 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
-| Cj 300 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
-| Cj 350 fF | 68.26 | 69.06 | 67.27 | 67.37 | 67.13 | 67.13 (fast_hot) |
-| Rs 10 ohm | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
-| Rs 200 ohm | 68.26 | 69.06 | 67.27 | 67.37 | 67.13 | 67.13 (fast_hot) |
-| Cj 200 fF, Rs 10 ohm | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
-| Cj 300 fF, Rs 200 ohm | 68.26 | 69.05 | 67.27 | 67.36 | 67.13 | 67.13 (fast_hot) |
-| lx +20 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
+| nominal (Cj 250 fF, Rs 50 ohm) | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 67.10 (fast_hot) |
+| Cj 200 fF | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 67.10 (fast_hot) |
+| Cj 300 fF | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 67.10 (fast_hot) |
+| Cj 350 fF | 68.20 | 69.02 | 67.22 | 67.29 | 67.09 | 67.09 (fast_hot) |
+| Rs 10 ohm | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 67.10 (fast_hot) |
+| Rs 200 ohm | 68.20 | 69.01 | 67.22 | 67.28 | 67.09 | 67.09 (fast_hot) |
+| Cj 200 fF, Rs 10 ohm | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 67.10 (fast_hot) |
+| Cj 300 fF, Rs 200 ohm | 68.20 | 69.01 | 67.22 | 67.28 | 67.09 | 67.09 (fast_hot) |
+| lx +20 fF | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 67.10 (fast_hot) |
+| ambient 50 uA | 68.02 | 68.85 | 67.04 | 67.12 | 66.96 | 66.96 (fast_hot) |
+| ambient 100 uA | 67.92 | 68.74 | 66.94 | 67.03 | 66.87 | 66.87 (fast_hot) |
+| ambient 200 uA | 67.75 | 68.59 | 66.79 | 66.88 | 66.71 | 66.71 (fast_hot) |
 
 | bandwidth (GHz), at least 1 GHz | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 1.757 | 1.286 | 1.983 | 2.096 | 1.789 | 1.286 (slow_hot) |
-| Cj 200 fF | 1.871 | 1.446 | 2.069 | 2.179 | 1.913 | 1.446 (slow_hot) |
-| Cj 300 fF | 1.631 | 1.128 | 1.900 | 2.016 | 1.640 | 1.128 (slow_hot) |
-| Cj 350 fF | 1.475 | 0.984 (missed) | 1.814 | 1.937 | 1.415 | 0.984 (slow_hot) |
-| Rs 10 ohm | 1.788 | 1.327 | 2.003 | 2.116 | 1.827 | 1.327 (slow_hot) |
-| Rs 200 ohm | 1.585 | 1.105 | 1.892 | 2.001 | 1.555 | 1.105 (slow_hot) |
-| Cj 200 fF, Rs 10 ohm | 1.892 | 1.474 | 2.083 | 2.195 | 1.937 | 1.474 (slow_hot) |
-| Cj 300 fF, Rs 200 ohm | 1.289 | 0.922 (missed) | 1.756 | 1.880 | 1.111 | 0.922 (slow_hot) |
-| lx +20 fF | 1.802 | 1.353 | 1.971 | 2.070 | 1.838 | 1.353 (slow_hot) |
+| nominal (Cj 250 fF, Rs 50 ohm) | 1.652 | 1.188 | 1.896 | 2.012 | 1.669 | 1.188 (slow_hot) |
+| Cj 200 fF | 1.771 | 1.335 | 1.983 | 2.096 | 1.804 | 1.335 (slow_hot) |
+| Cj 300 fF | 1.518 | 1.048 | 1.809 | 1.931 | 1.496 | 1.048 (slow_hot) |
+| Cj 350 fF | 1.353 | 0.923 (missed) | 1.714 | 1.849 | 1.239 | 0.923 (slow_hot) |
+| Rs 10 ohm | 1.685 | 1.224 | 1.917 | 2.034 | 1.711 | 1.224 (slow_hot) |
+| Rs 200 ohm | 1.469 | 1.035 | 1.796 | 1.912 | 1.399 | 1.035 (slow_hot) |
+| Cj 200 fF, Rs 10 ohm | 1.792 | 1.361 | 1.998 | 2.111 | 1.829 | 1.361 (slow_hot) |
+| Cj 300 fF, Rs 200 ohm | 1.193 | 0.876 (missed) | 1.637 | 1.781 | 1.031 | 0.876 (slow_hot) |
+| lx +20 fF | 1.712 | 1.236 | 1.900 | 2.001 | 1.741 | 1.236 (slow_hot) |
+| ambient 50 uA | 1.666 | 1.205 | 1.906 | 2.020 | 1.680 | 1.205 (slow_hot) |
+| ambient 100 uA | 1.674 | 1.215 | 1.911 | 2.024 | 1.688 | 1.215 (slow_hot) |
+| ambient 200 uA | 1.685 | 1.229 | 1.917 | 2.031 | 1.702 | 1.229 (slow_hot) |
 
 | peaking above midband (dB), at most 1.5 dB | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 0.00 | 0.00 | 0.25 | 0.73 | 0.01 | 0.73 (fast_cold) |
-| Cj 200 fF | 0.00 | 0.00 | 1.14 | 1.58 (missed) | 0.01 | 1.58 (fast_cold) |
-| Cj 300 fF | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
-| Cj 350 fF | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
-| Rs 10 ohm | 0.00 | 0.00 | 0.61 | 1.12 | 0.01 | 1.12 (fast_cold) |
-| Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
-| Cj 200 fF, Rs 10 ohm | 0.00 | 0.00 | 1.43 | 1.89 (missed) | 0.01 | 1.89 (fast_cold) |
-| Cj 300 fF, Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
-| lx +20 fF | 0.00 | 0.00 | 1.10 | 1.63 (missed) | 0.01 | 1.63 (fast_cold) |
+| nominal (Cj 250 fF, Rs 50 ohm) | 0.00 | 0.00 | 0.00 | 0.28 | 0.00 | 0.28 (fast_cold) |
+| Cj 200 fF | 0.00 | 0.00 | 0.60 | 1.07 | 0.00 | 1.07 (fast_cold) |
+| Cj 300 fF | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (tt) |
+| Cj 350 fF | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (tt) |
+| Rs 10 ohm | 0.00 | 0.00 | 0.10 | 0.63 | 0.00 | 0.63 (fast_cold) |
+| Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (tt) |
+| Cj 200 fF, Rs 10 ohm | 0.00 | 0.00 | 0.85 | 1.34 | 0.00 | 1.34 (fast_cold) |
+| Cj 300 fF, Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (tt) |
+| lx +20 fF | 0.00 | 0.00 | 0.49 | 1.06 | 0.00 | 1.06 (fast_cold) |
+| ambient 50 uA | 0.00 | 0.00 | 0.00 | 0.34 | 0.00 | 0.34 (fast_cold) |
+| ambient 100 uA | 0.00 | 0.00 | 0.00 | 0.37 | 0.00 | 0.37 (fast_cold) |
+| ambient 200 uA | 0.00 | 0.00 | 0.00 | 0.42 | 0.00 | 0.42 (fast_cold) |
 
 | loop phase margin, lesser loop (deg), at least 50 deg | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 76.6 | 77.8 | 75.6 | 74.7 | 79.9 | 74.7 (fast_cold) |
-| Cj 200 fF | 76.1 | 76.7 | 75.7 | 74.8 | 79.9 | 74.8 (fast_cold) |
-| Cj 300 fF | 76.6 | 77.8 | 75.5 | 74.6 | 79.8 | 74.6 (fast_cold) |
-| Cj 350 fF | 76.5 | 77.7 | 75.4 | 74.5 | 79.8 | 74.5 (fast_cold) |
-| Rs 10 ohm | 76.6 | 77.3 | 75.6 | 74.7 | 79.9 | 74.7 (fast_cold) |
-| Rs 200 ohm | 76.6 | 77.8 | 75.5 | 74.7 | 79.8 | 74.7 (fast_cold) |
-| Cj 200 fF, Rs 10 ohm | 75.3 | 76.1 | 74.9 | 74.0 | 79.6 | 74.0 (fast_cold) |
-| Cj 300 fF, Rs 200 ohm | 76.5 | 77.7 | 75.5 | 74.6 | 79.8 | 74.6 (fast_cold) |
-| lx +20 fF | 76.6 | 77.8 | 75.4 | 74.4 | 79.9 | 74.4 (fast_cold) |
+| nominal (Cj 250 fF, Rs 50 ohm) | 76.9 | 78.0 | 76.1 | 75.4 | 80.2 | 75.4 (fast_cold) |
+| Cj 200 fF | 76.5 | 77.1 | 76.2 | 75.5 | 80.2 | 75.5 (fast_cold) |
+| Cj 300 fF | 76.9 | 78.0 | 76.0 | 75.3 | 80.1 | 75.3 (fast_cold) |
+| Cj 350 fF | 76.8 | 77.9 | 76.0 | 75.2 | 80.1 | 75.2 (fast_cold) |
+| Rs 10 ohm | 76.9 | 77.6 | 76.1 | 75.4 | 80.2 | 75.4 (fast_cold) |
+| Rs 200 ohm | 76.9 | 78.0 | 76.1 | 75.4 | 80.1 | 75.4 (fast_cold) |
+| Cj 200 fF, Rs 10 ohm | 75.8 | 76.5 | 75.6 | 74.9 | 80.0 | 74.9 (fast_cold) |
+| Cj 300 fF, Rs 200 ohm | 76.8 | 77.9 | 76.0 | 75.3 | 80.0 | 75.3 (fast_cold) |
+| lx +20 fF | 76.9 | 78.0 | 76.0 | 75.2 | 80.2 | 75.2 (fast_cold) |
+| ambient 50 uA | 76.9 | 78.0 | 76.1 | 75.4 | 80.2 | 75.4 (fast_cold) |
+| ambient 100 uA | 76.9 | 78.0 | 76.1 | 75.4 | 80.2 | 75.4 (fast_cold) |
+| ambient 200 uA | 76.9 | 78.0 | 76.1 | 75.5 | 80.1 | 75.5 (fast_cold) |
 
-Misses of a locked limit (5):
+Misses of a locked limit (2):
 
-- missed: bandwidth 0.984 GHz at slow_hot with Cj 350 fF (limit at least 1 GHz)
-- missed: bandwidth 0.922 GHz at slow_hot with Cj 300 fF, Rs 200 ohm (limit at least 1 GHz)
-- missed: peaking above midband 1.58 dB at fast_cold with Cj 200 fF (limit at most 1.5 dB)
-- missed: peaking above midband 1.89 dB at fast_cold with Cj 200 fF, Rs 10 ohm (limit at most 1.5 dB)
-- missed: peaking above midband 1.63 dB at fast_cold with lx +20 fF (limit at most 1.5 dB)
+- missed: bandwidth 0.923 GHz at slow_hot with Cj 350 fF (limit at least 1 GHz)
+- missed: bandwidth 0.876 GHz at slow_hot with Cj 300 fF, Rs 200 ohm (limit at least 1 GHz)
 
-The bandwidth is set by the source at slow_hot. It falls from 1.29 GHz to 0.98 GHz with Cj
-at 350 fF and to 0.92 GHz with Cj at 300 fF and Rs at 200 ohm. More Cj loads the input, and
-Rs with Cj puts a pole between the photocurrent and the input (1/(2 pi Rs Cj) by hand: 2.7
-GHz at 300 fF and 200 ohm, 12.7 GHz at the nominal 250 fF and 50 ohm). The peaking rises at
-the cold corners, where the stages are fastest, with a lighter source (less Cj, less Rs) or
-with more capacitance on lx. At fast_cold it passes 1.5 dB with Cj at 200 fF (1.58 dB), with
-Cj at 200 fF and Rs at 10 ohm (1.89 dB) and with lx +20 fF (1.63 dB). So the aim of every
-locked row for 200 to 300 fF and lx +20 fF is not met at fast_cold. Cj at 300 fF alone keeps
-1.13 GHz at slow_hot. The transimpedance moves by at most 0.01 dB, and the lesser loop's
-phase margin stays at 74.0 deg or more in every case.
+The figures are from the present drawing (sinks, clamps with MPC at 10u, mirrored x); the
+same run also gives the ambient cases of section "Margins with ambient light". The
+bandwidth is set by the source at slow_hot. It falls from 1.19 GHz to 0.92 GHz with Cj at
+350 fF and to 0.88 GHz with Cj at 300 fF and Rs at 200 ohm. More Cj loads the input, and Rs
+with Cj puts a pole between the photocurrent and the input (1/(2 pi Rs Cj) by hand: 2.7 GHz
+at 300 fF and 200 ohm, 12.7 GHz at the nominal 250 fF and 50 ohm). Cj at 300 fF alone keeps
+1.048 GHz at slow_hot, 4.8% over the limit, so the bandwidth fails between 300 and 350 fF.
+The peaking rises at the cold corners with a lighter source or more capacitance on lx, but
+now stays under 1.5 dB in every case: 1.07 dB with Cj at 200 fF, 1.34 dB with Cj at 200 fF
+and Rs at 10 ohm and 1.06 dB with lx +20 fF, all at fast_cold. On the drawing before the
+sinks and clamps (commit c474af5) these read 1.58, 1.89 and 1.63 dB; the sinks and clamps
+add 22 fF and a conductance at each input, which damp the peaking and take 0.1 GHz of
+slow_hot's bandwidth. The aim of every locked row for 200 to 300 fF and lx +20 fF is now
+met in this form, with Cj at 300 fF behind 200 ohm the exception. The transimpedance moves
+by at most 0.02 dB across the source cases, and the lesser loop's phase margin stays at
+74.9 deg or more in every case.
+
+The model, from the fast_cold run folder of the sign-off run (`python3 -m roapeak.model
+--dir build/signoff/roapeak/spec/model/fast_cold --no-sim` with `--photodiode-ff 200`,
+`--scale clx=6.28`, and `--photodiode-ff 200 --scale rs=0.2`), predicts 1.14, 1.13 and 1.41
+dB against these 1.07, 1.06 and 1.34 dB: 0.07 dB high in each case, within the 0.1 dB aim.
 
 ## Two forms of the extracted core (`make merged`, design review R29)
 
@@ -1637,99 +1721,107 @@ was merged and that every merged run included build/merged/tia_core.spice. It th
 the table below (also in build/merged.md). A missed locked limit is listed and the target
 still exits 0; it exits non-zero only when a run fails or a figure is missing.
 
-These figures are for the core as drawn at commit 8694621 (layout/tia_core.tcl as at
-041f5bc). tia_core is being redrawn, so rerun `make merged` and `make margins` on the new
-drawing and replace the blocks below.
-
-From `make merged` at commit 8694621: ac and loop benches, tia_core extracted by Magic in both forms (build/merged/tia_core.spice for the merged one), sf_buffer and bias schematic.
+From `make merged` at commit ed77848: ac and loop benches, tia_core extracted by Magic in both forms (build/merged/tia_core.spice for the merged one), sf_buffer and bias schematic.
 
 | corner | zt_db, signoff | zt_db, merged | bw_ghz, signoff | bw_ghz, merged | peaking_db, signoff | peaking_db, merged | pm_deg, signoff | pm_deg, merged |
 |---|---|---|---|---|---|---|---|---|
-| tt | 68.26 | 68.26 | 1.757 | 1.848 | 0.00 | 0.00 | 76.6 | 76.3 |
-| slow_hot | 69.06 | 69.06 | 1.286 | 1.378 | 0.00 | 0.00 | 77.8 | 77.7 |
-| slow_cold | 67.28 | 67.28 | 1.983 | 2.065 | 0.25 | 0.58 | 75.6 | 75.0 |
-| fast_cold | 67.37 | 67.37 | 2.096 | 2.155 | 0.73 | 0.97 | 74.7 | 74.1 |
-| fast_hot | 67.14 | 67.14 | 1.789 | 1.875 | 0.01 | 0.01 | 79.9 | 79.6 |
+| tt | 68.21 | 68.21 | 1.652 | 1.733 | 0.00 | 0.00 | 76.9 | 76.8 |
+| slow_hot | 69.02 | 69.02 | 1.188 | 1.253 | 0.00 | 0.00 | 78.0 | 77.9 |
+| slow_cold | 67.23 | 67.23 | 1.896 | 1.972 | 0.00 | 0.00 | 76.1 | 75.7 |
+| fast_cold | 67.29 | 67.29 | 2.012 | 2.066 | 0.28 | 0.44 | 75.4 | 75.0 |
+| fast_hot | 67.10 | 67.10 | 1.669 | 1.748 | 0.00 | 0.00 | 80.2 | 80.0 |
 
 Forms: signoff is each finger its own device (pre_layout=0), as signed off; merged is the fingers merged into the kit's ng devices (pre_layout=1).
 Limits: zt_db at least 66 dBohm; bw_ghz at least 1 GHz; peaking_db at most 1.5 dB; pm_deg at least 50 deg.
 
 Both forms meet every locked limit at every corner.
 
-The merged form reads 3 to 7% more bandwidth (1.378 against 1.286 GHz at slow_hot), 0.33
-dB more peaking at slow_cold and 0.24 dB more at fast_cold, up to 0.6 deg less phase
-margin and the same transimpedance. Both forms meet every locked limit at every corner
-with the nominal source.
+The merged form reads 3 to 7% more bandwidth (1.253 against 1.188 GHz at slow_hot), 0.16 dB
+more peaking at fast_cold (0.44 against 0.28 dB), up to 0.4 deg less phase margin and the
+same transimpedance. On the drawing before the sinks and clamps (commit 8694621) the two
+forms differed alike: 1.378 against 1.286 GHz at slow_hot, 0.97 against 0.73 dB of peaking
+at fast_cold and 0.58 against 0.25 dB at slow_cold. On the present drawing roapeak.merged
+writes 11 devices from 138 MOS fingers: each M2 ng=32, each M1 ng=24 (its two halves
+together), each share ng=8, the tied-off dummy fingers ng=2, MKM and MKD ng=2 each
+(sg13_hv_nmos, w = 20u) and each clamp's MPC ng=2 (w = 10u).
 
 ### Margins in the merged form (`make margins`)
 
 `make margins` runs the cases of section "Margins against the source" on sweeps/merged.toml
 too. Its block for the merged form (build/margins-merged.md):
 
-From `make margins` at commit 8694621: tia_core extracted by Magic with its fingers merged into the kit's ng devices (build/merged/tia_core.spice), sf_buffer schematic, bias schematic; the coils and the top level as written, with estimated wire loads.
+From `make margins` at commit ed77848 (the working tree held document and plot-script changes only): tia_core extracted by Magic with its fingers merged into the kit's ng devices (build/merged/tia_core.spice), sf_buffer schematic, bias schematic, alc schematic; the coils and the top level as written, with estimated wire loads.
 
 | midband transimpedance (dBohm), at least 66 dBohm | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
-| Cj 200 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
-| Cj 300 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.13 | 67.13 (fast_hot) |
-| Cj 350 fF | 68.26 | 69.06 | 67.27 | 67.37 | 67.13 | 67.13 (fast_hot) |
-| Rs 10 ohm | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
-| Rs 200 ohm | 68.26 | 69.05 | 67.27 | 67.37 | 67.13 | 67.13 (fast_hot) |
-| Cj 200 fF, Rs 10 ohm | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
-| Cj 300 fF, Rs 200 ohm | 68.26 | 69.05 | 67.27 | 67.36 | 67.13 | 67.13 (fast_hot) |
-| lx +20 fF | 68.26 | 69.06 | 67.28 | 67.37 | 67.14 | 67.14 (fast_hot) |
+| nominal (Cj 250 fF, Rs 50 ohm) | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 67.10 (fast_hot) |
+| Cj 200 fF | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 67.10 (fast_hot) |
+| Cj 300 fF | 68.21 | 69.02 | 67.22 | 67.29 | 67.09 | 67.09 (fast_hot) |
+| Cj 350 fF | 68.20 | 69.02 | 67.22 | 67.29 | 67.09 | 67.09 (fast_hot) |
+| Rs 10 ohm | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 67.10 (fast_hot) |
+| Rs 200 ohm | 68.20 | 69.01 | 67.22 | 67.28 | 67.09 | 67.09 (fast_hot) |
+| Cj 200 fF, Rs 10 ohm | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 67.10 (fast_hot) |
+| Cj 300 fF, Rs 200 ohm | 68.20 | 69.01 | 67.22 | 67.28 | 67.09 | 67.09 (fast_hot) |
+| lx +20 fF | 68.21 | 69.02 | 67.23 | 67.29 | 67.10 | 67.10 (fast_hot) |
+| ambient 50 uA | 68.00 | 68.83 | 67.02 | 67.10 | 66.95 | 66.95 (fast_hot) |
+| ambient 100 uA | 67.88 | 68.71 | 66.91 | 67.00 | 66.85 | 66.85 (fast_hot) |
+| ambient 200 uA | 67.70 | 68.54 | 66.75 | 66.84 | 66.68 | 66.68 (fast_hot) |
 
 | bandwidth (GHz), at least 1 GHz | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 1.848 | 1.378 | 2.065 | 2.155 | 1.875 | 1.378 (slow_hot) |
-| Cj 200 fF | 1.961 | 1.558 | 2.151 | 2.240 | 1.997 | 1.558 (slow_hot) |
-| Cj 300 fF | 1.724 | 1.189 | 1.983 | 2.076 | 1.733 | 1.189 (slow_hot) |
-| Cj 350 fF | 1.567 | 1.016 | 1.900 | 1.999 | 1.514 | 1.016 (slow_hot) |
-| Rs 10 ohm | 1.878 | 1.427 | 2.083 | 2.175 | 1.911 | 1.427 (slow_hot) |
-| Rs 200 ohm | 1.684 | 1.155 | 1.983 | 2.067 | 1.658 | 1.155 (slow_hot) |
-| Cj 200 fF, Rs 10 ohm | 1.980 | 1.589 | 2.164 | 2.254 | 2.019 | 1.589 (slow_hot) |
-| Cj 300 fF, Rs 200 ohm | 1.343 | 0.938 (missed) | 1.857 | 1.953 | 1.118 | 0.938 (slow_hot) |
-| lx +20 fF | 1.880 | 1.471 | 2.039 | 2.119 | 1.910 | 1.471 (slow_hot) |
+| nominal (Cj 250 fF, Rs 50 ohm) | 1.733 | 1.253 | 1.972 | 2.066 | 1.748 | 1.253 (slow_hot) |
+| Cj 200 fF | 1.853 | 1.424 | 2.059 | 2.150 | 1.881 | 1.424 (slow_hot) |
+| Cj 300 fF | 1.597 | 1.088 | 1.887 | 1.986 | 1.576 | 1.088 (slow_hot) |
+| Cj 350 fF | 1.419 | 0.943 (missed) | 1.795 | 1.905 | 1.283 | 0.943 (slow_hot) |
+| Rs 10 ohm | 1.766 | 1.297 | 1.991 | 2.086 | 1.788 | 1.297 (slow_hot) |
+| Rs 200 ohm | 1.548 | 1.068 | 1.881 | 1.972 | 1.471 | 1.068 (slow_hot) |
+| Cj 200 fF, Rs 10 ohm | 1.873 | 1.454 | 2.072 | 2.164 | 1.905 | 1.454 (slow_hot) |
+| Cj 300 fF, Rs 200 ohm | 1.214 | 0.887 (missed) | 1.732 | 1.844 | 1.029 | 0.887 (slow_hot) |
+| lx +20 fF | 1.787 | 1.322 | 1.964 | 2.046 | 1.810 | 1.322 (slow_hot) |
+| ambient 50 uA | 1.748 | 1.273 | 1.981 | 2.074 | 1.758 | 1.273 (slow_hot) |
+| ambient 100 uA | 1.755 | 1.284 | 1.986 | 2.078 | 1.765 | 1.284 (slow_hot) |
+| ambient 200 uA | 1.767 | 1.301 | 1.993 | 2.085 | 1.778 | 1.301 (slow_hot) |
 
 | peaking above midband (dB), at most 1.5 dB | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 0.00 | 0.00 | 0.58 | 0.97 | 0.01 | 0.97 (fast_cold) |
-| Cj 200 fF | 0.00 | 0.00 | 1.55 (missed) | 1.89 (missed) | 0.01 | 1.89 (fast_cold) |
-| Cj 300 fF | 0.00 | 0.00 | 0.00 | 0.13 | 0.00 | 0.13 (fast_cold) |
-| Cj 350 fF | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
-| Rs 10 ohm | 0.00 | 0.00 | 0.98 | 1.40 | 0.01 | 1.40 (fast_cold) |
-| Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
-| Cj 200 fF, Rs 10 ohm | 0.09 | 0.00 | 1.88 (missed) | 2.23 (missed) | 0.01 | 2.23 (fast_cold) |
-| Cj 300 fF, Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (fast_hot) |
-| lx +20 fF | 0.00 | 0.00 | 1.58 (missed) | 1.99 (missed) | 0.01 | 1.99 (fast_cold) |
+| nominal (Cj 250 fF, Rs 50 ohm) | 0.00 | 0.00 | 0.00 | 0.44 | 0.00 | 0.44 (fast_cold) |
+| Cj 200 fF | 0.00 | 0.00 | 0.89 | 1.27 | 0.00 | 1.27 (fast_cold) |
+| Cj 300 fF | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (tt) |
+| Cj 350 fF | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (tt) |
+| Rs 10 ohm | 0.00 | 0.00 | 0.34 | 0.80 | 0.00 | 0.80 (fast_cold) |
+| Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (tt) |
+| Cj 200 fF, Rs 10 ohm | 0.00 | 0.00 | 1.16 | 1.56 (missed) | 0.00 | 1.56 (fast_cold) |
+| Cj 300 fF, Rs 200 ohm | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 (tt) |
+| lx +20 fF | 0.00 | 0.00 | 0.85 | 1.31 | 0.00 | 1.31 (fast_cold) |
+| ambient 50 uA | 0.00 | 0.00 | 0.06 | 0.48 | 0.00 | 0.48 (fast_cold) |
+| ambient 100 uA | 0.00 | 0.00 | 0.09 | 0.51 | 0.00 | 0.51 (fast_cold) |
+| ambient 200 uA | 0.00 | 0.00 | 0.15 | 0.56 | 0.00 | 0.56 (fast_cold) |
 
 | loop phase margin, lesser loop (deg), at least 50 deg | tt | slow_hot | slow_cold | fast_cold | fast_hot | worst |
 |---|---|---|---|---|---|---|
-| nominal (Cj 250 fF, Rs 50 ohm) | 76.3 | 77.7 | 75.0 | 74.1 | 79.6 | 74.1 (fast_cold) |
-| Cj 200 fF | 75.7 | 76.4 | 75.0 | 74.2 | 79.7 | 74.2 (fast_cold) |
-| Cj 300 fF | 76.3 | 77.6 | 74.9 | 74.0 | 79.6 | 74.0 (fast_cold) |
-| Cj 350 fF | 76.2 | 77.6 | 74.8 | 73.9 | 79.5 | 73.9 (fast_cold) |
-| Rs 10 ohm | 76.4 | 77.1 | 75.0 | 74.1 | 79.7 | 74.1 (fast_cold) |
-| Rs 200 ohm | 76.3 | 77.6 | 74.9 | 74.1 | 79.6 | 74.1 (fast_cold) |
-| Cj 200 fF, Rs 10 ohm | 74.8 | 75.7 | 74.1 | 73.3 | 79.3 | 73.3 (fast_cold) |
-| Cj 300 fF, Rs 200 ohm | 76.2 | 77.6 | 74.9 | 74.0 | 79.5 | 74.0 (fast_cold) |
-| lx +20 fF | 76.3 | 77.7 | 74.7 | 73.7 | 79.6 | 73.7 (fast_cold) |
+| nominal (Cj 250 fF, Rs 50 ohm) | 76.8 | 77.9 | 75.7 | 75.0 | 80.0 | 75.0 (fast_cold) |
+| Cj 200 fF | 76.3 | 76.8 | 75.8 | 75.1 | 80.0 | 75.1 (fast_cold) |
+| Cj 300 fF | 76.7 | 77.9 | 75.7 | 75.0 | 80.0 | 75.0 (fast_cold) |
+| Cj 350 fF | 76.7 | 77.9 | 75.6 | 74.9 | 79.9 | 74.9 (fast_cold) |
+| Rs 10 ohm | 76.8 | 77.5 | 75.8 | 75.1 | 80.0 | 75.1 (fast_cold) |
+| Rs 200 ohm | 76.7 | 77.9 | 75.7 | 75.0 | 80.0 | 75.0 (fast_cold) |
+| Cj 200 fF, Rs 10 ohm | 75.5 | 76.2 | 75.1 | 74.4 | 79.8 | 74.4 (fast_cold) |
+| Cj 300 fF, Rs 200 ohm | 76.7 | 77.9 | 75.7 | 74.9 | 79.9 | 74.9 (fast_cold) |
+| lx +20 fF | 76.7 | 77.9 | 75.6 | 74.8 | 80.0 | 74.8 (fast_cold) |
+| ambient 50 uA | 76.8 | 77.9 | 75.8 | 75.1 | 80.0 | 75.1 (fast_cold) |
+| ambient 100 uA | 76.8 | 77.9 | 75.8 | 75.1 | 80.0 | 75.1 (fast_cold) |
+| ambient 200 uA | 76.8 | 77.9 | 75.8 | 75.1 | 80.0 | 75.1 (fast_cold) |
 
-Misses of a locked limit (7):
+Misses of a locked limit (3):
 
-- missed: bandwidth 0.938 GHz at slow_hot with Cj 300 fF, Rs 200 ohm (limit at least 1 GHz)
-- missed: peaking above midband 1.55 dB at slow_cold with Cj 200 fF (limit at most 1.5 dB)
-- missed: peaking above midband 1.89 dB at fast_cold with Cj 200 fF (limit at most 1.5 dB)
-- missed: peaking above midband 1.88 dB at slow_cold with Cj 200 fF, Rs 10 ohm (limit at most 1.5 dB)
-- missed: peaking above midband 2.23 dB at fast_cold with Cj 200 fF, Rs 10 ohm (limit at most 1.5 dB)
-- missed: peaking above midband 1.58 dB at slow_cold with lx +20 fF (limit at most 1.5 dB)
-- missed: peaking above midband 1.99 dB at fast_cold with lx +20 fF (limit at most 1.5 dB)
+- missed: bandwidth 0.943 GHz at slow_hot with Cj 350 fF (limit at least 1 GHz)
+- missed: bandwidth 0.887 GHz at slow_hot with Cj 300 fF, Rs 200 ohm (limit at least 1 GHz)
+- missed: peaking above midband 1.56 dB at fast_cold with Cj 200 fF, Rs 10 ohm (limit at most 1.5 dB)
 
-The merged form misses 7 locked limits in these cases, against 5 in the signed-off form.
-The peaking misses now include slow_cold: 1.55 dB with Cj 200 fF, 1.88 dB with Cj 200 fF
-and Rs 10 ohm and 1.58 dB with lx +20 fF. At fast_cold the same cases read 1.89, 2.23 and
-1.99 dB (1.58, 1.89 and 1.63 dB signed off), and Rs 10 ohm reaches 1.40 dB (1.12 dB signed
-off). The slow_hot bandwidth with Cj 350 fF is met in the merged form (1.016 GHz against
-0.984 GHz signed off), while Cj 300 fF behind 200 ohm still misses (0.938 GHz). These
-findings are listed in signoff/pending. The circuit is not changed for them here.
+The merged form misses 3 locked limits in these cases, against 2 in the signed-off form:
+the bandwidth at slow_hot with Cj at 350 fF (0.943 GHz) and with Cj at 300 fF behind 200 ohm
+(0.887 GHz), as in the signed-off form, and the peaking at fast_cold with Cj at 200 fF and
+Rs at 10 ohm (1.56 dB, against 1.34 dB signed off). With Cj at 200 fF alone it reads 1.27
+dB and with lx +20 fF 1.31 dB, where the drawing before the sinks and clamps read 1.89 and
+1.99 dB in this form. These misses are listed in signoff/pending. The circuit is not
+changed for them here.
