@@ -218,16 +218,18 @@ schematics.
      - The peaking and bandwidth margins ended just past the nominal source
      - high
      - ``make margins`` records them at the five corners; the aim is every locked row for
-       200 to 300 fF and lx +20 fF. No design change yet. A smaller coil lowers fast_cold's
-       peaking but costs tt's coil ratio, which has little to spare (1.44 against 1.4; the
-       model puts tt at 1.47 GHz with 40 nH, 1.21x the coil-shorted 1.22 GHz), and a
-       capacitor across Rf costs slow_hot's bandwidth (5 fF cost 15% in the plan's second
-       version). The ambient-light sink and the clamp will add up to 15 fF at the input,
-       which moves the light-source case, so the choice is made with them
-     - ``make margins`` (design notes, "Margins against the source")
-     - Aim not met, listed in signoff/pending: fast_cold peaking 1.58 dB with 200 fF, 1.89
-       dB with 200 fF and 10 ohm, 1.63 dB with lx +20 fF; slow_hot 0.984 GHz with 350 fF and
-       0.922 GHz with 300 fF and 200 ohm. Transimpedance and phase margin hold in every case
+       200 to 300 fF and lx +20 fF. A smaller coil lowers fast_cold's peaking but costs
+       tt's coil ratio, and a capacitor across Rf costs slow_hot's bandwidth (5 fF cost 15%
+       in the plan's second version), so the choice waited for the ambient-light sink and
+       the clamp. They add about 22 fF and a conductance at each input, which damp the
+       peaking and take 0.1 GHz of slow_hot's bandwidth; no further change was made
+     - ``make margins`` in both forms of the extracted core (design notes, "Margins against
+       the source" and "Margins in the merged form")
+     - Peaking met in every case in the signed-off form (1.34 dB at worst, fast_cold, 200 fF
+       behind 10 ohm; before the sinks and clamps 1.89 dB); in the merged form 1.56 dB in
+       that case. Bandwidth missed at slow_hot with 350 fF (0.923 GHz) and with 300 fF
+       behind 200 ohm (0.876 GHz); 300 fF alone keeps 1.048 GHz. The misses are listed in
+       signoff/pending. Transimpedance and phase margin hold in every case
    * - R23
      - Ambient light takes the cascode out of saturation: 20 uA at fast_hot, 10 uA in the
        worst mismatch sample; 50 uA gives 0.70 GHz at ff 1.14 V 125 C wcs

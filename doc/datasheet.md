@@ -110,7 +110,10 @@ and turns on when an echo lifts the input. With a 5 mA, 2 ns echo the input stay
 (slow_hot) or more under vdd. Idle, each clamp leaks 0.25 to 0.47 uA at 125 C and up to
 0.87 uA at -40 C (fast_cold) from its input, the same on both inputs; it takes at most
 0.085 dB of a 20 or 100 uA echo against the same circuit without it (`make clamp`, design
-notes).
+notes). Its devices add about 13 fF to each input (a scratch ac estimate at tt, not a
+recorded run), over the architecture's 5 fF budget; each smaller clamp tried let the input
+rise above vdd with 5 mA (design notes, "The clamp"). The bandwidth rows are met with it, and the
+miss is listed in signoff/pending.
 
 **After a strong echo.** A 1 mA echo holds out_m near 0 V for about 3 ns. A 2 uA echo 50
 ns later reads within 0.49 dB of a lone one in the dark (fast_hot), and 2 uA echoes 50 ns
@@ -370,8 +373,9 @@ shares, 5.9% from the followers, 4.6% from RB, 3.1% from the photodiode's series
 coils (model bench of the same run).
 
 `make records` runs the model at the five corners with 200 offset samples and lists the
-input-referred noise density from 10 kHz to 5 GHz. Near 100 MHz the density is 3.2 to 4.1
-pA/sqrt(Hz) (highest at fast_hot), and at 1 GHz 5.1 to 7.1 pA/sqrt(Hz). The standard
+input-referred noise density from 10 kHz to 5 GHz (run at commit ed77848, tia_core
+extracted). Near 100 MHz the density is 3.3 to 4.2 pA/sqrt(Hz) (highest at fast_hot), and
+at 1 GHz 5.3 to 7.3 pA/sqrt(Hz). The standard
 deviation of the offset over the 200 samples is 2.69 to 2.94 mV, and no sample exceeds
 8.81 mV. The design notes give the whole tables (section "Model records").
 

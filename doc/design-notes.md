@@ -1096,17 +1096,25 @@ RD 2.4% and the coils 0.2%.
 
 ### Peaking at fast_cold without rerunning the blocks
 
-The cases that design review R32 named, predicted from the fast_cold run of the table
-above (`python3 -m roapeak.model --dir build/signoff/model/spec/model/fast_cold --no-sim`
-with the change named). The transistor figures are the margins run (section "Margins
-against the source") and, for Rf, the review's. 20 fF more on lx is clx scaled from 3.79 to
-23.79 fF.
+The cases that design review R32 named, predicted from the fast_cold run folder of the
+sign-off run at commit ed77848 (`python3 -m roapeak.model --dir
+build/signoff/roapeak/spec/model/fast_cold --no-sim` with the change named). The transistor
+figures are the margins run at the same commit (section "Margins against the source"); no
+transistor run was made with Rf 8% smaller on the present drawing. 20 fF more on lx is clx
+scaled from 3.79 to 23.79 fF.
 
-| change | model peaking (dB) | transistors (dB) |
-|---|---|---|
-| photodiode 200 fF (`--photodiode-ff 200`) | 1.57 | 1.58 |
-| lx +20 fF (`--scale clx=6.278`) | 1.61 | 1.63 |
-| Rf 8% smaller (`--scale rf=0.92`) | 1.26 | 1.28 |
+| change | model peaking (dB) | transistors (dB) | model bw (GHz) | transistors bw (GHz) |
+|---|---|---|---|---|
+| none | 0.34 | 0.28 | 2.024 | 2.012 |
+| photodiode 200 fF (`--photodiode-ff 200`) | 1.14 | 1.07 | 2.109 | 2.096 |
+| lx +20 fF (`--scale clx=6.278`) | 1.13 | 1.06 | 2.010 | 2.001 |
+| photodiode 200 fF, Rs 10 ohm (`--photodiode-ff 200 --scale rs=0.2`) | 1.41 | 1.34 | 2.124 | 2.111 |
+| Rf 8% smaller (`--scale rf=0.92`) | 0.86 | not run | 2.100 | not run |
+
+The model reads 0.06 to 0.07 dB more peaking and 0.4 to 0.6% more bandwidth than the
+transistors in each case, the same as its error at the nominal source. On the drawing
+before the sinks and clamps the same cases read 1.57, 1.61 and 1.26 dB (model) against
+1.58, 1.63 and 1.28 dB.
 
 ### Predictions at tt without rerunning the blocks
 
@@ -1135,8 +1143,8 @@ The closed form gives 2.92 mV at tt (2.76 to 3.01 mV over the corners), of which
 threshold mismatch (MF's 52 x 0.13 um and MS's 26 x 1 um) and 2.24 mV the length shift,
 nearly all MF's (1.58 mV a side against MS's 0.08 mV). Against the 200-sample sigma (2.84
 mV at tt, section "Model records") it reads 2 to 4% high at every corner, within that
-sigma's own spread of about 5%. The echo bench's 8 full-circuit samples at tt gave -1.70 to
-+4.02 mV (sigma 2.1 mV). The draws differ, because the mismatch sequence follows the order
+sigma's own spread of about 5%. The echo bench's 8 full-circuit samples at tt gave -3.92 to
++5.05 mV (sigma 2.9 mV; sign-off run at commit ed77848). The draws differ, because the mismatch sequence follows the order
 of the netlist.
 
 | corner | threshold (mV) | length (mV) | closed form (mV) | 200 samples, sigma (mV) |
@@ -1175,28 +1183,31 @@ noise integrates to kT/(Cc + Cg) whatever RB is, while the transimpedance falls.
 `make records` runs the model with 200 offset samples and lists the input-referred noise
 density of ref - out (its output noise density over |Zt(f)|) from 10 kHz to 5 GHz. The
 tables are from one run of the model at the five corners on the present drawing of
-tia_core, at commit 4617791 (about 1 minute with two runs side by side).
+tia_core (sinks and clamps, MPC at 10u), with alc, sf_buffer and bias as schematics, at
+commit ed77848 (about 2 minutes with two runs side by side, beside other runs).
 
 | f | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 10 kHz | 4836 | 4798 | 6234 | 5846 | 10720 |
-| 100 kHz | 350.2 | 335.0 | 420.1 | 410.4 | 667.1 |
-| 1 MHz | 33.62 | 31.98 | 39.59 | 39.04 | 61.41 |
-| 10 MHz | 4.764 | 4.860 | 5.084 | 5.021 | 7.321 |
-| 50 MHz | 3.434 | 3.707 | 3.284 | 3.253 | 4.210 |
-| 100 MHz | 3.406 | 3.700 | 3.227 | 3.196 | 4.097 |
-| 500 MHz | 4.141 | 4.742 | 3.825 | 3.727 | 4.911 |
-| 1 GHz | 5.881 | 7.059 | 5.290 | 5.060 | 6.904 |
-| 2 GHz | 10.20 | 12.62 | 9.077 | 8.554 | 11.90 |
-| 5 GHz | 43.52 | 58.68 | 41.16 | 33.48 | 43.15 |
-
+| 10 kHz | 2946 | 2875 | 3695 | 3531 | 6176 |
+| 100 kHz | 242.3 | 230.3 | 288 | 283.8 | 451.7 |
+| 1 MHz | 23.98 | 22.8 | 28.13 | 27.87 | 43.44 |
+| 10 MHz | 4.22 | 4.372 | 4.321 | 4.329 | 6.008 |
+| 50 MHz | 3.484 | 3.738 | 3.298 | 3.333 | 4.213 |
+| 100 MHz | 3.481 | 3.754 | 3.278 | 3.311 | 4.168 |
+| 500 MHz | 4.271 | 4.882 | 3.928 | 3.877 | 5.063 |
+| 1 GHz | 6.103 | 7.34 | 5.479 | 5.267 | 7.172 |
+| 2 GHz | 10.61 | 13.19 | 9.419 | 8.887 | 12.39 |
+| 5 GHz | 44.78 | 60.45 | 42.04 | 34.48 | 44.71 |
 (pA/sqrt(Hz)). Below the high-pass corner |Zt| falls, so the referred density rises; it
 is the followers' and RB's noise, which the coupling does not filter, over a falling gain.
-The floor is 3.2 to 4.1 pA/sqrt(Hz) near 100 MHz, highest at fast_hot. At tt the
-previous version of the equation model agreed with the first model (the tabulated six-port,
-previous drawing) within 1.1% up to 2 GHz; at 5 GHz, above the band in which the model is
-read and checked, it read 27% higher (46.40 against 36.62 pA/sqrt(Hz)). The cascode pole in
-the drain noise and the input's loss bring the present model's 5 GHz figure down to 43.52.
+The floor is 3.3 to 4.2 pA/sqrt(Hz) near 100 MHz, highest at fast_hot. On the drawing
+before the sinks and clamps (commit 4617791) the floor was 3.2 to 4.1 pA/sqrt(Hz) and the
+10 kHz figures were 1.6 to 1.7 times these, because RB was doubled since then and the
+high-pass corners halved (section "Figures with the present drawing"), so |Zt| at 10 kHz
+is higher. At tt the first version of the equation model agreed with the first model (the
+tabulated six-port, an earlier drawing) within 1.1% up to 2 GHz; at 5 GHz, above the band in
+which the model is read and checked, it read 27% higher (46.40 against 36.62 pA/sqrt(Hz)).
+The present model reads 44.78 pA/sqrt(Hz) there.
 
 | corner | mean (mV) | sigma (mV) | least (mV) | largest (mV) |
 |---|---|---|---|---|
@@ -1206,11 +1217,12 @@ the drain noise and the input's loss bring the present model's 5 GHz figure down
 | fast_cold | +0.43 | 2.73 | -8.57 | +7.97 |
 | fast_hot | +0.41 | 2.69 | -8.34 | +7.82 |
 
+
 The offset of ref - out over 200 fixed-seed samples (the same draws at each corner). The
-offset run is the same deck as in the first model, and it gives the same figures on the
-present drawing, because the offset stops at the coupling capacitors and the draw holds
-only the bias and the followers. A comparator threshold of 3 sigma above the baseline is
-about 9 mV, against an echo pulse of 47 to 60 mV from 20 uA.
+figures equal those of the drawing before the sinks and clamps (commit 4617791), because the
+offset stops at the coupling capacitors and the draw holds only the bias and the followers.
+A comparator threshold of 3 sigma above the baseline is about 9 mV, against an echo pulse
+of 47 to 60 mV from 20 uA.
 
 ## Ambient-light cancellation and the input clamp (alc, MKM and MKD, the clamps)
 
@@ -1219,6 +1231,13 @@ Each step below names its run: `signoff sim signoff/roapeak.toml BENCH --corner 
 (the drawn core did not hold the new devices yet), or a scratch deck on the netlists of
 build/netlist, which is not in the project. The reasons for each size are beside the
 devices in xschem/alc.sch and xschem/tia_core.sch.
+
+Power (budget: at most 0.3 mW more at tt). The echo bench's supply power at tt reads 4.56
+mW in the sign-off runs before the loop (commit c474af5) and with it (commit ed77848:
+4.555 mW), so the loop, the sinks and the clamps add less than 0.01 mW there. The branch
+currents written beside alc's devices add up to about 12 uA at tt (MRB 6.7 uA, MBN and MSK
+1.6 uA each, the start-up and floor branches and the first stage's tail the rest), about
+0.015 mW at 1.2 V; the sinks are off in the dark and the clamps idle at a few hundred nA.
 
 ### The clamp (scratch overload deck, 5 mA for 2 ns with 0.3 ns edges, in the dark)
 
@@ -1233,8 +1252,11 @@ mV and the npn are off. Three failures set the sizes:
 - With two npn and MPC 2u, the input overshot to 1.21 V during the 0.3 ns edge, because
   the base charges late. MPC 6u gives 1.10 V at the peak. The clamp then puts 9.7 fF on
   each input at 0.55 V and tt (scratch ac at 1 GHz: the two npn 5 fF, MPC the rest),
-  against a budget of 5 fF. The budget moves, because no smaller clamp held the input
-  under vdd at the cold wcs crossing, and the bandwidth rows hold with it.
+  against a budget of 5 fF. With MPC at 10u (the present size, after the extracted
+  input peaked at 1.167 V at slow_hot with 6u) it is about 13 fF (npn 5 fF, MPC 8 fF;
+  tia_core's schematic notes). The budget is missed: no smaller clamp tried held the
+  input under vdd with 5 mA, and the bandwidth rows hold with it. The miss is listed in
+  signoff/pending (budget:clamp_input_capacitance).
 - The idle conductance of the clamp is 24 uS at tt and 15 uS at slow_hot (same scratch
   ac), against the input's 2.6 mS.
 
