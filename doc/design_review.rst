@@ -358,8 +358,8 @@ schematics.
      - The bound from a mismatch run at the worst corner, with the loop on and with alc_en
        low
      - ``make ambient-bound``: 10 samples at ff 1.14 V 125 C wcs (schematic)
-     - 200 uA with the loop on (least margin 20.67 mV, the largest current tried), 20 uA with
-       alc_en low (1.0 mV least; 50 uA leaves one sample of 10 below saturation); the
+     - 200 uA with the loop on (least margin 21.04 mV at commit ed77848, the largest current tried), 20 uA with
+       alc_en low (1.3 mV least; 50 uA leaves one sample of 10 below saturation); the
        datasheet gives both
    * - R35
      - The documented commands and set-up fail a new user: ``--no-sim`` stopped on an unset

@@ -67,9 +67,10 @@ vdd through echoes of up to 5 mA from retroreflectors. Both are on in the produc
 The ambient-light bound is the largest DC photocurrent, of 10, 20, 50, 100 and 200 uA, at
 which every input device and cascode stays above saturation in each of 10 fixed-seed
 mismatch samples at ff, 1.14 V, 125 C with wcs passives (`make ambient-bound`, schematic).
-With `alc_en` high the least margin is still 20.7 mV at 200 uA, the largest current tried.
-With `alc_en` low 20 uA leaves 1.0 mV in the worst sample, and 50 uA takes the main cascode
-4.6 mV below saturation in one sample of 10. These bounds come from the schematic. The
+With `alc_en` high the least margin is still 21.0 mV at 200 uA, the largest current tried.
+With `alc_en` low 20 uA leaves 1.3 mV in the worst sample, and 50 uA takes an input device
+or cascode 4.3 mV below saturation in one sample of 10. These bounds come from the
+schematic (run at commit ed77848). The
 supply power is the echo bench's mean supply power before the echo (same run as the
 results below); the specification limits it at tt only, where it is 4.56 mW against 6 mW.
 
@@ -126,7 +127,7 @@ of its settled height 3.9 to 6.9 us after the ramp's end (row alc_power_on).
 
 **Light beyond the sink's range.** 500 uA for 30 us is beyond the sink at the slow corners,
 where out_m falls 127 to 378 mV; after the light goes dark the IP is blind for 5.4 us there
-(2.4 us at tt, 1.4 us at the fast corners; `make blind-time`, schematic).
+(2.4 us at tt, 1.4 us at the fast corners; `make blind-time` at commit ed77848, tia_core extracted; the schematic gives the same).
 
 ## Using roapeak
 

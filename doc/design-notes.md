@@ -1544,15 +1544,19 @@ until the first echo from which every later one reads within 1 dB of the last. I
 at the 0.5 us echo spacing. The deck also prints vk and out_m's shift from its dark value at
 the end of the light.
 
-| corner | blind time, schematic (us) | vk at the light's end (V) | out_m at the light's end less dark (mV) |
-|---|---|---|---|
-| tt | 2.4 | 1.096 | -0.5 |
-| slow_hot | 5.4 | 1.127 | -378.4 |
-| slow_cold | 5.4 | 1.131 | -126.6 |
-| fast_cold | 1.4 | 1.006 | -0.5 |
-| fast_hot | 1.4 | 1.060 | -2.4 |
+| corner | blind time, extracted core (us) | vk at the light's end (V) | out_m at the light's end less dark (mV) | blind time, schematic (us) |
+|---|---|---|---|---|
+| tt | 2.4 | 1.096 | -0.5 | 2.4 |
+| slow_hot | 5.4 | 1.127 | -377.9 | 5.4 |
+| slow_cold | 5.4 | 1.131 | -126.4 | 5.4 |
+| fast_cold | 1.4 | 1.006 | -0.5 | 1.4 |
+| fast_hot | 1.4 | 1.060 | -2.4 | 1.4 |
 
-These are from `signoff sim sweeps/roapeak.toml blind_time --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --schematic -j 1 --out build/signoff/blind-time` at commit 79f4712 (`make blind-time SCHEMATIC=1` runs the same with `-j 2`).
+The extracted columns are from `make blind-time` (tia_core extracted, the other blocks
+schematic) at commit ed77848. The schematic column is from `signoff sim sweeps/roapeak.toml
+blind_time --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --schematic -j 1 --out
+build/signoff/blind-time` at commit 79f4712 (`make blind-time SCHEMATIC=1` runs the same
+with `-j 2`); its vk and out_m agreed with the extracted ones within 0.5 mV.
 
 500 uA is beyond the sink's range only at the slow corners, where out_m has fallen 127 mV
 (slow_cold) and 378 mV (slow_hot) by the end of the light. There the IP is blind for 5.4 us.
@@ -1565,16 +1569,20 @@ benches/ambient_bound.sp sweeps the DC photocurrent from 0 to 200 uA in 10 uA st
 loop on, then again with alc_en low, and prints the least M1 and M2 margin at 10, 20, 50, 100
 and 200 uA and the largest of those currents up to which every margin is positive. Over 10
 fixed-seed samples at ff 1.14 V 125 C wcs (`make ambient-bound`, schematic, at commit
-79f4712), the least margin was, in mV:
+ed77848, MPC at 10u), the least margin was, in mV:
 
 | DC photocurrent | 10 uA | 20 uA | 50 uA | 100 uA | 200 uA |
 |---|---|---|---|---|---|
-| loop on, least over the samples | 20.82 | 20.80 | 20.76 | 20.73 | 20.67 |
-| alc_en low, least over the samples | 4.51 | 1.00 | -4.58 | -10.34 | -26.11 |
+| loop on, least over the samples | 21.19 | 21.16 | 21.13 | 21.09 | 21.04 |
+| alc_en low, least over the samples | 4.83 | 1.29 | -4.33 | -10.12 | -25.95 |
 | alc_en low, samples below saturation | 0 of 10 | 0 of 10 | 1 of 10 | 4 of 10 | 10 of 10 |
 
+At commit 79f4712 (MPC at 6u) the same run gave 20.82 to 20.67 mV with the loop on and
+4.51, 1.00, -4.58, -10.34 and -26.11 mV with alc_en low, with the same counts below
+saturation.
+
 The bound is 200 uA with the loop on (the largest current tried) and 20 uA with alc_en
-low. With alc_en low the worst sample keeps only 1.0 mV at 20 uA.
+low. With alc_en low the worst sample keeps only 1.3 mV at 20 uA.
 
 A failure of the first version: it took a lone operating point at each current. At 50 uA
 in sample 2 the operating point did not converge ("Transient op failed, timestep too
