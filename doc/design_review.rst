@@ -31,7 +31,7 @@ schematics.
        mA a stage (0.67 mA of it from the PMOS share), so A' = 11.7 at tt (design notes,
        "First operating point" and "Closing the corners")
      - ac bench at the five corners
-     - Bandwidth 1.76 GHz at tt and 1.29 GHz at slow_hot (worst), extracted core: met at every corner
+     - Bandwidth 1.65 GHz at tt and 1.19 GHz at slow_hot (worst), extracted core: met at every corner
    * - R2
      - The coil could not give 1.4x: the coil-shorted loop was input-limited and 5 to 40 nH
        gave 0.97 to 1.05x
@@ -47,7 +47,7 @@ schematics.
      - No bleed needed: the PMOS share from the constant-gm reference adds gm where the stage
        is slowest (hot) and keeps that current off RD
      - ac and loop benches at slow_hot and slow_cold
-     - Bandwidth 1.29 GHz (slow_hot) and 1.98 GHz (slow_cold), phase margin 77.8 and 75.6 deg, extracted core: met; loop gain about 12.5 at tt (first cut 9.0)
+     - Bandwidth 1.19 GHz (slow_hot) and 1.90 GHz (slow_cold), phase margin 78.0 and 76.1 deg, extracted core: met; loop gain at DC 11.7 at tt (the loop bench's dummy loop; first cut 9.0)
    * - R4
      - Transimpedance is worst at slow transistors with low resistors: about 65.7 dBohm at
        ss, 1.14 V, -40 C, bcs
@@ -55,20 +55,20 @@ schematics.
      - The locked corner slow_cold has bcs passives; the budget uses the exact Zt form with
        0.5 dB kept for extraction
      - ac and echo benches at every corner
-     - Transimpedance 67.28 dBohm (ac) and 67.78 dBohm (echo) at slow_cold; least over the corners 67.14 dBohm (fast_hot, ac): met with 1.1 dB to spare
+     - Transimpedance 67.23 dBohm (ac) and 67.69 dBohm (echo) at slow_cold; least over the corners 67.10 dBohm (fast_hot, ac): met with 1.1 dB to spare
    * - R5
      - The AC-coupling corner exceeds 5 MHz when hot with low passives: 5.2 to 5.7 MHz
      - medium
      - f_HP about 2 MHz typical; locked corner fast_hot (ff, 1.14 V, 125 C, bcs)
      - ac bench prints fhp_mhz at every corner; the crossings
-     - 3.65 MHz at fast_hot (worst corner) and 3.66 MHz at ss 125 C bcs (worst crossing): met
+     - 1.81 MHz at fast_hot (worst corner) and 1.82 MHz at ss 125 C bcs (worst crossing, ``make crossings`` at commit ed77848): met
    * - R6
      - The loop bench could not open the dummy's loop: fb_d was joined to in_d inside
        roapeak_open, so pm_deg covered only the main loop
      - medium
      - roapeak_open exports in, fb, in_d and fb_d; roapeak joins them
      - loop bench: both margins in its figures, the lesser as pm_deg
-     - Both margins printed; the dummy's is the lesser, 74.7 deg at fast_cold (extracted core): met
+     - Both margins printed; the dummy's is the lesser, 75.4 deg at fast_cold (extracted core): met
    * - R7
      - Echo polarity: current into in drives out down, so a height reads only overshoot or
        the log of a negative number
@@ -85,14 +85,14 @@ schematics.
      - The bias is loaded as in roapeak; settle_us is printed only where both ramps end at the
        started operating point
      - startup bench at every corner; planted fault tests/faults/swapped_ratio.patch
-     - settle_us 0.33 to 0.52 us at the five corners (extracted core): met; the planted fault is caught by the startup row (``signoff run``, faults 2 of 2 with short_rb)
+     - settle_us 0.44 to 0.63 us at the five corners (extracted core): met; the planted fault is caught by the startup row (``signoff run``, faults 3 of 3 with short_rb and reversed_integrator)
    * - R9
      - The model's gain would read about 40% high with fb left open
      - medium
      - The model writes each stage's equations with Rf in the loop (Gf = 1/Rf + s Cio)
      - model bench and its agreement row; tests/test_model.py against a hand-solved
        single-pole TIA
-     - Bandwidth error 0.81 to 1.33% at the five corners (equation model against the
+     - Bandwidth error 0.05 to 0.66% at the five corners (equation model against the
        transistors, extracted core): met; the tests pass
    * - R10
      - Follower gain and coupling division were assumed: about 0.77 together, costing 2.3 dB
@@ -102,7 +102,7 @@ schematics.
      - sf_buffer's own decks at the corners on the first cut, which were scratch runs and are
        not in the repository; now the model bench, which reads gsf and kcc at every corner;
        ac bench
-     - gsf 0.835 to 0.862 and kcc 0.957 to 0.966 at the five corners (model bench, same run);
+     - gsf 0.835 to 0.862 and kcc 0.956 to 0.966 at the five corners (model bench, same run);
        the first cut's scratch decks gave 0.83 to 0.86 and 0.95 to 0.97 (design notes, "Bias
        and follower"); the transimpedance rows include both
    * - R11
@@ -112,7 +112,7 @@ schematics.
      - 57 nH coil, so that the low-resistor cases stay under 1.0 dB on the schematic; hot
        bandwidth recovered with a PMOS share of 25 Iref into each cascode node
      - ac bench at the five corners and the crossings (tt_bcs, tt_wcs among them)
-     - Peaking 0.73 dB at fast_cold and 0.25 dB at slow_cold (extracted core); on the schematic at most 0.93 dB over the five corners and ten crossings (tt_bcs 0.05 dB): met
+     - Peaking 0.28 dB at fast_cold and none at the other corners or at the ten crossings (extracted core; ``make crossings`` at commit ed77848): met
    * - R12
      - The slow_hot response had a 2 dB shelf 0.84 dB above -3 dB; the layout budget took
        slow_hot from 1.31 to 1.07 GHz
@@ -121,7 +121,7 @@ schematics.
        capacitor across Rf; the layout budget is checked, then replaced by the extraction
      - ac bench with the budget capacitors at slow_hot and the hot crossings, a scratch copy
        of the deck that is not in the repository; the extracted core in every roapeak row
-     - Lowest point of the response up to 1 GHz: -1.65 dB at slow_hot and -1.91 dB at ff 1.14 V 125 C wcs (schematic, scratch run and measure, recorded once); with the budget capacitors 1.15 GHz or more at every hot case (same scratch runs). The extraction has replaced the budget: slow_hot 1.29 GHz. Extracted wiring: 21 fF on out, 12 fF on in with fb, about 1 aF out to in
+     - Lowest point of the response up to 1 GHz: -1.65 dB at slow_hot and -1.91 dB at ff 1.14 V 125 C wcs (schematic, scratch run and measure, recorded once); with the budget capacitors 1.15 GHz or more at every hot case (same scratch runs). The extraction has replaced the budget: slow_hot 1.19 GHz, and 1.14 GHz at ff 1.14 V 125 C wcs (``make crossings``). Extracted wiring: 21 fF on out, 18 fF on in with fb (the sink and the clamp included), about 1 aF out to in
    * - R13
      - The vcas replica could not hold fast_hot's headroom over mismatch: sigma(vcas) 22.6 mV
        against margins of 21 and 14 mV
@@ -130,10 +130,11 @@ schematics.
        fed by the share's copy; 16x would cost 0.23 mA more
      - ``make headroom``: 30 fixed-seed samples at fast_hot and ff 1.14 V 125 C wcs; ac and
        echo on the worst sample
-     - sigma(vcas) 5.7 mV; least margin 18.6 to 37.4 mV at fast_hot and 15.2 to 32.7 mV at
-       ff 1.14 V 125 C wcs (schematic): the 30 mV budget is missed and restated as 10 mV with
-       its reason (design notes, "Headroom over mismatch"); the worst sample moves bandwidth
-       by 1% and transimpedance by 0.07 dB
+     - sigma(vcas) 6.0 mV; least margin 22.9 to 39.3 mV at fast_hot and 19.9 to 35.4 mV at
+       ff 1.14 V 125 C wcs (schematic, ``make headroom`` at commit ed77848): the 30 mV budget
+       is missed and restated as 10 mV with its reason, as the review allows (design notes,
+       "Headroom over mismatch"); before the sinks and clamps the worst sample moved
+       bandwidth by 1% and transimpedance by 0.07 dB (not rerun for the present worst sample)
    * - R14
      - A two-port model has no place for the coil at lx: -12 to -29% bandwidth error
      - medium
@@ -141,15 +142,16 @@ schematics.
        lx's capacitance and half the coil's Cox
      - model bench; tests/test_model.py against the hand-solved load RD + R + sL and the
        lx resonance with Cox/2
-     - Largest error 0.1 to 2 GHz 0.13 to 0.38 dB at the five corners (0.38 dB at slow_cold
-       and fast_cold, where the model holds vcas still), bandwidth error at most 1.33%
-       (model bench, extracted core); the tests pass
+     - Largest error 0.1 to 2 GHz 0.03 to 0.17 dB at the five corners, bandwidth error at
+       most 0.66% (model bench, extracted core); the tests pass
    * - R15
      - The cure can take the tt coil ratio under 1.4x: 1.5 kohm across each coil gave 1.46x
      - medium
      - The gm cure is paired with the smaller coil, without damping
      - shunt_peaking bench at tt on every candidate (design notes, "Closing the corners")
-     - 1.52 at tt on the schematic and 1.44 with the core extracted; the 1.5x budget holds on the schematic only, the row (1.4x) is met on both
+     - 1.495 at tt on the schematic (1.812 against 1.212 GHz) and 1.42 with the core extracted
+       (commit ed77848): the row (1.4x) is met on both. The 1.5x budget, met before on the
+       schematic only (1.52, extracted 1.44), is now missed on both; listed in signoff/pending
    * - R16
      - The first cut's coil (95 nH) lay outside the range in which the current-sheet
        expression was compared with field solvers (Mohan, "Modeling, Design and Optimization
@@ -168,8 +170,9 @@ schematics.
        level joins them with no wire, and the loop bench keeps its cut
      - ``signoff run`` of both configurations on the extracted core; the extracted
        capacitance of fb, in and out (design notes, "Extracted capacitance")
-     - fb 0.61 fF a stage; out to in 1.2 and 1.4 aF, out to fb nil, against 2 fF a stage;
-       slow_hot 1.286 GHz against 1.284 before: every row met at the five corners
+     - fb 0.65 fF a stage; out to in about 1 aF, out to fb nil, against 2 fF a stage; when
+       drawn, slow_hot 1.286 GHz against 1.284 before; on the present drawing every row met
+       at the five corners (slow_hot 1.188 GHz)
    * - R18
      - The stage current returned through the 1 um Metal1 tie ring: 1.44 mA/um at tt against
        the kit's 1 mA/um
@@ -179,9 +182,11 @@ schematics.
        of each share widened to 1.5 um
      - the widths and currents of every vss and vdd branch, from the drawn geometry and a
        scratch operating point at fast_hot (design notes, "Feed branches"); DRC, LVS
-     - Every feed branch within 1 mA/um at fast_hot: the vss bus 0.44 mA/um (0.87 with one
-       pin open), the vdd column 0.70, the RD drop 0.79 at fast_cold; via cuts 0.12 mA at
-       most. The x tracks carry 1.07 mA/um, within Metal3's 2 mA/um
+     - Redone at ff 1.26 V 125 C under R30 (``make feeds``): every vss and vdd branch within
+       1 mA/um and 0.4 mA a cut with both vss pins joined (the vss bus 0.51 mA/um, the vdd
+       column 0.75, the RD drop 0.84; via cuts 0.112 mA at most); one vss pin alone would
+       give 1.02 mA/um. When drawn, at fast_hot: the x tracks 1.07 mA/um, within Metal3's
+       2 mA/um
    * - R19
      - No guard ring between the share wells and the NMOS rows: an NWell 0.78 um from a
        cascode's N+ active, an N tap on one side only
@@ -210,7 +215,7 @@ schematics.
      - the locked row model_bandwidth at the five corners; tests/test_model.py against the
        single-pole stage, the shunt-peaked load, frozen block results in tests/cases/model_tt,
        and a missing or garbled block result
-     - Bandwidth error 0.81 to 1.33% at the five corners: met. Without rerunning the blocks
+     - Bandwidth error 0.05 to 0.66% at the five corners: met. Without rerunning the blocks
        (previous drawing, tt): Rf +10% -1.08%, coils at 40 nH -1.41% and 70 nH +0.09%, a
        200 fF photodiode +0.56% (design notes, "Predictions at tt"). short_rb moves rb_kohm
        from 76.7 to 8.0 and fhp_mhz from 1.99 to 16.87
@@ -255,8 +260,9 @@ schematics.
      - rows input_protected (vdd less the input's peak with 5 mA) and recovery (2 uA echo
        50 ns after 1 mA)
      - Met: the input stays 38.6 mV (slow_hot) to 276.1 mV under vdd with 5 mA; recovery
-       0.15 to 0.49 dB (fast_hot). At the crossings (schematic) the least is 26.7 mV
-       (ss_hot_bcs)
+       0.15 to 0.49 dB (fast_hot). At the ten crossings (``make crossings``,
+       extracted core, commit ed77848) the least is 40.9 mV (ss_hot_bcs) and recovery at
+       most 0.56 dB
    * - R25
      - Documents disagreed with their run, R10's and R12's decks were not in the repository,
        and ``make`` on a fresh machine needed NumPy, which only .ci/run installed
@@ -282,8 +288,9 @@ schematics.
      - low
      - The crossings stay in every closure of the corners
      - ``make crossings``
-     - Rerun on the present drawing: every row met at the ten crossings; ff 1.14 V 125 C wcs
-       1.225 GHz against slow_hot's 1.286 (design notes, "Crossings")
+     - Rerun on the present drawing (``make crossings`` at commit ed77848, with the benches
+       of the loop and the clamp): every row met at the ten crossings; ff 1.14 V 125 C wcs
+       1.140 GHz against slow_hot's 1.188 (design notes, "Crossings")
    * - R28
      - The clamp's linear-range budget measured the stage, not the clamp: 100 uA against
        20 uA echo gain is -1.31 dB at ff 1.14 V 125 C wcs with no clamp at all
@@ -401,7 +408,10 @@ schematics.
      - Met: idle leakage 0.25 to 0.47 uA at the 125 C corners and crossings (0.465 uA from
        in_d at ff_hot_low_wcs, 35 nA inside the budget), up to 0.87 uA at -40 C where no
        budget applies; the input 38.6 mV or more under vdd with 5 mA at the five corners.
-       At ss_cold_wcs (-40 C, hbt wcs) CROSS_RESULT
+       At ss_cold_wcs (-40 C, hbt wcs) the input
+       stays 70.6 mV under vdd (``make crossings``, extracted, commit ed77848). The clamp
+       puts about 13 fF on each input (scratch ac) against the 5 fF budget; listed in
+       signoff/pending
    * - R39
      - Power-on with vk high leaves the IP blind for 10 to 32 us
      - high

@@ -136,8 +136,8 @@ Rows of the project's own, unlocked, in signoff/roapeak.toml, from the same run:
 | alc_offset, first stage's offset sigma over 30 samples (alc_block, mV) | <= 1.7 | 1.03 | | | | | 0.67 mV, met, tt only |
 
 The specification places the shunt-peaking ratio on the schematic at typical: `signoff sim
-signoff/roapeak.toml shunt_peaking --corner tt --schematic` gives 1.50 (1.81 GHz against
-1.21 GHz with the coils shorted, at commit ed77848); with the core extracted, as in the
+signoff/roapeak.toml shunt_peaking --corner tt --schematic` gives 1.495 (1.812 GHz against
+1.212 GHz with the coils shorted, at commit ed77848); with the core extracted, as in the
 table, it is 1.42 (1.652 against 1.163 GHz), 1.4% above the limit. The untrimmed offset of ref - out over the 8 mismatch
 samples at tt (echo bench, same run) is -3.92 to +5.05 mV (sample sigma 2.9 mV). The planted
 faults (the beta multiplier's ratio devices swapped; the follower's RB entered a tenth as

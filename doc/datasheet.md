@@ -226,7 +226,7 @@ rows for the ambient loop and the clamp (signoff/roapeak.toml).
 | row at tt | limit | value | source |
 |---|---|---|---|
 | bandwidth over the circuit with both coils shorted | >= 1.4 x | 1.42 (1.65 against 1.16 GHz) | extracted core |
-| the same ratio on the schematic | >= 1.4 x | 1.50 (1.81 against 1.21 GHz) | schematic |
+| the same ratio on the schematic | >= 1.4 x | 1.495 (1.812 against 1.212 GHz) | schematic |
 | supply power, no light (mW) | <= 6 | 4.56 | extracted core |
 | echo gain over 8 mismatch samples, least (dBohm) | >= 66 | 68.62 | extracted core |
 | untrimmed offset of ref - out over the same samples (mV) | none | -3.92 to +5.05 | extracted core |
@@ -237,7 +237,7 @@ Every row is met. The stretch bandwidth of 1.5 GHz is missed at slow_hot (1.19 G
 a stretch row and gates nothing. The noise meets its stretch of 350 nA rms at every
 corner. The coil ratio with the core extracted, 1.42, is 1.4% above its limit; the
 specification places it on the schematic at typical (`signoff sim signoff/roapeak.toml
-shunt_peaking --corner tt --schematic`, 1.50).
+shunt_peaking --corner tt --schematic`, 1.495).
 
 The drawn core is also checked on its own by `signoff run signoff/tia_core.toml`, with
 zero DRC errors and an LVS match. Its main stage alone reaches 1.69, 1.21, 1.97, 2.09 and
@@ -420,18 +420,23 @@ series resistance above 10 ohm. The design notes give every corner of both forms
 ## Open items
 
 signoff/pending lists what is not met or not built yet. Every row of the specification is
-met at the five corners with tia_core extracted, and the three planted faults are caught.
-These limits of this release remain:
+met at the five corners with tia_core extracted, and the four planted faults are caught
+(three by rows of `signoff run signoff/roapeak.toml`, one by LVS in `signoff run
+signoff/tia_core.toml`). These limits of this release remain:
 
-- Only tia_core is drawn. The coils, the followers, the bias and the top level are
+- Only tia_core is drawn. The coils, the followers, the bias, alc and the top level are
   schematics with estimated wire loads, and the coil's inductance comes from the
   current-sheet expression, not from a field solver.
-- The stretch bandwidth of 1.5 GHz is missed at slow_hot (1.29 GHz).
-- The source margins above are missed at fast_cold (lighter photodiode, lx +20 fF) and
-  slow_hot (350 fF, or 300 fF behind 200 ohm).
+- The stretch bandwidth of 1.5 GHz is missed at slow_hot (1.19 GHz).
+- The bandwidth falls under 1.0 GHz at slow_hot with a 350 fF photodiode, or 300 fF behind
+  200 ohm (section "Margins against the source"); in the merged form of the extraction a
+  200 fF photodiode behind 10 ohm also takes fast_cold's peaking to 1.56 dB.
+- The clamp adds about 13 fF to each input, over the architecture's 5 fF budget.
 - Keep ambient photocurrent within the bound under "Operating conditions" (200 uA with
   `alc_en` high, 20 uA with it low). Light beyond the sink's range leaves the IP blind for
   up to 5.4 us after it goes dark (500 uA for 30 us at slow_hot and slow_cold).
-- The leading edge's walk against echo amplitude is not yet recorded.
-- Magic extracts each finger of tia_core's devices as a device of its own, which adds gate
-  fringe capacitance, so the extracted figures are somewhat pessimistic.
+- The leading edge's walk against echo amplitude and the rejection of supply ripple are
+  not yet recorded.
+- Which form of the extracted core silicon follows is not known: the merged form (the
+  kit's multi-finger devices) reads 3 to 7% more bandwidth and up to 0.16 dB more peaking
+  at the nominal source than the signed-off form, in which each finger is its own device.

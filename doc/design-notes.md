@@ -492,7 +492,9 @@ peaking from 0.73 to 0.28 dB. The input carries 22 fF more (the model's cin, 243
 against 221.8 fF at tt) and the clamp's idle conductance (7 to 30 uS), both of which damp
 the peaked response; the split between them was not run. The high-pass corner halved with RB doubled
 (section "The coupling's tail after an overload"). The coil ratio at tt fell from 1.44 to
-1.42 (limit 1.4); the same bench on the schematic reads 1.50.
+1.42 (limit 1.4); the same bench on the schematic reads 1.495 (1.812 against 1.212 GHz;
+`signoff sim signoff/roapeak.toml shunt_peaking --corner tt --schematic` at commit ed77848),
+under the 1.5x budget of the plan's second version (design review R15).
 
 ### Figures with the drawing before the sinks and clamps (`signoff run signoff/roapeak.toml`)
 
@@ -660,20 +662,25 @@ more, which the power budget does not leave. vcas is 1.36 to 1.42 times out over
 corners.
 
 benches/headroom.sp prints vcas, the six margins (VDS - VDSsat of M1MA, M1MB, M1DA, M1DB, M2M,
-M2D) and the least. Without mismatch the least margin is 35.2 mV at fast_hot and 32.0 mV at
-ff 1.14 V 125 C wcs (first cut: 14 mV at fast_hot), 56.7 mV at tt_hot and 72 mV or more
-elsewhere. Over 30 fixed-seed samples:
+M2D) and the least. On the first drawing of the core, without mismatch, the least margin was
+35.2 mV at fast_hot and 32.0 mV at ff 1.14 V 125 C wcs (first cut: 14 mV at fast_hot),
+56.7 mV at tt_hot and 72 mV or more elsewhere. Over 30 fixed-seed samples, from `make
+headroom` at commit ed77848 (the schematic with the sinks, the clamps with MPC at 10u, and
+alc; the run before them is in the fourth column):
 
-| corner | sigma(vcas) | least margin, range | sigma of the least |
-|---|---|---|---|
-| fast_hot | 5.7 mV | 18.6 to 37.4 mV | 3.9 mV |
-| ff_hot_low_wcs | 5.8 mV | 15.2 to 32.7 mV | 3.9 mV |
+| corner | sigma(vcas) | least margin, range | least margin, range, before the sinks and clamps | sigma of the least |
+|---|---|---|---|---|
+| fast_hot | 6.0 mV | 22.9 to 39.3 mV | 18.6 to 37.4 mV | 4.3 mV |
+| ff_hot_low_wcs | 6.1 mV | 19.9 to 35.4 mV | 15.2 to 32.7 mV | 3.9 mV |
+
+The worst sample is now seed 22 at both corners, M2D least (22.86 and 19.95 mV).
 
 The 30 mV budget is missed (failure recorded): each margin has a sigma of 5.2 to 6.2 mV, of
 which vcas gives about 4 mV and M1's and M2's own mismatch the rest, while the nominal window
 is only about 70 mV. At ff 1.14 V 125 C the stage's out is 0.45 V and must hold two saturation
-voltages of about 0.19 V each. The worst sample (seed 9 at both corners, M2D least) changes
-nothing that the rows see:
+voltages of about 0.19 V each. Before the sinks and clamps the worst sample (seed 9 at both
+corners, M2D least) changed nothing that the rows see; these ac and echo runs were not
+repeated for seed 22 of the present run:
 
 | run on sample 9 | nominal | sample 9 |
 |---|---|---|
@@ -691,34 +698,79 @@ drawn core that also raises the peaking, section "Closing the corners").
 
 ## Crossings (`make crossings`, tia_core extracted, the other blocks schematic)
 
-The table is from `make crossings` on the present drawing of tia_core (fb pins beside the in
-pins, the vss bus, the guard rings), at commit c474af5; it took 4 minutes.
+The tables are from `make crossings` on the present drawing of tia_core (the sinks, the
+clamps with MPC at 10u, the mirrored x) at commit ed77848; it took 26 minutes, one run at
+a time, beside other records.
 
-Each crossing of sweeps/crossings.toml runs the whole IP's ac, loop, echo and startup benches
-once, with the locked rows applied by `signoff sim` (the rows set at tt alone are not judged
-there). Every run met its rows; the stretch bandwidth of 1.5 GHz is missed at ff 1.14 V 125 C
-wcs (1.225 GHz) and is printed only. The blocks have no benches of their own apart from
-tia_core's stage bench, which needs the corner's reference current as a parameter and so runs
-at the locked corners alone; the whole IP's ac and startup benches are the shortest that
-exercise sf_buffer and bias as they are loaded in the product.
+Each crossing of sweeps/crossings.toml runs the whole IP's ac, loop, echo and startup
+benches and the ambient, ambient_step, echo_train, overload, overload_light and
+alc_power_on benches once, with the rows applied by `signoff sim` (the rows set at tt alone
+are not judged there). Every run met its rows ("crossings: every run met its rows"); the
+stretch bandwidth of 1.5 GHz is printed only, and is missed at five crossings, least at ff
+1.14 V 125 C wcs (1.140 GHz). The blocks have no benches of their own apart from tia_core's
+stage bench and alc's block bench, which need the corner's bias as parameters and so run at
+the locked corners alone; the whole IP's benches are the shortest that exercise sf_buffer,
+bias and alc as they are loaded in the product.
 
 | crossing | zt (dBohm) | bw (GHz) | peaking (dB) | f_HP (MHz) | margin (deg) | echo (dBohm) | power (mW) | start-up (us) |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot_bcs (ss, 1.14 V, 125 C, bcs) | 67.16 | 1.82 | 0.01 | 3.66 | 78.6 | 67.50 | 5.47 | 0.32 |
-| ss_cold_wcs (ss, 1.14 V, -40 C, wcs) | 69.12 | 1.53 | 0.00 | 1.25 | 75.3 | 69.69 | 2.95 | 0.62 |
-| ff_hot_low_wcs (ff, 1.14 V, 125 C, wcs) | 69.02 | 1.23 | 0.00 | 1.82 | 79.0 | 69.31 | 4.85 | 0.52 |
-| ff_cold_low_bcs (ff, 1.14 V, -40 C, bcs) | 67.24 | 2.00 | 0.12 | 2.51 | 76.3 | 67.77 | 4.20 | 0.37 |
-| tt_cold (tt, 1.2 V, -40 C) | 68.26 | 1.81 | 0.00 | 1.71 | 75.6 | 68.76 | 3.96 | 0.47 |
-| tt_hot (tt, 1.2 V, 125 C) | 68.20 | 1.56 | 0.00 | 2.49 | 78.6 | 68.62 | 5.69 | 0.43 |
-| sf_hot (sf, 1.14 V, 125 C) | 68.15 | 1.53 | 0.00 | 2.49 | 78.5 | 68.58 | 5.09 | 0.40 |
-| fs_cold (fs, 1.26 V, -40 C) | 68.32 | 1.87 | 0.00 | 1.71 | 75.0 | 68.84 | 4.49 | 0.46 |
-| tt_bcs (tt, 1.2 V, 27 C, bcs) | 67.29 | 1.99 | 0.00 | 2.92 | 76.7 | 67.79 | 5.13 | 0.38 |
-| tt_wcs (tt, 1.2 V, 27 C, wcs) | 69.14 | 1.51 | 0.00 | 1.45 | 76.3 | 69.67 | 4.11 | 0.54 |
+| ss_hot_bcs | 67.13 | 1.706 | 0.00 | 1.82 | 78.9 | 67.48 | 5.47 | 0.38 |
+| ss_cold_wcs | 69.06 | 1.432 | 0.00 | 0.62 | 75.6 | 69.59 | 2.96 | 0.70 |
+| ff_hot_low_wcs | 68.96 | 1.140 | 0.00 | 0.90 | 79.2 | 69.27 | 4.83 | 0.80 |
+| ff_cold_low_bcs | 67.16 | 1.913 | 0.00 | 1.25 | 77.0 | 67.66 | 4.20 | 0.45 |
+| tt_cold | 68.18 | 1.710 | 0.00 | 0.85 | 76.0 | 68.69 | 3.95 | 0.54 |
+| tt_hot | 68.15 | 1.432 | 0.00 | 1.24 | 78.8 | 68.57 | 5.68 | 0.56 |
+| sf_hot | 68.11 | 1.408 | 0.00 | 1.23 | 78.8 | 68.52 | 5.09 | 0.49 |
+| fs_cold | 68.27 | 1.773 | 0.00 | 0.85 | 75.3 | 68.78 | 4.48 | 0.53 |
+| tt_bcs | 67.24 | 1.899 | 0.00 | 1.45 | 77.2 | 67.73 | 5.13 | 0.45 |
+| tt_wcs | 69.08 | 1.404 | 0.00 | 0.72 | 76.6 | 69.58 | 4.09 | 0.67 |
 
-The supply power, judged at tt only (4.56 mW against 6 mW), reaches 5.69 mW at tt 125 C and
-5.47 mW at ss 125 C bcs: the PMOS share follows the constant-gm reference, which rises about
-1.9x from cold to hot. No block stopped working and no row was missed, so no crossing became
-a row of the project's own.
+| crossing | process, supply, temperature, passives |
+|---|---|
+| ss_hot_bcs | ss, 1.14 V, 125 C, bcs |
+| ss_cold_wcs | ss, 1.14 V, -40 C, wcs |
+| ff_hot_low_wcs | ff, 1.14 V, 125 C, wcs |
+| ff_cold_low_bcs | ff, 1.14 V, -40 C, bcs |
+| tt_cold, tt_hot | tt, 1.2 V, -40 C and 125 C |
+| sf_hot | sf, 1.14 V, 125 C |
+| fs_cold | fs, 1.26 V, -40 C |
+| tt_bcs, tt_wcs | tt, 1.2 V, 27 C, bcs and wcs |
+
+The least bandwidth in the whole range is at ff 1.14 V 125 C wcs, 1.140 GHz, 0.05 GHz
+under slow_hot's 1.188 GHz and 0.14 GHz over the limit. Both have the wcs passives, 1.14 V
+and 125 C; on the drawing before the sinks and clamps (commit c474af5) the crossing read
+1.23 GHz against slow_hot's 1.286 GHz, so the order is not new. The supply power, judged at tt only (4.56 mW against 6 mW),
+reaches 5.68 mW at tt 125 C and 5.47 mW at ss 125 C bcs: the PMOS share follows the
+constant-gm reference, which rises about 1.9x from cold to hot. No block stopped working
+and no row was missed, so no crossing became a row of the project's own.
+
+The benches of the ambient loop and the clamp at the same crossings (same run):
+
+| crossing | ambient Zt, bw, peaking | settle (us), overshoot (%) | error (mV) | baseline shift (mV) | echo gain change (dB) | vdd - vin (mV) | recovery, dark / 100 / 200 uA (dB) | power-on (us) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_bcs | 66.91, 1.722, 0.00 | 6.27, 0.46 | 0.30 | 0.020 | 0.003 | 40.9 | 0.56 / 0.34 / 0.24 | 3.9 |
+| ss_cold_wcs | 68.64, 1.471, 0.08 | 8.17, 0.08 | 0.16 | 0.146 | 0.000 | 70.6 | 0.10 / 0.13 / 0.19 | 8.9 |
+| ff_hot_low_wcs | 68.67, 1.169, 0.00 | 6.59, 0.79 | 0.24 | 0.086 | 0.000 | 154.6 | 0.13 / 0.13 / 0.18 | 5.9 |
+| ff_cold_low_bcs | 66.87, 1.927, 0.00 | 3.33, 2.40 | 0.41 | 0.011 | 0.003 | 156.5 | 0.34 / 0.32 / 0.45 | 5.9 |
+| tt_cold | 67.83, 1.734, 0.02 | 5.13, 0.90 | 0.20 | 0.048 | 0.001 | 175.4 | 0.17 / 0.21 / 0.30 | 7.9 |
+| tt_hot | 67.92, 1.457, 0.00 | 6.52, 0.68 | 0.25 | 0.049 | 0.002 | 158.2 | 0.26 / 0.16 / 0.22 | 4.9 |
+| sf_hot | 67.86, 1.434, 0.00 | 6.53, 0.59 | 0.28 | 0.052 | 0.003 | 76.5 | 0.27 / 0.16 / 0.21 | 4.9 |
+| fs_cold | 67.92, 1.795, 0.03 | 5.03, 0.94 | 0.19 | 0.043 | 0.001 | 239.7 | 0.32 / 0.31 / 0.31 | 8.9 |
+| tt_bcs | 67.00, 1.911, 0.00 | 4.64, 1.71 | 0.21 | 0.007 | 0.002 | 168.0 | 0.42 / 0.25 / 0.39 | 4.9 |
+| tt_wcs | 68.73, 1.438, 0.02 | 7.19, 0.40 | 0.21 | 0.126 | 0.002 | 165.5 | 0.11 / 0.13 / 0.20 | 8.9 |
+
+The ambient columns are Zt (dBohm), bandwidth (GHz) and peaking (dB) under 100 uA of
+light; the error is out_m lit against dark with the loop settled; the echo gain change is
+a 20 uA echo with the loop on against alc_en low. Every figure is inside its row's limit at
+every crossing. A failure of the first run (schematic, commit 79f4712): at ss_hot_bcs,
+ff_cold_low_bcs and tt_bcs, where the shift is under 0.02 mV, signoff reported
+"baseline_shift_mv is 0.019554 against at most 1 mV, so it seems not to be printed in mV"
+and left the row unjudged, so `make crossings` listed those runs as missed. echo_train and
+ambient_step now list their small figures with `as_printed` in signoff/roapeak.toml
+(commit ed77848), and the row is judged at every crossing. The
+input's least distance under vdd with 5 mA is 40.9 mV at ss_hot_bcs (ss, 1.14 V, 125 C);
+at ss_cold_wcs, the crossing that sized the clamp (-40 C, hbt wcs), it is 70.6 mV. The
+power-on time is read at the 1 us echo spacing.
 
 ## The model (roapeak/model.py; `signoff sim signoff/roapeak.toml model`)
 
@@ -1417,38 +1469,11 @@ least 19.9 mV above saturation in every sample, against the aim of 10 mV. The lo
 over the samples falls by only 0.3 mV under the light, and the least device is the dummy's
 M2D, which the light does not reach.
 
-### Crossings with the ambient and overload benches (`make crossings SCHEMATIC=1`)
+### Crossings with the ambient and overload benches (`make crossings`)
 
-CROSSING_BENCHES now holds ambient, ambient_step, echo_train, overload, overload_light and
-alc_power_on as well. The run was on the schematic at commit 79f4712. Seven runs (overload,
-overload_light and alc_power_on at ss_cold_wcs; ac, loop, echo and startup at
-ff_hot_low_wcs) stopped with "Invalid statement" while this branch's copy of
-sweeps/roapeak.toml held a merge conflict. They were run again one by one with the same
-command (`signoff sim sweeps/roapeak.toml BENCH --corner CORNER --schematic --out
-build/signoff/crossings`), on the same circuit.
-
-| crossing | ambient Zt, bw, peaking | settle (us), overshoot (%) | baseline shift (mV) | echo gain change (dB) | vdd - vin (mV) | recovery, dark / 100 / 200 uA (dB) | power-on (us) |
-|---|---|---|---|---|---|---|---|
-| ss_hot_bcs | 66.90, 1.915, 0 | 6.25, 0.56 | 0.020 | 0.003 | 26.7 | 0.56 / 0.35 / 0.24 | 3.9 |
-| ss_cold_wcs | 68.61, 1.624, 0.03 | 8.19, 0.21 | 0.146 | 0.001 | 52.0 | 0.09 / 0.13 / 0.18 | 8.9 |
-| ff_hot_low_wcs | 68.66, 1.259, 0 | 6.56, 0.80 | 0.086 | 0.000 | 135.7 | 0.14 / 0.13 / 0.19 | 5.9 |
-| ff_cold_low_bcs | 66.88, 2.066, 0 | 3.33, 2.41 | 0.011 | 0.003 | 152.3 | 0.33 / 0.31 / 0.45 | 5.9 |
-| tt_cold | 67.82, 1.888, 0 | 5.13, 0.91 | 0.048 | 0.001 | 162.5 | 0.16 / 0.21 / 0.30 | 7.9 |
-| tt_hot | 67.91, 1.628, 0 | 6.50, 0.68 | 0.049 | 0.002 | 138.3 | 0.26 / 0.16 / 0.22 | 4.9 |
-| sf_hot | 67.86, 1.611, 0 | 6.51, 0.59 | 0.052 | 0.004 | 60.3 | 0.27 / 0.19 / 0.21 | 4.9 |
-| fs_cold | 67.90, 1.942, 0 | 5.02, 0.95 | 0.043 | 0.000 | 226.8 | 0.16 / 0.21 / 0.31 | 8.9 |
-| tt_bcs | 67.00, 2.073, 0 | 4.64, 1.72 | 0.007 | 0.002 | 158.5 | 0.40 / 0.27 / 0.35 | 4.9 |
-| tt_wcs | 68.71, 1.587, 0 | 7.17, 0.41 | 0.126 | 0.001 | 145.6 | 0.11 / 0.13 / 0.20 | 7.9 |
-
-Every figure is inside its row's limit at every crossing, and the ac, loop, echo and
-startup rows are met as before (least bandwidth 1.221 GHz at ff_hot_low_wcs). The
-baseline_shift row was not judged at ss_hot_bcs, ff_cold_low_bcs and tt_bcs: signoff
-reported "baseline_shift_mv is 0.019554 against at most 1 mV, so it seems not to be printed
-in mV", because the shift there is below 0.02 mV. The figure is printed in mV, so the
-echo_train bench needs `as_printed = ["baseline_shift_mv"]` in signoff/roapeak.toml; until
-then `make crossings` ends with those three runs listed as missed. The power-on time is read
-at the 1 us echo spacing. ss_hot_bcs leaves the input 26.7 mV under vdd during the 5 mA echo,
-the least of any crossing.
+The ambient, ambient_step, echo_train, overload, overload_light and alc_power_on benches
+run at the ten crossings with the rest; the table is in section "Crossings". Every figure
+is inside its row's limit at every crossing, with tia_core extracted.
 
 ### The clamp's share of an echo, and its leakage (`make clamp`)
 
