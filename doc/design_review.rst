@@ -439,4 +439,4 @@ schematics.
      - the alc_block bench: ``signoff sim signoff/roapeak.toml alc_block --corner
        tt,slow_hot,slow_cold,fast_cold,fast_hot -j 1``, 30 samples each
      - The tail stays 93.9 mV (slow_cold) or more above saturation with both inputs at 0.40
-       V, and 309.9 mV or more at 0.65 V, in every sample
+       V, and 310.0 mV or more at 0.65 V, in every sample

@@ -239,6 +239,15 @@ corner. The coil ratio with the core extracted, 1.42, is 1.4% above its limit; t
 specification places it on the schematic at typical (`signoff sim signoff/roapeak.toml
 shunt_peaking --corner tt --schematic`, 1.495).
 
+Between the five corners, `make crossings` runs every bench with a row at ten further
+crossings of process (tt, ss, ff, sf, fs), supply (1.14 to 1.26 V), temperature (-40 to
+125 C) and passives (bcs, wcs), with tia_core extracted (commit ed77848). Every row is met
+at every crossing. The least bandwidth in the whole range is 1.140 GHz at ff, 1.14 V,
+125 C with wcs passives (against slow_hot's 1.188 GHz); the least transimpedance 67.13
+dBohm (ss, 1.14 V, 125 C, bcs), which is also where the input comes closest to vdd with
+5 mA (40.9 mV under it); the supply power reaches 5.68 mW at tt and 125 C. The design
+notes give every crossing (section "Crossings").
+
 The drawn core is also checked on its own by `signoff run signoff/tia_core.toml`, with
 zero DRC errors and an LVS match. Its main stage alone reaches 1.69, 1.21, 1.97, 2.09 and
 1.68 GHz at tt, slow_hot, slow_cold, fast_cold and fast_hot on the extracted netlist. The
