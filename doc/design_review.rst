@@ -273,9 +273,10 @@ schematics.
      - a fresh clone with an empty HOME and a fresh Python environment: ``make packages``;
        .ci/run on a clean clone
      - ``make packages`` installed and imported every package into a new virtual environment
-       from a fresh clone; .ci/run on a clean clone of commit 44f2a51 with an empty HOME
-       passed in 52 s (the packages were already on that machine); the documents give the
-       figures of ``signoff run`` at commit f4c5dff, which that CI run reproduced
+       from a fresh clone; .ci/run on a clean clone of commit 3659406 with an empty HOME
+       passed in 2 min 54 s on 8 cores (both configurations SIGNOFF PASS); the documents
+       give the figures of ``signoff run`` at commit ed77848, and every figure in that CI
+       run's report equals them (the circuits did not change between the two commits)
    * - R26
      - Leading-edge walk is not reported: 252 to -31 ps for 2 to 100 uA at a 3 mV threshold
      - medium
