@@ -430,7 +430,8 @@ schematics.
        bench at the five corners with 30 samples each; ``make headroom`` under light
      - Met: offset sigma 1.03 mV at tt (1.00 to 1.07 mV at the five corners); the loop's
        error 0.16 to 0.40 mV; settling from the dark 3.1 to 9.7 us; headroom under 100 uA
-       19.95 mV least (schematic)
+       19.95 mV least (schematic); with no standing sink current the loop adds at most
+       0.63% to the noise against alc_en low (``make noise-loop``, extracted, commit ed77848)
    * - R41
      - The OTA's inputs did not fit its bias: an NMOS pair on vbn leaves its tail about
        0.15 V

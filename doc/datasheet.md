@@ -101,7 +101,7 @@ intervals under 100 uA of light move the baseline of ref - out by at most 0.15 m
 
 **`alc_en` low.** MEN holds vk at vss and the sink is off. The IP is then a plain
 transimpedance stage, and ambient light must stay within 20 uA (operating conditions). The
-loop adds at most 0.65% to the input-referred noise against `alc_en` low (design notes,
+loop adds at most 0.63% to the input-referred noise against `alc_en` low (design notes,
 `make noise-loop`).
 
 **Input clamp.** Each input (main and dummy alike) has two npn13G2 to vss whose base MPC

@@ -1559,7 +1559,8 @@ reads in_rms_na from each bench's post at each corner.
 The schematic columns are from `make noise-loop SCHEMATIC=1` at commit b3175fb (MPC 6u), the
 middle ones from the same two benches without `--schematic` at commit 0bdbe80 (`-j 1`, out
 build/signoff/noise-loop-x), and the last from `make noise-loop` on the present drawing at
-commit ed77848. The loop adds at most 0.65% (fast_hot), inside the budget of 5%.
+commit ed77848. On the present drawing the loop adds at most 0.63% (fast_hot; 0.65% on the schematic),
+inside the budget of 5%.
 
 ### Blind time after light beyond the sink's range (`make blind-time`)
 
