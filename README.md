@@ -285,7 +285,7 @@ signoff/tia_core.toml` checks the drawn core (DRC, LVS, extraction and its own r
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is listed in `signoff/pending`, the one list of what is not met or not built
 yet. That list also holds the project's own misses (the margins against the source, the
-stretch bandwidth, a budget of the architecture) and the cells and records of later work,
+stretch bandwidth, budgets of the plan) and the cells, records and review findings of later work,
 under keys that are not signoff's checks. Those rows are not judged by signoff, so both
 configurations end in SIGNOFF PASS while they stand open; `make test` prints the list after
 the verdicts.
