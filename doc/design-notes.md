@@ -378,14 +378,14 @@ out to in and fb in each stage:
 
 | added to the input | main | dummy | budget |
 |---|---|---|---|
-| by MK, its gate lead and the in bus and lead | 3.05 fF | 3.75 fF | 10 fF |
+| by MK, its gate wire, and the in bus with its riser to the in track | 3.05 fF | 3.75 fF | 10 fF |
 | by the clamp (npn pair, MPC, b wire, vcl, well) | 2.69 fF | 2.72 fF | 5 fF |
 | in all, against the drawing before them | 5.74 fF | 6.47 fF | 15 fF |
 
 The clamp gave 2.70 and 2.71 fF with MPC at 6u.
 
 The split comes from a scratch Magic extraction (C only, not committed) of the GDS with
-the clamp devices and their wiring left out and the in bus ended at the lead (for the
+the clamp devices and their wiring left out and the in bus cut back to its riser to the in track (for the
 present drawing, `signoff run signoff/tia_core.toml --only pex` on such a GDS, with a stub
 labelled vcl so that the port stays drawn). The same
 extraction gives exactly the sign-off's figures for the full drawing and for the drawing
