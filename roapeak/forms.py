@@ -95,7 +95,7 @@ def main(argv=None):
         check_form(args.merged, corners, args.netlist, merged=True)
         values = {"signoff": read_values(args.signoff, corners), "merged": read_values(args.merged, corners)}
         run = (f"From `make merged` at commit {commit()}: ac and loop benches, tia_core extracted by Magic in"
-               f" both forms ({args.netlist} for the merged one), sf_buffer and bias schematic.")
+               f" both forms ({args.netlist} for the merged one), sf_buffer, bias and alc schematic.")
         text, _ = report(values, locked_limits(args.limits), corners, run)
     except (MeasureError, OSError) as error:
         print(f"roapeak.forms: error: {error}", file=sys.stderr)

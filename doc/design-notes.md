@@ -1777,7 +1777,7 @@ was merged and that every merged run included build/merged/tia_core.spice. It th
 the table below (also in build/merged.md). A missed locked limit is listed and the target
 still exits 0; it exits non-zero only when a run fails or a figure is missing.
 
-From `make merged` at commit ed77848: ac and loop benches, tia_core extracted by Magic in both forms (build/merged/tia_core.spice for the merged one), sf_buffer and bias schematic.
+From `make merged` at commit ed77848: ac and loop benches, tia_core extracted by Magic in both forms (build/merged/tia_core.spice for the merged one), sf_buffer, bias and alc schematic.
 
 | corner | zt_db, signoff | zt_db, merged | bw_ghz, signoff | bw_ghz, merged | peaking_db, signoff | peaking_db, merged | pm_deg, signoff | pm_deg, merged |
 |---|---|---|---|---|---|---|---|---|
