@@ -442,3 +442,10 @@ schematics.
        tt,slow_hot,slow_cold,fast_cold,fast_hot -j 1``, 30 samples each
      - The tail stays 93.9 mV (slow_cold) or more above saturation with both inputs at 0.40
        V, and 310.0 mV or more at 0.65 V, in every sample
+   * - D1
+     - Documents stated noise, peaking, alc_en low, output level, power and start-up beyond
+       their conditions
+     - medium
+     - Each statement narrowed to where it holds
+     - datasheet, README and design notes read against each bench's conditions
+     - Corrected; noise under light fails 450 nA

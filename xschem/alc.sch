@@ -7,7 +7,8 @@ E {}
 T {alc: ambient-light cancellation of roapeak. Each drain is low-passed (RL, CL) and a two-stage Miller integrator
 (MA, MB, MLA, MLB, MT; MCS, MSK; CINT, RZ) integrates lp_d - lp_m onto vk, the gate of the sink MKM in tia_core: light
 lowers out_m, so vk rises until MKM carries the ambient photocurrent and Rf carries none. alc_en low, or a bias that
-has not started, holds vk at vss. vcl, the clamps' gate in tia_core, comes from a replica of M1's gate voltage.} -560 -820 0 0 0.4 0.4 {}
+has not started, pulls vk to vss. With alc_en low under light, MCS still lifts vk against MEN, so the sink carries part
+of the light. vcl, the clamps' gate in tia_core, comes from a replica of M1's gate voltage.} -560 -820 0 0 0.4 0.4 {}
 T {RL rhigh 0.5u x 14.7u (40 kohm at 27 C) and CL cap_cmim 25.8u x 25.8u (1.0 pF): 4 MHz, well above the loop's crossing
 (0.2 to 0.6 MHz at 100 uA); the 40 kohm end is all that out_m sees of the loop at 1 GHz.} -560 -700 0 0 0.3 0.3 {}
 T {First stage. MA, MB 20u/2u, weak inversion at 0.1 to 0.2 uA each (gm 2.3 uS at 125 C), 40 um2 each for about 0.7 mV

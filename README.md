@@ -44,7 +44,7 @@ Light (current into `in`) pulls the main stage's drain down, so ref - out rises.
 | `in` | input | photodiode current (light flows into the pin) |
 | `out` | output | main follower output, falls with light; drives a 100 fF comparator input |
 | `ref` | output | dummy follower output, the comparator's reference |
-| `alc_en` | input | ambient-light cancellation on when high (tie to `vdd`, the product's mode); low holds the sink off |
+| `alc_en` | input | ambient-light cancellation on when high (tie to `vdd`, the product's mode); low holds the sink off in the dark only, and under light the sink still carries part of it (datasheet, "`alc_en` low") |
 | `vdd` | supply | 1.14 to 1.26 V |
 | `vss` | ground | substrate and return |
 
@@ -93,7 +93,10 @@ ed77848, with tia_core extracted from its present drawing (C only) and sf_buffer
 the coils and the top level as schematics with estimated wire loads. signoff's own printout
 calls these figures "on the schematic", because three of the four cells are schematics; the
 core in them is the extracted one. Every bench ties `alc_en` to `vdd`, so every row is
-judged with the ambient loop present. The corners are the five locked ones: tt; slow_hot
+judged with the ambient loop present, and the locked rows are judged in the dark. Under
+ambient light the loop's own noise reaches the input through the sink MKM, and the
+input-referred noise rises well above the dark figures below (datasheet, "Operating
+conditions"). The corners are the five locked ones: tt; slow_hot
 (ss, 1.14 V, 125 C, passives wcs); slow_cold (ss, 1.14 V, -40 C, bcs); fast_cold (ff, 1.26
 V, -40 C, bcs); fast_hot (ff, 1.14 V, 125 C, bcs). The margin column is the worst corner's
 distance from the limit.
@@ -121,8 +124,8 @@ Rows of the project's own, unlocked, in signoff/roapeak.toml, from the same run:
 |---|---|---|---|---|---|---|---|
 | ambient_transimpedance, 100 uA of light (ambient, dBohm) | >= 66 | 67.92 | 68.74 | 66.94 | 67.03 | 66.87 | 0.87 dB, met |
 | ambient_bandwidth, 100 uA (ambient, GHz) | >= 1.0 | 1.674 | 1.215 | 1.911 | 2.024 | 1.688 | 0.215 GHz, met |
-| ambient_peaking, 100 uA (ambient, dB) | <= 1.5 | 0.00 | 0.00 | 0.00 | 0.37 | 0.00 | 1.13 dB, met |
-| the same with 200 uA: Zt, bandwidth, peaking (printed) | | 67.75, 1.685, 0.00 | 68.59, 1.229, 0.00 | 66.79, 1.917, 0.00 | 66.88, 2.031, 0.42 | 66.71, 1.702, 0.00 | printed only |
+| ambient_peaking above 50 MHz, 100 uA (ambient, dB) | <= 1.5 | 0.00 | 0.00 | 0.00 | 0.37 | 0.00 | 1.13 dB, met |
+| the same with 200 uA: Zt, bandwidth, peaking above 50 MHz (printed) | | 67.75, 1.685, 0.00 | 68.59, 1.229, 0.00 | 66.79, 1.917, 0.00 | 66.88, 2.031, 0.42 | 66.71, 1.702, 0.00 | printed only |
 | ambient_settling, slower edge of a 100 uA step (ambient_step, us) | <= 20 | 5.84 | 9.67 | 5.26 | 3.11 | 4.36 | 10.3 us, met |
 | ambient_error, out_m lit against dark (ambient_step, mV) | <= 5 | 0.21 | 0.26 | 0.16 | 0.40 | 0.33 | 4.60 mV, met |
 | ambient_overshoot (ambient_step, %) | <= 10 | 0.95 | 0.06 | 1.12 | 2.61 | 1.87 | 7.4 points, met |
@@ -134,6 +137,10 @@ Rows of the project's own, unlocked, in signoff/roapeak.toml, from the same run:
 | the same under 200 uA (printed) | | 0.26 | 0.12 | 0.44 | 0.40 | 0.32 | printed only |
 | alc_power_on, vk starting at vdd (alc_power_on, us) | <= 30 | 6.9 | 5.9 | 4.9 | 5.9 | 3.9 | 23.1 us, met |
 | alc_offset, first stage's offset sigma over 30 samples (alc_block, mV) | <= 1.7 | 1.03 | | | | | 0.67 mV, met, tt only |
+
+The peaking rows read the largest |Zt| above 50 MHz. Under light the response also peaks at
+a few MHz, where the ambient loop's crossover, which rises with MKM's gm, meets the
+followers' high-pass, by more than 1.5 dB with 200 uA at tt and at the fast corners.
 
 The specification places the shunt-peaking ratio on the schematic at typical: `signoff sim
 signoff/roapeak.toml shunt_peaking --corner tt --schematic` gives 1.495 (1.812 GHz against

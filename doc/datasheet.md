@@ -18,7 +18,8 @@ For a receiver in daylight, an ambient-light cancellation loop (cell alc with th
 at the input) carries the DC photocurrent of ambient light, so that the stage keeps its
 operating point and its bandwidth, and an input clamp on each input holds the input under
 vdd through echoes of up to 5 mA from retroreflectors. Both are on in the product's mode
-(`alc_en` high), and every figure below is taken with them.
+(`alc_en` high), and every figure below is taken with them, in the dark unless it names
+ambient light.
 
 ## Block diagram
 
@@ -39,7 +40,7 @@ vdd through echoes of up to 5 mA from retroreflectors. Both are on in the produc
  in ── MKM (sink, gate vk) ── vss        in_d ── MKD (held off) ── vss
  in ── clamp (MPC on vcl, two npn) ── vss   in_d ── clamp, the same
  out_m, out_d ── alc: low-pass each, integrate out_d - out_m onto vk ── vk, vcl
-                 alc_en low, or the bias not started: vk held at vss
+                 alc_en low, or the bias not started: vk pulled to vss
 ```
 
 ## Ports
@@ -49,7 +50,7 @@ vdd through echoes of up to 5 mA from retroreflectors. Both are on in the produc
 | `in` | input | photodiode current (light flows into the pin) |
 | `out` | output | main follower output, falls with light; drives a 100 fF comparator input |
 | `ref` | output | dummy follower output, the comparator's reference; drives a 100 fF comparator input |
-| `alc_en` | input | ambient-light cancellation on when high (tie to `vdd`, the product's mode); low holds the sink off |
+| `alc_en` | input | ambient-light cancellation on when high (tie to `vdd`, the product's mode); low holds the sink off in the dark only (see "`alc_en` low") |
 | `vdd` | supply | 1.14 to 1.26 V |
 | `vss` | ground | substrate and return |
 
@@ -73,6 +74,15 @@ or cascode 4.3 mV below saturation in one sample of 10. These bounds come from t
 schematic (run at commit ed77848). The
 supply power is the echo bench's mean supply power before the echo (same run as the
 results below); the specification limits it at tt only, where it is 4.56 mW against 6 mW.
+The listed powers do not cover fast transistors at 1.26 V and 125 C, a condition that is
+neither a corner nor a crossing. There the power is higher than fast_hot's.
+
+The specification's rows are met in the dark. Under ambient light the loop's own noise
+reaches the input through the sink MKM, whose gm grows with the light. alc's second stage
+and zero resistor (MCS, RZ) and MSK put noise on vk, and nothing filters vk between the
+integrator and MKM's gate. The input-referred noise then rises well above the dark figures
+in the results table. It fails 450 nA rms with 100 uA at some corners and with 200 uA at
+every corner.
 
 Every figure in this datasheet is taken at the five corners below.
 
@@ -97,12 +107,16 @@ to 1.21 MHz with 100 uA of light: an echo of a few ns passes, and the ambient le
 not. A 100 uA step of light, either way, settles within 5 mV of the dark level in 3.1 to
 9.7 us with at most 2.6% overshoot (ambient_step plot below). 20 echoes of 100 uA at 1 us
 intervals under 100 uA of light move the baseline of ref - out by at most 0.15 mV, and a
-20 uA echo reads the same with the loop on and with `alc_en` low within 0.003 dB.
+20 uA echo in the dark reads the same with the loop on and with `alc_en` low within 0.003
+dB.
 
-**`alc_en` low.** MEN holds vk at vss and the sink is off. The IP is then a plain
-transimpedance stage, and ambient light must stay within 20 uA (operating conditions). The
-loop adds at most 0.63% to the input-referred noise against `alc_en` low (design notes,
-`make noise-loop`).
+**`alc_en` low.** In the dark MEN holds vk at vss and the sink is off. Under light the
+integrator stays on, and only its output is pulled down. Light lowers out_m, the first
+stage pulls o1 down, and MCS (8u/2u) overpowers MEN (0.5u/2u), so vk rises and the sink
+carries part of the light. That share depends on the corner, so the IP is then not a plain
+transimpedance stage. Ambient light must stay within 20 uA in this mode (operating
+conditions). In the dark the loop adds at most 0.63% to the input-referred noise against
+`alc_en` low (design notes, `make noise-loop`).
 
 **Input clamp.** Each input (main and dummy alike) has two npn13G2 to vss whose base MPC
 feeds from the input. MPC's gate vcl sits one PMOS knee below a replica of M1's gate
@@ -121,7 +135,7 @@ ns later reads within 0.49 dB of a lone one in the dark (fast_hot), and 2 uA ech
 to 1 us after a 1 mA or a 5 mA echo read within 0.30 dB under 100 uA of light and 0.44 dB
 under 200 uA. The loop has no hold; the kick of a strong echo stays inside these figures.
 
-**Power-on.** alc holds vk at vss until the bias has started, as when `alc_en` is low. With
+**Power-on.** alc holds vk at vss until the bias has started. With
 vk starting at vdd (a supply dip) while the supply ramps, a 20 uA echo reads within 1 dB
 of its settled height 3.9 to 6.9 us after the ramp's end (row alc_power_on).
 
@@ -147,7 +161,7 @@ from the four leaf cells. Their symbols are `xschem/tia_core.sym`, `xschem/sf_bu
 | sf_buffer `vrb`, `vbn` (both buffers) | bias `vrb`, `vbn` |
 | alc `out_m`, `out_d` | tia_core `out_m`, `out_d` (the drains, beside the followers) |
 | alc `vk`, `vcl` | tia_core `vk`, `vcl` (the sink's gate and the clamps' gate) |
-| alc `alc_en` | the pin `alc_en`: `vdd` for the product's mode, `vss` to hold the sink off |
+| alc `alc_en` | the pin `alc_en`: `vdd` for the product's mode, `vss` for the mode of "`alc_en` low" above |
 | alc `vbn`, `vbp` | bias `vbn`, `vbp` |
 | `vdd`, `vss` of every cell | the supply and ground; tia_core's two vss pins (Metal2 and Metal3, one at each end of its source bus) must both be joined, and its vdd is fed from above on Metal4 or higher over the strap (one Metal3 end pin alone would overload the rail's end) |
 
@@ -165,8 +179,8 @@ its `a` end on `vdd`, so that the oxide capacitance at that end sits on an AC gr
 only the other end's is part of the peaking network.
 
 The bias block needs no external reference, and it starts by itself from the supply
-ramp. It reaches its operating point within 0.52 us of the end of the ramp at every
-corner.
+ramp. It reaches its operating point within 0.63 us of the end of the ramp at every
+corner (0.56 us at tt, results table).
 
 ### What the outputs do
 
@@ -175,8 +189,10 @@ gives a pulse of 47 to 59 mV over the corners (see the echo plot). Each stage is
 coupled into its follower, and the follower's gate is re-biased at `vrb`, so `out` and
 `ref` each sit one follower gate-source voltage below `vrb`, whatever the stages' drain
 levels. The sf_buffer schematic's notes give 0.22 to 0.47 V for `out` over the corners
-and crossings, from the follower's own deck. Your comparator must accept an input common
-mode in that range.
+and crossings, from the follower's own deck. That range does not cover fast transistors at
+1.26 V and 125 C, where `out` and `ref` both sit above 0.47 V. Your comparator must accept
+an input common mode in that range, and a higher one wherever fast silicon can run at 1.26 V
+and 125 C.
 
 Because of the AC coupling, the response falls below its high-pass corner (0.91 to 1.81
 MHz in the dark), and ref - out returns to its baseline after each echo. The baseline is
@@ -207,8 +223,8 @@ limit.
 | start-up, slower of 10 ns and 20 us ramps (us) | <= 5 | 0.56 | 0.63 | 0.52 | 0.48 | 0.44 | 4.37 us | extracted core |
 | Zt with 100 uA of ambient light (dBohm) | >= 66 | 67.92 | 68.74 | 66.94 | 67.03 | 66.87 | 0.87 dB | extracted core |
 | bandwidth with 100 uA (GHz) | >= 1.0 | 1.67 | 1.21 | 1.91 | 2.02 | 1.69 | 0.21 GHz | extracted core |
-| peaking with 100 uA (dB) | <= 1.5 | 0.00 | 0.00 | 0.00 | 0.37 | 0.00 | 1.13 dB | extracted core |
-| Zt, bandwidth, peaking with 200 uA | printed | 67.75, 1.69, 0.00 | 68.59, 1.23, 0.00 | 66.79, 1.92, 0.00 | 66.88, 2.03, 0.42 | 66.71, 1.70, 0.00 | | extracted core |
+| peaking above 50 MHz with 100 uA (dB) | <= 1.5 | 0.00 | 0.00 | 0.00 | 0.37 | 0.00 | 1.13 dB | extracted core |
+| Zt, bandwidth, peaking above 50 MHz with 200 uA | printed | 67.75, 1.69, 0.00 | 68.59, 1.23, 0.00 | 66.79, 1.92, 0.00 | 66.88, 2.03, 0.42 | 66.71, 1.70, 0.00 | | extracted core |
 | settling after a 100 uA step, slower edge (us) | <= 20 | 5.84 | 9.67 | 5.26 | 3.11 | 4.36 | 10.3 us | extracted core |
 | out_m lit against dark (mV) | <= 5 | 0.21 | 0.26 | 0.16 | 0.40 | 0.33 | 4.60 mV | extracted core |
 | overshoot after either edge (%) | <= 10 | 0.95 | 0.06 | 1.12 | 2.61 | 1.87 | 7.4 points | extracted core |
@@ -222,6 +238,11 @@ limit.
 
 The first eight rows are the specification's locked rows; the rest are the project's own
 rows for the ambient loop and the clamp (signoff/roapeak.toml).
+
+The peaking rows read the largest |Zt| above 50 MHz against its 50 MHz value. Under light
+the response also peaks at a few MHz, where the ambient loop's crossover, which rises with
+MKM's gm, meets the followers' high-pass. That peak is larger than 1.5 dB with 200 uA at tt
+and at the fast corners.
 
 | row at tt | limit | value | source |
 |---|---|---|---|
@@ -242,11 +263,11 @@ shunt_peaking --corner tt --schematic`, 1.495).
 Between the five corners, `make crossings` runs every bench with a row at ten further
 crossings of process (tt, ss, ff, sf, fs), supply (1.14 to 1.26 V), temperature (-40 to
 125 C) and passives (bcs, wcs), with tia_core extracted (commit ed77848). Every row is met
-at every crossing. The least bandwidth in the whole range is 1.140 GHz at ff, 1.14 V,
-125 C with wcs passives (against slow_hot's 1.188 GHz); the least transimpedance 67.13
-dBohm (ss, 1.14 V, 125 C, bcs), which is also where the input comes closest to vdd with
-5 mA (40.9 mV under it); the supply power reaches 5.68 mW at tt and 125 C. The design
-notes give every crossing (section "Crossings").
+at every crossing. The least bandwidth over the corners and crossings is 1.140 GHz at ff,
+1.14 V, 125 C with wcs passives (against slow_hot's 1.188 GHz); the least transimpedance
+67.13 dBohm (ss, 1.14 V, 125 C, bcs), which is also where the input comes closest to vdd
+with 5 mA (40.9 mV under it); the supply power at the crossings reaches 5.68 mW at tt and
+125 C. The design notes give every crossing (section "Crossings").
 
 The drawn core is also checked on its own by `signoff run signoff/tia_core.toml`, with
 zero DRC errors and an LVS match. Its main stage alone reaches 1.69, 1.21, 1.97, 2.09 and
@@ -350,7 +371,8 @@ python3 -m roapeak.model --dir build/signoff/model/spec/model/slow_hot --no-sim 
 (also `--coil-nh N` and `--scale NAME=FACTOR`). With `--ambient-ua N` the blocks run with N uA
 of DC photocurrent into in, which MKM carries, and the model prints MKM's gm (sink_gm_ms)
 and counts its channel noise; `signoff sim sweeps/roapeak.toml model_ambient` runs it at 100
-uA. The model holds vk still, so under light it reads the midband about 0.25 dB high. The
+uA. The model holds vk still, so under light it reads the midband about 0.25 dB high, and
+it leaves out alc's own noise on vk, so its noise under light is not the circuit's. The
 corner's temperature is read from the run folder's header when $SIGNOFF_TEMP is unset.
 
 The figures below are from the model bench of the same `signoff run
@@ -396,7 +418,7 @@ the coil node moved from their nominal values, one case at a time, with tia_core
 (each finger its own device, as signed off). The worst corner of each case, from the run at
 commit ed77848:
 
-| case | transimpedance (dBohm) | bandwidth (GHz) | peaking (dB) | phase margin (deg) |
+| case | transimpedance (dBohm) | bandwidth (GHz) | peaking above 50 MHz (dB) | phase margin (deg) |
 |---|---|---|---|---|
 | nominal (Cj 250 fF, Rs 50 ohm) | 67.10 | 1.188 | 0.28 | 75.4 |
 | Cj 200 fF | 67.10 | 1.335 | 1.07 | 75.5 |

@@ -736,7 +736,7 @@ bias and alc as they are loaded in the product.
 | fs_cold | fs, 1.26 V, -40 C |
 | tt_bcs, tt_wcs | tt, 1.2 V, 27 C, bcs and wcs |
 
-The least bandwidth in the whole range is at ff 1.14 V 125 C wcs, 1.140 GHz, 0.05 GHz
+The least bandwidth over the corners and crossings is at ff 1.14 V 125 C wcs, 1.140 GHz, 0.05 GHz
 under slow_hot's 1.188 GHz and 0.14 GHz over the limit. Both have the wcs passives, 1.14 V
 and 125 C; on the drawing before the sinks and clamps (commit c474af5) the crossing read
 1.23 GHz against slow_hot's 1.286 GHz, so the order is not new. The supply power, judged at tt only (4.56 mW against 6 mW),
@@ -759,8 +759,8 @@ The benches of the ambient loop and the clamp at the same crossings (same run):
 | tt_bcs | 67.00, 1.911, 0.00 | 4.64, 1.71 | 0.21 | 0.007 | 0.002 | 168.0 | 0.42 / 0.25 / 0.39 | 4.9 |
 | tt_wcs | 68.73, 1.438, 0.02 | 7.19, 0.40 | 0.21 | 0.126 | 0.002 | 165.5 | 0.11 / 0.13 / 0.20 | 8.9 |
 
-The ambient columns are Zt (dBohm), bandwidth (GHz) and peaking (dB) under 100 uA of
-light; the error is out_m lit against dark with the loop settled; the echo gain change is
+The ambient columns are Zt (dBohm), bandwidth (GHz) and peaking above 50 MHz (dB) under
+100 uA of light; the error is out_m lit against dark with the loop settled; the echo gain change is
 a 20 uA echo with the loop on against alc_en low. Every figure is inside its row's limit at
 every crossing. A failure of the first run (schematic, commit 79f4712): at ss_hot_bcs,
 ff_cold_low_bcs and tt_bcs, where the shift is under 0.02 mV, signoff reported
@@ -1071,9 +1071,11 @@ to 0.79 uA (fast_hot) in the dark, with sink_gamma 0.66 to 0.71, its shot noise 
 ### Under 100 uA of ambient light (`signoff sim sweeps/roapeak.toml model_ambient --corner tt,fast_cold -j 2 --schematic --out build/signoff/model-ambient`)
 
 The same model with `--ambient-ua 100`, against the ac bench with 100 uA of DC photocurrent,
-on the same schematic netlists. MKM carries 100.2 uA at both corners. Its noise is then the
-largest single source, about 40% of the output noise power, and it is not in the noise bench
-(which runs in the dark), so these noise figures are the model's alone.
+on the same schematic netlists. MKM carries 100.2 uA at both corners. Its channel noise is
+then the model's largest source, about 40% of the output noise power. The model holds vk
+still, so it leaves out alc's own noise on vk, which MKM's gm turns into input current. The
+model's noise below is therefore not the circuit's, which is far higher under light (section
+"Noise with the loop on against alc_en low").
 
 | corner | sink_gm_ms | sink_gamma | model bw (GHz) | circuit bw (GHz) | bw error (%) | peaking error (dB) | model zt (dBohm) | circuit zt (dBohm) | model noise (nA rms) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -1427,14 +1429,14 @@ working tree held document and plot-script changes only):
 |---|---|---|---|---|---|
 | Zt (dBohm), dark / 50 / 100 / 200 uA | 68.21 / 68.02 / 67.92 / 67.75 | 69.02 / 68.85 / 68.74 / 68.59 | 67.23 / 67.04 / 66.94 / 66.79 | 67.29 / 67.12 / 67.03 / 66.88 | 67.10 / 66.96 / 66.87 / 66.71 |
 | bandwidth (GHz) | 1.652 / 1.666 / 1.674 / 1.685 | 1.188 / 1.205 / 1.215 / 1.229 | 1.896 / 1.906 / 1.911 / 1.917 | 2.012 / 2.020 / 2.024 / 2.031 | 1.669 / 1.680 / 1.688 / 1.702 |
-| peaking (dB) | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 / 0.00 | 0.28 / 0.34 / 0.37 / 0.42 | 0.00 / 0.00 / 0.00 / 0.00 |
+| peaking above 50 MHz (dB) | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 / 0.00 | 0.28 / 0.34 / 0.37 / 0.42 | 0.00 / 0.00 / 0.00 / 0.00 |
 | phase margin (deg) | 76.9 / 76.9 / 76.9 / 76.9 | 78.0 / 78.0 / 78.0 / 78.0 | 76.1 / 76.1 / 76.1 / 76.1 | 75.4 / 75.4 / 75.4 / 75.5 | 80.2 / 80.2 / 80.2 / 80.1 |
 
 | case, merged form | tt | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | Zt (dBohm), dark / 50 / 100 / 200 uA | 68.21 / 68.00 / 67.88 / 67.70 | 69.02 / 68.83 / 68.71 / 68.54 | 67.23 / 67.02 / 66.91 / 66.75 | 67.29 / 67.10 / 67.00 / 66.84 | 67.10 / 66.95 / 66.85 / 66.68 |
 | bandwidth (GHz) | 1.733 / 1.748 / 1.755 / 1.767 | 1.253 / 1.273 / 1.284 / 1.301 | 1.972 / 1.981 / 1.986 / 1.993 | 2.066 / 2.074 / 2.078 / 2.085 | 1.748 / 1.758 / 1.765 / 1.778 |
-| peaking (dB) | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.06 / 0.09 / 0.15 | 0.44 / 0.48 / 0.51 / 0.56 | 0.00 / 0.00 / 0.00 / 0.00 |
+| peaking above 50 MHz (dB) | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 / 0.00 | 0.00 / 0.06 / 0.09 / 0.15 | 0.44 / 0.48 / 0.51 / 0.56 | 0.00 / 0.00 / 0.00 / 0.00 |
 | phase margin (deg) | 76.8 / 76.8 / 76.8 / 76.8 | 77.9 / 77.9 / 77.9 / 77.9 | 75.7 / 75.8 / 75.8 / 75.8 | 75.0 / 75.1 / 75.1 / 75.1 | 80.0 / 80.0 / 80.0 / 80.0 |
 
 On the schematic with MPC at 6u (`make margins`'s first command with `--schematic`, out
@@ -1444,14 +1446,18 @@ build/signoff/margins, at commit 8ad7ca5):
 |---|---|---|---|---|---|
 | Zt (dBohm), dark / 50 / 100 / 200 uA | 68.22 / 68.02 / 67.91 / 67.73 | 69.03 / 68.84 / 68.73 / 68.56 | 67.24 / 67.04 / 66.94 / 66.78 | 67.31 / 67.13 / 67.03 / 66.87 | 67.11 / 66.96 / 66.87 / 66.70 |
 | bandwidth (GHz) | 1.820 / 1.834 / 1.841 / 1.853 | 1.304 / 1.326 / 1.339 / 1.358 | 2.056 / 2.065 / 2.069 / 2.076 | 2.150 / 2.158 / 2.162 / 2.168 | 1.841 / 1.852 / 1.859 / 1.871 |
-| peaking (dB) | 0.00 at every light | 0.00 | 0.01 / 0.08 / 0.11 / 0.17 | 0.47 / 0.52 / 0.54 / 0.59 | 0.00 |
+| peaking above 50 MHz (dB) | 0.00 at every light | 0.00 | 0.01 / 0.08 / 0.11 / 0.17 | 0.47 / 0.52 / 0.54 / 0.59 | 0.00 |
 | phase margin (deg) | 77.8 at every light | 78.9 | 76.7 / 76.8 / 76.8 / 76.8 | 75.9 | 81.1 / 81.1 / 81.1 / 81.0 |
 
-Every locked limit holds with 200 uA of light at every corner, in both forms of the
-extracted core and on the schematic. Light costs 0.38 to 0.46 dB of transimpedance at 200
-uA (least 66.71 dBohm extracted, 66.68 dBohm merged, both at fast_hot), raises the
-bandwidth by 1 to 4%, and adds up to 0.15 dB of peaking (slow_cold, merged form). The
-source cases of section "Margins against the source" ran in the same runs.
+Every limit of the ac and loop benches holds with 200 uA of light at every corner, in both
+forms of the extracted core and on the schematic. Light costs 0.38 to 0.46 dB of
+transimpedance at 200 uA (least 66.71 dBohm extracted, 66.68 dBohm merged, both at
+fast_hot), raises the bandwidth by 1 to 4%, and adds up to 0.15 dB of peaking above 50 MHz
+(slow_cold, merged form). margins.py reads the peaking above 50 MHz, as the ac bench does.
+Under light the response also peaks at a few MHz, where the ambient loop's crossover, which
+rises with MKM's gm, meets the followers' high-pass. These tables do not show that peak,
+which is larger than 1.5 dB with 200 uA at tt and at the fast corners. The source cases of
+section "Margins against the source" ran in the same runs.
 
 ### Headroom under 100 uA of light (`make headroom`)
 
@@ -1559,8 +1565,14 @@ reads in_rms_na from each bench's post at each corner.
 The schematic columns are from `make noise-loop SCHEMATIC=1` at commit b3175fb (MPC 6u), the
 middle ones from the same two benches without `--schematic` at commit 0bdbe80 (`-j 1`, out
 build/signoff/noise-loop-x), and the last from `make noise-loop` on the present drawing at
-commit ed77848. On the present drawing the loop adds at most 0.63% (fast_hot; 0.65% on the schematic),
-inside the budget of 5%.
+commit ed77848. Both benches run in the dark. On the present drawing the loop adds at most
+0.63% there (fast_hot; 0.65% on the schematic), inside the budget of 5%.
+
+Under ambient light the loop's own noise reaches the input through MKM, whose gm grows with
+the light. alc's second stage and zero resistor (MCS, RZ) and MSK put noise on vk, and
+nothing filters vk between the integrator and MKM's gate. The input-referred noise then
+rises well above the dark figures, and fails 450 nA rms with 100 uA at some corners and
+with 200 uA at every corner.
 
 ### Blind time after light beyond the sink's range (`make blind-time`)
 
