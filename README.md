@@ -139,8 +139,7 @@ Rows of the project's own, unlocked, in signoff/roapeak.toml, from the same run:
 | alc_offset, first stage's offset sigma over 30 samples (alc_block, mV) | <= 1.7 | 1.03 | | | | | 0.67 mV, met, tt only |
 
 The peaking rows read the largest |Zt| above 50 MHz. Under light the response also peaks at
-a few MHz, where the ambient loop's crossover, which rises with MKM's gm, meets the
-followers' high-pass, by more than 1.5 dB with 200 uA at tt and at the fast corners.
+a few MHz, which they do not read (datasheet, "Results").
 
 The specification places the shunt-peaking ratio on the schematic at typical: `signoff sim
 signoff/roapeak.toml shunt_peaking --corner tt --schematic` gives 1.495 (1.812 GHz against

@@ -78,11 +78,10 @@ The listed powers do not cover fast transistors at 1.26 V and 125 C, a condition
 neither a corner nor a crossing. There the power is higher than fast_hot's.
 
 The specification's rows are met in the dark. Under ambient light the loop's own noise
-reaches the input through the sink MKM, whose gm grows with the light. alc's second stage
-and zero resistor (MCS, RZ) and MSK put noise on vk, and nothing filters vk between the
-integrator and MKM's gate. The input-referred noise then rises well above the dark figures
-in the results table. It fails 450 nA rms with 100 uA at some corners and with 200 uA at
-every corner.
+reaches the input through the sink MKM, whose gm grows with the light, so the
+input-referred noise rises well above the dark figures in the results table. It fails 450
+nA rms with 100 uA at some corners and with 200 uA at every corner (design notes, "Noise
+with the loop on against alc_en low").
 
 Every figure in this datasheet is taken at the five corners below.
 

@@ -1453,11 +1453,10 @@ Every limit of the ac and loop benches holds with 200 uA of light at every corne
 forms of the extracted core and on the schematic. Light costs 0.38 to 0.46 dB of
 transimpedance at 200 uA (least 66.71 dBohm extracted, 66.68 dBohm merged, both at
 fast_hot), raises the bandwidth by 1 to 4%, and adds up to 0.15 dB of peaking above 50 MHz
-(slow_cold, merged form). margins.py reads the peaking above 50 MHz, as the ac bench does.
-Under light the response also peaks at a few MHz, where the ambient loop's crossover, which
-rises with MKM's gm, meets the followers' high-pass. These tables do not show that peak,
-which is larger than 1.5 dB with 200 uA at tt and at the fast corners. The source cases of
-section "Margins against the source" ran in the same runs.
+(slow_cold, merged form). margins.py reads the peaking above 50 MHz, as the ac bench does,
+so these tables do not show the peak that the response also has at a few MHz under light
+(datasheet, "Results"). The source cases of section "Margins against the source" ran in
+the same runs.
 
 ### Headroom under 100 uA of light (`make headroom`)
 
